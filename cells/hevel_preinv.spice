@@ -1,0 +1,41 @@
+* hevel_preinv: pre-inverter of the NVL core, with SW2-gated input drivers
+.subckt hevel_preinv A B C1 C2 SW2 G5 FG OUT VDD VSS
+* C1 driver, high while SW2 is high
+XC1N0 C1_N C1 VSS VSS sg13_lv_nmos w=1.46u l=0.13u
+XC1N1 C1_N SW2 VSS VSS sg13_lv_nmos w=1.46u l=0.13u
+XC1P0 C1_S C1 VDD VDD sg13_lv_pmos w=1.45u l=0.13u
+XC1P1 C1_N SW2 C1_S VDD sg13_lv_pmos w=1.45u l=0.13u
+XC1N2 P_C1 C1_N VSS VSS sg13_lv_nmos w=1.46u l=0.13u
+XC1P2 P_C1 C1_N VDD VDD sg13_lv_pmos w=1.45u l=0.13u
+* C2 driver, high while SW2 is high
+XC2N0 C2_N C2 VSS VSS sg13_lv_nmos w=1.46u l=0.13u
+XC2N1 C2_N SW2 VSS VSS sg13_lv_nmos w=1.46u l=0.13u
+XC2P0 C2_S C2 VDD VDD sg13_lv_pmos w=1.45u l=0.13u
+XC2P1 C2_N SW2 C2_S VDD sg13_lv_pmos w=1.45u l=0.13u
+XC2N2 P_C2 C2_N VSS VSS sg13_lv_nmos w=1.46u l=0.13u
+XC2P2 P_C2 C2_N VDD VDD sg13_lv_pmos w=1.45u l=0.13u
+* A driver, low while SW2 is high
+XAN0 A_N A VSS VSS sg13_lv_nmos w=1.46u l=0.13u
+XAP0 A_N A VDD VDD sg13_lv_pmos w=1.45u l=0.13u
+XAN1 P_A A_N VSS VSS sg13_lv_nmos w=1.46u l=0.13u
+XAN2 P_A SW2 VSS VSS sg13_lv_nmos w=1.46u l=0.13u
+XAP1 A_S A_N VDD VDD sg13_lv_pmos w=1.45u l=0.13u
+XAP2 P_A SW2 A_S VDD sg13_lv_pmos w=1.45u l=0.13u
+* B driver, low while SW2 is high
+XBN0 B_N B VSS VSS sg13_lv_nmos w=1.46u l=0.13u
+XBP0 B_N B VDD VDD sg13_lv_pmos w=1.45u l=0.13u
+XBN1 P_B B_N VSS VSS sg13_lv_nmos w=1.46u l=0.13u
+XBN2 P_B SW2 VSS VSS sg13_lv_nmos w=1.46u l=0.13u
+XBP1 B_S B_N VDD VDD sg13_lv_pmos w=1.45u l=0.13u
+XBP2 P_B SW2 B_S VDD sg13_lv_pmos w=1.45u l=0.13u
+* coupling capacitors 1:2:1:1:1, top plates on FG
+XKC1 FG P_C1 cap_cmim w=1.65u l=3.87u
+XKC2A FG P_C2 cap_cmim w=1.65u l=3.87u
+XKC2B FG P_C2 cap_cmim w=1.65u l=3.87u
+XKA FG P_A cap_cmim w=1.65u l=3.87u
+XKB FG P_B cap_cmim w=1.65u l=3.87u
+XKG5 FG G5 cap_cmim w=1.65u l=3.87u
+* neuron inverter
+XNN OUT FG VSS VSS sg13_lv_nmos w=0.30u l=0.30u
+XNP OUT FG VDD VDD sg13_lv_pmos w=1.45u l=0.30u
+.ends hevel_preinv

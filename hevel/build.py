@@ -1,0 +1,32 @@
+import argparse
+import sys
+from pathlib import Path
+
+from . import cells, lef
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m hevel.build")
+    parser.add_argument("--gds", default="build/gds", help="folder for the GDS views")
+    parser.add_argument("--lef", default="build/lef", help="folder for the LEF views")
+    parser.add_argument("names", nargs="*", help="cells to build (default: all)")
+    args = parser.parse_args(argv)
+
+    names = args.names or sorted(cells.BUILDERS)
+    unknown = [name for name in names if name not in cells.BUILDERS]
+    if unknown:
+        parser.error(f"no generator for {', '.join(unknown)}")
+    gds_folder, lef_folder = Path(args.gds), Path(args.lef)
+    gds_folder.mkdir(parents=True, exist_ok=True)
+    lef_folder.mkdir(parents=True, exist_ok=True)
+    for name in names:
+        drawing = cells.BUILDERS[name]()
+        drawing.write(gds_folder / f"{name}.gds")
+        (lef_folder / f"{name}.lef").write_text(lef.cell_lef(drawing))
+        print(f"{name}: {drawing.width:.2f} x {cells.template.HEIGHT:.2f} um")
+    (lef_folder / "site.lef").write_text(lef.site_lef())
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

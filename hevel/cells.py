@@ -1,0 +1,305 @@
+from . import devices, kit, layout, template
+from .devices import PMOS_BOTTOM, PMOS_TOP
+from .layout import Drawing
+
+INV = "inv_x1"
+NOR2 = "nor2_x1"
+INV_WIDTH = 1.44
+NOR2_WIDTH = 1.92
+
+# NEURON INVERTER
+# Sized for a trip point at VDD/2 at tt (Wp/Wn = 5 gave 0.602 V at L = 0.3 um).
+NEURON_L = 0.30
+NEURON_WN = 0.30
+NEURON_WP = 1.45
+
+# CALIBRATION SWITCHES
+SW1_W = 0.30
+SW1_L = 0.13
+TG_L = 0.13
+TG_WN = 0.40
+TG_WP = 0.80
+
+# SIGNAL HEIGHTS
+LOCAL_Y = 1.60          # Metal2 between the two gates of a driver
+SW2_Y = 2.90            # Metal2 to every driver's SW2 input
+STACK_Y = 3.60          # driver output stacks from Metal1 to Metal4
+HIGH_TRACK = 4.61       # Metal4 plate wires that pass other stacks
+LOW_TRACK = 0.70
+
+
+def pin_centre(gate: str, name: str):
+    """x centre of a flexcell gate's Metal1 pin column, and its height span."""
+    boxes = layout.flexcell_pins(gate)[name]
+    x1, y1, x2, y2 = max(boxes, key=lambda box: box[3] - box[1])
+    if name == "nq" and gate == NOR2:
+        x1 = x2 - devices.strip_width()
+    return (x1 + x2) / 2, y1, y2
+
+
+def signal_bottom():
+    """Lowest active edge whose contact strip clears the VSS rail."""
+    return template.RAIL_WIDTH + kit.rule("M1_b") + kit.rule("M1_c1") - kit.rule("Cnt_c")
+
+
+def signal_top():
+    """Highest contact centre whose strip clears the VDD rail."""
+    return (template.HEIGHT - template.RAIL_WIDTH - kit.rule("M1_b") - kit.rule("M1_c1")
+            - kit.rule("Cnt_a") / 2)
+
+
+def via_reach():
+    """How far a Metal1 strip must run past a Via1 centre."""
+    return layout.via_size(1) / 2 + kit.rule("V1_c1")
+
+
+def m2_link(drawing: Drawing, points, y):
+    """Via1 onto each Metal1 strip at height y, joined by one Metal2 wire."""
+    xs = sorted(x for x in points)
+    for x in xs:
+        drawing.via(1, x, y, lower=False, upper=False)
+    endcap = kit.rule("Vn_c1") + layout.via_size(1) / 2 - layout.metal_width("Metal2") / 2
+    drawing.wire("Metal2", [(xs[0] - endcap, y), (xs[-1] + endcap, y)])
+
+
+def edge_wire(drawing: Drawing, x, y, to_x):
+    """Metal2 from a via at x to an abutment edge at to_x, with an endcap past the via."""
+    endcap = kit.rule("Vn_c1") + layout.via_size(1) / 2
+    width = layout.metal_width("Metal2")
+    if to_x > x:
+        drawing.box("Metal2", x - endcap, y - width / 2, to_x, y + width / 2)
+    else:
+        drawing.box("Metal2", to_x, y - width / 2, x + endcap, y + width / 2)
+
+
+def plate_via(drawing: Drawing, plates, net, x, y, track_y):
+    """Metal4 from a stack at (x, y) onto a Metal5 plate of the net, on its own track."""
+    spans = plates[net]
+    margin = layout.via_size(4) / 2 + kit.rule("Vn_c1") + kit.rule("Mn_a")
+    inside = [span for span in spans if span[0] + margin <= x <= span[1] - margin]
+    if inside and track_y == y:
+        drawing.via(4, x, y, lower=False, upper=False)
+        return
+    x1, x2 = min(spans, key=lambda span: min(abs(span[0] - x), abs(span[1] - x)))
+    target = min(max(x, x1 + margin), x2 - margin)
+    side, height = layout.pad_size("Metal4", layout.via_size(4))
+    if track_y == y:
+        # one bar of pad height, so the two pads leave no notch
+        drawing.box("Metal4", min(x, target) - side / 2, y - height / 2, max(x, target) + side / 2, y + height / 2)
+    else:
+        drawing.wire("Metal4", [(x, y), (x, track_y), (target, track_y)])
+    drawing.via(4, target, track_y, lower=track_y != y, upper=False)
+
+
+def drivers(drawing: Drawing, order, start=0.0):
+    """Input drivers gated by SW2, left to right.
+
+    An "or" driver is NOR2(IN, SW2) then INV, so SW2 forces its plate high.
+    An "and" driver is INV(IN) then NOR2(IN_N, SW2), so SW2 forces it low.
+    Returns the plate stacks (net, x) and the SW2 via points.
+    """
+    x = start
+    stacks, sw2_points = [], []
+    for kind, net, plate, _ in order:
+        if kind == "or":
+            nor_x, inv_x = x, x + NOR2_WIDTH
+            drawing.place(layout.flexcell(NOR2), nor_x)
+            drawing.place(layout.flexcell(INV), inv_x)
+            input_x = nor_x + pin_centre(NOR2, "i0")[0]
+            m2_link(drawing, [nor_x + pin_centre(NOR2, "nq")[0], inv_x + pin_centre(INV, "i")[0]], LOCAL_Y)
+            output_x = inv_x + pin_centre(INV, "nq")[0]
+        elif kind == "and":
+            inv_x, nor_x = x, x + INV_WIDTH
+            drawing.place(layout.flexcell(INV), inv_x)
+            drawing.place(layout.flexcell(NOR2), nor_x)
+            input_x = inv_x + pin_centre(INV, "i")[0]
+            m2_link(drawing, [inv_x + pin_centre(INV, "nq")[0], nor_x + pin_centre(NOR2, "i0")[0]], LOCAL_Y)
+            output_x = nor_x + pin_centre(NOR2, "nq")[0]
+        else:
+            raise ValueError(f"unknown driver kind {kind!r}")
+        _, low, high = pin_centre(INV, "i")
+        half = devices.strip_width() / 2
+        drawing.pin(net, "Metal1", input_x - half, low, input_x + half, high)
+        sw2_points.append(nor_x + pin_centre(NOR2, "i1")[0])
+        stacks.append((plate, output_x))
+        x += NOR2_WIDTH + INV_WIDTH
+    return stacks, sw2_points, x
+
+
+def neuron_inverter(drawing: Drawing, pad_x, pad_y):
+    """Inverter on the floating gate, its poly pad under the Metal5 island.
+
+    The pad sits toward the source side, where the source strips are short
+    and run into the rails, so it keeps M1.b to the drain strip.
+    """
+    shift = (kit.rule("M1_b") + devices.gate_pad_side() / 2 + devices.strip_width() / 2
+             - NEURON_L / 2 - kit.rule("Cnt_f") - kit.rule("Cnt_a") / 2)
+    gate_x = round(pad_x + max(shift, 0.0) + 0.005, 2)
+    nmos = devices.mos(drawing, gate_x, NEURON_L, NEURON_WN, signal_bottom(),
+                       poly_up=PMOS_BOTTOM - signal_bottom() - NEURON_WN)
+    pmos = devices.mos(drawing, gate_x, NEURON_L, NEURON_WP, PMOS_BOTTOM, below=signal_top())
+    devices.gate_pad(drawing, pad_x, pad_y)
+    devices.strip(drawing, nmos.left_x, template.RAIL_WIDTH / 2, nmos.strip_top)
+    devices.strip(drawing, pmos.left_x, pmos.strip_bottom, template.HEIGHT - template.RAIL_WIDTH / 2)
+    devices.strip(drawing, nmos.right_x, nmos.strip_bottom, pmos.strip_top)
+    return nmos.right_x
+
+
+def weighted_inverter(name, order, nets, feedback, output_inverter=False):
+    units = len(nets)
+    width = devices.array_width(units)
+    drawing = Drawing(name, width)
+    layout.tie_background(drawing, 0.0, width)
+
+    stacks, sw2_points, x = drivers(drawing, order)
+    array = devices.mim_array(drawing, nets, "FG", island_y=template.HEIGHT / 2)
+
+    # SW2 forcing
+    m2_link(drawing, sw2_points, SW2_Y)
+    half = layout.metal_width("Metal2") / 2
+    drawing.pin("SW2", "Metal2", sw2_points[0] - 0.1, SW2_Y - half, sw2_points[-1] + 0.1, SW2_Y + half)
+
+    # plate stacks
+    for (plate, stack_x), (*_, track) in zip(stacks, order):
+        drawing.stack(stack_x, STACK_Y, 1, 4, bottom_pad=False)
+        plate_via(drawing, array.plates, plate, stack_x, STACK_Y, track)
+
+    # neuron inverter and floating gate
+    drain_x = neuron_inverter(drawing, array.island_x, array.island_y)
+    drawing.stack(array.island_x, array.island_y, 1, 5, bottom_pad=False, top_pad=False)
+    drawing.wire("Metal2", [(array.island_x, array.island_y), (array.island_x, template.ABUT_FG)])
+    edge_wire(drawing, array.island_x, template.ABUT_FG, width)
+    drawing.via(1, drain_x, template.ABUT_OUT, lower=False, upper=False)
+    edge_wire(drawing, drain_x, template.ABUT_OUT, width)
+
+    # output inverter
+    if output_inverter:
+        drawing.place(layout.flexcell(INV), x)
+        input_x = x + pin_centre(INV, "i")[0]
+        drawing.via(1, input_x, template.ABUT_OUT, lower=False, upper=False)
+        drawing.box("Metal2", input_x - 0.145, template.ABUT_OUT - half, drain_x, template.ABUT_OUT + half)
+        output_x, low, high = pin_centre(INV, "nq")
+        strip = devices.strip_width() / 2
+        drawing.pin("Y", "Metal1", x + output_x - strip, low, x + output_x + strip, high)
+
+    # feedback gate plate from the right edge
+    spans = array.plates[feedback]
+    feed_x = spans[-1][1] - layout.pad_size("Metal2", layout.via_size(2))[0]
+    edge_wire(drawing, feed_x, template.ABUT_G, width)
+    drawing.stack(feed_x, template.ABUT_G, 2, 4, bottom_pad=False)
+    drawing.via(4, feed_x, template.ABUT_G, lower=False, upper=False)
+
+    # abutment pins and rails
+    stub = layout.pad_size("Metal2", layout.via_size(1))[1]
+    for net, y in (("FG", template.ABUT_FG), ("OUT", template.ABUT_OUT), (feedback, template.ABUT_G)):
+        drawing.pin(net, "Metal2", width - stub, y - half, width, y + half)
+    rails(drawing)
+    return drawing
+
+
+def rails(drawing: Drawing):
+    drawing.pin("VSS", "Metal1", 0, 0, drawing.width, template.RAIL_WIDTH)
+    drawing.pin("VDD", "Metal1", 0, template.HEIGHT - template.RAIL_WIDTH, drawing.width, template.HEIGHT)
+
+
+def preinv():
+    order = [("or", "C1", "P_C1", STACK_Y), ("or", "C2", "P_C2", STACK_Y),
+             ("and", "A", "P_A", STACK_Y), ("and", "B", "P_B", STACK_Y)]
+    nets = ["P_C1", "P_C2", "P_C2", "P_A", "P_B", "G5"]
+    return weighted_inverter("hevel_preinv", order, nets, "G5")
+
+
+def maininv():
+    order = [("or", "C2", "P_C2", STACK_Y), ("or", "C3", "P_C3", STACK_Y),
+             ("and", "A", "P_A", HIGH_TRACK), ("and", "B", "P_B", LOW_TRACK)]
+    nets = ["P_C2", "P_C3", "G3", "G3", "G3", "P_A", "P_B"]
+    return weighted_inverter("hevel_maininv", order, nets, "G3", output_inverter=True)
+
+
+def calsw():
+    """SW1 from FG to OUT, the SW2 selector onto G, and the local SW2 complement."""
+    gap_far = 0.30
+    tg_gap = 0.35
+    contact = kit.rule("Cnt_a")
+    strip = devices.strip_width() / 2
+    half = layout.metal_width("Metal2") / 2
+
+    # SW1
+    sw1_gate = 0.70
+    sw1_x1 = sw1_gate - SW1_L / 2 - kit.rule("Cnt_f") - contact / 2
+    sw1_x2 = sw1_gate + SW1_L / 2 + gap_far + contact / 2
+    tg_reach = TG_L / 2 + tg_gap + contact / 2
+    x0 = sw1_x2 + contact / 2 + kit.rule("Cnt_c") + kit.rule("Act_b") + kit.rule("Cnt_c") + contact / 2
+    x0 = max(x0, sw1_x2 + 2 * strip + kit.rule("M1_b"))
+    x0 = round(x0 + 0.005, 2)
+    columns = [round(x0 + index * tg_reach, 4) for index in range(5)]
+    tg_right = columns[4] + contact / 2 + kit.rule("Cnt_c")
+    inv_x = template.snap(tg_right + kit.rule("Act_b"))
+    width = inv_x + INV_WIDTH
+    drawing = Drawing("hevel_calsw", width)
+    layout.tie_background(drawing, 0.0, width)
+
+    bottom = signal_bottom()
+    sw1 = devices.mos(drawing, sw1_gate, SW1_L, SW1_W, bottom, gaps=(kit.rule("Cnt_f"), gap_far))
+    pad_y = 2.20
+    drawing.box("GatPoly", sw1_gate - SW1_L / 2, sw1.top, sw1_gate + SW1_L / 2, pad_y)
+    pad = devices.gate_pad(drawing, sw1_gate, pad_y)
+    drawing.pin("SW1", "Metal1", sw1_gate - strip, pad_y - pad / 2, sw1_gate + strip, 3.0)
+    fg_via = template.ABUT_FG
+    devices.strip(drawing, sw1.left_x, sw1.strip_bottom, fg_via + 0.25)
+    devices.strip(drawing, sw1.right_x, sw1.strip_bottom, template.ABUT_OUT + via_reach())
+    drawing.via(1, sw1.left_x, fg_via, lower=False, upper=False)
+    drawing.box("Metal2", 0, fg_via - half, 0.75, fg_via + half)
+    drawing.via(1, sw1.right_x, template.ABUT_OUT, lower=False, upper=False)
+    edge_wire(drawing, sw1.right_x, template.ABUT_OUT, 0.0)
+
+    # SW2 selector: two transmission gates sharing G in the middle
+    n_pad, p_pad = 1.99, 2.86
+    tg_p_bottom = 3.17
+    for gate in (columns[1], columns[3]):
+        n = devices.mos(drawing, gate, TG_L, TG_WN, bottom, gaps=(tg_gap, tg_gap), poly_up=n_pad - bottom - TG_WN - kit.rule("Gat_c"))
+        p = devices.mos(drawing, gate, TG_L, TG_WP, tg_p_bottom, gaps=(tg_gap, tg_gap), below=signal_top(),
+                        poly_down=tg_p_bottom - p_pad - kit.rule("Gat_c"))
+        devices.gate_pad(drawing, gate, n_pad)
+        devices.gate_pad(drawing, gate, p_pad)
+    for x in (columns[0], columns[2], columns[4]):
+        devices.strip(drawing, x, n.strip_bottom, p.strip_top)
+    drawing.pin("D1", "Metal1", columns[0] - strip, n.strip_bottom, columns[0] + strip, p.strip_top)
+    drawing.pin("D0", "Metal1", columns[4] - strip, n.strip_bottom, columns[4] + strip, p.strip_top)
+
+    # G out to the left edge
+    devices.strip(drawing, columns[2], p.strip_top - 0.1, template.ABUT_G + via_reach())
+    drawing.via(1, columns[2], template.ABUT_G, lower=False, upper=False)
+    edge_wire(drawing, columns[2], template.ABUT_G, 0.0)
+
+    # SW2 complement
+    drawing.place(layout.flexcell(INV), inv_x)
+    sw2_x = inv_x + pin_centre(INV, "i")[0]
+    sw2n_x = inv_x + pin_centre(INV, "nq")[0]
+    _, low, high = pin_centre(INV, "i")
+    drawing.pin("SW2", "Metal1", sw2_x - strip, low, sw2_x + strip, high)
+
+    # SW2 on Metal2: N gate left, P gate right
+    drawing.via(1, columns[1], n_pad, lower=False)
+    drawing.via(1, columns[3], p_pad, lower=False)
+    endcap = kit.rule("Vn_c1")
+    drawing.wire("Metal2", [(columns[1], n_pad), (columns[2], n_pad), (columns[2], p_pad), (sw2_x + endcap, p_pad)])
+    drawing.via(1, sw2_x, p_pad, lower=False, upper=False)
+
+    # SW2_N on Metal3: P gate left, N gate right
+    drawing.via(1, columns[1], p_pad, lower=False)
+    drawing.via(1, columns[3], n_pad, lower=False)
+    drawing.via(2, columns[1], p_pad)
+    drawing.via(2, columns[3], n_pad)
+    drawing.wire("Metal3", [(columns[1], p_pad), (columns[2], p_pad), (columns[2], n_pad), (sw2n_x, n_pad)])
+    drawing.via(1, sw2n_x, n_pad, lower=False)
+    drawing.via(2, sw2n_x, n_pad)
+
+    stub = layout.pad_size("Metal2", layout.via_size(1))[1]
+    for net, y in (("FG", template.ABUT_FG), ("OUT", template.ABUT_OUT), ("G", template.ABUT_G)):
+        drawing.pin(net, "Metal2", 0, y - half, stub, y + half)
+    rails(drawing)
+    return drawing
+
+
+BUILDERS = {"hevel_preinv": preinv, "hevel_maininv": maininv, "hevel_calsw": calsw}
