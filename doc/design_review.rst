@@ -1,0 +1,229 @@
+Design review
+=============
+
+HEVEL studies a configurable logic slice built around the neuron CMOS
+variable logic circuit (NVL) of the FPD paper, and compares it with two
+conventional rival slices (a 2-input LUT and a static function selector)
+drawn on the same template. Every verdict comes from ngspice runs on netlists
+extracted from our own layouts, at tt (1.20 V, 25 C) and ss (1.08 V, 125 C).
+
+The plan went through one review round before any design work. Three
+independent reviews, none of which had a part in the plan, each looked for
+one kind of failure (ordinary operation, limits and mode changes, budgets)
+and reported at most five faults with a worked failing case. After merging
+duplicates these are items R1 to R10 of the design review of the
+architecture, and their fixes are written into the HEVEL architecture. Four
+further cases, C1 to C4, come from a second review and were found by reading
+the plan, not by simulation. They hold against the plan as written and
+concern parts that are not built yet. The rule given for each here applies
+when that part is built.
+
+Items
+-----
+
+Covering runs are checks or testbenches in ``signoff run signoff/hevel.toml``
+unless a unit test is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 7 25 18 18
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - R1
+     - With SW1 and SW2 as plain inputs driven low from t = 0, the operating
+       point calibrates both floating gates at the inputs present at t = 0.
+       V(FG_P) then lands 0.50 V above its intended value, and XNOR gives
+       Y = 1 for A = 1, B = 0. A Verilog model that returns X whenever SW1
+       or SW2 is not 0 gives X for every vector when the pins float.
+     - high
+     - SW1 and SW2 are bias ports left open and driven by a fixture that
+       holds both high at t = 0, so the operating point is PHASE1. Y depends
+       on A, B and C1 to C3 only. The Verilog model gives X only while SW1 or
+       SW2 is exactly 1 (HEVEL architecture, NVL core ports).
+     - ``signoff`` logic and arcs on hevel_nvl at tt and ss. A unit test of
+       the Verilog model with z on SW1 and SW2.
+     - Not built yet. hevel_nvl, its Verilog model and the SW1/SW2 fixture
+       are held by rows in signoff/pending.
+   * - R2
+     - When the floating gates exist only as abutment pins inside subcells, a
+       planted layout fault leaves them out of reach, because ``signoff``
+       resolves only top-cell labels. The FPD testbench's V(FG_M) measure
+       finds no vector and voids the run instead of failing it. ngspice drops
+       an ``.ic`` on the missing node with only a warning, and the SW1
+       removal fault goes unnoticed.
+     - high
+     - hevel_nvl, the NVL slice and the NVL array label FG_P, FG_M, OUT_P
+       and G3 on metal in their top cells. Testbenches probe and set ``.ic``
+       on those names only, and fail on ngspice's warning about an initial
+       condition on a missing node (HEVEL architecture, Cells).
+     - The ``[[fault]]`` entries for the SW1 removal and the C1/C2 swap, each
+       failing its named testbench. A testbench with a misspelt ``.ic`` node,
+       which must fail.
+     - Not built yet for hevel_nvl, held by a row in signoff/pending. In the
+       built cells FG and OUT leave each weighted inverter as Metal2
+       abutment pins on its right edge, and the weighted_inverter testbench
+       probes FG at the cell port.
+   * - R3
+     - CI must end within 60 min on two cores. The kit's DRC script took
+       129 s on one small cell. Kit-sized 7 x 7 delay and 4 x 4 constraint
+       tables with 10-step searches need about 8,100 ngspice runs per corner
+       (about 200 min on two cores), and a sequential fmax bisection for
+       three slices at two corners adds about 38 min.
+     - high
+     - A two-core time budget per stage, measured with ``taskset -c 0,1``
+       and kept in the CI time note. Small index grids, one ngspice process
+       per arc, side states walked after one calibration, and fmax as a
+       parallel set of fixed periods. What does not fit becomes a pending
+       row rather than a time-out (HEVEL architecture, CI time).
+     - The CI time note from a two-core run of .ci/run. A test that fails
+       when the characteriser's planned run count exceeds its budget.
+     - Partly built. The CI time note holds the timings of this CI run. Its
+       characterisation and flow stages and the run-count test are not built
+       yet and are held by rows in signoff/pending.
+   * - R4
+     - With a transmission-gate SW1 at ss and 125 C, 24.6 pA flows into FG_M
+       when it sits 50 mV below the trip point and OUT is near V_DD, which
+       pushes it towards the threshold. The earlier figure of 86 mV/ms was
+       taken in the other direction. On about 91 fF the drift is about
+       270 mV/ms, and the margin is gone after about 0.09 ms instead of
+       0.3 ms.
+     - medium
+     - SW1 is an NMOS switch sized by the retention testbench, which measures
+       both drift directions for all 32 combinations. PHASE1 lasts at least
+       7 SW1 time constants at ss (HEVEL architecture, Calibration).
+     - ``benches/retention`` at tt and ss. ``benches/calsw.sp`` for the time
+       constant and charge injection.
+     - Partly built. SW1 is an NMOS (W = 0.30 um, L = 0.13 um).
+       ``benches/calsw.sp`` runs on the extracted netlist at tt and ss and
+       prints the on-resistance of SW1, its time constant on 90 fF (from the
+       transient, and R_on x 90 fF as a second figure) and the charge
+       injected when SW1 falls. The retention testbench is not built yet and
+       is held by a row in signoff/pending.
+   * - R5
+     - During PHASE1 Y sits near the main inverter's trip point for at least
+       45 ns at ss. At 500 MHz the output register captures about 22
+       undefined values per refresh, in every NVL slice of the column at
+       once, and a refresh is due every 0.1 to 0.3 ms.
+     - medium
+     - The column's user clock is stopped low from SW1 rising until the
+       stated settle time after SW2 falls. The study reports the refresh duty
+       cycle (HEVEL architecture, Stated margin and refresh).
+     - ``benches/fmax``, with one refresh in mid-pattern while the clock is
+       stopped. Every capture must be right.
+     - Not built yet. Held by a row in signoff/pending.
+   * - R6
+     - If every period in the fmax bracket fails, each bisection step raises
+       the lower bound and the testbench prints about 1/T_hi as fmax. If the
+       short end already passes, it prints T_lo. Setup and hold searches go
+       wrong in the same way.
+     - medium
+     - Every search simulates both ends of its bracket first and fails
+       unless one end passes and the other fails (HEVEL architecture, Views
+       and flow).
+     - Unit tests of the search with both ends failing and with both ends
+       passing, each of which must fail.
+     - Not built yet, as no search exists yet. Held by a row in
+       signoff/pending.
+   * - R7
+     - The copied platform's tap script only cuts rows, and filler runs to
+       the core edge. Our cells fail Act.b and Act.d at every open row end,
+       which is about 38 errors in a core of about 19 rows, and the routed
+       check fails.
+     - medium
+     - The platform copy places hevel_tap as the endcap at both ends of
+       every row (HEVEL architecture, Routed block).
+     - ``signoff`` routed (DRC and LVS of the block's GDS).
+     - Not built yet. Held by a row in signoff/pending.
+   * - R8
+     - MIM.c requires 0.60 um of Metal5 around the MIM. An upright
+       1.5 x 4.4 um unit then needs a 5.6 um Metal5 plate in a 5.31 um row.
+     - medium
+     - The 10 fF unit is 1.65 x 3.87 um of MIM in a 2.85 x 5.07 um Metal5
+       plate. The plan lists MIM.a to MIM.h and TM1.a/TM1.b (HEVEL
+       architecture, Capacitors and devices).
+     - ``signoff`` drc on hevel_preinv and hevel_maininv.
+     - Built. ``signoff`` drc passes on hevel_preinv and hevel_maininv.
+   * - R9
+     - At 20 fF the two MIM arrays need about 58 um of width, against 36 um
+       at 10 fF. With the column pitch frozen once the NVL slice is drawn
+       and the sweep run afterwards, a larger unit would no longer fit.
+     - medium
+     - The sweep runs on hevel_nvl alone, extracted, before any slice is
+       drawn. The column pitch is fixed after the unit (HEVEL architecture,
+       Capacitors and devices).
+     - ``benches/unit_sweep`` results in the study before any slice is
+       drawn.
+     - Not built yet. Held by a row in signoff/pending.
+   * - R10
+     - Eighteen of the 32 combinations sit at the smallest ideal distance,
+       nine on each side of the threshold. A one-sided shift, such as a trip
+       point away from V_DD/2, moves nine of them together. Any shift that
+       uses up the headroom gives 23 of 32, not 30.
+     - low
+     - The margin budget is written per level and must close for all
+       eighteen. The two-miss allowance covers single outliers only (HEVEL
+       architecture, Stated margin and refresh).
+     - ``benches/fpd``, which prints the margin per level at tt and ss.
+     - Not built yet. ``benches/fpd`` is held by a row in signoff/pending.
+   * - C1
+     - NVL speed is measured just after calibration but must hold until the
+       next refresh. The floating-gate margin is the only overdrive of the
+       neuron inverters, and it drifts from about 62 mV at ss down to the
+       30 mV limit over one refresh interval. Stage delay roughly doubles
+       late in the interval, while fmax and Liberty see only fresh charge.
+     - high
+     - The NVL fmax testbench shifts both floating gates after SW1 falls by
+       the drift allowed until the next refresh, in each direction, and
+       reports the slower result. Liberty delays of hevel_nvl are derated to
+       match.
+     - ``benches/fmax`` and the hevel_nvl Liberty.
+     - Not built yet. Listed in signoff/pending.
+   * - C2
+     - With A and B driven from ideal sources at the CLK edge, the fmax
+       testbench credits the clock buffer's delay to the data path and leaves
+       out clock-to-Q. With an 80 ps buffer, 60 ps setup and 150 ps
+       clock-to-Q, a 150 ps LUT path counts as 130 ps instead of 360 ps and
+       a 1200 ps NVL path as 1180 ps instead of 1410 ps. The ratio then reads
+       9.1 instead of 3.9.
+     - high
+     - A and B are launched from registers of the slice's own kind, behind
+       the same clock buffer and on the same CLK. The kit reference is run
+       the same way.
+     - ``benches/fmax``, for every slice and the kit reference.
+     - Not built yet. Listed in signoff/pending.
+   * - C3
+     - Retention is checked only at tt at 25 C and at ss at 125 C. The NMOS
+       of SW1 leaks most when its threshold is low and the die is hot. A
+       typical or fast die at 125 C is therefore the worst case, and no run
+       covers it.
+     - medium
+     - Retention also runs at tt and ff process at 125 C and the highest
+       supply. The refresh interval and duty cycle are taken from the
+       shortest retention time of all runs.
+     - ``benches/retention``.
+     - Not built yet. Listed in signoff/pending.
+   * - C4
+     - The fmax pattern covers input states, not transitions. Counting 00,
+       01, 10, 11 never makes Y rise through both neuron inverters, as XOR
+       does going from 11 to 10.
+     - medium
+     - For every function all 12 ordered transitions between the four input
+       combinations are timed, including A and B changing together, and the
+       capture is checked after each one.
+     - ``benches/fmax``.
+     - Not built yet. Listed in signoff/pending.
+
+Closing an item
+---------------
+
+An item moves from "not built yet" to "built" when its covering testbench or
+check passes in ``signoff run signoff/hevel.toml`` at every corner the row
+names. The matching row in signoff/pending is then removed, and the status
+here is changed to name that run. A partly built item keeps its pending row
+until the last of its covering runs passes. No release is cut while
+signoff/pending holds a row.
