@@ -102,8 +102,10 @@ unless a unit test is named.
        ``benches/calsw.sp`` runs on the extracted netlist at tt and ss and
        prints the on-resistance of SW1, its time constant on 90 fF (from the
        transient, and R_on x 90 fF as a second figure) and the charge
-       injected when SW1 falls. The retention testbench is not built yet and
-       is held by a row in signoff/pending.
+       injected when SW1 falls. In the CI run of 2026-12-19 it gave
+       122 kOhm, 11.4 ns (R_on x 90 fF: 11.0 ns) and -1.8 mV at ss, and
+       45 kOhm, 4.1 ns and -2.1 mV at tt. The retention testbench is not
+       built yet and is held by a row in signoff/pending.
    * - R5
      - During PHASE1 Y sits near the main inverter's trip point for at least
        45 ns at ss. At 500 MHz the output register captures about 22
@@ -147,7 +149,9 @@ unless a unit test is named.
        plate. The plan lists MIM.a to MIM.h and TM1.a/TM1.b (HEVEL
        architecture, Capacitors and devices).
      - ``signoff`` drc on hevel_preinv and hevel_maininv.
-     - Built. ``signoff`` drc passes on hevel_preinv and hevel_maininv.
+     - Built. ``signoff`` drc passes on hevel_preinv and hevel_maininv,
+       each with its own Metal5 plates 0.12 um inside the row edges
+       (CI run of 2026-12-19).
    * - R9
      - At 20 fF the two MIM arrays need about 58 um of width, against 36 um
        at 10 fF. With the column pitch frozen once the NVL slice is drawn
