@@ -25,6 +25,12 @@ Cfg_q fg_q 0 {cfg}
 Vout_q out_q 0 {vdd/2}
 Vsw1_q sw1_q 0 pwl(0 {vdd} 100n {vdd} 100.1n 0)
 
+* LEAKAGE
+* SW1 low with OUT at VSS and the floating gate at VDD/2, the direction
+* that pulls a gate above its threshold back towards it
+Xl 0 0 0 0 fg_l 0 g_l vdd 0 hevel_calsw
+Vfg_l fg_l 0 {vdd/2}
+
 .control
 set filetype=ascii
 op
@@ -34,6 +40,10 @@ echo "ron_kohm = $&ron_kohm"
 let tau_hand_ns = ron * 90f / 1n
 echo "tau_hand_ns = $&tau_hand_ns"
 set tau_hand = "$&tau_hand_ns"
+let leak_pa = abs(i(vfg_l)) / 1p
+echo "leak_pa = $&leak_pa"
+let drift_mv_per_us = abs(i(vfg_l)) / 90f * 1u / 1m
+echo "drift_mv_per_us = $&drift_mv_per_us"
 
 tran 10p 140n
 meas tran out_level find v(out_t) at=0

@@ -209,8 +209,12 @@ unless a unit test is named.
      - Retention also runs at tt and ff process at 125 C and the highest
        supply. The refresh interval and duty cycle are taken from the
        shortest retention time of all runs.
-     - ``benches/retention``.
-     - Not built yet. Listed in signoff/pending.
+     - ``benches/retention``. SW1's leakage is printed now by
+       ``benches/calsw.sp`` (rows sw1_leakage and sw1_leakage_hot).
+     - Not built yet. Listed in signoff/pending. The case holds and is
+       worse than estimated. In the CI run of 2026-12-19 the extracted SW1
+       leaked 269 pA at tt, 125 C and 1.32 V against 23.5 pA at ss, 125 C
+       and 1.08 V, which moves a 90 fF floating gate by 3.0 mV/us.
    * - C4
      - The fmax pattern covers input states, not transitions. Counting 00,
        01, 10, 11 never makes Y rise through both neuron inverters, as XOR

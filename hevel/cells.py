@@ -1,11 +1,19 @@
 from . import devices, kit, layout, template
-from .devices import PMOS_BOTTOM, PMOS_TOP
+from .devices import PMOS_BOTTOM
 from .layout import Drawing
 
 INV = "inv_x1"
 NOR2 = "nor2_x1"
 INV_WIDTH = 1.44
 NOR2_WIDTH = 1.92
+GATE_WIDTHS = {INV: INV_WIDTH, NOR2: NOR2_WIDTH}
+
+# INPUT DRIVERS
+# (first gate, its input pin), (second gate, the pin the first one drives)
+DRIVER_GATES = {
+    "or": ((NOR2, "i0"), (INV, "i")),
+    "and": ((INV, "i"), (NOR2, "i0")),
+}
 
 # NEURON INVERTER
 # Sized for a trip point at VDD/2 at tt (Wp/Wn = 5 gave 0.602 V at L = 0.3 um).
@@ -101,28 +109,22 @@ def drivers(drawing: Drawing, order, start=0.0):
     x = start
     stacks, sw2_points = [], []
     for kind, net, plate, _ in order:
-        if kind == "or":
-            nor_x, inv_x = x, x + NOR2_WIDTH
-            drawing.place(layout.flexcell(NOR2), nor_x)
-            drawing.place(layout.flexcell(INV), inv_x)
-            input_x = nor_x + pin_centre(NOR2, "i0")[0]
-            m2_link(drawing, [nor_x + pin_centre(NOR2, "nq")[0], inv_x + pin_centre(INV, "i")[0]], LOCAL_Y)
-            output_x = inv_x + pin_centre(INV, "nq")[0]
-        elif kind == "and":
-            inv_x, nor_x = x, x + INV_WIDTH
-            drawing.place(layout.flexcell(INV), inv_x)
-            drawing.place(layout.flexcell(NOR2), nor_x)
-            input_x = inv_x + pin_centre(INV, "i")[0]
-            m2_link(drawing, [inv_x + pin_centre(INV, "nq")[0], nor_x + pin_centre(NOR2, "i0")[0]], LOCAL_Y)
-            output_x = nor_x + pin_centre(NOR2, "nq")[0]
-        else:
+        if kind not in DRIVER_GATES:
             raise ValueError(f"unknown driver kind {kind!r}")
-        _, low, high = pin_centre(INV, "i")
+        (first, input_pin), (second, link_pin) = DRIVER_GATES[kind]
+        second_x = x + GATE_WIDTHS[first]
+        drawing.place(layout.flexcell(first), x)
+        drawing.place(layout.flexcell(second), second_x)
+        input_x = x + pin_centre(first, input_pin)[0]
+        m2_link(drawing, [x + pin_centre(first, "nq")[0], second_x + pin_centre(second, link_pin)[0]], LOCAL_Y)
+        nor_x = x if first == NOR2 else second_x
+
+        _, low, high = pin_centre(first, input_pin)
         half = devices.strip_width() / 2
         drawing.pin(net, "Metal1", input_x - half, low, input_x + half, high)
         sw2_points.append(nor_x + pin_centre(NOR2, "i1")[0])
-        stacks.append((plate, output_x))
-        x += NOR2_WIDTH + INV_WIDTH
+        stacks.append((plate, second_x + pin_centre(second, "nq")[0]))
+        x = second_x + GATE_WIDTHS[second]
     return stacks, sw2_points, x
 
 
@@ -190,6 +192,7 @@ def weighted_inverter(name, order, nets, feedback, output_inverter=False):
     drawing.via(4, feed_x, template.ABUT_G, lower=False, upper=False)
 
     # abutment pins and rails
+    drawing.directions.update(FG="INOUT", OUT="OUTPUT", Y="OUTPUT")
     stub = layout.pad_size("Metal2", layout.via_size(1))[1]
     for net, y in (("FG", template.ABUT_FG), ("OUT", template.ABUT_OUT), (feedback, template.ABUT_G)):
         drawing.pin(net, "Metal2", width - stub, y - half, width, y + half)
@@ -295,6 +298,7 @@ def calsw():
     drawing.via(1, sw2n_x, n_pad, lower=False)
     drawing.via(2, sw2n_x, n_pad)
 
+    drawing.directions.update(FG="INOUT", OUT="INOUT", G="OUTPUT")
     stub = layout.pad_size("Metal2", layout.via_size(1))[1]
     for net, y in (("FG", template.ABUT_FG), ("OUT", template.ABUT_OUT), ("G", template.ABUT_G)):
         drawing.pin(net, "Metal2", 0, y - half, stub, y + half)

@@ -25,6 +25,7 @@ class Drawing:
         self.name = name
         self.width = width
         self.pins = []          # (net, layer, box in um)
+        self.directions = {}    # LEF direction of a signal pin, INPUT where not named
         self.box("prBoundary", 0, 0, width, template.HEIGHT)
 
     def index(self, name: str) -> int:

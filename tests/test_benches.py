@@ -72,6 +72,13 @@ def test_injection_is_unsigned_and_just_past_the_limit(coupling, sign):
     assert figures["injection_signed_mv"] * sign > 0
 
 
+def test_leakage_is_half_the_supply_over_the_off_resistance():
+    # 0.6 V over 1 TOhm is 0.6 pA, 6.67 mV/ms on 90 fF
+    figures = calsw(roff="1e12")
+    assert figures["leak_pa"] == pytest.approx(0.6, rel=1e-3)
+    assert figures["drift_mv_per_us"] == pytest.approx(0.6e-12 / 90e-15 * 1e-6 * 1e3, rel=1e-3)
+
+
 # BAD INPUT
 def test_a_missing_cell_fails(tmp_path):
     cells = tmp_path / "cells.spice"

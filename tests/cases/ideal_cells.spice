@@ -1,9 +1,9 @@
 * Ideal stand-ins for hevel_preinv, hevel_maininv and hevel_calsw
 * Units of 10 fF, a lumped parasitic cpar on each floating gate, inverters
-* whose input equals their output at VDD/2 + shift, an SW1 of ron (100 kOhm)
+* whose input equals their output at VDD/2 + shift, an SW1 of ron (100 kOhm) on and roff off
 * and a coupling cinj from SW1 onto the floating gate. Logic levels are
 * smooth and every plate driver has 1 kOhm, so ngspice keeps its step.
-.param shift=0 cpar=10f cinj=0 gain=30 ron=100k
+.param shift=0 cpar=10f cinj=0 gain=30 ron=100k roff=1e16
 .func high(x, v) {0.5 * (1 + tanh(40 * (x / v - 0.5)))}
 
 .subckt hevel_preinv A B C1 C2 SW2 G5 FG OUT VDD VSS
@@ -45,7 +45,7 @@ By Y VSS V = V(VDD) * (1 - high(V(OUT), V(VDD)))
 
 .subckt hevel_calsw SW1 SW2 D1 D0 FG OUT G VDD VSS
 S1 FG OUT SW1 VSS sw1
-.model sw1 sw vt=0.5 vh=0 ron={ron} roff=1e16
+.model sw1 sw vt=0.5 vh=0 ron={ron} roff={roff}
 Cinj SW1 FG {cinj}
 Bg d_g VSS V = high(V(SW2), V(VDD)) * V(D1) + (1 - high(V(SW2), V(VDD))) * V(D0)
 Rg d_g G 1k
