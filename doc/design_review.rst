@@ -185,8 +185,13 @@ unless a unit test is named.
        the drift allowed until the next refresh, in each direction, and
        reports the slower result. Liberty delays of hevel_nvl are derated to
        match.
-     - ``benches/fmax`` and the hevel_nvl Liberty.
-     - Not built yet. Listed in signoff/pending.
+     - ``benches/fmax`` and the hevel_nvl Liberty. The stage delay against
+       overdrive is printed now by ``benches/overdrive.sp`` (rows
+       neuron_delay_fresh and neuron_delay_at_margin).
+     - Not built yet. Listed in signoff/pending. The case holds. In the CI
+       run of 2026-12-19 the pre-inverter's neuron inverter took 884 ps at
+       62 mV of overdrive and 1545 ps at 30 mV at ss (510 ps and 884 ps at
+       tt), 1.75 times longer at the margin.
    * - C2
      - With A and B driven from ideal sources at the CLK edge, the fmax
        testbench credits the clock buffer's delay to the data path and leaves

@@ -1,3 +1,4 @@
+import math
 from pathlib import Path
 
 import pytest
@@ -8,6 +9,7 @@ ROOT = Path(__file__).resolve().parent.parent
 IDEAL = ROOT / "tests/cases/ideal_cells.spice"
 WEIGHTED = ROOT / "benches/weighted_inverter.sp"
 CALSW = ROOT / "benches/calsw.sp"
+OVERDRIVE = ROOT / "benches/overdrive.sp"
 
 
 def weighted(**params):
@@ -77,6 +79,22 @@ def test_leakage_is_half_the_supply_over_the_off_resistance():
     figures = calsw(roff="1e12")
     assert figures["leak_pa"] == pytest.approx(0.6, rel=1e-3)
     assert figures["drift_mv_per_us"] == pytest.approx(0.6e-12 / 90e-15 * 1e-6 * 1e3, rel=1e-3)
+
+
+# OVERDRIVE BENCH
+def test_delay_counts_from_the_ramp_midpoint_to_half_supply():
+    # A step inverter (gain 1000) behind 100 kOhm into 5 fF: the gate crosses
+    # its trip point 0.1/(0.1 + overdrive) into the 50 ps ramp, 25 ps is
+    # taken off for the midpoint, and the RC adds 100k * 5f * ln 2 = 346.6 ps.
+    # The 5 ps time step leaves up to 2 ps of interpolation.
+    figures = benchrun.run(OVERDRIVE, IDEAL, {"vdd": 1.2, "gain": 1000, "rout": "100k"})
+    rc = 100e3 * 5e-15 * math.log(2) / 1e-12
+    fresh = 50 * 0.1 / 0.162 - 25 + rc
+    margin = 50 * 0.1 / 0.130 - 25 + rc
+    assert figures["trip_v"] == pytest.approx(0.6, abs=1e-3)
+    assert figures["delay_fresh_ps"] == pytest.approx(fresh, abs=2.5)
+    assert figures["delay_margin_ps"] == pytest.approx(margin, abs=2.5)
+    assert figures["delay_ratio"] == pytest.approx(margin / fresh, rel=0.01)
 
 
 # BAD INPUT

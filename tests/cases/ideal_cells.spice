@@ -1,9 +1,9 @@
 * Ideal stand-ins for hevel_preinv, hevel_maininv and hevel_calsw
 * Units of 10 fF, a lumped parasitic cpar on each floating gate, inverters
-* whose input equals their output at VDD/2 + shift, an SW1 of ron (100 kOhm) on and roff off
+* whose input equals their output at VDD/2 + shift behind rout, an SW1 of ron (100 kOhm) on and roff off
 * and a coupling cinj from SW1 onto the floating gate. Logic levels are
 * smooth and every plate driver has 1 kOhm, so ngspice keeps its step.
-.param shift=0 cpar=10f cinj=0 gain=30 ron=100k roff=1e16
+.param shift=0 cpar=10f cinj=0 gain=30 ron=100k roff=1e16 rout=10k
 .func high(x, v) {0.5 * (1 + tanh(40 * (x / v - 0.5)))}
 
 .subckt hevel_preinv A B C1 C2 SW2 G5 FG OUT VDD VSS
@@ -21,7 +21,8 @@ Ca FG p_a 10f
 Cb FG p_b 10f
 Cg5 FG G5 10f
 Cpar FG VSS {cpar}
-Bout OUT VSS V = max(0, min(V(VDD), 0.5*V(VDD) + shift - gain*(V(FG) - 0.5*V(VDD) - shift)))
+Bout d_out VSS V = max(0, min(V(VDD), 0.5*V(VDD) + shift - gain*(V(FG) - 0.5*V(VDD) - shift)))
+Rout d_out OUT {rout}
 .ends hevel_preinv
 
 .subckt hevel_maininv A B C2 C3 SW2 G3 FG OUT Y VDD VSS
