@@ -1,16 +1,16 @@
 # CI time
 
-CI must end within 60 minutes, and a later machine may have only two cores, so every stage is timed with two cores (`taskset -c 0,1`). The figures below come from one run on 2026-12-19: a fresh clone of commit 8089816, an empty HOME, `taskset -c 0,1 bash .ci/run` for the whole, then each stage again on its own with `taskset -c 0,1`.
+CI must end within 60 minutes, and a later machine may have only two cores, so every stage is timed with two cores (`taskset -c 0,1`). The figures below come from one run on 2026-12-19: a fresh clone of commit 26d1f56, an empty HOME, `taskset -c 0,1 bash .ci/run` for the whole, then each stage again on its own with `taskset -c 0,1`.
 
 | stage | budget | measured | command |
 |---|---|---|---|
 | Python environment | | 36 s | `make .venv/installed` |
-| layout and LEF of every cell | 5 min | 4 s | `make build-views` |
+| layout and LEF of every cell | 5 min | 3 s | `make build-views` |
 | extraction of every cell | (in the layout budget) | 2 s | the pex check of `signoff run` |
-| unit tests | | 16 s | `make unit` |
+| unit tests | | 15 s | `make unit` |
 | characterisation, tt and ss | 15 min | not built yet | |
 | routed block | 5 min | not built yet | |
-| `signoff run`, whole | 35 min | 52 s | `signoff run signoff/hevel.toml` |
-| whole CI | 60 min | 1 min 37 s | `bash .ci/run` |
+| `signoff run`, whole | 35 min | 63 s | `signoff run signoff/hevel.toml` |
+| whole CI | 60 min | 1 min 45 s | `bash .ci/run` |
 
-Inside the sign-off run the checks overlap. The longest were the benches (spec and logic, 51 s for two benches at two corners), abutment (47 s) and DRC (21 s for three cells). The stages that are not built yet stand in signoff/pending.
+Inside the sign-off run the checks overlap. The longest were the benches (spec and logic, 54 s for three benches at two corners), DRC (37 s for three cells) and abutment (28 s). The stages that are not built yet stand in signoff/pending.
