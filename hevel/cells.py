@@ -154,7 +154,7 @@ def weighted_inverter(name, order, nets, feedback, output_inverter=False):
     layout.tie_background(drawing, 0.0, width)
 
     stacks, sw2_points, x = drivers(drawing, order)
-    array = devices.mim_array(drawing, nets, "FG", island_y=template.HEIGHT / 2)
+    array = devices.mim_array(drawing, nets, island_y=template.HEIGHT / 2)
 
     # SW2 forcing
     m2_link(drawing, sw2_points, SW2_Y)
@@ -179,7 +179,7 @@ def weighted_inverter(name, order, nets, feedback, output_inverter=False):
         drawing.place(layout.flexcell(INV), x)
         input_x = x + pin_centre(INV, "i")[0]
         drawing.via(1, input_x, template.ABUT_OUT, lower=False, upper=False)
-        drawing.box("Metal2", input_x - 0.145, template.ABUT_OUT - half, drain_x, template.ABUT_OUT + half)
+        edge_wire(drawing, input_x, template.ABUT_OUT, drain_x)
         output_x, low, high = pin_centre(INV, "nq")
         strip = devices.strip_width() / 2
         drawing.pin("Y", "Metal1", x + output_x - strip, low, x + output_x + strip, high)

@@ -138,7 +138,7 @@ class Array:
     island_y: float
 
 
-def mim_array(drawing: Drawing, nets: list, floating_gate: str, island_y: float):
+def mim_array(drawing: Drawing, nets: list, island_y: float):
     """Units left to right, one net each; neighbours of one net share a Metal5 plate.
 
     Every top plate joins one TopMetal1 plate, the floating gate, which comes
