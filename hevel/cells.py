@@ -229,7 +229,6 @@ def calsw():
 
     # SW1
     sw1_gate = 0.70
-    sw1_x1 = sw1_gate - SW1_L / 2 - kit.rule("Cnt_f") - contact / 2
     sw1_x2 = sw1_gate + SW1_L / 2 + gap_far + contact / 2
     tg_reach = TG_L / 2 + tg_gap + contact / 2
     x0 = sw1_x2 + contact / 2 + kit.rule("Cnt_c") + kit.rule("Act_b") + kit.rule("Cnt_c") + contact / 2
