@@ -12,13 +12,13 @@ class BenchError(RuntimeError):
     pass
 
 
-def deck_with(deck: Path, cells: Path, params: dict, lines=()) -> str:
+def deck_with(deck: Path, cells: Path, params: dict) -> str:
     """A bench deck run outside sign-off: its title, the parameters, the cells, then its body."""
     text = Path(deck).read_text().splitlines()
     if not text or not text[0].strip():
         raise BenchError(f"{deck}: a deck must begin with its title line")
     header = [f".param {name}={value}" for name, value in params.items()]
-    return "\n".join([text[0], f".include {Path(cells).resolve()}", *header, *lines, *text[1:], ""])
+    return "\n".join([text[0], f".include {Path(cells).resolve()}", *header, *text[1:], ""])
 
 
 def parse(output: str) -> dict:
@@ -44,14 +44,14 @@ def parse(output: str) -> dict:
     return figures
 
 
-def run(deck: Path, cells: Path, params: dict, lines=()) -> dict:
+def run(deck: Path, cells: Path, params: dict) -> dict:
     """Run a bench deck in ngspice on given cells, one thread, in its own folder."""
     ngspice = shutil.which("ngspice")
     if ngspice is None:
         raise BenchError("ngspice is not on PATH")
     with tempfile.TemporaryDirectory(prefix="hevel-bench-") as folder:
         path = Path(folder) / "run.sp"
-        path.write_text(deck_with(deck, cells, params, lines))
+        path.write_text(deck_with(deck, cells, params))
         result = subprocess.run([ngspice, "-b", str(path)], cwd=folder, capture_output=True,
                                 text=True, env={"OMP_NUM_THREADS": "1", "PATH": "/usr/bin:/bin"})
         output = result.stdout + result.stderr

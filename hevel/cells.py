@@ -4,9 +4,6 @@ from .layout import Drawing
 
 INV = "inv_x1"
 NOR2 = "nor2_x1"
-INV_WIDTH = 1.44
-NOR2_WIDTH = 1.92
-GATE_WIDTHS = {INV: INV_WIDTH, NOR2: NOR2_WIDTH}
 
 # INPUT DRIVERS
 # (first gate, its input pin), (second gate, the pin the first one drives)
@@ -43,6 +40,12 @@ def pin_centre(gate: str, name: str):
     if name == "nq" and gate == NOR2:
         x1 = x2 - devices.strip_width()
     return (x1 + x2) / 2, y1, y2
+
+
+def gate_width(gate: str) -> float:
+    """Width of a flexcell gate, from its VSS rail, which spans the cell."""
+    x1, _, x2, _ = layout.flexcell_pins(gate)["vss"][0]
+    return round(x2 - x1, 3)
 
 
 def signal_bottom():
@@ -112,7 +115,7 @@ def drivers(drawing: Drawing, order, start=0.0):
         if kind not in DRIVER_GATES:
             raise ValueError(f"unknown driver kind {kind!r}")
         (first, input_pin), (second, link_pin) = DRIVER_GATES[kind]
-        second_x = x + GATE_WIDTHS[first]
+        second_x = x + gate_width(first)
         drawing.place(layout.flexcell(first), x)
         drawing.place(layout.flexcell(second), second_x)
         input_x = x + pin_centre(first, input_pin)[0]
@@ -124,7 +127,7 @@ def drivers(drawing: Drawing, order, start=0.0):
         drawing.pin(net, "Metal1", input_x - half, low, input_x + half, high)
         sw2_points.append(nor_x + pin_centre(NOR2, "i1")[0])
         stacks.append((plate, second_x + pin_centre(second, "nq")[0]))
-        x = second_x + GATE_WIDTHS[second]
+        x = second_x + gate_width(second)
     return stacks, sw2_points, x
 
 
@@ -237,7 +240,7 @@ def calsw():
     columns = [round(x0 + index * tg_reach, 4) for index in range(5)]
     tg_right = columns[4] + contact / 2 + kit.rule("Cnt_c")
     inv_x = template.snap(tg_right + kit.rule("Act_b"))
-    width = inv_x + INV_WIDTH
+    width = inv_x + gate_width(INV)
     drawing = Drawing("hevel_calsw", width)
     layout.tie_background(drawing, 0.0, width)
 

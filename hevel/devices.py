@@ -3,12 +3,9 @@ from dataclasses import dataclass
 from . import kit, template
 from .layout import Drawing
 
-# ROW BANDS
-# Device heights inside the template, as c4m-flexcell draws them on the same canvas.
-NMOS_BOTTOM = 0.89
-NMOS_TOP = 2.35
+# PMOS BAND
+# Lowest PMOS active edge, as c4m-flexcell draws it on the same canvas.
 PMOS_BOTTOM = 2.97
-PMOS_TOP = 4.42
 
 
 @dataclass
@@ -30,10 +27,6 @@ class Mos:
         return self.contacts[-1] + kit.rule("Cnt_a") / 2 + kit.rule("M1_c1")
 
 
-def contact_gap(extra: float = 0.0) -> float:
-    return kit.rule("Cnt_f") + extra
-
-
 def mos(drawing: Drawing, gate_x, length, width, bottom, gaps=None, below=None, poly_down=0.0, poly_up=0.0):
     """One transistor finger with a contact column on each side.
 
@@ -43,7 +36,7 @@ def mos(drawing: Drawing, gate_x, length, width, bottom, gaps=None, below=None, 
     runs the end cap past the active, plus poly_down and poly_up where a
     pad is reached.
     """
-    gaps = (contact_gap(), contact_gap()) if gaps is None else gaps
+    gaps = (kit.rule("Cnt_f"), kit.rule("Cnt_f")) if gaps is None else gaps
     contact, enclosure, space = kit.rule("Cnt_a"), kit.rule("Cnt_c"), kit.rule("Cnt_b")
     if width < contact + 2 * enclosure - 1e-9:
         raise ValueError(f"{drawing.name}: a {width} um wide transistor cannot hold a contact")
