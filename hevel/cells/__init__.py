@@ -1,0 +1,3 @@
+from . import nvl
+
+BUILDERS = {**nvl.BUILDERS}
