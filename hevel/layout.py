@@ -141,13 +141,17 @@ def flexcells():
     from c4m.flexcell import factory as flexcell
     from c4m.pdk.ihpsg13g2 import pdkmaster as kitmaster
 
+    from . import gates
+
     canvas = template.canvas()
     library = pdklibrary.RoutingGaugeLibrary(
         name="hevel_flexcell", tech=kitmaster.tech, routinggauge=canvas.routinggauge)
     factory = flexcell.StdCellFactory(
         lib=library, cktfab=kitmaster.cktfab, layoutfab=kitmaster.layoutfab, canvas=canvas)
+    factory.inv(drive=0)
     factory.inv(drive=1)
     factory.nor(drive=1)
+    factory.getcreate_cell(name="tinv_x0", cell_class=gates.ClockedInverter)
     for steps in range(1, 61):
         factory.fill(well_tie=True, width=steps)
     for cell in library.cells:
