@@ -1,3 +1,3 @@
-from . import nvl
+from . import nvl, registers
 
-BUILDERS = {**nvl.BUILDERS}
+BUILDERS = {**nvl.BUILDERS, **registers.BUILDERS}
