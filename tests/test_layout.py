@@ -2,6 +2,7 @@ import klayout.db as db
 import pytest
 
 from hevel import build, cells, devices, kit, layout, lef, template
+from hevel.cells import registers
 
 
 @pytest.fixture(scope="module")
@@ -110,3 +111,23 @@ def test_build_refuses_an_unknown_cell(tmp_path):
     with pytest.raises(SystemExit):
         build.main(["--gds", str(tmp_path), "--lef", str(tmp_path), "hevel_nokit"])
     assert not list(tmp_path.iterdir())
+
+
+# CONFIGURATION REGISTER
+def test_cfg3_has_a_pin_per_bit_and_one_clock(drawings):
+    drawing = drawings["hevel_cfg3"]
+    nets = {net for net, _, _ in drawing.pins}
+    assert nets == {"CCLK", "D0", "D1", "D2", "Q0", "Q1", "Q2", "VDD", "VSS"}
+    assert drawing.width == pytest.approx(2 * 1.44 + 3 * registers.bit_width())
+
+
+def test_clock_tracks_clear_the_storage_links():
+    tracks = sorted([*registers.LINK_TRACK.values(), *registers.CLOCK_TRACK.values()])
+    distinct = sorted(set(tracks))
+    pitch = min(b - a for a, b in zip(distinct, distinct[1:]))
+    assert pitch >= kit.rule("Mn_a") + kit.rule("Mn_b")
+
+
+def test_register_without_bits_fails():
+    with pytest.raises(ValueError, match="at least one bit"):
+        registers.config_register("hevel_cfg0", 0)
