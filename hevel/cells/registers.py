@@ -1,4 +1,4 @@
-from .. import devices, layout, template
+from .. import devices, layout
 from ..layout import Drawing
 from .common import gate_width, m2_link, pin_centre, rails
 

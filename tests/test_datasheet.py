@@ -1,0 +1,92 @@
+from pathlib import Path
+
+import pytest
+
+from hevel import datasheet, liberty
+
+ROOT = Path(__file__).resolve().parent.parent
+TINY = ROOT / "tests/cases/tiny.lib"
+
+
+@pytest.fixture(scope="module")
+def cell():
+    return liberty.read(TINY).child("cell", "tiny_reg2")
+
+
+def figures(cell):
+    return {label: value for label, value, _ in datasheet.cell_figures(cell)}
+
+
+# READER
+def test_reader_finds_groups_and_attributes(cell):
+    assert cell.number("area") == pytest.approx(20.5)
+    assert len(cell.children("ff")) == 2
+    timing = cell.child("pin", "Q0").children("timing")[0]
+    indexes, rows = timing.children("cell_rise")[0].table()
+    assert indexes == [[0.1, 0.3], [0.001, 0.011]]
+    assert rows == [[0.1, 0.2], [0.14, 0.24]]
+
+
+@pytest.mark.parametrize("text, message", [
+    ("library (x) { cell (a) { area : 1; }", "ends inside"),
+    ("cell (a) { area : 1; }", "starts with a library"),
+    ("library (x) { cell (a) { area : 1; } } }", "cannot read|unexpected"),
+    ('library (x) { cell (a) { pin (A) { timing () { cell_rise (t) { values ("1, x"); } } } } }', "bad number"),
+])
+def test_garbled_liberty_fails(text, message):
+    with pytest.raises(liberty.LibertyError, match=message):
+        group = liberty.parse(text)
+        group.child("cell", "a").child("pin", "A").children("timing")[0].children("cell_rise")[0].table()
+
+
+def test_missing_liberty_and_attribute_fail(tmp_path, cell):
+    with pytest.raises(liberty.LibertyError, match="no Liberty file"):
+        liberty.read(tmp_path / "nokit.lib")
+    with pytest.raises(liberty.LibertyError, match="no attribute"):
+        cell.number("cell_footprint")
+
+
+# FIGURES
+def test_delay_is_interpolated_at_the_datasheet_point(cell):
+    # 0.1 ns and 5 fF: 0.100 + (0.200 - 0.100) * 0.4 on the first row
+    assert figures(cell)["CK to Q0 delay, Q0 rise"] == pytest.approx(140.0)
+
+
+def test_point_outside_a_table_is_clamped(cell, monkeypatch):
+    monkeypatch.setattr(datasheet, "SLEW_NS", 0.02)
+    monkeypatch.setattr(datasheet, "LOAD_PF", 0.05)
+    assert figures(cell)["CK to Q0 delay, Q0 rise"] == pytest.approx(200.0)
+
+
+def test_constraint_uses_the_transition_on_both_axes(cell, monkeypatch):
+    monkeypatch.setattr(datasheet, "SLEW_NS", 0.2)
+    # halfway on both axes of 50, 70, 90, 110 ps
+    assert figures(cell)["D0 setup rising to CK, D0 rise"] == pytest.approx(80.0)
+
+
+def test_clock_energy_is_split_over_the_bits(cell):
+    # rise 10 fJ and fall 6 fJ a cycle over two bits; the group with a when is left out
+    assert figures(cell)["CK energy a cycle, each bit"] == pytest.approx(8.0)
+
+
+def test_units_are_femto_and_nano(cell):
+    values = figures(cell)
+    assert values["CK capacitance"] == pytest.approx(2.0)
+    assert values["leakage, mean of states"] == pytest.approx(1.5)
+
+
+# LEF
+def test_lef_without_size_fails(tmp_path):
+    path = tmp_path / "hevel_nokit.lef"
+    path.write_text("MACRO hevel_nokit\n  PIN A\n    DIRECTION INPUT ;\n  END A\nEND hevel_nokit\n")
+    with pytest.raises(datasheet.DatasheetError, match="no SIZE"):
+        datasheet.lef_view(path)
+    with pytest.raises(datasheet.DatasheetError, match="no LEF view"):
+        datasheet.lef_view(tmp_path / "missing.lef")
+
+
+def test_datasheet_of_a_cell_without_liberty(tmp_path):
+    text = datasheet.datasheet("hevel_cfg3", ROOT / "lef/hevel_cfg3.lef", {})
+    assert text.splitlines()[0] == datasheet.HEADER
+    assert "| CCLK | input | signal |" in text
+    assert "no Liberty view" in text
