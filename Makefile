@@ -2,7 +2,7 @@ PYTHON_BASE ?= python3
 VENV := .venv
 PYTHON := $(VENV)/bin/python
 CONFIG := signoff/hevel.toml
-CELLS := hevel_preinv hevel_maininv hevel_calsw
+CELLS := hevel_preinv hevel_maininv hevel_calsw hevel_tap hevel_fill_1 hevel_fill_2 hevel_fill_4
 
 .PHONY: all views build-views signoff test unit clean
 

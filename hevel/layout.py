@@ -26,6 +26,7 @@ class Drawing:
         self.width = width
         self.pins = []          # (net, layer, box in um)
         self.directions = {}    # LEF direction of a signal pin, INPUT where not named
+        self.lef_class = "CORE"
         self.box("prBoundary", 0, 0, width, template.HEIGHT)
 
     def index(self, name: str) -> int:

@@ -40,7 +40,7 @@ def layer_region(drawing: Drawing, name: str) -> "db.Region":
 def cell_lef(drawing: Drawing) -> str:
     lines = [HEADER, "VERSION 5.8 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', "",
              f"MACRO {drawing.name}",
-             "  CLASS CORE ;",
+             f"  CLASS {drawing.lef_class} ;",
              "  ORIGIN 0 0 ;",
              f"  FOREIGN {drawing.name} 0 0 ;",
              f"  SIZE {number(drawing.width)} BY {number(template.HEIGHT)} ;",
@@ -65,14 +65,16 @@ def cell_lef(drawing: Drawing) -> str:
             region.insert(db.Box(um(box[0]), um(box[1]), um(box[2]), um(box[3])))
         lines += ["    END", f"  END {net}"]
 
-    lines.append("  OBS")
+    obstructions = []
     for layer in OBSTRUCTED:
         region = layer_region(drawing, layer) - pin_regions.get(layer, db.Region())
         parts = boxes(region)
         if parts:
-            lines.append(f"    LAYER {layer} ;")
-            lines += [f"      {rect(box)}" for box in parts]
-    lines += ["  END", f"END {drawing.name}", "", "END LIBRARY", ""]
+            obstructions.append(f"    LAYER {layer} ;")
+            obstructions += [f"      {rect(box)}" for box in parts]
+    if obstructions:
+        lines += ["  OBS", *obstructions, "  END"]
+    lines += [f"END {drawing.name}", "", "END LIBRARY", ""]
     return "\n".join(lines)
 
 

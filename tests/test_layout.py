@@ -2,6 +2,7 @@ import klayout.db as db
 import pytest
 
 from hevel import build, cells, devices, kit, layout, lef, template
+from hevel.cells import ends
 
 
 @pytest.fixture(scope="module")
@@ -72,6 +73,126 @@ def test_unit_that_crowds_a_mirrored_row_fails(monkeypatch):
         devices.plate_margin()
 
 
+# ENDS
+ABOVE_METAL1 = ["Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5",
+                "TopVia1", "TopMetal1", "TopVia2", "TopMetal2"]
+
+
+def track_edge():
+    """Right edge of the last column track, with half a Metal2 space."""
+    tracks = {**template.BIT_LINES, **template.COLUMN_SIGNALS}
+    return max(tracks.values()) + template.TRACK_WIDTH / 2 + kit.rule("Mn_b") / 2
+
+
+def test_end_cells_have_their_widths_on_the_grid(drawings):
+    for name, steps in ends.STEPS.items():
+        width = drawings[name].width
+        assert width == pytest.approx(steps * template.GRID)
+        assert template.snap(width) == pytest.approx(width)
+    assert [drawings[f"hevel_fill_{steps}"].width for steps in (1, 2, 4)] == pytest.approx([0.48, 0.96, 1.92])
+
+
+def test_tap_least_width_holds_every_column_track():
+    assert ends.TAP_LEAST_STEPS * template.GRID >= track_edge()
+    assert (ends.TAP_LEAST_STEPS - 1) * template.GRID < track_edge()
+    assert ends.STEPS["hevel_tap"] >= ends.TAP_LEAST_STEPS
+
+
+def test_tap_draws_nothing_above_metal1(drawings):
+    drawing = drawings["hevel_tap"]
+    assert track_edge() <= drawing.width
+    for name in ABOVE_METAL1:
+        assert shapes(drawing, name) == [], name
+    assert "Metal2" not in lef.cell_lef(drawing)
+
+
+def test_tap_at_its_least_width_and_one_step_below():
+    assert ends.tap(ends.TAP_LEAST_STEPS).width == pytest.approx(4.32)
+    with pytest.raises(ValueError, match="below the least width of 9 steps"):
+        ends.tap(ends.TAP_LEAST_STEPS - 1)
+
+
+@pytest.mark.parametrize("steps, message", [
+    (None, "no width given"), (9.0, "not a whole number"), ("9", "not a whole number"),
+    (True, "not a whole number"), (0, "below the least width"), (-9, "below the least width"),
+])
+def test_tap_refuses_a_missing_or_bad_width(steps, message):
+    with pytest.raises(ValueError, match=message):
+        ends.tap(steps)
+
+
+@pytest.mark.parametrize("steps, message", [
+    (None, "no width given"), (1.5, "not a whole number"), (0, "below the least width"),
+    (3, "no fill cell of 3 grid steps; the library has 1, 2, 4"),
+])
+def test_fill_refuses_a_missing_or_bad_width(steps, message):
+    with pytest.raises(ValueError, match=message):
+        ends.fill(steps)
+
+
+def test_tap_keeps_its_layers_inside_both_sides(drawings):
+    drawing = drawings["hevel_tap"]
+    right = layout.um(drawing.width)
+    inset = layout.um(ends.closed_inset())
+    for name in ("NWell", "pSD", "Activ", "Cont"):
+        for box in shapes(drawing, name):
+            assert box.left >= 0 and box.right <= right, name
+    for box in shapes(drawing, "Activ"):
+        assert box.left >= inset and box.right <= right - inset
+    assert inset >= layout.um(kit.rule("NW_e"))
+
+
+def test_ties_under_both_rails(drawings):
+    rail = layout.um(template.RAIL_WIDTH)
+    top = layout.um(template.HEIGHT)
+    for name in ends.STEPS:
+        contacts = shapes(drawings[name], "Cont")
+        assert any(box.top <= rail for box in contacts), name
+        assert any(box.bottom >= top - rail for box in contacts), name
+
+
+def test_fills_draw_rails_and_ties_only(drawings):
+    allowed = {"prBoundary.drawing", "Metal1.drawing", "Metal1.pin", "Activ.drawing", "Cont.drawing",
+               "pSD.drawing", "NWell.drawing"}
+    names = {value: key for key, value in kit.layers().items()}
+    rail = layout.um(template.RAIL_WIDTH)
+    top = layout.um(template.HEIGHT)
+    for steps in (1, 2, 4):
+        drawing = drawings[f"hevel_fill_{steps}"]
+        used = set()
+        for index in drawing.layout.layer_indexes():
+            if not drawing.cell.shapes(index).is_empty():
+                info = drawing.layout.get_info(index)
+                used.add(names[(info.layer, info.datatype)])
+        assert used <= allowed
+        for box in shapes(drawing, "Metal1"):
+            assert box.top <= rail or box.bottom >= top - rail
+        assert {net for net, _, _ in drawing.pins} == {"VDD", "VSS"}
+
+
+def test_one_step_fill_meets_every_neighbour_tie(drawings):
+    drawing = drawings["hevel_fill_1"]
+    rows = ends.tie_rows()
+    reach = ends.closed_inset()
+    assert reach >= rows.inset
+    for box in shapes(drawing, "Activ"):
+        assert box.left == layout.um(-reach)
+        assert box.right == layout.um(drawing.width + reach)
+    for box in shapes(drawing, "Cont"):
+        assert box.left >= 0 and box.right <= layout.um(drawing.width)
+
+
+def test_changed_canvas_ties_fail(monkeypatch):
+    bare = layout.Drawing("hevel_notie", 0.96)
+    ends.tie_rows.cache_clear()
+    monkeypatch.setattr(layout, "flexcell", lambda name: bare.cell)
+    try:
+        with pytest.raises(ValueError, match="no longer has two tie actives"):
+            ends.tie_rows()
+    finally:
+        ends.tie_rows.cache_clear()
+
+
 # LEF
 def test_lef_names_every_pin_and_covers_the_top_metal(drawings):
     for drawing in drawings.values():
@@ -80,6 +201,8 @@ def test_lef_names_every_pin_and_covers_the_top_metal(drawings):
         for net, _, _ in drawing.pins:
             assert f"PIN {net}\n" in text
     assert "LAYER TopMetal1 ;" in lef.cell_lef(drawings["hevel_preinv"])
+    assert "CLASS CORE WELLTAP ;" in lef.cell_lef(drawings["hevel_tap"])
+    assert "CLASS CORE SPACER ;" in lef.cell_lef(drawings["hevel_fill_2"])
 
 
 def test_obstructions_refuse_a_slanted_shape():

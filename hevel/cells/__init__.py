@@ -1,3 +1,3 @@
-from . import nvl
+from . import ends, nvl
 
-BUILDERS = {**nvl.BUILDERS}
+BUILDERS = {**nvl.BUILDERS, **ends.BUILDERS}

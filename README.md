@@ -11,8 +11,12 @@ The NVL core is two capacitive-input inverters. The pre-inverter's floating gate
 | hevel_preinv | four input drivers gated by SW2, MIM array 1:2:1:1:1 of 10 fF units, neuron inverter | 20.64 |
 | hevel_maininv | four input drivers gated by SW2, MIM array 1:1:3:1:1, neuron inverter, output inverter | 23.52 |
 | hevel_calsw | SW1 NMOS switch from FG to OUT, SW2 selector onto the feedback gate, local SW2 complement | 5.76 |
+| hevel_tap | slice-end tap: substrate and NWell ties under the rails, NWell, pSD and active closed at both sides, nothing above Metal1 | 4.32 |
+| hevel_fill_1, _2, _4 | fill: rails and ties | 0.48, 0.96, 1.92 |
 
 Every cell is one row of 5.31 um on a 0.48 um grid, with 1.12 um Metal1 rails. FG, OUT and the feedback gate leave a weighted inverter only as Metal2 abutment pins on its right edge, where hevel_calsw is placed against it. The coupling capacitors are cap_cmim between Metal5 and the MIM top plate, and all top plates join on one TopMetal1 plate, the floating gate.
+
+hevel_tap is closed at both sides, so it can stand at either end of a row in any flip, as OpenROAD's endcap placement needs (MY or R180 at the right end). It draws nothing above Metal1, so the column's Metal2 tracks (centres 0.72 to 4.08 um) run over a slice's left end tap, and its least width of 4.32 um follows from them. Sign-off places every row cell between two taps for DRC. A one-step fill has no room for a contacted tie of its own, so hevel_fill_1 runs its ties 0.24 um past both sides, where they merge with the ties of its neighbours.
 
 ## Commands
 
