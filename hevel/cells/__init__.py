@@ -1,3 +1,3 @@
-from . import nvl, registers
+from . import ends, nvl, registers
 
-BUILDERS = {**nvl.BUILDERS, **registers.BUILDERS}
+BUILDERS = {**nvl.BUILDERS, **registers.BUILDERS, **ends.BUILDERS}
