@@ -47,8 +47,8 @@ class ClockedInverter(columns.ActiveColumnsCell):
 
         # pins
         data_pin = self.m1pin(name="i_pin", elements=data_pad)
-        clock_pin = self.m1pin(name="ck_pin", elements=clock_pad, left=data_pin)
-        clock_n_pin = self.m1pin(name="ckn_pin", elements=clock_n_pad, left=clock_pin)
+        clock_pin = self.m1pin(name="ck_pin", elements=clock_pad, left=data_pin, top=output_psd)
+        clock_n_pin = self.m1pin(name="ckn_pin", elements=clock_n_pad, left=clock_pin, bottom=output_nsd)
         output_pin = self.m1pin(name="nq_pin", elements=(output_nsd, output_psd), left=clock_n_pin)
 
         return self.constraints(

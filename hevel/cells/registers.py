@@ -9,9 +9,9 @@ OUTPUT_INVERTER = "inv_x1"
 
 # METAL2 TRACKS
 LINK_LOW = 1.60         # master and slave storage nodes
-LINK_HIGH = 2.08        # inverted storage nodes
-CLOCK_Y = 3.04          # CK, high while CCLK is high
-CLOCK_N_Y = 3.52        # CKN
+CLOCK_Y = 2.08          # CK, high while CCLK is high
+LINK_HIGH = 2.56        # inverted storage nodes
+CLOCK_N_Y = 3.04        # CKN
 
 # ONE BIT
 # Gate, then what its pins connect to. The clocked inverter's ck pin is its
