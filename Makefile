@@ -3,8 +3,10 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 CONFIG := signoff/hevel.toml
 CELLS := hevel_preinv hevel_maininv hevel_calsw
+LIB_CELLS := hevel_cfg3
+LIB_JOBS ?= 2
 
-.PHONY: all views build-views signoff test unit clean
+.PHONY: all views build-views lib verilog signoff test unit clean
 
 all: views signoff
 
@@ -14,18 +16,29 @@ $(VENV)/installed: pyproject.toml
 	$(PYTHON) -m pip install --quiet -e '.[test]'
 	touch $@
 
-# GDS and LEF into build/, then the committed LEF refreshed from them
-views: build-views
+# GDS, LEF and Liberty into build/, then the committed views refreshed from them
+views: build-views lib
 	cp build/lef/*.lef lef/
+	mkdir -p lib
+	cp build/lib/*.lib lib/
 
 build-views: $(VENV)/installed
 	$(PYTHON) -m hevel.build --gds build/gds --lef build/lef $(CELLS)
 
+# extracted netlists of the cells with Liberty, then tt and ss
+lib: build-views
+	signoff extract $(CONFIG) $(LIB_CELLS)
+	$(PYTHON) -m hevel.characterise --out build/lib --lef "build/lef/{cell}.lef" --jobs $(LIB_JOBS) $(LIB_CELLS)
+
+# Verilog models from the committed Liberty, so that they follow lib/ only
+verilog: $(VENV)/installed
+	$(PYTHON) -m hevel.characterise.verilog --out cells $(LIB_CELLS)
+
 signoff:
 	signoff run $(CONFIG)
 
-# CI leaves lef/ alone, so the rebuilt check compares it with build/lef
-test: $(VENV)/installed build-views unit signoff
+# CI leaves lef/ and lib/ alone, so the rebuilt check compares them with build/
+test: $(VENV)/installed build-views lib unit signoff
 
 unit: $(VENV)/installed
 	$(PYTHON) -m pytest -q tests

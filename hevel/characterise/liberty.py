@@ -1,0 +1,324 @@
+import re
+from pathlib import Path
+
+from . import template
+from .runs import worst
+from .waves import MeasureError
+
+GENERATOR = "python -m hevel.characterise"
+
+
+def number(value: float) -> str:
+    text = f"{value:.6g}"
+    return "0" if text == "-0" else text
+
+
+def row(values) -> str:
+    return '"' + ", ".join(number(value) for value in values) + '"'
+
+
+def time(seconds_in_ns: float) -> float:
+    return seconds_in_ns * 1e-9 / template.TIME_UNIT
+
+
+# TEMPLATES
+def templates() -> list:
+    transitions = row(template.TRANSITIONS)
+    loads = row(template.LOADS)
+    constraint = row(template.CONSTRAINT_TRANSITIONS)
+    pulse = row(template.PULSE_TRANSITIONS)
+    return [
+        "  lu_table_template (delay_template) {",
+        "    variable_1 : input_net_transition;",
+        "    variable_2 : total_output_net_capacitance;",
+        f"    index_1 ({transitions});",
+        f"    index_2 ({loads});",
+        "  }",
+        "  lu_table_template (constraint_template) {",
+        "    variable_1 : constrained_pin_transition;",
+        "    variable_2 : related_pin_transition;",
+        f"    index_1 ({constraint});",
+        f"    index_2 ({constraint});",
+        "  }",
+        "  lu_table_template (pulse_template) {",
+        "    variable_1 : constrained_pin_transition;",
+        f"    index_1 ({pulse});",
+        "  }",
+        "  power_lut_template (energy_template) {",
+        "    variable_1 : input_transition_time;",
+        "    variable_2 : total_output_net_capacitance;",
+        f"    index_1 ({transitions});",
+        f"    index_2 ({loads});",
+        "  }",
+        "  power_lut_template (passive_template) {",
+        "    variable_1 : input_transition_time;",
+        f"    index_1 ({transitions});",
+        "  }",
+    ]
+
+
+def table2(name, kind, values, indent):
+    pad = " " * indent
+    lines = [f"{pad}{name} ({kind}) {{", f"{pad}  values ( \\"]
+    rows = [row(line) for line in values]
+    lines += [f"{pad}    {text}, \\" for text in rows[:-1]] + [f"{pad}    {rows[-1]} \\"]
+    lines += [f"{pad}  );", f"{pad}}}"]
+    return lines
+
+
+def table1(name, kind, values, indent):
+    pad = " " * indent
+    return [f"{pad}{name} ({kind}) {{", f"{pad}  values ({row(values)});", f"{pad}}}"]
+
+
+# FIGURES FROM THE RUNS
+def grid(points, pick):
+    return [[pick(points[(i, j)]) for j in range(len(template.LOADS))] for i in range(len(template.TRANSITIONS))]
+
+
+def arc_value(point, output, sense, figure):
+    """The slowest side state's figure (or the largest energy)."""
+    entries = {key[2]: value[figure] for key, value in point["arcs"].items() if key[0] == output and key[1] == sense}
+    if not entries:
+        raise MeasureError(f"no {sense} arc to {output} was measured")
+    return worst(entries)[1]
+
+
+def data_value(point, pin, clock_level, sense, figure):
+    key = (pin, clock_level, sense)
+    if key not in point["data"]:
+        raise MeasureError(f"no {sense} of {pin} with the clock at {clock_level} was measured")
+    values = point["data"][key][figure]
+    return worst(dict(enumerate(values)))[1]
+
+
+def capacitance(points, getter):
+    """The largest over every transition, at the smallest load, in pF."""
+    values = {i: getter(points[(i, 0)]) for i in range(len(template.TRANSITIONS))}
+    return worst(values)[1] / template.CAPACITANCE_UNIT
+
+
+def when(state, pins):
+    return "&".join(pin if state[pin] else f"!{pin}" for pin in pins)
+
+
+# CELL
+def cell_lines(cell, results, area) -> list:
+    points = results["table"]
+    energy = 1 / template.ENERGY_UNIT
+    lines = [f"  cell ({cell.name}) {{"]
+    if area is not None:
+        lines.append(f"    area : {number(area)};")
+
+    # leakage
+    pins = list(cell.inputs) + list(cell.outputs)
+    leakage = [(state, power / template.LEAKAGE_UNIT) for state, power in results["leakage"]]
+    mean = sum(value for _, value in leakage) / len(leakage)
+    lines.append(f"    cell_leakage_power : {number(mean)};")
+    for state, value in leakage:
+        lines += ["    leakage_power () {", f"      value : {number(value)};",
+                  f'      when : "{when(state, pins)}";', "    }"]
+
+    # clock pin
+    clock_rise = capacitance(points, lambda point: point["clock_capacitance"]["rise"])
+    clock_fall = capacitance(points, lambda point: point["clock_capacitance"]["fall"])
+    lines += [f"    pin ({cell.clock}) {{", "      direction : input;", "      clock : true;",
+              f"      capacitance : {number(max(clock_rise, clock_fall))};",
+              f"      rise_capacitance : {number(clock_rise)};", f"      fall_capacitance : {number(clock_fall)};",
+              f"      max_transition : {number(template.MAX_TRANSITION)};",
+              "      timing () {", f'        related_pin : "{cell.clock}";', "        timing_type : min_pulse_width;"]
+    high = [time(results["pulse"][("high", i)]) for i in range(len(template.PULSE_TRANSITIONS))]
+    low = [time(results["pulse"][("low", i)]) for i in range(len(template.PULSE_TRANSITIONS))]
+    lines += table1("rise_constraint", "pulse_template", high, 8)
+    lines += table1("fall_constraint", "pulse_template", low, 8)
+    lines += ["      }", "      internal_power () {"]
+    lines += table1("rise_power", "passive_template",
+                    [points[(i, 0)]["clock_energy"]["rise"] * energy for i in range(len(template.TRANSITIONS))], 8)
+    lines += table1("fall_power", "passive_template",
+                    [points[(i, 0)]["clock_energy"]["fall"] * energy for i in range(len(template.TRANSITIONS))], 8)
+    lines += ["      }", "    }"]
+
+    # data pins
+    for register in cell.registers:
+        pin = register.data
+        rise = capacitance(points, lambda point: max(data_value(point, pin, level, "rise", "capacitance")
+                                                     for level in (0, 1)))
+        fall = capacitance(points, lambda point: max(data_value(point, pin, level, "fall", "capacitance")
+                                                     for level in (0, 1)))
+        lines += [f"    pin ({pin}) {{", "      direction : input;", '      nextstate_type : "data";',
+                  f"      capacitance : {number(max(rise, fall))};", f"      rise_capacitance : {number(rise)};",
+                  f"      fall_capacitance : {number(fall)};", f"      max_transition : {number(template.MAX_TRANSITION)};"]
+        for kind in ("setup", "hold"):
+            lines += ["      timing () {", f'        related_pin : "{cell.clock}";',
+                      f"        timing_type : {kind}_rising;"]
+            for sense in ("rise", "fall"):
+                values = [[time(results[kind][(sense, pin, i, j)]) for j in range(len(template.CONSTRAINT_TRANSITIONS))]
+                          for i in range(len(template.CONSTRAINT_TRANSITIONS))]
+                lines += table2(f"{sense}_constraint", "constraint_template", values, 8)
+            lines.append("      }")
+        for clock_level in (1, 0):
+            condition = cell.clock if clock_level else f"!{cell.clock}"
+            lines += ["      internal_power () {", f'        when : "{condition}";']
+            for sense in ("rise", "fall"):
+                values = [data_value(points[(i, 0)], pin, clock_level, sense, "energy") * energy
+                          for i in range(len(template.TRANSITIONS))]
+                lines += table1(f"{sense}_power", "passive_template", values, 8)
+            lines.append("      }")
+        lines.append("    }")
+
+    # outputs
+    for register in cell.registers:
+        output = register.output
+        lines += [f"    pin ({output}) {{", "      direction : output;", f'      function : "{register.state}";',
+                  f"      max_capacitance : {number(template.MAX_CAPACITANCE)};",
+                  "      timing () {", f'        related_pin : "{cell.clock}";', "        timing_type : rising_edge;",
+                  "        timing_sense : non_unate;"]
+        for name, sense, figure in (("cell_rise", "rise", "delay"), ("rise_transition", "rise", "slew"),
+                                    ("cell_fall", "fall", "delay"), ("fall_transition", "fall", "slew")):
+            values = grid(points, lambda point: time(arc_value(point, output, sense, figure)))
+            lines += table2(name, "delay_template", values, 8)
+        lines += ["      }", "      internal_power () {", f'        related_pin : "{cell.clock}";']
+        for sense in ("rise", "fall"):
+            values = grid(points, lambda point: arc_value(point, output, sense, "energy") * energy)
+            lines += table2(f"{sense}_power", "energy_template", values, 8)
+        lines += ["      }", "    }"]
+
+    for register in cell.registers:
+        lines += [f"    ff ({register.state}, {register.state}N) {{", f'      clocked_on : "{cell.clock}";',
+                  f'      next_state : "{register.data}";', "    }"]
+    lines.append("  }")
+    return lines
+
+
+# LIBRARY
+def library(corner, cells_results, areas) -> str:
+    """cells_results: [(cell, results)]; areas: cell name to um2 or None."""
+    name = corner.library
+    lines = [f"/* {name}: written by {GENERATOR}; do not edit */", f"library ({name}) {{",
+             "  delay_model : table_lookup;", "  capacitive_load_unit (1, pf);", '  current_unit : "1uA";',
+             '  leakage_power_unit : "1pW";', '  pulling_resistance_unit : "1kohm";', '  time_unit : "1ns";',
+             '  voltage_unit : "1V";',
+             f"  input_threshold_pct_rise : {number(template.INPUT_THRESHOLD * 100)};",
+             f"  input_threshold_pct_fall : {number(template.INPUT_THRESHOLD * 100)};",
+             f"  output_threshold_pct_rise : {number(template.OUTPUT_THRESHOLD * 100)};",
+             f"  output_threshold_pct_fall : {number(template.OUTPUT_THRESHOLD * 100)};",
+             f"  slew_lower_threshold_pct_rise : {number(template.SLEW_LOWER * 100)};",
+             f"  slew_lower_threshold_pct_fall : {number(template.SLEW_LOWER * 100)};",
+             f"  slew_upper_threshold_pct_rise : {number(template.SLEW_UPPER * 100)};",
+             f"  slew_upper_threshold_pct_fall : {number(template.SLEW_UPPER * 100)};",
+             f"  slew_derate_from_library : {number(template.SLEW_DERATE)};",
+             "  nom_process : 1;", f"  nom_temperature : {number(corner.temp)};",
+             f"  nom_voltage : {number(corner.vdd)};",
+             f"  operating_conditions ({name}) {{", "    process : 1;", f"    temperature : {number(corner.temp)};",
+             f"    voltage : {number(corner.vdd)};", "  }", f"  default_operating_conditions : {name};"]
+    lines += templates()
+    for cell, results in cells_results:
+        lines += cell_lines(cell, results, areas.get(cell.name))
+    lines.append("}")
+    return "\n".join(lines) + "\n"
+
+
+# READER
+class LibertyError(ValueError):
+    pass
+
+
+TOKEN = re.compile(r'\s*(?:/\*.*?\*/|"(?:[^"\\]|\\.)*"|\\\n|[{}();:,]|[^\s{}();:,"]+)', re.S)
+
+
+def tokens(text):
+    position = 0
+    for match in TOKEN.finditer(text):
+        if match.start() != position and text[position:match.start()].strip():
+            raise LibertyError(f"cannot read the Liberty text near {text[position:position + 40]!r}")
+        position = match.end()
+        token = match.group(0).strip()
+        if not token or token.startswith("/*") or token == "\\":
+            continue
+        yield token
+    if text[position:].strip():
+        raise LibertyError(f"cannot read the Liberty text near {text[position:position + 40]!r}")
+
+
+class Group:
+    def __init__(self, kind, arguments):
+        self.kind = kind
+        self.arguments = arguments
+        self.attributes = {}
+        self.groups = []
+
+    def find(self, kind, argument=None):
+        return [group for group in self.groups
+                if group.kind == kind and (argument is None or argument in group.arguments)]
+
+
+def parse(text: str) -> Group:
+    stream = list(tokens(text))
+    position = 0
+
+    def expect(value):
+        nonlocal position
+        if position >= len(stream) or stream[position] != value:
+            found = stream[position] if position < len(stream) else "the end"
+            raise LibertyError(f"expected {value!r} in the Liberty text, found {found!r}")
+        position += 1
+
+    def arguments():
+        nonlocal position
+        expect("(")
+        found = []
+        while stream[position] != ")":
+            if stream[position] != ",":
+                found.append(stream[position].strip('"'))
+            position += 1
+        position += 1
+        return found
+
+    def body(group):
+        nonlocal position
+        while position < len(stream) and stream[position] != "}":
+            name = stream[position]
+            position += 1
+            if stream[position] == ":":
+                position += 1
+                group.attributes[name] = stream[position].strip('"')
+                position += 1
+                if position < len(stream) and stream[position] == ";":
+                    position += 1
+            elif stream[position] == "(":
+                found = arguments()
+                if position < len(stream) and stream[position] == "{":
+                    position += 1
+                    child = Group(name, found)
+                    body(child)
+                    expect("}")
+                    group.groups.append(child)
+                else:
+                    group.attributes[name] = found
+                    if position < len(stream) and stream[position] == ";":
+                        position += 1
+            else:
+                raise LibertyError(f"unexpected {stream[position]!r} after {name!r} in the Liberty text")
+
+    if not stream or stream[0] != "library":
+        raise LibertyError("the text does not begin with a library group")
+    position = 1
+    top = Group("library", arguments())
+    expect("{")
+    body(top)
+    expect("}")
+    return top
+
+
+def values(group) -> list:
+    """A table's values as rows of floats."""
+    if "values" not in group.attributes:
+        raise LibertyError(f"{group.kind} has no values")
+    return [[float(item) for item in text.split(",")] for text in group.attributes["values"]]
+
+
+def read(path: Path) -> Group:
+    path = Path(path)
+    if not path.is_file():
+        raise LibertyError(f"{path}: no Liberty file")
+    return parse(path.read_text())

@@ -1,0 +1,416 @@
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import search, spice, template
+from .waves import MeasureError, Timeline, clean, ramp, transition
+
+KINDS = ("table", "setup", "hold", "pulse", "leakage")
+
+
+@dataclass(frozen=True)
+class Job:
+    kind: str
+    cell: str
+    corner: str
+    netlist: str
+    folder: str
+
+    @property
+    def label(self):
+        return f"{self.cell} {self.kind} at {self.corner}"
+
+
+# RUN COUNT
+def planned_runs(kind: str) -> int:
+    """Transient analyses that one job makes, known before it starts."""
+    search_runs = 2 + template.SEARCH_STEPS
+    if kind == "table":
+        return len(template.TRANSITIONS) * len(template.LOADS)
+    if kind in ("setup", "hold"):
+        return len(template.CONSTRAINT_TRANSITIONS) ** 2 * search_runs
+    if kind == "pulse":
+        return len(template.PULSE_TRANSITIONS) * search_runs
+    if kind == "leakage":
+        return 1
+    raise ValueError(f"no job kind {kind!r}")
+
+
+def planned_total() -> int:
+    """Transient analyses for one cell at one corner."""
+    return sum(planned_runs(kind) for kind in KINDS)
+
+
+class BudgetError(RuntimeError):
+    pass
+
+
+def check_budget(cells_count: int = 1):
+    planned = planned_total()
+    if planned > template.RUN_BUDGET:
+        raise BudgetError(f"{planned} transient runs per cell and corner exceed the budget of {template.RUN_BUDGET}")
+    return planned * cells_count
+
+
+def worst(values: dict):
+    """The key and value of the largest entry; ties go to the first key in sorted order."""
+    if not values:
+        raise MeasureError("nothing to choose the worst from")
+    key = max(sorted(values), key=lambda name: values[name])
+    return key, values[key]
+
+
+# HELPERS
+def settle_clock(load):
+    return template.SETTLE + template.SETTLE_PER_PF * load
+
+
+def supply_power(trace, cell, vdd):
+    """Power from the supplies (W) at every point, as a new column."""
+    total = [0.0] * len(trace.time)
+    for port, level in cell.supplies.items():
+        if level != "vdd":
+            continue
+        current = trace.column(f"i(v{port.lower()})")
+        total = [power - vdd * value for power, value in zip(total, current)]
+    trace.columns["supply"] = total
+    return total
+
+
+def all_power(trace, cell, vdd):
+    total = list(supply_power(trace, cell, vdd))
+    for pin in cell.inputs:
+        voltage = trace.column(f"v({pin.lower()})")
+        current = trace.column(f"i(v{pin.lower()})")
+        total = [power - v * i for power, v, i in zip(total, voltage, current)]
+    trace.columns["all"] = total
+    return total
+
+
+def energy(trace, start, end):
+    """Supply energy (J) over the window beyond the leakage at its start."""
+    leakage = trace.at("supply", start)
+    return (trace.integral("supply", start, end) - leakage * (end - start)) * 1e-9
+
+
+def charge_capacitance(trace, pin, vdd, start, end):
+    """Charge into the pin over the window divided by the swing (F)."""
+    charge = -trace.integral(f"i(v{pin.lower()})", start, end) * 1e-9
+    return abs(charge) / vdd
+
+
+def session(job, cell, corner, title):
+    spice.check_netlist(job.netlist, cell)
+    return spice.Session(Path(job.folder), spice.deck(cell, corner, job.netlist, title), spice.vectors(cell))
+
+
+def loads(cell, load):
+    return {pin: load for pin in cell.outputs}
+
+
+# DELAY, SLEW, ENERGY AND CAPACITANCE
+def table_schedule(cell, transition_time, load):
+    """The registers' data pins move together, under each side state in turn."""
+    full = ramp(transition_time)
+    data_pins = [register.data for register in cell.registers]
+    start = {**cell.side_states[0], **{pin: 0 for pin in data_pins}}
+    timeline = Timeline(cell.inputs, cell.clock, start, full, full, template.SETTLE, settle_clock(load))
+    marks = {"arcs": [], "data_low": [], "data_high": []}
+    timeline.edge(1)
+    timeline.edge(0)
+    for index, side in enumerate(cell.side_states):
+        if index:
+            timeline.data(side)
+            timeline.edge(1)
+            timeline.edge(0)
+        base = timeline.level(data_pins[0])
+        for level in (1 - base, base):
+            data = timeline.data({pin: level for pin in data_pins})
+            rise = timeline.edge(1)
+            timeline.edge(0)
+            marks["arcs"].append((index, level, rise))
+            marks["data_low"].append((data_pins, level, data))
+    marks["quiet"] = (timeline.edge(1), timeline.edge(0))
+    timeline.edge(1)
+    for pin in data_pins:
+        level = timeline.level(pin)
+        marks["data_high"].append(([pin], 1 - level, timeline.data({pin: 1 - level})))
+        marks["data_high"].append(([pin], level, timeline.data({pin: level})))
+    timeline.edge(0)
+    return timeline, marks
+
+
+def table_point(session_, cell, corner, i, j):
+    transition_time, load = template.TRANSITIONS[i], template.LOADS[j]
+    timeline, marks = table_schedule(cell, transition_time, load)
+    trace = session_.tran(timeline.waves, loads(cell, load), corner.vdd, timeline.time, ramp(transition_time),
+                          f"table_{i}_{j}")
+    supply_power(trace, cell, corner.vdd)
+    vdd = corner.vdd
+
+    # clock alone
+    rise, fall = marks["quiet"]
+    for pin in cell.outputs:
+        moved = trace.crossings(f"v({pin.lower()})", template.OUTPUT_THRESHOLD * vdd, rise.start, fall.end)
+        if moved:
+            raise MeasureError(f"{cell.name}: {pin} moved while only the clock toggled")
+    point = {
+        "clock_energy": {"rise": energy(trace, rise.start, rise.end), "fall": energy(trace, fall.start, fall.end)},
+        "clock_capacitance": {"rise": charge_capacitance(trace, cell.clock, vdd, rise.start, rise.end),
+                              "fall": charge_capacitance(trace, cell.clock, vdd, fall.start, fall.end)},
+        "arcs": {}, "data": {},
+    }
+
+    # clock to outputs, every register at once, each side state
+    count = len(cell.registers)
+    for side, level, edge in marks["arcs"]:
+        direction = 1 if level else -1
+        sense = "rise" if level else "fall"
+        spent = energy(trace, edge.start, edge.end) - point["clock_energy"]["rise"]
+        if level:
+            spent -= count * load * 1e-12 * vdd ** 2
+        for register in cell.registers:
+            moved = transition(trace, f"v({register.output.lower()})", vdd, edge.clock, edge.clock, edge.end,
+                               direction)
+            point["arcs"][(register.output, sense, side)] = {"delay": moved.delay, "slew": moved.slew,
+                                                             "energy": spent / count}
+
+    # data pins with the clock low and high
+    for group, clock_level in (("data_low", 0), ("data_high", 1)):
+        for pins, level, step in marks[group]:
+            sense = "rise" if level else "fall"
+            spent = energy(trace, step.start, step.end) / len(pins)
+            for pin in pins:
+                entry = point["data"].setdefault((pin, clock_level, sense), {"energy": [], "capacitance": []})
+                entry["energy"].append(spent)
+                entry["capacitance"].append(charge_capacitance(trace, pin, vdd, step.start, step.end))
+    return point
+
+
+def table_job(job, cell, corner):
+    points = {}
+    with session(job, cell, corner, f"{cell.name} delay and energy") as simulator:
+        for i in range(len(template.TRANSITIONS)):
+            for j in range(len(template.LOADS)):
+                points[(i, j)] = table_point(simulator, cell, corner, i, j)
+    return points
+
+
+# SETUP AND HOLD
+def constraint_schedule(cell, kind, values, data_transition, clock_transition):
+    """Rising then falling data under test, each bit at its own offset, from a known state."""
+    load = template.CONSTRAINT_LOAD
+    data_pins = [register.data for register in cell.registers]
+    first = 0 if kind == "setup" else 1
+    timeline = Timeline(cell.inputs, cell.clock, {pin: first for pin in data_pins}, ramp(clock_transition),
+                        ramp(data_transition), template.SETTLE, settle_clock(load))
+    timeline.edge(1)
+    timeline.edge(0)
+    tests = {}
+    for sense in ("rise", "fall"):
+        level = 1 if sense == "rise" else 0
+        # the first edge pair left the state that the rising test needs
+        if kind == "setup":
+            if sense == "fall":
+                timeline.data({pin: 1 - level for pin in data_pins})
+                timeline.edge(1)
+                timeline.edge(0)
+            offsets = {register.data: -values[(sense, register.data)] for register in cell.registers}
+            expect = 1 if level else -1
+        else:
+            if sense == "fall":
+                timeline.data({pin: level for pin in data_pins})
+                timeline.edge(1)
+                timeline.edge(0)
+            timeline.data({pin: 1 - level for pin in data_pins})
+            offsets = {register.data: values[(sense, register.data)] for register in cell.registers}
+            expect = -1 if level else 1
+        edge = timeline.edge(1, {pin: level for pin in data_pins}, offsets)
+        after = timeline.edge(0)
+        tests[sense] = (edge, after, expect)
+    return timeline, tests
+
+
+def constraint_job(job, cell, corner):
+    kind = job.kind
+    bracket = template.SETUP_BRACKET if kind == "setup" else template.HOLD_BRACKET
+    results = {}
+    with session(job, cell, corner, f"{cell.name} {kind}") as simulator:
+        for i, data_transition in enumerate(template.CONSTRAINT_TRANSITIONS):
+            for j, clock_transition in enumerate(template.CONSTRAINT_TRANSITIONS):
+                references = {}
+                count = [0]
+
+                def simulate(values, reference):
+                    timeline, tests = constraint_schedule(cell, kind, values, data_transition, clock_transition)
+                    count[0] += 1
+                    trace = simulator.tran(timeline.waves, loads(cell, template.CONSTRAINT_LOAD), corner.vdd,
+                                           timeline.time, ramp(min(data_transition, clock_transition)),
+                                           f"{kind}_{i}_{j}_{count[0]}")
+                    verdicts = {}
+                    for sense, (edge, after, expect) in tests.items():
+                        for register in cell.registers:
+                            key = (sense, register.data)
+                            limit = None if reference else references[key] * (1 + template.PUSH_OUT)
+                            passed, delay = clean(trace, f"v({register.output.lower()})", corner.vdd, edge.clock,
+                                                  edge.clock, after.end, expect, limit)
+                            if reference and passed:
+                                references[key] = delay
+                            verdicts[key] = passed
+                    return verdicts
+
+                searches = {(sense, register.data): search.Bisection(
+                    f"{cell.name} {kind} {sense} of {register.data} at {corner.name}, transitions "
+                    f"{data_transition:g} and {clock_transition:g} ns", *bracket, template.SEARCH_STEPS)
+                    for sense in ("rise", "fall") for register in cell.registers}
+                found = search.run(searches, simulate)
+                for key, value in found.items():
+                    results[(key[0], key[1], i, j)] = value
+    return results
+
+
+# MINIMUM PULSE WIDTH
+def pulse_schedule(cell, widths, clock_transition):
+    data_pins = [register.data for register in cell.registers]
+    load = template.CONSTRAINT_LOAD
+    timeline = Timeline(cell.inputs, cell.clock, {pin: 1 for pin in data_pins}, ramp(clock_transition),
+                        ramp(template.PULSE_TRANSITIONS[0]), template.SETTLE, settle_clock(load))
+    timeline.edge(1)
+    timeline.edge(0)
+    timeline.data({pin: 0 for pin in data_pins})
+    high = timeline.pulse(widths["high"])
+    timeline.edge(1)
+    timeline.data({pin: 1 for pin in data_pins})
+    low = timeline.pulse(widths["low"])
+    timeline.edge(0)
+    # high pulse: outputs fall after its leading edge; low pulse: they rise after its returning edge
+    return timeline, {"high": (high.first, high, -1), "low": (low.clock, low, 1)}
+
+
+def pulse_job(job, cell, corner):
+    results = {}
+    with session(job, cell, corner, f"{cell.name} pulse width") as simulator:
+        for i, clock_transition in enumerate(template.PULSE_TRANSITIONS):
+            references = {}
+            count = [0]
+
+            def simulate(widths, reference):
+                timeline, tests = pulse_schedule(cell, widths, clock_transition)
+                count[0] += 1
+                trace = simulator.tran(timeline.waves, loads(cell, template.CONSTRAINT_LOAD), corner.vdd,
+                                       timeline.time, ramp(min(clock_transition, template.PULSE_TRANSITIONS[0])),
+                                       f"pulse_{i}_{count[0]}")
+                verdicts = {}
+                for level, (edge_time, step, expect) in tests.items():
+                    passed_all = True
+                    for register in cell.registers:
+                        key = (level, register.output)
+                        limit = None if reference else references[key] * (1 + template.PUSH_OUT)
+                        passed, delay = clean(trace, f"v({register.output.lower()})", corner.vdd, edge_time,
+                                              edge_time, step.end, expect, limit)
+                        if reference and passed:
+                            references[key] = delay
+                        passed_all = passed_all and passed
+                    verdicts[level] = passed_all
+                return verdicts
+
+            searches = {level: search.Bisection(
+                f"{cell.name} {level} pulse of {cell.clock} at {corner.name}, transition {clock_transition:g} ns",
+                *template.PULSE_BRACKET, template.SEARCH_STEPS) for level in ("high", "low")}
+            found = search.run(searches, simulate)
+            for level, value in found.items():
+                results[(level, i)] = value
+    return results
+
+
+# LEAKAGE
+def leakage_deck(cell, corner, netlist, states) -> str:
+    """One copy of the cell for each state, started from its transient node voltages."""
+    lines = spice.header(corner, f"{cell.name} leakage states")
+    lines.append(f".include {Path(netlist).resolve()}")
+    for index, (state, nodes) in enumerate(states):
+        ports = [f"{port.lower()}_{index}" for port in cell.ports]
+        lines.append(f"xdut_{index} {' '.join(ports)} {cell.name}")
+        for port, level in cell.supplies.items():
+            value = corner.vdd if level == "vdd" else 0.0
+            lines.append(f"v{port.lower()}_{index} {port.lower()}_{index} 0 {value:g}")
+        for pin in cell.inputs:
+            lines.append(f"v{pin.lower()}_{index} {pin.lower()}_{index} 0 {state[pin] * corner.vdd:g}")
+        for node, value in sorted(nodes.items()):
+            if node.startswith("xdut."):
+                lines.append(f".nodeset v(xdut_{index}.{node[5:]})={value:.6g}")
+            elif node in [pin.lower() for pin in cell.outputs]:
+                lines.append(f".nodeset v({node}_{index})={value:.6g}")
+    lines.append(f".option {template.SPICE_OPTIONS}")
+    lines.append(".end")
+    return "\n".join(lines) + "\n"
+
+
+def leakage_job(job, cell, corner):
+    """Each state is reached in a transient, then solved at DC from its node voltages."""
+    data_of = {register.output: register.data for register in cell.registers}
+    full = ramp(template.TRANSITIONS[0])
+    timeline = Timeline(cell.inputs, cell.clock, {}, full, full, template.SETTLE, settle_clock(template.LOADS[0]))
+    ends = []
+    for state in cell.leakage_states:
+        if timeline.level(cell.clock):
+            timeline.edge(0)
+        timeline.data({data_of[pin]: state[pin] for pin in cell.outputs if pin in data_of})
+        timeline.edge(1)
+        if not state[cell.clock]:
+            timeline.edge(0)
+        timeline.data({pin: state[pin] for pin in cell.inputs if pin != cell.clock})
+        timeline.wait(template.LEAKAGE_HOLD)
+        ends.append(timeline.time)
+    with session(job, cell, corner, f"{cell.name} leakage") as simulator:
+        simulator.tran(timeline.waves, loads(cell, template.LOADS[0]), corner.vdd, timeline.time + 0.01, full,
+                       "leakage", raw=True)
+        times, nodes = spice.read_raw(Path(job.folder) / "leakage.raw")
+        states = []
+        for state, end in zip(cell.leakage_states, ends):
+            index = max(number for number, when in enumerate(times) if when <= end)
+            values = {node: column[index] for node, column in nodes.items()}
+            for pin in cell.outputs:
+                value = values.get(pin.lower())
+                if value is None or abs(value - state[pin] * corner.vdd) > template.GLITCH * corner.vdd:
+                    raise MeasureError(f"{cell.name}: {pin} did not reach its leakage state {state[pin]}")
+            states.append((state, values))
+        (Path(job.folder) / "states.sp").write_text(leakage_deck(cell, corner, job.netlist, states))
+        sources = [(f"v{port.lower()}", corner.vdd if level == "vdd" else 0.0)
+                   for port, level in cell.supplies.items()]
+        results = []
+        names = []
+        for index, (state, _) in enumerate(states):
+            terms = [(f"{name}_{index}", value) for name, value in sources]
+            terms += [(f"v{pin.lower()}_{index}", state[pin] * corner.vdd) for pin in cell.inputs]
+            names.append((state, terms))
+        printed = simulator.command("source states.sp\nop\nprint " + " ".join(
+            f"i({name})" for _, terms in names for name, _ in terms), "leakage states")
+        currents = {}
+        for line in printed.splitlines():
+            words = line.split("=")
+            if len(words) == 2 and words[0].strip().startswith("i("):
+                try:
+                    currents[words[0].strip().lower()] = float(words[1])
+                except ValueError:
+                    raise MeasureError(f"{cell.name}: leakage line {line.strip()!r} cannot be read") from None
+        for state, terms in names:
+            power = 0.0
+            for name, level in terms:
+                key = f"i({name})"
+                if key not in currents:
+                    raise MeasureError(f"{cell.name}: ngspice printed no {key} for the leakage states")
+                power -= level * currents[key]
+            results.append((state, power))
+    return results
+
+
+RUNNERS = {"table": table_job, "setup": constraint_job, "hold": constraint_job, "pulse": pulse_job,
+           "leakage": leakage_job}
+
+
+def execute(job: Job):
+    from .cells import cell as describe
+
+    described = describe(job.cell)
+    corner = template.CORNERS[job.corner]
+    return job, RUNNERS[job.kind](job, described, corner)

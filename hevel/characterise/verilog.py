@@ -1,0 +1,88 @@
+import argparse
+import sys
+from pathlib import Path
+
+from . import cells, liberty, template
+
+GENERATOR = "python -m hevel.characterise.verilog"
+
+
+def first(groups, what):
+    if not groups:
+        raise liberty.LibertyError(f"the Liberty has no {what}")
+    return groups[0]
+
+
+def table_value(timing, name, point):
+    rows = liberty.values(first(timing.find(name), f"{name} table"))
+    i, j = point
+    if i >= len(rows) or j >= len(rows[i]):
+        raise liberty.LibertyError(f"{name} has no entry {point}")
+    return rows[i][j]
+
+
+def timing_of(pin, kind, related):
+    found = [group for group in pin.find("timing")
+             if group.attributes.get("timing_type") == kind and group.attributes.get("related_pin") == related]
+    return first(found, f"{kind} timing on {pin.arguments[0]} from {related}")
+
+
+def model(cell, library_group) -> str:
+    """A behavioural model whose specify block takes its figures from the Liberty tables."""
+    group = first(library_group.find("cell", cell.name), f"cell {cell.name}")
+    pins = {pin.arguments[0]: pin for pin in group.find("pin")}
+    for name in cell.inputs + cell.outputs:
+        if name not in pins:
+            raise liberty.LibertyError(f"{cell.name} has no pin {name} in the Liberty")
+    clock = cell.clock
+    ports = [port for port in cell.ports if port not in cell.supplies]
+    lines = [f"// {cell.name}: written by {GENERATOR} from its Liberty; do not edit",
+             "`timescale 1ns / 1ps", f"module {cell.name} ({', '.join(ports)});"]
+    lines += [f"  input {pin};" for pin in cell.inputs]
+    lines += [f"  output reg {pin};" for pin in cell.outputs]
+    lines += ["", f"  always @(posedge {clock}) begin"]
+    lines += [f"    {register.output} <= {register.data};" for register in cell.registers]
+    lines += ["  end", "", "  specify"]
+    for register in cell.registers:
+        timing = timing_of(pins[register.output], "rising_edge", clock)
+        rise = table_value(timing, "cell_rise", template.VERILOG_POINT)
+        fall = table_value(timing, "cell_fall", template.VERILOG_POINT)
+        lines.append(f"    (posedge {clock} => ({register.output} +: {register.data})) = "
+                     f"({liberty.number(rise)}, {liberty.number(fall)});")
+    for register in cell.registers:
+        limits = []
+        for kind in ("setup_rising", "hold_rising"):
+            timing = timing_of(pins[register.data], kind, clock)
+            limits.append(max(table_value(timing, f"{sense}_constraint", template.VERILOG_CONSTRAINT_POINT)
+                              for sense in ("rise", "fall")))
+        lines.append(f"    $setuphold(posedge {clock}, {register.data}, "
+                     f"{liberty.number(limits[0])}, {liberty.number(limits[1])});")
+    timing = timing_of(pins[clock], "min_pulse_width", clock)
+    for edge, name in (("posedge", "rise_constraint"), ("negedge", "fall_constraint")):
+        width = liberty.values(first(timing.find(name), name))[0][template.VERILOG_PULSE_POINT]
+        lines.append(f"    $width({edge} {clock}, {liberty.number(width)});")
+    lines += ["  endspecify", "endmodule"]
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog=GENERATOR)
+    parser.add_argument("cells", nargs="+")
+    parser.add_argument("--lib", default=f"lib/{template.CORNERS['tt'].library}.lib", help="Liberty to read")
+    parser.add_argument("--out", default="cells", help="folder for CELL.v")
+    args = parser.parse_args(argv)
+    try:
+        library_group = liberty.read(Path(args.lib))
+        texts = {name: model(cells.cell(name), library_group) for name in args.cells}
+    except (liberty.LibertyError, cells.CellError) as error:
+        print(f"verilog: {error}", file=sys.stderr)
+        return 1
+    for name, text in texts.items():
+        path = Path(args.out) / f"{name}.v"
+        path.write_text(text)
+        print(f"verilog: wrote {path}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
