@@ -16,13 +16,13 @@ module hevel_cfg3 (CCLK, D0, D1, D2, Q0, Q1, Q2);
   end
 
   specify
-    (posedge CCLK => (Q0 +: D0)) = (0.205965, 0.17337);
-    (posedge CCLK => (Q1 +: D1)) = (0.205965, 0.17337);
-    (posedge CCLK => (Q2 +: D2)) = (0.205965, 0.17337);
-    $setuphold(posedge CCLK, D0, 0.1625, -0.0125);
-    $setuphold(posedge CCLK, D1, 0.1625, -0.0125);
-    $setuphold(posedge CCLK, D2, 0.1625, -0.0125);
-    $width(posedge CCLK, 0.1125);
-    $width(negedge CCLK, 0.1375);
+    (posedge CCLK => (Q0 +: D0)) = (0.332295, 0.197757);
+    (posedge CCLK => (Q1 +: D1)) = (0.332295, 0.197757);
+    (posedge CCLK => (Q2 +: D2)) = (0.32986, 0.196361);
+    $setuphold(posedge CCLK, D0, 0.1375, 0.05);
+    $setuphold(posedge CCLK, D1, 0.1375, 0.05);
+    $setuphold(posedge CCLK, D2, 0.1375, 0.05);
+    $width(posedge CCLK, 0.1375);
+    $width(negedge CCLK, 0.1875);
   endspecify
 endmodule

@@ -52,65 +52,66 @@ library (hevel_ss_1p08V_125C) {
     index_1 ("0.0186, 0.1, 0.3, 0.8");
   }
   cell (hevel_cfg3) {
-    cell_leakage_power : 5560.42;
+    area : 214.099;
+    cell_leakage_power : 5545.81;
     leakage_power () {
-      value : 4799.67;
+      value : 4781.78;
       when : "!CCLK&!D0&!D1&!D2&!Q0&!Q1&!Q2";
     }
     leakage_power () {
-      value : 6017.75;
+      value : 6005.03;
       when : "CCLK&D0&D1&D2&Q0&Q1&Q2";
     }
     leakage_power () {
-      value : 5863.85;
+      value : 5850.62;
       when : "!CCLK&D0&D1&D2&!Q0&!Q1&!Q2";
     }
     pin (CCLK) {
       direction : input;
       clock : true;
-      capacitance : 0.00567485;
-      rise_capacitance : 0.00567279;
-      fall_capacitance : 0.00567485;
+      capacitance : 0.00521803;
+      rise_capacitance : 0.00521803;
+      fall_capacitance : 0.00521016;
       max_transition : 0.8;
       timing () {
         related_pin : "CCLK";
         timing_type : min_pulse_width;
         rise_constraint (pulse_template) {
-          values ("0.1875, 0.3625");
+          values ("0.225, 0.4625");
         }
         fall_constraint (pulse_template) {
-          values ("0.2, 0.375");
+          values ("0.2875, 0.4625");
         }
       }
       internal_power () {
         rise_power (passive_template) {
-          values ("0.017381, 0.0174187, 0.0167791, 0.017538");
+          values ("0.0406959, 0.0404362, 0.0395838, 0.0396174");
         }
         fall_power (passive_template) {
-          values ("0.023919, 0.0235134, 0.0233918, 0.0241955");
+          values ("0.0507062, 0.0503203, 0.0498729, 0.0498719");
         }
       }
     }
     pin (D0) {
       direction : input;
       nextstate_type : "data";
-      capacitance : 0.00286543;
-      rise_capacitance : 0.00286543;
-      fall_capacitance : 0.00279727;
+      capacitance : 0.00291411;
+      rise_capacitance : 0.00291411;
+      fall_capacitance : 0.00285482;
       max_transition : 0.8;
       timing () {
         related_pin : "CCLK";
         timing_type : setup_rising;
         rise_constraint (constraint_template) {
           values ( \
-            "0.1375, 0.05", \
-            "0.2375, 0.15" \
+            "0.0875, 0.0125", \
+            "0.2, 0.1125" \
           );
         }
         fall_constraint (constraint_template) {
           values ( \
-            "0.25, 0.275", \
-            "0.35, 0.375" \
+            "0.2125, 0.1", \
+            "0.3125, 0.2" \
           );
         }
       }
@@ -119,56 +120,56 @@ library (hevel_ss_1p08V_125C) {
         timing_type : hold_rising;
         rise_constraint (constraint_template) {
           values ( \
-            "-0.05, 0", \
-            "-0.1375, -0.0875" \
+            "-0.05, 0.0375", \
+            "-0.15, -0.0625" \
           );
         }
         fall_constraint (constraint_template) {
           values ( \
-            "-0.0125, 0.0875", \
-            "-0.1125, 0" \
+            "0.075, 0.2", \
+            "-0.0375, 0.0875" \
           );
         }
       }
       internal_power () {
         when : "CCLK";
         rise_power (passive_template) {
-          values ("-0.00114396, -0.00105475, -0.00118079, -0.00118649");
+          values ("-0.00116686, -0.00112769, -0.00120333, -0.00121094");
         }
         fall_power (passive_template) {
-          values ("0.00117996, 0.00116268, 0.00116659, 0.00117098");
+          values ("0.00117842, 0.00118697, 0.00119249, 0.00119591");
         }
       }
       internal_power () {
         when : "!CCLK";
         rise_power (passive_template) {
-          values ("0.00812667, 0.00804048, 0.00793106, 0.00798899");
+          values ("0.00987098, 0.00981946, 0.00974144, 0.00981905");
         }
         fall_power (passive_template) {
-          values ("0.010705, 0.0105765, 0.0105066, 0.010589");
+          values ("0.0131012, 0.013005, 0.0129602, 0.0130346");
         }
       }
     }
     pin (D1) {
       direction : input;
       nextstate_type : "data";
-      capacitance : 0.00286543;
-      rise_capacitance : 0.00286543;
-      fall_capacitance : 0.00279727;
+      capacitance : 0.00297658;
+      rise_capacitance : 0.00297658;
+      fall_capacitance : 0.00291718;
       max_transition : 0.8;
       timing () {
         related_pin : "CCLK";
         timing_type : setup_rising;
         rise_constraint (constraint_template) {
           values ( \
-            "0.1375, 0.05", \
-            "0.2375, 0.15" \
+            "0.0875, 0.0125", \
+            "0.2, 0.1125" \
           );
         }
         fall_constraint (constraint_template) {
           values ( \
-            "0.25, 0.275", \
-            "0.35, 0.375" \
+            "0.2125, 0.1", \
+            "0.3125, 0.2" \
           );
         }
       }
@@ -177,56 +178,56 @@ library (hevel_ss_1p08V_125C) {
         timing_type : hold_rising;
         rise_constraint (constraint_template) {
           values ( \
-            "-0.05, 0", \
-            "-0.1375, -0.0875" \
+            "-0.05, 0.0375", \
+            "-0.15, -0.0625" \
           );
         }
         fall_constraint (constraint_template) {
           values ( \
-            "-0.0125, 0.0875", \
-            "-0.1125, 0" \
+            "0.075, 0.2", \
+            "-0.0375, 0.0875" \
           );
         }
       }
       internal_power () {
         when : "CCLK";
         rise_power (passive_template) {
-          values ("-0.00114103, -0.00116058, -0.00117201, -0.00117283");
+          values ("-0.00122647, -0.00125255, -0.00126378, -0.00126245");
         }
         fall_power (passive_template) {
-          values ("0.00117788, 0.00110059, 0.00116936, 0.00117585");
+          values ("0.0012461, 0.00118776, 0.00126791, 0.00127243");
         }
       }
       internal_power () {
         when : "!CCLK";
         rise_power (passive_template) {
-          values ("0.00812667, 0.00804048, 0.00793106, 0.00798899");
+          values ("0.00987098, 0.00981946, 0.00974144, 0.00981905");
         }
         fall_power (passive_template) {
-          values ("0.010705, 0.0105765, 0.0105066, 0.010589");
+          values ("0.0131012, 0.013005, 0.0129602, 0.0130346");
         }
       }
     }
     pin (D2) {
       direction : input;
       nextstate_type : "data";
-      capacitance : 0.00286543;
-      rise_capacitance : 0.00286543;
-      fall_capacitance : 0.00279727;
+      capacitance : 0.00297658;
+      rise_capacitance : 0.00297658;
+      fall_capacitance : 0.00291718;
       max_transition : 0.8;
       timing () {
         related_pin : "CCLK";
         timing_type : setup_rising;
         rise_constraint (constraint_template) {
           values ( \
-            "0.1375, 0.05", \
-            "0.2375, 0.15" \
+            "0.0875, 0.0125", \
+            "0.2, 0.1125" \
           );
         }
         fall_constraint (constraint_template) {
           values ( \
-            "0.25, 0.275", \
-            "0.35, 0.375" \
+            "0.225, 0.1", \
+            "0.3125, 0.2" \
           );
         }
       }
@@ -235,33 +236,33 @@ library (hevel_ss_1p08V_125C) {
         timing_type : hold_rising;
         rise_constraint (constraint_template) {
           values ( \
-            "-0.05, 0", \
-            "-0.1375, -0.0875" \
+            "-0.05, 0.0375", \
+            "-0.15, -0.0625" \
           );
         }
         fall_constraint (constraint_template) {
           values ( \
-            "-0.0125, 0.0875", \
-            "-0.1125, 0" \
+            "0.075, 0.2", \
+            "-0.0375, 0.0875" \
           );
         }
       }
       internal_power () {
         when : "CCLK";
         rise_power (passive_template) {
-          values ("-0.00114263, -0.00115831, -0.00117079, -0.00117664");
+          values ("-0.00122448, -0.00124925, -0.0012609, -0.00126398");
         }
         fall_power (passive_template) {
-          values ("0.00118108, 0.00116751, 0.00117131, 0.00117531");
+          values ("0.00125544, 0.00126229, 0.00127024, 0.0012718");
         }
       }
       internal_power () {
         when : "!CCLK";
         rise_power (passive_template) {
-          values ("0.00812667, 0.00804048, 0.00793106, 0.00798899");
+          values ("0.00987098, 0.00981946, 0.00974144, 0.00981905");
         }
         fall_power (passive_template) {
-          values ("0.010705, 0.0105765, 0.0105066, 0.010589");
+          values ("0.0131012, 0.013005, 0.0129602, 0.0130346");
         }
       }
     }
@@ -275,34 +276,34 @@ library (hevel_ss_1p08V_125C) {
         timing_sense : non_unate;
         cell_rise (delay_template) {
           values ( \
-            "0.291407, 0.321686, 0.383126, 0.50302", \
-            "0.328085, 0.358261, 0.419766, 0.539688", \
-            "0.406726, 0.436982, 0.498516, 0.618454", \
-            "0.526045, 0.556341, 0.617796, 0.737598" \
+            "0.50108, 0.532052, 0.5942, 0.714389", \
+            "0.537325, 0.568391, 0.630488, 0.750662", \
+            "0.62453, 0.655595, 0.71775, 0.837879", \
+            "0.790546, 0.821551, 0.883706, 1.00382" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "0.0483785, 0.0791276, 0.15638, 0.323042", \
-            "0.0484295, 0.0791114, 0.15641, 0.32281", \
-            "0.0484306, 0.0791595, 0.156436, 0.323024", \
-            "0.0485944, 0.0792686, 0.156425, 0.323352" \
+            "0.0566635, 0.0862457, 0.161748, 0.326798", \
+            "0.0565436, 0.086171, 0.161755, 0.326413", \
+            "0.0565256, 0.0861426, 0.161739, 0.326753", \
+            "0.0567758, 0.0862083, 0.16177, 0.326642" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "0.242027, 0.270192, 0.31638, 0.389013", \
-            "0.27747, 0.305612, 0.351826, 0.424336", \
-            "0.353649, 0.381761, 0.42797, 0.500586", \
-            "0.474588, 0.502838, 0.54924, 0.622052" \
+            "0.287444, 0.314724, 0.360843, 0.433964", \
+            "0.324403, 0.351684, 0.397831, 0.470937", \
+            "0.412559, 0.43975, 0.48583, 0.558913", \
+            "0.576727, 0.604215, 0.650505, 0.723608" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "0.0551877, 0.0726073, 0.109995, 0.184597", \
-            "0.0553289, 0.0726267, 0.110027, 0.184685", \
-            "0.0554209, 0.0727371, 0.110151, 0.184773", \
-            "0.0566825, 0.073748, 0.110905, 0.185281" \
+            "0.0562362, 0.0745701, 0.112762, 0.18817", \
+            "0.0563313, 0.0744368, 0.112691, 0.188138", \
+            "0.0562293, 0.074497, 0.112708, 0.188245", \
+            "0.0579894, 0.0759851, 0.113486, 0.188518" \
           );
         }
       }
@@ -310,18 +311,18 @@ library (hevel_ss_1p08V_125C) {
         related_pin : "CCLK";
         rise_power (energy_template) {
           values ( \
-            "0.0105952, 0.0107285, 0.0108078, 0.0107426", \
-            "0.0104649, 0.0106873, 0.0107427, 0.0104276", \
-            "0.0106429, 0.0107592, 0.0108349, 0.0107759", \
-            "0.010609, 0.010749, 0.0108079, 0.0106943" \
+            "0.0132034, 0.013291, 0.0133482, 0.0132677", \
+            "0.0131688, 0.0132226, 0.0132922, 0.012829", \
+            "0.0132034, 0.0132883, 0.0133462, 0.0132356", \
+            "0.0131555, 0.0132359, 0.0132857, 0.0132076" \
           );
         }
         fall_power (energy_template) {
           values ( \
-            "0.0097634, 0.00994627, 0.0102083, 0.0103578", \
-            "0.00956358, 0.00984123, 0.0100745, 0.00997417", \
-            "0.00962127, 0.00978097, 0.0100232, 0.0101748", \
-            "0.00958812, 0.00970944, 0.00991795, 0.0100782" \
+            "0.0109206, 0.0110764, 0.0112581, 0.0112589", \
+            "0.0108839, 0.0110089, 0.0111912, 0.0108302", \
+            "0.0108802, 0.0110213, 0.0111874, 0.0112077", \
+            "0.0108601, 0.0109665, 0.0111262, 0.0111904" \
           );
         }
       }
@@ -336,34 +337,34 @@ library (hevel_ss_1p08V_125C) {
         timing_sense : non_unate;
         cell_rise (delay_template) {
           values ( \
-            "0.291407, 0.321686, 0.383126, 0.50302", \
-            "0.328085, 0.358261, 0.419766, 0.539688", \
-            "0.406726, 0.436982, 0.498516, 0.618454", \
-            "0.526045, 0.556341, 0.617796, 0.737598" \
+            "0.501081, 0.532052, 0.5942, 0.71439", \
+            "0.537325, 0.568391, 0.630488, 0.750662", \
+            "0.62453, 0.655595, 0.71775, 0.837879", \
+            "0.790546, 0.821551, 0.883706, 1.00382" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "0.0483785, 0.0791276, 0.15638, 0.323042", \
-            "0.0484295, 0.0791114, 0.15641, 0.32281", \
-            "0.0484306, 0.0791595, 0.156436, 0.323024", \
-            "0.0485944, 0.0792686, 0.156425, 0.323352" \
+            "0.056663, 0.0862453, 0.161748, 0.326797", \
+            "0.056543, 0.0861705, 0.161754, 0.326413", \
+            "0.056525, 0.0861421, 0.161739, 0.326752", \
+            "0.0567753, 0.0862079, 0.161769, 0.326642" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "0.242027, 0.270192, 0.31638, 0.389013", \
-            "0.27747, 0.305612, 0.351826, 0.424336", \
-            "0.353649, 0.381761, 0.42797, 0.500586", \
-            "0.474588, 0.502838, 0.54924, 0.622052" \
+            "0.287444, 0.314723, 0.360843, 0.433964", \
+            "0.324403, 0.351684, 0.39783, 0.470937", \
+            "0.412559, 0.43975, 0.48583, 0.558912", \
+            "0.576727, 0.604215, 0.650505, 0.723607" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "0.0551877, 0.0726073, 0.109995, 0.184597", \
-            "0.0553289, 0.0726267, 0.110027, 0.184685", \
-            "0.0554209, 0.0727371, 0.110151, 0.184773", \
-            "0.0566825, 0.073748, 0.110905, 0.185281" \
+            "0.0562358, 0.0745698, 0.112762, 0.18817", \
+            "0.0563309, 0.0744365, 0.112691, 0.188138", \
+            "0.056229, 0.0744967, 0.112707, 0.188245", \
+            "0.057989, 0.0759848, 0.113486, 0.188518" \
           );
         }
       }
@@ -371,18 +372,18 @@ library (hevel_ss_1p08V_125C) {
         related_pin : "CCLK";
         rise_power (energy_template) {
           values ( \
-            "0.0105952, 0.0107285, 0.0108078, 0.0107426", \
-            "0.0104649, 0.0106873, 0.0107427, 0.0104276", \
-            "0.0106429, 0.0107592, 0.0108349, 0.0107759", \
-            "0.010609, 0.010749, 0.0108079, 0.0106943" \
+            "0.0132034, 0.013291, 0.0133482, 0.0132677", \
+            "0.0131688, 0.0132226, 0.0132922, 0.012829", \
+            "0.0132034, 0.0132883, 0.0133462, 0.0132356", \
+            "0.0131555, 0.0132359, 0.0132857, 0.0132076" \
           );
         }
         fall_power (energy_template) {
           values ( \
-            "0.0097634, 0.00994627, 0.0102083, 0.0103578", \
-            "0.00956358, 0.00984123, 0.0100745, 0.00997417", \
-            "0.00962127, 0.00978097, 0.0100232, 0.0101748", \
-            "0.00958812, 0.00970944, 0.00991795, 0.0100782" \
+            "0.0109206, 0.0110764, 0.0112581, 0.0112589", \
+            "0.0108839, 0.0110089, 0.0111912, 0.0108302", \
+            "0.0108802, 0.0110213, 0.0111874, 0.0112077", \
+            "0.0108601, 0.0109665, 0.0111262, 0.0111904" \
           );
         }
       }
@@ -397,34 +398,34 @@ library (hevel_ss_1p08V_125C) {
         timing_sense : non_unate;
         cell_rise (delay_template) {
           values ( \
-            "0.291407, 0.321686, 0.383126, 0.50302", \
-            "0.328085, 0.358261, 0.419766, 0.539688", \
-            "0.406726, 0.436982, 0.498516, 0.618454", \
-            "0.526045, 0.556341, 0.617796, 0.737598" \
+            "0.497325, 0.528057, 0.589997, 0.710097", \
+            "0.533565, 0.564379, 0.626292, 0.746331", \
+            "0.620771, 0.651591, 0.713522, 0.833543", \
+            "0.786805, 0.817577, 0.879496, 0.999593" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "0.0483785, 0.0791276, 0.15638, 0.323042", \
-            "0.0484295, 0.0791114, 0.15641, 0.32281", \
-            "0.0484306, 0.0791595, 0.156436, 0.323024", \
-            "0.0485944, 0.0792686, 0.156425, 0.323352" \
+            "0.0562889, 0.0858347, 0.161485, 0.326828", \
+            "0.0563586, 0.0859434, 0.161483, 0.326489", \
+            "0.0563739, 0.0859509, 0.161503, 0.326803", \
+            "0.0564095, 0.0859829, 0.161532, 0.326307" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "0.242027, 0.270192, 0.31638, 0.389013", \
-            "0.27747, 0.305612, 0.351826, 0.424336", \
-            "0.353649, 0.381761, 0.42797, 0.500586", \
-            "0.474588, 0.502838, 0.54924, 0.622052" \
+            "0.285326, 0.312437, 0.35838, 0.431358", \
+            "0.322281, 0.34942, 0.39539, 0.468351", \
+            "0.410489, 0.437525, 0.483428, 0.556354", \
+            "0.574557, 0.601915, 0.648027, 0.720986" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "0.0551877, 0.0726073, 0.109995, 0.184597", \
-            "0.0553289, 0.0726267, 0.110027, 0.184685", \
-            "0.0554209, 0.0727371, 0.110151, 0.184773", \
-            "0.0566825, 0.073748, 0.110905, 0.185281" \
+            "0.0559749, 0.0744059, 0.112653, 0.188058", \
+            "0.0562828, 0.0743898, 0.112482, 0.188", \
+            "0.0561311, 0.0744481, 0.1125, 0.188095", \
+            "0.057854, 0.0758899, 0.113377, 0.188487" \
           );
         }
       }
@@ -432,18 +433,18 @@ library (hevel_ss_1p08V_125C) {
         related_pin : "CCLK";
         rise_power (energy_template) {
           values ( \
-            "0.0105952, 0.0107285, 0.0108078, 0.0107426", \
-            "0.0104649, 0.0106873, 0.0107427, 0.0104276", \
-            "0.0106429, 0.0107592, 0.0108349, 0.0107759", \
-            "0.010609, 0.010749, 0.0108079, 0.0106943" \
+            "0.0132034, 0.013291, 0.0133482, 0.0132677", \
+            "0.0131688, 0.0132226, 0.0132922, 0.012829", \
+            "0.0132034, 0.0132883, 0.0133462, 0.0132356", \
+            "0.0131555, 0.0132359, 0.0132857, 0.0132076" \
           );
         }
         fall_power (energy_template) {
           values ( \
-            "0.0097634, 0.00994627, 0.0102083, 0.0103578", \
-            "0.00956358, 0.00984123, 0.0100745, 0.00997417", \
-            "0.00962127, 0.00978097, 0.0100232, 0.0101748", \
-            "0.00958812, 0.00970944, 0.00991795, 0.0100782" \
+            "0.0109206, 0.0110764, 0.0112581, 0.0112589", \
+            "0.0108839, 0.0110089, 0.0111912, 0.0108302", \
+            "0.0108802, 0.0110213, 0.0111874, 0.0112077", \
+            "0.0108601, 0.0109665, 0.0111262, 0.0111904" \
           );
         }
       }

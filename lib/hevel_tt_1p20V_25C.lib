@@ -52,65 +52,66 @@ library (hevel_tt_1p20V_25C) {
     index_1 ("0.0186, 0.1, 0.3, 0.8");
   }
   cell (hevel_cfg3) {
-    cell_leakage_power : 1252.53;
+    area : 214.099;
+    cell_leakage_power : 1208.76;
     leakage_power () {
-      value : 1163.79;
+      value : 1111.53;
       when : "!CCLK&!D0&!D1&!D2&!Q0&!Q1&!Q2";
     }
     leakage_power () {
-      value : 1270.23;
+      value : 1230.88;
       when : "CCLK&D0&D1&D2&Q0&Q1&Q2";
     }
     leakage_power () {
-      value : 1323.58;
+      value : 1283.88;
       when : "!CCLK&D0&D1&D2&!Q0&!Q1&!Q2";
     }
     pin (CCLK) {
       direction : input;
       clock : true;
-      capacitance : 0.00597878;
-      rise_capacitance : 0.00597746;
-      fall_capacitance : 0.00597878;
+      capacitance : 0.00540621;
+      rise_capacitance : 0.00540621;
+      fall_capacitance : 0.00540007;
       max_transition : 0.8;
       timing () {
         related_pin : "CCLK";
         timing_type : min_pulse_width;
         rise_constraint (pulse_template) {
-          values ("0.1125, 0.275");
+          values ("0.1375, 0.3625");
         }
         fall_constraint (pulse_template) {
-          values ("0.1375, 0.2875");
+          values ("0.1875, 0.3625");
         }
       }
       internal_power () {
         rise_power (passive_template) {
-          values ("0.0219591, 0.0217295, 0.021707, 0.0242531");
+          values ("0.0504128, 0.0498138, 0.049034, 0.0504711");
         }
         fall_power (passive_template) {
-          values ("0.030411, 0.0299421, 0.030395, 0.033013");
+          values ("0.0629703, 0.0623758, 0.0620342, 0.0636795");
         }
       }
     }
     pin (D0) {
       direction : input;
       nextstate_type : "data";
-      capacitance : 0.00303467;
-      rise_capacitance : 0.00303467;
-      fall_capacitance : 0.00296655;
+      capacitance : 0.00302214;
+      rise_capacitance : 0.00302214;
+      fall_capacitance : 0.00296642;
       max_transition : 0.8;
       timing () {
         related_pin : "CCLK";
         timing_type : setup_rising;
         rise_constraint (constraint_template) {
           values ( \
-            "0.0875, 0.025", \
-            "0.175, 0.1" \
+            "0.0625, -1.38778e-17", \
+            "0.1375, 0.075" \
           );
         }
         fall_constraint (constraint_template) {
           values ( \
-            "0.1625, 0.2", \
-            "0.25, 0.2875" \
+            "0.1375, 0.05", \
+            "0.225, 0.125" \
           );
         }
       }
@@ -119,56 +120,56 @@ library (hevel_tt_1p20V_25C) {
         timing_type : hold_rising;
         rise_constraint (constraint_template) {
           values ( \
-            "-0.025, 0", \
-            "-0.1, -0.0625" \
+            "-0.025, 0.0375", \
+            "-0.1, -0.0375" \
           );
         }
         fall_constraint (constraint_template) {
           values ( \
-            "-0.0125, 0.075", \
-            "-0.0875, 0.0125" \
+            "0.05, 0.15", \
+            "-0.0375, 0.075" \
           );
         }
       }
       internal_power () {
         when : "CCLK";
         rise_power (passive_template) {
-          values ("-0.00149668, -0.00135023, -0.00154208, -0.00155149");
+          values ("-0.00148053, -0.0014157, -0.00153046, -0.00153615");
         }
         fall_power (passive_template) {
-          values ("0.00153283, 0.00151931, 0.00152924, 0.00153616");
+          values ("0.00149304, 0.00151791, 0.00152625, 0.00153011");
         }
       }
       internal_power () {
         when : "!CCLK";
         rise_power (passive_template) {
-          values ("0.0102416, 0.0100952, 0.0100359, 0.0106197");
+          values ("0.0121873, 0.0121281, 0.0120621, 0.0126206");
         }
         fall_power (passive_template) {
-          values ("0.013566, 0.0133841, 0.0133769, 0.0141029");
+          values ("0.0162738, 0.0161398, 0.0161548, 0.016857");
         }
       }
     }
     pin (D1) {
       direction : input;
       nextstate_type : "data";
-      capacitance : 0.00303467;
-      rise_capacitance : 0.00303467;
-      fall_capacitance : 0.00296655;
+      capacitance : 0.00308464;
+      rise_capacitance : 0.00308464;
+      fall_capacitance : 0.00302893;
       max_transition : 0.8;
       timing () {
         related_pin : "CCLK";
         timing_type : setup_rising;
         rise_constraint (constraint_template) {
           values ( \
-            "0.0875, 0.025", \
-            "0.175, 0.1" \
+            "0.0625, -1.38778e-17", \
+            "0.1375, 0.075" \
           );
         }
         fall_constraint (constraint_template) {
           values ( \
-            "0.1625, 0.2", \
-            "0.25, 0.2875" \
+            "0.1375, 0.05", \
+            "0.225, 0.125" \
           );
         }
       }
@@ -177,56 +178,56 @@ library (hevel_tt_1p20V_25C) {
         timing_type : hold_rising;
         rise_constraint (constraint_template) {
           values ( \
-            "-0.025, 0", \
-            "-0.1, -0.0625" \
+            "-0.025, 0.0375", \
+            "-0.1, -0.0375" \
           );
         }
         fall_constraint (constraint_template) {
           values ( \
-            "-0.0125, 0.075", \
-            "-0.0875, 0.0125" \
+            "0.05, 0.15", \
+            "-0.0375, 0.075" \
           );
         }
       }
       internal_power () {
         when : "CCLK";
         rise_power (passive_template) {
-          values ("-0.00149127, -0.00152119, -0.00153518, -0.0015395");
+          values ("-0.00156177, -0.00159723, -0.00160764, -0.00160068");
         }
         fall_power (passive_template) {
-          values ("0.00152957, 0.00147282, 0.00153213, 0.00154163");
+          values ("0.00158577, 0.00153907, 0.00161599, 0.00162395");
         }
       }
       internal_power () {
         when : "!CCLK";
         rise_power (passive_template) {
-          values ("0.0102416, 0.0100952, 0.0100359, 0.0106197");
+          values ("0.0121873, 0.0121281, 0.0120621, 0.0126206");
         }
         fall_power (passive_template) {
-          values ("0.013566, 0.0133841, 0.0133769, 0.0141029");
+          values ("0.0162738, 0.0161398, 0.0161548, 0.016857");
         }
       }
     }
     pin (D2) {
       direction : input;
       nextstate_type : "data";
-      capacitance : 0.00303467;
-      rise_capacitance : 0.00303467;
-      fall_capacitance : 0.00296655;
+      capacitance : 0.00308464;
+      rise_capacitance : 0.00308464;
+      fall_capacitance : 0.00302893;
       max_transition : 0.8;
       timing () {
         related_pin : "CCLK";
         timing_type : setup_rising;
         rise_constraint (constraint_template) {
           values ( \
-            "0.0875, 0.025", \
-            "0.175, 0.1" \
+            "0.0625, -1.38778e-17", \
+            "0.1375, 0.075" \
           );
         }
         fall_constraint (constraint_template) {
           values ( \
-            "0.1625, 0.2", \
-            "0.25, 0.2875" \
+            "0.1375, 0.05", \
+            "0.225, 0.125" \
           );
         }
       }
@@ -235,33 +236,33 @@ library (hevel_tt_1p20V_25C) {
         timing_type : hold_rising;
         rise_constraint (constraint_template) {
           values ( \
-            "-0.025, 0", \
-            "-0.1, -0.0625" \
+            "-0.025, 0.0375", \
+            "-0.1, -0.0375" \
           );
         }
         fall_constraint (constraint_template) {
           values ( \
-            "-0.0125, 0.075", \
-            "-0.0875, 0.0125" \
+            "0.05, 0.15", \
+            "-0.0375, 0.075" \
           );
         }
       }
       internal_power () {
         when : "CCLK";
         rise_power (passive_template) {
-          values ("-0.00149314, -0.00152039, -0.00153318, -0.00154251");
+          values ("-0.00156381, -0.00159451, -0.00160485, -0.00161106");
         }
         fall_power (passive_template) {
-          values ("0.00153437, 0.00152884, 0.00153439, 0.00154019");
+          values ("0.00158892, 0.00161003, 0.00161733, 0.00162142");
         }
       }
       internal_power () {
         when : "!CCLK";
         rise_power (passive_template) {
-          values ("0.0102416, 0.0100952, 0.0100359, 0.0106197");
+          values ("0.0121873, 0.0121281, 0.0120621, 0.0126206");
         }
         fall_power (passive_template) {
-          values ("0.013566, 0.0133841, 0.0133769, 0.0141029");
+          values ("0.0162738, 0.0161398, 0.0161548, 0.016857");
         }
       }
     }
@@ -275,34 +276,34 @@ library (hevel_tt_1p20V_25C) {
         timing_sense : non_unate;
         cell_rise (delay_template) {
           values ( \
-            "0.186639, 0.205965, 0.245223, 0.32156", \
-            "0.221867, 0.241148, 0.280407, 0.356765", \
-            "0.282057, 0.301373, 0.340695, 0.417079", \
-            "0.36386, 0.383174, 0.422415, 0.498832" \
+            "0.312556, 0.332295, 0.371842, 0.448314", \
+            "0.347982, 0.367707, 0.407211, 0.483693", \
+            "0.42361, 0.443254, 0.482833, 0.55927", \
+            "0.544045, 0.5638, 0.603298, 0.679748" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "0.0321673, 0.0518292, 0.1015, 0.209106", \
-            "0.0321458, 0.0518557, 0.101519, 0.209", \
-            "0.0321537, 0.051858, 0.101505, 0.209201", \
-            "0.0321943, 0.0518764, 0.101542, 0.20901" \
+            "0.0366403, 0.055528, 0.10412, 0.210538", \
+            "0.0365233, 0.0554682, 0.104131, 0.210478", \
+            "0.0365289, 0.0555267, 0.104147, 0.210549", \
+            "0.0367149, 0.0556612, 0.104201, 0.210655" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "0.155746, 0.17337, 0.202289, 0.247285", \
-            "0.189477, 0.20707, 0.235977, 0.280933", \
-            "0.249329, 0.266872, 0.295831, 0.340838", \
-            "0.334677, 0.352466, 0.381661, 0.426818" \
+            "0.180835, 0.197757, 0.226366, 0.271284", \
+            "0.216936, 0.233836, 0.262411, 0.307339", \
+            "0.292933, 0.309785, 0.338345, 0.383278", \
+            "0.411119, 0.42851, 0.457678, 0.502979" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "0.035266, 0.0460946, 0.0692533, 0.114848", \
-            "0.0351808, 0.0461444, 0.0693053, 0.114895", \
-            "0.0354065, 0.046312, 0.0694471, 0.115048", \
-            "0.0370291, 0.0477244, 0.0704396, 0.115495" \
+            "0.0351443, 0.0464611, 0.07009, 0.116056", \
+            "0.0352314, 0.0463211, 0.0701214, 0.116154", \
+            "0.0352779, 0.0465352, 0.0701298, 0.115985", \
+            "0.0380417, 0.0489482, 0.0719383, 0.117107" \
           );
         }
       }
@@ -310,18 +311,18 @@ library (hevel_tt_1p20V_25C) {
         related_pin : "CCLK";
         rise_power (energy_template) {
           values ( \
-            "0.0134529, 0.0135915, 0.0136977, 0.0135809", \
-            "0.0133607, 0.0135046, 0.0135873, 0.0132026", \
-            "0.0134773, 0.0135866, 0.0137038, 0.0135958", \
-            "0.0133755, 0.0134895, 0.0136492, 0.0136447" \
+            "0.0162773, 0.0163552, 0.0164212, 0.0163043", \
+            "0.0162279, 0.0162161, 0.0161971, 0.0161425", \
+            "0.0162588, 0.0163311, 0.0163918, 0.016276", \
+            "0.0161448, 0.0162223, 0.0162386, 0.0161199" \
           );
         }
         fall_power (energy_template) {
           values ( \
-            "0.0122242, 0.0124177, 0.0127456, 0.0129539", \
-            "0.011982, 0.0121764, 0.0124706, 0.0123996", \
-            "0.0120066, 0.0121562, 0.0124588, 0.0126698", \
-            "0.0120411, 0.0121284, 0.0123706, 0.0125814" \
+            "0.0133999, 0.0135782, 0.0137949, 0.0138223", \
+            "0.0133295, 0.0134085, 0.0135489, 0.0136257", \
+            "0.0133327, 0.0134711, 0.01367, 0.0137338", \
+            "0.0133793, 0.0134546, 0.0136436, 0.0137495" \
           );
         }
       }
@@ -336,34 +337,34 @@ library (hevel_tt_1p20V_25C) {
         timing_sense : non_unate;
         cell_rise (delay_template) {
           values ( \
-            "0.186639, 0.205965, 0.245223, 0.32156", \
-            "0.221867, 0.241148, 0.280407, 0.356765", \
-            "0.282057, 0.301373, 0.340695, 0.417079", \
-            "0.36386, 0.383174, 0.422415, 0.498832" \
+            "0.312556, 0.332295, 0.371842, 0.448314", \
+            "0.347982, 0.367707, 0.407211, 0.483693", \
+            "0.42361, 0.443254, 0.482833, 0.55927", \
+            "0.544045, 0.5638, 0.603298, 0.679748" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "0.0321673, 0.0518292, 0.1015, 0.209106", \
-            "0.0321458, 0.0518557, 0.101519, 0.209", \
-            "0.0321537, 0.051858, 0.101505, 0.209201", \
-            "0.0321943, 0.0518764, 0.101542, 0.20901" \
+            "0.03664, 0.0555277, 0.10412, 0.210538", \
+            "0.036523, 0.055468, 0.104131, 0.210477", \
+            "0.0365286, 0.0555264, 0.104147, 0.210549", \
+            "0.0367146, 0.0556609, 0.104201, 0.210655" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "0.155746, 0.17337, 0.202289, 0.247285", \
-            "0.189477, 0.20707, 0.235977, 0.280933", \
-            "0.249329, 0.266872, 0.295831, 0.340838", \
-            "0.334677, 0.352466, 0.381661, 0.426818" \
+            "0.180835, 0.197757, 0.226366, 0.271284", \
+            "0.216936, 0.233836, 0.262411, 0.307339", \
+            "0.292933, 0.309785, 0.338345, 0.383278", \
+            "0.411119, 0.42851, 0.457678, 0.502979" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "0.035266, 0.0460946, 0.0692533, 0.114848", \
-            "0.0351808, 0.0461444, 0.0693053, 0.114895", \
-            "0.0354065, 0.046312, 0.0694471, 0.115048", \
-            "0.0370291, 0.0477244, 0.0704396, 0.115495" \
+            "0.0351441, 0.0464609, 0.0700898, 0.116056", \
+            "0.0352313, 0.0463209, 0.0701212, 0.116154", \
+            "0.0352778, 0.0465351, 0.0701297, 0.115984", \
+            "0.0380416, 0.0489481, 0.0719382, 0.117107" \
           );
         }
       }
@@ -371,18 +372,18 @@ library (hevel_tt_1p20V_25C) {
         related_pin : "CCLK";
         rise_power (energy_template) {
           values ( \
-            "0.0134529, 0.0135915, 0.0136977, 0.0135809", \
-            "0.0133607, 0.0135046, 0.0135873, 0.0132026", \
-            "0.0134773, 0.0135866, 0.0137038, 0.0135958", \
-            "0.0133755, 0.0134895, 0.0136492, 0.0136447" \
+            "0.0162773, 0.0163552, 0.0164212, 0.0163043", \
+            "0.0162279, 0.0162161, 0.0161971, 0.0161425", \
+            "0.0162588, 0.0163311, 0.0163918, 0.016276", \
+            "0.0161448, 0.0162223, 0.0162386, 0.0161199" \
           );
         }
         fall_power (energy_template) {
           values ( \
-            "0.0122242, 0.0124177, 0.0127456, 0.0129539", \
-            "0.011982, 0.0121764, 0.0124706, 0.0123996", \
-            "0.0120066, 0.0121562, 0.0124588, 0.0126698", \
-            "0.0120411, 0.0121284, 0.0123706, 0.0125814" \
+            "0.0133999, 0.0135782, 0.0137949, 0.0138223", \
+            "0.0133295, 0.0134085, 0.0135489, 0.0136257", \
+            "0.0133327, 0.0134711, 0.01367, 0.0137338", \
+            "0.0133793, 0.0134546, 0.0136436, 0.0137495" \
           );
         }
       }
@@ -397,34 +398,34 @@ library (hevel_tt_1p20V_25C) {
         timing_sense : non_unate;
         cell_rise (delay_template) {
           values ( \
-            "0.186639, 0.205965, 0.245223, 0.32156", \
-            "0.221867, 0.241148, 0.280407, 0.356765", \
-            "0.282057, 0.301373, 0.340695, 0.417079", \
-            "0.36386, 0.383174, 0.422415, 0.498832" \
+            "0.310272, 0.32986, 0.369285, 0.445651", \
+            "0.345699, 0.365282, 0.40466, 0.481052", \
+            "0.421332, 0.440829, 0.480264, 0.556644", \
+            "0.541781, 0.56138, 0.600756, 0.677138" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "0.0321673, 0.0518292, 0.1015, 0.209106", \
-            "0.0321458, 0.0518557, 0.101519, 0.209", \
-            "0.0321537, 0.051858, 0.101505, 0.209201", \
-            "0.0321943, 0.0518764, 0.101542, 0.20901" \
+            "0.0364918, 0.05534, 0.10398, 0.210374", \
+            "0.0365256, 0.0553713, 0.103959, 0.210535", \
+            "0.0365357, 0.0553565, 0.103962, 0.210377", \
+            "0.0366971, 0.0554455, 0.104006, 0.210428" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "0.155746, 0.17337, 0.202289, 0.247285", \
-            "0.189477, 0.20707, 0.235977, 0.280933", \
-            "0.249329, 0.266872, 0.295831, 0.340838", \
-            "0.334677, 0.352466, 0.381661, 0.426818" \
+            "0.179528, 0.196361, 0.224859, 0.269672", \
+            "0.21566, 0.232465, 0.260919, 0.305748", \
+            "0.291665, 0.308421, 0.336865, 0.381697", \
+            "0.409714, 0.42701, 0.456075, 0.501281" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "0.035266, 0.0460946, 0.0692533, 0.114848", \
-            "0.0351808, 0.0461444, 0.0693053, 0.114895", \
-            "0.0354065, 0.046312, 0.0694471, 0.115048", \
-            "0.0370291, 0.0477244, 0.0704396, 0.115495" \
+            "0.0350034, 0.0463718, 0.0699961, 0.115912", \
+            "0.0352161, 0.0463201, 0.0700071, 0.116046", \
+            "0.0352957, 0.0463884, 0.0700209, 0.115986", \
+            "0.0380382, 0.0488403, 0.0718918, 0.11702" \
           );
         }
       }
@@ -432,18 +433,18 @@ library (hevel_tt_1p20V_25C) {
         related_pin : "CCLK";
         rise_power (energy_template) {
           values ( \
-            "0.0134529, 0.0135915, 0.0136977, 0.0135809", \
-            "0.0133607, 0.0135046, 0.0135873, 0.0132026", \
-            "0.0134773, 0.0135866, 0.0137038, 0.0135958", \
-            "0.0133755, 0.0134895, 0.0136492, 0.0136447" \
+            "0.0162773, 0.0163552, 0.0164212, 0.0163043", \
+            "0.0162279, 0.0162161, 0.0161971, 0.0161425", \
+            "0.0162588, 0.0163311, 0.0163918, 0.016276", \
+            "0.0161448, 0.0162223, 0.0162386, 0.0161199" \
           );
         }
         fall_power (energy_template) {
           values ( \
-            "0.0122242, 0.0124177, 0.0127456, 0.0129539", \
-            "0.011982, 0.0121764, 0.0124706, 0.0123996", \
-            "0.0120066, 0.0121562, 0.0124588, 0.0126698", \
-            "0.0120411, 0.0121284, 0.0123706, 0.0125814" \
+            "0.0133999, 0.0135782, 0.0137949, 0.0138223", \
+            "0.0133295, 0.0134085, 0.0135489, 0.0136257", \
+            "0.0133327, 0.0134711, 0.01367, 0.0137338", \
+            "0.0133793, 0.0134546, 0.0136436, 0.0137495" \
           );
         }
       }
