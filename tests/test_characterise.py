@@ -6,6 +6,7 @@ from pathlib import Path
 import pytest
 
 from hevel.characterise import __main__ as command
+from hevel import liberty as reader
 from hevel.characterise import cells, liberty, runs, search, spice, template, verilog
 from hevel.characterise.waves import MeasureError, Trace, Wave, clean, ramp, transition
 
@@ -306,7 +307,7 @@ def test_clock_energy_per_bit_matches_a_second_simulation(tmp_path):
 
 # LIBERTY AND VERILOG
 def test_committed_verilog_is_generated_from_the_committed_liberty():
-    library = liberty.read(ROOT / "lib" / f"{TT.library}.lib")
+    library = reader.read(ROOT / "lib" / f"{TT.library}.lib")
     assert verilog.model(CFG3, library) == (ROOT / "cells/hevel_cfg3.v").read_text()
 
 
@@ -314,12 +315,12 @@ def test_committed_liberty_names_its_generator_and_library():
     for corner in template.CORNERS.values():
         text = (ROOT / "lib" / f"{corner.library}.lib").read_text()
         assert liberty.GENERATOR in text.splitlines()[0]
-        assert liberty.parse(text).arguments == [corner.library]
+        assert reader.parse(text).name == corner.library
 
 
 def test_garbled_liberty_fails_clearly():
-    with pytest.raises(liberty.LibertyError):
-        liberty.parse("library (x) { cell (y) { area : 1; ")
+    with pytest.raises(reader.LibertyError):
+        reader.parse("library (x) { cell (y) { area : 1; ")
 
 
 def test_when_names_every_pin():

@@ -2,6 +2,7 @@ import argparse
 import sys
 from pathlib import Path
 
+from .. import liberty as reader
 from . import cells, liberty, template
 
 GENERATOR = "python -m hevel.characterise.verilog"
@@ -9,31 +10,31 @@ GENERATOR = "python -m hevel.characterise.verilog"
 
 def first(groups, what):
     if not groups:
-        raise liberty.LibertyError(f"the Liberty has no {what}")
+        raise reader.LibertyError(f"the Liberty has no {what}")
     return groups[0]
 
 
 def table_value(timing, name, point):
-    rows = liberty.values(first(timing.find(name), f"{name} table"))
+    _, rows = first(timing.children(name), f"{name} table").table()
     i, j = point
     if i >= len(rows) or j >= len(rows[i]):
-        raise liberty.LibertyError(f"{name} has no entry {point}")
+        raise reader.LibertyError(f"{name} has no entry {point}")
     return rows[i][j]
 
 
 def timing_of(pin, kind, related):
-    found = [group for group in pin.find("timing")
+    found = [group for group in pin.children("timing")
              if group.attributes.get("timing_type") == kind and group.attributes.get("related_pin") == related]
-    return first(found, f"{kind} timing on {pin.arguments[0]} from {related}")
+    return first(found, f"{kind} timing on {pin.name} from {related}")
 
 
 def model(cell, library_group) -> str:
     """A behavioural model whose specify block takes its figures from the Liberty tables."""
-    group = first(library_group.find("cell", cell.name), f"cell {cell.name}")
-    pins = {pin.arguments[0]: pin for pin in group.find("pin")}
+    group = library_group.child("cell", cell.name)
+    pins = {pin.name: pin for pin in group.children("pin")}
     for name in cell.inputs + cell.outputs:
         if name not in pins:
-            raise liberty.LibertyError(f"{cell.name} has no pin {name} in the Liberty")
+            raise reader.LibertyError(f"{cell.name} has no pin {name} in the Liberty")
     clock = cell.clock
     ports = [port for port in cell.ports if port not in cell.supplies]
     lines = [f"// {cell.name}: written by {GENERATOR} from its Liberty; do not edit",
@@ -59,7 +60,7 @@ def model(cell, library_group) -> str:
                      f"{liberty.number(limits[0])}, {liberty.number(limits[1])});")
     timing = timing_of(pins[clock], "min_pulse_width", clock)
     for edge, name in (("posedge", "rise_constraint"), ("negedge", "fall_constraint")):
-        width = liberty.values(first(timing.find(name), name))[0][template.VERILOG_PULSE_POINT]
+        width = first(timing.children(name), name).table()[1][0][template.VERILOG_PULSE_POINT]
         lines.append(f"    $width({edge} {clock}, {liberty.number(width)});")
     lines += ["  endspecify", "endmodule"]
     return "\n".join(lines) + "\n"
@@ -72,9 +73,9 @@ def main(argv=None):
     parser.add_argument("--out", default="cells", help="folder for CELL.v")
     args = parser.parse_args(argv)
     try:
-        library_group = liberty.read(Path(args.lib))
+        library_group = reader.read(Path(args.lib))
         texts = {name: model(cells.cell(name), library_group) for name in args.cells}
-    except (liberty.LibertyError, cells.CellError) as error:
+    except (reader.LibertyError, cells.CellError) as error:
         print(f"verilog: {error}", file=sys.stderr)
         return 1
     for name, text in texts.items():
