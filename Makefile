@@ -6,7 +6,7 @@ CELLS := hevel_preinv hevel_maininv hevel_calsw hevel_cfg3 hevel_tap hevel_fill_
 LIB_CELLS := hevel_cfg3
 LIB_JOBS ?= $(shell nproc)
 
-.PHONY: all views build-views lib verilog signoff test unit clean
+.PHONY: all views build-views lib verilog datasheets signoff test unit clean
 
 all: views signoff
 
@@ -16,11 +16,14 @@ $(VENV)/installed: pyproject.toml
 	$(PYTHON) -m pip install --quiet -e '.[test]'
 	touch $@
 
-# GDS, LEF and Liberty into build/, then the committed views refreshed from them
+# GDS, LEF and Liberty into build/, then the committed views refreshed from
+# them, and the Verilog models and datasheets from those
 views: build-views lib
 	cp build/lef/*.lef lef/
 	mkdir -p lib
 	cp build/lib/*.lib lib/
+	$(PYTHON) -m hevel.characterise.verilog --out cells $(LIB_CELLS)
+	$(PYTHON) -m hevel.datasheet --out doc/datasheets $(CELLS)
 
 build-views: $(VENV)/installed
 	$(PYTHON) -m hevel.build --gds build/gds --lef build/lef $(CELLS)
@@ -34,11 +37,15 @@ lib: build-views
 verilog: $(VENV)/installed
 	$(PYTHON) -m hevel.characterise.verilog --out cells $(LIB_CELLS)
 
+# datasheets from the committed LEF and Liberty, for the rebuilt check
+datasheets: $(VENV)/installed
+	$(PYTHON) -m hevel.datasheet --out build/datasheets $(CELLS)
+
 signoff:
 	signoff run $(CONFIG)
 
-# CI leaves lef/ and lib/ alone, so the rebuilt check compares them with build/
-test: $(VENV)/installed build-views lib unit signoff
+# CI leaves the committed views alone, so the rebuilt check compares them with build/
+test: $(VENV)/installed build-views lib datasheets unit signoff
 
 unit: $(VENV)/installed
 	$(PYTHON) -m pytest -q tests
