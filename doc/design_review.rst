@@ -82,9 +82,14 @@ unless a unit test is named.
        row rather than a time-out (HEVEL architecture, CI time).
      - The CI time note from a two-core run of .ci/run. A test that fails
        when the characteriser's planned run count exceeds its budget.
-     - Partly built. The CI time note holds the timings of this CI run. Its
-       characterisation and flow stages and the run-count test are not built
-       yet and are held by rows in signoff/pending.
+     - Partly built. The CI time note holds the timings of a two-core CI
+       run, the characterisation of hevel_cfg3 at tt and ss among them. The
+       characteriser counts its transient runs before it simulates and stops
+       past 120 a cell and corner, and the unit tests
+       ``test_planned_runs_at_the_budget_pass`` and
+       ``test_planned_runs_one_past_the_budget_fail`` hold it there. The
+       routed block's stage is not built yet and is held by a row in
+       signoff/pending.
    * - R4
      - With a transmission-gate SW1 at ss and 125 C, 24.6 pA flows into FG_M
        when it sits 50 mV below the trip point and OUT is near V_DD, which
@@ -129,7 +134,11 @@ unless a unit test is named.
        and flow).
      - Unit tests of the search with both ends failing and with both ends
        passing, each of which must fail.
-     - Not built yet, as no search exists yet. Held by a row in
+     - Built for the characteriser's setup, hold and pulse-width searches.
+       The unit tests ``test_threshold_just_past_the_passing_end_fails_both_ends``,
+       ``test_threshold_just_past_the_failing_end_passes_both_ends`` and
+       ``test_bracket_the_wrong_way_round_fails`` must each end in an error.
+       The fmax testbench is not built yet and is held by a row in
        signoff/pending.
    * - R7
      - The copied platform's tap script only cuts rows, and filler runs to
