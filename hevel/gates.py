@@ -46,6 +46,8 @@ class ClockedInverter(columns.ActiveColumnsCell):
         drains = self.activecolumn(name="nq_sd", connect=False, elements=(output_nsd, output_psd))
 
         # pins
+        # The clock pins stop short of the far band, so the two clock phases,
+        # which swing against each other, run side by side over less height.
         data_pin = self.m1pin(name="i_pin", elements=data_pad)
         clock_pin = self.m1pin(name="ck_pin", elements=clock_pad, left=data_pin, top=output_psd)
         clock_n_pin = self.m1pin(name="ckn_pin", elements=clock_n_pad, left=clock_pin, bottom=output_nsd)

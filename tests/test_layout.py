@@ -253,3 +253,12 @@ def test_clock_tracks_clear_the_storage_links():
 def test_register_without_bits_fails():
     with pytest.raises(ValueError, match="at least one bit"):
         registers.config_register("hevel_cfg0", 0)
+
+
+def test_clock_tracks_reach_both_clock_pins_of_the_clocked_inverter():
+    reach = layout.via_size(1) / 2 + kit.rule("V1_c1")
+    pins = layout.flexcell_pins(registers.CLOCKED)
+    low = max(pins[name][0][1] for name in ("ck", "ckn")) + reach
+    high = min(pins[name][0][3] for name in ("ck", "ckn")) - reach
+    for track in registers.CLOCK_TRACK.values():
+        assert low <= track <= high

@@ -8,6 +8,8 @@ KEEPER_INVERTER = "inv_x0"
 OUTPUT_INVERTER = "inv_x1"
 
 # METAL2 TRACKS
+# CK and CKN stay a track apart, and both lie where the shortened clock pins
+# of the clocked inverter overlap.
 LINK_LOW = 1.60         # master and slave storage nodes
 CLOCK_Y = 2.08          # CK, high while CCLK is high
 LINK_HIGH = 2.56        # inverted storage nodes
