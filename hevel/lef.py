@@ -1,3 +1,6 @@
+import re
+from pathlib import Path
+
 import klayout.db as db
 
 from . import kit, template
@@ -85,3 +88,26 @@ def site_lef() -> str:
                       "  SYMMETRY Y ;",
                       f"  SIZE {number(template.GRID)} BY {number(template.HEIGHT)} ;",
                       f"END {SITE}", "", "END LIBRARY", ""])
+
+
+# READING
+class LefError(ValueError):
+    pass
+
+
+def macro_size(path, name: str):
+    """Width and height of a macro's SIZE in a LEF file, um."""
+    path = Path(path)
+    if not path.is_file():
+        raise LefError(f"no LEF view of {name} at {path}")
+    macro = re.search(rf"^\s*MACRO\s+{re.escape(name)}\s*$(.*?)^\s*END\s+{re.escape(name)}\s*$",
+                      path.read_text(), re.M | re.S)
+    if not macro:
+        raise LefError(f"{path}: no MACRO {name}")
+    size = re.search(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", macro.group(1), re.M)
+    if not size:
+        raise LefError(f"{path}: MACRO {name} has no SIZE")
+    try:
+        return float(size.group(1)), float(size.group(2))
+    except ValueError:
+        raise LefError(f"{path}: MACRO {name} has a SIZE that is not a number")

@@ -138,7 +138,7 @@ def test_unknown_cell_fails_clearly():
 
 
 def test_missing_lef_fails_clearly(tmp_path):
-    with pytest.raises(command.CharacteriseError, match="no LEF for the area"):
+    with pytest.raises(command.CharacteriseError, match="no LEF view of hevel_cfg3.*area comes from it"):
         command.lef_area(tmp_path / "hevel_cfg3.lef", "hevel_cfg3")
 
 

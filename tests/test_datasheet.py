@@ -79,10 +79,12 @@ def test_units_are_femto_and_nano(cell):
 def test_lef_without_size_fails(tmp_path):
     path = tmp_path / "hevel_nokit.lef"
     path.write_text("MACRO hevel_nokit\n  PIN A\n    DIRECTION INPUT ;\n  END A\nEND hevel_nokit\n")
-    with pytest.raises(datasheet.DatasheetError, match="no SIZE"):
-        datasheet.lef_view(path)
+    with pytest.raises(datasheet.DatasheetError, match="has no SIZE"):
+        datasheet.lef_view(path, "hevel_nokit")
     with pytest.raises(datasheet.DatasheetError, match="no LEF view"):
-        datasheet.lef_view(tmp_path / "missing.lef")
+        datasheet.lef_view(tmp_path / "missing.lef", "hevel_nokit")
+    with pytest.raises(datasheet.DatasheetError, match="no MACRO hevel_cfg3"):
+        datasheet.lef_view(path, "hevel_cfg3")
 
 
 def test_datasheet_of_a_cell_without_liberty(tmp_path):
@@ -90,3 +92,10 @@ def test_datasheet_of_a_cell_without_liberty(tmp_path):
     assert text.splitlines()[0] == datasheet.HEADER
     assert "| CCLK | input | signal |" in text
     assert "no Liberty view" in text
+
+
+def test_lef_size_that_is_not_a_number_fails(tmp_path):
+    path = tmp_path / "hevel_nokit.lef"
+    path.write_text("MACRO hevel_nokit\n  SIZE 1,2 BY 5.31 ;\nEND hevel_nokit\n")
+    with pytest.raises(datasheet.DatasheetError, match="not a number"):
+        datasheet.lef_view(path, "hevel_nokit")

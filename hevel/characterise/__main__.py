@@ -1,11 +1,11 @@
 import argparse
 import os
-import re
 import sys
 import time
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
+from .. import lef
 from . import cells, liberty, runs, spice, template
 from .search import BracketError
 from .waves import MeasureError
@@ -17,16 +17,11 @@ class CharacteriseError(RuntimeError):
 
 def lef_area(path: Path, name: str) -> float:
     """Width times height of the macro's SIZE in its LEF, um2."""
-    if not path.is_file():
-        raise CharacteriseError(f"{path}: no LEF for the area of {name} (give --lef none to leave the area out)")
-    text = path.read_text()
-    macro = re.search(rf"MACRO\s+{re.escape(name)}\b(.*?)END\s+{re.escape(name)}\b", text, re.S)
-    if not macro:
-        raise CharacteriseError(f"{path}: no MACRO {name}")
-    size = re.search(r"SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;", macro.group(1))
-    if not size:
-        raise CharacteriseError(f"{path}: MACRO {name} has no SIZE")
-    return float(size.group(1)) * float(size.group(2))
+    try:
+        width, height = lef.macro_size(path, name)
+    except lef.LefError as error:
+        raise CharacteriseError(f"{error}; the area comes from it (give --lef none to leave the area out)")
+    return width * height
 
 
 def plan(names, corners, netlist, folder):

@@ -330,9 +330,7 @@ def leakage_deck(cell, corner, netlist, states) -> str:
     for index, (state, nodes) in enumerate(states):
         ports = [f"{port.lower()}_{index}" for port in cell.ports]
         lines.append(f"xdut_{index} {' '.join(ports)} {cell.name}")
-        for port, level in cell.supplies.items():
-            value = corner.vdd if level == "vdd" else 0.0
-            lines.append(f"v{port.lower()}_{index} {port.lower()}_{index} 0 {value:g}")
+        lines += spice.supply_sources(cell, corner, f"_{index}")
         for pin in cell.inputs:
             lines.append(f"v{pin.lower()}_{index} {pin.lower()}_{index} 0 {state[pin] * corner.vdd:g}")
         for node, value in sorted(nodes.items()):

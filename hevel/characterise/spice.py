@@ -67,15 +67,18 @@ def header(corner: template.Corner, title: str) -> list:
     ]
 
 
+def supply_sources(cell, corner, suffix="") -> list:
+    return [f"v{port.lower()}{suffix} {port.lower()}{suffix} 0 {corner.vdd if level == 'vdd' else 0.0:g}"
+            for port, level in cell.supplies.items()]
+
+
 def deck(cell, corner, netlist: Path, title: str) -> str:
     """The cell, its supplies, a PWL source on every input and a capacitor on every output."""
     lines = header(corner, title)
     lines.append(f".include {Path(netlist).resolve()}")
     nodes = [port.lower() for port in cell.ports]
     lines.append(f"xdut {' '.join(nodes)} {cell.name}")
-    for port, level in cell.supplies.items():
-        value = corner.vdd if level == "vdd" else 0.0
-        lines.append(f"v{port.lower()} {port.lower()} 0 {value:g}")
+    lines += supply_sources(cell, corner)
     for pin in cell.inputs:
         lines.append(f"v{pin.lower()} {pin.lower()} 0 pwl(0 0 1 0)")
     for pin in cell.outputs:
