@@ -35,9 +35,9 @@ def lef_view(path, name):
     return width, height, pins
 
 
-def interpolate(group, first, second=None):
+def interpolate(group, library, first, second=None):
     """Bilinear look-up in a Liberty table, clamped to its index range."""
-    indexes, rows = group.table()
+    indexes, rows = group.table(library)
 
     def bracket(index, value):
         if len(index) == 1:
@@ -66,7 +66,7 @@ def tables(timing, kinds):
     return {kind: timing.children(kind)[0] for kind in kinds if timing.children(kind)}
 
 
-def cell_figures(cell):
+def cell_figures(cell, library):
     """Rows of (figure, value, unit) for one Liberty cell at one corner."""
     rows = [("area", cell.number("area"), "um2")]
     if "cell_leakage_power" in cell.attributes:
@@ -84,17 +84,17 @@ def cell_figures(cell):
                 edge = "rise" if "rise" in table_kind else "fall"
                 if table_kind.startswith("cell_"):
                     label = f"{related} to {pin.name} delay, {pin.name} {edge}"
-                    value = interpolate(table, SLEW_NS, LOAD_PF)
+                    value = interpolate(table, library, SLEW_NS, LOAD_PF)
                 elif kind == "min_pulse_width":
                     label = f"{pin.name} least pulse, {'high' if edge == 'rise' else 'low'}"
-                    value = interpolate(table, SLEW_NS)
+                    value = interpolate(table, library, SLEW_NS)
                 else:
                     label = f"{pin.name} {kind.replace('_', ' ')} to {related}, {pin.name} {edge}"
-                    value = interpolate(table, SLEW_NS, SLEW_NS)
+                    value = interpolate(table, library, SLEW_NS, SLEW_NS)
                 rows.append((label, value * 1000, "ps"))
 
         if pin.attributes.get("clock") == "true" and registers:
-            energies = [interpolate(power.children(edge)[0], SLEW_NS)
+            energies = [interpolate(power.children(edge)[0], library, SLEW_NS)
                         for power in pin.children("internal_power")
                         if "when" not in power.attributes
                         for edge in ("rise_power", "fall_power") if power.children(edge)]
@@ -114,7 +114,7 @@ def datasheet(name, lef_path, libraries):
     for corner, library in libraries.items():
         cells = [cell for cell in library.children("cell") if cell.name == name]
         if cells:
-            corners[corner] = dict(((label, unit), value) for label, value, unit in cell_figures(cells[0]))
+            corners[corner] = dict(((label, unit), value) for label, value, unit in cell_figures(cells[0], library))
     if corners:
         names = list(corners)
         labels = list(dict.fromkeys(key for figures in corners.values() for key in figures))

@@ -34,16 +34,35 @@ class Group:
         except ValueError:
             raise LibertyError(f"{self.kind} {self.name}: {name} is not a number: {self.attributes[name]!r}")
 
-    def table(self):
-        """Index lists and value rows of a table group."""
+    def values(self):
+        """Value rows of a table group."""
         if "values" not in self.complex:
             raise LibertyError(f"{self.kind} {self.name}: a table needs values")
         try:
-            rows = [[float(value) for value in row.split(",")] for row in self.complex["values"][0]]
-            indexes = [[float(value) for value in self.complex[key][0][0].split(",")]
-                       for key in ("index_1", "index_2") if key in self.complex]
+            return [[float(value) for value in row.split(",")] for row in self.complex["values"][0]]
         except ValueError as error:
             raise LibertyError(f"{self.kind} {self.name}: bad number in a table ({error})")
+
+    def table(self, library=None):
+        """Index lists and value rows of a table group.
+
+        A table without indexes of its own takes them from its template in
+        the library group, as Liberty allows.
+        """
+        rows = self.values()
+        source = self
+        if "index_1" not in self.complex and self.name != "scalar":
+            if library is None:
+                raise LibertyError(f"{self.kind} {self.name}: the table has no indexes and no library to find its template in")
+            templates = [group for group in library.groups if group.name == self.name and group.kind.endswith("template")]
+            if not templates:
+                raise LibertyError(f"{self.kind}: no template {self.name!r} in library {library.name}")
+            source = templates[0]
+        try:
+            indexes = [[float(value) for value in source.complex[key][0][0].split(",")]
+                       for key in ("index_1", "index_2") if key in source.complex]
+        except ValueError as error:
+            raise LibertyError(f"{source.kind} {source.name}: bad number in an index ({error})")
         return indexes, rows
 
 

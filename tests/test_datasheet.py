@@ -9,12 +9,17 @@ TINY = ROOT / "tests/cases/tiny.lib"
 
 
 @pytest.fixture(scope="module")
-def cell():
-    return liberty.read(TINY).child("cell", "tiny_reg2")
+def library():
+    return liberty.read(TINY)
+
+
+@pytest.fixture(scope="module")
+def cell(library):
+    return library.child("cell", "tiny_reg2")
 
 
 def figures(cell):
-    return {label: value for label, value, _ in datasheet.cell_figures(cell)}
+    return {label: value for label, value, _ in datasheet.cell_figures(cell, liberty.read(TINY))}
 
 
 # READER
@@ -36,7 +41,7 @@ def test_reader_finds_groups_and_attributes(cell):
 def test_garbled_liberty_fails(text, message):
     with pytest.raises(liberty.LibertyError, match=message):
         group = liberty.parse(text)
-        group.child("cell", "a").child("pin", "A").children("timing")[0].children("cell_rise")[0].table()
+        group.child("cell", "a").child("pin", "A").children("timing")[0].children("cell_rise")[0].values()
 
 
 def test_missing_liberty_and_attribute_fail(tmp_path, cell):
@@ -50,6 +55,21 @@ def test_missing_liberty_and_attribute_fail(tmp_path, cell):
 def test_delay_is_interpolated_at_the_datasheet_point(cell):
     # 0.1 ns and 5 fF: 0.100 + (0.200 - 0.100) * 0.4 on the first row
     assert figures(cell)["CK to Q0 delay, Q0 rise"] == pytest.approx(140.0)
+
+
+def test_table_without_indexes_takes_its_template(cell, library):
+    table = cell.child("pin", "Q0").children("timing")[0].children("cell_fall")[0]
+    assert table.table(library)[0] == [[0.05, 0.15], [0.002, 0.012]]
+    # 0.1 ns and 5 fF on the template's axes: halfway down, 0.3 across
+    assert figures(cell)["CK to Q0 delay, Q0 fall"] == pytest.approx(430.0)
+
+
+def test_table_whose_template_is_missing_fails(cell):
+    table = cell.child("pin", "Q0").children("timing")[0].children("cell_fall")[0]
+    with pytest.raises(liberty.LibertyError, match="no indexes and no library"):
+        table.table()
+    with pytest.raises(liberty.LibertyError, match="no template 'delay_template'"):
+        table.table(liberty.parse("library (nokit) { }"))
 
 
 def test_point_outside_a_table_is_clamped(cell, monkeypatch):

@@ -15,7 +15,7 @@ def first(groups, what):
 
 
 def table_value(timing, name, point):
-    _, rows = first(timing.children(name), f"{name} table").table()
+    rows = first(timing.children(name), f"{name} table").values()
     i, j = point
     if i >= len(rows) or j >= len(rows[i]):
         raise reader.LibertyError(f"{name} has no entry {point}")
@@ -60,7 +60,7 @@ def model(cell, library_group) -> str:
                      f"{liberty.number(limits[0])}, {liberty.number(limits[1])});")
     timing = timing_of(pins[clock], "min_pulse_width", clock)
     for edge, name in (("posedge", "rise_constraint"), ("negedge", "fall_constraint")):
-        width = first(timing.children(name), name).table()[1][0][template.VERILOG_PULSE_POINT]
+        width = first(timing.children(name), name).values()[0][template.VERILOG_PULSE_POINT]
         lines.append(f"    $width({edge} {clock}, {liberty.number(width)});")
     lines += ["  endspecify", "endmodule"]
     return "\n".join(lines) + "\n"

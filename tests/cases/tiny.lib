@@ -8,6 +8,12 @@ library (tiny_tt) {
     index_1 ("0.1, 0.3");
     index_2 ("0.001, 0.011");
   }
+  lu_table_template (delay_template) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.05, 0.15");
+    index_2 ("0.002, 0.012");
+  }
   cell (tiny_reg2) {
     area : 20.5;
     cell_leakage_power : 1500;
@@ -66,6 +72,10 @@ library (tiny_tt) {
           index_2 ("0.001, 0.011");
           values ("0.100, 0.200", \
                   "0.140, 0.240");
+        }
+        cell_fall (delay_template) {
+          values ("0.300, 0.400", \
+                  "0.500, 0.600");
         }
       }
     }

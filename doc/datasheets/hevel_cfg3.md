@@ -27,29 +27,29 @@ Read from the Liberty views at an input and clock transition of 100 ps and an ou
 | area | 214.1 | 214.1 | um2 |
 | leakage, mean of states | 1.209 | 5.546 | nW |
 | CCLK capacitance | 5.406 | 5.218 | fF |
-| CCLK least pulse, high | 137.5 | 225 | ps |
-| CCLK least pulse, low | 187.5 | 287.5 | ps |
-| CCLK energy a cycle, each bit | 37.79 | 30.47 | fJ |
+| CCLK least pulse, high | 202.6 | 293.7 | ps |
+| CCLK least pulse, low | 238.1 | 338.1 | ps |
+| CCLK energy a cycle, each bit | 37.4 | 30.25 | fJ |
 | D0 capacitance | 3.022 | 2.914 | fF |
-| D0 setup rising to CCLK, D0 rise | 62.5 | 87.5 | ps |
-| D0 setup rising to CCLK, D0 fall | 137.5 | 212.5 | ps |
-| D0 hold rising to CCLK, D0 rise | -25 | -50 | ps |
-| D0 hold rising to CCLK, D0 fall | 50 | 75 | ps |
+| D0 setup rising to CCLK, D0 rise | 66.12 | 97.3 | ps |
+| D0 setup rising to CCLK, D0 fall | 136.5 | 208.9 | ps |
+| D0 hold rising to CCLK, D0 rise | -28.62 | -53.62 | ps |
+| D0 hold rising to CCLK, D0 fall | 54.66 | 78.62 | ps |
 | D1 capacitance | 3.085 | 2.977 | fF |
-| D1 setup rising to CCLK, D1 rise | 62.5 | 87.5 | ps |
-| D1 setup rising to CCLK, D1 fall | 137.5 | 212.5 | ps |
-| D1 hold rising to CCLK, D1 rise | -25 | -50 | ps |
-| D1 hold rising to CCLK, D1 fall | 50 | 75 | ps |
+| D1 setup rising to CCLK, D1 rise | 66.12 | 97.3 | ps |
+| D1 setup rising to CCLK, D1 fall | 136.5 | 208.9 | ps |
+| D1 hold rising to CCLK, D1 rise | -28.62 | -53.62 | ps |
+| D1 hold rising to CCLK, D1 fall | 54.66 | 78.62 | ps |
 | D2 capacitance | 3.085 | 2.977 | fF |
-| D2 setup rising to CCLK, D2 rise | 62.5 | 87.5 | ps |
-| D2 setup rising to CCLK, D2 fall | 137.5 | 225 | ps |
-| D2 hold rising to CCLK, D2 rise | -25 | -50 | ps |
-| D2 hold rising to CCLK, D2 fall | 50 | 75 | ps |
-| CCLK to Q0 delay, Q0 rise | 312.6 | 501.1 | ps |
-| CCLK to Q0 delay, Q0 fall | 180.8 | 287.4 | ps |
-| CCLK to Q1 delay, Q1 rise | 312.6 | 501.1 | ps |
-| CCLK to Q1 delay, Q1 fall | 180.8 | 287.4 | ps |
-| CCLK to Q2 delay, Q2 rise | 310.3 | 497.3 | ps |
-| CCLK to Q2 delay, Q2 fall | 179.5 | 285.3 | ps |
+| D2 setup rising to CCLK, D2 rise | 66.12 | 97.3 | ps |
+| D2 setup rising to CCLK, D2 fall | 136.5 | 215.2 | ps |
+| D2 hold rising to CCLK, D2 rise | -28.62 | -53.62 | ps |
+| D2 hold rising to CCLK, D2 fall | 54.66 | 78.62 | ps |
+| CCLK to Q0 delay, Q0 rise | 359.3 | 555.1 | ps |
+| CCLK to Q0 delay, Q0 fall | 226.6 | 340 | ps |
+| CCLK to Q1 delay, Q1 rise | 359.3 | 555.1 | ps |
+| CCLK to Q1 delay, Q1 fall | 226.6 | 340 | ps |
+| CCLK to Q2 delay, Q2 rise | 356.9 | 551.2 | ps |
+| CCLK to Q2 delay, Q2 fall | 225.3 | 337.8 | ps |
 
 Liberty: lib/hevel_tt_1p20V_25C.lib (tt), lib/hevel_ss_1p08V_125C.lib (ss).
