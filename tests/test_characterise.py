@@ -331,3 +331,14 @@ def test_when_names_every_pin():
 def test_ramp_spans_the_full_swing():
     assert ramp(0.3) == pytest.approx(0.5)
     assert math.isclose(ramp(template.TRANSITIONS[0]) * 0.6, template.TRANSITIONS[0])
+
+
+@pytest.mark.parametrize("kind, bracket", [("setup", (-0.3, -0.2)), ("pulse", (0.0, 0.001))])
+def test_a_bracket_whose_passing_end_fails_stops_with_the_bracket_error(tmp_path, monkeypatch, kind, bracket):
+    monkeypatch.setattr(template, "SETUP_BRACKET", bracket if kind == "setup" else template.SETUP_BRACKET)
+    monkeypatch.setattr(template, "PULSE_BRACKET", bracket if kind == "pulse" else template.PULSE_BRACKET)
+    monkeypatch.setattr(template, "CONSTRAINT_TRANSITIONS", (0.0186,))
+    monkeypatch.setattr(template, "PULSE_TRANSITIONS", (0.0186,))
+    job = runs.Job(kind, "hevel_cfg3", "tt", str(STANDIN), str(tmp_path / "run"))
+    with pytest.raises(search.BracketError, match="both ends of the bracket fail"):
+        runs.execute(job)

@@ -98,6 +98,14 @@ def charge_capacitance(trace, pin, vdd, start, end):
     return abs(charge) / vdd
 
 
+def push_out_limit(references, key, reference):
+    """Largest passing delay; none at the passing end, nor where that end already failed,
+    so that the bracket check reports it."""
+    if reference or key not in references:
+        return None
+    return references[key] * (1 + template.PUSH_OUT)
+
+
 def session(job, cell, corner, title):
     spice.check_netlist(job.netlist, cell)
     return spice.Session(Path(job.folder), spice.deck(cell, corner, job.netlist, title), spice.vectors(cell))
@@ -250,7 +258,7 @@ def constraint_job(job, cell, corner):
                     for sense, (edge, after, expect) in tests.items():
                         for register in cell.registers:
                             key = (sense, register.data)
-                            limit = None if reference else references[key] * (1 + template.PUSH_OUT)
+                            limit = push_out_limit(references, key, reference)
                             passed, delay = clean(trace, f"v({register.output.lower()})", corner.vdd, edge.clock,
                                                   edge.clock, after.end, expect, limit)
                             if reference and passed:
@@ -304,7 +312,7 @@ def pulse_job(job, cell, corner):
                     passed_all = True
                     for register in cell.registers:
                         key = (level, register.output)
-                        limit = None if reference else references[key] * (1 + template.PUSH_OUT)
+                        limit = push_out_limit(references, key, reference)
                         passed, delay = clean(trace, f"v({register.output.lower()})", corner.vdd, edge_time,
                                               edge_time, step.end, expect, limit)
                         if reference and passed:
