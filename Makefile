@@ -5,10 +5,13 @@ CONFIG := signoff/hevel.toml
 CELLS := hevel_preinv hevel_maininv hevel_calsw hevel_cfg3 hevel_tap hevel_fill_1 hevel_fill_2 hevel_fill_4
 LIB_CELLS := hevel_cfg3
 LIB_JOBS ?= $(shell nproc)
+BLOCK := build/block
+BLOCK_CORES ?= $(shell nproc)
+BLOCK_RESULTS := $(BLOCK)/work/results/ihp-sg13g2/hevel_block/base
 
-.PHONY: all views build-views lib verilog datasheets signoff test unit clean
+.PHONY: all views build-views lib verilog datasheets block signoff test unit clean
 
-all: views signoff
+all: views block signoff
 
 $(VENV)/installed: pyproject.toml
 	$(PYTHON_BASE) -m venv $(VENV)
@@ -41,11 +44,22 @@ verilog: $(VENV)/installed
 datasheets: $(VENV)/installed
 	$(PYTHON) -m hevel.datasheet --out build/datasheets $(CELLS)
 
+# the routed block, placed and routed by OpenROAD-flow-scripts on a copy
+# of the kit's platform that holds our site and cells
+block: build-views
+	@test -d "$(FLOW_HOME)/platforms" || { echo "FLOW_HOME must name the flow folder of OpenROAD-flow-scripts" >&2; exit 1; }
+	$(PYTHON) -m hevel.block --flow-home $(FLOW_HOME) --site build/lef/site.lef --lib lib/hevel_tt_1p20V_25C.lib \
+		--out $(BLOCK) $(CELLS:%=build/lef/%.lef)
+	rm -rf $(BLOCK)/work
+	$(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/config.mk \
+		WORK_HOME=$(CURDIR)/$(BLOCK)/work NUM_CORES=$(BLOCK_CORES) finish
+	cp $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.gds $(BLOCK)/
+
 signoff:
 	signoff run $(CONFIG)
 
 # CI leaves the committed views alone, so the rebuilt check compares them with build/
-test: $(VENV)/installed build-views lib datasheets unit signoff
+test: $(VENV)/installed build-views lib datasheets unit block signoff
 
 unit: $(VENV)/installed
 	$(PYTHON) -m pytest -q tests

@@ -1,4 +1,5 @@
 import re
+from dataclasses import dataclass
 from pathlib import Path
 
 import klayout.db as db
@@ -111,3 +112,54 @@ def macro_size(path, name: str):
         return float(size.group(1)), float(size.group(2))
     except ValueError:
         raise LefError(f"{path}: MACRO {name} has a SIZE that is not a number")
+
+
+@dataclass(frozen=True)
+class Pin:
+    name: str
+    direction: str  # INPUT, OUTPUT or INOUT
+    use: str        # SIGNAL, CLOCK, POWER or GROUND
+
+
+@dataclass(frozen=True)
+class Macro:
+    name: str
+    lef_class: str
+    pins: tuple
+    text: str       # from MACRO to its END line
+
+
+MACRO = re.compile(r"^\s*MACRO\s+(\S+)\s*$.*?^\s*END\s+\1\s*$", re.M | re.S)
+PIN = re.compile(r"^\s*PIN\s+(\S+)\s*$(.*?)^\s*END\s+\1\s*$", re.M | re.S)
+DIRECTIONS = ("INPUT", "OUTPUT", "INOUT")
+USES = ("SIGNAL", "CLOCK", "POWER", "GROUND")
+
+
+def macros(path):
+    """Every macro of a LEF file, with its class and pins."""
+    path = Path(path)
+    if not path.is_file():
+        raise LefError(f"no LEF file at {path}")
+    return macros_text(path.read_text(), path)
+
+
+def macros_text(text: str, path="LEF"):
+    found = []
+    for match in MACRO.finditer(text):
+        name, body = match.group(1), match.group(0)
+        lef_class = re.search(r"^\s*CLASS\s+([^;]+);", body, re.M)
+        if not lef_class:
+            raise LefError(f"{path}: MACRO {name} has no CLASS")
+        pins = []
+        for pin in PIN.finditer(body):
+            direction = re.search(r"^\s*DIRECTION\s+(\S+)\s*;", pin.group(2), re.M)
+            use = re.search(r"^\s*USE\s+(\S+)\s*;", pin.group(2), re.M)
+            if not direction or direction.group(1) not in DIRECTIONS:
+                raise LefError(f"{path}: pin {pin.group(1)} of {name} has no DIRECTION of {', '.join(DIRECTIONS)}")
+            if not use or use.group(1) not in USES:
+                raise LefError(f"{path}: pin {pin.group(1)} of {name} has no USE of {', '.join(USES)}")
+            pins.append(Pin(pin.group(1), direction.group(1), use.group(1)))
+        found.append(Macro(name, " ".join(lef_class.group(1).split()), tuple(pins), body.strip("\n")))
+    if not found:
+        raise LefError(f"{path}: no MACRO")
+    return found

@@ -1,0 +1,7 @@
+current_design hevel_block
+
+# The configuration clock is slow, and its data come from a shift chain
+# that holds them for at least half a nanosecond after the edge.
+create_clock -name cclk -period 10.0 [get_ports cclk]
+set_input_delay -max 2.0 -clock cclk [get_ports {d0 d1 d2}]
+set_input_delay -min 0.5 -clock cclk [get_ports {d0 d1 d2}]
