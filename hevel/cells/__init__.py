@@ -1,3 +1,3 @@
-from . import ends, nvl, registers
+from . import buffers, ends, nvl, registers
 
-BUILDERS = {**nvl.BUILDERS, **registers.BUILDERS, **ends.BUILDERS}
+BUILDERS = {**nvl.BUILDERS, **registers.BUILDERS, **buffers.BUILDERS, **ends.BUILDERS}

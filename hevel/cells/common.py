@@ -14,6 +14,13 @@ def pin_centre(gate: str, name: str):
     return (x1 + x2) / 2, y1, y2
 
 
+def pin_strip(drawing: Drawing, net, gate, pin, x):
+    """A flexcell gate's pin column, labelled as a port of the cell, with the gate at x."""
+    centre, low, high = pin_centre(gate, pin)
+    half = devices.strip_width() / 2
+    drawing.pin(net, "Metal1", x + centre - half, low, x + centre + half, high)
+
+
 def gate_width(gate: str) -> float:
     """Width of a flexcell gate, from its VSS rail, which spans the cell."""
     x1, _, x2, _ = layout.flexcell_pins(gate)["vss"][0]

@@ -1,6 +1,6 @@
-from .. import devices, layout
+from .. import layout
 from ..layout import Drawing
-from .common import gate_width, m2_link, pin_centre, rails
+from .common import gate_width, m2_link, pin_centre, pin_strip, rails
 
 CLOCK_DRIVER = "inv_x1"
 CLOCKED = "tinv_x0"
@@ -33,12 +33,6 @@ CLOCK_TRACK = {"CK": CLOCK_Y, "CKN": CLOCK_N_Y}
 
 def bit_width():
     return sum(gate_width(gate) for _, gate, _ in BIT)
-
-
-def pin_strip(drawing: Drawing, net, gate, pin, x):
-    centre, low, high = pin_centre(gate, pin)
-    half = devices.strip_width() / 2
-    drawing.pin(net, "Metal1", x + centre - half, low, x + centre + half, high)
 
 
 def config_register(name, bits):
