@@ -2,8 +2,8 @@ PYTHON_BASE ?= python3
 VENV := .venv
 PYTHON := $(VENV)/bin/python
 CONFIG := signoff/hevel.toml
-CELLS := hevel_preinv hevel_maininv hevel_calsw hevel_cfg3 hevel_tap hevel_fill_1 hevel_fill_2 hevel_fill_4
-LIB_CELLS := hevel_cfg3
+CELLS := hevel_preinv hevel_maininv hevel_calsw hevel_cfg3 hevel_rbuf_1 hevel_tap hevel_fill_1 hevel_fill_2 hevel_fill_4
+LIB_CELLS := hevel_cfg3 hevel_rbuf_1
 LIB_JOBS ?= $(shell nproc)
 
 .PHONY: all views build-views lib verilog datasheets signoff test unit clean

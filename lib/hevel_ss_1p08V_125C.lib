@@ -462,4 +462,84 @@ library (hevel_ss_1p08V_125C) {
       next_state : "D2";
     }
   }
+  cell (hevel_rbuf_1) {
+    area : 15.2928;
+    cell_leakage_power : 705.191;
+    leakage_power () {
+      value : 754.415;
+      when : "!A";
+    }
+    leakage_power () {
+      value : 655.966;
+      when : "A";
+    }
+    pin (A) {
+      direction : input;
+      capacitance : 0.00340033;
+      rise_capacitance : 0.00340033;
+      fall_capacitance : 0.0033941;
+      max_transition : 0.8;
+    }
+    pin (X) {
+      direction : output;
+      function : "A";
+      max_capacitance : 0.06;
+      timing () {
+        related_pin : "A";
+        timing_type : combinational;
+        timing_sense : positive_unate;
+        cell_rise (delay_template) {
+          values ( \
+            "0.0684655, 0.0952735, 0.154348, 0.273254", \
+            "0.105025, 0.131217, 0.190439, 0.309957", \
+            "0.170848, 0.198756, 0.257105, 0.37606", \
+            "0.259794, 0.295446, 0.355157, 0.473549" \
+          );
+        }
+        rise_transition (delay_template) {
+          values ( \
+            "0.023882, 0.0566223, 0.139415, 0.311603", \
+            "0.0242231, 0.0569168, 0.13928, 0.309818", \
+            "0.0337129, 0.0614537, 0.139945, 0.308155", \
+            "0.0555679, 0.0783244, 0.147514, 0.311438" \
+          );
+        }
+        cell_fall (delay_template) {
+          values ( \
+            "0.0859715, 0.106049, 0.140281, 0.202708", \
+            "0.121466, 0.141426, 0.175876, 0.238478", \
+            "0.198309, 0.220998, 0.257149, 0.319624", \
+            "0.309242, 0.339644, 0.383072, 0.448716" \
+          );
+        }
+        fall_transition (delay_template) {
+          values ( \
+            "0.0245916, 0.0406133, 0.0777125, 0.157069", \
+            "0.0246825, 0.0406963, 0.0775943, 0.157034", \
+            "0.0347697, 0.0485897, 0.0819756, 0.158413", \
+            "0.0591565, 0.0729439, 0.101585, 0.169873" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (energy_template) {
+          values ( \
+            "0.00453045, 0.00484588, 0.00501892, 0.0050011", \
+            "0.00424661, 0.00445276, 0.00465403, 0.00474332", \
+            "0.00423052, 0.00436947, 0.00439945, 0.0045102", \
+            "0.0047845, 0.00480371, 0.00482316, 0.00490127" \
+          );
+        }
+        fall_power (energy_template) {
+          values ( \
+            "0.00839288, 0.00871769, 0.00888994, 0.0089522", \
+            "0.00813597, 0.00839089, 0.00858222, 0.0086769", \
+            "0.00818415, 0.00832184, 0.00851452, 0.00865951", \
+            "0.00881586, 0.0087716, 0.00888506, 0.00900194" \
+          );
+        }
+      }
+    }
+  }
 }

@@ -462,4 +462,84 @@ library (hevel_tt_1p20V_25C) {
       next_state : "D2";
     }
   }
+  cell (hevel_rbuf_1) {
+    area : 15.2928;
+    cell_leakage_power : 145.339;
+    leakage_power () {
+      value : 153.974;
+      when : "!A";
+    }
+    leakage_power () {
+      value : 136.704;
+      when : "A";
+    }
+    pin (A) {
+      direction : input;
+      capacitance : 0.00350256;
+      rise_capacitance : 0.00350256;
+      fall_capacitance : 0.00350056;
+      max_transition : 0.8;
+    }
+    pin (X) {
+      direction : output;
+      function : "A";
+      max_capacitance : 0.06;
+      timing () {
+        related_pin : "A";
+        timing_type : combinational;
+        timing_sense : positive_unate;
+        cell_rise (delay_template) {
+          values ( \
+            "0.0448672, 0.0619254, 0.0997747, 0.175632", \
+            "0.0776883, 0.0945196, 0.131996, 0.207882", \
+            "0.122988, 0.142356, 0.179565, 0.254893", \
+            "0.178679, 0.204772, 0.244443, 0.318913" \
+          );
+        }
+        rise_transition (delay_template) {
+          values ( \
+            "0.0150123, 0.0362008, 0.0889894, 0.198874", \
+            "0.0169858, 0.0367133, 0.0896644, 0.201016", \
+            "0.0261958, 0.0425287, 0.0913917, 0.198944", \
+            "0.0426434, 0.0585953, 0.098787, 0.202071" \
+          );
+        }
+        cell_fall (delay_template) {
+          values ( \
+            "0.056691, 0.0693752, 0.0906504, 0.128678", \
+            "0.0908558, 0.103484, 0.124883, 0.162943", \
+            "0.146282, 0.162528, 0.186721, 0.225852", \
+            "0.222243, 0.243923, 0.274155, 0.316622" \
+          );
+        }
+        fall_transition (delay_template) {
+          values ( \
+            "0.0154814, 0.0254129, 0.0481155, 0.0961508", \
+            "0.016529, 0.0259819, 0.0482955, 0.0959969", \
+            "0.0277816, 0.0361661, 0.0556612, 0.0997737", \
+            "0.0460145, 0.0549933, 0.0725472, 0.111239" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (energy_template) {
+          values ( \
+            "0.0054589, 0.00582322, 0.00606483, 0.00609737", \
+            "0.00512901, 0.00532157, 0.00554737, 0.00570756", \
+            "0.00548435, 0.005552, 0.00568176, 0.00546155", \
+            "0.0071776, 0.00704882, 0.00691834, 0.00691808" \
+          );
+        }
+        fall_power (energy_template) {
+          values ( \
+            "0.0103775, 0.0107825, 0.011006, 0.0110906", \
+            "0.0101496, 0.010406, 0.0106739, 0.0108281", \
+            "0.0106675, 0.0107001, 0.0109002, 0.0110808", \
+            "0.012606, 0.012203, 0.0122512, 0.012366" \
+          );
+        }
+      }
+    }
+  }
 }

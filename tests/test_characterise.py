@@ -101,13 +101,13 @@ def test_planned_runs_are_counted_from_the_template():
 
 def test_planned_runs_at_the_budget_pass(monkeypatch):
     monkeypatch.setattr(template, "RUN_BUDGET", runs.planned_total())
-    assert runs.check_budget(2) == 2 * runs.planned_total()
+    assert runs.check_budget([CFG3, CFG3]) == 2 * runs.planned_total()
 
 
 def test_planned_runs_one_past_the_budget_fail(monkeypatch):
     monkeypatch.setattr(template, "RUN_BUDGET", runs.planned_total() - 1)
     with pytest.raises(runs.BudgetError, match="exceed the budget"):
-        runs.check_budget()
+        runs.check_budget([CFG3])
 
 
 # NETLIST

@@ -28,7 +28,7 @@ def plan(names, corners, netlist, folder):
     jobs = []
     for corner in corners:
         for name in names:
-            for kind in runs.KINDS:
+            for kind in runs.job_kinds(cells.cell(name)):
                 jobs.append(runs.Job(kind, name, corner, netlist.format(cell=name),
                                      str(Path(folder) / corner / name / kind)))
     # longest first, so that the pool ends together
@@ -63,7 +63,7 @@ def main(argv=None):
 
     corners = args.corner or list(template.CORNERS)
     try:
-        total = runs.check_budget(len(described))
+        total = runs.check_budget(described)
     except runs.BudgetError as error:
         print(f"characterise: {error}", file=sys.stderr)
         return 1
@@ -85,7 +85,8 @@ def main(argv=None):
     out.mkdir(parents=True, exist_ok=True)
     for corner_name in corners:
         corner = template.CORNERS[corner_name]
-        table = [(cell, {kind: results[(corner_name, cell.name, kind)] for kind in runs.KINDS}) for cell in described]
+        table = [(cell, {kind: results[(corner_name, cell.name, kind)] for kind in runs.job_kinds(cell)})
+                 for cell in described]
         path = out / f"{corner.library}.lib"
         path.write_text(liberty.library(corner, table, areas))
         print(f"characterise: wrote {path}")

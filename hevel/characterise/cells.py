@@ -1,4 +1,6 @@
-from dataclasses import dataclass
+from dataclasses import dataclass, field
+
+from .function import FunctionError, evaluate, parse, sense, swing
 
 
 @dataclass(frozen=True)
@@ -10,15 +12,39 @@ class Register:
 
 @dataclass(frozen=True)
 class Cell:
+    """A clocked cell has a clock and registers; a combinational one has a function for each output.
+
+    side_states: clocked, levels of the inputs that are neither clock nor
+    data; combinational, for each input the levels of the other inputs
+    while it switches. Either way they are walked for the slowest.
+    leakage_states: clocked, levels of every pin, clock and outputs
+    included; combinational, levels of the inputs.
+    """
     name: str
     ports: tuple  # subcircuit port order
     inputs: tuple
     outputs: tuple
     supplies: dict  # supply port to its level: "vdd" or "0"
-    clock: str  # clock pin; registers load on its rising edge
-    registers: tuple
-    side_states: tuple  # levels of the inputs that are neither clock nor data, walked for the slowest
-    leakage_states: tuple  # pin levels, clock and outputs included
+    side_states: object
+    leakage_states: tuple
+    clock: str = None  # registers load on its rising edge
+    registers: tuple = ()
+    functions: dict = field(default_factory=dict)  # output to its Liberty function
+
+    @property
+    def clocked(self) -> bool:
+        return bool(self.registers)
+
+    def tree(self, output):
+        return parse(self.functions[output], self.inputs)
+
+    def outputs_at(self, levels: dict) -> dict:
+        """Output levels of a combinational cell for the given input levels."""
+        return {output: evaluate(self.tree(output), levels) for output in self.outputs}
+
+    def leakage_pins(self) -> list:
+        """The pins that a leakage state names, in Liberty order."""
+        return list(self.inputs) + (list(self.outputs) if self.clocked else [])
 
 
 def uniform(pins, level):
@@ -45,6 +71,16 @@ CELLS = {
             {"CCLK": 0, **uniform(CFG3_DATA, 1), **uniform(CFG3_OUTPUTS, 0)},
         ),
     ),
+    "hevel_rbuf_1": Cell(
+        name="hevel_rbuf_1",
+        ports=("A", "X", "VDD", "VSS"),
+        inputs=("A",),
+        outputs=("X",),
+        supplies={"VDD": "vdd", "VSS": "0"},
+        functions={"X": "A"},
+        side_states={"A": ({},)},
+        leakage_states=({"A": 0}, {"A": 1}),
+    ),
 }
 
 
@@ -66,6 +102,15 @@ def check(described: Cell):
     for pin in described.inputs + described.outputs + tuple(described.supplies):
         if pin not in ports:
             raise CellError(f"{described.name}: pin {pin} is not a port of the subcircuit")
+    if described.clocked:
+        check_clocked(described)
+    else:
+        check_combinational(described)
+
+
+def check_clocked(described: Cell):
+    if described.functions:
+        raise CellError(f"{described.name}: a clocked cell's outputs follow its registers, not a function")
     if described.clock not in described.inputs:
         raise CellError(f"{described.name}: the clock {described.clock} is not an input")
     data = [register.data for register in described.registers]
@@ -87,3 +132,48 @@ def check(described: Cell):
     for state in described.leakage_states:
         if set(state) != pins:
             raise CellError(f"{described.name}: a leakage state must give every pin, not {sorted(state)}")
+
+
+def check_combinational(described: Cell):
+    name = described.name
+    if described.clock is not None:
+        raise CellError(f"{name}: a clock {described.clock} is given, but no register")
+    if not described.inputs or not described.outputs:
+        raise CellError(f"{name}: a combinational cell needs inputs and outputs")
+    if set(described.functions) != set(described.outputs):
+        raise CellError(f"{name}: functions are given for {sorted(described.functions)}, "
+                        f"the outputs are {sorted(described.outputs)}")
+    trees = {}
+    for output in described.outputs:
+        try:
+            trees[output] = described.tree(output)
+        except FunctionError as error:
+            raise CellError(f"{name}: output {output}: {error}") from None
+
+    # side states
+    states = described.side_states
+    if not isinstance(states, dict) or set(states) != set(described.inputs):
+        raise CellError(f"{name}: side states must be listed for each input, {sorted(described.inputs)}")
+    for pin, listed in states.items():
+        others = set(described.inputs) - {pin}
+        if not listed:
+            raise CellError(f"{name}: no side state is listed for {pin}")
+        for state in listed:
+            if set(state) != others or any(level not in (0, 1) for level in state.values()):
+                raise CellError(f"{name}: a side state of {pin} must give 0 or 1 on exactly the pins "
+                                f"{sorted(others)}, not {state}")
+        for output, tree in trees.items():
+            if sense(tree, pin, described.inputs) is None:
+                continue
+            if not any(swing(tree, pin, state) for state in listed):
+                raise CellError(f"{name}: no side state of {pin} lets it move {output}")
+
+    # leakage states
+    wanted = min(3, 2 ** len(described.inputs))
+    distinct = {tuple(sorted(state.items())) for state in described.leakage_states}
+    if len(described.leakage_states) != wanted or len(distinct) != wanted:
+        raise CellError(f"{name}: {wanted} different leakage states are needed, "
+                        f"not {len(described.leakage_states)} with {len(distinct)} different")
+    for state in described.leakage_states:
+        if set(state) != set(described.inputs) or any(level not in (0, 1) for level in state.values()):
+            raise CellError(f"{name}: a leakage state must give 0 or 1 on every input, not {state}")

@@ -1,4 +1,5 @@
 from . import template
+from .function import sense as timing_sense_of
 from .runs import worst
 from .waves import MeasureError
 
@@ -99,22 +100,85 @@ def when(state, pins):
     return "&".join(pin if state[pin] else f"!{pin}" for pin in pins)
 
 
+def logic_value(point, output, pin, sense, figure):
+    """The slowest side state's figure (or the largest energy) of one combinational arc."""
+    entries = {key[3]: value[figure] for key, value in point["arcs"].items()
+               if key[:3] == (output, pin, sense)}
+    if not entries:
+        raise MeasureError(f"no {sense} arc from {pin} to {output} was measured")
+    return worst(entries)[1]
+
+
+def logic_capacitance(point, pin, sense):
+    key = (pin, sense)
+    if key not in point["capacitance"]:
+        raise MeasureError(f"no {sense} of {pin} was measured")
+    return worst(dict(enumerate(point["capacitance"][key])))[1]
+
+
 # CELL
 def cell_lines(cell, results, area) -> list:
-    points = results["table"]
-    energy = 1 / template.ENERGY_UNIT
     lines = [f"  cell ({cell.name}) {{"]
     if area is not None:
         lines.append(f"    area : {number(area)};")
 
     # leakage
-    pins = list(cell.inputs) + list(cell.outputs)
+    pins = cell.leakage_pins()
     leakage = [(state, power / template.LEAKAGE_UNIT) for state, power in results["leakage"]]
     mean = sum(value for _, value in leakage) / len(leakage)
     lines.append(f"    cell_leakage_power : {number(mean)};")
     for state, value in leakage:
         lines += ["    leakage_power () {", f"      value : {number(value)};",
                   f'      when : "{when(state, pins)}";', "    }"]
+
+    lines += clocked_lines(cell, results) if cell.clocked else combinational_lines(cell, results)
+    lines.append("  }")
+    return lines
+
+
+def combinational_lines(cell, results) -> list:
+    points = results["table"]
+    energy = 1 / template.ENERGY_UNIT
+    lines = []
+
+    # inputs
+    for pin in cell.inputs:
+        rise = capacitance(points, lambda point: logic_capacitance(point, pin, "rise"))
+        fall = capacitance(points, lambda point: logic_capacitance(point, pin, "fall"))
+        lines += [f"    pin ({pin}) {{", "      direction : input;",
+                  f"      capacitance : {number(max(rise, fall))};", f"      rise_capacitance : {number(rise)};",
+                  f"      fall_capacitance : {number(fall)};", f"      max_transition : {number(template.MAX_TRANSITION)};",
+                  "    }"]
+
+    # outputs
+    for output in cell.outputs:
+        tree = cell.tree(output)
+        lines += [f"    pin ({output}) {{", "      direction : output;", f'      function : "{cell.functions[output]}";',
+                  f"      max_capacitance : {number(template.MAX_CAPACITANCE)};"]
+        related = [(pin, timing_sense_of(tree, pin, cell.inputs)) for pin in cell.inputs]
+        related = [(pin, timing_sense) for pin, timing_sense in related if timing_sense]
+        for pin, timing_sense in related:
+            lines += ["      timing () {", f'        related_pin : "{pin}";', "        timing_type : combinational;",
+                      f"        timing_sense : {timing_sense};"]
+            for name, edge, figure in (("cell_rise", "rise", "delay"), ("rise_transition", "rise", "slew"),
+                                       ("cell_fall", "fall", "delay"), ("fall_transition", "fall", "slew")):
+                values = grid(points, lambda point: time(logic_value(point, output, pin, edge, figure)))
+                lines += table2(name, "delay_template", values, 8)
+            lines.append("      }")
+        for pin, _ in related:
+            lines += ["      internal_power () {", f'        related_pin : "{pin}";']
+            for edge in ("rise", "fall"):
+                values = grid(points, lambda point: logic_value(point, output, pin, edge, "energy") * energy)
+                lines += table2(f"{edge}_power", "energy_template", values, 8)
+            lines.append("      }")
+        lines.append("    }")
+    return lines
+
+
+def clocked_lines(cell, results) -> list:
+    points = results["table"]
+    energy = 1 / template.ENERGY_UNIT
+    lines = []
 
     # clock pin
     clock_rise = capacitance(points, lambda point: point["clock_capacitance"]["rise"])
@@ -183,7 +247,6 @@ def cell_lines(cell, results, area) -> list:
     for register in cell.registers:
         lines += [f"    ff ({register.state}, {register.state}N) {{", f'      clocked_on : "{cell.clock}";',
                   f'      next_state : "{register.data}";', "    }"]
-    lines.append("  }")
     return lines
 
 

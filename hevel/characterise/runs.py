@@ -5,6 +5,7 @@ from . import search, spice, template
 from .waves import MeasureError, Timeline, clean, ramp, transition
 
 KINDS = ("table", "setup", "hold", "pulse", "leakage")
+COMBINATIONAL_KINDS = ("table", "leakage")
 
 
 @dataclass(frozen=True)
@@ -35,20 +36,29 @@ def planned_runs(kind: str) -> int:
     raise ValueError(f"no job kind {kind!r}")
 
 
-def planned_total() -> int:
+def job_kinds(cell) -> tuple:
+    return KINDS if cell.clocked else COMBINATIONAL_KINDS
+
+
+def planned_total(kinds=KINDS) -> int:
     """Transient analyses for one cell at one corner."""
-    return sum(planned_runs(kind) for kind in KINDS)
+    return sum(planned_runs(kind) for kind in kinds)
 
 
 class BudgetError(RuntimeError):
     pass
 
 
-def check_budget(cells_count: int = 1):
-    planned = planned_total()
-    if planned > template.RUN_BUDGET:
-        raise BudgetError(f"{planned} transient runs per cell and corner exceed the budget of {template.RUN_BUDGET}")
-    return planned * cells_count
+def check_budget(cells) -> int:
+    """Transient analyses for the cells at one corner, each cell within the budget."""
+    total = 0
+    for cell in cells:
+        planned = planned_total(job_kinds(cell))
+        if planned > template.RUN_BUDGET:
+            raise BudgetError(f"{cell.name}: {planned} transient runs per cell and corner exceed the budget of "
+                              f"{template.RUN_BUDGET}")
+        total += planned
+    return total
 
 
 def worst(values: dict):
@@ -194,12 +204,64 @@ def table_point(session_, cell, corner, i, j):
     return point
 
 
+# COMBINATIONAL DELAY, SLEW, ENERGY AND CAPACITANCE
+def logic_schedule(cell, transition_time, load):
+    """Each input rises and falls under each of its side states, one input at a time."""
+    full = ramp(transition_time)
+    settle = settle_clock(load)
+    first = cell.inputs[0]
+    timeline = Timeline(cell.inputs, None, {**cell.side_states[first][0], first: 0}, full, full, settle, settle)
+    steps = []
+    for pin in cell.inputs:
+        for side, levels in enumerate(cell.side_states[pin]):
+            if any(timeline.level(other) != level for other, level in levels.items()):
+                timeline.data(levels)
+            start = timeline.level(pin)
+            for level in (1 - start, start):
+                steps.append((pin, side, level, timeline.data({pin: level})))
+    return timeline, steps
+
+
+def logic_point(session_, cell, corner, i, j):
+    transition_time, load = template.TRANSITIONS[i], template.LOADS[j]
+    timeline, steps = logic_schedule(cell, transition_time, load)
+    trace = session_.tran(timeline.waves, loads(cell, load), corner.vdd, timeline.time + template.TAIL,
+                          ramp(transition_time), f"table_{i}_{j}")
+    supply_power(trace, cell, corner.vdd)
+    vdd = corner.vdd
+    point = {"arcs": {}, "capacitance": {}}
+    for pin, side, level, step in steps:
+        sense = "rise" if level else "fall"
+        levels = cell.side_states[pin][side]
+        before = cell.outputs_at({**levels, pin: 1 - level})
+        after = cell.outputs_at({**levels, pin: level})
+        point["capacitance"].setdefault((pin, sense), []).append(
+            charge_capacitance(trace, pin, vdd, step.start, step.end))
+
+        moving = [output for output in cell.outputs if before[output] != after[output]]
+        for output in cell.outputs:
+            if output not in moving and trace.crossings(f"v({output.lower()})", template.OUTPUT_THRESHOLD * vdd,
+                                                        step.start, step.end):
+                raise MeasureError(f"{cell.name}: {output} moved while {pin} went to {level} and should stay at "
+                                   f"{after[output]}")
+        # the supplies charge the load of every rising output
+        spent = energy(trace, step.start, step.end) - sum(load * 1e-12 * vdd ** 2 for output in moving
+                                                          if after[output])
+        for output in moving:
+            direction = 1 if after[output] else -1
+            moved = transition(trace, f"v({output.lower()})", vdd, step.data[pin], step.start, step.end, direction)
+            point["arcs"][(output, pin, "rise" if after[output] else "fall", side)] = {
+                "delay": moved.delay, "slew": moved.slew, "energy": spent / len(moving)}
+    return point
+
+
 def table_job(job, cell, corner):
+    measure = table_point if cell.clocked else logic_point
     points = {}
     with session(job, cell, corner, f"{cell.name} delay and energy") as simulator:
         for i in range(len(template.TRANSITIONS)):
             for j in range(len(template.LOADS)):
-                points[(i, j)] = table_point(simulator, cell, corner, i, j)
+                points[(i, j)] = measure(simulator, cell, corner, i, j)
     return points
 
 
@@ -351,34 +413,42 @@ def leakage_deck(cell, corner, netlist, states) -> str:
     return "\n".join(lines) + "\n"
 
 
-def leakage_job(job, cell, corner):
-    """Each state is reached in a transient, then solved at DC from its node voltages."""
+def leakage_schedule(cell):
+    """Each leakage state in turn, registers loaded first, then held."""
     data_of = {register.output: register.data for register in cell.registers}
     full = ramp(template.TRANSITIONS[0])
     timeline = Timeline(cell.inputs, cell.clock, {}, full, full, template.SETTLE, settle_clock(template.LOADS[0]))
     ends = []
     for state in cell.leakage_states:
-        if timeline.level(cell.clock):
-            timeline.edge(0)
-        timeline.data({data_of[pin]: state[pin] for pin in cell.outputs if pin in data_of})
-        timeline.edge(1)
-        if not state[cell.clock]:
-            timeline.edge(0)
+        if cell.clocked:
+            if timeline.level(cell.clock):
+                timeline.edge(0)
+            timeline.data({data_of[pin]: state[pin] for pin in cell.outputs if pin in data_of})
+            timeline.edge(1)
+            if not state[cell.clock]:
+                timeline.edge(0)
         timeline.data({pin: state[pin] for pin in cell.inputs if pin != cell.clock})
         timeline.wait(template.LEAKAGE_HOLD)
         ends.append(timeline.time)
+    return timeline, full, ends
+
+
+def leakage_job(job, cell, corner):
+    """Each state is reached in a transient, then solved at DC from its node voltages."""
+    timeline, full, ends = leakage_schedule(cell)
     with session(job, cell, corner, f"{cell.name} leakage") as simulator:
-        simulator.tran(timeline.waves, loads(cell, template.LOADS[0]), corner.vdd, timeline.time + 0.01, full,
+        simulator.tran(timeline.waves, loads(cell, template.LOADS[0]), corner.vdd, timeline.time + template.TAIL, full,
                        "leakage", raw=True)
         times, nodes = spice.read_raw(Path(job.folder) / "leakage.raw")
         states = []
         for state, end in zip(cell.leakage_states, ends):
             index = max(number for number, when in enumerate(times) if when <= end)
             values = {node: column[index] for node, column in nodes.items()}
+            expected = state if cell.clocked else cell.outputs_at(state)
             for pin in cell.outputs:
                 value = values.get(pin.lower())
-                if value is None or abs(value - state[pin] * corner.vdd) > template.GLITCH * corner.vdd:
-                    raise MeasureError(f"{cell.name}: {pin} did not reach its leakage state {state[pin]}")
+                if value is None or abs(value - expected[pin] * corner.vdd) > template.GLITCH * corner.vdd:
+                    raise MeasureError(f"{cell.name}: {pin} did not reach its leakage state {expected[pin]}")
             states.append((state, values))
         (Path(job.folder) / "states.sp").write_text(leakage_deck(cell, corner, job.netlist, states))
         sources = [(f"v{port.lower()}", corner.vdd if level == "vdd" else 0.0)

@@ -51,6 +51,7 @@ SETTLE = 1.2  # ns after an edge before the next event, at the smallest load
 SETTLE_PER_PF = 25.0  # ns more per pF of load
 LEAKAGE_HOLD = 6.0  # ns in each leakage state before it is read
 LEAKAGE_WINDOW = 1.0  # ns averaged at the end of the hold
+TAIL = 0.01  # ns simulated past the last event, so that its window ends inside the run
 
 # SEARCHES
 # Each bracket is (failing end, passing end) in ns, checked at both ends before bisection

@@ -3,7 +3,7 @@ import sys
 from pathlib import Path
 
 from .. import liberty as reader
-from . import cells, liberty, template
+from . import cells, function, liberty, template
 
 GENERATOR = "python -m hevel.characterise.verilog"
 
@@ -35,6 +35,8 @@ def model(cell, library_group) -> str:
     for name in cell.inputs + cell.outputs:
         if name not in pins:
             raise reader.LibertyError(f"{cell.name} has no pin {name} in the Liberty")
+    if not cell.clocked:
+        return combinational_model(cell, pins)
     clock = cell.clock
     ports = [port for port in cell.ports if port not in cell.supplies]
     lines = [f"// {cell.name}: written by {GENERATOR} from its Liberty; do not edit",
@@ -63,6 +65,54 @@ def model(cell, library_group) -> str:
         width = first(timing.children(name), name).values()[0][template.VERILOG_PULSE_POINT]
         lines.append(f"    $width({edge} {clock}, {liberty.number(width)});")
     lines += ["  endspecify", "endmodule"]
+    return "\n".join(lines) + "\n"
+
+
+PATH = {"positive_unate": "+=>", "negative_unate": "-=>", "non_unate": "=>"}
+
+
+def liberty_function(cell, pin):
+    """The output's function as the Liberty gives it, which must be the cell table's."""
+    text = pin.attributes.get("function")
+    if text is None:
+        raise reader.LibertyError(f"{cell.name}: output {pin.name} has no function in the Liberty")
+    try:
+        tree = function.parse(text, cell.inputs)
+    except function.FunctionError as error:
+        raise reader.LibertyError(f"{cell.name}: output {pin.name}: {error}") from None
+    expected = cell.tree(pin.name)
+    for levels in function.states(cell.inputs):
+        if function.evaluate(tree, levels) != function.evaluate(expected, levels):
+            raise reader.LibertyError(f"{cell.name}: output {pin.name} is {text} in the Liberty, "
+                                      f"{cell.functions[pin.name]} in the cell table")
+    return tree
+
+
+def combinational_model(cell, pins) -> str:
+    ports = [port for port in cell.ports if port not in cell.supplies]
+    lines = [f"// {cell.name}: written by {GENERATOR} from its Liberty; do not edit",
+             "`timescale 1ns / 1ps", f"module {cell.name} ({', '.join(ports)});"]
+    lines += [f"  input {pin};" for pin in cell.inputs]
+    lines += [f"  output {pin};" for pin in cell.outputs]
+    lines.append("")
+    paths = []
+    for output in cell.outputs:
+        tree = liberty_function(cell, pins[output])
+        lines.append(f"  assign {output} = {function.verilog(tree)};")
+        for pin in cell.inputs:
+            timing_sense = function.sense(tree, pin, cell.inputs)
+            if timing_sense is None:
+                continue
+            found = [group for group in pins[output].children("timing")
+                     if group.attributes.get("related_pin") == pin]
+            timing = first(found, f"timing on {output} from {pin}")
+            if timing.attributes.get("timing_sense") != timing_sense:
+                raise reader.LibertyError(f"{cell.name}: the arc from {pin} to {output} is "
+                                          f"{timing.attributes.get('timing_sense')}, the function makes it {timing_sense}")
+            rise = table_value(timing, "cell_rise", template.VERILOG_POINT)
+            fall = table_value(timing, "cell_fall", template.VERILOG_POINT)
+            paths.append(f"    ({pin} {PATH[timing_sense]} {output}) = ({liberty.number(rise)}, {liberty.number(fall)});")
+    lines += ["", "  specify", *paths, "  endspecify", "endmodule"]
     return "\n".join(lines) + "\n"
 
 

@@ -12,12 +12,15 @@ The NVL core is two capacitive-input inverters. The pre-inverter's floating gate
 | hevel_maininv | four input drivers gated by SW2, MIM array 1:1:3:1:1, neuron inverter, output inverter | 23.52 |
 | hevel_calsw | SW1 NMOS switch from FG to OUT, SW2 selector onto the feedback gate, local SW2 complement | 5.76 |
 | hevel_cfg3 | three rising-edge configuration flip-flops (CCLK, D0 to D2, Q0 to Q2) on one local clock driver | 40.32 |
+| hevel_rbuf_1 | restoring buffer X1 (A to X): a minimum inverter, then an X1 output inverter | 2.88 |
 | hevel_tap | slice-end tap: substrate and NWell ties under the rails, NWell, pSD and active closed at both sides, nothing above Metal1 | 4.32 |
 | hevel_fill_1, _2, _4 | fill: rails and ties | 0.48, 0.96, 1.92 |
 
 Every cell is one row of 5.31 um on a 0.48 um grid, with 1.12 um Metal1 rails. FG, OUT and the feedback gate leave a weighted inverter only as Metal2 abutment pins on its right edge, where hevel_calsw is placed against it. The coupling capacitors are cap_cmim between Metal5 and the MIM top plate, and all top plates join on one TopMetal1 plate, the floating gate.
 
 hevel_cfg3 buffers CCLK once, through two inverters, into the clock pair CK and CKN that every bit shares. Each bit is a master and a slave latch of clocked inverters with clocked keepers, so it loads the clock pair with eight minimum gates and has no clock inverter of its own. The two clock phases run on Metal2 tracks kept apart, and the clock pins of each clocked inverter overlap as little as c4m-flexcell allows, because the coupling between phases that swing against each other costs twice its share of clock energy.
+
+hevel_rbuf_1 restores the pre-inverter's output, which can sit well away from the rails. Its first stage is a minimum inverter, which loads that output lightly (3.5 fF at tt) and limits the current that flows while an input near mid-rail turns on both of its transistors. It is also the only buffer that OpenROAD's resizer and clock tree synthesis will use in the routed block, so its Liberty describes a plain buffer (function A).
 
 hevel_tap is closed at both sides, so it can stand at either end of a row in any flip, as OpenROAD's endcap placement needs (MY or R180 at the right end). It draws nothing above Metal1, so the column's Metal2 tracks (centres 0.72 to 4.08 um) run over a slice's left end tap, and its least width of 4.32 um follows from them. Sign-off places every row cell between two taps for DRC. A one-step fill has no room for a contacted tie of its own, so hevel_fill_1 runs its ties 0.24 um past both sides, where they merge with the ties of its neighbours.
 
