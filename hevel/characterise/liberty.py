@@ -147,8 +147,8 @@ def combinational_lines(cell, results) -> list:
         fall = capacitance(points, lambda point: logic_capacitance(point, pin, "fall"))
         lines += [f"    pin ({pin}) {{", "      direction : input;",
                   f"      capacitance : {number(max(rise, fall))};", f"      rise_capacitance : {number(rise)};",
-                  f"      fall_capacitance : {number(fall)};", f"      max_transition : {number(template.MAX_TRANSITION)};",
-                  "    }"]
+                  f"      fall_capacitance : {number(fall)};",
+                  f"      max_transition : {number(template.MAX_TRANSITION)};", "    }"]
 
     # outputs
     for output in cell.outputs:

@@ -106,12 +106,13 @@ def combinational_model(cell, pins) -> str:
             found = [group for group in pins[output].children("timing")
                      if group.attributes.get("related_pin") == pin]
             timing = first(found, f"timing on {output} from {pin}")
-            if timing.attributes.get("timing_sense") != timing_sense:
-                raise reader.LibertyError(f"{cell.name}: the arc from {pin} to {output} is "
-                                          f"{timing.attributes.get('timing_sense')}, the function makes it {timing_sense}")
-            rise = table_value(timing, "cell_rise", template.VERILOG_POINT)
-            fall = table_value(timing, "cell_fall", template.VERILOG_POINT)
-            paths.append(f"    ({pin} {PATH[timing_sense]} {output}) = ({liberty.number(rise)}, {liberty.number(fall)});")
+            written = timing.attributes.get("timing_sense")
+            if written != timing_sense:
+                raise reader.LibertyError(f"{cell.name}: the arc from {pin} to {output} is {written}, "
+                                          f"the function makes it {timing_sense}")
+            rise = liberty.number(table_value(timing, "cell_rise", template.VERILOG_POINT))
+            fall = liberty.number(table_value(timing, "cell_fall", template.VERILOG_POINT))
+            paths.append(f"    ({pin} {PATH[timing_sense]} {output}) = ({rise}, {fall});")
     lines += ["", "  specify", *paths, "  endspecify", "endmodule"]
     return "\n".join(lines) + "\n"
 
