@@ -9,6 +9,9 @@ BLOCK := build/block
 BLOCK_CORES ?= $(shell nproc)
 BLOCK_RESULTS := $(BLOCK)/work/results/ihp-sg13g2/hevel_block/base
 
+# the steps of make and make test run in the order given
+.NOTPARALLEL:
+
 .PHONY: all views build-views lib verilog datasheets block signoff test unit clean
 
 all: views block signoff
@@ -48,12 +51,14 @@ datasheets: $(VENV)/installed
 # of the kit's platform that holds our site and cells
 block: build-views
 	@test -d "$(FLOW_HOME)/platforms" || { echo "FLOW_HOME must name the flow folder of OpenROAD-flow-scripts" >&2; exit 1; }
-	$(PYTHON) -m hevel.block --flow-home $(FLOW_HOME) --site build/lef/site.lef --lib lib/hevel_tt_1p20V_25C.lib \
-		--out $(BLOCK) $(CELLS:%=build/lef/%.lef)
+	$(PYTHON) -m hevel.block prepare --flow-home $(FLOW_HOME) --site build/lef/site.lef \
+		--lib lib/hevel_tt_1p20V_25C.lib --out $(BLOCK) $(CELLS:%=build/lef/%.lef)
 	rm -rf $(BLOCK)/work
 	$(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/config.mk \
-		WORK_HOME=$(CURDIR)/$(BLOCK)/work NUM_CORES=$(BLOCK_CORES) finish
-	cp $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.gds $(BLOCK)/
+		WORK_HOME=$(CURDIR)/$(BLOCK)/work NUM_CORES=$(BLOCK_CORES) HEVEL_CELLS="$(CELLS)" finish
+	cp $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.gds $(BLOCK_RESULTS)/6_final.v $(BLOCK)/
+	$(PYTHON) -m hevel.block check --netlist flow/hevel_block.v --final $(BLOCK)/6_final.v \
+		--gds $(BLOCK)/6_final.gds --run-dir $(BLOCK)/antenna
 
 signoff:
 	signoff run $(CONFIG)

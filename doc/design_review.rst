@@ -149,7 +149,9 @@ unless a unit test is named.
      - The platform copy places hevel_tap as the endcap at both ends of
        every row (HEVEL architecture, Routed block).
      - ``signoff`` routed (DRC and LVS of the block's GDS).
-     - Not built yet. Held by a row in signoff/pending.
+     - Built. flow/platform/tapcell.tcl places hevel_tap at both ends of
+       all ten rows of the routed block (20 endcaps), and ``signoff``
+       routed passes DRC and LVS of its GDS (CI run of 2026-12-19).
    * - R8
      - MIM.c requires 0.60 um of Metal5 around the MIM. An upright
        1.5 x 4.4 um unit then needs a 5.6 um Metal5 plate in a 5.31 um row.
@@ -239,6 +241,96 @@ unless a unit test is named.
        capture is checked after each one.
      - ``benches/fmax``.
      - Not built yet. Listed in signoff/pending.
+
+Routed block
+------------
+
+The routed block went through a review of its own before it was closed. A
+reviewer with no part in it ran the flow in a clone on two cores, planted
+the cases below and ran ``signoff run --only routed`` on the results as a
+user would. Items B1 to B5 are its findings, most severe first.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 7 25 18 18
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - B1
+     - The kit's antenna deck (``run_drc.py --antenna_only``) failed the
+       first routed GDS at the SW1 gate of u_pre_sw: Ant.b on Metal3, a
+       cumulative ratio of 212 against 200. The net sw1 ran 31 um from its
+       port to 0.078 um2 of gate with no driver. The flow reported no
+       violation because our LEF views carry no antenna areas, and
+       ``signoff`` routed does not check antennas.
+     - high
+     - Every port of the block is buffered by hevel_rbuf_1 at its pin, so
+       the long wires end on a driver's diffusion. ``make block`` runs the
+       kit's antenna deck on the final GDS and fails on any marker.
+     - ``python -m hevel.block check`` in ``make block`` (CI). Unit tests
+       ``test_one_antenna_marker_is_found`` and
+       ``test_bad_antenna_report_fails``.
+     - Built. The CI run of 2026-12-19 found no marker. The LEF views still
+       carry no ANTENNAGATEAREA or ANTENNADIFFAREA, and the library has no
+       antenna diode, so the flow itself can neither see nor repair an
+       antenna fault. The deck on the final GDS is the only check.
+   * - B2
+     - With ``REMOVE_ABC_BUFFERS = 1`` the floorplan step removed
+       hevel_rbuf_1 instances that our netlist asks for (a buffer between
+       two registers, a buffer on the clock), and the routed check still
+       passed, because it compares the GDS with the flow's own netlist.
+     - medium
+     - ``REMOVE_ABC_BUFFERS = 0``. After the flow, every instance of
+       flow/hevel_block.v must be in the final netlist with the same cell.
+     - ``python -m hevel.block check`` in ``make block``. Unit tests
+       ``test_lost_or_changed_instance_fails`` and
+       ``test_kept_instances_pass_with_the_flow_buffers``.
+     - Built. The check compares instance names and cells, not their nets.
+   * - B3
+     - With hevel_calsw's FG pin moved 0.3 um off its left edge, the flow
+       finished clean and both floating gates were open. Only ``signoff``
+       routed found it (LVS and M2.d). A net that joined only the pair was
+       marked special even where one of its pins was not an abutment pin.
+     - low
+     - A net is marked special only where the inverter's pin lies on its
+       right edge and meets the switch's pin. Pins on the edge that do not
+       meet stop the flow with the pair and net named.
+     - Unit tests ``test_pair_whose_pins_miss_stops_the_flow`` and
+       ``test_pair_abuts_and_its_floating_gate_is_left_to_the_abutment``
+       (R0 and MX rows), both running flow/pairs.tcl in OpenROAD.
+     - Built.
+   * - B4
+     - The clock had one sink, so clock tree synthesis skipped it, five
+       ports had no delay, and hevel_rbuf_1 as the flow's only buffer was
+       never used.
+     - low
+     - A second hevel_cfg3 holds the next configuration on the same clock,
+       and every port has a delay. The ports are buffered (B1).
+     - ``make block`` (CI).
+     - Built. Clock tree synthesis builds a tree of three hevel_rbuf_1,
+       and the flow adds eight input and one output buffer. One endpoint,
+       the port y behind the weighted inverters, stays unconstrained
+       because those cells have no timing arcs. ``make block`` does not
+       fail on the flow's warnings.
+   * - B5
+     - A LEF endcap class always has a subtype, so a tap with
+       ``CLASS ENDCAP PRE`` stopped the abstract Liberty. GDS_FILES took
+       every hevel_*.gds left in build/gds, and ``make -j`` could start the
+       sign-off run before the block was rebuilt.
+     - low
+     - The class is matched on its first word. GDS_FILES comes from the
+       Makefile's cell list. The Makefile runs its steps in order
+       (``.NOTPARALLEL``).
+     - Unit test ``test_endcap_class_needs_no_liberty``.
+     - Built.
+
+The reviewer also found that the pre-inverter's switch selects G5 from the
+port ``high``, because the library has no tie cell. The block computes the
+NVL functions only while that port is held high.
 
 Closing an item
 ---------------

@@ -22,9 +22,10 @@ export POST_FLOORPLAN_TCL = $(HEVEL_FLOW)/release_analog.tcl
 export POST_TAPCELL_TCL = $(HEVEL_FLOW)/place_pairs.tcl
 
 # PLACE
-# The weighted inverters have no timing arcs, and the ports need no buffers.
+# The netlist is ours, so none of its buffers may be removed as a synthesis
+# leftover. Timing-driven placement starts by removing buffers too, and it
+# took one of the netlist's in a trial run.
+export REMOVE_ABC_BUFFERS = 0
 export GPL_TIMING_DRIVEN = 0
-export DONT_BUFFER_PORTS = 1
-export REMOVE_ABC_BUFFERS = 1
 
 export OR_SEED = 42

@@ -1,13 +1,15 @@
-// An NVL core from its stages, its configuration bits loaded from a shift-in port.
+// An NVL core from its stages, its configuration bits shifted in through two registers.
 module hevel_block (cclk, d0, d1, d2, a, b, sw1, sw2, high, y);
   input cclk, d0, d1, d2, a, b, sw1, sw2, high;
   output y;
   wire c1, c2, c3;
+  wire next1, next2, next3;
   wire fg_p, out_p, g5, out_p_restored;
   wire fg_m, out_m, g3, y_main;
 
   // configuration
-  hevel_cfg3 u_cfg (.CCLK(cclk), .D0(d0), .D1(d1), .D2(d2), .Q0(c1), .Q1(c2), .Q2(c3));
+  hevel_cfg3 u_cfg_next (.CCLK(cclk), .D0(d0), .D1(d1), .D2(d2), .Q0(next1), .Q1(next2), .Q2(next3));
+  hevel_cfg3 u_cfg (.CCLK(cclk), .D0(next1), .D1(next2), .D2(next3), .Q0(c1), .Q1(c2), .Q2(c3));
 
   // pre-inverter
   hevel_preinv u_pre (.A(a), .B(b), .C1(c1), .C2(c2), .SW2(sw2), .G5(g5), .FG(fg_p), .OUT(out_p));

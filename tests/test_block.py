@@ -1,3 +1,5 @@
+import os
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -94,9 +96,179 @@ def test_library_lef_keeps_every_macro():
 
 
 def test_command_reports_bad_input_and_writes_nothing(tmp_path, capsys):
-    status = block.main(["--flow-home", str(tmp_path), "--site", str(CASES / "site.lef"),
+    status = block.main(["prepare", "--flow-home", str(tmp_path), "--site", str(CASES / "site.lef"),
                          "--lib", str(CASES / "demo.lib"), "--out", str(tmp_path / "out"),
                          str(CASES / "no_direction.lef")])
     assert status == 1
     assert "has no DIRECTION" in capsys.readouterr().err
     assert not (tmp_path / "out").exists()
+
+
+def test_endcap_class_needs_no_liberty():
+    text = (CASES / "two_cells.lef").read_text().replace("CLASS CORE WELLTAP ;", "CLASS ENDCAP PRE ;")
+    assert "demo_tap" not in block.abstract_liberty(lef.macros_text(text), set())
+
+
+# KEPT INSTANCES
+FINAL = """module demo_pair (a, d, out);
+ input a;
+ input d;
+ output out;
+ wire fg;
+ wire net1;
+ demo_weighted u_inv (.A(net1),
+    .FG(fg),
+    .OUT(out));
+ demo_switch u_sw (.D(d),
+    .FG(fg),
+    .OUT(out));
+ demo_buffer input1 (.A(a),
+    .X(net1));
+endmodule
+"""
+
+
+def test_netlist_instances_are_read():
+    assert block.instances((CASES / "pair.v").read_text()) == {"u_inv": "demo_weighted", "u_sw": "demo_switch"}
+    assert block.instances(FINAL)["input1"] == "demo_buffer"
+
+
+@pytest.mark.parametrize("final, message", [
+    (FINAL.replace(" demo_switch u_sw (.D(d),", " demo_switch u_other (.D(d),"), "u_sw .demo_switch. is missing"),
+    (FINAL.replace(" demo_switch u_sw", " demo_weighted u_sw"), "u_sw is demo_weighted, not demo_switch"),
+])
+def test_lost_or_changed_instance_fails(tmp_path, final, message):
+    (tmp_path / "final.v").write_text(final)
+    with pytest.raises(block.BlockError, match=message):
+        block.kept_instances(CASES / "pair.v", tmp_path / "final.v")
+
+
+def test_kept_instances_pass_with_the_flow_buffers(tmp_path):
+    (tmp_path / "final.v").write_text(FINAL)
+    assert block.kept_instances(CASES / "pair.v", tmp_path / "final.v") == (2, 3)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("demo_switch u_sw (.D(d));", "no module"),
+    ("module m (a);\n input a;\nendmodule\n", "no instance"),
+    ("module m (a);\n cell u1 (.A(a));\n cell u1 (.A(a));\nendmodule\n", "u1 is given twice"),
+])
+def test_bad_netlist_fails(text, message):
+    with pytest.raises(block.BlockError, match=message):
+        block.instances(text)
+
+
+def test_missing_final_netlist_fails(tmp_path):
+    with pytest.raises(block.BlockError, match="no netlist"):
+        block.kept_instances(CASES / "pair.v", tmp_path / "final.v")
+
+
+# ANTENNA
+REPORT = """<?xml version="1.0" encoding="utf-8"?>
+<report-database>
+ <top-cell>hevel_block</top-cell>
+ <categories/>
+ <items>
+{items} </items>
+</report-database>
+"""
+MARKER = """  <item>
+   <category>'Ant.b_Metal3'</category>
+   <cell>hevel_block</cell>
+   <values>
+    <value>polygon: (61.595,33.14;61.595,33.44;61.725,33.44;61.725,33.14)</value>
+   </values>
+  </item>
+"""
+
+
+def test_one_antenna_marker_is_found(tmp_path):
+    report = tmp_path / "block_antenna.lyrdb"
+    report.write_text(REPORT.format(items=MARKER))
+    assert block.antenna_markers(report) == [
+        ("Ant.b_Metal3", "polygon: (61.595,33.14;61.595,33.44;61.725,33.44;61.725,33.14)")]
+    report.write_text(REPORT.format(items=""))
+    assert block.antenna_markers(report) == []
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "no antenna report"),
+    ("<report-database><items>", "antenna_report.lyrdb"),
+    ("<other/>", "not a report database"),
+    (REPORT.format(items="  <item><cell>x</cell></item>\n"), "has no category"),
+])
+def test_bad_antenna_report_fails(tmp_path, text, message):
+    report = tmp_path / "antenna_report.lyrdb"
+    if text is not None:
+        report.write_text(text)
+    with pytest.raises(block.BlockError, match=message):
+        block.antenna_markers(report)
+
+
+def test_antenna_needs_the_deck_and_the_gds(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    with pytest.raises(block.BlockError, match="no antenna deck"):
+        block.antenna(tmp_path / "block.gds", tmp_path / "run", "hevel_block")
+
+
+# ABUTTED PAIRS
+def pair_lef(shift: float) -> str:
+    """A weighted inverter and a switch whose FG pins meet when shift is 0."""
+    def macro(name, pins):
+        lines = [f"MACRO {name}", "  CLASS CORE ;", "  ORIGIN 0 0 ;", "  SIZE 1.92 BY 5.31 ;", "  SITE hevel_site ;"]
+        for pin, direction, layer, rect in pins + [("VDD", "INOUT", "Metal1", "0 4.75 1.92 5.87"),
+                                                     ("VSS", "INOUT", "Metal1", "0 -0.56 1.92 0.56")]:
+            use = {"VDD": "POWER", "VSS": "GROUND"}.get(pin, "SIGNAL")
+            lines += [f"  PIN {pin}", f"    DIRECTION {direction} ;", f"    USE {use} ;", "    PORT",
+                      f"      LAYER {layer} ;", f"        RECT {rect} ;", "    END", f"  END {pin}"]
+        return "\n".join(lines + [f"END {name}", ""])
+
+    weighted = macro("demo_weighted", [("A", "INPUT", "Metal1", "0.2 1.4 0.4 3.9"),
+                                       ("FG", "INOUT", "Metal2", "1.42 1.4 1.92 1.6"),
+                                       ("OUT", "OUTPUT", "Metal2", "1.42 3.15 1.92 3.35")])
+    switch = macro("demo_switch", [("FG", "INOUT", "Metal2", f"{shift:.2f} 1.4 {shift + 0.5:.2f} 1.6"),
+                                   ("OUT", "INOUT", "Metal2", "0 3.15 0.5 3.35"),
+                                   ("D", "INPUT", "Metal1", "1.5 1.4 1.7 3.9")])
+    return "VERSION 5.8 ;\n\n" + weighted + "\n" + switch + "\nEND LIBRARY\n"
+
+
+def place_pair(tmp_path, shift, row):
+    kit_tech = Path(os.environ.get("FLOW_HOME", "")) / "platforms" / block.KIT_PLATFORM / block.TECH_LEF
+    assert kit_tech.is_file(), f"no technology LEF at {kit_tech}; FLOW_HOME must name the flow folder"
+    (tmp_path / "tech.lef").write_text(block.add_site(kit_tech.read_text(), (ROOT / "lef/site.lef").read_text()))
+    (tmp_path / "pair.lef").write_text(pair_lef(shift))
+    (tmp_path / "run.tcl").write_text(f"""
+read_lef {tmp_path / "tech.lef"}
+read_lef {tmp_path / "pair.lef"}
+read_verilog {CASES / "pair.v"}
+link_design demo_pair
+initialize_floorplan -die_area "0 0 30 30" -core_area "2.4 5.31 27.6 26.55" -site hevel_site
+source {ROOT / "flow/pairs.tcl"}
+place_pair u_inv u_sw 4.8 {row}
+foreach net [[ord::get_db_block] getNets] {{
+  puts "net [$net getName] special [$net isSpecial]"
+}}
+foreach inst [[ord::get_db_block] getInsts] {{
+  puts "inst [$inst getName] [[$inst getBBox] xMin] [$inst getOrient]"
+}}
+""")
+    return subprocess.run(["openroad", "-no_splash", "-no_init", "-exit", str(tmp_path / "run.tcl")],
+                          capture_output=True, text=True, cwd=tmp_path, timeout=120)
+
+
+@pytest.mark.parametrize("row, orient", [(0, "R0"), (1, "MX")])
+def test_pair_abuts_and_its_floating_gate_is_left_to_the_abutment(tmp_path, row, orient):
+    run = place_pair(tmp_path, 0, row)
+    assert run.returncode == 0, run.stdout + run.stderr
+    assert "abutment net fg" in run.stdout
+    assert "net fg special 1" in run.stdout
+    assert "net out special 0" in run.stdout
+    assert "net d special 0" in run.stdout
+    assert f"inst u_inv 4800 {orient}" in run.stdout
+    assert f"inst u_sw 6720 {orient}" in run.stdout
+
+
+def test_pair_whose_pins_miss_stops_the_flow(tmp_path):
+    run = place_pair(tmp_path, 0.3, 0)
+    assert run.returncode != 0
+    assert "fg: pin FG of u_inv does not meet pin FG of u_sw" in run.stdout + run.stderr

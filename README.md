@@ -26,17 +26,20 @@ hevel_tap is closed at both sides, so it can stand at either end of a row in any
 
 ## Routed block
 
-A library cell counts only once it routes in a real block, so `make block` places and routes flow/hevel_block.v with OpenROAD-flow-scripts, and sign-off's routed check runs the kit's DRC and LVS on its GDS. The block is an NVL core built from its stages, with its three configuration bits in a hevel_cfg3.
+A library cell counts only once it routes in a real block, so `make block` places and routes flow/hevel_block.v with OpenROAD-flow-scripts, and sign-off's routed check runs the kit's DRC and LVS on its GDS. The block is an NVL core built from its stages, whose configuration bits are shifted in through two hevel_cfg3.
 
 | instance | cell | connection |
 |---|---|---|
-| u_cfg | hevel_cfg3 | CCLK, D0 to D2 from ports; Q0 to Q2 are C1 to C3 |
+| u_cfg_next | hevel_cfg3 | CCLK, D0 to D2 from ports; holds the next configuration |
+| u_cfg | hevel_cfg3 | takes u_cfg_next's bits; Q0 to Q2 are C1 to C3 |
 | u_pre, u_pre_sw | hevel_preinv, hevel_calsw | abutted; the switch selects G5 from OUT_P or the port `high` |
 | u_pre_buf | hevel_rbuf_1 | restores OUT_P |
 | u_main, u_main_sw | hevel_maininv, hevel_calsw | abutted; the switch selects G3 from OUT_P or its restored copy |
 | u_main_buf | hevel_rbuf_1 | drives the port `y` |
 
-The flow runs on a copy of the kit's platform that `python -m hevel.block` makes in build/block at run time. The copy's technology LEF gains hevel_site, and flow/platform replaces its configuration, power grid and tap scripts:
+The library has no tie cell, so `high` must be held at VDD for the block to compute the NVL functions. The flow adds a hevel_rbuf_1 at every port and builds the clock tree from it.
+
+The flow runs on a copy of the kit's platform that `python -m hevel.block prepare` makes in build/block at run time. The copy's technology LEF gains hevel_site, and flow/platform replaces its configuration, power grid and tap scripts:
 
 - Only our cells are listed. hevel_rbuf_1 is the buffer for the resizer and the clock tree, and hevel_fill_1, _2 and _4 fill the rows.
 - hevel_tap closes both ends of every row. The cells tie their own wells, so no tap is placed inside a row.
@@ -44,7 +47,9 @@ The flow runs on a copy of the kit's platform that `python -m hevel.block` makes
 - Signals are routed on Metal2 to Metal4.
 - Cells without Liberty of their own (the weighted inverters and the switch) get an abstract Liberty with pin directions only, build/block/hevel_abstract.lib.
 
-Each weighted inverter is placed with its switch against its right edge before global placement (flow/place_pairs.tcl), and the nets that join only the two are marked special. The routers therefore leave FG, OUT and the feedback gate to the abutment pins, and no floating gate becomes a routed net. The weighted inverters and switches have no timing arcs, so they are kept from dead-logic removal, and their floating-gate nets are never buffered.
+Each weighted inverter is placed with its switch against its right edge before global placement (flow/pairs.tcl). A net whose pins are an inverter's right-edge pin and the switch pin it meets is marked special, so the routers leave FG, OUT and the feedback gate to the abutment and no floating gate becomes a routed net. Edge pins that do not meet stop the flow. The weighted inverters and switches have no timing arcs, so they are kept from dead-logic removal, and their floating-gate nets are never buffered.
+
+After the flow, `python -m hevel.block check` fails the block unless every instance of flow/hevel_block.v reached the final netlist with its cell, and unless the kit's antenna deck finds no marker in the GDS. Sign-off's routed check does not look at antennas, and our LEF views carry no antenna areas, so the flow cannot see them either.
 
 ## Commands
 
