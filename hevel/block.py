@@ -50,13 +50,13 @@ def platform(flow_home: Path, ours: Path, site_lef: Path, out: Path):
             raise BlockError(f"no {name} in {ours}")
     if not site_lef.is_file():
         raise BlockError(f"no site LEF at {site_lef}")
+    tech = add_site((kit / TECH_LEF).read_text(), site_lef.read_text())
     if out.exists():
         shutil.rmtree(out)
     shutil.copytree(kit, out)
     for name in OURS:
         shutil.copyfile(ours / name, out / name)
-    tech = out / TECH_LEF
-    tech.write_text(add_site(tech.read_text(), site_lef.read_text()))
+    (out / TECH_LEF).write_text(tech)
 
 
 # CELLS

@@ -272,3 +272,19 @@ def test_pair_whose_pins_miss_stops_the_flow(tmp_path):
     run = place_pair(tmp_path, 0.3, 0)
     assert run.returncode != 0
     assert "fg: pin FG of u_inv does not meet pin FG of u_sw" in run.stdout + run.stderr
+
+
+def test_platform_with_a_bad_site_keeps_the_old_copy(tmp_path):
+    kit = tmp_path / "flow" / "platforms" / block.KIT_PLATFORM
+    (kit / "lef").mkdir(parents=True)
+    (kit / block.TECH_LEF).write_text((CASES / "tech.lef").read_text())
+    (tmp_path / "out").mkdir()
+    (tmp_path / "out" / "config.mk").write_text("earlier copy\n")
+    (tmp_path / "site.lef").write_text("VERSION 5.8 ;\nEND LIBRARY\n")
+    with pytest.raises(block.BlockError, match="no SITE"):
+        block.platform(tmp_path / "flow", ROOT / "flow/platform", tmp_path / "site.lef", tmp_path / "out")
+    assert (tmp_path / "out" / "config.mk").read_text() == "earlier copy\n"
+
+    block.platform(tmp_path / "flow", ROOT / "flow/platform", CASES / "site.lef", tmp_path / "out")
+    assert (tmp_path / "out" / "config.mk").read_text() == (ROOT / "flow/platform/config.mk").read_text()
+    assert "SITE hevel_site" in (tmp_path / "out" / block.TECH_LEF).read_text()
