@@ -136,6 +136,11 @@ def cell_lines(cell, results, area) -> list:
     return lines
 
 
+def input_lines(rise: float, fall: float) -> list:
+    return [f"      capacitance : {number(max(rise, fall))};", f"      rise_capacitance : {number(rise)};",
+            f"      fall_capacitance : {number(fall)};", f"      max_transition : {number(template.MAX_TRANSITION)};"]
+
+
 def combinational_lines(cell, results) -> list:
     points = results["table"]
     energy = 1 / template.ENERGY_UNIT
@@ -145,10 +150,7 @@ def combinational_lines(cell, results) -> list:
     for pin in cell.inputs:
         rise = capacitance(points, lambda point: logic_capacitance(point, pin, "rise"))
         fall = capacitance(points, lambda point: logic_capacitance(point, pin, "fall"))
-        lines += [f"    pin ({pin}) {{", "      direction : input;",
-                  f"      capacitance : {number(max(rise, fall))};", f"      rise_capacitance : {number(rise)};",
-                  f"      fall_capacitance : {number(fall)};",
-                  f"      max_transition : {number(template.MAX_TRANSITION)};", "    }"]
+        lines += [f"    pin ({pin}) {{", "      direction : input;"] + input_lines(rise, fall) + ["    }"]
 
     # outputs
     for output in cell.outputs:
@@ -183,11 +185,9 @@ def clocked_lines(cell, results) -> list:
     # clock pin
     clock_rise = capacitance(points, lambda point: point["clock_capacitance"]["rise"])
     clock_fall = capacitance(points, lambda point: point["clock_capacitance"]["fall"])
-    lines += [f"    pin ({cell.clock}) {{", "      direction : input;", "      clock : true;",
-              f"      capacitance : {number(max(clock_rise, clock_fall))};",
-              f"      rise_capacitance : {number(clock_rise)};", f"      fall_capacitance : {number(clock_fall)};",
-              f"      max_transition : {number(template.MAX_TRANSITION)};",
-              "      timing () {", f'        related_pin : "{cell.clock}";', "        timing_type : min_pulse_width;"]
+    lines += [f"    pin ({cell.clock}) {{", "      direction : input;", "      clock : true;"]
+    lines += input_lines(clock_rise, clock_fall)
+    lines += ["      timing () {", f'        related_pin : "{cell.clock}";', "        timing_type : min_pulse_width;"]
     high = [time(results["pulse"][("high", i)]) for i in range(len(template.PULSE_TRANSITIONS))]
     low = [time(results["pulse"][("low", i)]) for i in range(len(template.PULSE_TRANSITIONS))]
     lines += table1("rise_constraint", "pulse_template", high, 8)
@@ -206,9 +206,8 @@ def clocked_lines(cell, results) -> list:
                                                      for level in (0, 1)))
         fall = capacitance(points, lambda point: max(data_value(point, pin, level, "fall", "capacitance")
                                                      for level in (0, 1)))
-        lines += [f"    pin ({pin}) {{", "      direction : input;", '      nextstate_type : "data";',
-                  f"      capacitance : {number(max(rise, fall))};", f"      rise_capacitance : {number(rise)};",
-                  f"      fall_capacitance : {number(fall)};", f"      max_transition : {number(template.MAX_TRANSITION)};"]
+        lines += [f"    pin ({pin}) {{", "      direction : input;", '      nextstate_type : "data";']
+        lines += input_lines(rise, fall)
         for kind in ("setup", "hold"):
             lines += ["      timing () {", f'        related_pin : "{cell.clock}";',
                       f"        timing_type : {kind}_rising;"]
