@@ -2,7 +2,6 @@ import itertools
 import re
 
 TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([01])|([!'&*|+^()]))")
-VERILOG = {"&": "&", "|": "|", "^": "^"}
 
 
 class FunctionError(ValueError):
@@ -105,7 +104,7 @@ def verilog(tree) -> str:
         return f"1'b{tree[1]}"
     if kind == "not":
         return f"~{verilog(tree[1])}"
-    return f"({verilog(tree[1])} {VERILOG[kind]} {verilog(tree[2])})"
+    return f"({verilog(tree[1])} {kind} {verilog(tree[2])})"  # &, | and ^ read the same in Verilog
 
 
 def states(pins):

@@ -28,6 +28,13 @@ def timing_of(pin, kind, related):
     return first(found, f"{kind} timing on {pin.name} from {related}")
 
 
+def header(cell) -> list:
+    ports = [port for port in cell.ports if port not in cell.supplies]
+    return [f"// {cell.name}: written by {GENERATOR} from its Liberty; do not edit",
+            "`timescale 1ns / 1ps", f"module {cell.name} ({', '.join(ports)});"] + \
+        [f"  input {pin};" for pin in cell.inputs]
+
+
 def model(cell, library_group) -> str:
     """A behavioural model whose specify block takes its figures from the Liberty tables."""
     group = library_group.child("cell", cell.name)
@@ -38,10 +45,7 @@ def model(cell, library_group) -> str:
     if not cell.clocked:
         return combinational_model(cell, pins)
     clock = cell.clock
-    ports = [port for port in cell.ports if port not in cell.supplies]
-    lines = [f"// {cell.name}: written by {GENERATOR} from its Liberty; do not edit",
-             "`timescale 1ns / 1ps", f"module {cell.name} ({', '.join(ports)});"]
-    lines += [f"  input {pin};" for pin in cell.inputs]
+    lines = header(cell)
     lines += [f"  output reg {pin};" for pin in cell.outputs]
     lines += ["", f"  always @(posedge {clock}) begin"]
     lines += [f"    {register.output} <= {register.data};" for register in cell.registers]
@@ -89,10 +93,7 @@ def liberty_function(cell, pin):
 
 
 def combinational_model(cell, pins) -> str:
-    ports = [port for port in cell.ports if port not in cell.supplies]
-    lines = [f"// {cell.name}: written by {GENERATOR} from its Liberty; do not edit",
-             "`timescale 1ns / 1ps", f"module {cell.name} ({', '.join(ports)});"]
-    lines += [f"  input {pin};" for pin in cell.inputs]
+    lines = header(cell)
     lines += [f"  output {pin};" for pin in cell.outputs]
     lines.append("")
     paths = []
