@@ -51,6 +51,10 @@ class Drawing:
         self.cell.shapes(self.index(f"{layer}.pin")).insert(text)
         self.pins.append((net, layer, (x1, y1, x2, y2)))
 
+    def label(self, net: str, layer: str, x, y):
+        """A net name on metal that is no port."""
+        self.cell.shapes(self.index(layer)).insert(db.Text(net, db.Trans(um(x), um(y))))
+
     # WIRES
     def wire(self, layer: str, points, width=None):
         """Manhattan path of boxes through the points, square ends half a width out."""
@@ -103,6 +107,19 @@ class Drawing:
                 if not ties and (info.layer, info.datatype) == contact and in_tie_row(polygon.bbox()):
                     continue
                 self.cell.shapes(target).insert(polygon.transformed(shift))
+
+    def embed(self, part: "Drawing", x: float):
+        """Copy another drawing's shapes at x, less its boundary, pin shapes and labels."""
+        shift = db.Trans(um(x), 0)
+        skipped = {kit.layer("prBoundary")} | {kit.layer(f"{metal}.pin") for metal in METALS}
+        for index in part.layout.layer_indexes():
+            info = part.layout.get_info(index)
+            if (info.layer, info.datatype) in skipped:
+                continue
+            target = self.layout.layer(info.layer, info.datatype)
+            for shape in part.cell.shapes(index).each():
+                if not shape.is_text():
+                    self.cell.shapes(target).insert(shape.polygon.transformed(shift))
 
     def write(self, path):
         self.cell.write(str(path))

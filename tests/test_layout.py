@@ -2,7 +2,7 @@ import klayout.db as db
 import pytest
 
 from hevel import build, cells, devices, kit, layout, lef, template
-from hevel.cells import ends, registers
+from hevel.cells import ends, nvl, registers
 
 
 @pytest.fixture(scope="module")
@@ -262,3 +262,180 @@ def test_clock_tracks_reach_both_clock_pins_of_the_clocked_inverter():
     high = min(pins[name][0][3] for name in ("ck", "ckn")) - reach
     for track in registers.CLOCK_TRACK.values():
         assert low <= track <= high
+
+
+# NVL CORE
+CORE_PARTS = ["hevel_preinv", "hevel_calsw", "hevel_rbuf_1", "hevel_maininv", "hevel_calsw", "hevel_rbuf_1"]
+CORE_LABELS = {"FG_P": (1, template.ABUT_FG), "FG_M": (4, template.ABUT_FG),
+               "OUT_P": (1, template.ABUT_OUT), "G3": (4, template.ABUT_G)}
+
+
+def part_origins(drawings):
+    origins, x = [], 0.0
+    for name in CORE_PARTS:
+        origins.append(x)
+        x += drawings[name].width
+    return origins
+
+
+def labels(drawing, name):
+    index = drawing.layout.find_layer(*kit.layer(name))
+    found = {}
+    for shape in drawing.cell.shapes(index).each():
+        if shape.is_text():
+            found[shape.text.string] = (shape.text.trans.disp.x, shape.text.trans.disp.y)
+    return found
+
+
+def piece_at(drawing, layer, x, y):
+    """The merged shape of a layer that holds a point (database units)."""
+    index = drawing.layout.find_layer(*kit.layer(layer))
+    for polygon in db.Region(drawing.cell.shapes(index)).merged().each():
+        if polygon.inside(db.Point(x, y)):
+            return polygon
+    return None
+
+
+def test_core_is_its_parts_side_by_side(drawings):
+    width = sum(drawings[name].width for name in CORE_PARTS)
+    assert drawings["hevel_nvl"].width == pytest.approx(width)
+    assert width == pytest.approx(61.44)
+
+
+def test_core_pins_and_their_layers(drawings):
+    layers = {net: layer for net, layer, _ in drawings["hevel_nvl"].pins}
+    assert layers == {"A": "Metal2", "B": "Metal2", "C1": "Metal1", "C2": "Metal2", "C3": "Metal2",
+                      "SW1": "Metal2", "SW2": "Metal2", "Y": "Metal2", "VDD": "Metal1", "VSS": "Metal1"}
+    text = lef.cell_lef(drawings["hevel_nvl"])
+    assert text.count("  PIN ") == 10
+    for net in CORE_LABELS:
+        assert f"PIN {net}\n" not in text
+
+
+def test_core_labels_sit_on_the_metal_where_the_parts_meet(drawings):
+    drawing = drawings["hevel_nvl"]
+    origins = part_origins(drawings)
+    found = labels(drawing, "Metal2")
+    assert set(found) == set(CORE_LABELS)
+    assert labels(drawing, "Metal2.pin").keys().isdisjoint(CORE_LABELS)
+    for net, (part, y) in CORE_LABELS.items():
+        piece = piece_at(drawing, "Metal2", *found[net])
+        assert piece is not None, net
+        edge = layout.um(origins[part])
+        for x in (edge - layout.um(0.1), edge + layout.um(0.1)):
+            assert piece.inside(db.Point(x, layout.um(y))), net
+
+
+def test_core_labels_are_on_distinct_nets(drawings):
+    drawing = drawings["hevel_nvl"]
+    found = labels(drawing, "Metal2")
+    pieces = [piece_at(drawing, "Metal2", *found[net]) for net in CORE_LABELS]
+    for first in range(len(pieces)):
+        for second in range(first + 1, len(pieces)):
+            assert pieces[first] != pieces[second]
+
+
+def test_core_draws_nothing_above_metal4_of_its_own(drawings):
+    drawing = drawings["hevel_nvl"]
+    origins = part_origins(drawings)
+    for name in ("Via4", "Metal5", "TopVia1", "TopMetal1"):
+        own = db.Region(drawing.cell.shapes(drawing.layout.find_layer(*kit.layer(name)))).merged()
+        parts = db.Region()
+        for part, x in zip(CORE_PARTS, origins):
+            source = drawings[part]
+            index = source.layout.find_layer(*kit.layer(name))
+            if index is not None:
+                parts.insert(db.Region(source.cell.shapes(index)).moved(layout.um(x), 0))
+        assert (own ^ parts.merged()).is_empty(), name
+
+
+def test_core_shields_the_bottom_row_at_both_islands(drawings):
+    drawing = drawings["hevel_nvl"]
+    half = layout.metal_width("Metal2") / 2
+    space = kit.rule("Mn_b")
+    assert nvl.FAR_LOW + half + space <= nvl.NEAR_LOW - half + 1e-9
+    assert nvl.NEAR_LOW + half + space <= template.ABUT_FG - half + 1e-9
+    vias = db.Region(drawing.cell.shapes(drawing.layout.find_layer(*kit.layer("Via1"))))
+    origins = part_origins(drawings)
+    for part in (0, 3):
+        island = nvl.Placed(drawings[CORE_PARTS[part]], origins[part]).island()
+        shield = piece_at(drawing, "Metal2", layout.um(island), layout.um(nvl.NEAR_LOW))
+        assert shield is not None
+        assert shield.bbox().top < layout.um(template.RAIL_WIDTH)
+        assert not (vias & db.Region(shield)).is_empty()
+
+
+# Via2 as OpenROAD's router draws it (Via2_YX and Via2_XY of the platform's
+# technology LEF): Metal2 0.29 by 0.21 um, Metal3 0.29 by 0.20 um, either way round
+ROUTER_VIA2 = {"Metal2": (0.29, 0.21), "Metal3": (0.29, 0.20)}
+
+
+def via2_sites(drawing, pin):
+    """Points on a Metal2 pin where the router's Via2 keeps Mn.b to every other shape."""
+    keep = layout.um(kit.rule("Mn_b"))
+    regions = {}
+    for layer in ROUTER_VIA2:
+        index = drawing.layout.find_layer(*kit.layer(layer))
+        regions[layer] = db.Region() if index is None else db.Region(drawing.cell.shapes(index)).merged()
+    x1, y1, x2, y2 = pin
+    own = [polygon for polygon in regions["Metal2"].each()
+           if polygon.inside(db.Point(layout.um((x1 + x2) / 2), layout.um((y1 + y2) / 2)))]
+    others = regions["Metal2"] - db.Region(own)
+    found = []
+    steps = 8
+    for i in range(steps + 1):
+        for j in range(steps + 1):
+            x, y = x1 + (x2 - x1) * i / steps, y1 + (y2 - y1) * j / steps
+            for turn in (False, True):
+                clear = True
+                for layer, (long, short) in ROUTER_VIA2.items():
+                    width, height = (short, long) if turn else (long, short)
+                    pad = db.Region(db.Box(layout.um(x - width / 2), layout.um(y - height / 2),
+                                           layout.um(x + width / 2), layout.um(y + height / 2)))
+                    blocking = others if layer == "Metal2" else regions[layer]
+                    clear = clear and (blocking & pad.sized(keep)).is_empty()
+                if clear:
+                    found.append((x, y))
+    return found
+
+
+def test_core_metal2_pins_take_a_router_via2(drawings):
+    drawing = drawings["hevel_nvl"]
+    for net, layer, box in drawing.pins:
+        if layer == "Metal2":
+            assert via2_sites(drawing, box), net
+
+
+@pytest.mark.parametrize("gap, reachable", [(0.21, False), (0.215, True)])
+def test_track_between_neighbours_takes_a_router_via2_only_past_their_space(gap, reachable):
+    drawing = layout.Drawing("hevel_track", 4.8)
+    half = layout.metal_width("Metal2") / 2
+    for y in (2.0 - 2 * half - gap, 2.0, 2.0 + 2 * half + gap):
+        drawing.box("Metal2", 0.5, y - half, 4.3, y + half)
+    assert bool(via2_sites(drawing, (1.0, 2.0 - half, 3.0, 2.0 + half))) == reachable
+
+
+def test_router_via2_site_needs_free_metal3_above():
+    drawing = layout.Drawing("hevel_covered", 4.8)
+    drawing.box("Metal2", 1.0, 1.0, 2.0, 3.0)
+    assert via2_sites(drawing, (1.0, 1.0, 2.0, 3.0))
+    drawing.box("Metal3", 0.0, 0.0, 4.8, 4.0)
+    assert not via2_sites(drawing, (1.0, 1.0, 2.0, 3.0))
+
+
+def test_core_refuses_a_turn_that_crowds_a_part_wire():
+    blocked = (10.0, 12.0)
+    edge = blocked[0] - kit.rule("Mn_b") - nvl.reach()
+    nvl.clear_of("turn", edge - 0.001, blocked, "Metal4")
+    nvl.clear_of("turn", 9.0, None, "Metal4")
+    with pytest.raises(ValueError, match="crowds the Metal4"):
+        nvl.clear_of("turn", edge + 0.001, blocked, "Metal4")
+    with pytest.raises(ValueError, match="crowds the Metal4"):
+        nvl.clear_of("turn", blocked[1] + kit.rule("Mn_b") + nvl.reach() - 0.001, blocked, "Metal4")
+
+
+def test_core_lookups_fail_on_a_missing_pin_or_island(drawings):
+    with pytest.raises(KeyError, match="has no pin FG_P"):
+        nvl.Placed(drawings["hevel_calsw"], 0.0).box("FG_P")
+    with pytest.raises(ValueError, match="0 TopVia1 shapes"):
+        nvl.Placed(drawings["hevel_calsw"], 0.0).island()

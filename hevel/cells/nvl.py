@@ -1,6 +1,9 @@
+import klayout.db as db
+
 from .. import devices, kit, layout, template
 from ..devices import PMOS_BOTTOM
 from ..layout import Drawing
+from .buffers import rbuf_1
 from .common import INV, NOR2, edge_wire, gate_width, m2_link, pin_centre, rails, signal_bottom, signal_top, via_reach
 
 # INPUT DRIVERS
@@ -251,4 +254,278 @@ def calsw():
     return drawing
 
 
-BUILDERS = {"hevel_preinv": preinv, "hevel_maininv": maininv, "hevel_calsw": calsw}
+
+
+# NVL CORE
+# Extraction couples a wire into a floating gate where it passes the gate's
+# island, Metal2 and switch: 0.19 fF from a Metal2 wire on the row next to
+# it, 0.12 fF from one on the outermost row, 0.01 fF under a VSS strip on
+# the row between. Under the plates the coupling is small. A, B, C2, OUT_P,
+# OUT_R and Y_M therefore take the outermost rows, a VSS strip shields the
+# bottom one at each island, and SW1 and SW2, which do not switch in
+# operation, use the inner rows.
+FAR_LOW = 0.26          # Metal2 A then OUT_R; Metal4 B
+FAR_HIGH = 5.03         # Metal2 OUT_P; Metal4 C2, OUT_R, Y_M; Metal3 Y_M
+NEAR_LOW = 0.67         # Metal2 C2 between the plates, VSS at the islands
+SW2_TRACK = 4.21        # Metal2
+SW1_TRACK = 4.62        # Metal2
+PIN_Y = 1.55            # Via1 onto an input strip, under its Metal2 pin
+PIN_TOP = 2.55
+LANDING_Y = STACK_Y     # Via1 onto a strip reached from above
+Y_LANDING_Y = 2.30      # below the main inverter's OUT wire
+SW1_LANDING_Y = 2.60
+D1_LANDING_Y = 2.86
+SW1_PIN_X = 13.5        # in the main inverter, between its drivers and its output inverter
+SW1_PIN_Y = (1.60, 2.60)
+SHIELD_MARGIN = 0.72    # past the island and the SW1 gate
+SHIELD_VIA_PITCH = 0.96
+
+
+class Placed:
+    """A part of the core at its x offset, looked up in core coordinates."""
+
+    def __init__(self, part: Drawing, x: float):
+        self.part = part
+        self.x = x
+
+    def box(self, net):
+        for name, _, (x1, y1, x2, y2) in self.part.pins:
+            if name == net:
+                return x1 + self.x, y1, x2 + self.x, y2
+        raise KeyError(f"{self.part.name} has no pin {net}")
+
+    def centre(self, net):
+        x1, _, x2, _ = self.box(net)
+        return round((x1 + x2) / 2, 4)
+
+    def island(self):
+        """x of the floating-gate island, where TopVia1 comes down from the plate."""
+        index = self.part.layout.find_layer(*kit.layer("TopVia1"))
+        boxes = [] if index is None else [shape.bbox() for shape in self.part.cell.shapes(index).each()]
+        if len(boxes) != 1:
+            raise ValueError(f"{self.part.name} has {len(boxes)} TopVia1 shapes, not one island")
+        return round(self.x + boxes[0].center().x * layout.DBU, 4)
+
+    def span(self, layer, y):
+        """x extent of the part's own shapes on a layer that a wire at y must keep clear of."""
+        half = layout.metal_width(layer) / 2 + kit.rule("Mn_b")
+        index = self.part.layout.find_layer(*kit.layer(layer))
+        if index is None:
+            return None
+        band = db.Box(layout.um(0), layout.um(y - half), layout.um(self.part.width), layout.um(y + half))
+        found = [shape.bbox() for shape in self.part.cell.shapes(index).each_overlapping(band)]
+        if not found:
+            return None
+        return (self.x + min(box.left for box in found) * layout.DBU,
+                self.x + max(box.right for box in found) * layout.DBU)
+
+
+def reach():
+    """How far a wire runs past a via centre, so the via keeps its end enclosure."""
+    return layout.via_size(2) / 2 + kit.rule("Vn_c1")
+
+
+def run(drawing: Drawing, layer, x1, y1, x2, y2):
+    """Straight wire between two via centres."""
+    half = layout.metal_width(layer) / 2
+    if y1 == y2:
+        drawing.box(layer, min(x1, x2) - reach(), y1 - half, max(x1, x2) + reach(), y1 + half)
+    elif x1 == x2:
+        drawing.box(layer, x1 - half, min(y1, y2) - reach(), x1 + half, max(y1, y2) + reach())
+    else:
+        raise ValueError(f"{drawing.name}: wire ({x1},{y1})-({x2},{y2}) is not straight")
+
+
+def cut(drawing: Drawing, level, x, y):
+    drawing.via(level, x, y, lower=False, upper=False)
+
+
+def land(drawing: Drawing, x, y, high=2):
+    """Vias from a Metal1 strip up to Metal{high}, with pads between."""
+    for level in range(1, high + 1):
+        drawing.via(level, x, y, lower=False, upper=level < high)
+
+
+def junction(drawing: Drawing, x, y):
+    """Via2 and Via3 at one point, on a Metal3 pad laid along the row."""
+    side, height = layout.pad_size("Metal3", layout.via_size(2))
+    drawing.centred("Metal3", x, y, height, side)
+    cut(drawing, 2, x, y)
+    cut(drawing, 3, x, y)
+
+
+def narrow_land(drawing: Drawing, x, y):
+    """Via1 and Via2 on a Metal2 pad no wider than a wire, beside the switch's SW2 wiring."""
+    width = layout.via_size(1) + 2 * kit.rule("Vn_c")
+    height = round(kit.rule("Mn_d") / width + 0.005, 2)
+    drawing.centred("Metal2", x, y, width, height)
+    cut(drawing, 1, x, y)
+    cut(drawing, 2, x, y)
+
+
+def input_pin(drawing: Drawing, net, x):
+    """Metal2 pin over an input strip, on a Via1 at its foot."""
+    cut(drawing, 1, x, PIN_Y)
+    half = layout.pad_size("Metal2", layout.via_size(1))[0] / 2
+    drawing.pin(net, "Metal2", x - half, PIN_Y - reach(), x + half, PIN_TOP)
+
+
+def riser_to(drawing: Drawing, x, low, track, layer):
+    """Metal3 from a landing at low up or down to a track, and the via onto the track."""
+    run(drawing, "Metal3", x, low, x, track)
+    cut(drawing, 2 if layer == "Metal2" else 3, x, track)
+
+
+def clear_of(name, x, blocked, layer):
+    """Fail where a wire end at x would crowd a part's own wiring on the same row."""
+    if blocked and blocked[0] - kit.rule("Mn_b") - reach() < x < blocked[1] + kit.rule("Mn_b") + reach():
+        raise ValueError(f"hevel_nvl: {name} at x = {x} um crowds the {layer} between "
+                         f"{blocked[0]:.3f} and {blocked[1]:.3f} um")
+
+
+def core():
+    parts = [preinv(), calsw(), rbuf_1(), maininv(), calsw(), rbuf_1()]
+    drawing = Drawing("hevel_nvl", round(sum(part.width for part in parts), 3))
+    placed, x = [], 0.0
+    for part in parts:
+        drawing.embed(part, x)
+        placed.append(Placed(part, x))
+        x = round(x + part.width, 3)
+    pre, pre_switch, pre_buffer, main, main_switch, out_buffer = placed
+    space = kit.rule("Mn_b")
+
+    # A AND B
+    # A on Metal2 and B on Metal4, both on the far low row
+    for net, layer in (("A", "Metal2"), ("B", "Metal4")):
+        ends = [pre.centre(net), main.centre(net)]
+        run(drawing, layer, ends[0], FAR_LOW, ends[1], FAR_LOW)
+        for end in ends:
+            riser_to(drawing, end, PIN_Y, FAR_LOW, layer)
+            land(drawing, end, PIN_Y)
+        input_pin(drawing, net, ends[0])
+
+    # C2
+    # Metal4 on the far high row past the pre-inverter's plate, then down
+    # between the rbuf's strips to the near row, which no plate overlaps there
+    ends = [pre.centre("C2"), main.centre("C2")]
+    turn = round((pre_buffer.centre("A") + pre_buffer.centre("X")) / 2, 4)
+    land(drawing, ends[0], LANDING_Y)
+    riser_to(drawing, ends[0], LANDING_Y, FAR_HIGH, "Metal4")
+    run(drawing, "Metal4", ends[0], FAR_HIGH, turn, FAR_HIGH)
+    cut(drawing, 3, turn, FAR_HIGH)
+    riser_to(drawing, turn, FAR_HIGH, NEAR_LOW, "Metal2")
+    run(drawing, "Metal2", turn, NEAR_LOW, ends[1], NEAR_LOW)
+    riser_to(drawing, ends[1], PIN_Y, NEAR_LOW, "Metal2")
+    land(drawing, ends[1], PIN_Y)
+    input_pin(drawing, "C2", ends[0])
+
+    # C1 AND C3
+    # C1's strip stays the pin, because a Metal2 pin there would crowd a
+    # neighbour's abutment stubs on the left edge
+    drawing.pin("C1", "Metal1", *pre.box("C1"))
+    input_pin(drawing, "C3", main.centre("C3"))
+
+    # SW2
+    taps = []
+    for part, (left, right) in ((pre, ("C2", "A")), (main, ("C3", "A"))):
+        tap = round((part.centre(left) + part.centre(right)) / 2, 4)
+        cut(drawing, 2, tap, SW2_Y)
+        riser_to(drawing, tap, SW2_Y, SW2_TRACK, "Metal2")
+        taps.append(tap)
+    for switch in (pre_switch, main_switch):
+        tap = switch.centre("SW2")
+        land(drawing, tap, LANDING_Y)
+        riser_to(drawing, tap, LANDING_Y, SW2_TRACK, "Metal2")
+        taps.append(tap)
+    run(drawing, "Metal2", min(taps), SW2_TRACK, max(taps), SW2_TRACK)
+    drawing.pin("SW2", "Metal2", *pre.box("SW2"))
+
+    # SW1
+    taps = [switch.centre("SW1") for switch in (pre_switch, main_switch)]
+    for tap in taps:
+        land(drawing, tap, SW1_LANDING_Y)
+        riser_to(drawing, tap, SW1_LANDING_Y, SW1_TRACK, "Metal2")
+    run(drawing, "Metal2", taps[0], SW1_TRACK, taps[1], SW1_TRACK)
+
+    # OUT_P
+    # In the pre-inverter's switch, OUT's Metal2 is carried on to D1
+    d1 = pre_switch.centre("D1")
+    half = layout.metal_width("Metal2") / 2
+    enclosure = layout.via_size(1) / 2 + kit.rule("Vn_c")
+    drawing.box("Metal2", pre_switch.x, template.ABUT_OUT - half, d1 + enclosure, template.ABUT_OUT + half)
+    drawing.centred("Metal2", d1, template.ABUT_OUT, 2 * enclosure, 2 * reach())
+    cut(drawing, 1, d1, template.ABUT_OUT)
+    taps = [(d1, template.ABUT_OUT), (pre_buffer.centre("A"), LANDING_Y), (main_switch.centre("D1"), D1_LANDING_Y)]
+    land(drawing, taps[1][0], LANDING_Y)
+    narrow_land(drawing, *taps[2])
+    cut(drawing, 2, d1, template.ABUT_OUT)
+    for tap, low in taps:
+        riser_to(drawing, tap, low, FAR_HIGH, "Metal2")
+    run(drawing, "Metal2", taps[0][0], FAR_HIGH, taps[-1][0], FAR_HIGH)
+
+    # OUT_R
+    # Metal4 on the far high row up to the main inverter's A plate wire,
+    # down past A's end, then Metal2 on the far low row
+    start = pre_buffer.centre("X")
+    turn = round((main.centre("A") + main.centre("B")) / 2, 4)
+    clear_of("OUT_R's turn", turn, main.span("Metal4", FAR_HIGH), "Metal4")
+    end = main_switch.centre("D0")
+    land(drawing, start, LANDING_Y)
+    riser_to(drawing, start, LANDING_Y, FAR_HIGH, "Metal4")
+    run(drawing, "Metal4", start, FAR_HIGH, turn, FAR_HIGH)
+    cut(drawing, 3, turn, FAR_HIGH)
+    riser_to(drawing, turn, FAR_HIGH, FAR_LOW, "Metal2")
+    run(drawing, "Metal2", turn, FAR_LOW, end, FAR_LOW)
+    junction(drawing, end, FAR_LOW)
+    run(drawing, "Metal4", end, FAR_LOW, end, LANDING_Y)
+    land(drawing, end, LANDING_Y, high=3)
+    cut(drawing, 3, end, LANDING_Y)
+
+    # Y_M
+    # Metal3 on the far high row until the main inverter's A plate wire
+    # ends, then Metal4
+    start, end = main.centre("Y"), out_buffer.centre("A")
+    turn = round(main.span("Metal4", FAR_HIGH)[1] + space + reach(), 4)
+    land(drawing, start, Y_LANDING_Y)
+    run(drawing, "Metal3", start, Y_LANDING_Y, start, FAR_HIGH)
+    run(drawing, "Metal3", start, FAR_HIGH, turn, FAR_HIGH)
+    cut(drawing, 3, turn, FAR_HIGH)
+    run(drawing, "Metal4", turn, FAR_HIGH, end, FAR_HIGH)
+    land(drawing, end, LANDING_Y)
+    riser_to(drawing, end, LANDING_Y, FAR_HIGH, "Metal4")
+    input_pin(drawing, "Y", out_buffer.centre("X"))
+    drawing.directions["Y"] = "OUTPUT"
+
+    # SW1 pin
+    # A tab below the track, because the router finds no via onto a
+    # track that has a neighbour at the least space on both sides
+    tab = main.x + SW1_PIN_X
+    low, high = SW1_PIN_Y
+    via = high - reach()
+    cut(drawing, 2, tab, via)
+    riser_to(drawing, tab, via, SW1_TRACK, "Metal2")
+    pad = layout.pad_size("Metal2", layout.via_size(2))[0] / 2
+    drawing.pin("SW1", "Metal2", tab - pad, low, tab + pad, high)
+
+    # FLOATING-GATE SHIELDS
+    for inverter, switch in ((pre, pre_switch), (main, main_switch)):
+        start = inverter.island() - SHIELD_MARGIN
+        end = switch.centre("SW1") + SHIELD_MARGIN
+        run(drawing, "Metal2", start, NEAR_LOW, end, NEAR_LOW)
+        count = int((end - start) / SHIELD_VIA_PITCH) + 1
+        for step in range(count):
+            cut(drawing, 1, round(start + step * (end - start) / (count - 1), 4), NEAR_LOW)
+
+    # VDD onto the pre-inverter switch's D0
+    x1, _, x2, top = pre_switch.box("D0")
+    drawing.box("Metal1", x1, top - layout.metal_width("Metal1"), x2, template.HEIGHT - template.RAIL_WIDTH / 2)
+
+    # NET LABELS
+    for net, part, y in (("FG_P", pre_switch, template.ABUT_FG), ("FG_M", main_switch, template.ABUT_FG),
+                         ("OUT_P", pre_switch, template.ABUT_OUT), ("G3", main_switch, template.ABUT_G)):
+        drawing.label(net, "Metal2", part.x + half, y)
+    rails(drawing)
+    return drawing
+
+
+BUILDERS = {"hevel_preinv": preinv, "hevel_maininv": maininv, "hevel_calsw": calsw, "hevel_nvl": core}

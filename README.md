@@ -13,6 +13,7 @@ The NVL core is two capacitive-input inverters. The pre-inverter's floating gate
 | hevel_calsw | SW1 NMOS switch from FG to OUT, SW2 selector onto the feedback gate, local SW2 complement | 5.76 |
 | hevel_cfg3 | three rising-edge configuration flip-flops (CCLK, D0 to D2, Q0 to Q2) on one local clock driver | 40.32 |
 | hevel_rbuf_1 | restoring buffer X1 (A to X): a minimum inverter, then an X1 output inverter | 2.88 |
+| hevel_nvl | NVL core: hevel_preinv, hevel_calsw, hevel_rbuf_1, hevel_maininv, hevel_calsw, hevel_rbuf_1 abutted, wired on Metal2 to Metal4 over the rails, FG_P, FG_M, OUT_P and G3 labelled on Metal2 | 61.44 |
 | hevel_tap | slice-end tap: substrate and NWell ties under the rails, NWell, pSD and active closed at both sides, nothing above Metal1 | 4.32 |
 | hevel_fill_1, _2, _4 | fill: rails and ties | 0.48, 0.96, 1.92 |
 
@@ -21,6 +22,8 @@ Every cell is one row of 5.31 um on a 0.48 um grid, with 1.12 um Metal1 rails. F
 hevel_cfg3 buffers CCLK once, through two inverters, into the clock pair CK and CKN that every bit shares. Each bit is a master and a slave latch of clocked inverters with clocked keepers, so it loads the clock pair with eight minimum gates and has no clock inverter of its own. The two clock phases run on Metal2 tracks kept apart, and the clock pins of each clocked inverter overlap as little as c4m-flexcell allows, because the coupling between phases that swing against each other costs twice its share of clock energy.
 
 hevel_rbuf_1 restores the pre-inverter's output, which can sit well away from the rails. Its first stage is a minimum inverter, which loads that output lightly (3.5 fF at tt) and limits the current that flows while an input near mid-rail turns on both of its transistors. It is also the only buffer that OpenROAD's resizer and clock tree synthesis will use in the routed block, so its Liberty describes a plain buffer (function A).
+
+hevel_nvl places its six stages side by side, so FG, OUT and the feedback gate of each weighted inverter meet its switch by abutment, and wires the rest on Metal2 to Metal4 (Metal5 and TopMetal1 hold only the MIM arrays). The long nets run on Metal2 and Metal4 rows over the rails. In the extracted netlist a wire couples into a floating gate where it passes the gate's island, Metal2 and switch (0.19 fF from a Metal2 wire on the row next to it, 0.12 fF from one on the outermost row), and little under the plates. A, B, C2, OUT_P, OUT_R and Y_M therefore take the outermost rows (0.26 and 5.03 um), SW1 and SW2, which do not switch in operation, take the inner rows, and a VSS strip on Metal2 shields the bottom row at each island, which brings A's coupling into FG_P down to 0.008 fF. Every signal port except C1 is a Metal2 pin with room beside it and free Metal3 above for the router's Via2. SW1's pin is a tab below its track, because the router found no Via2 onto a track with a neighbour at the least space on each side. C1 stays the Metal1 strip of its driver, because a Metal2 pin there would crowd a neighbour's abutment stubs. The labels FG_P, FG_M, OUT_P and G3 are texts on Metal2 drawing (10/0), which Magic reads as net names and not as ports. Texts on Metal2 text (10/25) or label (10/1) are lost in sign-off's extraction, and on Metal2 pin (10/2) they make the net a port.
 
 hevel_tap is closed at both sides, so it can stand at either end of a row in any flip, as OpenROAD's endcap placement needs (MY or R180 at the right end). It draws nothing above Metal1, so the column's Metal2 tracks (centres 0.72 to 4.08 um) run over a slice's left end tap, and its least width of 4.32 um follows from them. Sign-off places every row cell between two taps for DRC. A one-step fill has no room for a contacted tie of its own, so hevel_fill_1 runs its ties 0.24 um past both sides, where they merge with the ties of its neighbours.
 
