@@ -12,7 +12,7 @@ BLOCK_RESULTS := $(BLOCK)/work/results/ihp-sg13g2/hevel_block/base
 # the steps of make and make test run in the order given
 .NOTPARALLEL:
 
-.PHONY: all views build-views lib verilog datasheets block signoff test unit clean
+.PHONY: all views build-views lib verilog datasheets block signoff derate test unit clean
 
 all: views block signoff
 
@@ -60,8 +60,15 @@ block: build-views
 	$(PYTHON) -m hevel.block check --netlist flow/hevel_block.v --final $(BLOCK)/6_final.v \
 		--gds $(BLOCK)/6_final.gds --run-dir $(BLOCK)/antenna
 
+# the committed drift derate must agree with the run's drift bench
 signoff:
 	signoff run $(CONFIG)
+	$(PYTHON) -m hevel.block derate --values build/signoff/hevel/spec/values.csv --tcl flow/nvl_derate.tcl
+
+# hevel_nvl's drift derate for the block's timing, from the last sign-off run
+derate: $(VENV)/installed
+	$(PYTHON) -m hevel.block derate --write --values build/signoff/hevel/spec/values.csv --tcl flow/nvl_derate.tcl \
+		--source "the sign-off run of commit $(shell git rev-parse --short HEAD)"
 
 # CI leaves the committed views alone, so the rebuilt check compares them with build/
 test: $(VENV)/installed build-views lib datasheets unit block signoff

@@ -1,7 +1,7 @@
-// An NVL core from its stages, its configuration bits shifted in through two registers.
-module hevel_block (cclk, d0, d1, d2, a, b, sw1, sw2, high, y);
+// Two NVL cores, one from its stages and one as hevel_nvl, their configuration bits shifted in through two registers.
+module hevel_block (cclk, d0, d1, d2, a, b, sw1, sw2, high, y, y_nvl);
   input cclk, d0, d1, d2, a, b, sw1, sw2, high;
-  output y;
+  output y, y_nvl;
   wire c1, c2, c3;
   wire next1, next2, next3;
   wire fg_p, out_p, g5, out_p_restored;
@@ -20,4 +20,7 @@ module hevel_block (cclk, d0, d1, d2, a, b, sw1, sw2, high, y);
   hevel_maininv u_main (.A(a), .B(b), .C2(c2), .C3(c3), .SW2(sw2), .G3(g3), .FG(fg_m), .OUT(out_m), .Y(y_main));
   hevel_calsw u_main_sw (.SW1(sw1), .SW2(sw2), .D1(out_p), .D0(out_p_restored), .FG(fg_m), .OUT(out_m), .G(g3));
   hevel_rbuf_1 u_main_buf (.A(y_main), .X(y));
+
+  // the same core as one cell
+  hevel_nvl u_nvl (.A(a), .B(b), .C1(c1), .C2(c2), .C3(c3), .SW1(sw1), .SW2(sw2), .Y(y_nvl));
 endmodule
