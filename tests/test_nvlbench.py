@@ -1,0 +1,419 @@
+import csv
+import io
+import re
+from pathlib import Path
+from types import SimpleNamespace
+
+import pytest
+
+from hevel import fgcap, fpd, fpdplot, nvlbench
+from hevel.characterise.waves import Trace
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests/cases"
+HEADER = CASES / "ideal_header.spice"
+UNIT = 1.2 / 14  # V, ideal step of V(FG_M)
+
+
+# IDEAL STAND-INS
+def ideal_netlist(folder: Path, rename=None, **params) -> Path:
+    """The ideal stand-ins, with some parameters changed, under the committed hevel_nvl schematic."""
+    cells = (CASES / "ideal_cells.spice").read_text()
+    line = next(line for line in cells.splitlines() if line.startswith(".param shift="))
+    values = dict(word.split("=") for word in line.split()[1:])
+    values.update({name: str(value) for name, value in params.items()})
+    cells = cells.replace(line, ".param " + " ".join(f"{name}={value}" for name, value in values.items()))
+    top = (ROOT / "cells/hevel_nvl.spice").read_text()
+    if rename:
+        top = re.sub(rf"\b{rename[0]}\b", rename[1], top)
+    path = folder / "cells.spice"
+    path.write_text(cells + (CASES / "ideal_rbuf.spice").read_text() + top)
+    return path
+
+
+def setup(folder: Path, **params) -> nvlbench.Setup:
+    netlist = ideal_netlist(folder, **params)
+    return nvlbench.Setup(HEADER, netlist, folder / "run", 1.2, "ideal")
+
+
+def read_csv(path: Path) -> dict:
+    lines = path.read_text().splitlines()
+    return {tuple(int(row[name]) for name in ("c1", "c2", "c3", "a", "b")): row
+            for row in csv.DictReader(lines[1:])}
+
+
+# COMBINATIONS
+def test_levels_of_the_32_combinations():
+    levels = [nvlbench.ideal_level(combination) for combination in nvlbench.combinations()]
+    assert len(set(nvlbench.combinations())) == 32
+    assert levels.count(1) == 9 and levels.count(-1) == 9
+    assert sorted(set(levels)) == [-5, -3, -1, 1, 3, 5]
+
+
+# COUNTS AND EXTREMES
+def test_pass_count_just_past_the_margin():
+    assert nvlbench.pass_count([0.0301] * 30 + [0.0299] * 2) == 30
+    assert nvlbench.pass_count([0.0301] * 29 + [0.0299] * 3) == 29
+    assert nvlbench.pass_count([0.030]) == 1
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_level_margins_take_the_least_in_either_order(order):
+    found = [SimpleNamespace(level=1, margin=0.0301), SimpleNamespace(level=1, margin=0.0299),
+             SimpleNamespace(level=-1, margin=0.070), SimpleNamespace(level=-1, margin=0.060)][::order]
+    assert nvlbench.level_margins(found) == {-1: 0.060, 1: 0.0299}
+    assert nvlbench.least(point.margin for point in found) == 0.0299
+
+
+@pytest.mark.parametrize("pairs, error", [([(1.0, 0.0), (0.0, 3.0)], -3.0), ([(0.0, 3.0), (1.0, 0.0)], -3.0),
+                                          ([(5.0, 0.0), (0.0, 3.0)], 5.0)])
+def test_largest_error_keeps_its_sign(pairs, error):
+    assert nvlbench.largest_error(pairs) == error
+
+
+def test_nothing_to_take_the_least_of_fails():
+    with pytest.raises(nvlbench.BenchError):
+        nvlbench.least([])
+    with pytest.raises(nvlbench.BenchError):
+        nvlbench.largest_error([])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_slowest_arc_in_either_order(order):
+    found = [nvlbench.Arc("A", (0, 0, 0, 1, 0), 1, 1.20), nvlbench.Arc("B", (0, 0, 0, 0, 1), 1, 1.25),
+             nvlbench.Arc("A", (0, 0, 0, 0, 0), -1, 0.90)][::order]
+    assert nvlbench.slowest(found).delay == 1.25
+    assert nvlbench.slowest(found, "A").delay == 1.20
+    with pytest.raises(nvlbench.BenchError, match="no arc"):
+        nvlbench.slowest(found[:0])
+
+
+def test_drift_target_just_past_the_margin():
+    assert nvlbench.drift_target(0.0301) == pytest.approx(0.0001)
+    for margin in (0.0299, 0.030):
+        with pytest.raises(nvlbench.BenchError, match="no drift"):
+            nvlbench.drift_target(margin)
+
+
+def test_rescale_is_linear_and_refuses_a_wrong_sign():
+    charge = {"fg_m": 3e-15, "fg_p": 3e-15}
+    scaled = nvlbench.rescale(charge, {"fg_m": 0.040, "fg_p": 0.020}, 0.030)
+    assert scaled == pytest.approx({"fg_m": 2.25e-15, "fg_p": 4.5e-15})
+    with pytest.raises(nvlbench.BenchError):
+        nvlbench.rescale(charge, {"fg_m": -0.040, "fg_p": 0.020}, 0.030)
+    with pytest.raises(nvlbench.BenchError):
+        nvlbench.rescale(charge, {"fg_m": 0.0, "fg_p": 0.020}, 0.030)
+
+
+def test_functions_counted_whole():
+    found = [nvlbench.Sample(combination, 0, 0, 0, 0, 1.2 * nvlbench.expected_y(combination))
+             for combination in nvlbench.combinations()]
+    assert nvlbench.functions_correct(found, 1.2) == 8
+    found[5] = nvlbench.Sample(found[5].combination, 0, 0, 0, 0, 0.6)
+    assert nvlbench.functions_correct(found, 1.2) == 7
+    with pytest.raises(nvlbench.BenchError, match="every function"):
+        nvlbench.functions_correct(found[1:], 1.2)
+
+
+def test_fpd_figures_need_every_combination():
+    point = SimpleNamespace(combination=(0, 0, 0, 0, 0), margin=0.1)
+    with pytest.raises(nvlbench.BenchError, match="32 combinations"):
+        nvlbench.fpd_figures([point] * 32, None)
+
+
+# ARCS ON A DRAWN WAVEFORM
+def arc_pattern():
+    # OR from 110 ns: A B = 00, B rises at 114 ns, then a slot without a step
+    pattern = nvlbench.Pattern(0.1)
+    for b in (0, 1, 1):
+        pattern.add({"C1": 0, "C2": 0, "C3": 0, "A": 0, "B": b}, 4.0)
+    return pattern
+
+
+def test_delay_from_input_midpoint_to_last_crossing():
+    # B's ramp is centred on 114.05 ns and Y crosses mid-swing at 114.35 ns
+    pattern = arc_pattern()
+    trace = Trace([0, 114.2, 114.5, 122], {"v(y)": [0, 0, 1.2, 1.2]})
+    found, hazards = nvlbench.arcs(trace, pattern, 1.2, "drawn")
+    assert [(arc.pin, arc.direction) for arc in found] == [("B", 1)]
+    assert found[0].delay == pytest.approx(0.30)
+    assert hazards == 0
+
+    glitch = Trace([0, 114.2, 114.3, 114.4, 114.6, 114.9, 122], {"v(y)": [0, 0, 1.2, 0, 0, 1.2, 1.2]})
+    found, hazards = nvlbench.arcs(glitch, pattern, 1.2, "drawn")
+    assert found[0].delay == pytest.approx(114.75 - 114.05)
+    assert hazards == 1
+
+
+def test_an_output_that_does_not_move_fails():
+    trace = Trace([0, 122], {"v(y)": [0, 0]})
+    with pytest.raises(nvlbench.BenchError, match="should rise"):
+        nvlbench.arcs(trace, arc_pattern(), 1.2, "drawn")
+
+
+# NGSPICE OUTPUT
+@pytest.mark.parametrize("text, message", [
+    ("Warning : IC on non-existent node - xdut.fg_q, ignored\n", "initial condition"),
+    ("Error: no such vector v(xdut.fg_m)\n", "no such vector"),
+    ("doAnalyses: TRAN:  Timestep too small\n", "Timestep too small"),
+])
+def test_ngspice_complaints_fail(text, message):
+    with pytest.raises(nvlbench.BenchError, match=message):
+        nvlbench.check_log("Circuit: x\n" + text, "test")
+
+
+def test_a_run_without_its_data_fails(tmp_path):
+    bench = setup(tmp_path)
+    text = nvlbench.deck(bench, nvlbench.fpd_pattern(), 1e-9, "no data").replace("wrdata data.txt", "wrdata other.txt")
+    with pytest.raises(nvlbench.BenchError, match="no data"):
+        nvlbench.simulate(tmp_path / "run", text, "test")
+
+
+def test_garbled_data_fails(tmp_path):
+    bench = setup(tmp_path)
+    text = nvlbench.deck(bench, nvlbench.fpd_pattern(), 1e-9, "garbled")
+    text = re.sub(r"wrdata data.txt .*", "wrdata data.txt v(a) v(b)", text)
+    with pytest.raises(nvlbench.BenchError, match="columns"):
+        nvlbench.simulate(tmp_path / "run", text, "test")
+
+
+def test_missing_setting_and_missing_cell_fail(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    assert nvlbench.main(["fpd", "--header", str(HEADER), "--dir", str(tmp_path), "--vdd", "1.2"]) == 1
+    empty = tmp_path / "empty.spice"
+    empty.write_text("* nothing\n")
+    with pytest.raises(nvlbench.BenchError, match="no .subckt hevel_nvl"):
+        nvlbench.instance_line(empty)
+    wrong = tmp_path / "wrong.spice"
+    wrong.write_text(".subckt hevel_nvl A B C1 C2 C3 SW1 Y VDD VSS\n.ends\n")
+    with pytest.raises(nvlbench.BenchError, match="expected"):
+        nvlbench.instance_line(wrong)
+
+
+# FPD WITH KNOWN CAPACITANCES
+def ideal_model(v_inv=0.6, extra=None):
+    unit = 10e-15
+    caps = {"fg_p": {"xpre_p_c1": unit, "xpre_p_c2": 2 * unit, "xpre_p_a": unit, "xpre_p_b": unit, "g5": unit},
+            "fg_m": {"xmain_p_c2": unit, "xmain_p_c3": unit, "g3": 3 * unit, "xmain_p_a": unit, "xmain_p_b": unit}}
+    for gate, more in (extra or {}).items():
+        caps[gate].update(more)
+    cal = nvlbench.Calibration(*[v_inv] * 8)
+    return nvlbench.Model(caps, cal, 1.2, {pin: 0 for pin in nvlbench.INPUTS})
+
+
+@pytest.mark.parametrize("v_inv", [0.6, 0.62])
+def test_recomputed_fpd_with_ideal_capacitors_is_hevel_fpd(v_inv):
+    model = ideal_model(v_inv)
+    for combination in nvlbench.combinations():
+        c1, c2, _, a, b = combination
+        sample = nvlbench.Sample(combination, v_inv, v_inv, 0, 0, 0)
+        assert model.level("fg_m", combination, sample) == pytest.approx(
+            fpd.fg_main(*combination, v_inv=v_inv), abs=1e-12)
+        assert model.level("fg_p", combination, sample) == pytest.approx(
+            fpd.fg_pre(c1, c2, a, b, v_inv=v_inv), abs=1e-12)
+
+
+def test_a_static_capacitance_scales_the_steps():
+    # 10 fF to VSS on FG_M: OR with A = B = 0 sits at -VDD/14 * 70/80
+    model = ideal_model(extra={"fg_m": {"vss": 10e-15}})
+    combination = (0, 0, 0, 0, 0)
+    sample = nvlbench.Sample(combination, 0.6, 0.6, 0, 0, 0)
+    assert model.level("fg_m", combination, sample) - 0.6 == pytest.approx(-UNIT * 70 / 80)
+    assert model.figures()["kept_main"] == pytest.approx(70 / 80)
+    assert model.figures()["cap_main_ff"] == pytest.approx(80)
+
+
+# NETLIST READING
+def schematic(folder: Path) -> Path:
+    path = folder / "schematic.spice"
+    path.write_text("".join((ROOT / f"cells/{cell}.spice").read_text() for cell in
+                            ("hevel_preinv", "hevel_maininv", "hevel_calsw", "hevel_rbuf_1", "hevel_nvl")))
+    return path
+
+
+def test_floating_gate_elements_of_the_schematic(tmp_path):
+    subckts = fgcap.read_subckts(schematic(tmp_path))
+    assert fgcap.hierarchical(subckts, "hevel_nvl")
+    elements = fgcap.on_gate(fgcap.flatten(subckts, "hevel_nvl"), "fg_m")
+    plates = sorted(next(net for net in element.nets if net != "fg_m")
+                    for element in elements if element.rest[0] == "cap_cmim")
+    assert plates == ["g3", "g3", "g3", "xmain_p_a", "xmain_p_b", "xmain_p_c2", "xmain_p_c3"]
+    devices = sorted(element.name for element in elements if element.rest[0] != "cap_cmim")
+    assert devices == ["xmain_xnn", "xmain_xnp", "xmsw_xs1"]
+
+
+@pytest.mark.parametrize("text, message", [
+    (".subckt hevel_nvl A B\nC1 A B 1f\n", "not closed"),
+    (".ends\n", "without .subckt"),
+    ("+ A B\n", "continuation"),
+    (".subckt hevel_nvl A B\nXI A inner\n.ends\n.subckt inner P Q\n.ends\n", "1 nodes for the 2 ports"),
+    (".subckt other A\n.ends\n", "no .subckt hevel_nvl"),
+    (".subckt hevel_nvl A B\nC1 A\n.ends\n", "too few fields"),
+])
+def test_garbled_netlist_fails(tmp_path, text, message):
+    path = tmp_path / "garbled.spice"
+    path.write_text(text)
+    with pytest.raises(fgcap.NetlistError, match=message):
+        fgcap.flatten(fgcap.read_subckts(path), "hevel_nvl")
+
+
+def test_capacitance_parts_must_add_up():
+    probes = [(1, "fg_m", "c1", "fg_m", "vk1_0"), (2, "fg_m", "c1", "g3", "vk2_0")]
+    assert fgcap.couplings(probes, {1: -10e-15, 2: 10e-15})["fg_m"] == {"g3": 10e-15}
+    with pytest.raises(fgcap.NetlistError, match="parts"):
+        fgcap.couplings(probes, {1: -10e-15, 2: 9e-15})
+
+
+@pytest.mark.parametrize("text, message", [("cap1 = 1e-15\n", "1 of 2"), ("cap1 = 1e-15\ncap2 = x\n", "no number")])
+def test_missing_or_garbled_capacitance_fails(text, message):
+    with pytest.raises(fgcap.NetlistError, match=message):
+        fgcap.read_values(text, 2)
+
+
+# FPD BENCH ON THE STAND-INS
+def test_fpd_bench_on_ideal_cells(tmp_path):
+    # 10 fF units with 10 fF parasitic: each step is VDD/14 * 70/80 = 75 mV at FG_M,
+    # and VDD/12 * 60/70 = 85.7 mV at FG_P
+    out = io.StringIO()
+    figures = nvlbench.run_fpd(setup(tmp_path), out)
+    assert figures["pass_count"] == 32
+    assert figures["threshold_main_v"] == pytest.approx(0.6, abs=1e-5)
+    for level, expected in ((1, 75.0), (3, 225.0), (5, 375.0)):
+        assert figures[f"margin_above{level}_mv"] == pytest.approx(expected, abs=0.05)
+        assert figures[f"margin_below{level}_mv"] == pytest.approx(expected, abs=0.05)
+    assert figures["min_margin_pre_mv"] == pytest.approx(100 * 60 / 70, abs=0.05)
+    assert figures["ideal_error_mv"] == pytest.approx(375 - 5 * UNIT * 1e3, abs=0.05)
+    assert figures["kept_main"] == pytest.approx(70 / 80, rel=1e-4)
+    assert figures["cap_pre_ff"] == pytest.approx(70, rel=1e-4)
+    assert abs(figures["recomputed_error_mv"]) < 0.05
+    assert abs(figures["pre_recomputed_error_mv"]) < 0.05
+    assert "\nmiss " not in out.getvalue()
+    rows = read_csv(tmp_path / "run/fpd_ideal.csv")
+    assert float(rows[(1, 1, 0, 0, 0)]["offset_mv"]) == pytest.approx(-375.0, abs=0.05)
+
+
+@pytest.mark.parametrize("margin, passes", [(30.1, 32), (29.9, 14)])
+def test_fpd_bench_just_past_the_margin(tmp_path, margin, passes):
+    # the eighteen combinations at VDD/14 keep 85.714 * 70 / (70 + cpar) mV
+    cpar = 70 * (UNIT * 1e3 / margin - 1)
+    out = io.StringIO()
+    figures = nvlbench.run_fpd(setup(tmp_path, cpar=f"{cpar:.6f}f"), out)
+    assert figures["min_margin_mv"] == pytest.approx(margin, abs=0.02)
+    assert figures["pass_count"] == passes
+    assert out.getvalue().count("\nmiss ") == 32 - passes
+
+
+def test_fpd_bench_with_a_shifted_threshold(tmp_path):
+    # Both trip points 20 mV high: G3 starts from 0.62 V, so the G3 steps are
+    # uneven as in hevel.fpd at V_INV = 0.62 V, scaled by 70/80
+    nvlbench.run_fpd(setup(tmp_path, shift=0.02), io.StringIO())
+    rows = read_csv(tmp_path / "run/fpd_ideal.csv")
+    for combination, row in rows.items():
+        expected = (fpd.fg_main(*combination, v_inv=0.62) - 0.62) * 70 / 80
+        assert float(row["offset_mv"]) == pytest.approx(expected * 1e3, abs=0.05)
+
+
+def test_fpd_bench_reads_the_sign_of_the_injection(tmp_path):
+    # SW1 falls by 1.2 V through 0.39 fF onto 80 fF (FG_M) and 70 fF (FG_P). A
+    # 10 MOhm switch keeps the loop from undoing any of it during the 100 ps edge.
+    # While SW2 is high, G5 follows OUT_P, so FG_P settles at its injection over
+    # 1 + 30 * 10/70, and G3 carries OUT_P's rise onto FG_M with 30/80 of it.
+    figures = nvlbench.run_fpd(setup(tmp_path, cinj="0.39f", ron="10meg"), io.StringIO())
+    main = -1.2 * 0.39 / 80.39 * 1e3
+    pre = -1.2 * 0.39 / 70.39 * 1e3
+    assert figures["injection_main_mv"] == pytest.approx(main, rel=0.02)
+    assert figures["injection_pre_mv"] == pytest.approx(pre, rel=0.02)
+    released_pre = pre / (1 + 30 * 10 / 70)
+    assert figures["release_pre_mv"] == pytest.approx(released_pre, rel=0.02)
+    assert figures["release_main_mv"] == pytest.approx(main - 30 / 80 * 30 * released_pre, rel=0.02)
+    assert abs(figures["recomputed_error_mv"]) < 0.1
+
+
+# INITIAL-CHARGE BENCH ON THE STAND-INS
+def test_initial_charge_bench_on_ideal_cells(tmp_path):
+    figures = nvlbench.run_initial_charge(setup(tmp_path), io.StringIO())
+    assert figures["functions_from_zero"] == 8
+    assert figures["functions_from_vdd"] == 8
+    assert figures["min_margin_from_zero_mv"] == pytest.approx(75.0, abs=0.05)
+
+
+def test_a_switch_that_never_closes_fails_functions(tmp_path):
+    figures = nvlbench.run_initial_charge(setup(tmp_path, ron="1e15"), io.StringIO())
+    assert figures["functions_from_zero"] < 8
+    assert figures["functions_from_vdd"] < 8
+
+
+def test_a_misspelt_floating_gate_fails(tmp_path):
+    bench = setup(tmp_path, rename=("FG_M", "FG_MAIN"))
+    with pytest.raises(nvlbench.BenchError, match="initial condition"):
+        nvlbench.run_initial_charge(bench, io.StringIO())
+
+
+def test_a_misspelt_initial_condition_fails(tmp_path):
+    bench = setup(tmp_path)
+    text = nvlbench.deck(bench, nvlbench.fpd_pattern(), 1e-9, "misspelt", initial=0.0)
+    assert "v(xdut.fg_m)=0" in text
+    with pytest.raises(nvlbench.BenchError, match="initial condition.*fg_mm"):
+        nvlbench.ngspice_run(tmp_path / "run", text.replace("v(xdut.fg_m)=0", "v(xdut.fg_mm)=0"), "test")
+
+
+# DRIFT BENCH ON THE STAND-INS
+def test_drift_bench_on_ideal_cells(tmp_path):
+    # 75 mV fresh leaves 45 mV of drift; either direction leaves 30 mV on the side it nears
+    out = io.StringIO()
+    figures = nvlbench.run_drift(setup(tmp_path), out)
+    assert figures["margin_fresh_mv"] == pytest.approx(75.0, abs=0.05)
+    assert figures["shift_target_mv"] == pytest.approx(45.0, abs=0.05)
+    assert figures["shift_up_mv"] == pytest.approx(45.0, abs=0.5)
+    assert figures["shift_down_mv"] == pytest.approx(-45.0, abs=0.5)
+    assert figures["margin_up_mv"] == pytest.approx(30.0, abs=0.5)
+    assert figures["margin_down_mv"] == pytest.approx(30.0, abs=0.5)
+    assert figures["arc_count"] == 32
+    slowest = max(figures["delay_up_ps"], figures["delay_down_ps"])
+    assert figures["derate"] == pytest.approx(slowest / figures["delay_fresh_ps"])
+    assert figures["derate"] > 1
+    # FG_M moved up brings the combinations below threshold closer, so Y falls late
+    text = out.getvalue()
+    assert re.search(r"drifted up: .* Y falls", text)
+    assert re.search(r"drifted down: .* Y rises", text)
+
+
+# PLOT
+def bench_csv(folder: Path, corner="tt", rows=None, first=None) -> Path:
+    path = folder / f"fpd_{corner}.csv"
+    lines = [first or f"# generated by python -m hevel.nvlbench fpd: hevel_nvl schematic at {corner}",
+             ",".join(nvlbench.COLUMNS)]
+    for combination in (rows if rows is not None else nvlbench.combinations()):
+        level = nvlbench.ideal_level(combination)
+        lines.append(",".join([corner, *map(str, combination), "F", str(level), f"{level * 70:.2f}"]
+                              + ["1.00"] * 7))
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_plot_of_two_corners(tmp_path):
+    runs = [fpdplot.read_points(bench_csv(tmp_path, corner)) for corner in ("tt", "ss")]
+    assert runs[0][1] == "schematic" and runs[0][2][(1, 1, 0, 0, 0)] == -350.0
+    picture = fpdplot.svg(runs, ["fpd_tt.csv", "fpd_ss.csv"])
+    assert picture.startswith("<!-- generated by python -m hevel.fpdplot")
+    assert picture.count("<circle") == 32 + 1 and picture.count("<rect") == 32 + 1 + 2
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"rows": nvlbench.combinations()[1:]}, "31 combinations"),
+    ({"rows": nvlbench.combinations()[:31] + [(0, 0, 0, 0, 0)]}, "appears twice"),
+    ({"first": "corner,c1"}, "first line"),
+    ({"first": "# generated by python -m hevel.nvlbench fpd: hevel_nvl schematic at ss"}, "names ss"),
+])
+def test_garbled_report_fails(tmp_path, change, message):
+    with pytest.raises(fpdplot.PlotError, match=message):
+        fpdplot.read_points(bench_csv(tmp_path, **change))
+
+
+def test_missing_or_unreadable_report_fails(tmp_path):
+    with pytest.raises(fpdplot.PlotError, match="no such file"):
+        fpdplot.read_points(tmp_path / "none.csv")
+    path = bench_csv(tmp_path)
+    path.write_text(path.read_text().replace("tt,0,0,0,0,1,F,1,70.00", "tt,0,0,0,0,1,F,1,seventy"))
+    with pytest.raises(fpdplot.PlotError, match="cannot be read"):
+        fpdplot.read_points(path)
