@@ -12,7 +12,9 @@ BLOCK_RESULTS := $(BLOCK)/work/results/ihp-sg13g2/hevel_block/base
 # the steps of make and make test run in the order given
 .NOTPARALLEL:
 
-.PHONY: all views build-views lib verilog datasheets block signoff test unit clean
+FPD_RUNS ?= build/signoff/hevel/spec/fpd
+
+.PHONY: all views build-views lib verilog datasheets fpd-plot block signoff test unit clean
 
 all: views block signoff
 
@@ -46,6 +48,12 @@ verilog: $(VENV)/installed
 # datasheets from the committed LEF and Liberty, for the rebuilt check
 datasheets: $(VENV)/installed
 	$(PYTHON) -m hevel.datasheet --out build/datasheets $(CELLS)
+
+# the floating-gate potential diagram from the FPD bench reports of a sign-off
+# run at tt and ss (FPD_RUNS=build/signoff/hevel.sim.fpd/spec/fpd after signoff sim)
+fpd-plot: $(VENV)/installed
+	cp $(FPD_RUNS)/tt/fpd_tt.csv $(FPD_RUNS)/ss/fpd_ss.csv doc/
+	$(PYTHON) -m hevel.fpdplot doc/fpd_tt.csv doc/fpd_ss.csv --out doc/fpd.svg
 
 # the routed block, placed and routed by OpenROAD-flow-scripts on a copy
 # of the kit's platform that holds our site and cells

@@ -444,6 +444,7 @@ def report_fpd(result: list, figures: dict, out=sys.stdout):
 PLATES = {"xpre_p_c1": "C1", "xpre_p_c2": "C2", "xpre_p_a": "A", "xpre_p_b": "B",
           "xmain_p_c2": "C2", "xmain_p_c3": "C3", "xmain_p_a": "A", "xmain_p_b": "B"}
 FEEDBACK = {"fg_p": "g5", "fg_m": "g3"}
+MOVING = ("g5", "g3", "out_p", "out_m", "sw2", "fg_p", "fg_m")  # nets whose move the model follows
 
 
 @dataclass
@@ -473,6 +474,10 @@ class Model:
                   "fg_p": sample.fg_p - cal.released_pre,
                   "fg_m": sample.fg_m - cal.released_main}
         return swings.get(net, 0.0)
+
+    @staticmethod
+    def moves(net: str) -> bool:
+        return net in PLATES or net.upper() in INPUTS or net in MOVING
 
     def level(self, gate: str, combination: tuple, sample: Sample) -> float:
         caps = self.caps[gate]
@@ -505,6 +510,8 @@ class Model:
             figures[f"cap_{name}_ff"] = total * 1e15
             figures[f"cap_{name}_coupling_ff"] = self.coupling(gate) * 1e15
             figures[f"kept_{name}"] = self.coupling(gate) / total
+            figures[f"cap_{name}_static_ff"] = sum(value for net, value in self.caps[gate].items()
+                                                  if not self.moves(net)) * 1e15
             figures[f"injection_{name}_mv"] = self.injection(gate) * 1e3
         return figures
 

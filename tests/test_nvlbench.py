@@ -219,8 +219,11 @@ def test_a_static_capacitance_scales_the_steps():
     combination = (0, 0, 0, 0, 0)
     sample = nvlbench.Sample(combination, 0.6, 0.6, 0, 0, 0)
     assert model.level("fg_m", combination, sample) - 0.6 == pytest.approx(-UNIT * 70 / 80)
-    assert model.figures()["kept_main"] == pytest.approx(70 / 80)
-    assert model.figures()["cap_main_ff"] == pytest.approx(80)
+    figures = model.figures()
+    assert figures["kept_main"] == pytest.approx(70 / 80)
+    assert figures["cap_main_ff"] == pytest.approx(80)
+    assert figures["cap_main_static_ff"] == pytest.approx(10)
+    assert figures["cap_pre_static_ff"] == 0
 
 
 # NETLIST READING
