@@ -183,8 +183,14 @@ unless a unit test is named.
      - The margin budget is written per level and must close for all
        eighteen. The two-miss allowance covers single outliers only (HEVEL
        architecture, Stated margin and refresh).
-     - ``benches/fpd``, which prints the margin per level at tt and ss.
-     - Not built yet. ``benches/fpd`` is held by a row in signoff/pending.
+     - The FPD bench (hevel.nvlbench), which prints the smallest FG_M
+       margin at each ideal level at tt and ss (rows fpd_margin_below1 to
+       fpd_margin_above5).
+     - Built and run on the schematic only. The extracted core waits for
+       the layout of hevel_nvl, held by rows in signoff/pending. On the
+       schematic the nine combinations VDD/14 above threshold kept 70.0 mV
+       at tt and 60.1 mV at ss, and the nine below kept 73.2 mV and
+       72.2 mV.
    * - C1
      - NVL speed is measured just after calibration but must hold until the
        next refresh. The floating-gate margin is the only overdrive of the
@@ -192,17 +198,28 @@ unless a unit test is named.
        30 mV limit over one refresh interval. Stage delay roughly doubles
        late in the interval, while fmax and Liberty see only fresh charge.
      - high
-     - The NVL fmax testbench shifts both floating gates after SW1 falls by
-       the drift allowed until the next refresh, in each direction, and
-       reports the slower result. Liberty delays of hevel_nvl are derated to
-       match.
-     - ``benches/fmax`` and the hevel_nvl Liberty. The stage delay against
-       overdrive is printed now by ``benches/overdrive.sp`` (rows
+     - Liberty of hevel_nvl keeps fresh-charge delays, because
+       ``signoff``'s arcs check re-simulates it just after calibration. The
+       slowdown late in a refresh interval is a stated derate instead: the
+       slowest A-to-Y or B-to-Y delay with both floating gates shifted after
+       SW1 falls until the worst combination keeps 30 mV, in the slower
+       direction, over the fresh delay, on the extracted core at tt and ss.
+       Every timing run of a block that holds hevel_nvl applies it. The NVL
+       fmax testbench shifts both floating gates in the same way.
+     - The drift bench (hevel.nvlbench, rows nvl_delay_fresh and
+       nvl_drift_derate) and ``benches/fmax``. The stage delay against
+       overdrive is printed by ``benches/overdrive.sp`` (rows
        neuron_delay_fresh and neuron_delay_at_margin).
-     - Not built yet. Listed in signoff/pending. The case holds. In the CI
-       run of 2026-12-19 the pre-inverter's neuron inverter took 884 ps at
-       62 mV of overdrive and 1545 ps at 30 mV at ss (510 ps and 884 ps at
-       tt), 1.75 times longer at the margin.
+     - The drift bench is built and run on the schematic only. The extracted
+       core, the timing runs that apply the derate and ``benches/fmax`` are
+       listed in signoff/pending. On the schematic the slowest delay went
+       from 1250 ps to 1555 ps at tt (derate 1.244) and from 2178 ps to
+       2619 ps at ss (derate 1.203). In the CI run of 2026-12-19 the
+       pre-inverter's neuron inverter alone took 884 ps at 62 mV of
+       overdrive and 1545 ps at 30 mV at ss (510 ps and 884 ps at tt),
+       1.75 times longer at the margin. The whole core slows less because
+       its input drivers, buffers and the pre-inverter do not lose their
+       overdrive.
    * - C2
      - With A and B driven from ideal sources at the CLK edge, the fmax
        testbench credits the clock buffer's delay to the data path and leaves

@@ -16,3 +16,14 @@ CI must end within 60 minutes, and a later machine may have only two cores, so e
 Inside the sign-off run the checks overlap. The longest were arcs (277 s, hevel_cfg3 and hevel_rbuf_1 at two corners), the benches of the spec check (239 s), logic (204 s), DRC (187 s for nine cells between taps), routed (156 s, most of it waiting for a core) and abutment (146 s). The clock-cut fault, planted in a copy and rebuilt, took 75 s. The stages that are not built yet stand in signoff/pending.
 
 The flow itself spends most of its time starting OpenROAD once per step. Global and detailed routing take about 6 s of it, and merging the GDS with KLayout about 3 s.
+
+The NVL core's benches were timed on the schematic of hevel_nvl, because it has no layout yet, with `taskset -c 0,1 signoff sim signoff/hevel.toml BENCH --corner CORNER --schematic`, one at a time. Each runs one ngspice process at a time.
+
+| bench | tt | ss | ngspice runs |
+|---|---|---|---|
+| fpd | 15 s | 14 s | one 430 ns transient and one small-signal run |
+| initial_charge | 27 s | 26 s | two 430 ns transients |
+| drift | 64 s | 47 s | three 542 ns transients and two 122 ns ones, more if a shift misses |
+
+Inside `signoff run` they will run on the extracted netlist, which holds more capacitors, so these times are a lower bound.
+

@@ -1,0 +1,94 @@
+# NVL core benches
+
+Three benches judge hevel_nvl after one calibration: the FPD bench, the initial-charge bench and the drift bench. Each is a `command` bench of the sign-off configuration (`python -m hevel.nvlbench fpd`, `initial-charge` and `drift`). The command writes its own ngspice decks around the netlist that sign-off hands it, runs them one at a time with one thread, and prints its figures as `name = number`. It exits non-zero when a run fails, a measure finds nothing, ngspice reports an error, or a vector is missing.
+
+## Fixture
+
+Every deck uses the same calibration fixture as the characteriser and sign-off. SW1 and SW2 are high from t = 0, so the operating point is PHASE1 and the cells force the calibration pattern themselves. SW1 falls at 100 ns and SW2 at 101 ns, each in 100 ps. The inputs hold their first combination from t = 0 and first change at 120 ns, in slots that start at 110 ns.
+
+The benches probe only the nets that hevel_nvl labels in its top cell (FG_P, FG_M, OUT_P and G3, as `xdut.fg_m`) and its ports.
+
+| time | reading |
+|---|---|
+| 99.9 ns | calibrated thresholds, V(FG_P) and V(FG_M) with SW1 closed |
+| 100.9 ns | released levels, SW1 open and SW2 still high |
+| 0.5 ns before each slot ends | settled V(FG_P), V(FG_M), V(OUT_P), V(G3) and V(Y) |
+
+## FPD bench
+
+The 32 combinations of C1 C2 C3 A B follow in binary order, 10 ns each, with 100 ps input edges. Each V(FG_M) and V(FG_P) is taken against its own calibrated threshold, on the side that the function table asks for, and is compared with two predictions.
+
+- The ideal offset of hevel.fpd at V_INV = VDD/2, which is a multiple of VDD/14 at FG_M.
+- The FPD recomputed from the netlist. Every element of hevel_nvl that touches FG_P or FG_M is read from the netlist, and its capacitance to each of its nets is measured in a small-signal run at 1 MHz with the corner's models, biased at the calibrated thresholds. Charge sharing then moves each gate from its released level by the swing of every coupled net. Plates, ports, G5, G3, OUT_P, OUT_M and SW2 move with the combination, and every other net is taken as static.
+
+The recomputed FPD uses small-signal device capacitances at the trip point, so its error grows with the distance from threshold.
+
+| figure | meaning |
+|---|---|
+| pass_count | combinations with V(FG_M) on the right side by at least 30 mV |
+| miss_count | the others, each also printed as a `miss` line with its value |
+| min_margin_mv | smallest FG_M margin of the 32 |
+| margin_below5_mv to margin_above5_mv | smallest FG_M margin at each ideal level, in steps of VDD/14 |
+| min_margin_pre_mv | smallest FG_P margin |
+| ideal_error_mv, recomputed_error_mv | largest signed difference of V(FG_M) less threshold from each prediction (pre_ for FG_P) |
+| kept_main, kept_pre | coupling capacitance over all capacitance on the gate |
+| cap_main_ff, cap_main_static_ff | all capacitance on FG_M, and the part on nets taken as static (same for pre) |
+| release_main_mv | V(FG_M) at 100.9 ns less its threshold |
+| injection_main_mv | the same, less the share of G3's move while SW2 still ties G3 to OUT_P, so the charge that the release of SW1 leaves on FG_M |
+| threshold_main_v, threshold_pre_v | calibrated thresholds |
+
+The bench also writes fpd_CORNER.csv in its run folder. `make fpd-plot` copies the reports of a sign-off run to doc/fpd_tt.csv and doc/fpd_ss.csv and draws doc/fpd.svg from them with hevel.fpdplot.
+
+## Initial-charge bench
+
+The FPD pattern is run twice, with `.ic` V(FG_P) = V(FG_M) = 0 and then = VDD on the top-cell names. A function counts when Y is within 10% of the right rail at all four input pairs. The run fails when ngspice reports an initial condition on a node that does not exist (`IC on non-existent node`), and when either gate does not start within 5 mV of its `.ic` value.
+
+| figure | meaning |
+|---|---|
+| functions_from_zero, functions_from_vdd | functions right at all four input pairs, of 8 |
+| y_correct_from_zero, y_correct_from_vdd | combinations with Y right, of 32 |
+| min_margin_from_zero_mv, min_margin_from_vdd_mv | smallest FG_M margin after each start |
+
+## Drift bench
+
+Each function is set in turn, and A and B walk 00, 01, 11, 10, 00, 10, 11, 01, 00, so that every single-input step is taken in both directions. Slots are 6 ns, edges have a 0.1 ns 20-80 % transition and Y drives 8 fF. A delay runs from the input's mid-swing to Y's last mid-swing crossing in the slot. The slowest of the 32 steps that move Y is the fresh delay, and the same walk visits all 32 combinations, which gives the fresh smallest FG_M margin.
+
+The allowed drift is that margin less 30 mV. Both gates are then shifted by it, up and then down, with a 0.3 ns current pulse into FG_P and FG_M at 100.3 ns, after SW1 has opened. A short run over the first two slots scales the charges to the shift, and the whole walk is run again. The shift is read against the fresh run on the combinations one VDD/14 from threshold on the side that the shift approaches, and must lie within 0.5 mV at FG_M and 1 mV at FG_P. A second scaled run is allowed, and the bench fails after that. ngspice runs these decks with `trtol=1` and a 50 ps largest step, which kept the slowest delay within 1 ps of a 5 ps step.
+
+| figure | meaning |
+|---|---|
+| delay_fresh_ps | slowest A-to-Y or B-to-Y delay just after calibration (delay_fresh_a_ps and _b_ps by pin) |
+| delay_up_ps, delay_down_ps | the same with both gates shifted up or down |
+| derate | the slower drifted delay over the fresh delay |
+| margin_fresh_mv, shift_target_mv | fresh smallest margin and the shift it allows |
+| shift_up_mv, shift_down_mv | shift obtained at FG_M (shift_pre_ at FG_P) |
+| margin_up_mv, margin_down_mv | smallest FG_M margin while shifted; 30 mV on the side the worse direction approaches |
+| hazards_fresh, hazards_up, hazards_down | steps in which Y crossed mid-swing more often than its function asks |
+
+Liberty of hevel_nvl holds fresh-charge delays, because sign-off's arcs check re-simulates it just after calibration. The derate is the stated factor for the slowdown late in a refresh interval.
+
+## Results on the schematic
+
+hevel_nvl is not drawn yet, so these come from `signoff sim signoff/hevel.toml BENCH --corner CORNER --schematic` with `taskset -c 0,1`, one bench and corner at a time, with the bench code of commit 8564424.
+
+| figure | tt | ss |
+|---|---|---|
+| fpd.pass_count | 32 | 32 |
+| fpd.min_margin_mv | 70.0 | 60.1 |
+| margin at -5, -3, -1 VDD/14 (mV) | 384.9, 228.0, 73.2 | 356.7, 213.9, 72.2 |
+| margin at +1, +3, +5 VDD/14 (mV) | 70.0, 229.0, 391.6 | 60.1, 205.0, 352.2 |
+| fpd.min_margin_pre_mv | 80.5 | 72.8 |
+| fpd.recomputed_error_mv | 8.7 | 7.0 |
+| fpd.injection_main_mv | -2.8 | -2.3 |
+| initial_charge.functions_from_zero, _from_vdd | 8, 8 | 8, 8 |
+| drift.delay_fresh_ps | 1250 | 2178 |
+| drift.delay_up_ps, delay_down_ps | 1423, 1555 | 2263, 2619 |
+| drift.derate | 1.244 | 1.203 |
+
+The slowest fresh step at both corners is A falling with NOR selected and B low (Y rises). A separate deck that measured this one step with `meas` and a 5 ps largest step gave 1249.9 ps at tt, against 1249.8 ps from the bench.
+
+| bench | tt | ss |
+|---|---|---|
+| fpd | 15 s | 14 s |
+| initial_charge | 27 s | 26 s |
+| drift | 64 s | 47 s |
