@@ -444,6 +444,8 @@ def report_fpd(result: list, figures: dict, out=sys.stdout):
 PLATES = {"xpre_p_c1": "C1", "xpre_p_c2": "C2", "xpre_p_a": "A", "xpre_p_b": "B",
           "xmain_p_c2": "C2", "xmain_p_c3": "C3", "xmain_p_a": "A", "xmain_p_b": "B"}
 FEEDBACK = {"fg_p": "g5", "fg_m": "g3"}
+COUPLED = {"fg_p": ("xpre_p_c1", "xpre_p_c2", "xpre_p_a", "xpre_p_b", "g5"),
+           "fg_m": ("xmain_p_c2", "xmain_p_c3", "xmain_p_a", "xmain_p_b", "g3")}
 MOVING = ("g5", "g3", "out_p", "out_m", "sw2", "fg_p", "fg_m")  # nets whose move the model follows
 
 
@@ -534,6 +536,10 @@ class Model:
             caps = fgcap.couplings(probes, fgcap.read_values(log, len(probes)))
         except fgcap.NetlistError as error:
             raise BenchError(f"capacitances: {error}") from None
+        for gate, nets in COUPLED.items():
+            missing = [net for net in nets if caps[gate].get(net, 0.0) <= 0]
+            if missing:
+                raise BenchError(f"{setup.netlist}: no capacitance from {gate} to {', '.join(missing)}")
         # Only extraction writes hevel_nvl flat in this project, and the schematic is hierarchical.
         kind = "schematic" if fgcap.hierarchical(subckts, CELL) else "extracted netlist"
         return cls(caps, cal, setup.vdd, first, kind)

@@ -273,6 +273,13 @@ def test_missing_or_garbled_capacitance_fails(text, message):
         fgcap.read_values(text, 2)
 
 
+def test_a_plate_that_the_netlist_does_not_name_fails(tmp_path):
+    bench = setup(tmp_path)
+    bench.netlist.write_text(bench.netlist.read_text().replace("Cc3 FG p_c3 10f", "Cc3 FG VSS 10f"))
+    with pytest.raises(nvlbench.BenchError, match="no capacitance from fg_m to xmain_p_c3"):
+        nvlbench.run_fpd(bench, io.StringIO())
+
+
 # FPD BENCH ON THE STAND-INS
 def test_fpd_bench_on_ideal_cells(tmp_path):
     # 10 fF units with 10 fF parasitic: each step is VDD/14 * 70/80 = 75 mV at FG_M,
