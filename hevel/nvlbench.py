@@ -711,6 +711,13 @@ def shifted(setup: Setup, pattern: Pattern, fresh: list, direction: int, target:
     raise BenchError(f"drift {name}: the shift missed {goal * 1e3:.2f} mV after {SHIFT_ROUNDS} runs")
 
 
+def derate(fresh: float, drifted: dict) -> float:
+    """The slower drifted delay over the fresh one."""
+    if fresh <= 0 or not drifted:
+        raise BenchError(f"no derate from a fresh delay of {fresh} ns and {len(drifted)} drifted runs")
+    return max(drifted.values()) / fresh
+
+
 def run_drift(setup: Setup, out=sys.stdout) -> dict:
     pattern = delay_pattern()
     text = deck(setup, pattern, MAX_STEP_DELAY, f"{CELL} fresh delays at {setup.corner}", load=DELAY_LOAD,
@@ -751,7 +758,7 @@ def run_drift(setup: Setup, out=sys.stdout) -> dict:
         figures[f"margin_{name}_mv"] = least(point.margin for point in points(found, cal, setup.vdd)) * 1e3
         print(f"slowest arc drifted {name}: {arc.pin} to {bits(arc.combination)} "
               f"{function_of(arc.combination[:3])[0]}, Y {'rises' if arc.direction > 0 else 'falls'}", file=out)
-    figures["derate"] = max(drifted.values()) / worst.delay
+    figures["derate"] = derate(worst.delay, drifted)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}", file=out)
     return figures

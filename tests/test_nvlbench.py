@@ -95,6 +95,13 @@ def test_drift_target_just_past_the_margin():
             nvlbench.drift_target(margin)
 
 
+@pytest.mark.parametrize("drifted", [{"up": 1.4, "down": 1.6}, {"up": 1.6, "down": 1.4}])
+def test_derate_takes_the_slower_direction(drifted):
+    assert nvlbench.derate(1.25, drifted) == pytest.approx(1.28)
+    with pytest.raises(nvlbench.BenchError):
+        nvlbench.derate(0.0, drifted)
+
+
 def test_rescale_is_linear_and_refuses_a_wrong_sign():
     charge = {"fg_m": 3e-15, "fg_p": 3e-15}
     scaled = nvlbench.rescale(charge, {"fg_m": 0.040, "fg_p": 0.020}, 0.030)
