@@ -186,11 +186,9 @@ unless a unit test is named.
      - The FPD bench (hevel.nvlbench), which prints the smallest FG_M
        margin at each ideal level at tt and ss (rows fpd_margin_below1 to
        fpd_margin_above5).
-     - Built and run on the schematic only. The extracted core waits for
-       the layout of hevel_nvl, held by rows in signoff/pending. On the
-       schematic the nine combinations VDD/14 above threshold kept 70.0 mV
-       at tt and 60.1 mV at ss, and the nine below kept 73.2 mV and
-       72.2 mV.
+     - Built. On the extracted core all 32 combinations pass at tt and ss.
+       The nine combinations VDD/14 above threshold keep 67.8 mV at tt and
+       58.2 mV at ss, and the nine below keep 68.3 mV and 67.7 mV.
    * - C1
      - NVL speed is measured just after calibration but must hold until the
        next refresh. The floating-gate margin is the only overdrive of the
@@ -210,11 +208,11 @@ unless a unit test is named.
        nvl_drift_derate) and ``benches/fmax``. The stage delay against
        overdrive is printed by ``benches/overdrive.sp`` (rows
        neuron_delay_fresh and neuron_delay_at_margin).
-     - The drift bench is built and run on the schematic only. The extracted
-       core, the timing runs that apply the derate and ``benches/fmax`` are
-       listed in signoff/pending. On the schematic the slowest delay went
-       from 1250 ps to 1555 ps at tt (derate 1.244) and from 2178 ps to
-       2619 ps at ss (derate 1.203). In the CI run of 2026-12-19 the
+     - The drift bench is built. The timing runs that apply the derate and
+       ``benches/fmax`` are listed in signoff/pending. On the extracted core
+       the slowest delay goes from 2172 ps to 2534 ps at tt (derate 1.166)
+       and from 3831 ps to 4354 ps at ss (derate 1.136). In the CI run of
+       2026-12-19 the
        pre-inverter's neuron inverter alone took 884 ps at 62 mV of
        overdrive and 1545 ps at 30 mV at ss (510 ps and 884 ps at tt),
        1.75 times longer at the margin. The whole core slows less because

@@ -17,13 +17,12 @@ Inside the sign-off run the checks overlap. The longest were arcs (277 s, hevel_
 
 The flow itself spends most of its time starting OpenROAD once per step. Global and detailed routing take about 6 s of it, and merging the GDS with KLayout about 3 s.
 
-The NVL core's benches were timed on the schematic of hevel_nvl, because it has no layout yet, with `taskset -c 0,1 signoff sim signoff/hevel.toml BENCH --corner CORNER --schematic`, one at a time. Each runs one ngspice process at a time.
+The NVL core's benches were timed on the extracted netlist of hevel_nvl with `taskset -c 0,1 signoff sim signoff/hevel.toml BENCH --corner CORNER`, one at a time. Each runs one ngspice process at a time.
 
 | bench | tt | ss | ngspice runs |
 |---|---|---|---|
-| fpd | 15 s | 14 s | one 430 ns transient and one small-signal run |
-| initial_charge | 27 s | 26 s | two 430 ns transients |
-| drift | 64 s | 47 s | three 542 ns transients and two 122 ns ones, more if a shift misses |
+| fpd | 21 s | 22 s | one 430 ns transient and one small-signal run |
+| initial_charge | 38 s | 38 s | two 430 ns transients |
+| drift | 89 s | 98 s | three 542 ns transients and two 122 ns ones, more if a shift misses |
 
-Inside `signoff run` they will run on the extracted netlist, which holds more capacitors, so these times are a lower bound.
-
+A `signoff run signoff/hevel.toml --only spec` that held them took 457 s for the spec check, against 239 s in the CI run above, on a machine that other runs shared.

@@ -67,28 +67,29 @@ The allowed drift is that margin less 30 mV. Both gates are then shifted by it, 
 
 Liberty of hevel_nvl holds fresh-charge delays, because sign-off's arcs check re-simulates it just after calibration. The derate is the stated factor for the slowdown late in a refresh interval.
 
-## Results on the schematic
+## Results
 
-hevel_nvl is not drawn yet, so these come from `signoff sim signoff/hevel.toml BENCH --corner CORNER --schematic` with `taskset -c 0,1`, one bench and corner at a time, with the bench code of commit 8564424.
+These come from `signoff sim signoff/hevel.toml BENCH --corner CORNER` on the extracted netlist of hevel_nvl from `signoff extract`, with `taskset -c 0,1`, one bench and corner at a time, with the bench code of commit 3b0f8cb and the layout of commit 20dc41b. doc/fpd_tt.csv, doc/fpd_ss.csv and doc/fpd.svg come from a run of `signoff sim signoff/hevel.toml fpd` on the same tree.
 
 | figure | tt | ss |
 |---|---|---|
 | fpd.pass_count | 32 | 32 |
-| fpd.min_margin_mv | 70.0 | 60.1 |
-| margin at -5, -3, -1 VDD/14 (mV) | 384.9, 228.0, 73.2 | 356.7, 213.9, 72.2 |
-| margin at +1, +3, +5 VDD/14 (mV) | 70.0, 229.0, 391.6 | 60.1, 205.0, 352.2 |
-| fpd.min_margin_pre_mv | 80.5 | 72.8 |
-| fpd.recomputed_error_mv | 8.7 | 7.0 |
-| fpd.injection_main_mv | -2.8 | -2.3 |
+| fpd.min_margin_mv | 67.8 | 58.2 |
+| margin at -5, -3, -1 VDD/14 (mV) | 376.4, 219.1, 68.3 | 348.8, 205.8, 67.7 |
+| margin at +1, +3, +5 VDD/14 (mV) | 67.8, 221.9, 383.7 | 58.2, 198.7, 345.2 |
+| fpd.min_margin_pre_mv | 78.6 | 72.2 |
+| fpd.recomputed_error_mv | -3.6 | 3.7 |
+| fpd.kept_main | 0.904 | 0.915 |
+| fpd.injection_main_mv, injection_pre_mv | 1.2, -6.1 | -0.9, -6.7 |
 | initial_charge.functions_from_zero, _from_vdd | 8, 8 | 8, 8 |
-| drift.delay_fresh_ps | 1250 | 2178 |
-| drift.delay_up_ps, delay_down_ps | 1423, 1555 | 2263, 2619 |
-| drift.derate | 1.244 | 1.203 |
+| drift.delay_fresh_ps | 2172 | 3831 |
+| drift.delay_up_ps, delay_down_ps | 2483, 2534 | 4158, 4354 |
+| drift.derate | 1.166 | 1.136 |
 
-The slowest fresh step at both corners is A falling with NOR selected and B low (Y rises). A separate deck that measured this one step with `meas` and a 5 ps largest step gave 1249.9 ps at tt, against 1249.8 ps from the bench.
+The slowest fresh step at both corners is A or B falling with NOR selected and the other input low (Y rises). A separate deck that measured the A step alone with `meas` and a 5 ps largest step gave 2167 ps at tt, against 2172 ps from the bench. The same benches on the schematic gave a smallest margin of 70.0 mV at tt and 60.1 mV at ss, and a fresh delay of 1250 ps and 2178 ps, so the extracted wiring costs little margin but adds 74 % to the delay at tt. A drift run at ss with 8 ns slots in place of 6 ns moved every delay by less than 2 ps.
 
 | bench | tt | ss |
 |---|---|---|
-| fpd | 15 s | 14 s |
-| initial_charge | 27 s | 26 s |
-| drift | 64 s | 47 s |
+| fpd | 21 s | 22 s |
+| initial_charge | 38 s | 38 s |
+| drift | 89 s | 98 s |
