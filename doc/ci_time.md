@@ -16,3 +16,13 @@ CI must end within 60 minutes, and a later machine may have only two cores, so e
 Inside the sign-off run the checks overlap. The longest were arcs (277 s, hevel_cfg3 and hevel_rbuf_1 at two corners), the benches of the spec check (239 s), logic (204 s), DRC (187 s for nine cells between taps), routed (156 s, most of it waiting for a core) and abutment (146 s). The clock-cut fault, planted in a copy and rebuilt, took 75 s. The stages that are not built yet stand in signoff/pending.
 
 The flow itself spends most of its time starting OpenROAD once per step. Global and detailed routing take about 6 s of it, and merging the GDS with KLayout about 3 s.
+
+The NVL core's benches were timed on the extracted netlist of hevel_nvl with `taskset -c 0,1 signoff sim signoff/hevel.toml BENCH --corner CORNER`, one at a time. Each runs one ngspice process at a time.
+
+| bench | tt | ss | ngspice runs |
+|---|---|---|---|
+| fpd | 21 s | 22 s | one 430 ns transient and one small-signal run |
+| initial_charge | 38 s | 38 s | two 430 ns transients |
+| drift | 89 s | 98 s | three 542 ns transients and two 122 ns ones, more if a shift misses |
+
+A `signoff run signoff/hevel.toml --only spec` that held them took 457 s for the spec check, against 239 s in the CI run above, on a machine that other runs shared.
