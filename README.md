@@ -29,7 +29,7 @@ hevel_tap is closed at both sides, so it can stand at either end of a row in any
 
 ## Routed block
 
-A library cell counts only once it routes in a real block, so `make block` places and routes flow/hevel_block.v with OpenROAD-flow-scripts, and sign-off's routed check runs the kit's DRC and LVS on its GDS. The block is an NVL core built from its stages, whose configuration bits are shifted in through two hevel_cfg3.
+A library cell counts only once it routes in a real block, so `make block` places and routes flow/hevel_block.v with OpenROAD-flow-scripts, and sign-off's routed check runs the kit's DRC and LVS on its GDS. The block holds the NVL core twice, once built from its stages and once as hevel_nvl, and their configuration bits are shifted in through two hevel_cfg3.
 
 | instance | cell | connection |
 |---|---|---|
@@ -39,8 +39,9 @@ A library cell counts only once it routes in a real block, so `make block` place
 | u_pre_buf | hevel_rbuf_1 | restores OUT_P |
 | u_main, u_main_sw | hevel_maininv, hevel_calsw | abutted; the switch selects G3 from OUT_P or its restored copy |
 | u_main_buf | hevel_rbuf_1 | drives the port `y` |
+| u_nvl | hevel_nvl | the same core as one cell, from the same ports and bits, drives the port `y_nvl` |
 
-The library has no tie cell, so `high` must be held at VDD for the block to compute the NVL functions. The flow adds a hevel_rbuf_1 at every port and builds the clock tree from it.
+The library has no tie cell, so `high` must be held at VDD for the block to compute the NVL functions. hevel_nvl's Liberty holds its delays just after calibration, so the block's SDC derates its cell delays by the drift bench's factor at tt, which flow/nvl_derate.tcl holds. `make derate` writes that file from the last sign-off run, and `make signoff` fails when it differs from the run's drift bench by more than 1%. The flow adds a hevel_rbuf_1 at every port and builds the clock tree from it.
 
 The flow runs on a copy of the kit's platform that `python -m hevel.block prepare` makes in build/block at run time. The copy's technology LEF gains hevel_site, and flow/platform replaces its configuration, power grid and tap scripts:
 
