@@ -27,3 +27,14 @@ The NVL core's benches were timed on the schematic of hevel_nvl, because it has 
 
 Inside `signoff run` they will run on the extracted netlist, which holds more capacitors, so these times are a lower bound.
 
+
+The faults of hevel_nvl were timed on 2026-12-20 in a clone with no routed block and no built Liberty, so the routed and rebuilt checks stopped at once. `taskset -c 0,1 signoff run signoff/hevel.toml` took 14 min 10 s, and its faults check 288 s. Sign-off ran the clock-cut fault beside the three NVL faults, which ran one after another.
+
+| fault | patch, `make build-views` and the run |
+|---|---|
+| cfg3_clock_cut | 280 s |
+| sw1_removed_zero | 86 s |
+| sw1_removed_vdd | 107 s |
+| c1_c2_swapped_fpd | 72 s |
+
+With `--only faults` the check also runs the clean spec and logic checks for its reference, and took 17 min 19 s with two cores.
