@@ -64,10 +64,19 @@ unless a unit test is named.
      - The ``[[fault]]`` entries for the SW1 removal and the C1/C2 swap, each
        failing its named testbench. A testbench with a misspelt ``.ic`` node,
        which must fail.
-     - Not built yet for hevel_nvl, held by a row in signoff/pending. In the
-       built cells FG and OUT leave each weighted inverter as Metal2
-       abutment pins on its right edge, and the weighted_inverter testbench
-       probes FG at the cell port.
+     - Built. hevel_nvl labels FG_P, FG_M, OUT_P and G3 with texts on
+       Metal2 drawing in its top cell, and ``signoff extract`` keeps them as
+       net names. The FPD, initial-charge and drift testbenches probe and set
+       ``.ic`` on those names only, and fail on ngspice's
+       ``IC on non-existent node`` warning (unit tests
+       ``test_a_misspelt_initial_condition_fails`` and
+       ``test_a_misspelt_floating_gate_fails``). In ``signoff``'s faults
+       check on 2026-12-20 the SW1 removal took both initial-charge rows from
+       8 of 8 functions to 0 of 8 (entries sw1_removed_zero and
+       sw1_removed_vdd), and the C1/C2 swap took fpd_combinations from 32 to
+       24 of 32 (c1_c2_swapped_fpd). With the swap planted, hevel_nvl's
+       logic check found 30 of 123 steps wrong at tt and ss
+       (c1_c2_swapped_logic).
    * - R3
      - CI must end within 60 min on two cores. The kit's DRC script took
        129 s on one small cell. Kit-sized 7 x 7 delay and 4 x 4 constraint
@@ -208,8 +217,10 @@ unless a unit test is named.
        nvl_drift_derate) and ``benches/fmax``. The stage delay against
        overdrive is printed by ``benches/overdrive.sp`` (rows
        neuron_delay_fresh and neuron_delay_at_margin).
-     - The drift bench is built. The timing runs that apply the derate and
-       ``benches/fmax`` are listed in signoff/pending. On the extracted core
+     - The drift bench is built, and the routed block's timing applies its
+       derate at tt to hevel_nvl's cell delays (flow/nvl_derate.tcl, which
+       ``make signoff`` holds within 1% of the run's figure).
+       ``benches/fmax`` is listed in signoff/pending. On the extracted core
        the slowest delay goes from 2172 ps to 2534 ps at tt (derate 1.166)
        and from 3831 ps to 4354 ps at ss (derate 1.136). In the CI run of
        2026-12-19 the
