@@ -2,7 +2,7 @@ import argparse
 import os
 import sys
 import time
-from concurrent.futures import ProcessPoolExecutor
+from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, wait
 from pathlib import Path
 
 from .. import lef
@@ -24,16 +24,44 @@ def lef_area(path: Path, name: str) -> float:
     return width * height
 
 
+def job(kind, name, corner, netlist, folder, part=None, states=()):
+    place = Path(folder) / corner / name / (kind if part is None else f"{kind}_{part_name(part)}")
+    return runs.Job(kind, name, corner, netlist.format(cell=name), str(place), part, states)
+
+
+def part_name(part):
+    return "_".join(str(index) for index in part) if isinstance(part, tuple) else str(part)
+
+
+def job_runs(kind):
+    return runs.planned_runs(kind) / len(runs.job_parts(kind))
+
+
 def plan(names, corners, netlist, folder):
+    """Every job that can start at once; a sweep waits for its cell's surveys."""
     jobs = []
     for corner in corners:
         for name in names:
             for kind in runs.job_kinds(cells.cell(name)):
-                jobs.append(runs.Job(kind, name, corner, netlist.format(cell=name),
-                                     str(Path(folder) / corner / name / kind)))
-    # longest first, so that the pool ends together
-    jobs.sort(key=lambda job: -runs.planned_runs(job.kind))
+                if kind == "sweep":
+                    continue
+                for part in runs.job_parts(kind):
+                    jobs.append(job(kind, name, corner, netlist, folder, part))
+    # surveys first, as sweeps wait for them, then the longest first, so that the pool ends together
+    jobs.sort(key=lambda item: (item.kind != "survey", -job_runs(item.kind)))
     return jobs
+
+
+def follow_up(done, results, netlist, folder):
+    """The sweeps of a cell and corner once all of its surveys are in."""
+    if done.kind != "survey":
+        return []
+    cell = cells.cell(done.cell)
+    surveys = {part: results.get((done.corner, done.cell, "survey", part)) for part in runs.job_parts("survey")}
+    if any(value is None for value in surveys.values()):
+        return []
+    states = runs.slowest_states(cell, surveys)
+    return [job("sweep", done.cell, done.corner, netlist, folder, part, states) for part in runs.job_parts("sweep")]
 
 
 def main(argv=None):
@@ -68,25 +96,39 @@ def main(argv=None):
         print(f"characterise: {error}", file=sys.stderr)
         return 1
     out = Path(args.out)
-    jobs = plan(args.cells, corners, args.netlist, args.runs or out / "runs")
-    print(f"characterise: {len(jobs)} jobs, {total * len(corners)} transient runs, {args.jobs} at once")
+    folder = args.runs or out / "runs"
+    jobs = plan(args.cells, corners, args.netlist, folder)
+    print(f"characterise: {len(jobs)} jobs to start with, {total * len(corners)} transient runs, {args.jobs} at once")
 
     started = time.time()
     results = {}
+    pool = ProcessPoolExecutor(max_workers=args.jobs)
     try:
-        with ProcessPoolExecutor(max_workers=args.jobs) as pool:
-            for job, found in pool.map(runs.execute, jobs):
-                results[(job.corner, job.cell, job.kind)] = found
-                print(f"  {job.label}: done at {time.time() - started:.0f} s")
+        pending = {pool.submit(runs.execute, item) for item in jobs}
+        while pending:
+            done, pending = wait(pending, return_when=FIRST_COMPLETED)
+            for future in done:
+                finished, found = future.result()
+                results[(finished.corner, finished.cell, finished.kind, finished.part)] = found
+                print(f"  {finished.label}: done at {time.time() - started:.0f} s")
+                for item in follow_up(finished, results, args.netlist, folder):
+                    pending.add(pool.submit(runs.execute, item))
+        tables = {}
+        for corner_name in corners:
+            for cell in described:
+                found = {(kind, part): value for (corner, name, kind, part), value in results.items()
+                         if corner == corner_name and name == cell.name}
+                tables[(corner_name, cell.name)] = runs.cell_results(cell, found)
     except (spice.SimulationError, MeasureError, BracketError, cells.CellError) as error:
+        pool.shutdown(cancel_futures=True)
         print(f"characterise: {error}", file=sys.stderr)
         return 1
+    pool.shutdown()
 
     out.mkdir(parents=True, exist_ok=True)
     for corner_name in corners:
         corner = template.CORNERS[corner_name]
-        table = [(cell, {kind: results[(corner_name, cell.name, kind)] for kind in runs.job_kinds(cell)})
-                 for cell in described]
+        table = [(cell, tables[(corner_name, cell.name)]) for cell in described]
         path = out / f"{corner.library}.lib"
         path.write_text(liberty.library(corner, table, areas))
         print(f"characterise: wrote {path}")

@@ -1,6 +1,8 @@
 from dataclasses import dataclass, field
 
+from . import nvl, template
 from .function import FunctionError, evaluate, parse, sense, swing
+from .function import states as assignments
 
 
 @dataclass(frozen=True)
@@ -30,6 +32,11 @@ class Cell:
     clock: str = None  # registers load on its rising edge
     registers: tuple = ()
     functions: dict = field(default_factory=dict)  # output to its Liberty function
+    bias: tuple = ()  # ports that the fixture drives, never the characteriser
+    fixture: tuple = ()  # SPICE lines around the cell, nodes named as its ports
+    start: float = 0.0  # ns, first input event, after the fixture has settled
+    settle: float = template.SETTLE  # ns after each input edge at the smallest load
+    source: str = None  # where the function comes from, for generated files
 
     @property
     def clocked(self) -> bool:
@@ -52,6 +59,17 @@ def uniform(pins, level):
 
 
 # CELL TABLE
+# SW1 and SW2 of hevel_nvl stay high from t = 0, so the operating point is
+# PHASE1 and every run starts calibrated. SW1 falls at 100 ns, which is over
+# seven SW1 time constants at ss, and SW2 falls 1 ns later.
+NVL_FIXTURE = ("vsw1 SW1 0 pwl(0 {vdd} 100n {vdd} 100.1n 0)",
+               "vsw2 SW2 0 pwl(0 {vdd} 101n {vdd} 101.1n 0)")
+NVL_START = 110.0  # ns
+# Each neuron inverter switches with only the floating-gate margin as
+# overdrive, so Y can follow an input by over 2 ns at ss.
+NVL_SETTLE = 4.0  # ns
+NVL_FUNCTION = nvl.liberty_function()
+
 CFG3_DATA = ("D0", "D1", "D2")
 CFG3_OUTPUTS = ("Q0", "Q1", "Q2")
 
@@ -81,6 +99,25 @@ CELLS = {
         side_states={"A": ({},)},
         leakage_states=({"A": 0}, {"A": 1}),
     ),
+    "hevel_nvl": Cell(
+        name="hevel_nvl",
+        ports=("A", "B", "C1", "C2", "C3", "SW1", "SW2", "Y", "VDD", "VSS"),
+        inputs=nvl.INPUTS,
+        outputs=("Y",),
+        supplies={"VDD": "vdd", "VSS": "0"},
+        functions={"Y": NVL_FUNCTION},
+        side_states={pin: nvl.side_states(NVL_FUNCTION, pin) for pin in nvl.INPUTS},
+        leakage_states=(
+            {"A": 0, "B": 0, "C1": 0, "C2": 0, "C3": 0},
+            {"A": 1, "B": 0, "C1": 0, "C2": 1, "C3": 1},
+            {"A": 1, "B": 1, "C1": 1, "C2": 1, "C3": 1},
+        ),
+        bias=("SW1", "SW2"),
+        fixture=NVL_FIXTURE,
+        start=NVL_START,
+        settle=NVL_SETTLE,
+        source=nvl.SOURCE,
+    ),
 }
 
 
@@ -102,6 +139,7 @@ def check(described: Cell):
     for pin in described.inputs + described.outputs + tuple(described.supplies):
         if pin not in ports:
             raise CellError(f"{described.name}: pin {pin} is not a port of the subcircuit")
+    check_bias(described)
     if described.clocked:
         check_clocked(described)
     else:
@@ -132,6 +170,22 @@ def check_clocked(described: Cell):
     for state in described.leakage_states:
         if set(state) != pins:
             raise CellError(f"{described.name}: a leakage state must give every pin, not {sorted(state)}")
+
+
+def check_bias(described: Cell):
+    """Every bias pin is a port that only the fixture drives, from a source named after it."""
+    name = described.name
+    if bool(described.bias) != bool(described.fixture):
+        raise CellError(f"{name}: bias pins and a fixture come together, not one without the other")
+    signals = set(described.inputs) | set(described.outputs) | set(described.supplies)
+    sources = [line.split()[:2] for line in described.fixture]
+    for pin in described.bias:
+        if pin not in described.ports or pin in signals:
+            raise CellError(f"{name}: bias pin {pin} must be a port that is no input, output or supply")
+        if [f"v{pin.lower()}", pin.lower()] not in [[word.lower() for word in source] for source in sources]:
+            raise CellError(f"{name}: the fixture has no source v{pin.lower()} on {pin}")
+    if described.fixture and described.start <= 0:
+        raise CellError(f"{name}: a cell with a fixture needs a start after it has settled, not {described.start}")
 
 
 def check_combinational(described: Cell):
@@ -167,6 +221,19 @@ def check_combinational(described: Cell):
                 continue
             if not any(swing(tree, pin, state) for state in listed):
                 raise CellError(f"{name}: no side state of {pin} lets it move {output}")
+
+        # every state that lets the pin move an output is walked once, so the slowest is among them
+        moving = [state for state in assignments(sorted(others))
+                  if any(swing(tree, pin, state) for tree in trees.values())]
+        if len({tuple(sorted(state.items())) for state in listed}) != len(listed):
+            raise CellError(f"{name}: a side state of {pin} is listed twice")
+        for state in listed:
+            if state not in moving:
+                raise CellError(f"{name}: side state {state} of {pin} moves no output")
+        for state in moving:
+            if state not in listed:
+                raise CellError(f"{name}: the side states of {pin} leave out {state}, "
+                                f"under which it moves an output")
 
     # leakage states
     wanted = min(3, 2 ** len(described.inputs))

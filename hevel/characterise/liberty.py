@@ -152,6 +152,11 @@ def combinational_lines(cell, results) -> list:
         fall = capacitance(points, lambda point: logic_capacitance(point, pin, "fall"))
         lines += [f"    pin ({pin}) {{", "      direction : input;"] + input_lines(rise, fall) + ["    }"]
 
+    # bias pins, whose fixture drives only their fall
+    for pin in cell.bias:
+        fall = capacitance(points, lambda point: logic_capacitance(point, pin, "fall"))
+        lines += [f"    pin ({pin}) {{", "      direction : input;", f"      capacitance : {number(fall)};", "    }"]
+
     # outputs
     for output in cell.outputs:
         tree = cell.tree(output)

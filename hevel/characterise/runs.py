@@ -1,11 +1,14 @@
+import dataclasses
 from dataclasses import dataclass
 from pathlib import Path
 
 from . import search, spice, template
+from .function import sense as timing_sense
 from .waves import MeasureError, Timeline, clean, ramp, transition
 
 KINDS = ("table", "setup", "hold", "pulse", "leakage")
 COMBINATIONAL_KINDS = ("table", "leakage")
+CALIBRATED_KINDS = ("survey", "sweep", "leakage")
 
 
 @dataclass(frozen=True)
@@ -15,10 +18,13 @@ class Job:
     corner: str
     netlist: str
     folder: str
+    part: object = None  # survey: its grid point; sweep: its load index
+    states: tuple = ()  # sweep: (pin, side state indexes) of the slowest side states
 
     @property
     def label(self):
-        return f"{self.cell} {self.kind} at {self.corner}"
+        part = "" if self.part is None else f" {self.part}"
+        return f"{self.cell} {self.kind}{part} at {self.corner}"
 
 
 # RUN COUNT
@@ -33,11 +39,24 @@ def planned_runs(kind: str) -> int:
         return len(template.PULSE_TRANSITIONS) * search_runs
     if kind == "leakage":
         return 1
+    if kind in ("survey", "sweep"):
+        return len(job_parts(kind))
     raise ValueError(f"no job kind {kind!r}")
 
 
+def job_parts(kind) -> tuple:
+    """The parts that a kind is split into, one job and one transient each."""
+    if kind == "survey":
+        return template.SURVEY_POINTS
+    if kind == "sweep":
+        return tuple(range(len(template.LOADS)))
+    return (None,)
+
+
 def job_kinds(cell) -> tuple:
-    return KINDS if cell.clocked else COMBINATIONAL_KINDS
+    if cell.clocked:
+        return KINDS
+    return CALIBRATED_KINDS if cell.fixture else COMBINATIONAL_KINDS
 
 
 def planned_total(kinds=KINDS) -> int:
@@ -205,32 +224,55 @@ def table_point(session_, cell, corner, i, j):
 
 
 # COMBINATIONAL DELAY, SLEW, ENERGY AND CAPACITANCE
-def logic_schedule(cell, transition_time, load):
-    """Each input rises and falls under each of its side states, one input at a time."""
-    full = ramp(transition_time)
-    settle = settle_clock(load)
+def settle_logic(cell, load):
+    return cell.settle + template.SETTLE_PER_PF * load
+
+
+def logic_schedule(cell, transitions, load):
+    """Each input rises and falls under each of its side states, one input at a time, for each transition in turn."""
+    full = ramp(transitions[0])
+    settle = settle_logic(cell, load)
     first = cell.inputs[0]
-    timeline = Timeline(cell.inputs, None, {**cell.side_states[first][0], first: 0}, full, full, settle, settle)
+    timeline = Timeline(cell.inputs, None, {**cell.side_states[first][0], first: 0}, full, full, settle, settle,
+                        cell.start)
     steps = []
-    for pin in cell.inputs:
-        for side, levels in enumerate(cell.side_states[pin]):
-            if any(timeline.level(other) != level for other, level in levels.items()):
-                timeline.data(levels)
-            start = timeline.level(pin)
-            for level in (1 - start, start):
-                steps.append((pin, side, level, timeline.data({pin: level})))
+    for index, transition_time in enumerate(transitions):
+        timeline.data_ramp = ramp(transition_time)
+        for pin in cell.inputs:
+            for side, levels in enumerate(cell.side_states[pin]):
+                if any(timeline.level(other) != level for other, level in levels.items()):
+                    timeline.data(levels)
+                start = timeline.level(pin)
+                for level in (1 - start, start):
+                    steps.append((index, pin, side, level, timeline.data({pin: level})))
     return timeline, steps
 
 
-def logic_point(session_, cell, corner, i, j):
-    transition_time, load = template.TRANSITIONS[i], template.LOADS[j]
-    timeline, steps = logic_schedule(cell, transition_time, load)
+def step_energy(trace, start, middle, end):
+    """Supply energy (J) over the window beyond the leakage before the edge and the leakage after it."""
+    before = trace.at("supply", start)
+    after = trace.at("supply", end)
+    return (trace.integral("supply", start, end) - before * (middle - start) - after * (end - middle)) * 1e-9
+
+
+def logic_points(session_, cell, corner, indexes, j, label):
+    """Grid points (i, j) for the transition indexes given, walked one after another in one transient."""
+    load = template.LOADS[j]
+    transitions = [template.TRANSITIONS[i] for i in indexes]
+    timeline, steps = logic_schedule(cell, transitions, load)
     trace = session_.tran(timeline.waves, loads(cell, load), corner.vdd, timeline.time + template.TAIL,
-                          ramp(transition_time), f"table_{i}_{j}")
+                          ramp(min(transitions)), label)
     supply_power(trace, cell, corner.vdd)
     vdd = corner.vdd
-    point = {"arcs": {}, "capacitance": {}}
-    for pin, side, level, step in steps:
+    points = {(i, j): {"arcs": {}, "capacitance": {}} for i in indexes}
+
+    # bias pins fall once, driven by the fixture
+    for pin in cell.bias:
+        fall = charge_capacitance(trace, pin, vdd, trace.time[0], cell.start)
+        for point in points.values():
+            point["capacitance"][(pin, "fall")] = [fall]
+    for index, pin, side, level, step in steps:
+        point = points[(indexes[index], j)]
         sense = "rise" if level else "fall"
         levels = cell.side_states[pin][side]
         before = cell.outputs_at({**levels, pin: 1 - level})
@@ -245,14 +287,18 @@ def logic_point(session_, cell, corner, i, j):
                 raise MeasureError(f"{cell.name}: {output} moved while {pin} went to {level} and should stay at "
                                    f"{after[output]}")
         # the supplies charge the load of every rising output
-        spent = energy(trace, step.start, step.end) - sum(load * 1e-12 * vdd ** 2 for output in moving
-                                                          if after[output])
+        spent = step_energy(trace, step.start, step.data[pin], step.end) - sum(
+            load * 1e-12 * vdd ** 2 for output in moving if after[output])
         for output in moving:
             direction = 1 if after[output] else -1
             moved = transition(trace, f"v({output.lower()})", vdd, step.data[pin], step.start, step.end, direction)
             point["arcs"][(output, pin, "rise" if after[output] else "fall", side)] = {
                 "delay": moved.delay, "slew": moved.slew, "energy": spent / len(moving)}
-    return point
+    return points
+
+
+def logic_point(session_, cell, corner, i, j):
+    return logic_points(session_, cell, corner, [i], j, f"table_{i}_{j}")[(i, j)]
 
 
 def table_job(job, cell, corner):
@@ -263,6 +309,108 @@ def table_job(job, cell, corner):
             for j in range(len(template.LOADS)):
                 points[(i, j)] = measure(simulator, cell, corner, i, j)
     return points
+
+
+# CALIBRATED CELLS
+def survey_job(job, cell, corner):
+    """Every side state at one grid point, after one calibration."""
+    i, j = job.part
+    with session(job, cell, corner, f"{cell.name} side states at {i}, {j}") as simulator:
+        return logic_points(simulator, cell, corner, [i], j, f"survey_{i}_{j}")[(i, j)]
+
+
+def slowest_states(cell, surveys: dict) -> tuple:
+    """(pin, side state indexes): the slowest side state of each arc at each survey point."""
+    chosen = {pin: set() for pin in cell.inputs}
+    for grid_point, point in sorted(surveys.items()):
+        arcs = {}
+        for (output, pin, sense, side), figures in point["arcs"].items():
+            arcs.setdefault((output, pin, sense), {})[side] = figures["delay"]
+        for (output, pin, sense), delays in arcs.items():
+            chosen[pin].add(worst(delays)[0])
+        for output in cell.outputs:
+            for pin in cell.inputs:
+                if not timing_sense(cell.tree(output), pin, cell.inputs):
+                    continue
+                for edge in ("rise", "fall"):
+                    if (output, pin, edge) not in arcs:
+                        raise MeasureError(f"{cell.name}: the survey at {grid_point} measured no {edge} of "
+                                           f"{output} from {pin}")
+    return tuple((pin, tuple(sorted(chosen[pin]))) for pin in cell.inputs if chosen[pin])
+
+
+def sweep_job(job, cell, corner):
+    """The slowest side states at every transition of one load, after one calibration."""
+    j = job.part
+    chosen = dict(job.states)
+    if set(chosen) != set(cell.inputs):
+        raise MeasureError(f"{cell.name}: the sweep has side states for {sorted(chosen)}, "
+                           f"not for every input {sorted(cell.inputs)}")
+    narrow = dataclasses.replace(cell, side_states={pin: tuple(cell.side_states[pin][side] for side in chosen[pin])
+                                                    for pin in cell.inputs})
+    indexes = list(range(len(template.TRANSITIONS)))
+    with session(job, cell, corner, f"{cell.name} slowest side states at load {j}") as simulator:
+        points = logic_points(simulator, narrow, corner, indexes, j, f"sweep_{j}")
+    for point in points.values():
+        point["arcs"] = {(output, pin, sense, chosen[pin][side]): figures
+                         for (output, pin, sense, side), figures in point["arcs"].items()}
+    return points
+
+
+def calibrated_table(cell, surveys: dict, sweeps: dict) -> dict:
+    """Grid points from the sweeps, each surveyed point checked against its own survey."""
+    points = {}
+    for found in sweeps.values():
+        points.update(found)
+    wanted = {(i, j) for i in range(len(template.TRANSITIONS)) for j in range(len(template.LOADS))}
+    if set(points) != wanted:
+        raise MeasureError(f"{cell.name}: the sweeps gave {len(points)} of {len(wanted)} grid points")
+    for grid_point, survey in sorted(surveys.items()):
+        swept = points[grid_point]["arcs"]
+        for key, figures in sorted(swept.items()):
+            if key not in survey["arcs"]:
+                raise MeasureError(f"{cell.name}: the survey at {grid_point} has no arc {key}")
+            delay, first = figures["delay"], survey["arcs"][key]["delay"]
+            bound = max(template.SURVEY_AGREEMENT * abs(first), template.SURVEY_AGREEMENT_NS)
+            if abs(delay - first) > bound:
+                raise MeasureError(f"{cell.name}: arc {key} at {grid_point} took {delay:.4f} ns in the sweep and "
+                                   f"{first:.4f} ns in its own survey")
+    return points
+
+
+def calibrated_leakage_job(job, cell, corner):
+    """Each state held after one calibration; the supply power averaged at the end of each hold."""
+    full = ramp(template.TRANSITIONS[0])
+    settle = settle_logic(cell, template.LOADS[0])
+    timeline = Timeline(cell.inputs, None, cell.leakage_states[0], full, full, settle, settle, cell.start)
+    ends = []
+    for state in cell.leakage_states:
+        timeline.data(state)
+        timeline.wait(template.LEAKAGE_HOLD)
+        ends.append(timeline.time)
+    results = []
+    with session(job, cell, corner, f"{cell.name} leakage") as simulator:
+        trace = simulator.tran(timeline.waves, loads(cell, template.LOADS[0]), corner.vdd,
+                               timeline.time + template.TAIL, full, "leakage")
+        supply_power(trace, cell, corner.vdd)
+        for state, end in zip(cell.leakage_states, ends):
+            expected = cell.outputs_at(state)
+            for pin in cell.outputs:
+                value = trace.at(f"v({pin.lower()})", end)
+                if abs(value - expected[pin] * corner.vdd) > template.GLITCH * corner.vdd:
+                    raise MeasureError(f"{cell.name}: {pin} did not reach its leakage state {expected[pin]}")
+            window = template.LEAKAGE_WINDOW
+            results.append((state, trace.integral("supply", end - window, end) / window))
+    return results
+
+
+def cell_results(cell, found: dict) -> dict:
+    """Figures of one cell at one corner, by kind, from its jobs' results keyed (kind, part)."""
+    if cell.fixture:
+        surveys = {part: value for (kind, part), value in found.items() if kind == "survey"}
+        sweeps = {part: value for (kind, part), value in found.items() if kind == "sweep"}
+        return {"table": calibrated_table(cell, surveys, sweeps), "leakage": found[("leakage", None)]}
+    return {kind: found[(kind, None)] for kind in job_kinds(cell)}
 
 
 # SETUP AND HOLD
@@ -435,6 +583,8 @@ def leakage_schedule(cell):
 
 def leakage_job(job, cell, corner):
     """Each state is reached in a transient, then solved at DC from its node voltages."""
+    if cell.fixture:
+        return calibrated_leakage_job(job, cell, corner)
     timeline, full, ends = leakage_schedule(cell)
     with session(job, cell, corner, f"{cell.name} leakage") as simulator:
         simulator.tran(timeline.waves, loads(cell, template.LOADS[0]), corner.vdd, timeline.time + template.TAIL, full,
@@ -481,7 +631,7 @@ def leakage_job(job, cell, corner):
 
 
 RUNNERS = {"table": table_job, "setup": constraint_job, "hold": constraint_job, "pulse": pulse_job,
-           "leakage": leakage_job}
+           "leakage": leakage_job, "survey": survey_job, "sweep": sweep_job}
 
 
 def execute(job: Job):

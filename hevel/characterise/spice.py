@@ -83,6 +83,7 @@ def deck(cell, corner, netlist: Path, title: str) -> str:
         lines.append(f"v{pin.lower()} {pin.lower()} 0 pwl(0 0 1 0)")
     for pin in cell.outputs:
         lines.append(f"cload_{pin.lower()} {pin.lower()} 0 {template.LOADS[0] * 1e-12:g}")
+    lines += list(cell.fixture)
     lines.append(f".option {template.SPICE_OPTIONS}")
     lines.append(".end")
     return "\n".join(lines) + "\n"
@@ -96,8 +97,8 @@ def spiceinit() -> str:
 
 
 def vectors(cell) -> list:
-    names = [f"v({pin.lower()})" for pin in cell.inputs + cell.outputs]
-    names += [f"i(v{pin.lower()})" for pin in cell.inputs]
+    names = [f"v({pin.lower()})" for pin in cell.inputs + cell.outputs + cell.bias]
+    names += [f"i(v{pin.lower()})" for pin in cell.inputs + cell.bias]
     names += [f"i(v{port.lower()})" for port in cell.supplies]
     return names
 

@@ -67,6 +67,15 @@ SPICE_OPTIONS = "noinit klu method=gear reltol=1e-3 trtol=1 chgtol=1e-16"
 STEP_PER_RAMP = 8  # output points per shortest ramp
 MAX_STEP = 0.1  # ns
 
+# CALIBRATED CELLS
+# A cell with a fixture walks every side state at the survey points, then
+# only the slowest side state of each arc at every grid point, one load in a
+# transient. The survey points are walked again in those transients, and
+# each delay must agree with its survey within the bounds below.
+SURVEY_POINTS = ((0, 0), (len(TRANSITIONS) - 1, len(LOADS) - 1))  # (transition, load) indexes
+SURVEY_AGREEMENT = 0.01  # relative
+SURVEY_AGREEMENT_NS = 0.001
+
 # RUN BUDGET
 # Transient analyses per cell and corner, counted before anything is simulated
 RUN_BUDGET = 120

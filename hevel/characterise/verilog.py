@@ -30,9 +30,10 @@ def timing_of(pin, kind, related):
 
 def header(cell) -> list:
     ports = [port for port in cell.ports if port not in cell.supplies]
-    return [f"// {cell.name}: written by {GENERATOR} from its Liberty; do not edit",
+    source = f"{cell.source} and its Liberty" if cell.source else "its Liberty"
+    return [f"// {cell.name}: written by {GENERATOR} from {source}; do not edit",
             "`timescale 1ns / 1ps", f"module {cell.name} ({', '.join(ports)});"] + \
-        [f"  input {pin};" for pin in cell.inputs]
+        [f"  input {pin};" for pin in cell.inputs + cell.bias]
 
 
 def model(cell, library_group) -> str:
@@ -96,10 +97,18 @@ def combinational_model(cell, pins) -> str:
     lines = header(cell)
     lines += [f"  output {pin};" for pin in cell.outputs]
     lines.append("")
+
+    # a bias pin that is exactly 1 calibrates; 0 and an open pin (z) operate
+    if cell.bias:
+        held = " || ".join(f"({pin} === 1'b1)" for pin in cell.bias)
+        lines += [f"  wire calibrating = {held};", ""]
     paths = []
     for output in cell.outputs:
         tree = liberty_function(cell, pins[output])
-        lines.append(f"  assign {output} = {function.verilog(tree)};")
+        value = function.verilog(tree)
+        if cell.bias:
+            value = "calibrating ? 1'bx : " + value
+        lines.append(f"  assign {output} = {value};")
         for pin in cell.inputs:
             timing_sense = function.sense(tree, pin, cell.inputs)
             if timing_sense is None:

@@ -59,14 +59,14 @@ class Step:
 class Timeline:
     """Events placed one after another, each followed by its settling time."""
 
-    def __init__(self, inputs, clock, levels, clock_ramp, data_ramp, settle_data, settle_clock):
+    def __init__(self, inputs, clock, levels, clock_ramp, data_ramp, settle_data, settle_clock, start=0.0):
         self.clock = clock
         self.waves = {pin: Wave(levels.get(pin, 0)) for pin in inputs}
         self.clock_ramp = clock_ramp
         self.data_ramp = data_ramp
         self.settle_data = settle_data
         self.settle_clock = settle_clock
-        self.time = settle_data
+        self.time = start + settle_data
 
     def level(self, pin):
         return self.waves[pin].level

@@ -16,7 +16,7 @@ Each job is one ngspice process in pipe mode, in its own folder, with one thread
 | pulse | 16 | least high and low width of the clock |
 | leakage | 1 and one DC solve | three leakage states |
 
-A combinational cell has only the table and leakage jobs. Its table run gives the delay, slew and energy of every arc and the capacitance of every input.
+A combinational cell has only the table and leakage jobs. Its table run gives the delay, slew and energy of every arc and the capacitance of every input. A cell with a calibration fixture (hevel_nvl) has survey, sweep and leakage jobs instead, described below.
 
 The run count is planned before anything is simulated and must stay within the budget of 120 a cell and corner. A unit test holds it there.
 
@@ -29,8 +29,30 @@ The run count is planned before anything is simulated and must stay within the b
 - Clock energy is taken with every data pin steady. The output's energy is the rest of the clock edge that moves it, less the load's CV2 on a rise, shared among the registers that switch. Data energy is given with the clock high and with it low.
 - Leakage is the power of every source at DC. Each state is reached in a transient and then solved at DC from that transient's node voltages, because internal nodes of off stacks take far longer than any transient to settle.
 - Pin capacitance is the charge that the pin's own source delivers over the edge and its settling, divided by the swing, the largest over all transitions and clock levels.
-- In a combinational cell each input rises and falls under each of its side states, one input at a time. The delay runs from the input's mid-swing to the output's, and the slowest side state is written. An output that the function holds must not cross mid-swing. The energy of an edge is the supplies' energy beyond leakage, less the load's CV2 for each output that rises, shared among the outputs that switch.
+- In a combinational cell each input rises and falls under each of its side states, one input at a time. The cell table must list every state of the other inputs under which the input moves an output, and no other, so the slowest of them is among those walked. The delay runs from the input's mid-swing to the output's, and the slowest side state is written. An output that the function holds must not cross mid-swing. The energy of an edge is the supplies' energy less the leakage before the input's mid-swing and the leakage at the end of the window after it, less the load's CV2 for each output that rises, shared among the outputs that switch. Taking the leakage on each side of the edge matters for hevel_nvl, whose static power changes with its input state by several microwatts.
 - Leakage states of a combinational cell are the three given, or all input states where there are fewer (two for a buffer).
+
+## Calibrated cells
+
+hevel_nvl's floating gates hold the charge of the last calibration, so every run starts with it. SW1 and SW2 are bias pins that the cell table's fixture drives, with the same SPICE lines as the [[cell]] entry of the sign-off configuration (a unit test compares them). Both are high from t = 0, so ngspice's operating point is PHASE1, SW1 falls at 100 ns and SW2 at 101 ns, and the first input event comes at 110 ns. A run is therefore at least 110 ns long, and most of a short run would be calibration. The side states are walked in one transient after one calibration instead:
+
+| job | transient runs per corner | what it gives |
+|---|---|---|
+| survey | 2 | every side state of every input (36 in all, 72 output edges) at the first grid point (18.6 ps, 1 fF) and the last (0.8 ns, 60 fF) |
+| sweep | 4, one a load | at each load, the four transitions one after another, each with only the side states that were slowest in either survey |
+| leakage | 1 | three leakage states held in turn |
+
+A sweep starts only when both surveys of its corner are in. The surveyed grid points are walked again in their sweeps, and the characteriser stops unless every delay there agrees with the survey within 1 % or 1 ps. The last transition of the last load is walked at the end of its sweep, so the check also holds the floating-gate charge over the longest sweep. Y's settling time is 4 ns after an edge plus 25 ns a pF, because each neuron inverter switches with only the floating-gate margin as overdrive.
+
+The arcs are one per input, none with a `when`: non-unate from A, B and C2, negative-unate from C1 and positive-unate from C3, each with the slowest side state at every grid point. The configuration bits are registers in a slice, not constants, so an STA run of a block would take the worst over every `when` anyway, and `signoff`'s liberty check wants an arc from every input that the function depends on. One arc per pin keeps the tables at 20 and the Verilog model at five paths, and the arcs check holds each of them to the slowest side state of all.
+
+On the hevel_nvl schematic, a walk of all 36 side states at one inner grid point at each corner ((2, 1) at ss, (1, 2) at tt) gave every delay within 0.11 % of the table that the surveys and sweeps wrote.
+
+Further definitions for hevel_nvl:
+
+- Leakage is the supply power averaged over the last 1 ns of a 6 ns hold in each state, after the calibration, because a DC solve cannot place a floating gate. It is the crowbar current of the neuron inverters in operation, whose inputs sit tens of millivolts from their trip points.
+- SW1 and SW2 are written as inputs with a capacitance and no arc. Their capacitance is the charge that the fixture's source delivers while the pin falls, over the swing. The fixture never raises them, so no rise capacitance is written.
+- The Verilog model's function is written from hevel.fpd's function table, as is the Liberty function, and Y is X while SW1 or SW2 is exactly 1. A pin that is open (z) or 0 operates the cell.
 
 ## Second simulation
 
