@@ -107,6 +107,8 @@ def test_a_wrong_side_state_fails(change, message):
     ({"bias": ("SW1", "SW3")}, "bias pin SW3 must be a port"),
     ({"fixture": cells.NVL_FIXTURE[:1]}, "no source vsw2 on SW2"),
     ({"start": 0.0}, "needs a start"),
+    ({"calibration": {"A": 0, "B": 0, "C1": 1, "C2": 1}}, "calibration levels must give 0 or 1 on every input"),
+    ({"calibration": {"A": 0, "B": 0, "C1": 1, "C2": 1, "C3": 2}}, "calibration levels must give 0 or 1"),
 ])
 def test_a_wrong_bias_or_fixture_fails(change, message):
     with pytest.raises(cells.CellError, match=message):
@@ -138,6 +140,14 @@ def test_the_fixture_drops_sw1_before_sw2_after_the_least_phase1():
     assert falls["SW1"] >= 80
     assert falls["SW2"] - falls["SW1"] >= 1
     assert NVL.start > falls["SW2"]
+
+
+def test_inputs_hold_the_calibration_pattern_until_the_first_event():
+    timeline, steps = runs.logic_schedule(NVL, [template.TRANSITIONS[0]], template.LOADS[0])
+    for pin, wave in timeline.waves.items():
+        assert wave.points[0] == (0.0, fpd.CALIBRATION_PATTERN[pin])
+        assert len(wave.points) == 1 or wave.points[1][0] >= NVL.start
+    assert steps[0][4].start >= NVL.start
 
 
 # RUN BUDGET
@@ -290,6 +300,14 @@ def fake_results(cell, delay):
     points = {(i, j): {"arcs": arcs_, "capacitance": capacitance}
               for i in range(len(template.TRANSITIONS)) for j in range(len(template.LOADS))}
     return {"table": points, "leakage": [(state, 1e-9) for state in cell.leakage_states]}
+
+
+def test_committed_nvl_verilog_is_generated_from_the_committed_liberty():
+    library = reader.read(ROOT / "lib" / f"{TT.library}.lib")
+    text = (ROOT / "cells/hevel_nvl.v").read_text()
+    assert text == verilog.model(NVL, library)
+    assert text.splitlines()[0] == ("// hevel_nvl: written by python -m hevel.characterise.verilog from "
+                                    "hevel.fpd's function table and its Liberty; do not edit")
 
 
 def test_a_liberty_with_another_nvl_function_fails():

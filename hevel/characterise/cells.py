@@ -1,5 +1,6 @@
 from dataclasses import dataclass, field
 
+from .. import fpd
 from . import nvl, template
 from .function import FunctionError, evaluate, parse, sense, swing
 from .function import states as assignments
@@ -35,6 +36,7 @@ class Cell:
     bias: tuple = ()  # ports that the fixture drives, never the characteriser
     fixture: tuple = ()  # SPICE lines around the cell, nodes named as its ports
     start: float = 0.0  # ns, first input event, after the fixture has settled
+    calibration: dict = None  # input levels while the fixture calibrates
     settle: float = template.SETTLE  # ns after each input edge at the smallest load
     source: str = None  # where the function comes from, for generated files
 
@@ -61,13 +63,15 @@ def uniform(pins, level):
 # CELL TABLE
 # SW1 and SW2 of hevel_nvl stay high from t = 0, so the operating point is
 # PHASE1 and every run starts calibrated. SW1 falls at 100 ns, which is over
-# seven SW1 time constants at ss, and SW2 falls 1 ns later.
+# seven SW1 time constants at ss, and SW2 falls 1 ns later. The inputs hold
+# the calibration pattern meanwhile, because wiring capacitance from the pin
+# nets to the floating gates makes the calibrated charge depend on them.
 NVL_FIXTURE = ("vsw1 SW1 0 pwl(0 {vdd} 100n {vdd} 100.1n 0)",
                "vsw2 SW2 0 pwl(0 {vdd} 101n {vdd} 101.1n 0)")
 NVL_START = 110.0  # ns
 # Each neuron inverter switches with only the floating-gate margin as
-# overdrive, so Y can follow an input by over 2 ns at ss.
-NVL_SETTLE = 4.0  # ns
+# overdrive, so Y follows an input by up to 4.3 ns at ss, extracted.
+NVL_SETTLE = 6.0  # ns
 NVL_FUNCTION = nvl.liberty_function()
 
 CFG3_DATA = ("D0", "D1", "D2")
@@ -115,6 +119,7 @@ CELLS = {
         bias=("SW1", "SW2"),
         fixture=NVL_FIXTURE,
         start=NVL_START,
+        calibration=dict(fpd.CALIBRATION_PATTERN),
         settle=NVL_SETTLE,
         source=nvl.SOURCE,
     ),
@@ -186,6 +191,10 @@ def check_bias(described: Cell):
             raise CellError(f"{name}: the fixture has no source v{pin.lower()} on {pin}")
     if described.fixture and described.start <= 0:
         raise CellError(f"{name}: a cell with a fixture needs a start after it has settled, not {described.start}")
+    if described.calibration is not None:
+        levels = described.calibration
+        if set(levels) != set(described.inputs) or any(level not in (0, 1) for level in levels.values()):
+            raise CellError(f"{name}: the calibration levels must give 0 or 1 on every input, not {levels}")
 
 
 def check_combinational(described: Cell):

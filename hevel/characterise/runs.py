@@ -233,8 +233,8 @@ def logic_schedule(cell, transitions, load):
     full = ramp(transitions[0])
     settle = settle_logic(cell, load)
     first = cell.inputs[0]
-    timeline = Timeline(cell.inputs, None, {**cell.side_states[first][0], first: 0}, full, full, settle, settle,
-                        cell.start)
+    levels = cell.calibration or {**cell.side_states[first][0], first: 0}
+    timeline = Timeline(cell.inputs, None, levels, full, full, settle, settle, cell.start)
     steps = []
     for index, transition_time in enumerate(transitions):
         timeline.data_ramp = ramp(transition_time)
@@ -382,7 +382,8 @@ def calibrated_leakage_job(job, cell, corner):
     """Each state held after one calibration; the supply power averaged at the end of each hold."""
     full = ramp(template.TRANSITIONS[0])
     settle = settle_logic(cell, template.LOADS[0])
-    timeline = Timeline(cell.inputs, None, cell.leakage_states[0], full, full, settle, settle, cell.start)
+    timeline = Timeline(cell.inputs, None, cell.calibration or cell.leakage_states[0], full, full, settle, settle,
+                        cell.start)
     ends = []
     for state in cell.leakage_states:
         timeline.data(state)

@@ -34,26 +34,42 @@ The run count is planned before anything is simulated and must stay within the b
 
 ## Calibrated cells
 
-hevel_nvl's floating gates hold the charge of the last calibration, so every run starts with it. SW1 and SW2 are bias pins that the cell table's fixture drives, with the same SPICE lines as the [[cell]] entry of the sign-off configuration (a unit test compares them). Both are high from t = 0, so ngspice's operating point is PHASE1, SW1 falls at 100 ns and SW2 at 101 ns, and the first input event comes at 110 ns. A run is therefore at least 110 ns long, and most of a short run would be calibration. The side states are walked in one transient after one calibration instead:
+hevel_nvl's floating gates hold the charge of the last calibration, so every run starts with one. SW1 and SW2 are bias pins that the cell table's fixture drives, with the same SPICE lines as the [[cell]] entry of the sign-off configuration (a unit test compares them). Both are high from t = 0, so ngspice's operating point is PHASE1. SW1 falls at 100 ns, SW2 at 101 ns, and the first input event comes at 110 ns. A run is therefore at least 110 ns long, and most of a short run would be calibration, so the side states are walked in one transient after one calibration:
 
 | job | transient runs per corner | what it gives |
 |---|---|---|
-| survey | 2 | every side state of every input (36 in all, 72 output edges) at the first grid point (18.6 ps, 1 fF) and the last (0.8 ns, 60 fF) |
-| sweep | 4, one a load | at each load, the four transitions one after another, each with only the side states that were slowest in either survey |
-| leakage | 1 | three leakage states held in turn |
+| survey | 2 | every side state of every input (36 in all, 72 output edges) at the first grid point (18.6 ps, 1 fF) and at the last (0.8 ns, 60 fF) |
+| sweep | 4, one a load | at one load, the four transitions one after another, each with only the side states that were slowest in either survey |
+| leakage | 1 | the three leakage states held in turn |
 
-A sweep starts only when both surveys of its corner are in. The surveyed grid points are walked again in their sweeps, and the characteriser stops unless every delay there agrees with the survey within 1 % or 1 ps. The last transition of the last load is walked at the end of its sweep, so the check also holds the floating-gate charge over the longest sweep. Y's settling time is 4 ns after an edge plus 25 ns a pF, because each neuron inverter switches with only the floating-gate margin as overdrive.
+A sweep starts only when both surveys of its corner are in. The surveyed grid points are walked again in their sweeps, and the characteriser stops unless every delay there agrees with the survey within 1 % or 1 ps. The last grid point comes at the end of the longest sweep, so the check also covers the floating-gate charge over a whole sweep.
+
+The inputs hold the calibration pattern (C1 = C2 = C3 = 1, A = B = 0) until the first event in every run. The forced drives make the pin levels irrelevant to the ideal circuit, but the extracted cell has wiring capacitance from the pin nets to the floating gates. On the extracted cell at ss, a survey and a sweep that were calibrated with different input levels differed by 0.6 mV in V(FG_P) and by up to 1.02 % in delay. With the same levels the two floating gates agreed within 0.02 mV.
+
+Y settles for 6 ns after an edge, plus 25 ns a pF of load, because each neuron inverter switches with only the floating-gate margin as overdrive and Y follows an input by up to 4.3 ns at ss on the extracted cell. With 4 ns the output of one edge was still moving when the next edge came. With 6 ns, all 40 arcs of both surveyed points agreed with their sweeps within 0.07 % at ss, extracted.
 
 The arcs are one per input, none with a `when`: non-unate from A, B and C2, negative-unate from C1 and positive-unate from C3, each with the slowest side state at every grid point. The configuration bits are registers in a slice, not constants, so an STA run of a block would take the worst over every `when` anyway, and `signoff`'s liberty check wants an arc from every input that the function depends on. One arc per pin keeps the tables at 20 and the Verilog model at five paths, and the arcs check holds each of them to the slowest side state of all.
 
-On the hevel_nvl schematic, a walk of all 36 side states at one inner grid point at each corner ((2, 1) at ss, (1, 2) at tt) gave every delay within 0.11 % of the table that the surveys and sweeps wrote.
+Only the first and the last grid point are surveyed, so a side state that is slowest only in between would be missed. On the extracted hevel_nvl, a walk of all 36 side states at six other grid points ((1, 0) and (0, 2) at tt, (0, 3), (2, 0), (0, 1) and (2, 3) at ss) gave the slowest delay of every arc within 0.071 % of the table.
 
 Further definitions for hevel_nvl:
 
 - Leakage is the supply power averaged over the last 1 ns of a 6 ns hold in each state, after the calibration, because a DC solve cannot place a floating gate. It is the crowbar current of the neuron inverters in operation, whose inputs sit tens of millivolts from their trip points.
 - SW1 and SW2 are written as inputs with a capacitance and no arc. Their capacitance is the charge that the fixture's source delivers while the pin falls, over the swing. The fixture never raises them, so no rise capacitance is written.
-- The Verilog model's function is written from hevel.fpd's function table, as is the Liberty function, and Y is X while SW1 or SW2 is exactly 1. A pin that is open (z) or 0 operates the cell.
+- The Verilog model and the Liberty function are written from hevel.fpd's function table. In the model Y is X while SW1 or SW2 is exactly 1, and a pin that is open (z) or 0 operates the cell.
+
+## hevel_nvl in sign-off
+
+`signoff`'s logic and liberty checks pass for hevel_nvl at tt and ss. Its arcs check passes the capacitances, the mean leakage and most delays and slews, and fails the items below, which stand in signoff/pending as faults of `signoff` itself:
+
+- Delays and slews of some arcs. `signoff` picks the slowest side state from runs whose input edge comes at 2 to 4 ns, while the fixture still holds SW2 high, and then holds the table to that state. The walks of all 36 side states above, at the grid points of the failing items, gave `signoff`'s delay for the state it picked within 0.4 %, and a slower state that the table holds within 0.05 %.
+- Leakage. `signoff` solves the states at DC, where the fixture holds SW1 and SW2 high, so it finds the calibrating cell (65.0 uW at tt, 26.3 uW at ss) in every state.
+- Energy. `signoff` finds 10.5 to 12.0 pJ at tt for one rise and fall, which is about the calibrating crowbar current over PHASE1 of two runs. The characteriser's windows begin after the calibration and give 0.23 pJ.
+
+The delays, the leakage and the energy are held instead by the surveys and sweeps above and by the second simulation below.
 
 ## Second simulation
 
 A separate ngspice deck (a pulse source on A and .meas from mid-swing to mid-swing) was run on the extracted hevel_rbuf_1 at tt at five grid points. Its A-to-X delays lay within 0.7 % of the Liberty tables, rise and fall each. A unit test makes the same comparison on the schematic at a transition of 0.8 ns and 1 fF, where rise and fall differ by about 20 %.
+
+hevel_nvl has a deck of its own in a unit test, on the schematic at tt. It calibrates with its own sources, holds the inputs as NOR (C2 = 1), moves A up and down at a transition of 0.3 ns and 1 fF, then lowers C2 and averages the supply power with every input low. At that point the characteriser gave A-to-Y delays of 1.279 ns (Y rising) and 0.964 ns (Y falling), 8.251 uW of static power and 169.2 fJ for one rise and fall of A, and the deck gave 1.279 ns, 0.966 ns, 8.249 uW and 168.9 fJ. The test allows 2 % for each, and rise and fall differ by 25 %.
