@@ -46,9 +46,15 @@ unless a unit test is named.
        on A, B and C1 to C3 only. The Verilog model gives X only while SW1 or
        SW2 is exactly 1 (HEVEL architecture, NVL core ports).
      - ``signoff`` logic and arcs on hevel_nvl at tt and ss. A unit test of
-       the Verilog model with z on SW1 and SW2.
-     - Not built yet. hevel_nvl, its Verilog model and the SW1/SW2 fixture
-       are held by rows in signoff/pending.
+       the Verilog model in Icarus Verilog with z on SW1 and SW2 over all 32
+       combinations, and with SW1 or SW2 at 1.
+     - Built. The fixture in the sign-off configuration and in the
+       characteriser's cell table is the same, which a unit test checks.
+       ``signoff``'s logic check passes on the extracted hevel_nvl at tt and
+       ss, 123 of 123 steps for the Verilog model and for the Liberty
+       function. Its arcs check is held by ``tool:`` rows in
+       signoff/pending for side states, leakage and energy that it takes
+       inside the calibration.
    * - R2
      - When the floating gates exist only as abutment pins inside subcells, a
        planted layout fault leaves them out of reach, because ``signoff``

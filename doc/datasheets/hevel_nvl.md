@@ -19,4 +19,30 @@
 | VSS | inout | ground |
 | Y | output | signal |
 
-This cell has no Liberty view.
+## Characterised figures
+
+Read from the Liberty views at an input and clock transition of 100 ps and an output load of 5 fF, interpolated in each table.
+
+| figure | tt | ss | unit |
+|---|---|---|---|
+| area | 326.2 | 326.2 | um2 |
+| leakage, mean of states | 9914 | 4424 | nW |
+| A capacitance | 16.68 | 16.3 | fF |
+| B capacitance | 15.19 | 14.81 | fF |
+| C1 capacitance | 5.018 | 4.835 | fF |
+| C2 capacitance | 14.48 | 14.11 | fF |
+| C3 capacitance | 5.305 | 5.118 | fF |
+| SW1 capacitance | 7.822 | 7.734 | fF |
+| SW2 capacitance | 51.81 | 50.37 | fF |
+| A to Y delay, Y rise | 2159 | 3807 | ps |
+| A to Y delay, Y fall | 2144 | 3802 | ps |
+| B to Y delay, Y rise | 2159 | 3807 | ps |
+| B to Y delay, Y fall | 2140 | 3797 | ps |
+| C1 to Y delay, Y rise | 2188 | 3858 | ps |
+| C1 to Y delay, Y fall | 2085 | 3704 | ps |
+| C2 to Y delay, Y rise | 2244 | 3962 | ps |
+| C2 to Y delay, Y fall | 2177 | 3858 | ps |
+| C3 to Y delay, Y rise | 717.2 | 1325 | ps |
+| C3 to Y delay, Y fall | 661.8 | 1077 | ps |
+
+Liberty: lib/hevel_tt_1p20V_25C.lib (tt), lib/hevel_ss_1p08V_125C.lib (ss).
