@@ -103,9 +103,10 @@ Two deliberate faults show that the benches see a broken core. Each is a patch u
 | sw1_removed | SW1 (XS1) left out of the pre-inverter's switch XPSW, the main inverter's switch unchanged | sw1_removed_zero | initial_charge_zero | 8 | 0 |
 | | | sw1_removed_vdd | initial_charge_vdd | 8 | 0 |
 | c1_c2_swapped | C1 couples into FG_P with two MIM units and C2 with one | c1_c2_swapped_fpd | fpd_combinations | 32 | 24 |
+| | | c1_c2_swapped_logic | logic of hevel_nvl | 123 of 123 steps | 93 of 123 steps at tt |
 
 The figures are the same at tt and ss. Without SW1, FG_P keeps the charge that `.ic` gives it, so OUT_P stays high after a start from 0 and low after a start from VDD. Y is then right in 12 of the 32 combinations and no function is right at all four input pairs. With C1 and C2 swapped, the pre-inverter gives the wrong output in the two mixed combinations of A and B under NOR, XNOR, XOR and NAND, and G3, three of the main inverter's seven units, then moves V(FG_M) by six steps of VDD/14 to the wrong side.
 
 Before the entries were written, each patch was applied to a copy and checked with `signoff run signoff/hevel.toml --only drc,lvs`. Both passed, with 88 devices matched in the faulty hevel_nvl against 89 in the clean one for sw1_removed. With only the generator of c1_c2_swapped applied, LVS fails on the areas of XKC1 and XKC2A, so the swap is real in the layout.
 
-The swapped capacitors must also fail hevel_nvl's logic check. That entry waits for the Verilog model and Liberty of hevel_nvl, and stands in signoff/pending until then.
+The swapped capacitors also fail hevel_nvl's logic check. In a faults check with `taskset -c 0,1`, 30 of the 123 steps of the Liberty function at tt differed from the faulty core, the first with A rising under NOR, where Y read 1.2 V and the function gives 0.
