@@ -169,6 +169,12 @@ def instance_line(netlist: Path) -> str:
     return f"xdut {' '.join(port.lower() for port in ports)} {CELL}"
 
 
+def fixture(vdd: float) -> list:
+    """The calibration sources, SW1 and SW2 high from t = 0."""
+    return [f"vsw1 sw1 0 pwl(0 {vdd:g} {SW1_FALL:g}n {vdd:g} {SW1_FALL + SWITCH_RAMP:g}n 0)",
+            f"vsw2 sw2 0 pwl(0 {vdd:g} {SW2_FALL:g}n {vdd:g} {SW2_FALL + SWITCH_RAMP:g}n 0)"]
+
+
 def deck(setup: Setup, pattern: Pattern, max_step: float, title: str, initial=None, charge=None,
          load=None, options=None) -> str:
     vdd = setup.vdd
@@ -178,8 +184,7 @@ def deck(setup: Setup, pattern: Pattern, max_step: float, title: str, initial=No
              instance_line(setup.netlist),
              f"vvdd vdd 0 {vdd:g}",
              "vvss vss 0 0",
-             f"vsw1 sw1 0 pwl(0 {vdd:g} {SW1_FALL}n {vdd:g} {SW1_FALL + SWITCH_RAMP}n 0)",
-             f"vsw2 sw2 0 pwl(0 {vdd:g} {SW2_FALL}n {vdd:g} {SW2_FALL + SWITCH_RAMP}n 0)"]
+             *fixture(vdd)]
     for pin in INPUTS:
         lines.append(f"v{pin.lower()} {pin.lower()} 0 pwl({pattern.pwl(pin, vdd)})")
     if load:

@@ -254,8 +254,6 @@ def calsw():
     return drawing
 
 
-
-
 # NVL CORE
 # Extraction couples a wire into a floating gate where it passes the gate's
 # island, Metal2 and switch: 0.19 fF from a Metal2 wire on the row next to
