@@ -37,3 +37,8 @@ The faults of hevel_nvl were timed on 2026-12-20 in a clone with no routed block
 | c1_c2_swapped_fpd | 72 s |
 
 With `--only faults` the check also runs the clean spec and logic checks for its reference, and took 17 min 19 s with two cores.
+
+## With hevel_nvl
+
+The two-core CI run of commit 1050229 on 2026-12-20 (a fresh clone, an empty HOME, `taskset -c 0,1 bash .ci/run`) characterised hevel_nvl beside hevel_cfg3 and hevel_rbuf_1. `make lib` planned 242 transient runs and took 1927 s (32 min), against the 15 minute budget. Most of it is hevel_nvl: each of its runs starts with 100 ns of calibration, and at each corner it takes two surveys of all 36 side states (215 s to 230 s each at tt) and four sweeps of the slowest. The unit tests took 200 s in the same run. Characterisation alone leaves less than half of the CI budget for the sign-off run, so two-core CI does not fit in 60 minutes, and the row ci_time:characterisation stands in signoff/pending.
+
