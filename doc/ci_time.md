@@ -40,5 +40,6 @@ With `--only faults` the check also runs the clean spec and logic checks for its
 
 ## With hevel_nvl
 
-The two-core CI run of commit 1050229 on 2026-12-20 (a fresh clone, an empty HOME, `taskset -c 0,1 bash .ci/run`) characterised hevel_nvl beside hevel_cfg3 and hevel_rbuf_1. `make lib` planned 242 transient runs and took 1927 s (32 min), against the 15 minute budget. Most of it is hevel_nvl: each of its runs starts with 100 ns of calibration, and at each corner it takes two surveys of all 36 side states (215 s to 230 s each at tt) and four sweeps of the slowest. The unit tests took 200 s in the same run. Characterisation alone leaves less than half of the CI budget for the sign-off run, so two-core CI does not fit in 60 minutes, and the row ci_time:characterisation stands in signoff/pending.
+hevel_nvl is characterised beside hevel_cfg3 and hevel_rbuf_1, and `make lib` now plans 242 transient runs. Each run of hevel_nvl starts with 100 ns of calibration, and at each corner it takes two surveys of all 36 side states and four sweeps of the slowest.
 
+The two-core CI run of commit 1050229 on 2026-12-20 (a fresh clone, an empty HOME, `taskset -c 0,1 bash .ci/run`) took 1927 s for `make lib` and 200 s for the unit tests. Those figures are not clean. A CI run of the commit before it, which had been stopped at its first step only in part, went on through characterisation on the same two cores for the whole of that time, so both figures overstate a two-core run, by up to about two. A clean two-core time of `make lib` with hevel_nvl has not been measured yet, so the row ci_time:characterisation stands in signoff/pending.
