@@ -37,3 +37,18 @@ The faults of hevel_nvl were timed on 2026-12-20 in a clone with no routed block
 | c1_c2_swapped_fpd | 72 s |
 
 With `--only faults` the check also runs the clean spec and logic checks for its reference, and took 17 min 19 s with two cores.
+
+## With hevel_nvl's models
+
+A fresh clone of commit a65960d ran `taskset -c 0,1 bash .ci/run` on 2026-12-20 (empty HOME, `LIB_JOBS=2`, `BLOCK_CORES=2`) while other runs kept the machine's load average near 6 of its 8 cores. It ended with SIGNOFF OPEN, every failure on the pending list. The stage times come from the file times of the clone.
+
+| stage | budget | measured | command |
+|---|---|---|---|
+| characterisation, tt and ss | 15 min | 17 min 29 s | `make lib` (hevel_cfg3, hevel_rbuf_1 and hevel_nvl, extracted, 242 transient runs) |
+| unit tests and routed block | | 3 min 32 s | `make unit`, `make block` |
+| `signoff run`, whole | 35 min | 31 min 47 s | `signoff run signoff/hevel.toml` |
+| whole CI | 60 min | 53 min 51 s | `bash .ci/run` |
+
+Earlier the same day, in the working clone and with less load, `taskset -c 0,1 make lib LIB_JOBS=2` took 8 min 5 s, of which the characteriser took 478 s. About two thirds of its CPU time went to hevel_nvl's 14 transients (two surveys, four sweeps and one leakage run at each corner).
+
+Inside the sign-off run the longest checks were arcs (1548 s), spec (878 s), logic (681 s), abutment (356 s), faults (348 s) and routed (347 s). The arcs check ran 624 ngspice transients for hevel_nvl (316 at tt, 308 at ss), and 410 of them last 330 ns because each delay run takes three steps of `step_ns` (110 ns), the first of them calibration. In the working clone, `taskset -c 0,1 signoff run signoff/hevel.toml --only logic,liberty,arcs` took 12 min 32 s, with 751 s for arcs and 343 s for logic, and `--only faults` took 11 min 12 s for its five entries.
