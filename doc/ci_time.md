@@ -38,8 +38,23 @@ The faults of hevel_nvl were timed on 2026-12-20 in a clone with no routed block
 
 With `--only faults` the check also runs the clean spec and logic checks for its reference, and took 17 min 19 s with two cores.
 
-## With hevel_nvl
+## With hevel_nvl's models
 
-hevel_nvl is characterised beside hevel_cfg3 and hevel_rbuf_1, and `make lib` now plans 242 transient runs. Each run of hevel_nvl starts with 100 ns of calibration, and at each corner it takes two surveys of all 36 side states and four sweeps of the slowest.
+A fresh clone of commit a65960d ran `taskset -c 0,1 bash .ci/run` on 2026-12-20 (empty HOME, `LIB_JOBS=2`, `BLOCK_CORES=2`) while other runs kept the machine's load average near 6 of its 8 cores. It ended with SIGNOFF OPEN, every failure on the pending list. The stage times come from the file times of the clone.
 
-The two-core CI run of commit 1050229 on 2026-12-20 (a fresh clone, an empty HOME, `taskset -c 0,1 bash .ci/run`) took 1927 s for `make lib` and 200 s for the unit tests. Those figures are not clean. A CI run of the commit before it, which had been stopped at its first step only in part, went on through characterisation on the same two cores for the whole of that time, so both figures overstate a two-core run, by up to about two. A clean two-core time of `make lib` with hevel_nvl has not been measured yet, so the row ci_time:characterisation stands in signoff/pending.
+| stage | budget | measured | command |
+|---|---|---|---|
+| characterisation, tt and ss | 15 min | 17 min 29 s | `make lib` (hevel_cfg3, hevel_rbuf_1 and hevel_nvl, extracted, 242 transient runs) |
+| unit tests and routed block | | 3 min 32 s | `make unit`, `make block` |
+| `signoff run`, whole | 35 min | 31 min 47 s | `signoff run signoff/hevel.toml` |
+| whole CI | 60 min | 53 min 51 s | `bash .ci/run` |
+
+Earlier the same day, in the working clone and with less load, `taskset -c 0,1 make lib LIB_JOBS=2` took 8 min 5 s, of which the characteriser took 478 s. About two thirds of its CPU time went to hevel_nvl's 14 transients (two surveys, four sweeps and one leakage run at each corner).
+
+Inside the sign-off run the longest checks were arcs (1548 s), spec (878 s), logic (681 s), abutment (356 s), faults (348 s) and routed (347 s). The arcs check ran 624 ngspice transients for hevel_nvl (316 at tt, 308 at ss), and 410 of them last 330 ns because each delay run takes three steps of `step_ns` (110 ns), the first of them calibration. In the working clone, `taskset -c 0,1 signoff run signoff/hevel.toml --only logic,liberty,arcs` took 12 min 32 s, with 751 s for arcs and 343 s for logic, and `--only faults` took 11 min 12 s for its five entries.
+
+## A second two-core run
+
+The two-core CI run of commit 1050229 on 2026-12-20 (a fresh clone, an empty HOME, `taskset -c 0,1 bash .ci/run`) took 1927 s for `make lib` and 200 s for the unit tests. Those figures are not clean. A CI run of the commit before it, which had been stopped at its first step only in part, went on through characterisation on the same two cores for the whole of that time, so both figures overstate a two-core run, by up to about two. A CI run of commit 75b1015 without `taskset`, on all eight cores, took 202 s for `make lib` with eight jobs at once.
+
+A clean two-core time of `make lib` with hevel_nvl has not been measured yet, so the row ci_time:characterisation stands in signoff/pending.
