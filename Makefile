@@ -5,18 +5,17 @@ CONFIG := signoff/hevel.toml
 CELLS := hevel_preinv hevel_maininv hevel_calsw hevel_cfg3 hevel_rbuf_1 hevel_nvl hevel_tap hevel_fill_1 hevel_fill_2 hevel_fill_4
 LIB_CELLS := hevel_cfg3 hevel_rbuf_1 hevel_nvl
 LIB_JOBS ?= $(shell nproc)
+SIGNOFF_JOBS ?= $(shell nproc)
 BLOCK := build/block
 BLOCK_CORES ?= $(shell nproc)
 BLOCK_RESULTS := $(BLOCK)/work/results/ihp-sg13g2/hevel_block/base
-
-# the steps of make and make test run in the order given
-.NOTPARALLEL:
 
 FPD_RUNS ?= build/signoff/hevel/spec/fpd
 
 .PHONY: all views build-views lib verilog datasheets fpd-plot block signoff derate test unit clean
 
-all: views block signoff
+# the block reads the Liberty that views commits, and sign-off reads the block
+all: views .WAIT block .WAIT signoff
 
 $(VENV)/installed: pyproject.toml
 	$(PYTHON_BASE) -m venv $(VENV)
@@ -62,7 +61,7 @@ block: build-views
 	$(PYTHON) -m hevel.block prepare --flow-home $(FLOW_HOME) --site build/lef/site.lef \
 		--lib lib/hevel_tt_1p20V_25C.lib --out $(BLOCK) $(CELLS:%=build/lef/%.lef)
 	rm -rf $(BLOCK)/work
-	$(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/config.mk \
+	$(MAKE) --jobs=1 -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/config.mk \
 		WORK_HOME=$(CURDIR)/$(BLOCK)/work NUM_CORES=$(BLOCK_CORES) HEVEL_CELLS="$(CELLS)" finish
 	cp $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.gds $(BLOCK_RESULTS)/6_final.v $(BLOCK)/
 	$(PYTHON) -m hevel.block check --netlist flow/hevel_block.v --final $(BLOCK)/6_final.v \
@@ -70,7 +69,7 @@ block: build-views
 
 # the committed drift derate must agree with the run's drift bench
 signoff:
-	signoff run $(CONFIG)
+	signoff run $(CONFIG) -j $(SIGNOFF_JOBS)
 	$(PYTHON) -m hevel.block derate --values build/signoff/hevel/spec/values.csv --tcl flow/nvl_derate.tcl
 
 # hevel_nvl's drift derate for the block's timing, from the last sign-off run
@@ -78,8 +77,12 @@ derate: $(VENV)/installed
 	$(PYTHON) -m hevel.block derate --write --values build/signoff/hevel/spec/values.csv --tcl flow/nvl_derate.tcl \
 		--source "the sign-off run of commit $(shell git rev-parse --short HEAD)"
 
-# CI leaves the committed views alone, so the rebuilt check compares them with build/
-test: $(VENV)/installed build-views lib datasheets unit block signoff
+# CI leaves the committed views alone, so the rebuilt check compares them with build/.
+# The characterisation, the datasheets, the unit tests and the routed block
+# need only the views, so they share the cores.
+test: $(VENV)/installed
+	$(MAKE) --no-print-directory --jobs=4 --output-sync=target lib datasheets unit block
+	$(MAKE) --no-print-directory signoff
 
 unit: $(VENV)/installed
 	$(PYTHON) -m pytest -q tests

@@ -275,7 +275,10 @@ def test_stand_in_leakage_is_held_after_calibration(tmp_path):
         assert power == pytest.approx(1.2 ** 2 / 1.2e6, rel=0.01)
 
 
-def test_the_whole_characterisation_of_the_stand_in(tmp_path):
+def test_the_whole_characterisation_of_the_stand_in(tmp_path, monkeypatch):
+    # Y follows the stand-in's inputs within picoseconds, so 1 ns of settling
+    # serves in place of the real cell's 6 ns and cuts the simulated time
+    monkeypatch.setitem(cells.CELLS, "hevel_nvl", dataclasses.replace(NVL, settle=1.0))
     out = tmp_path / "lib"
     assert command.main(["hevel_nvl", "--netlist", str(STANDIN), "--lef", "none", "--corner", "tt", "--jobs", "2",
                          "--out", str(out)]) == 0

@@ -64,13 +64,13 @@ Two commands do all the set-up on a fresh machine. Both create the Python enviro
 | command | what it does |
 |---|---|
 | `make` | rebuilds every view (GDS in build/gds; LEF, Liberty, Verilog models and datasheets into build/ and their committed folders), then runs `signoff run signoff/hevel.toml` |
-| `make test` | rebuilds the views into build/ only, runs the unit tests, then the same sign-off run, whose rebuilt check compares the committed views with build/ |
+| `make test` | rebuilds the views into build/ only and characterises them while the unit tests and the routed block run beside it, then the same sign-off run, whose rebuilt check compares the committed views with build/ |
 | `make lib` | extracts the cells that have Liberty and characterises them into build/lib (one ngspice process a core, `LIB_JOBS`) |
 | `make verilog` | writes the Verilog models of those cells from the committed Liberty in lib/ |
 | `make fpd-plot` | copies the FPD bench reports of the last sign-off run to doc/ and draws doc/fpd.svg (`FPD_RUNS` names another run folder) |
 | `make block` | places and routes the block of flow/ with OpenROAD-flow-scripts into build/block (`BLOCK_CORES`) |
 
-`make` and `make test` both rebuild the routed block before the sign-off run. `.ci/run` installs the Debian packages it needs, calls `make test` and prints signoff/pending.
+`make` and `make test` both rebuild the routed block before the sign-off run. `.ci/run` installs the Debian packages it needs, calls `make test` and prints signoff/pending. The core counts `LIB_JOBS`, `BLOCK_CORES` and `SIGNOFF_JOBS` (the sign-off run's `-j`) default to what `nproc` gives, so a run under `taskset` uses only the cores it is given.
 
 ## Tools
 
