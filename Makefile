@@ -55,7 +55,8 @@ fpd-plot: $(VENV)/installed
 	$(PYTHON) -m hevel.fpdplot doc/fpd_tt.csv doc/fpd_ss.csv --out doc/fpd.svg
 
 # the routed block, placed and routed by OpenROAD-flow-scripts on a copy
-# of the kit's platform that holds our site and cells
+# of the kit's platform that holds our site and cells; the flow takes its
+# steps one at a time, whatever --jobs make test runs with
 block: build-views
 	@test -d "$(FLOW_HOME)/platforms" || { echo "FLOW_HOME must name the flow folder of OpenROAD-flow-scripts" >&2; exit 1; }
 	$(PYTHON) -m hevel.block prepare --flow-home $(FLOW_HOME) --site build/lef/site.lef \

@@ -97,14 +97,16 @@ unless a unit test is named.
        row rather than a time-out (HEVEL architecture, CI time).
      - The CI time note from a two-core run of .ci/run. A test that fails
        when the characteriser's planned run count exceeds its budget.
-     - Partly built. The CI time note holds the timings of a two-core CI
-       run, the characterisation of hevel_cfg3 at tt and ss among them. The
-       characteriser counts its transient runs before it simulates and stops
-       past 120 a cell and corner, and the unit tests
-       ``test_planned_runs_at_the_budget_pass`` and
-       ``test_planned_runs_one_past_the_budget_fail`` hold it there. The
-       routed block's stage is not built yet and is held by a row in
-       signoff/pending.
+     - Partly built. The CI time note holds the profile of a clean
+       two-core run of .ci/run on commit 9c176ca (36 min 22 s), in which
+       every stage kept within its budget. The characteriser counts its
+       transient runs before it simulates and stops past 120 a cell and
+       corner, and the unit tests ``test_planned_runs_at_the_budget_pass``
+       and ``test_planned_runs_one_past_the_budget_fail`` hold it there.
+       The note's budget for the cells, slices, arrays and benches still to
+       come, each estimated from a measured run of its kind, comes to about
+       112 minutes on two cores, and signoff/pending holds that as the row
+       ci_time:budget_to_come.
    * - R4
      - With a transmission-gate SW1 at ss and 125 C, 24.6 pA flows into FG_M
        when it sits 50 mV below the trip point and OUT is near V_DD, which
@@ -363,6 +365,65 @@ user would. Items B1 to B5 are its findings, most severe first.
 The reviewer also found that the pre-inverter's switch selects G5 from the
 port ``high``, because the library has no tie cell. The block computes the
 NVL functions only while that port is held high.
+
+CI time and the kit comparison
+------------------------------
+
+After the NVL core landed, one reviewer with no part in the change read the
+plan's sections on the NVL core ports, CI time and the cells against the
+kit, and ran the extracted hevel_nvl and two of ``signoff``'s own arcs decks
+at tt and ss. K3, on the configuration flip-flops, is taken up with that
+family.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 7 25 18 18
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - K1
+     - A shorter calibration window does not bring the CI time down. With
+       the window cut from 110 ns to 15 ns, an arcs deck of hevel_nvl went
+       from 3507 to 3352 Newton iterations (4.4 %), and a deck of three
+       transients from 12.85 s to 12.71 s. Of the logic run's 22,561 time
+       points, about 5 % lie where a shorter window would remove them,
+       because ngspice takes few steps while nothing moves.
+     - high
+     - The plan no longer counts on the window. The CPU time is profiled per
+       stage and check, and the cuts come from fewer transients and from
+       rebuilds that the project controls. The DC operating point with SW1
+       and SW2 high is PHASE1 already settled (within 0.1 uV at ss for
+       three input patterns).
+     - The profile of a clean two-core run of .ci/run in the CI time note.
+     - Built. A clean two-core run of .ci/run on commit 9c176ca took
+       36 min 22 s and 4214 CPU seconds, 91 % of the sign-off run's CPU
+       time in ngspice, with hevel_nvl's 624 arcs transients the largest
+       item (1246 CPU seconds). The window stays at 110 ns. The cuts were
+       faults that simulate only the cell they must fail, the
+       characterisation running beside the unit tests and the routed
+       block, and a shorter settle in one unit test's stand-in, which
+       together took 4 min 20 s off the run of commit 5be786f.
+   * - K2
+     - ``signoff`` starts its single-edge arcs runs at a fixed 2.2 ns plus
+       half the ramp, whatever the fixture says. A fixture that released
+       SW1 at 1 ns and SW2 at 2 ns would have the tool time Y through the
+       release, with FG_M still 37 mV from its final value 0.9 ns after SW1
+       falls at ss.
+     - medium
+     - The fixture keeps its long window (SW1 falls at 100 ns, SW2 at
+       101 ns). The ``tool:`` rows for the arcs items of hevel_nvl stay,
+       with the facts read in the decks.
+     - The arcs items of hevel_nvl under the ``tool:`` rows in
+       signoff/pending, read again at each review.
+     - Holds. In the run of commit 9c176ca the ten arcs decks that survey
+       hevel_nvl's side states (five at each corner) put the input edge at
+       2.2 to 3.6 ns, while the fixture holds SW2 high until 101 ns. The
+       15 arcs items of hevel_nvl that fail all stand under the four
+       ``tool:`` rows, and the run ended OPEN.
 
 Closing an item
 ---------------

@@ -1,60 +1,107 @@
 # CI time
 
-CI must end within 60 minutes, and a later machine may have only two cores, so every stage is timed with two cores (`taskset -c 0,1`). The figures below come from one run on 2026-12-19: a fresh clone of commit 80dcde0, an empty HOME, `taskset -c 0,1 bash .ci/run` for the whole, then each stage again on its own with `taskset -c 0,1` in the same clone (`LIB_JOBS=2`, `BLOCK_CORES=2`).
+CI must end within 60 minutes, and a later machine may have only two cores, so we time CI on two cores. Each timed run is a fresh clone of one commit with a copy of shared/ beside it, an empty HOME and `CI=true taskset -c 0,1 bash .ci/run`, on an eight-core machine with nothing else running. To make sure of that, process accounting (Debian's acct) was on for the whole run and a sampler logged every process on the other six cores every 30 s. In the run of commit 9c176ca the processes outside CI's own process tree used 0.9 CPU seconds in all, most of it the sampler's `ps`.
 
-| stage | budget | measured | command |
+Wall times come from a time stamp on every line of the CI log and from the sign-off report. CPU times come from the accounting records, summed over each stage's process tree. Each ngspice, KLayout, Magic and Netgen process was matched to its deck or log by the time it ended, which gives the CPU time of each check, cell and bench.
+
+The profile below is of commit 9c176ca on 2026-12-20, which holds the cuts. The run of commit 5be786f on the same day, just before them, is the "before" of each cut.
+
+## Stages
+
+| stage | budget | wall | CPU | command |
+|---|---|---|---|---|
+| Debian packages and the Python environment | | 50 s | 46 s | first lines of .ci/run and `make test` |
+| layout and LEF of every cell | 5 min | 9 s | 5 s | `make build-views` |
+| characterisation, tt and ss | 15 min | 11 min 36 s | 1179 s | `make lib` (extraction 5 s, hevel.characterise 1174 s) |
+| unit tests | | 3 min 6 s | 102 s | `make unit` |
+| routed block | 5 min | 3 min 14 s | 85 s | `make block` (the flow 73 s, its preparation and checks 12 s) |
+| datasheets | | 8 s | 4 s | `make datasheets` |
+| `signoff run`, whole | 35 min | 23 min 43 s | 2781 s | `signoff run signoff/hevel.toml -j 2` |
+| whole CI | 60 min | 36 min 22 s | 4214 s | `bash .ci/run` |
+
+The characterisation, the unit tests, the routed block and the datasheets run side by side once the views are built, and took 11 min 45 s together. Every stage is within its budget. Over the whole run the two cores were busy 1.93 of 2 on average, so the CI time now follows the CPU time.
+
+## Checks of the sign-off run
+
+| check | wall | CPU | ngspice transients |
 |---|---|---|---|
-| layout and LEF of every cell | 5 min | 3 s | `make build-views` |
-| extraction of every cell | (in the layout budget) | 5 s | the pex check of `signoff run` |
-| characterisation, tt and ss | 15 min | 2 min 49 s | `make lib` (hevel_cfg3 and hevel_rbuf_1, extracted, 228 transient runs) |
-| unit tests | | 25 s | `make unit` |
-| routed block | 5 min | 59 s | `make block` (OpenROAD-flow-scripts, the instance check and the kit's antenna deck) |
-| routed check alone | (in the sign-off budget) | 18 s | `signoff run signoff/hevel.toml --only routed` |
-| `signoff run`, whole | 35 min | 5 min 54 s | `signoff run signoff/hevel.toml` |
-| whole CI | 60 min | 9 min 28 s | `bash .ci/run` |
+| arcs | 1182 s | 1512 s | 833 |
+| spec | 633 s | 327 s | 26 and 2 small-signal (AC) runs |
+| logic | 409 s | 306 s | 6 |
+| faults | 239 s | 388 s | 14 and 2 small-signal runs |
+| abutment | 294 s | 123 s | |
+| routed | 343 s | 27 s | |
+| drc | 118 s | 28 s | |
+| lvs, pex, lef, liberty, rebuilt, original, lock | 10 s or less each | 7 s | |
 
-Inside the sign-off run the checks overlap. The longest were arcs (277 s, hevel_cfg3 and hevel_rbuf_1 at two corners), the benches of the spec check (239 s), logic (204 s), DRC (187 s for nine cells between taps), routed (156 s, most of it waiting for a core) and abutment (146 s). The clock-cut fault, planted in a copy and rebuilt, took 75 s. The stages that are not built yet stand in signoff/pending.
+The checks overlap, so their walls add up to more than the run. ngspice took 2529 of the run's 2781 CPU seconds. The faults start only when every other check has ended, and arcs ends last.
 
-The flow itself spends most of its time starting OpenROAD once per step. Global and detailed routing take about 6 s of it, and merging the GDS with KLayout about 3 s.
+## ngspice by cell and check
 
-The NVL core's benches were timed on the extracted netlist of hevel_nvl with `taskset -c 0,1 signoff sim signoff/hevel.toml BENCH --corner CORNER`, one at a time. Each runs one ngspice process at a time.
+| cell or bench | check | transients | CPU | mean a transient |
+|---|---|---|---|---|
+| hevel_nvl | characterisation: surveys, sweeps, leakage | 4, 8, 2 | 243, 524, 7 s | 61, 66, 3 s |
+| hevel_nvl | arcs | 624 | 1246 s | 2.0 s |
+| hevel_nvl | logic | 2 | 130 s | 65 s |
+| hevel_cfg3 | characterisation: table, setup, hold, pulse, leakage | 32, 64, 64, 32, 2 | 71, 104, 132, 42, 5 s | 1.8 s |
+| hevel_cfg3 | arcs | 191 | 265 s | 1.4 s |
+| hevel_cfg3 | logic | 2 | 153 s | 77 s |
+| hevel_rbuf_1 | characterisation | 34 | 2 s | 0.06 s |
+| hevel_rbuf_1 | arcs | 18 | 2 s | 0.10 s |
+| hevel_rbuf_1 | logic | 2 | 24 s | 12 s |
+| drift | spec | 10 | 164 s | 16 s |
+| initial_charge | spec | 4 | 59 s | 15 s |
+| fpd | spec | 2 and 2 small-signal | 26 s | 13 s |
+| calsw | spec (tt, ss and two hot points) | 4 | 33 s | 8 s |
+| overdrive | spec | 4 | 24 s | 6 s |
+| weighted_inverter | spec | 2 | 22 s | 11 s |
+| c1_c2_swapped_logic | faults: hevel_nvl's logic | 2 | 108 s | 54 s |
+| cfg3_clock_cut | faults: hevel_cfg3's logic | 2 | 116 s | 58 s |
+| sw1_removed_zero, sw1_removed_vdd | faults: initial_charge | 4 each | 66 s, 63 s | 16 s |
+| c1_c2_swapped_fpd | faults: fpd | 2 and 2 small-signal | 34 s | 17 s |
 
-| bench | tt | ss | ngspice runs |
-|---|---|---|---|
-| fpd | 21 s | 22 s | one 430 ns transient and one small-signal run |
-| initial_charge | 38 s | 38 s | two 430 ns transients |
-| drift | 89 s | 98 s | three 542 ns transients and two 122 ns ones, more if a shift misses |
+hevel_nvl's 624 arcs transients are the largest item of the whole run. `signoff` walks every side state of each arc after its own calibration, and we do not control that check. The logic check simulates each cell and corner in one long transient (123 steps of 110 ns for hevel_nvl, 347 steps for hevel_cfg3).
 
-A `signoff run signoff/hevel.toml --only spec` that held them took 457 s for the spec check, against 239 s in the CI run above, on a machine that other runs shared.
+## Cuts
 
-The faults of hevel_nvl were timed on 2026-12-20 in a clone with no routed block and no built Liberty, so the routed and rebuilt checks stopped at once. `taskset -c 0,1 signoff run signoff/hevel.toml` took 14 min 10 s, and its faults check 288 s. Sign-off ran the clock-cut fault beside the three NVL faults, which ran one after another.
+Each cut was measured before and after. The whole-run figures are the two timed runs.
 
-| fault | patch, `make build-views` and the run |
-|---|---|
-| cfg3_clock_cut | 280 s |
-| sw1_removed_zero | 86 s |
-| sw1_removed_vdd | 107 s |
-| c1_c2_swapped_fpd | 72 s |
+| cut | before (5be786f) | after (9c176ca) |
+|---|---|---|
+| Each logic fault names the cell whose items it must fail (`fails = "logic:hevel_cfg3/*"`), so its copy simulates that cell alone, and the longest fault is listed first | faults 450 s wall, 707 CPU s; cfg3_clock_cut 295 CPU s and c1_c2_swapped_logic 268 CPU s, each with the logic of every cell and both stated benches | faults 239 s wall, 388 CPU s; 116 and 108 CPU s |
+| `make test` runs the characterisation, the unit tests, the routed block and the datasheets side by side | 14 min 19 s from the start to the sign-off run, one core idle through the unit tests and most of the block | 12 min 35 s |
+| The stand-in's whole characterisation in the unit tests settles 1 ns an edge in place of the real cell's 6 ns | unit tests 106.5 CPU s, that test 27.3 s | 84.9 CPU s, 13.1 s (each run alone on one core) |
+| `signoff run -j` and `LIB_JOBS` come from `nproc` | `signoff` already ran two processes at once under `taskset -c 0,1` | the same, now set by `SIGNOFF_JOBS` |
+| whole CI | 40 min 42 s, 4422 CPU s | 36 min 22 s, 4214 CPU s |
 
-With `--only faults` the check also runs the clean spec and logic checks for its reference, and took 17 min 19 s with two cores.
+Both faults are still caught, by the same items as before (hevel_cfg3's and hevel_nvl's logic at tt).
 
-## With hevel_nvl's models
+We looked at these and left them:
 
-A fresh clone of commit a65960d ran `taskset -c 0,1 bash .ci/run` on 2026-12-20 (empty HOME, `LIB_JOBS=2`, `BLOCK_CORES=2`) while other runs kept the machine's load average near 6 of its 8 cores. It ended with SIGNOFF OPEN, every failure on the pending list. The stage times come from the file times of the clone.
+- The characteriser's hevel_nvl work (774 of its 1174 CPU s) already walks every side state of every input in one transient after one calibration, at each of the two survey points, and then the slowest states at every grid point in one transient a load. No transient answers a question that another one answers. The surveyed points walked again in the sweeps are the check that the floating-gate charge holds over a whole sweep, and by their share of the sweeps' simulated time they cost about 68 CPU s, 9 % of the hevel_nvl work.
+- A shorter calibration window (design review item K1).
+- The benches' own step limits. weighted_inverter.sp, for example, runs with a 20 ps step limit over 300 ns, but a coarser step would move the printed figures, so it is not a cut that weakens nothing.
 
-| stage | budget | measured | command |
-|---|---|---|---|
-| characterisation, tt and ss | 15 min | 17 min 29 s | `make lib` (hevel_cfg3, hevel_rbuf_1 and hevel_nvl, extracted, 242 transient runs) |
-| unit tests and routed block | | 3 min 32 s | `make unit`, `make block` |
-| `signoff run`, whole | 35 min | 31 min 47 s | `signoff run signoff/hevel.toml` |
-| whole CI | 60 min | 53 min 51 s | `bash .ci/run` |
+## Budget for what is still to come
 
-Earlier the same day, in the working clone and with less load, `taskset -c 0,1 make lib LIB_JOBS=2` took 8 min 5 s, of which the characteriser took 478 s. About two thirds of its CPU time went to hevel_nvl's 14 transients (two surveys, four sweeps and one leakage run at each corner).
+Each estimate comes from a measured run of something of its kind, in CPU minutes at tt and ss. The kit cells sg13g2_mux4_1 and sg13g2_dfrbp_1 were extracted with `signoff extract`. Our characteriser was run on the mux with every side state at all 16 grid points (267 CPU s at tt, 269 CPU s at ss), and a `signoff run --only arcs` and `--only logic` of a scratch configuration on the kit's own Liberty of both cells, on two cores, gave the cost of those two checks for a cell of each kind. None of these scratch runs is part of the project.
 
-Inside the sign-off run the longest checks were arcs (1548 s), spec (878 s), logic (681 s), abutment (356 s), faults (348 s) and routed (347 s). The arcs check ran 624 ngspice transients for hevel_nvl (316 at tt, 308 at ss), and 410 of them last 330 ns because each delay run takes three steps of `step_ns` (110 ns), the first of them calibration. In the working clone, `taskset -c 0,1 signoff run signoff/hevel.toml --only logic,liberty,arcs` took 12 min 32 s, with 751 s for arcs and 343 s for logic, and `--only faults` took 11 min 12 s for its five entries.
+| to come | CPU min | basis |
+|---|---|---|
+| hevel_dffr_1 | 10.9 | hevel_cfg3's characterisation, plus recovery and removal searches at the cost of its setup job; `signoff`'s arcs and logic of sg13g2_dfrbp_1 |
+| hevel_cfg4 | 19.7 | hevel_cfg3's characterisation, arcs, logic and clock-cut fault, times 4/3 |
+| hevel_clkbuf_2 | 0.5 | hevel_rbuf_1 |
+| hevel_mux4_1 | 10.7 | our characteriser and `signoff`'s arcs and logic on sg13g2_mux4_1 |
+| hevel_fsel_1 | 7.4 | the mux's characterisation cost an output edge, with 72 edges a grid point against the mux's 128; hevel_nvl's 624 arcs transients at the mux's 0.2 CPU s each |
+| three slices | 5.8 | the abutment check with 18 row cells in place of 10, growing with the square of the count; DRC, LVS and extraction at 3.5 CPU s a cell's area |
+| three arrays | 2.8 | DRC, LVS and extraction of four slices each |
+| unit sweep | 9.6 | three extracted units, each with the fpd and drift benches at tt and ss |
+| retention | 5.1 | three runs (tt, ss, hot) of 32 combinations held 20 us each at a 10 ns step, at the fpd bench's 1.6 ms a time point |
+| mismatch | 2.2 | ten samples of the fpd bench at tt (6.5 for thirty) |
+| fmax | 62 | 36 runs of the NVL slice (six periods, two corners, fresh and both drifts) of about 20,000 time points at twice the drift bench's 2 ms a point, and 36 runs of the two CMOS slices and the kit reference of about 12,000 points at 2 ms |
+| kit comparison | 8.8 | constraint searches of both flip-flops at hevel_cfg3's setup and hold cost, and the delays of the mux and the clock energy of the configuration cells |
+| all to come | 146 | |
 
-## A second two-core run
+The run of commit 9c176ca took 70 CPU minutes. With everything above it would take about 216, which at the 1.93 cores that CI keeps busy is about 112 minutes on two cores, 52 minutes over the 60. Most of it lands in the sign-off run, whose benches grow by 88 CPU minutes (fmax 62 of them) and whose arcs, logic, faults and layout checks of the new cells and blocks add 27, so it would take about 83 minutes against its 35. The characterisation would grow to 51 CPU minutes, about 26 minutes on two cores against its 15, as hevel_mux4_1 and hevel_fsel_1 walk every side state at every grid point. Without fmax the total is about 80 minutes.
 
-The two-core CI run of commit 1050229 on 2026-12-20 (a fresh clone, an empty HOME, `taskset -c 0,1 bash .ci/run`) took 1927 s for `make lib` and 200 s for the unit tests. Those figures are not clean. A CI run of the commit before it, which had been stopped at its first step only in part, went on through characterisation on the same two cores for the whole of that time, so both figures overstate a two-core run, by up to about two. A CI run of commit 75b1015 without `taskset`, on all eight cores, took 202 s for `make lib` with eight jobs at once.
-
-A clean two-core time of `make lib` with hevel_nvl has not been measured yet, so the row ci_time:characterisation stands in signoff/pending.
+The budget is held in signoff/pending as ci_time:budget_to_come until a measured run shows it fits.
