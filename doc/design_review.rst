@@ -98,8 +98,9 @@ unless a unit test is named.
      - The CI time note from a two-core run of .ci/run. A test that fails
        when the characteriser's planned run count exceeds its budget.
      - Partly built. The CI time note holds the profile of a clean
-       two-core run of .ci/run on commit 9c176ca (36 min 22 s), in which
-       every stage kept within its budget. The characteriser counts its
+       two-core run of .ci/run on commit 9c176ca (36 min 22 s, and
+       40 min 28 s for the same code in a second run), in which every stage
+       kept within its budget. The characteriser counts its
        transient runs before it simulates and stops past 120 a cell and
        corner, and the unit tests ``test_planned_runs_at_the_budget_pass``
        and ``test_planned_runs_one_past_the_budget_fail`` hold it there.
@@ -403,10 +404,11 @@ family.
        36 min 22 s and 4214 CPU seconds, 91 % of the sign-off run's CPU
        time in ngspice, with hevel_nvl's 624 arcs transients the largest
        item (1246 CPU seconds). The window stays at 110 ns. The cuts were
-       faults that simulate only the cell they must fail, the
-       characterisation running beside the unit tests and the routed
-       block, and a shorter settle in one unit test's stand-in, which
-       together took 4 min 20 s off the run of commit 5be786f.
+       faults that simulate only the cell they must fail (707 to 388 CPU
+       seconds), the characterisation running beside the unit tests and
+       the routed block, and a shorter settle in one unit test's
+       stand-in. A second run of the same code took 40 min 28 s, so whole
+       runs on this machine spread by about 12 %.
    * - K2
      - ``signoff`` starts its single-edge arcs runs at a fixed 2.2 ns plus
        half the ramp, whatever the fixture says. A fixture that released

@@ -1,10 +1,10 @@
 # CI time
 
-CI must end within 60 minutes, and a later machine may have only two cores, so we time CI on two cores. Each timed run is a fresh clone of one commit with a copy of shared/ beside it, an empty HOME and `CI=true taskset -c 0,1 bash .ci/run`, on an eight-core machine with nothing else running. To make sure of that, process accounting (Debian's acct) was on for the whole run and a sampler logged every process on the other six cores every 30 s. In the run of commit 9c176ca the processes outside CI's own process tree used 0.9 CPU seconds in all, most of it the sampler's `ps`.
+CI must end within 60 minutes, and a later machine may have only two cores, so we time CI on two cores. Each timed run is a fresh clone of one commit with a copy of shared/ beside it, an empty HOME and `CI=true taskset -c 0,1 bash .ci/run`, on an eight-core machine with nothing else running. To make sure of that, process accounting (Debian's acct) was on for the whole run and a sampler logged every process on the other six cores every 30 s. In the run of commit 9c176ca the processes outside CI's own process tree used 0.9 CPU seconds in all, the sampler's `ps` and a few reads of the log.
 
 Wall times come from a time stamp on every line of the CI log and from the sign-off report. CPU times come from the accounting records, summed over each stage's process tree. Each ngspice, KLayout, Magic and Netgen process was matched to its deck or log by the time it ended, which gives the CPU time of each check, cell and bench.
 
-The profile below is of commit 9c176ca on 2026-12-20, which holds the cuts. The run of commit 5be786f on the same day, just before them, is the "before" of each cut.
+The profile below is of commit 9c176ca on 2026-12-20, which holds the cuts. The run of commit 5be786f on the same day, just before them, is the "before" of each cut. A second run of the same code, the merge commit dc662cb, is the last section.
 
 ## Stages
 
@@ -60,7 +60,7 @@ The checks overlap, so their walls add up to more than the run. ngspice took 252
 | sw1_removed_zero, sw1_removed_vdd | faults: initial_charge | 4 each | 66 s, 63 s | 16 s |
 | c1_c2_swapped_fpd | faults: fpd | 2 and 2 small-signal | 34 s | 17 s |
 
-hevel_nvl's 624 arcs transients are the largest item of the whole run. `signoff` walks every side state of each arc after its own calibration, and we do not control that check. The logic check simulates each cell and corner in one long transient (123 steps of 110 ns for hevel_nvl, 347 steps for hevel_cfg3).
+hevel_nvl's 624 arcs transients are the largest item of the whole run. `signoff` gives each side state of each arc a transient of its own, most of whose 330 ns is the fixture's calibration, and that check is not ours to change. The logic check simulates each cell and corner in one long transient (123 steps of 110 ns for hevel_nvl, 347 steps for hevel_cfg3).
 
 ## Cuts
 
@@ -74,13 +74,13 @@ Each cut was measured before and after. The whole-run figures are the two timed 
 | `signoff run -j` and `LIB_JOBS` come from `nproc` | `signoff` already ran two processes at once under `taskset -c 0,1` | the same, now set by `SIGNOFF_JOBS` |
 | whole CI | 40 min 42 s, 4422 CPU s | 36 min 22 s, 4214 CPU s |
 
-Both faults are still caught, by the same items as before (hevel_cfg3's and hevel_nvl's logic at tt).
+Both faults are still caught, by the same items as before (hevel_cfg3's and hevel_nvl's logic at tt). The whole-run difference is within the spread between two runs of the same code (see the last section), so each cut is judged by its own before and after.
 
 We looked at these and left them:
 
 - The characteriser's hevel_nvl work (774 of its 1174 CPU s) already walks every side state of every input in one transient after one calibration, at each of the two survey points, and then the slowest states at every grid point in one transient a load. No transient answers a question that another one answers. The surveyed points walked again in the sweeps are the check that the floating-gate charge holds over a whole sweep, and by their share of the sweeps' simulated time they cost about 68 CPU s, 9 % of the hevel_nvl work.
 - A shorter calibration window (design review item K1).
-- The benches' own step limits. weighted_inverter.sp, for example, runs with a 20 ps step limit over 300 ns, but a coarser step would move the printed figures, so it is not a cut that weakens nothing.
+- The benches' own step limits. weighted_inverter.sp, for example, takes a 20 ps step limit from its print step over 300 ns. A coarser limit would lower the accuracy of every figure it prints, which is no cut that weakens nothing, so it was not tried.
 
 ## Budget for what is still to come
 
@@ -105,3 +105,17 @@ Each estimate comes from a measured run of something of its kind, in CPU minutes
 The run of commit 9c176ca took 70 CPU minutes. With everything above it would take about 216, which at the 1.93 cores that CI keeps busy is about 112 minutes on two cores, 52 minutes over the 60. Most of it lands in the sign-off run, whose benches grow by 88 CPU minutes (fmax 62 of them) and whose arcs, logic, faults and layout checks of the new cells and blocks add 27, so it would take about 83 minutes against its 35. The characterisation would grow to 51 CPU minutes, about 26 minutes on two cores against its 15, as hevel_mux4_1 and hevel_fsel_1 walk every side state at every grid point. Without fmax the total is about 80 minutes.
 
 The budget is held in signoff/pending as ci_time:budget_to_come until a measured run shows it fits.
+
+## Spread between runs
+
+The merge commit dc662cb holds the same code as 9c176ca, and its run under the same conditions took 40 min 28 s and 4714 CPU s, 12 % more. Processes outside CI's own tree used 2.3 CPU s in all during it. The ngspice work grew the most (arcs 1820 against 1512 CPU s, the characterisation 1336 against 1129), while the unit tests, which are mostly Python, took 100 against 102 CPU s. The machine is a virtual one, so we take about 12 % as the spread of a whole run here and compare cuts on the same work.
+
+| figure | 9c176ca | dc662cb |
+|---|---|---|
+| whole CI | 36 min 22 s, 4214 CPU s | 40 min 28 s, 4714 CPU s |
+| side by side: characterisation, unit tests, block, datasheets | 11 min 45 s | 13 min 27 s |
+| `signoff run` | 23 min 43 s, 2781 CPU s | 26 min 6 s, 3065 CPU s |
+| faults | 239 s, 388 CPU s | 252 s, 416 CPU s |
+
+A few processes ended within a second of one another, and those can be matched to the wrong log, so the smaller figures of the tables above (under about 30 CPU s) may have traded places between benches. The totals of a stage come from the process trees and are not affected.
+
