@@ -8,7 +8,7 @@ import sys
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
-from . import lef, liberty
+from . import lef, libreader
 
 KIT_PLATFORM = "ihp-sg13g2"
 OURS = ("config.mk", "pdn.tcl", "tapcell.tcl")  # written over the kit's copy
@@ -109,7 +109,7 @@ def abstract_liberty(macros, characterised) -> str:
 def characterised_cells(paths):
     names = set()
     for path in paths:
-        names |= {cell.name for cell in liberty.read(path).children("cell")}
+        names |= {cell.name for cell in libreader.read(path).children("cell")}
     return names
 
 
@@ -324,7 +324,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         args.run(args)
-    except (BlockError, lef.LefError, liberty.LibertyError) as error:
+    except (BlockError, lef.LefError, libreader.LibertyError) as error:
         print(f"hevel.block: {error}", file=sys.stderr)
         return 1
     return 0

@@ -2,7 +2,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import cells, lef, template
+from . import cells, lef, row
 
 
 def main(argv=None):
@@ -23,7 +23,7 @@ def main(argv=None):
         drawing = cells.BUILDERS[name]()
         drawing.write(gds_folder / f"{name}.gds")
         (lef_folder / f"{name}.lef").write_text(lef.cell_lef(drawing))
-        print(f"{name}: {drawing.width:.2f} x {template.HEIGHT:.2f} um")
+        print(f"{name}: {drawing.width:.2f} x {row.HEIGHT:.2f} um")
     (lef_folder / "site.lef").write_text(lef.site_lef())
     return 0
 

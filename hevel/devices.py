@@ -1,6 +1,6 @@
 from dataclasses import dataclass
 
-from . import kit, template
+from . import kit, row
 from .layout import Drawing
 
 # PMOS BAND
@@ -97,7 +97,7 @@ def mim_unit():
 
 def plate_margin():
     width, length = mim_unit()
-    margin = (template.HEIGHT - length - 2 * kit.rule("Mim_c")) / 2
+    margin = (row.HEIGHT - length - 2 * kit.rule("Mim_c")) / 2
     if 2 * margin < kit.rule("Mn_b") - 1e-9:
         raise ValueError("the MIM unit leaves too little Metal5 space to a mirrored row")
     return round(margin, 4)
@@ -121,7 +121,7 @@ def array_width(units: int):
     """Cell width that holds a MIM array of this many units and the floating-gate island."""
     island_left = plate_margin() + units * unit_pitch() - 2 * plate_margin() + kit.rule("Mn_b")
     via_right = island_left + island_width() / 2 + kit.rule("TV1_a") / 2
-    return template.snap(via_right + kit.rule("TV1_d") + top_keepout())
+    return row.snap(via_right + kit.rule("TV1_d") + top_keepout())
 
 
 @dataclass
@@ -139,7 +139,7 @@ def mim_array(drawing: Drawing, nets: list, island_y: float):
     """
     width, length = mim_unit()
     margin, pitch, enclosure = plate_margin(), unit_pitch(), kit.rule("Mim_c")
-    height = template.HEIGHT
+    height = row.HEIGHT
     plates = {}
     runs = []
     for index, net in enumerate(nets):
@@ -161,8 +161,8 @@ def mim_array(drawing: Drawing, nets: list, island_y: float):
     for index in range(len(nets)):
         x1 = margin + index * pitch + enclosure
         drawing.box("MIM", x1, margin + enclosure, x1 + width, height - margin - enclosure)
-        for row in range(count):
-            y = start + row * (via + via_space)
+        for via_row in range(count):
+            y = start + via_row * (via + via_space)
             drawing.box("Vmim", x1 + (width - via) / 2, y, x1 + (width + via) / 2, y + via)
 
     island_left = margin + len(nets) * pitch - 2 * margin + kit.rule("Mn_b")

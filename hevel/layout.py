@@ -2,7 +2,7 @@ import functools
 
 import klayout.db as db
 
-from . import kit, template
+from . import kit, row
 
 DBU = 0.001
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
@@ -14,11 +14,11 @@ def um(value: float) -> int:
 
 
 class Drawing:
-    """One flat cell on the template, drawn in um."""
+    """One flat cell on the row template, drawn in um."""
 
     def __init__(self, name: str, width: float):
-        if abs(template.snap(width) - width) > 1e-9:
-            raise ValueError(f"{name}: width {width} um is off the {template.GRID} um grid")
+        if abs(row.snap(width) - width) > 1e-9:
+            raise ValueError(f"{name}: width {width} um is off the {row.GRID} um grid")
         self.layout = db.Layout()
         self.layout.dbu = DBU
         self.cell = self.layout.create_cell(name)
@@ -27,7 +27,7 @@ class Drawing:
         self.pins = []          # (net, layer, box in um)
         self.directions = {}    # LEF direction of a signal pin, INPUT where not named
         self.lef_class = "CORE"
-        self.box("prBoundary", 0, 0, width, template.HEIGHT)
+        self.box("prBoundary", 0, 0, width, row.HEIGHT)
 
     def index(self, name: str) -> int:
         number, datatype = kit.layer(name)
@@ -127,8 +127,8 @@ class Drawing:
 
 def in_tie_row(box: "db.Box") -> bool:
     """True for a shape wholly inside a rail, beyond the transistors' reach."""
-    rail = um(template.RAIL_WIDTH) // 2
-    return box.top < rail or box.bottom > um(template.HEIGHT) - rail
+    rail = um(row.RAIL_WIDTH) // 2
+    return box.top < rail or box.bottom > um(row.HEIGHT) - rail
 
 
 def metal_width(layer: str) -> float:
@@ -161,7 +161,7 @@ def flexcells():
 
     from . import gates
 
-    canvas = template.canvas()
+    canvas = row.canvas()
     library = pdklibrary.RoutingGaugeLibrary(
         name="hevel_flexcell", tech=kitmaster.tech, routinggauge=canvas.routinggauge)
     factory = flexcell.StdCellFactory(
@@ -206,11 +206,11 @@ def flexcell_pins(name: str) -> dict:
 
 def tie_background(drawing: Drawing, x: float, width: float):
     """Rail ties, NWell and implants across a stretch of the row."""
-    steps = round(width / template.GRID)
-    if abs(steps * template.GRID - width) > 1e-9 or steps < 1:
+    steps = round(width / row.GRID)
+    if abs(steps * row.GRID - width) > 1e-9 or steps < 1:
         raise ValueError(f"tie stretch of {width} um is off the grid")
     while steps > 0:
         part = min(steps, 60)
         drawing.place(flexcell(f"tie_w{part}" if part > 1 else "tie"), x, ties=True)
-        x += part * template.GRID
+        x += part * row.GRID
         steps -= part

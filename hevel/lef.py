@@ -4,7 +4,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from . import kit, template
+from . import kit, row
 from .layout import DBU, Drawing, um
 
 SITE = "hevel_site"
@@ -47,7 +47,7 @@ def cell_lef(drawing: Drawing) -> str:
              f"  CLASS {drawing.lef_class} ;",
              "  ORIGIN 0 0 ;",
              f"  FOREIGN {drawing.name} 0 0 ;",
-             f"  SIZE {number(drawing.width)} BY {number(template.HEIGHT)} ;",
+             f"  SIZE {number(drawing.width)} BY {number(row.HEIGHT)} ;",
              "  SYMMETRY X Y ;",
              f"  SITE {SITE} ;"]
 
@@ -87,7 +87,7 @@ def site_lef() -> str:
                       f"SITE {SITE}",
                       "  CLASS CORE ;",
                       "  SYMMETRY Y ;",
-                      f"  SIZE {number(template.GRID)} BY {number(template.HEIGHT)} ;",
+                      f"  SIZE {number(row.GRID)} BY {number(row.HEIGHT)} ;",
                       f"END {SITE}", "", "END LIBRARY", ""])
 
 

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from hevel import block, lef, liberty
+from hevel import block, lef, libreader
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests/cases/block"
@@ -67,7 +67,7 @@ def test_committed_views_read_with_every_pin():
 def test_abstract_holds_cells_without_liberty_only():
     macros = lef.macros(CASES / "two_cells.lef")
     text = block.abstract_liberty(macros, set())
-    cell = liberty.parse(text).child("cell", "demo_inv")
+    cell = libreader.parse(text).child("cell", "demo_inv")
     assert {pin.name: pin.attributes["direction"] for pin in cell.children("pin")} == {"A": "input", "Y": "output"}
     assert [pin.name for pin in cell.children("pg_pin")] == ["VDD", "VSS"]
     assert not cell.children("timing")
@@ -75,7 +75,7 @@ def test_abstract_holds_cells_without_liberty_only():
 
     characterised = block.characterised_cells([CASES / "demo.lib"])
     assert characterised == {"demo_inv"}
-    assert not liberty.parse(block.abstract_liberty(macros, characterised)).children("cell")
+    assert not libreader.parse(block.abstract_liberty(macros, characterised)).children("cell")
 
 
 def test_logic_cell_without_signal_pins_fails():

@@ -6,15 +6,15 @@ from pathlib import Path
 import pytest
 
 from hevel.characterise import __main__ as command
-from hevel import liberty as reader
-from hevel.characterise import cells, liberty, runs, search, spice, template, verilog
+from hevel import libreader as reader
+from hevel.characterise import cells, conditions, libwriter, runs, search, spice, verilog
 from hevel.characterise.waves import MeasureError, Trace, Wave, clean, ramp, transition
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests/cases/characterise"
 SCHEMATIC = ROOT / "cells/hevel_cfg3.spice"
 STANDIN = CASES / "standin_cfg3.spice"
-TT = template.CORNERS["tt"]
+TT = conditions.CORNERS["tt"]
 CFG3 = cells.cell("hevel_cfg3")
 
 
@@ -91,21 +91,21 @@ def test_worst_of_nothing_is_an_error():
 
 # RUN BUDGET
 def test_planned_runs_are_counted_from_the_template():
-    steps = 2 + template.SEARCH_STEPS
-    expected = (len(template.TRANSITIONS) * len(template.LOADS)
-                + 2 * len(template.CONSTRAINT_TRANSITIONS) ** 2 * steps
-                + len(template.PULSE_TRANSITIONS) * steps + 1)
+    steps = 2 + conditions.SEARCH_STEPS
+    expected = (len(conditions.TRANSITIONS) * len(conditions.LOADS)
+                + 2 * len(conditions.CONSTRAINT_TRANSITIONS) ** 2 * steps
+                + len(conditions.PULSE_TRANSITIONS) * steps + 1)
     assert runs.planned_total() == expected
-    assert runs.planned_total() <= template.RUN_BUDGET
+    assert runs.planned_total() <= conditions.RUN_BUDGET
 
 
 def test_planned_runs_at_the_budget_pass(monkeypatch):
-    monkeypatch.setattr(template, "RUN_BUDGET", runs.planned_total())
+    monkeypatch.setattr(conditions, "RUN_BUDGET", runs.planned_total())
     assert runs.check_budget([CFG3, CFG3]) == 2 * runs.planned_total()
 
 
 def test_planned_runs_one_past_the_budget_fail(monkeypatch):
-    monkeypatch.setattr(template, "RUN_BUDGET", runs.planned_total() - 1)
+    monkeypatch.setattr(conditions, "RUN_BUDGET", runs.planned_total() - 1)
     with pytest.raises(runs.BudgetError, match="exceed the budget"):
         runs.check_budget([CFG3])
 
@@ -200,7 +200,7 @@ def test_a_fall_is_not_taken_for_a_rise():
 def test_push_out_just_inside_and_just_past_the_limit(push_out, passed):
     reference, clock = 0.25, 0.9
     trace = ramp_trace(clock + reference * (1 + push_out) - 0.05, 0.1)
-    verdict, delay = clean(trace, "v(q)", 1.2, clock, 0.5, 3.0, 1, reference * (1 + template.PUSH_OUT))
+    verdict, delay = clean(trace, "v(q)", 1.2, clock, 0.5, 3.0, 1, reference * (1 + conditions.PUSH_OUT))
     assert delay == pytest.approx(reference * (1 + push_out))
     assert verdict is passed
 
@@ -312,9 +312,9 @@ def test_committed_verilog_is_generated_from_the_committed_liberty():
 
 
 def test_committed_liberty_names_its_generator_and_library():
-    for corner in template.CORNERS.values():
+    for corner in conditions.CORNERS.values():
         text = (ROOT / "lib" / f"{corner.library}.lib").read_text()
-        assert liberty.GENERATOR in text.splitlines()[0]
+        assert libwriter.GENERATOR in text.splitlines()[0]
         assert reader.parse(text).name == corner.library
 
 
@@ -325,20 +325,20 @@ def test_garbled_liberty_fails_clearly():
 
 def test_when_names_every_pin():
     state = CFG3.leakage_states[2]
-    assert liberty.when(state, ["CCLK", "D0", "Q0"]) == "!CCLK&D0&!Q0"
+    assert libwriter.when(state, ["CCLK", "D0", "Q0"]) == "!CCLK&D0&!Q0"
 
 
 def test_ramp_spans_the_full_swing():
     assert ramp(0.3) == pytest.approx(0.5)
-    assert math.isclose(ramp(template.TRANSITIONS[0]) * 0.6, template.TRANSITIONS[0])
+    assert math.isclose(ramp(conditions.TRANSITIONS[0]) * 0.6, conditions.TRANSITIONS[0])
 
 
 @pytest.mark.parametrize("kind, bracket", [("setup", (-0.3, -0.2)), ("pulse", (0.0, 0.001))])
 def test_a_bracket_whose_passing_end_fails_stops_with_the_bracket_error(tmp_path, monkeypatch, kind, bracket):
-    monkeypatch.setattr(template, "SETUP_BRACKET", bracket if kind == "setup" else template.SETUP_BRACKET)
-    monkeypatch.setattr(template, "PULSE_BRACKET", bracket if kind == "pulse" else template.PULSE_BRACKET)
-    monkeypatch.setattr(template, "CONSTRAINT_TRANSITIONS", (0.0186,))
-    monkeypatch.setattr(template, "PULSE_TRANSITIONS", (0.0186,))
+    monkeypatch.setattr(conditions, "SETUP_BRACKET", bracket if kind == "setup" else conditions.SETUP_BRACKET)
+    monkeypatch.setattr(conditions, "PULSE_BRACKET", bracket if kind == "pulse" else conditions.PULSE_BRACKET)
+    monkeypatch.setattr(conditions, "CONSTRAINT_TRANSITIONS", (0.0186,))
+    monkeypatch.setattr(conditions, "PULSE_TRANSITIONS", (0.0186,))
     job = runs.Job(kind, "hevel_cfg3", "tt", str(STANDIN), str(tmp_path / "run"))
     with pytest.raises(search.BracketError, match="both ends of the bracket fail"):
         runs.execute(job)

@@ -5,16 +5,16 @@ from pathlib import Path
 
 import pytest
 
-from hevel import liberty as reader
+from hevel import libreader as reader
 from hevel.characterise import __main__ as command
-from hevel.characterise import cells, function, liberty, runs, spice, template, verilog
+from hevel.characterise import cells, conditions, function, libwriter, runs, spice, verilog
 from hevel.characterise.waves import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests/cases/characterise"
 SCHEMATIC = ROOT / "cells/hevel_rbuf_1.spice"
 STANDIN = CASES / "standin_rbuf.spice"
-TT = template.CORNERS["tt"]
+TT = conditions.CORNERS["tt"]
 RBUF = cells.cell("hevel_rbuf_1")
 CFG3 = cells.cell("hevel_cfg3")
 AND2 = cells.Cell(name="and2", ports=("A", "B", "Y", "VDD", "VSS"), inputs=("A", "B"), outputs=("Y",),
@@ -95,19 +95,19 @@ def test_clocked_cell_with_a_function_fails():
 # RUN BUDGET
 def test_a_combinational_cell_plans_its_table_and_leakage_only():
     assert runs.job_kinds(RBUF) == ("table", "leakage")
-    planned = len(template.TRANSITIONS) * len(template.LOADS) + 1
+    planned = len(conditions.TRANSITIONS) * len(conditions.LOADS) + 1
     assert runs.planned_total(runs.job_kinds(RBUF)) == planned
     assert runs.check_budget([CFG3, RBUF]) == runs.planned_total() + planned
 
 
 @pytest.mark.parametrize("margin, fails", [(0, False), (1, True)])
 def test_combinational_runs_at_and_one_past_the_budget(monkeypatch, margin, fails):
-    monkeypatch.setattr(template, "RUN_BUDGET", runs.planned_total(runs.job_kinds(RBUF)) - margin)
+    monkeypatch.setattr(conditions, "RUN_BUDGET", runs.planned_total(runs.job_kinds(RBUF)) - margin)
     if fails:
         with pytest.raises(runs.BudgetError, match="hevel_rbuf_1: .* exceed the budget"):
             runs.check_budget([RBUF])
     else:
-        assert runs.check_budget([RBUF]) == template.RUN_BUDGET
+        assert runs.check_budget([RBUF]) == conditions.RUN_BUDGET
 
 
 # WORST OF SEVERAL
@@ -118,20 +118,20 @@ def arcs(delays):
 
 @pytest.mark.parametrize("delays", [[(0, 0.1), (1, 0.3)], [(1, 0.3), (0, 0.1)], [(0, 0.3), (1, 0.1)]])
 def test_the_slowest_side_state_is_taken_in_either_order(delays):
-    assert liberty.logic_value(arcs(delays), "Y", "A", "rise", "delay") == 0.3
+    assert libwriter.logic_value(arcs(delays), "Y", "A", "rise", "delay") == 0.3
 
 
 def test_an_arc_that_was_not_measured_fails():
     with pytest.raises(MeasureError, match="no fall arc from A to Y"):
-        liberty.logic_value(arcs([(0, 0.1)]), "Y", "A", "fall", "delay")
+        libwriter.logic_value(arcs([(0, 0.1)]), "Y", "A", "fall", "delay")
 
 
 @pytest.mark.parametrize("values", [[2e-15, 3e-15], [3e-15, 2e-15]])
 def test_the_largest_capacitance_is_taken_in_either_order(values):
     point = {"capacitance": {("A", "rise"): values}}
-    assert liberty.logic_capacitance(point, "A", "rise") == 3e-15
+    assert libwriter.logic_capacitance(point, "A", "rise") == 3e-15
     with pytest.raises(MeasureError, match="no fall of A"):
-        liberty.logic_capacitance(point, "A", "fall")
+        libwriter.logic_capacitance(point, "A", "fall")
 
 
 # STAND-IN RUNS
@@ -146,7 +146,7 @@ def test_an_ideal_copy_has_no_delay_and_the_input_slew(standin_point):
     for sense in ("rise", "fall"):
         arc = standin_point["arcs"][("X", "A", sense, 0)]
         assert abs(arc["delay"]) < 0.002
-        assert arc["slew"] == pytest.approx(template.TRANSITIONS[1], rel=0.02)
+        assert arc["slew"] == pytest.approx(conditions.TRANSITIONS[1], rel=0.02)
 
 
 def test_buffer_input_capacitance_is_the_ideal_capacitor(standin_point):
@@ -180,14 +180,14 @@ def fake_results(cell, delay):
              for output in cell.outputs for pin in cell.inputs for sense in ("rise", "fall")}
     capacitance = {(pin, sense): [2e-15] for pin in cell.inputs for sense in ("rise", "fall")}
     points = {(i, j): {"arcs": arcs_, "capacitance": capacitance}
-              for i in range(len(template.TRANSITIONS)) for j in range(len(template.LOADS))}
+              for i in range(len(conditions.TRANSITIONS)) for j in range(len(conditions.LOADS))}
     return {"table": points, "leakage": [(state, 1e-9) for state in cell.leakage_states]}
 
 
 @pytest.mark.parametrize("text, timing_sense", [("A", "positive_unate"), ("!A", "negative_unate")])
 def test_liberty_arc_sense_follows_the_function(text, timing_sense):
     cell = dataclasses.replace(RBUF, functions={"X": text})
-    library = reader.parse(liberty.library(TT, [(cell, fake_results(cell, 0.05))], {cell.name: 15.29}))
+    library = reader.parse(libwriter.library(TT, [(cell, fake_results(cell, 0.05))], {cell.name: 15.29}))
     pin = library.child("cell", cell.name).child("pin", "X")
     assert pin.attributes["function"] == text
     timing = pin.children("timing")[0]
@@ -205,7 +205,7 @@ def test_committed_buffer_verilog_is_generated_from_the_committed_liberty():
                                                   ('function : "A &";', "ends early"),
                                                   ("", "has no function")])
 def test_verilog_from_a_liberty_with_another_function_fails(replacement, message):
-    text = liberty.library(TT, [(RBUF, fake_results(RBUF, 0.05))], {})
+    text = libwriter.library(TT, [(RBUF, fake_results(RBUF, 0.05))], {})
     assert text.count('function : "A";') == 1
     library = reader.parse(text.replace('function : "A";', replacement))
     with pytest.raises(reader.LibertyError, match=message):
@@ -244,9 +244,9 @@ def test_buffer_delay_matches_a_second_simulation(tmp_path):
     folder.mkdir()
     (folder / ".spiceinit").write_text(spice.spiceinit())
     models = spice.kit.kit_root() / "libs.tech/ngspice/models"
-    ramp = template.TRANSITIONS[POINT[0]] / 0.6
+    ramp = conditions.TRANSITIONS[POINT[0]] / 0.6
     (folder / "second.sp").write_text(SECOND.format(models=models, netlist=SCHEMATIC, ramp=f"{ramp:.6g}",
-                                                    load=template.LOADS[POINT[1]]))
+                                                    load=conditions.LOADS[POINT[1]]))
     result = subprocess.run([shutil.which("ngspice"), "-b", "second.sp"], cwd=folder, capture_output=True, text=True)
     figures = [line for line in result.stdout.splitlines() if line.startswith("delays_ps")]
     assert figures, result.stdout[-500:]

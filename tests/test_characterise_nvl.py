@@ -8,15 +8,15 @@ from pathlib import Path
 import pytest
 
 from hevel import fpd
-from hevel import liberty as reader
+from hevel import libreader as reader
 from hevel.characterise import __main__ as command
-from hevel.characterise import cells, function, liberty, nvl, runs, spice, template, verilog
+from hevel.characterise import cells, conditions, function, libwriter, nvlfunction, runs, spice, verilog
 from hevel.characterise.waves import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests/cases/characterise"
 STANDIN = CASES / "standin_nvl.spice"
-TT = template.CORNERS["tt"]
+TT = conditions.CORNERS["tt"]
 NVL = cells.cell("hevel_nvl")
 ORDER = ("C1", "C2", "C3", "A", "B")
 
@@ -59,21 +59,21 @@ def garbled(change):
     (lambda table: table.update(XOR=(1, 0, 0)), "is not a configuration code and a truth table"),
 ])
 def test_a_garbled_function_table_fails(change, message):
-    with pytest.raises(nvl.TableError, match=message):
-        nvl.liberty_function(garbled(change))
+    with pytest.raises(nvlfunction.TableError, match=message):
+        nvlfunction.liberty_function(garbled(change))
 
 
 def test_a_function_that_differs_in_one_combination_fails():
     text = NVL.functions["Y"].replace("(C1&C2&C3&A&B)", "(C1&C2&C3&A)")
-    with pytest.raises(nvl.TableError, match="differs from hevel.fpd's function table at 1 of 32 .*11110"):
-        nvl.check_function(text)
-    nvl.check_function(NVL.functions["Y"])
+    with pytest.raises(nvlfunction.TableError, match="differs from hevel.fpd's function table at 1 of 32 .*11110"):
+        nvlfunction.check_function(text)
+    nvlfunction.check_function(NVL.functions["Y"])
 
 
 @pytest.mark.parametrize("outputs, form", [((0, 1, 1, 1), "A|B"), ((1, 0, 0, 1), "!(A^B)"),
                                            ((0, 0, 0, 0), "0"), ((0, 1, 0, 0), "!A&B")])
 def test_each_pair_of_a_and_b_gets_its_own_form(outputs, form):
-    assert nvl.pair_form(outputs) == form
+    assert nvlfunction.pair_form(outputs) == form
 
 
 # CELL TABLE
@@ -143,7 +143,7 @@ def test_the_fixture_drops_sw1_before_sw2_after_the_least_phase1():
 
 
 def test_inputs_hold_the_calibration_pattern_until_the_first_event():
-    timeline, steps = runs.logic_schedule(NVL, [template.TRANSITIONS[0]], template.LOADS[0])
+    timeline, steps = runs.logic_schedule(NVL, [conditions.TRANSITIONS[0]], conditions.LOADS[0])
     for pin, wave in timeline.waves.items():
         assert wave.points[0] == (0.0, fpd.CALIBRATION_PATTERN[pin])
         assert len(wave.points) == 1 or wave.points[1][0] >= NVL.start
@@ -153,19 +153,19 @@ def test_inputs_hold_the_calibration_pattern_until_the_first_event():
 # RUN BUDGET
 def test_the_nvl_plans_surveys_sweeps_and_leakage_within_the_budget():
     assert runs.job_kinds(NVL) == ("survey", "sweep", "leakage")
-    planned = len(template.SURVEY_POINTS) + len(template.LOADS) + 1
+    planned = len(conditions.SURVEY_POINTS) + len(conditions.LOADS) + 1
     assert runs.planned_total(runs.job_kinds(NVL)) == planned
-    assert runs.check_budget([NVL]) == planned <= template.RUN_BUDGET
+    assert runs.check_budget([NVL]) == planned <= conditions.RUN_BUDGET
 
 
 @pytest.mark.parametrize("margin, fails", [(0, False), (1, True)])
 def test_nvl_runs_at_and_one_past_the_budget(monkeypatch, margin, fails):
-    monkeypatch.setattr(template, "RUN_BUDGET", runs.planned_total(runs.job_kinds(NVL)) - margin)
+    monkeypatch.setattr(conditions, "RUN_BUDGET", runs.planned_total(runs.job_kinds(NVL)) - margin)
     if fails:
         with pytest.raises(runs.BudgetError, match="hevel_nvl: .* exceed the budget"):
             runs.check_budget([NVL])
     else:
-        assert runs.check_budget([NVL]) == template.RUN_BUDGET
+        assert runs.check_budget([NVL]) == conditions.RUN_BUDGET
 
 
 def test_sweeps_wait_for_both_surveys():
@@ -178,7 +178,7 @@ def test_sweeps_wait_for_both_surveys():
     second = jobs[1]
     results[("tt", "hevel_nvl", "survey", second.part)] = survey_point(second.part, {})
     sweeps = command.follow_up(second, results, "{cell}.spice", "runs")
-    assert [job.part for job in sweeps] == list(range(len(template.LOADS)))
+    assert [job.part for job in sweeps] == list(range(len(conditions.LOADS)))
     assert all(job.kind == "sweep" and job.states for job in sweeps)
 
 
@@ -219,10 +219,10 @@ def test_a_survey_without_an_arc_fails():
 # SWEEPS AGAINST THEIR SURVEYS
 def swept_table(delay):
     points = {}
-    for i, j in itertools.product(range(len(template.TRANSITIONS)), range(len(template.LOADS))):
+    for i, j in itertools.product(range(len(conditions.TRANSITIONS)), range(len(conditions.LOADS))):
         points[(i, j)] = {"arcs": {("Y", "A", "rise", 0): {"delay": delay, "slew": 0.05, "energy": 1e-14}},
                           "capacitance": {}}
-    return {j: {key: value for key, value in points.items() if key[1] == j} for j in range(len(template.LOADS))}
+    return {j: {key: value for key, value in points.items() if key[1] == j} for j in range(len(conditions.LOADS))}
 
 
 @pytest.mark.parametrize("swept, surveyed, fails", [
@@ -254,7 +254,7 @@ def test_the_stand_in_follows_every_input_at_once(standin_survey):
     assert len(standin_survey["arcs"]) == 2 * sum(len(states) for states in NVL.side_states.values())
     for (output, pin, sense, side), arc in standin_survey["arcs"].items():
         assert abs(arc["delay"]) < 0.002, (pin, sense, side)
-        assert arc["slew"] == pytest.approx(template.TRANSITIONS[1], rel=0.02)
+        assert arc["slew"] == pytest.approx(conditions.TRANSITIONS[1], rel=0.02)
 
 
 def test_stand_in_capacitances_come_from_the_pin_sources(standin_survey):
@@ -301,7 +301,7 @@ def fake_results(cell, delay):
     capacitance = {(pin, sense): [2e-15] for pin in cell.inputs for sense in ("rise", "fall")}
     capacitance.update({(pin, "fall"): [1e-15] for pin in cell.bias})
     points = {(i, j): {"arcs": arcs_, "capacitance": capacitance}
-              for i in range(len(template.TRANSITIONS)) for j in range(len(template.LOADS))}
+              for i in range(len(conditions.TRANSITIONS)) for j in range(len(conditions.LOADS))}
     return {"table": points, "leakage": [(state, 1e-9) for state in cell.leakage_states]}
 
 
@@ -314,7 +314,7 @@ def test_committed_nvl_verilog_is_generated_from_the_committed_liberty():
 
 
 def test_a_liberty_with_another_nvl_function_fails():
-    text = liberty.library(TT, [(NVL, fake_results(NVL, 1.0))], {})
+    text = libwriter.library(TT, [(NVL, fake_results(NVL, 1.0))], {})
     library = reader.parse(text.replace("(C1&C2&C3&A&B)", "(C1&C2&C3&A)"))
     with pytest.raises(reader.LibertyError, match="in the cell table"):
         verilog.model(NVL, library)
@@ -354,7 +354,7 @@ endmodule
 @pytest.fixture(scope="module")
 def model_levels(tmp_path_factory):
     folder = tmp_path_factory.mktemp("iverilog")
-    library = liberty.library(TT, [(NVL, fake_results(NVL, 1.0))], {})
+    library = libwriter.library(TT, [(NVL, fake_results(NVL, 1.0))], {})
     (folder / "hevel_nvl.v").write_text(verilog.model(NVL, reader.parse(library)))
     (folder / "bench.v").write_text(BENCH)
     iverilog = shutil.which("iverilog")
@@ -372,7 +372,7 @@ def model_levels(tmp_path_factory):
 
 def expected_y(bits):
     c1, c2, c3, a, b = (int(bit) for bit in bits)
-    return str(nvl.truth()[(c1, c2, c3, a, b)])
+    return str(nvlfunction.truth()[(c1, c2, c3, a, b)])
 
 
 @pytest.mark.parametrize("kind", ["open", "low"])
@@ -448,8 +448,8 @@ def test_nor_delay_and_leakage_match_a_second_simulation(tmp_path):
     folder.mkdir()
     (folder / ".spiceinit").write_text(spice.spiceinit())
     models = spice.kit.kit_root() / "libs.tech/ngspice/models"
-    ramp = template.TRANSITIONS[POINT[0]] / 0.6
-    load = template.LOADS[POINT[1]]
+    ramp = conditions.TRANSITIONS[POINT[0]] / 0.6
+    load = conditions.LOADS[POINT[1]]
     (folder / "second.sp").write_text(SECOND.format(
         models=models, netlist=netlist, load=load, rise=120, rise_end=120 + ramp, fall=130, fall_end=130 + ramp,
         c2=140, c2_end=140.2, quiet=149, stop=150, before=118, between=128, after=139))

@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from hevel import datasheet, liberty
+from hevel import datasheet, libreader
 
 ROOT = Path(__file__).resolve().parent.parent
 TINY = ROOT / "tests/cases/tiny.lib"
@@ -10,7 +10,7 @@ TINY = ROOT / "tests/cases/tiny.lib"
 
 @pytest.fixture(scope="module")
 def library():
-    return liberty.read(TINY)
+    return libreader.read(TINY)
 
 
 @pytest.fixture(scope="module")
@@ -19,7 +19,7 @@ def cell(library):
 
 
 def figures(cell):
-    return {label: value for label, value, _ in datasheet.cell_figures(cell, liberty.read(TINY))}
+    return {label: value for label, value, _ in datasheet.cell_figures(cell, libreader.read(TINY))}
 
 
 # READER
@@ -39,15 +39,15 @@ def test_reader_finds_groups_and_attributes(cell):
     ('library (x) { cell (a) { pin (A) { timing () { cell_rise (t) { values ("1, x"); } } } } }', "bad number"),
 ])
 def test_garbled_liberty_fails(text, message):
-    with pytest.raises(liberty.LibertyError, match=message):
-        group = liberty.parse(text)
+    with pytest.raises(libreader.LibertyError, match=message):
+        group = libreader.parse(text)
         group.child("cell", "a").child("pin", "A").children("timing")[0].children("cell_rise")[0].values()
 
 
 def test_missing_liberty_and_attribute_fail(tmp_path, cell):
-    with pytest.raises(liberty.LibertyError, match="no Liberty file"):
-        liberty.read(tmp_path / "nokit.lib")
-    with pytest.raises(liberty.LibertyError, match="no attribute"):
+    with pytest.raises(libreader.LibertyError, match="no Liberty file"):
+        libreader.read(tmp_path / "nokit.lib")
+    with pytest.raises(libreader.LibertyError, match="no attribute"):
         cell.number("cell_footprint")
 
 
@@ -66,10 +66,10 @@ def test_table_without_indexes_takes_its_template(cell, library):
 
 def test_table_whose_template_is_missing_fails(cell):
     table = cell.child("pin", "Q0").children("timing")[0].children("cell_fall")[0]
-    with pytest.raises(liberty.LibertyError, match="no indexes and no library"):
+    with pytest.raises(libreader.LibertyError, match="no indexes and no library"):
         table.table()
-    with pytest.raises(liberty.LibertyError, match="no template 'delay_template'"):
-        table.table(liberty.parse("library (nokit) { }"))
+    with pytest.raises(libreader.LibertyError, match="no template 'delay_template'"):
+        table.table(libreader.parse("library (nokit) { }"))
 
 
 def test_point_outside_a_table_is_clamped(cell, monkeypatch):

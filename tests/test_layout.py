@@ -1,8 +1,8 @@
 import klayout.db as db
 import pytest
 
-from hevel import build, cells, devices, kit, layout, lef, template
-from hevel.cells import ends, nvl, registers
+from hevel import build, cells, devices, kit, layout, lef, row
+from hevel.cells import ends, neuron, registers
 
 
 @pytest.fixture(scope="module")
@@ -17,8 +17,8 @@ def shapes(drawing, name):
 
 # TEMPLATE
 def test_snap_keeps_a_grid_width_and_rounds_past_it_up():
-    assert template.snap(0.96) == pytest.approx(0.96)
-    assert template.snap(0.961) == pytest.approx(1.44)
+    assert row.snap(0.96) == pytest.approx(0.96)
+    assert row.snap(0.961) == pytest.approx(1.44)
 
 
 def test_width_off_the_grid_fails():
@@ -28,9 +28,9 @@ def test_width_off_the_grid_fails():
 
 def test_every_cell_is_on_the_grid_and_one_row_high(drawings):
     for drawing in drawings.values():
-        assert template.snap(drawing.width) == pytest.approx(drawing.width)
+        assert row.snap(drawing.width) == pytest.approx(drawing.width)
         box = shapes(drawing, "prBoundary")[0]
-        assert box.height() * layout.DBU == pytest.approx(template.HEIGHT)
+        assert box.height() * layout.DBU == pytest.approx(row.HEIGHT)
 
 
 # ABUTMENT
@@ -60,12 +60,12 @@ def test_units_and_top_metal_keepout(drawings, name, units):
     for box in shapes(drawing, "TopMetal1"):
         assert box.left >= keepout and box.bottom >= keepout
         assert box.right <= layout.um(drawing.width) - keepout
-        assert box.top <= layout.um(template.HEIGHT) - keepout
+        assert box.top <= layout.um(row.HEIGHT) - keepout
 
 
 def test_unit_that_crowds_a_mirrored_row_fails(monkeypatch):
     # 2 x 0.105 um meets Mn.b exactly; 0.01 um taller leaves too little
-    taller = template.HEIGHT - 2 * kit.rule("Mim_c") - kit.rule("Mn_b")
+    taller = row.HEIGHT - 2 * kit.rule("Mim_c") - kit.rule("Mn_b")
     monkeypatch.setattr(devices, "mim_unit", lambda: (1.65, taller))
     assert 2 * devices.plate_margin() == pytest.approx(kit.rule("Mn_b"))
     monkeypatch.setattr(devices, "mim_unit", lambda: (1.65, taller + 0.01))
@@ -80,21 +80,21 @@ ABOVE_METAL1 = ["Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "M
 
 def track_edge():
     """Right edge of the last column track, with half a Metal2 space."""
-    tracks = {**template.BIT_LINES, **template.COLUMN_SIGNALS}
-    return max(tracks.values()) + template.TRACK_WIDTH / 2 + kit.rule("Mn_b") / 2
+    tracks = {**row.BIT_LINES, **row.COLUMN_SIGNALS}
+    return max(tracks.values()) + row.TRACK_WIDTH / 2 + kit.rule("Mn_b") / 2
 
 
 def test_end_cells_have_their_widths_on_the_grid(drawings):
     for name, steps in ends.STEPS.items():
         width = drawings[name].width
-        assert width == pytest.approx(steps * template.GRID)
-        assert template.snap(width) == pytest.approx(width)
+        assert width == pytest.approx(steps * row.GRID)
+        assert row.snap(width) == pytest.approx(width)
     assert [drawings[f"hevel_fill_{steps}"].width for steps in (1, 2, 4)] == pytest.approx([0.48, 0.96, 1.92])
 
 
 def test_tap_least_width_holds_every_column_track():
-    assert ends.TAP_LEAST_STEPS * template.GRID >= track_edge()
-    assert (ends.TAP_LEAST_STEPS - 1) * template.GRID < track_edge()
+    assert ends.TAP_LEAST_STEPS * row.GRID >= track_edge()
+    assert (ends.TAP_LEAST_STEPS - 1) * row.GRID < track_edge()
     assert ends.STEPS["hevel_tap"] >= ends.TAP_LEAST_STEPS
 
 
@@ -143,8 +143,8 @@ def test_tap_keeps_its_layers_inside_both_sides(drawings):
 
 
 def test_ties_under_both_rails(drawings):
-    rail = layout.um(template.RAIL_WIDTH)
-    top = layout.um(template.HEIGHT)
+    rail = layout.um(row.RAIL_WIDTH)
+    top = layout.um(row.HEIGHT)
     for name in ends.STEPS:
         contacts = shapes(drawings[name], "Cont")
         assert any(box.top <= rail for box in contacts), name
@@ -155,8 +155,8 @@ def test_fills_draw_rails_and_ties_only(drawings):
     allowed = {"prBoundary.drawing", "Metal1.drawing", "Metal1.pin", "Activ.drawing", "Cont.drawing",
                "pSD.drawing", "NWell.drawing"}
     names = {value: key for key, value in kit.layers().items()}
-    rail = layout.um(template.RAIL_WIDTH)
-    top = layout.um(template.HEIGHT)
+    rail = layout.um(row.RAIL_WIDTH)
+    top = layout.um(row.HEIGHT)
     for steps in (1, 2, 4):
         drawing = drawings[f"hevel_fill_{steps}"]
         used = set()
@@ -266,8 +266,8 @@ def test_clock_tracks_reach_both_clock_pins_of_the_clocked_inverter():
 
 # NVL CORE
 CORE_PARTS = ["hevel_preinv", "hevel_calsw", "hevel_rbuf_1", "hevel_maininv", "hevel_calsw", "hevel_rbuf_1"]
-CORE_LABELS = {"FG_P": (1, template.ABUT_FG), "FG_M": (4, template.ABUT_FG),
-               "OUT_P": (1, template.ABUT_OUT), "G3": (4, template.ABUT_G)}
+CORE_LABELS = {"FG_P": (1, row.ABUT_FG), "FG_M": (4, row.ABUT_FG),
+               "OUT_P": (1, row.ABUT_OUT), "G3": (4, row.ABUT_G)}
 
 
 def part_origins(drawings):
@@ -353,15 +353,15 @@ def test_core_shields_the_bottom_row_at_both_islands(drawings):
     drawing = drawings["hevel_nvl"]
     half = layout.metal_width("Metal2") / 2
     space = kit.rule("Mn_b")
-    assert nvl.FAR_LOW + half + space <= nvl.NEAR_LOW - half + 1e-9
-    assert nvl.NEAR_LOW + half + space <= template.ABUT_FG - half + 1e-9
+    assert neuron.FAR_LOW + half + space <= neuron.NEAR_LOW - half + 1e-9
+    assert neuron.NEAR_LOW + half + space <= row.ABUT_FG - half + 1e-9
     vias = db.Region(drawing.cell.shapes(drawing.layout.find_layer(*kit.layer("Via1"))))
     origins = part_origins(drawings)
     for part in (0, 3):
-        island = nvl.Placed(drawings[CORE_PARTS[part]], origins[part]).island()
-        shield = piece_at(drawing, "Metal2", layout.um(island), layout.um(nvl.NEAR_LOW))
+        island = neuron.Placed(drawings[CORE_PARTS[part]], origins[part]).island()
+        shield = piece_at(drawing, "Metal2", layout.um(island), layout.um(neuron.NEAR_LOW))
         assert shield is not None
-        assert shield.bbox().top < layout.um(template.RAIL_WIDTH)
+        assert shield.bbox().top < layout.um(row.RAIL_WIDTH)
         assert not (vias & db.Region(shield)).is_empty()
 
 
@@ -425,17 +425,17 @@ def test_router_via2_site_needs_free_metal3_above():
 
 def test_core_refuses_a_turn_that_crowds_a_part_wire():
     blocked = (10.0, 12.0)
-    edge = blocked[0] - kit.rule("Mn_b") - nvl.reach()
-    nvl.clear_of("turn", edge - 0.001, blocked, "Metal4")
-    nvl.clear_of("turn", 9.0, None, "Metal4")
+    edge = blocked[0] - kit.rule("Mn_b") - neuron.reach()
+    neuron.clear_of("turn", edge - 0.001, blocked, "Metal4")
+    neuron.clear_of("turn", 9.0, None, "Metal4")
     with pytest.raises(ValueError, match="crowds the Metal4"):
-        nvl.clear_of("turn", edge + 0.001, blocked, "Metal4")
+        neuron.clear_of("turn", edge + 0.001, blocked, "Metal4")
     with pytest.raises(ValueError, match="crowds the Metal4"):
-        nvl.clear_of("turn", blocked[1] + kit.rule("Mn_b") + nvl.reach() - 0.001, blocked, "Metal4")
+        neuron.clear_of("turn", blocked[1] + kit.rule("Mn_b") + neuron.reach() - 0.001, blocked, "Metal4")
 
 
 def test_core_lookups_fail_on_a_missing_pin_or_island(drawings):
     with pytest.raises(KeyError, match="has no pin FG_P"):
-        nvl.Placed(drawings["hevel_calsw"], 0.0).box("FG_P")
+        neuron.Placed(drawings["hevel_calsw"], 0.0).box("FG_P")
     with pytest.raises(ValueError, match="0 TopVia1 shapes"):
-        nvl.Placed(drawings["hevel_calsw"], 0.0).island()
+        neuron.Placed(drawings["hevel_calsw"], 0.0).island()

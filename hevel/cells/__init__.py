@@ -1,3 +1,3 @@
-from . import buffers, ends, nvl, registers
+from . import buffers, ends, neuron, registers
 
-BUILDERS = {**nvl.BUILDERS, **registers.BUILDERS, **buffers.BUILDERS, **ends.BUILDERS}
+BUILDERS = {**neuron.BUILDERS, **registers.BUILDERS, **buffers.BUILDERS, **ends.BUILDERS}

@@ -1,4 +1,4 @@
-from .. import devices, kit, layout, template
+from .. import devices, kit, layout, row
 from ..layout import Drawing
 
 INV = "inv_x1"
@@ -29,12 +29,12 @@ def gate_width(gate: str) -> float:
 
 def signal_bottom():
     """Lowest active edge whose contact strip clears the VSS rail."""
-    return template.RAIL_WIDTH + kit.rule("M1_b") + kit.rule("M1_c1") - kit.rule("Cnt_c")
+    return row.RAIL_WIDTH + kit.rule("M1_b") + kit.rule("M1_c1") - kit.rule("Cnt_c")
 
 
 def signal_top():
     """Highest contact centre whose strip clears the VDD rail."""
-    return (template.HEIGHT - template.RAIL_WIDTH - kit.rule("M1_b") - kit.rule("M1_c1")
+    return (row.HEIGHT - row.RAIL_WIDTH - kit.rule("M1_b") - kit.rule("M1_c1")
             - kit.rule("Cnt_a") / 2)
 
 
@@ -63,5 +63,5 @@ def edge_wire(drawing: Drawing, x, y, to_x):
 
 
 def rails(drawing: Drawing):
-    drawing.pin("VSS", "Metal1", 0, 0, drawing.width, template.RAIL_WIDTH)
-    drawing.pin("VDD", "Metal1", 0, template.HEIGHT - template.RAIL_WIDTH, drawing.width, template.HEIGHT)
+    drawing.pin("VSS", "Metal1", 0, 0, drawing.width, row.RAIL_WIDTH)
+    drawing.pin("VDD", "Metal1", 0, row.HEIGHT - row.RAIL_WIDTH, drawing.width, row.HEIGHT)

@@ -1,12 +1,12 @@
 import functools
 from dataclasses import dataclass
 
-from .. import kit, layout, template
+from .. import kit, layout, row
 from ..layout import Drawing
 from .common import rails
 
 # WIDTHS IN GRID STEPS
-# The tap's least width holds every column track of template.py with half
+# The tap's least width holds every column track of row.py with half
 # a Metal2 space to spare, so a slice's left end tap lies under all of them.
 TAP_LEAST_STEPS = 9
 STEPS = {"hevel_tap": TAP_LEAST_STEPS, "hevel_fill_1": 1, "hevel_fill_2": 2, "hevel_fill_4": 4}
@@ -14,12 +14,12 @@ STEPS = {"hevel_tap": TAP_LEAST_STEPS, "hevel_fill_1": 1, "hevel_fill_2": 2, "he
 
 def checked_steps(name: str, steps, least: int = 1) -> int:
     if steps is None:
-        raise ValueError(f"{name}: no width given; give it in {template.GRID} um grid steps")
+        raise ValueError(f"{name}: no width given; give it in {row.GRID} um grid steps")
     if isinstance(steps, bool) or not isinstance(steps, int):
-        raise ValueError(f"{name}: width {steps!r} is not a whole number of {template.GRID} um grid steps")
+        raise ValueError(f"{name}: width {steps!r} is not a whole number of {row.GRID} um grid steps")
     if steps < least:
-        raise ValueError(f"{name}: {steps} grid steps ({steps * template.GRID:.2f} um) is below "
-                         f"the least width of {least} steps ({least * template.GRID:.2f} um)")
+        raise ValueError(f"{name}: {steps} grid steps ({steps * row.GRID:.2f} um) is below "
+                         f"the least width of {least} steps ({least * row.GRID:.2f} um)")
     return steps
 
 
@@ -104,14 +104,14 @@ def tap(steps=STEPS["hevel_tap"]):
     and pSD overhangs merge with the tap's from the inner side.
     """
     steps = checked_steps("hevel_tap", steps, TAP_LEAST_STEPS)
-    width = round(steps * template.GRID, 3)
+    width = round(steps * row.GRID, 3)
     drawing = Drawing("hevel_tap", width)
     rows = tie_rows()
     inset = closed_inset()
 
     tie_pair(drawing, inset, width - inset)
     drawing.box("pSD", 0, rows.vss_implant[0], width, rows.vss_implant[1])
-    drawing.box("NWell", 0, template.WELL_EDGE, width, rows.nwell_top)
+    drawing.box("NWell", 0, row.WELL_EDGE, width, rows.nwell_top)
     rails(drawing)
     drawing.lef_class = "CORE WELLTAP"
     return drawing
@@ -131,7 +131,7 @@ def fill(steps):
     if STEPS.get(name) != steps:
         sizes = ", ".join(str(count) for other, count in STEPS.items() if other.startswith("hevel_fill_"))
         raise ValueError(f"no fill cell of {steps} grid steps; the library has {sizes}")
-    width = round(steps * template.GRID, 3)
+    width = round(steps * row.GRID, 3)
     drawing = Drawing(name, width)
     if steps > 1:
         layout.tie_background(drawing, 0.0, width)
@@ -153,7 +153,7 @@ def bridge(drawing: Drawing, width: float):
     drawing.box("pSD", -rows.implant_overhang, rows.pmos_implant[0],
                 width + rows.implant_overhang, rows.pmos_implant[1])
     well = reach + rows.inset + rows.nwell_overhang
-    drawing.box("NWell", -well, template.WELL_EDGE, width + well, rows.nwell_top)
+    drawing.box("NWell", -well, row.WELL_EDGE, width + well, rows.nwell_top)
 
 
 BUILDERS = {

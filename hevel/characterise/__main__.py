@@ -6,7 +6,7 @@ from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, wait
 from pathlib import Path
 
 from .. import lef
-from . import cells, liberty, runs, spice, template
+from . import cells, conditions, libwriter, runs, spice
 from .search import BracketError
 from .waves import MeasureError
 
@@ -70,7 +70,7 @@ def main(argv=None):
     parser.add_argument("--out", default="build/lib", help="folder for the Liberty files")
     parser.add_argument("--netlist", default="build/extracted/{cell}.spice", help="netlist of each cell")
     parser.add_argument("--lef", default="lef/{cell}.lef", help="LEF that gives each cell's area, or none")
-    parser.add_argument("--corner", action="append", choices=sorted(template.CORNERS),
+    parser.add_argument("--corner", action="append", choices=sorted(conditions.CORNERS),
                         help="corner (default: every one)")
     parser.add_argument("--jobs", type=int, default=os.cpu_count(), help="ngspice processes at once")
     parser.add_argument("--runs", default=None, help="folder for the run folders (default: OUT/runs)")
@@ -89,7 +89,7 @@ def main(argv=None):
         print(f"characterise: {error}", file=sys.stderr)
         return 1
 
-    corners = args.corner or list(template.CORNERS)
+    corners = args.corner or list(conditions.CORNERS)
     try:
         total = runs.check_budget(described)
     except runs.BudgetError as error:
@@ -127,10 +127,10 @@ def main(argv=None):
 
     out.mkdir(parents=True, exist_ok=True)
     for corner_name in corners:
-        corner = template.CORNERS[corner_name]
+        corner = conditions.CORNERS[corner_name]
         table = [(cell, tables[(corner_name, cell.name)]) for cell in described]
         path = out / f"{corner.library}.lib"
-        path.write_text(liberty.library(corner, table, areas))
+        path.write_text(libwriter.library(corner, table, areas))
         print(f"characterise: wrote {path}")
     print(f"characterise: {time.time() - started:.0f} s")
     return 0

@@ -1,7 +1,7 @@
 from dataclasses import dataclass, field
 
 from .. import fpd
-from . import nvl, template
+from . import conditions, nvlfunction
 from .function import FunctionError, evaluate, parse, sense, swing
 from .function import states as assignments
 
@@ -37,7 +37,7 @@ class Cell:
     fixture: tuple = ()  # SPICE lines around the cell, nodes named as its ports
     start: float = 0.0  # ns, first input event, after the fixture has settled
     calibration: dict = None  # input levels while the fixture calibrates
-    settle: float = template.SETTLE  # ns after each input edge at the smallest load
+    settle: float = conditions.SETTLE  # ns after each input edge at the smallest load
     source: str = None  # where the function comes from, for generated files
 
     @property
@@ -72,7 +72,7 @@ NVL_START = 110.0  # ns
 # Each neuron inverter switches with only the floating-gate margin as
 # overdrive, so Y follows an input by up to 4.3 ns at ss, extracted.
 NVL_SETTLE = 6.0  # ns
-NVL_FUNCTION = nvl.liberty_function()
+NVL_FUNCTION = nvlfunction.liberty_function()
 
 CFG3_DATA = ("D0", "D1", "D2")
 CFG3_OUTPUTS = ("Q0", "Q1", "Q2")
@@ -106,11 +106,11 @@ CELLS = {
     "hevel_nvl": Cell(
         name="hevel_nvl",
         ports=("A", "B", "C1", "C2", "C3", "SW1", "SW2", "Y", "VDD", "VSS"),
-        inputs=nvl.INPUTS,
+        inputs=nvlfunction.INPUTS,
         outputs=("Y",),
         supplies={"VDD": "vdd", "VSS": "0"},
         functions={"Y": NVL_FUNCTION},
-        side_states={pin: nvl.side_states(NVL_FUNCTION, pin) for pin in nvl.INPUTS},
+        side_states={pin: nvlfunction.side_states(NVL_FUNCTION, pin) for pin in nvlfunction.INPUTS},
         leakage_states=(
             {"A": 0, "B": 0, "C1": 0, "C2": 0, "C3": 0},
             {"A": 1, "B": 0, "C1": 0, "C2": 1, "C3": 1},
@@ -121,7 +121,7 @@ CELLS = {
         start=NVL_START,
         calibration=dict(fpd.CALIBRATION_PATTERN),
         settle=NVL_SETTLE,
-        source=nvl.SOURCE,
+        source=nvlfunction.SOURCE,
     ),
 }
 

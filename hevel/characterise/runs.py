@@ -2,7 +2,7 @@ import dataclasses
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import search, spice, template
+from . import conditions, search, spice
 from .function import sense as timing_sense
 from .waves import MeasureError, Timeline, clean, ramp, transition
 
@@ -30,13 +30,13 @@ class Job:
 # RUN COUNT
 def planned_runs(kind: str) -> int:
     """Transient analyses that one job makes, known before it starts."""
-    search_runs = 2 + template.SEARCH_STEPS
+    search_runs = 2 + conditions.SEARCH_STEPS
     if kind == "table":
-        return len(template.TRANSITIONS) * len(template.LOADS)
+        return len(conditions.TRANSITIONS) * len(conditions.LOADS)
     if kind in ("setup", "hold"):
-        return len(template.CONSTRAINT_TRANSITIONS) ** 2 * search_runs
+        return len(conditions.CONSTRAINT_TRANSITIONS) ** 2 * search_runs
     if kind == "pulse":
-        return len(template.PULSE_TRANSITIONS) * search_runs
+        return len(conditions.PULSE_TRANSITIONS) * search_runs
     if kind == "leakage":
         return 1
     if kind in ("survey", "sweep"):
@@ -47,9 +47,9 @@ def planned_runs(kind: str) -> int:
 def job_parts(kind) -> tuple:
     """The parts that a kind is split into, one job and one transient each."""
     if kind == "survey":
-        return template.SURVEY_POINTS
+        return conditions.SURVEY_POINTS
     if kind == "sweep":
-        return tuple(range(len(template.LOADS)))
+        return tuple(range(len(conditions.LOADS)))
     return (None,)
 
 
@@ -73,9 +73,9 @@ def check_budget(cells) -> int:
     total = 0
     for cell in cells:
         planned = planned_total(job_kinds(cell))
-        if planned > template.RUN_BUDGET:
+        if planned > conditions.RUN_BUDGET:
             raise BudgetError(f"{cell.name}: {planned} transient runs per cell and corner exceed the budget of "
-                              f"{template.RUN_BUDGET}")
+                              f"{conditions.RUN_BUDGET}")
         total += planned
     return total
 
@@ -90,7 +90,7 @@ def worst(values: dict):
 
 # HELPERS
 def settle_clock(load):
-    return template.SETTLE + template.SETTLE_PER_PF * load
+    return conditions.SETTLE + conditions.SETTLE_PER_PF * load
 
 
 def supply_power(trace, cell, vdd):
@@ -132,7 +132,7 @@ def push_out_limit(references, key, reference):
     so that the bracket check reports it."""
     if reference or key not in references:
         return None
-    return references[key] * (1 + template.PUSH_OUT)
+    return references[key] * (1 + conditions.PUSH_OUT)
 
 
 def session(job, cell, corner, title):
@@ -150,7 +150,7 @@ def table_schedule(cell, transition_time, load):
     full = ramp(transition_time)
     data_pins = [register.data for register in cell.registers]
     start = {**cell.side_states[0], **{pin: 0 for pin in data_pins}}
-    timeline = Timeline(cell.inputs, cell.clock, start, full, full, template.SETTLE, settle_clock(load))
+    timeline = Timeline(cell.inputs, cell.clock, start, full, full, conditions.SETTLE, settle_clock(load))
     marks = {"arcs": [], "data_low": [], "data_high": []}
     timeline.edge(1)
     timeline.edge(0)
@@ -177,7 +177,7 @@ def table_schedule(cell, transition_time, load):
 
 
 def table_point(session_, cell, corner, i, j):
-    transition_time, load = template.TRANSITIONS[i], template.LOADS[j]
+    transition_time, load = conditions.TRANSITIONS[i], conditions.LOADS[j]
     timeline, marks = table_schedule(cell, transition_time, load)
     trace = session_.tran(timeline.waves, loads(cell, load), corner.vdd, timeline.time, ramp(transition_time),
                           f"table_{i}_{j}")
@@ -187,7 +187,7 @@ def table_point(session_, cell, corner, i, j):
     # clock alone
     rise, fall = marks["quiet"]
     for pin in cell.outputs:
-        moved = trace.crossings(f"v({pin.lower()})", template.OUTPUT_THRESHOLD * vdd, rise.start, fall.end)
+        moved = trace.crossings(f"v({pin.lower()})", conditions.OUTPUT_THRESHOLD * vdd, rise.start, fall.end)
         if moved:
             raise MeasureError(f"{cell.name}: {pin} moved while only the clock toggled")
     point = {
@@ -225,7 +225,7 @@ def table_point(session_, cell, corner, i, j):
 
 # COMBINATIONAL DELAY, SLEW, ENERGY AND CAPACITANCE
 def settle_logic(cell, load):
-    return cell.settle + template.SETTLE_PER_PF * load
+    return cell.settle + conditions.SETTLE_PER_PF * load
 
 
 def logic_schedule(cell, transitions, load):
@@ -257,10 +257,10 @@ def step_energy(trace, start, middle, end):
 
 def logic_points(session_, cell, corner, indexes, j, label):
     """Grid points (i, j) for the transition indexes given, walked one after another in one transient."""
-    load = template.LOADS[j]
-    transitions = [template.TRANSITIONS[i] for i in indexes]
+    load = conditions.LOADS[j]
+    transitions = [conditions.TRANSITIONS[i] for i in indexes]
     timeline, steps = logic_schedule(cell, transitions, load)
-    trace = session_.tran(timeline.waves, loads(cell, load), corner.vdd, timeline.time + template.TAIL,
+    trace = session_.tran(timeline.waves, loads(cell, load), corner.vdd, timeline.time + conditions.TAIL,
                           ramp(min(transitions)), label)
     supply_power(trace, cell, corner.vdd)
     vdd = corner.vdd
@@ -282,7 +282,7 @@ def logic_points(session_, cell, corner, indexes, j, label):
 
         moving = [output for output in cell.outputs if before[output] != after[output]]
         for output in cell.outputs:
-            if output not in moving and trace.crossings(f"v({output.lower()})", template.OUTPUT_THRESHOLD * vdd,
+            if output not in moving and trace.crossings(f"v({output.lower()})", conditions.OUTPUT_THRESHOLD * vdd,
                                                         step.start, step.end):
                 raise MeasureError(f"{cell.name}: {output} moved while {pin} went to {level} and should stay at "
                                    f"{after[output]}")
@@ -305,8 +305,8 @@ def table_job(job, cell, corner):
     measure = table_point if cell.clocked else logic_point
     points = {}
     with session(job, cell, corner, f"{cell.name} delay and energy") as simulator:
-        for i in range(len(template.TRANSITIONS)):
-            for j in range(len(template.LOADS)):
+        for i in range(len(conditions.TRANSITIONS)):
+            for j in range(len(conditions.LOADS)):
                 points[(i, j)] = measure(simulator, cell, corner, i, j)
     return points
 
@@ -348,7 +348,7 @@ def sweep_job(job, cell, corner):
                            f"not for every input {sorted(cell.inputs)}")
     narrow = dataclasses.replace(cell, side_states={pin: tuple(cell.side_states[pin][side] for side in chosen[pin])
                                                     for pin in cell.inputs})
-    indexes = list(range(len(template.TRANSITIONS)))
+    indexes = list(range(len(conditions.TRANSITIONS)))
     with session(job, cell, corner, f"{cell.name} slowest side states at load {j}") as simulator:
         points = logic_points(simulator, narrow, corner, indexes, j, f"sweep_{j}")
     for point in points.values():
@@ -362,7 +362,7 @@ def calibrated_table(cell, surveys: dict, sweeps: dict) -> dict:
     points = {}
     for found in sweeps.values():
         points.update(found)
-    wanted = {(i, j) for i in range(len(template.TRANSITIONS)) for j in range(len(template.LOADS))}
+    wanted = {(i, j) for i in range(len(conditions.TRANSITIONS)) for j in range(len(conditions.LOADS))}
     if set(points) != wanted:
         raise MeasureError(f"{cell.name}: the sweeps gave {len(points)} of {len(wanted)} grid points")
     for grid_point, survey in sorted(surveys.items()):
@@ -371,7 +371,7 @@ def calibrated_table(cell, surveys: dict, sweeps: dict) -> dict:
             if key not in survey["arcs"]:
                 raise MeasureError(f"{cell.name}: the survey at {grid_point} has no arc {key}")
             delay, first = figures["delay"], survey["arcs"][key]["delay"]
-            bound = max(template.SURVEY_AGREEMENT * abs(first), template.SURVEY_AGREEMENT_NS)
+            bound = max(conditions.SURVEY_AGREEMENT * abs(first), conditions.SURVEY_AGREEMENT_NS)
             if abs(delay - first) > bound:
                 raise MeasureError(f"{cell.name}: arc {key} at {grid_point} took {delay:.4f} ns in the sweep and "
                                    f"{first:.4f} ns in its own survey")
@@ -380,27 +380,27 @@ def calibrated_table(cell, surveys: dict, sweeps: dict) -> dict:
 
 def calibrated_leakage_job(job, cell, corner):
     """Each state held after one calibration; the supply power averaged at the end of each hold."""
-    full = ramp(template.TRANSITIONS[0])
-    settle = settle_logic(cell, template.LOADS[0])
+    full = ramp(conditions.TRANSITIONS[0])
+    settle = settle_logic(cell, conditions.LOADS[0])
     timeline = Timeline(cell.inputs, None, cell.calibration or cell.leakage_states[0], full, full, settle, settle,
                         cell.start)
     ends = []
     for state in cell.leakage_states:
         timeline.data(state)
-        timeline.wait(template.LEAKAGE_HOLD)
+        timeline.wait(conditions.LEAKAGE_HOLD)
         ends.append(timeline.time)
     results = []
     with session(job, cell, corner, f"{cell.name} leakage") as simulator:
-        trace = simulator.tran(timeline.waves, loads(cell, template.LOADS[0]), corner.vdd,
-                               timeline.time + template.TAIL, full, "leakage")
+        trace = simulator.tran(timeline.waves, loads(cell, conditions.LOADS[0]), corner.vdd,
+                               timeline.time + conditions.TAIL, full, "leakage")
         supply_power(trace, cell, corner.vdd)
         for state, end in zip(cell.leakage_states, ends):
             expected = cell.outputs_at(state)
             for pin in cell.outputs:
                 value = trace.at(f"v({pin.lower()})", end)
-                if abs(value - expected[pin] * corner.vdd) > template.GLITCH * corner.vdd:
+                if abs(value - expected[pin] * corner.vdd) > conditions.GLITCH * corner.vdd:
                     raise MeasureError(f"{cell.name}: {pin} did not reach its leakage state {expected[pin]}")
-            window = template.LEAKAGE_WINDOW
+            window = conditions.LEAKAGE_WINDOW
             results.append((state, trace.integral("supply", end - window, end) / window))
     return results
 
@@ -417,11 +417,11 @@ def cell_results(cell, found: dict) -> dict:
 # SETUP AND HOLD
 def constraint_schedule(cell, kind, values, data_transition, clock_transition):
     """Rising then falling data under test, each bit at its own offset, from a known state."""
-    load = template.CONSTRAINT_LOAD
+    load = conditions.CONSTRAINT_LOAD
     data_pins = [register.data for register in cell.registers]
     first = 0 if kind == "setup" else 1
     timeline = Timeline(cell.inputs, cell.clock, {pin: first for pin in data_pins}, ramp(clock_transition),
-                        ramp(data_transition), template.SETTLE, settle_clock(load))
+                        ramp(data_transition), conditions.SETTLE, settle_clock(load))
     timeline.edge(1)
     timeline.edge(0)
     tests = {}
@@ -451,18 +451,18 @@ def constraint_schedule(cell, kind, values, data_transition, clock_transition):
 
 def constraint_job(job, cell, corner):
     kind = job.kind
-    bracket = template.SETUP_BRACKET if kind == "setup" else template.HOLD_BRACKET
+    bracket = conditions.SETUP_BRACKET if kind == "setup" else conditions.HOLD_BRACKET
     results = {}
     with session(job, cell, corner, f"{cell.name} {kind}") as simulator:
-        for i, data_transition in enumerate(template.CONSTRAINT_TRANSITIONS):
-            for j, clock_transition in enumerate(template.CONSTRAINT_TRANSITIONS):
+        for i, data_transition in enumerate(conditions.CONSTRAINT_TRANSITIONS):
+            for j, clock_transition in enumerate(conditions.CONSTRAINT_TRANSITIONS):
                 references = {}
                 count = [0]
 
                 def simulate(values, reference):
                     timeline, tests = constraint_schedule(cell, kind, values, data_transition, clock_transition)
                     count[0] += 1
-                    trace = simulator.tran(timeline.waves, loads(cell, template.CONSTRAINT_LOAD), corner.vdd,
+                    trace = simulator.tran(timeline.waves, loads(cell, conditions.CONSTRAINT_LOAD), corner.vdd,
                                            timeline.time, ramp(min(data_transition, clock_transition)),
                                            f"{kind}_{i}_{j}_{count[0]}")
                     verdicts = {}
@@ -479,7 +479,7 @@ def constraint_job(job, cell, corner):
 
                 searches = {(sense, register.data): search.Bisection(
                     f"{cell.name} {kind} {sense} of {register.data} at {corner.name}, transitions "
-                    f"{data_transition:g} and {clock_transition:g} ns", *bracket, template.SEARCH_STEPS)
+                    f"{data_transition:g} and {clock_transition:g} ns", *bracket, conditions.SEARCH_STEPS)
                     for sense in ("rise", "fall") for register in cell.registers}
                 found = search.run(searches, simulate)
                 for key, value in found.items():
@@ -490,9 +490,9 @@ def constraint_job(job, cell, corner):
 # MINIMUM PULSE WIDTH
 def pulse_schedule(cell, widths, clock_transition):
     data_pins = [register.data for register in cell.registers]
-    load = template.CONSTRAINT_LOAD
+    load = conditions.CONSTRAINT_LOAD
     timeline = Timeline(cell.inputs, cell.clock, {pin: 1 for pin in data_pins}, ramp(clock_transition),
-                        ramp(template.PULSE_TRANSITIONS[0]), template.SETTLE, settle_clock(load))
+                        ramp(conditions.PULSE_TRANSITIONS[0]), conditions.SETTLE, settle_clock(load))
     timeline.edge(1)
     timeline.edge(0)
     timeline.data({pin: 0 for pin in data_pins})
@@ -508,15 +508,15 @@ def pulse_schedule(cell, widths, clock_transition):
 def pulse_job(job, cell, corner):
     results = {}
     with session(job, cell, corner, f"{cell.name} pulse width") as simulator:
-        for i, clock_transition in enumerate(template.PULSE_TRANSITIONS):
+        for i, clock_transition in enumerate(conditions.PULSE_TRANSITIONS):
             references = {}
             count = [0]
 
             def simulate(widths, reference):
                 timeline, tests = pulse_schedule(cell, widths, clock_transition)
                 count[0] += 1
-                trace = simulator.tran(timeline.waves, loads(cell, template.CONSTRAINT_LOAD), corner.vdd,
-                                       timeline.time, ramp(min(clock_transition, template.PULSE_TRANSITIONS[0])),
+                trace = simulator.tran(timeline.waves, loads(cell, conditions.CONSTRAINT_LOAD), corner.vdd,
+                                       timeline.time, ramp(min(clock_transition, conditions.PULSE_TRANSITIONS[0])),
                                        f"pulse_{i}_{count[0]}")
                 verdicts = {}
                 for level, (edge_time, step, expect) in tests.items():
@@ -534,7 +534,7 @@ def pulse_job(job, cell, corner):
 
             searches = {level: search.Bisection(
                 f"{cell.name} {level} pulse of {cell.clock} at {corner.name}, transition {clock_transition:g} ns",
-                *template.PULSE_BRACKET, template.SEARCH_STEPS) for level in ("high", "low")}
+                *conditions.PULSE_BRACKET, conditions.SEARCH_STEPS) for level in ("high", "low")}
             found = search.run(searches, simulate)
             for level, value in found.items():
                 results[(level, i)] = value
@@ -557,7 +557,7 @@ def leakage_deck(cell, corner, netlist, states) -> str:
                 lines.append(f".nodeset v(xdut_{index}.{node[5:]})={value:.6g}")
             elif node in [pin.lower() for pin in cell.outputs]:
                 lines.append(f".nodeset v({node}_{index})={value:.6g}")
-    lines.append(f".option {template.SPICE_OPTIONS}")
+    lines.append(f".option {conditions.SPICE_OPTIONS}")
     lines.append(".end")
     return "\n".join(lines) + "\n"
 
@@ -565,8 +565,8 @@ def leakage_deck(cell, corner, netlist, states) -> str:
 def leakage_schedule(cell):
     """Each leakage state in turn, registers loaded first, then held."""
     data_of = {register.output: register.data for register in cell.registers}
-    full = ramp(template.TRANSITIONS[0])
-    timeline = Timeline(cell.inputs, cell.clock, {}, full, full, template.SETTLE, settle_clock(template.LOADS[0]))
+    full = ramp(conditions.TRANSITIONS[0])
+    timeline = Timeline(cell.inputs, cell.clock, {}, full, full, conditions.SETTLE, settle_clock(conditions.LOADS[0]))
     ends = []
     for state in cell.leakage_states:
         if cell.clocked:
@@ -577,7 +577,7 @@ def leakage_schedule(cell):
             if not state[cell.clock]:
                 timeline.edge(0)
         timeline.data({pin: state[pin] for pin in cell.inputs if pin != cell.clock})
-        timeline.wait(template.LEAKAGE_HOLD)
+        timeline.wait(conditions.LEAKAGE_HOLD)
         ends.append(timeline.time)
     return timeline, full, ends
 
@@ -588,7 +588,7 @@ def leakage_job(job, cell, corner):
         return calibrated_leakage_job(job, cell, corner)
     timeline, full, ends = leakage_schedule(cell)
     with session(job, cell, corner, f"{cell.name} leakage") as simulator:
-        simulator.tran(timeline.waves, loads(cell, template.LOADS[0]), corner.vdd, timeline.time + template.TAIL, full,
+        simulator.tran(timeline.waves, loads(cell, conditions.LOADS[0]), corner.vdd, timeline.time + conditions.TAIL, full,
                        "leakage", raw=True)
         times, nodes = spice.read_raw(Path(job.folder) / "leakage.raw")
         states = []
@@ -598,7 +598,7 @@ def leakage_job(job, cell, corner):
             expected = state if cell.clocked else cell.outputs_at(state)
             for pin in cell.outputs:
                 value = values.get(pin.lower())
-                if value is None or abs(value - expected[pin] * corner.vdd) > template.GLITCH * corner.vdd:
+                if value is None or abs(value - expected[pin] * corner.vdd) > conditions.GLITCH * corner.vdd:
                     raise MeasureError(f"{cell.name}: {pin} did not reach its leakage state {expected[pin]}")
             states.append((state, values))
         (Path(job.folder) / "states.sp").write_text(leakage_deck(cell, corner, job.netlist, states))
@@ -639,5 +639,5 @@ def execute(job: Job):
     from .cells import cell as describe
 
     described = describe(job.cell)
-    corner = template.CORNERS[job.corner]
+    corner = conditions.CORNERS[job.corner]
     return job, RUNNERS[job.kind](job, described, corner)

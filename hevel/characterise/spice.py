@@ -5,7 +5,7 @@ import subprocess
 from pathlib import Path
 
 from .. import kit
-from . import template
+from . import conditions
 from .waves import Trace
 
 FAILURE = re.compile(r"\berror\b|\bfatal\b|aborted|timestep too small|unknown subckt|"
@@ -51,7 +51,7 @@ def check_netlist(path: Path, cell):
 
 
 # DECK
-def header(corner: template.Corner, title: str) -> list:
+def header(corner: conditions.Corner, title: str) -> list:
     models = kit.kit_root() / "libs.tech/ngspice/models"
     return [
         f"* {title} at {corner.name}, {corner.vdd:g} V, {corner.temp:g} C",
@@ -59,7 +59,7 @@ def header(corner: template.Corner, title: str) -> list:
         f".lib {models / 'cornerMOShv.lib'} mos_{corner.process}",
         f".lib {models / 'cornerRES.lib'} res_{corner.res}",
         f".lib {models / 'cornerCAP.lib'} cap_{corner.cap}",
-        f".lib {models / 'cornerHBT.lib'} {template.HBT_SECTION}",
+        f".lib {models / 'cornerHBT.lib'} {conditions.HBT_SECTION}",
         f".lib {models / 'cornerDIO.lib'} dio_{corner.process}",
         ".option seed=1",
         f".temp {corner.temp:g}",
@@ -82,9 +82,9 @@ def deck(cell, corner, netlist: Path, title: str) -> str:
     for pin in cell.inputs:
         lines.append(f"v{pin.lower()} {pin.lower()} 0 pwl(0 0 1 0)")
     for pin in cell.outputs:
-        lines.append(f"cload_{pin.lower()} {pin.lower()} 0 {template.LOADS[0] * 1e-12:g}")
+        lines.append(f"cload_{pin.lower()} {pin.lower()} 0 {conditions.LOADS[0] * 1e-12:g}")
     lines += list(cell.fixture)
-    lines.append(f".option {template.SPICE_OPTIONS}")
+    lines.append(f".option {conditions.SPICE_OPTIONS}")
     lines.append(".end")
     return "\n".join(lines) + "\n"
 
@@ -230,8 +230,8 @@ class Session:
             commands.append(f"alter @v{pin.lower()}[pwl] = [ {wave.pwl(vdd, stop)} ]")
         for pin, load in loads.items():
             commands.append(f"alter cload_{pin.lower()} = {load * 1e-12:g}")
-        step = max(shortest_ramp / template.STEP_PER_RAMP, 1e-3)
-        commands.append(f"tran {step * 1e-9:.4e} {stop * 1e-9:.6e} 0 {template.MAX_STEP * 1e-9:.4e}")
+        step = max(shortest_ramp / conditions.STEP_PER_RAMP, 1e-3)
+        commands.append(f"tran {step * 1e-9:.4e} {stop * 1e-9:.6e} 0 {conditions.MAX_STEP * 1e-9:.4e}")
         data = f"{label}.txt"
         commands.append(f"wrdata {data} {' '.join(self.names)}")
         if raw:

@@ -2,8 +2,8 @@ import argparse
 import sys
 from pathlib import Path
 
-from .. import liberty as reader
-from . import cells, function, liberty, template
+from .. import libreader as reader
+from . import cells, conditions, function, libwriter
 
 GENERATOR = "python -m hevel.characterise.verilog"
 
@@ -53,22 +53,22 @@ def model(cell, library_group) -> str:
     lines += ["  end", "", "  specify"]
     for register in cell.registers:
         timing = timing_of(pins[register.output], "rising_edge", clock)
-        rise = table_value(timing, "cell_rise", template.VERILOG_POINT)
-        fall = table_value(timing, "cell_fall", template.VERILOG_POINT)
+        rise = table_value(timing, "cell_rise", conditions.VERILOG_POINT)
+        fall = table_value(timing, "cell_fall", conditions.VERILOG_POINT)
         lines.append(f"    (posedge {clock} => ({register.output} +: {register.data})) = "
-                     f"({liberty.number(rise)}, {liberty.number(fall)});")
+                     f"({libwriter.number(rise)}, {libwriter.number(fall)});")
     for register in cell.registers:
         limits = []
         for kind in ("setup_rising", "hold_rising"):
             timing = timing_of(pins[register.data], kind, clock)
-            limits.append(max(table_value(timing, f"{sense}_constraint", template.VERILOG_CONSTRAINT_POINT)
+            limits.append(max(table_value(timing, f"{sense}_constraint", conditions.VERILOG_CONSTRAINT_POINT)
                               for sense in ("rise", "fall")))
         lines.append(f"    $setuphold(posedge {clock}, {register.data}, "
-                     f"{liberty.number(limits[0])}, {liberty.number(limits[1])});")
+                     f"{libwriter.number(limits[0])}, {libwriter.number(limits[1])});")
     timing = timing_of(pins[clock], "min_pulse_width", clock)
     for edge, name in (("posedge", "rise_constraint"), ("negedge", "fall_constraint")):
-        width = first(timing.children(name), name).values()[0][template.VERILOG_PULSE_POINT]
-        lines.append(f"    $width({edge} {clock}, {liberty.number(width)});")
+        width = first(timing.children(name), name).values()[0][conditions.VERILOG_PULSE_POINT]
+        lines.append(f"    $width({edge} {clock}, {libwriter.number(width)});")
     lines += ["  endspecify", "endmodule"]
     return "\n".join(lines) + "\n"
 
@@ -120,8 +120,8 @@ def combinational_model(cell, pins) -> str:
             if written != timing_sense:
                 raise reader.LibertyError(f"{cell.name}: the arc from {pin} to {output} is {written}, "
                                           f"the function makes it {timing_sense}")
-            rise = liberty.number(table_value(timing, "cell_rise", template.VERILOG_POINT))
-            fall = liberty.number(table_value(timing, "cell_fall", template.VERILOG_POINT))
+            rise = libwriter.number(table_value(timing, "cell_rise", conditions.VERILOG_POINT))
+            fall = libwriter.number(table_value(timing, "cell_fall", conditions.VERILOG_POINT))
             paths.append(f"    ({pin} {PATH[timing_sense]} {output}) = ({rise}, {fall});")
     lines += ["", "  specify", *paths, "  endspecify", "endmodule"]
     return "\n".join(lines) + "\n"
@@ -130,7 +130,7 @@ def combinational_model(cell, pins) -> str:
 def main(argv=None):
     parser = argparse.ArgumentParser(prog=GENERATOR)
     parser.add_argument("cells", nargs="+")
-    parser.add_argument("--lib", default=f"lib/{template.CORNERS['tt'].library}.lib", help="Liberty to read")
+    parser.add_argument("--lib", default=f"lib/{conditions.CORNERS['tt'].library}.lib", help="Liberty to read")
     parser.add_argument("--out", default="cells", help="folder for CELL.v")
     args = parser.parse_args(argv)
     try:

@@ -1,6 +1,6 @@
 from dataclasses import dataclass, field
 
-from . import template
+from . import conditions
 
 
 class MeasureError(RuntimeError):
@@ -9,7 +9,7 @@ class MeasureError(RuntimeError):
 
 def ramp(transition: float) -> float:
     """Full-swing time of a straight ramp with the given 20-80 % transition."""
-    return transition * template.SLEW_DERATE / (template.SLEW_UPPER - template.SLEW_LOWER)
+    return transition * conditions.SLEW_DERATE / (conditions.SLEW_UPPER - conditions.SLEW_LOWER)
 
 
 # STIMULUS
@@ -179,17 +179,17 @@ class Transition:
 
 def transition(trace, name, vdd, reference, start, end, direction) -> Transition:
     """The output's one clean transition in the window, or an error that says what it did."""
-    crossings = trace.crossings(name, template.OUTPUT_THRESHOLD * vdd, start, end)
+    crossings = trace.crossings(name, conditions.OUTPUT_THRESHOLD * vdd, start, end)
     if len(crossings) != 1 or crossings[0][1] != direction:
         sense = "rise" if direction > 0 else "fall"
         raise MeasureError(f"{name} should {sense} once between {start:.3f} and {end:.3f} ns; "
                            f"it crossed mid-swing {len(crossings)} times")
     middle = crossings[0][0]
-    low = trace.crossings(name, template.SLEW_LOWER * vdd, start, end)
-    high = trace.crossings(name, template.SLEW_UPPER * vdd, start, end)
+    low = trace.crossings(name, conditions.SLEW_LOWER * vdd, start, end)
+    high = trace.crossings(name, conditions.SLEW_UPPER * vdd, start, end)
     if len(low) != 1 or len(high) != 1:
         raise MeasureError(f"{name} does not pass the slew thresholds once each near {middle:.3f} ns")
-    slew = abs(high[0][0] - low[0][0]) / template.SLEW_DERATE
+    slew = abs(high[0][0] - low[0][0]) / conditions.SLEW_DERATE
     return Transition(middle - reference, slew, direction)
 
 
@@ -203,7 +203,7 @@ def clean(trace, name, vdd, reference, start, end, direction, limit=None):
     settled = [v for t, v in trace.window(name, reference + moved.delay, end)]
     reached = False
     for value in settled:
-        if abs(value - target) <= template.GLITCH * vdd:
+        if abs(value - target) <= conditions.GLITCH * vdd:
             reached = True
         elif reached:
             return False, moved.delay

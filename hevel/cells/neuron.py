@@ -1,6 +1,6 @@
 import klayout.db as db
 
-from .. import devices, kit, layout, template
+from .. import devices, kit, layout, row
 from ..devices import PMOS_BOTTOM
 from ..layout import Drawing
 from .buffers import rbuf_1
@@ -95,8 +95,8 @@ def neuron_inverter(drawing: Drawing, pad_x, pad_y):
                        poly_up=PMOS_BOTTOM - signal_bottom() - NEURON_WN)
     pmos = devices.mos(drawing, gate_x, NEURON_L, NEURON_WP, PMOS_BOTTOM, below=signal_top())
     devices.gate_pad(drawing, pad_x, pad_y)
-    devices.strip(drawing, nmos.left_x, template.RAIL_WIDTH / 2, nmos.strip_top)
-    devices.strip(drawing, pmos.left_x, pmos.strip_bottom, template.HEIGHT - template.RAIL_WIDTH / 2)
+    devices.strip(drawing, nmos.left_x, row.RAIL_WIDTH / 2, nmos.strip_top)
+    devices.strip(drawing, pmos.left_x, pmos.strip_bottom, row.HEIGHT - row.RAIL_WIDTH / 2)
     devices.strip(drawing, nmos.right_x, nmos.strip_bottom, pmos.strip_top)
     return nmos.right_x
 
@@ -108,7 +108,7 @@ def weighted_inverter(name, order, nets, feedback, output_inverter=False):
     layout.tie_background(drawing, 0.0, width)
 
     stacks, sw2_points, x = drivers(drawing, order)
-    array = devices.mim_array(drawing, nets, island_y=template.HEIGHT / 2)
+    array = devices.mim_array(drawing, nets, island_y=row.HEIGHT / 2)
 
     # SW2 forcing
     m2_link(drawing, sw2_points, SW2_Y)
@@ -123,17 +123,17 @@ def weighted_inverter(name, order, nets, feedback, output_inverter=False):
     # neuron inverter and floating gate
     drain_x = neuron_inverter(drawing, array.island_x, array.island_y)
     drawing.stack(array.island_x, array.island_y, 1, 5, bottom_pad=False, top_pad=False)
-    drawing.wire("Metal2", [(array.island_x, array.island_y), (array.island_x, template.ABUT_FG)])
-    edge_wire(drawing, array.island_x, template.ABUT_FG, width)
-    drawing.via(1, drain_x, template.ABUT_OUT, lower=False, upper=False)
-    edge_wire(drawing, drain_x, template.ABUT_OUT, width)
+    drawing.wire("Metal2", [(array.island_x, array.island_y), (array.island_x, row.ABUT_FG)])
+    edge_wire(drawing, array.island_x, row.ABUT_FG, width)
+    drawing.via(1, drain_x, row.ABUT_OUT, lower=False, upper=False)
+    edge_wire(drawing, drain_x, row.ABUT_OUT, width)
 
     # output inverter
     if output_inverter:
         drawing.place(layout.flexcell(INV), x)
         input_x = x + pin_centre(INV, "i")[0]
-        drawing.via(1, input_x, template.ABUT_OUT, lower=False, upper=False)
-        edge_wire(drawing, input_x, template.ABUT_OUT, drain_x)
+        drawing.via(1, input_x, row.ABUT_OUT, lower=False, upper=False)
+        edge_wire(drawing, input_x, row.ABUT_OUT, drain_x)
         output_x, low, high = pin_centre(INV, "nq")
         strip = devices.strip_width() / 2
         drawing.pin("Y", "Metal1", x + output_x - strip, low, x + output_x + strip, high)
@@ -141,14 +141,14 @@ def weighted_inverter(name, order, nets, feedback, output_inverter=False):
     # feedback gate plate from the right edge
     spans = array.plates[feedback]
     feed_x = spans[-1][1] - layout.pad_size("Metal2", layout.via_size(2))[0]
-    edge_wire(drawing, feed_x, template.ABUT_G, width)
-    drawing.stack(feed_x, template.ABUT_G, 2, 4, bottom_pad=False)
-    drawing.via(4, feed_x, template.ABUT_G, lower=False, upper=False)
+    edge_wire(drawing, feed_x, row.ABUT_G, width)
+    drawing.stack(feed_x, row.ABUT_G, 2, 4, bottom_pad=False)
+    drawing.via(4, feed_x, row.ABUT_G, lower=False, upper=False)
 
     # abutment pins and rails
     drawing.directions.update(FG="INOUT", OUT="OUTPUT", Y="OUTPUT")
     stub = layout.pad_size("Metal2", layout.via_size(1))[1]
-    for net, y in (("FG", template.ABUT_FG), ("OUT", template.ABUT_OUT), (feedback, template.ABUT_G)):
+    for net, y in (("FG", row.ABUT_FG), ("OUT", row.ABUT_OUT), (feedback, row.ABUT_G)):
         drawing.pin(net, "Metal2", width - stub, y - half, width, y + half)
     rails(drawing)
     return drawing
@@ -185,7 +185,7 @@ def calsw():
     x0 = round(x0 + 0.005, 2)
     columns = [round(x0 + index * tg_reach, 4) for index in range(5)]
     tg_right = columns[4] + contact / 2 + kit.rule("Cnt_c")
-    inv_x = template.snap(tg_right + kit.rule("Act_b"))
+    inv_x = row.snap(tg_right + kit.rule("Act_b"))
     width = inv_x + gate_width(INV)
     drawing = Drawing("hevel_calsw", width)
     layout.tie_background(drawing, 0.0, width)
@@ -196,13 +196,13 @@ def calsw():
     drawing.box("GatPoly", sw1_gate - SW1_L / 2, sw1.top, sw1_gate + SW1_L / 2, pad_y)
     pad = devices.gate_pad(drawing, sw1_gate, pad_y)
     drawing.pin("SW1", "Metal1", sw1_gate - strip, pad_y - pad / 2, sw1_gate + strip, 3.0)
-    fg_via = template.ABUT_FG
+    fg_via = row.ABUT_FG
     devices.strip(drawing, sw1.left_x, sw1.strip_bottom, fg_via + 0.25)
-    devices.strip(drawing, sw1.right_x, sw1.strip_bottom, template.ABUT_OUT + via_reach())
+    devices.strip(drawing, sw1.right_x, sw1.strip_bottom, row.ABUT_OUT + via_reach())
     drawing.via(1, sw1.left_x, fg_via, lower=False, upper=False)
     drawing.box("Metal2", 0, fg_via - half, 0.75, fg_via + half)
-    drawing.via(1, sw1.right_x, template.ABUT_OUT, lower=False, upper=False)
-    edge_wire(drawing, sw1.right_x, template.ABUT_OUT, 0.0)
+    drawing.via(1, sw1.right_x, row.ABUT_OUT, lower=False, upper=False)
+    edge_wire(drawing, sw1.right_x, row.ABUT_OUT, 0.0)
 
     # SW2 selector: two transmission gates sharing G in the middle
     n_pad, p_pad = 1.99, 2.86
@@ -219,9 +219,9 @@ def calsw():
     drawing.pin("D0", "Metal1", columns[4] - strip, n.strip_bottom, columns[4] + strip, p.strip_top)
 
     # G out to the left edge
-    devices.strip(drawing, columns[2], p.strip_top - 0.1, template.ABUT_G + via_reach())
-    drawing.via(1, columns[2], template.ABUT_G, lower=False, upper=False)
-    edge_wire(drawing, columns[2], template.ABUT_G, 0.0)
+    devices.strip(drawing, columns[2], p.strip_top - 0.1, row.ABUT_G + via_reach())
+    drawing.via(1, columns[2], row.ABUT_G, lower=False, upper=False)
+    edge_wire(drawing, columns[2], row.ABUT_G, 0.0)
 
     # SW2 complement
     drawing.place(layout.flexcell(INV), inv_x)
@@ -248,7 +248,7 @@ def calsw():
 
     drawing.directions.update(FG="INOUT", OUT="INOUT", G="OUTPUT")
     stub = layout.pad_size("Metal2", layout.via_size(1))[1]
-    for net, y in (("FG", template.ABUT_FG), ("OUT", template.ABUT_OUT), ("G", template.ABUT_G)):
+    for net, y in (("FG", row.ABUT_FG), ("OUT", row.ABUT_OUT), ("G", row.ABUT_G)):
         drawing.pin(net, "Metal2", 0, y - half, stub, y + half)
     rails(drawing)
     return drawing
@@ -450,13 +450,13 @@ def core():
     d1 = pre_switch.centre("D1")
     half = layout.metal_width("Metal2") / 2
     enclosure = layout.via_size(1) / 2 + kit.rule("Vn_c")
-    drawing.box("Metal2", pre_switch.x, template.ABUT_OUT - half, d1 + enclosure, template.ABUT_OUT + half)
-    drawing.centred("Metal2", d1, template.ABUT_OUT, 2 * enclosure, 2 * reach())
-    cut(drawing, 1, d1, template.ABUT_OUT)
-    taps = [(d1, template.ABUT_OUT), (pre_buffer.centre("A"), LANDING_Y), (main_switch.centre("D1"), D1_LANDING_Y)]
+    drawing.box("Metal2", pre_switch.x, row.ABUT_OUT - half, d1 + enclosure, row.ABUT_OUT + half)
+    drawing.centred("Metal2", d1, row.ABUT_OUT, 2 * enclosure, 2 * reach())
+    cut(drawing, 1, d1, row.ABUT_OUT)
+    taps = [(d1, row.ABUT_OUT), (pre_buffer.centre("A"), LANDING_Y), (main_switch.centre("D1"), D1_LANDING_Y)]
     land(drawing, taps[1][0], LANDING_Y)
     narrow_land(drawing, *taps[2])
-    cut(drawing, 2, d1, template.ABUT_OUT)
+    cut(drawing, 2, d1, row.ABUT_OUT)
     for tap, low in taps:
         riser_to(drawing, tap, low, FAR_HIGH, "Metal2")
     run(drawing, "Metal2", taps[0][0], FAR_HIGH, taps[-1][0], FAR_HIGH)
@@ -516,11 +516,11 @@ def core():
 
     # VDD onto the pre-inverter switch's D0
     x1, _, x2, top = pre_switch.box("D0")
-    drawing.box("Metal1", x1, top - layout.metal_width("Metal1"), x2, template.HEIGHT - template.RAIL_WIDTH / 2)
+    drawing.box("Metal1", x1, top - layout.metal_width("Metal1"), x2, row.HEIGHT - row.RAIL_WIDTH / 2)
 
     # NET LABELS
-    for net, part, y in (("FG_P", pre_switch, template.ABUT_FG), ("FG_M", main_switch, template.ABUT_FG),
-                         ("OUT_P", pre_switch, template.ABUT_OUT), ("G3", main_switch, template.ABUT_G)):
+    for net, part, y in (("FG_P", pre_switch, row.ABUT_FG), ("FG_M", main_switch, row.ABUT_FG),
+                         ("OUT_P", pre_switch, row.ABUT_OUT), ("G3", main_switch, row.ABUT_G)):
         drawing.label(net, "Metal2", part.x + half, y)
     rails(drawing)
     return drawing

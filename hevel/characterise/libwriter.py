@@ -1,4 +1,4 @@
-from . import template
+from . import conditions
 from .function import sense as timing_sense_of
 from .runs import worst
 from .waves import MeasureError
@@ -16,15 +16,15 @@ def row(values) -> str:
 
 
 def time(seconds_in_ns: float) -> float:
-    return seconds_in_ns * 1e-9 / template.TIME_UNIT
+    return seconds_in_ns * 1e-9 / conditions.TIME_UNIT
 
 
 # TEMPLATES
 def templates() -> list:
-    transitions = row(template.TRANSITIONS)
-    loads = row(template.LOADS)
-    constraint = row(template.CONSTRAINT_TRANSITIONS)
-    pulse = row(template.PULSE_TRANSITIONS)
+    transitions = row(conditions.TRANSITIONS)
+    loads = row(conditions.LOADS)
+    constraint = row(conditions.CONSTRAINT_TRANSITIONS)
+    pulse = row(conditions.PULSE_TRANSITIONS)
     return [
         "  lu_table_template (delay_template) {",
         "    variable_1 : input_net_transition;",
@@ -71,7 +71,7 @@ def table1(name, kind, values, indent):
 
 # FIGURES FROM THE RUNS
 def grid(points, pick):
-    return [[pick(points[(i, j)]) for j in range(len(template.LOADS))] for i in range(len(template.TRANSITIONS))]
+    return [[pick(points[(i, j)]) for j in range(len(conditions.LOADS))] for i in range(len(conditions.TRANSITIONS))]
 
 
 def arc_value(point, output, sense, figure):
@@ -92,8 +92,8 @@ def data_value(point, pin, clock_level, sense, figure):
 
 def capacitance(points, getter):
     """The largest over every transition, at the smallest load, in pF."""
-    values = {i: getter(points[(i, 0)]) for i in range(len(template.TRANSITIONS))}
-    return worst(values)[1] / template.CAPACITANCE_UNIT
+    values = {i: getter(points[(i, 0)]) for i in range(len(conditions.TRANSITIONS))}
+    return worst(values)[1] / conditions.CAPACITANCE_UNIT
 
 
 def when(state, pins):
@@ -124,7 +124,7 @@ def cell_lines(cell, results, area) -> list:
 
     # leakage
     pins = cell.leakage_pins()
-    leakage = [(state, power / template.LEAKAGE_UNIT) for state, power in results["leakage"]]
+    leakage = [(state, power / conditions.LEAKAGE_UNIT) for state, power in results["leakage"]]
     mean = sum(value for _, value in leakage) / len(leakage)
     lines.append(f"    cell_leakage_power : {number(mean)};")
     for state, value in leakage:
@@ -138,12 +138,12 @@ def cell_lines(cell, results, area) -> list:
 
 def input_lines(rise: float, fall: float) -> list:
     return [f"      capacitance : {number(max(rise, fall))};", f"      rise_capacitance : {number(rise)};",
-            f"      fall_capacitance : {number(fall)};", f"      max_transition : {number(template.MAX_TRANSITION)};"]
+            f"      fall_capacitance : {number(fall)};", f"      max_transition : {number(conditions.MAX_TRANSITION)};"]
 
 
 def combinational_lines(cell, results) -> list:
     points = results["table"]
-    energy = 1 / template.ENERGY_UNIT
+    energy = 1 / conditions.ENERGY_UNIT
     lines = []
 
     # inputs
@@ -161,7 +161,7 @@ def combinational_lines(cell, results) -> list:
     for output in cell.outputs:
         tree = cell.tree(output)
         lines += [f"    pin ({output}) {{", "      direction : output;", f'      function : "{cell.functions[output]}";',
-                  f"      max_capacitance : {number(template.MAX_CAPACITANCE)};"]
+                  f"      max_capacitance : {number(conditions.MAX_CAPACITANCE)};"]
         related = [(pin, timing_sense_of(tree, pin, cell.inputs)) for pin in cell.inputs]
         related = [(pin, timing_sense) for pin, timing_sense in related if timing_sense]
         for pin, timing_sense in related:
@@ -184,7 +184,7 @@ def combinational_lines(cell, results) -> list:
 
 def clocked_lines(cell, results) -> list:
     points = results["table"]
-    energy = 1 / template.ENERGY_UNIT
+    energy = 1 / conditions.ENERGY_UNIT
     lines = []
 
     # clock pin
@@ -193,15 +193,15 @@ def clocked_lines(cell, results) -> list:
     lines += [f"    pin ({cell.clock}) {{", "      direction : input;", "      clock : true;"]
     lines += input_lines(clock_rise, clock_fall)
     lines += ["      timing () {", f'        related_pin : "{cell.clock}";', "        timing_type : min_pulse_width;"]
-    high = [time(results["pulse"][("high", i)]) for i in range(len(template.PULSE_TRANSITIONS))]
-    low = [time(results["pulse"][("low", i)]) for i in range(len(template.PULSE_TRANSITIONS))]
+    high = [time(results["pulse"][("high", i)]) for i in range(len(conditions.PULSE_TRANSITIONS))]
+    low = [time(results["pulse"][("low", i)]) for i in range(len(conditions.PULSE_TRANSITIONS))]
     lines += table1("rise_constraint", "pulse_template", high, 8)
     lines += table1("fall_constraint", "pulse_template", low, 8)
     lines += ["      }", "      internal_power () {"]
     lines += table1("rise_power", "passive_template",
-                    [points[(i, 0)]["clock_energy"]["rise"] * energy for i in range(len(template.TRANSITIONS))], 8)
+                    [points[(i, 0)]["clock_energy"]["rise"] * energy for i in range(len(conditions.TRANSITIONS))], 8)
     lines += table1("fall_power", "passive_template",
-                    [points[(i, 0)]["clock_energy"]["fall"] * energy for i in range(len(template.TRANSITIONS))], 8)
+                    [points[(i, 0)]["clock_energy"]["fall"] * energy for i in range(len(conditions.TRANSITIONS))], 8)
     lines += ["      }", "    }"]
 
     # data pins
@@ -217,8 +217,8 @@ def clocked_lines(cell, results) -> list:
             lines += ["      timing () {", f'        related_pin : "{cell.clock}";',
                       f"        timing_type : {kind}_rising;"]
             for sense in ("rise", "fall"):
-                values = [[time(results[kind][(sense, pin, i, j)]) for j in range(len(template.CONSTRAINT_TRANSITIONS))]
-                          for i in range(len(template.CONSTRAINT_TRANSITIONS))]
+                values = [[time(results[kind][(sense, pin, i, j)]) for j in range(len(conditions.CONSTRAINT_TRANSITIONS))]
+                          for i in range(len(conditions.CONSTRAINT_TRANSITIONS))]
                 lines += table2(f"{sense}_constraint", "constraint_template", values, 8)
             lines.append("      }")
         for clock_level in (1, 0):
@@ -226,7 +226,7 @@ def clocked_lines(cell, results) -> list:
             lines += ["      internal_power () {", f'        when : "{condition}";']
             for sense in ("rise", "fall"):
                 values = [data_value(points[(i, 0)], pin, clock_level, sense, "energy") * energy
-                          for i in range(len(template.TRANSITIONS))]
+                          for i in range(len(conditions.TRANSITIONS))]
                 lines += table1(f"{sense}_power", "passive_template", values, 8)
             lines.append("      }")
         lines.append("    }")
@@ -235,7 +235,7 @@ def clocked_lines(cell, results) -> list:
     for register in cell.registers:
         output = register.output
         lines += [f"    pin ({output}) {{", "      direction : output;", f'      function : "{register.state}";',
-                  f"      max_capacitance : {number(template.MAX_CAPACITANCE)};",
+                  f"      max_capacitance : {number(conditions.MAX_CAPACITANCE)};",
                   "      timing () {", f'        related_pin : "{cell.clock}";', "        timing_type : rising_edge;",
                   "        timing_sense : non_unate;"]
         for name, sense, figure in (("cell_rise", "rise", "delay"), ("rise_transition", "rise", "slew"),
@@ -262,15 +262,15 @@ def library(corner, cells_results, areas) -> str:
              "  delay_model : table_lookup;", "  capacitive_load_unit (1, pf);", '  current_unit : "1uA";',
              '  leakage_power_unit : "1pW";', '  pulling_resistance_unit : "1kohm";', '  time_unit : "1ns";',
              '  voltage_unit : "1V";',
-             f"  input_threshold_pct_rise : {number(template.INPUT_THRESHOLD * 100)};",
-             f"  input_threshold_pct_fall : {number(template.INPUT_THRESHOLD * 100)};",
-             f"  output_threshold_pct_rise : {number(template.OUTPUT_THRESHOLD * 100)};",
-             f"  output_threshold_pct_fall : {number(template.OUTPUT_THRESHOLD * 100)};",
-             f"  slew_lower_threshold_pct_rise : {number(template.SLEW_LOWER * 100)};",
-             f"  slew_lower_threshold_pct_fall : {number(template.SLEW_LOWER * 100)};",
-             f"  slew_upper_threshold_pct_rise : {number(template.SLEW_UPPER * 100)};",
-             f"  slew_upper_threshold_pct_fall : {number(template.SLEW_UPPER * 100)};",
-             f"  slew_derate_from_library : {number(template.SLEW_DERATE)};",
+             f"  input_threshold_pct_rise : {number(conditions.INPUT_THRESHOLD * 100)};",
+             f"  input_threshold_pct_fall : {number(conditions.INPUT_THRESHOLD * 100)};",
+             f"  output_threshold_pct_rise : {number(conditions.OUTPUT_THRESHOLD * 100)};",
+             f"  output_threshold_pct_fall : {number(conditions.OUTPUT_THRESHOLD * 100)};",
+             f"  slew_lower_threshold_pct_rise : {number(conditions.SLEW_LOWER * 100)};",
+             f"  slew_lower_threshold_pct_fall : {number(conditions.SLEW_LOWER * 100)};",
+             f"  slew_upper_threshold_pct_rise : {number(conditions.SLEW_UPPER * 100)};",
+             f"  slew_upper_threshold_pct_fall : {number(conditions.SLEW_UPPER * 100)};",
+             f"  slew_derate_from_library : {number(conditions.SLEW_DERATE)};",
              "  nom_process : 1;", f"  nom_temperature : {number(corner.temp)};",
              f"  nom_voltage : {number(corner.vdd)};",
              f"  operating_conditions ({name}) {{", "    process : 1;", f"    temperature : {number(corner.temp)};",

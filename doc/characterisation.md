@@ -1,6 +1,6 @@
 # Characterisation
 
-hevel.characterise writes the Liberty at tt and ss from the extracted netlist of each cell. Its numbers (index grids, thresholds, units, brackets, step counts, corners and the run budget) are all in hevel/characterise/template.py, and each cell is one entry of the cell table in hevel/characterise/cells.py. The decks load the kit's corner sections the way signoff's own decks do.
+hevel.characterise writes the Liberty at tt and ss from the extracted netlist of each cell. Its numbers (index grids, thresholds, units, brackets, step counts, corners and the run budget) are all in hevel/characterise/conditions.py, and each cell is one entry of the cell table in hevel/characterise/cells.py. The decks load the kit's corner sections the way signoff's own decks do.
 
 A clocked cell is described by its clock and registers. A combinational cell is described by a Liberty function for each output, the side states of each input (the levels of the other inputs while it switches) and its leakage states, which give the inputs only. The timing sense of each arc follows from the function, and the Verilog model's continuous assignment is the function read back from the Liberty, which must agree with the cell table.
 
