@@ -2,8 +2,17 @@ PYTHON_BASE ?= python3
 VENV := .venv
 PYTHON := $(VENV)/bin/python
 CONFIG := signoff/hevel.toml
-CELLS := hevel_preinv hevel_maininv hevel_calsw hevel_cfg3 hevel_rbuf_1 hevel_nvl hevel_tap hevel_fill_1 hevel_fill_2 hevel_fill_4
-LIB_CELLS := hevel_cfg3 hevel_rbuf_1 hevel_nvl
+
+# CELL LISTS
+# Read from the cell table in hevel/library.py, which needs no package of
+# the environment, so they are known before .venv exists.
+CELLS := $(shell $(PYTHON_BASE) -m hevel.library all)
+LIB_CELLS := $(shell $(PYTHON_BASE) -m hevel.library liberty)
+BENCH_CELLS := $(shell $(PYTHON_BASE) -m hevel.library bench)
+FILL_CELLS := $(shell $(PYTHON_BASE) -m hevel.library fill)
+ifeq ($(strip $(CELLS)),)
+$(error the cell table in hevel/library.py gave no cells)
+endif
 LIB_JOBS ?= $(shell nproc)
 SIGNOFF_JOBS ?= $(shell nproc)
 BLOCK := build/block
@@ -63,7 +72,8 @@ block: build-views
 		--lib lib/hevel_tt_1p20V_25C.lib --out $(BLOCK) $(CELLS:%=build/lef/%.lef)
 	rm -rf $(BLOCK)/work
 	$(MAKE) --jobs=1 -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/config.mk \
-		WORK_HOME=$(CURDIR)/$(BLOCK)/work NUM_CORES=$(BLOCK_CORES) HEVEL_CELLS="$(CELLS)" finish
+		WORK_HOME=$(CURDIR)/$(BLOCK)/work NUM_CORES=$(BLOCK_CORES) HEVEL_CELLS="$(CELLS)" \
+		HEVEL_FILL_CELLS="$(FILL_CELLS)" HEVEL_ANALOG_CELLS="$(BENCH_CELLS)" finish
 	cp $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.gds $(BLOCK_RESULTS)/6_final.v $(BLOCK)/
 	$(PYTHON) -m hevel.block check --netlist flow/hevel_block.v --final $(BLOCK)/6_final.v \
 		--gds $(BLOCK)/6_final.gds --run-dir $(BLOCK)/antenna

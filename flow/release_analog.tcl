@@ -1,2 +1,3 @@
 # Global connections skip an instance marked do-not-touch, so only the nets keep the mark.
-unset_dont_touch [get_cells -filter "ref_name == hevel_preinv || ref_name == hevel_maininv || ref_name == hevel_calsw"]
+set analog_filter [join [lmap name $::env(HEVEL_ANALOG_CELLS) {string cat "ref_name == " $name}] " || "]
+unset_dont_touch [get_cells -filter $analog_filter]

@@ -1,13 +1,13 @@
 import klayout.db as db
 import pytest
 
-from hevel import build, cells, devices, kit, layout, lef, row
+from hevel import build, cells, devices, kit, layout, lef, library, row
 from hevel.cells import ends, neuron, registers
 
 
 @pytest.fixture(scope="module")
 def drawings():
-    return {name: builder() for name, builder in cells.BUILDERS.items()}
+    return {name: cells.draw(name) for name in library.names()}
 
 
 def shapes(drawing, name):
@@ -85,7 +85,8 @@ def track_edge():
 
 
 def test_end_cells_have_their_widths_on_the_grid(drawings):
-    for name, steps in ends.STEPS.items():
+    for name in library.names(kind="ends"):
+        steps = library.cell(name).arguments[0] if library.cell(name).arguments else ends.TAP_LEAST_STEPS
         width = drawings[name].width
         assert width == pytest.approx(steps * row.GRID)
         assert row.snap(width) == pytest.approx(width)
@@ -95,7 +96,7 @@ def test_end_cells_have_their_widths_on_the_grid(drawings):
 def test_tap_least_width_holds_every_column_track():
     assert ends.TAP_LEAST_STEPS * row.GRID >= track_edge()
     assert (ends.TAP_LEAST_STEPS - 1) * row.GRID < track_edge()
-    assert ends.STEPS["hevel_tap"] >= ends.TAP_LEAST_STEPS
+    assert ends.tap().width == pytest.approx(ends.TAP_LEAST_STEPS * row.GRID)
 
 
 def test_tap_draws_nothing_above_metal1(drawings):
@@ -145,7 +146,7 @@ def test_tap_keeps_its_layers_inside_both_sides(drawings):
 def test_ties_under_both_rails(drawings):
     rail = layout.um(row.RAIL_WIDTH)
     top = layout.um(row.HEIGHT)
-    for name in ends.STEPS:
+    for name in library.names(kind="ends"):
         contacts = shapes(drawings[name], "Cont")
         assert any(box.top <= rail for box in contacts), name
         assert any(box.bottom >= top - rail for box in contacts), name

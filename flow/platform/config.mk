@@ -12,7 +12,7 @@ export SLOW_LIB_FILES = $(LIB_FILES)
 export FAST_LIB_FILES = $(LIB_FILES)
 export GDS_FILES = $(foreach cell,$(HEVEL_CELLS),$(HEVEL_GDS)/$(cell).gds)
 export DONT_USE_CELLS =
-export FILL_CELLS = hevel_fill_1 hevel_fill_2 hevel_fill_4
+export FILL_CELLS = $(HEVEL_FILL_CELLS)
 export MIN_BUF_CELL_AND_PORTS = hevel_rbuf_1 A X
 export CTS_BUF_LIST = hevel_rbuf_1
 

@@ -35,5 +35,3 @@ def restoring_buffer(name):
 def rbuf_1():
     return restoring_buffer("hevel_rbuf_1")
 
-
-BUILDERS = {"hevel_rbuf_1": rbuf_1}

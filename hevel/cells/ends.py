@@ -1,7 +1,7 @@
 import functools
 from dataclasses import dataclass
 
-from .. import kit, layout, row
+from .. import kit, layout, library, row
 from ..layout import Drawing
 from .common import rails
 
@@ -9,7 +9,6 @@ from .common import rails
 # The tap's least width holds every column track of row.py with half
 # a Metal2 space to spare, so a slice's left end tap lies under all of them.
 TAP_LEAST_STEPS = 9
-STEPS = {"hevel_tap": TAP_LEAST_STEPS, "hevel_fill_1": 1, "hevel_fill_2": 2, "hevel_fill_4": 4}
 
 
 def checked_steps(name: str, steps, least: int = 1) -> int:
@@ -96,7 +95,7 @@ def tie_pair(drawing: Drawing, x1, x2, contacts=None):
 
 
 # TAP
-def tap(steps=STEPS["hevel_tap"]):
+def tap(steps=TAP_LEAST_STEPS):
     """Row-end tap, closed on both sides so that it stands at either end in any flip.
 
     NWell and pSD stop at the cell edges and the ties keep back from them,
@@ -128,9 +127,9 @@ def fill(steps):
     """
     steps = checked_steps("hevel_fill", steps)
     name = f"hevel_fill_{steps}"
-    if STEPS.get(name) != steps:
-        sizes = ", ".join(str(count) for other, count in STEPS.items() if other.startswith("hevel_fill_"))
-        raise ValueError(f"no fill cell of {steps} grid steps; the library has {sizes}")
+    sizes = [library.cell(other).arguments[0] for other in library.names(kind="fill")]
+    if steps not in sizes:
+        raise ValueError(f"no fill cell of {steps} grid steps; the library has {', '.join(map(str, sizes))}")
     width = round(steps * row.GRID, 3)
     drawing = Drawing(name, width)
     if steps > 1:
@@ -155,8 +154,3 @@ def bridge(drawing: Drawing, width: float):
     well = reach + rows.inset + rows.nwell_overhang
     drawing.box("NWell", -well, row.WELL_EDGE, width + well, rows.nwell_top)
 
-
-BUILDERS = {
-    "hevel_tap": tap,
-    **{name: functools.partial(fill, steps) for name, steps in STEPS.items() if name.startswith("hevel_fill_")},
-}

@@ -83,5 +83,3 @@ def config_register(name, bits):
 def cfg3():
     return config_register("hevel_cfg3", 3)
 
-
-BUILDERS = {"hevel_cfg3": cfg3}

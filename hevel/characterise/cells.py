@@ -1,6 +1,6 @@
 from dataclasses import dataclass, field
 
-from .. import fpd
+from .. import fpd, library
 from . import conditions, nvlfunction
 from .function import FunctionError, evaluate, parse, sense, swing
 from .function import states as assignments
@@ -60,7 +60,7 @@ def uniform(pins, level):
     return {pin: level for pin in pins}
 
 
-# CELL TABLE
+# CELL DESCRIPTIONS
 # SW1 and SW2 of hevel_nvl stay high from t = 0, so the operating point is
 # PHASE1 and every run starts calibrated. SW1 falls at 100 ns, which is over
 # seven SW1 time constants at ss, and SW2 falls 1 ns later. The inputs hold
@@ -80,7 +80,7 @@ CFG3_OUTPUTS = ("Q0", "Q1", "Q2")
 CELLS = {
     "hevel_cfg3": Cell(
         name="hevel_cfg3",
-        ports=("CCLK", "D0", "D1", "D2", "Q0", "Q1", "Q2", "VDD", "VSS"),
+        ports=library.cell("hevel_cfg3").ports,
         inputs=("CCLK",) + CFG3_DATA,
         outputs=CFG3_OUTPUTS,
         supplies={"VDD": "vdd", "VSS": "0"},
@@ -95,7 +95,7 @@ CELLS = {
     ),
     "hevel_rbuf_1": Cell(
         name="hevel_rbuf_1",
-        ports=("A", "X", "VDD", "VSS"),
+        ports=library.cell("hevel_rbuf_1").ports,
         inputs=("A",),
         outputs=("X",),
         supplies={"VDD": "vdd", "VSS": "0"},
@@ -105,7 +105,7 @@ CELLS = {
     ),
     "hevel_nvl": Cell(
         name="hevel_nvl",
-        ports=("A", "B", "C1", "C2", "C3", "SW1", "SW2", "Y", "VDD", "VSS"),
+        ports=library.cell("hevel_nvl").ports,
         inputs=nvlfunction.INPUTS,
         outputs=("Y",),
         supplies={"VDD": "vdd", "VSS": "0"},
@@ -131,11 +131,28 @@ class CellError(ValueError):
 
 
 def cell(name: str) -> Cell:
+    check_table()
     if name not in CELLS:
-        raise CellError(f"no description of {name} in the cell table; known: {', '.join(sorted(CELLS))}")
+        raise CellError(f"no description of {name} in the characteriser's table; known: {', '.join(sorted(CELLS))}")
     described = CELLS[name]
     check(described)
     return described
+
+
+def check_table(described=None, table=None):
+    """The characteriser describes exactly the cells that the cell table gives Liberty."""
+    described = CELLS if described is None else described
+    try:
+        wanted = library.names(table, "liberty")
+    except library.LibraryError as error:
+        raise CellError(str(error)) from None
+    missing = [name for name in wanted if name not in described]
+    extra = [name for name in described if name not in wanted]
+    if missing:
+        raise CellError(f"the cell table gives {', '.join(missing)} Liberty, but the characteriser "
+                        f"does not describe them")
+    if extra:
+        raise CellError(f"the characteriser describes {', '.join(extra)}, which the cell table gives no Liberty")
 
 
 def check(described: Cell):
