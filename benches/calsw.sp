@@ -2,6 +2,8 @@ hevel_calsw bench: SW1 on-resistance, time constant and charge injection
 
 .param cfg=90f
 .param swing=5m
+.param t1=100n
+.param tr=100p
 
 Vdd vdd 0 {vdd}
 
@@ -23,7 +25,7 @@ Vout_t out_t 0 {vdd/2}
 Xq sw1_q 0 0 0 fg_q out_q g_q vdd 0 hevel_calsw
 Cfg_q fg_q 0 {cfg}
 Vout_q out_q 0 {vdd/2}
-Vsw1_q sw1_q 0 pwl(0 {vdd} 100n {vdd} 100.1n 0)
+Vsw1_q sw1_q 0 pwl(0 {vdd} {t1} {vdd} {t1+tr} 0)
 
 * LEAKAGE
 * SW1 low with OUT at VSS and the floating gate at VDD/2, the direction

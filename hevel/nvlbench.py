@@ -8,23 +8,18 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import fgcap, fpd
+from . import calibration, fgcap, fpd
 from .characterise import spice
-from .characterise.waves import MeasureError, Trace
+from .characterise.waves import MeasureError, Trace, ramp
 
 CELL = "hevel_nvl"
 PORTS = ("A", "B", "C1", "C2", "C3", "SW1", "SW2", "Y", "VDD", "VSS")
 INPUTS = ("C1", "C2", "C3", "A", "B")  # order of a combination's bits
 PROBES = ("fg_p", "fg_m", "out_p", "g3")  # labelled in the top cell
 
-# CALIBRATION FIXTURE (ns)
-# The same numbers as the characteriser's and sign-off's fixture
-SW1_FALL = 100.0
-SW2_FALL = 101.0
-SWITCH_RAMP = 0.1
-FIRST_SLOT = 110.0
-CALIBRATED = 99.9  # trip points are read here, SW1 still closed
-RELEASED = 100.9  # SW1 open, SW2 still forcing the calibration pattern
+# CALIBRATION READINGS (ns)
+CALIBRATED = calibration.SW1_FALL - 0.1  # trip points are read here, SW1 still closed
+RELEASED = calibration.SW2_FALL - 0.1  # SW1 open, SW2 still forcing the calibration pattern
 
 # STUDY LIMITS
 MARGIN = 0.030  # V, the project's stated margin
@@ -36,7 +31,7 @@ FPD_SLOT = 10.0  # ns
 FPD_RAMP = 0.1  # ns, full swing
 SAMPLE_BEFORE_END = 0.5  # ns
 DELAY_SLOT = 6.0  # ns
-DELAY_RAMP = 0.1 / 0.6  # ns, full swing of a 0.1 ns 20-80 % edge
+DELAY_RAMP = ramp(0.1)  # ns, full swing of a 0.1 ns edge
 DELAY_LOAD = 8e-15  # F on Y
 MAX_STEP_FPD = 50e-12
 MAX_STEP_DELAY = 50e-12
@@ -45,7 +40,7 @@ DELAY_OPTIONS = "trtol=1"  # within 1 ps of a 5 ps step on the slowest arc, in h
 # DRIFT
 SHIFT_TOLERANCE = {"fg_m": 0.5e-3, "fg_p": 1e-3}  # V, obtained against asked-for shift
 SHIFT_ROUNDS = 2  # whole drifted runs of one direction before the shift must be met
-SHIFT_START = 100.3  # ns, charge pulse inside the SW1-open, SW2-high window
+SHIFT_START = calibration.SW1_FALL + 0.3  # ns, charge pulse inside the SW1-open, SW2-high window
 SHIFT_WIDTH = 0.3  # ns
 CAPACITANCE_GUESS = 75e-15  # F, first charge per volt of shift
 
@@ -104,7 +99,7 @@ class Pattern:
         return self.slots[-1].end
 
     def add(self, levels: dict, length: float):
-        start = self.slots[-1].end if self.slots else FIRST_SLOT
+        start = self.slots[-1].end if self.slots else calibration.FIRST_SLOT
         moved = ()
         if self.slots:
             moved = tuple(pin for pin in INPUTS if levels[pin] != self.slots[-1].levels[pin])
@@ -169,12 +164,6 @@ def instance_line(netlist: Path) -> str:
     return f"xdut {' '.join(port.lower() for port in ports)} {CELL}"
 
 
-def fixture(vdd: float) -> list:
-    """The calibration sources, SW1 and SW2 high from t = 0."""
-    return [f"vsw1 sw1 0 pwl(0 {vdd:g} {SW1_FALL:g}n {vdd:g} {SW1_FALL + SWITCH_RAMP:g}n 0)",
-            f"vsw2 sw2 0 pwl(0 {vdd:g} {SW2_FALL:g}n {vdd:g} {SW2_FALL + SWITCH_RAMP:g}n 0)"]
-
-
 def deck(setup: Setup, pattern: Pattern, max_step: float, title: str, initial=None, charge=None,
          load=None, options=None) -> str:
     vdd = setup.vdd
@@ -184,7 +173,7 @@ def deck(setup: Setup, pattern: Pattern, max_step: float, title: str, initial=No
              instance_line(setup.netlist),
              f"vvdd vdd 0 {vdd:g}",
              "vvss vss 0 0",
-             *fixture(vdd)]
+             *calibration.sources(vdd)]
     for pin in INPUTS:
         lines.append(f"v{pin.lower()} {pin.lower()} 0 pwl({pattern.pwl(pin, vdd)})")
     if load:
@@ -282,11 +271,14 @@ class Calibration:
     g3_calibrated: float
 
 
-def calibration(trace: Trace) -> Calibration:
-    return Calibration(*(at(trace, f"v(xdut.{probe})", time)
-                         for probe, time in (("fg_p", CALIBRATED), ("fg_m", CALIBRATED), ("fg_p", RELEASED),
-                                             ("fg_m", RELEASED), ("out_p", RELEASED), ("g3", RELEASED),
-                                             ("out_p", CALIBRATED), ("g3", CALIBRATED))))
+def read_calibration(trace: Trace) -> Calibration:
+    def probe(net, time):
+        return at(trace, f"v(xdut.{net})", time)
+
+    return Calibration(threshold_pre=probe("fg_p", CALIBRATED), threshold_main=probe("fg_m", CALIBRATED),
+                       released_pre=probe("fg_p", RELEASED), released_main=probe("fg_m", RELEASED),
+                       out_p=probe("out_p", RELEASED), g3=probe("g3", RELEASED),
+                       out_p_calibrated=probe("out_p", CALIBRATED), g3_calibrated=probe("g3", CALIBRATED))
 
 
 def samples(trace: Trace, pattern: Pattern) -> list:
@@ -555,7 +547,7 @@ def run_fpd(setup: Setup, out=sys.stdout) -> dict:
     pattern = fpd_pattern()
     text = deck(setup, pattern, MAX_STEP_FPD, f"{CELL} FPD bench at {setup.corner}")
     trace = simulate(setup.folder / "fpd", text, "fpd")
-    cal = calibration(trace)
+    cal = read_calibration(trace)
     found = samples(trace, pattern)
     model = Model.measure(setup, cal, setup.folder / "capacitance", pattern.slots[0].levels)
     result = points(found, cal, setup.vdd, model)
@@ -593,7 +585,7 @@ def run_initial_charge(setup: Setup, out=sys.stdout) -> dict:
             if abs(value - start) > IC_TOLERANCE:
                 raise BenchError(f"from {name}: V({probe.upper()}) starts at {value:.4f} V, "
                                  f"not the {start:g} V that .ic sets")
-        cal = calibration(trace)
+        cal = read_calibration(trace)
         found = samples(trace, pattern)
         result = points(found, cal, setup.vdd)
         for point in result:
@@ -728,7 +720,7 @@ def run_drift(setup: Setup, out=sys.stdout) -> dict:
     text = deck(setup, pattern, MAX_STEP_DELAY, f"{CELL} fresh delays at {setup.corner}", load=DELAY_LOAD,
                 options=DELAY_OPTIONS)
     trace = simulate(setup.folder / "fresh", text, "fresh")
-    cal = calibration(trace)
+    cal = read_calibration(trace)
     fresh = samples(trace, pattern)
     if len({sample.combination for sample in fresh}) != 32:
         raise BenchError("the delay pattern does not visit all 32 combinations")

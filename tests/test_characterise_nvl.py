@@ -105,7 +105,7 @@ def test_a_wrong_side_state_fails(change, message):
     ({"bias": ()}, "come together"),
     ({"bias": ("SW1", "A")}, "bias pin A must be a port that is no input"),
     ({"bias": ("SW1", "SW3")}, "bias pin SW3 must be a port"),
-    ({"fixture": cells.NVL_FIXTURE[:1]}, "no source vsw2 on SW2"),
+    ({"fixture": NVL.fixture[:1]}, "no source vsw2 on SW2"),
     ({"start": 0.0}, "needs a start"),
     ({"calibration": {"A": 0, "B": 0, "C1": 1, "C2": 1}}, "calibration levels must give 0 or 1 on every input"),
     ({"calibration": {"A": 0, "B": 0, "C1": 1, "C2": 1, "C3": 2}}, "calibration levels must give 0 or 1"),
@@ -122,24 +122,10 @@ def signoff_entry():
     return entries[0]
 
 
-def test_signoff_drives_the_cell_with_the_characterisers_fixture():
+def test_signoff_leaves_the_bias_pins_to_the_fixture():
     entry = signoff_entry()
     assert entry["ports"].split() == list(NVL.ports)
     assert entry["bias"] == {pin: "open" for pin in NVL.bias}
-    lines = [line.strip() for line in entry["fixture"].splitlines() if line.strip()]
-    assert lines == list(NVL.fixture)
-    assert entry["step_ns"] >= NVL.start
-
-
-def test_the_fixture_drops_sw1_before_sw2_after_the_least_phase1():
-    falls = {}
-    for line in NVL.fixture:
-        words = line.replace("(", " ").replace(")", " ").split()
-        falls[words[1]] = float(words[6].rstrip("n"))
-    # seven SW1 time constants at ss (11.4 ns in the calsw bench) is 80 ns
-    assert falls["SW1"] >= 80
-    assert falls["SW2"] - falls["SW1"] >= 1
-    assert NVL.start > falls["SW2"]
 
 
 def test_inputs_hold_the_calibration_pattern_until_the_first_event():

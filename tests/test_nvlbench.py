@@ -434,12 +434,3 @@ def test_missing_or_unreadable_report_fails(tmp_path):
     path.write_text(path.read_text().replace("tt,0,0,0,0,1,F,1,70.00", "tt,0,0,0,0,1,F,1,seventy"))
     with pytest.raises(fpdplot.PlotError, match="cannot be read"):
         fpdplot.read_points(path)
-
-
-def test_the_bench_calibrates_with_the_characterisers_fixture():
-    from hevel.characterise import cells
-
-    vdd = 1.08
-    wanted = [line.replace("{vdd}", f"{vdd:g}").lower() for line in cells.NVL_FIXTURE]
-    assert nvlbench.fixture(vdd) == wanted
-    assert nvlbench.FIRST_SLOT == cells.NVL_START

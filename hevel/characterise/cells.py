@@ -1,6 +1,6 @@
 from dataclasses import dataclass, field
 
-from .. import fpd, library
+from .. import calibration, fpd, library
 from . import conditions, nvlfunction
 from .function import FunctionError, evaluate, parse, sense, swing
 from .function import states as assignments
@@ -61,17 +61,6 @@ def uniform(pins, level):
 
 
 # CELL DESCRIPTIONS
-# SW1 and SW2 of hevel_nvl stay high from t = 0, so the operating point is
-# PHASE1 and every run starts calibrated. SW1 falls at 100 ns, which is over
-# seven SW1 time constants at ss, and SW2 falls 1 ns later. The inputs hold
-# the calibration pattern meanwhile, because wiring capacitance from the pin
-# nets to the floating gates makes the calibrated charge depend on them.
-NVL_FIXTURE = ("vsw1 SW1 0 pwl(0 {vdd} 100n {vdd} 100.1n 0)",
-               "vsw2 SW2 0 pwl(0 {vdd} 101n {vdd} 101.1n 0)")
-NVL_START = 110.0  # ns
-# Each neuron inverter switches with only the floating-gate margin as
-# overdrive, so Y follows an input by up to 4.3 ns at ss, extracted.
-NVL_SETTLE = 6.0  # ns
 NVL_FUNCTION = nvlfunction.liberty_function()
 
 CFG3_DATA = ("D0", "D1", "D2")
@@ -117,10 +106,10 @@ CELLS = {
             {"A": 1, "B": 1, "C1": 1, "C2": 1, "C3": 1},
         ),
         bias=("SW1", "SW2"),
-        fixture=NVL_FIXTURE,
-        start=NVL_START,
+        fixture=calibration.sources(),
+        start=calibration.FIRST_SLOT,
         calibration=dict(fpd.CALIBRATION_PATTERN),
-        settle=NVL_SETTLE,
+        settle=calibration.SETTLE,
         source=nvlfunction.SOURCE,
     ),
 }
