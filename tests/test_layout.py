@@ -2,7 +2,7 @@ import klayout.db as db
 import pytest
 
 from hevel import build, cells, devices, kit, layout, lef, row
-from hevel.cells import ends, neuron, registers
+from hevel.cells import assembly, ends, neuron, registers
 
 
 @pytest.fixture(scope="module")
@@ -358,7 +358,7 @@ def test_core_shields_the_bottom_row_at_both_islands(drawings):
     vias = db.Region(drawing.cell.shapes(drawing.layout.find_layer(*kit.layer("Via1"))))
     origins = part_origins(drawings)
     for part in (0, 3):
-        island = neuron.Placed(drawings[CORE_PARTS[part]], origins[part]).island()
+        island = assembly.PlacedPart(drawings[CORE_PARTS[part]], origins[part]).island()
         shield = piece_at(drawing, "Metal2", layout.um(island), layout.um(neuron.NEAR_LOW))
         assert shield is not None
         assert shield.bbox().top < layout.um(row.RAIL_WIDTH)
@@ -425,17 +425,18 @@ def test_router_via2_site_needs_free_metal3_above():
 
 def test_core_refuses_a_turn_that_crowds_a_part_wire():
     blocked = (10.0, 12.0)
-    edge = blocked[0] - kit.rule("Mn_b") - neuron.reach()
-    neuron.clear_of("turn", edge - 0.001, blocked, "Metal4")
-    neuron.clear_of("turn", 9.0, None, "Metal4")
+    edge = blocked[0] - kit.rule("Mn_b") - assembly.wire_overhang()
+    assembly.check_clear("hevel_nvl", "turn", edge - 0.001, blocked, "Metal4")
+    assembly.check_clear("hevel_nvl", "turn", 9.0, None, "Metal4")
     with pytest.raises(ValueError, match="crowds the Metal4"):
-        neuron.clear_of("turn", edge + 0.001, blocked, "Metal4")
+        assembly.check_clear("hevel_nvl", "turn", edge + 0.001, blocked, "Metal4")
     with pytest.raises(ValueError, match="crowds the Metal4"):
-        neuron.clear_of("turn", blocked[1] + kit.rule("Mn_b") + neuron.reach() - 0.001, blocked, "Metal4")
+        assembly.check_clear("hevel_nvl", "turn", blocked[1] + kit.rule("Mn_b") + assembly.wire_overhang() - 0.001,
+                             blocked, "Metal4")
 
 
 def test_core_lookups_fail_on_a_missing_pin_or_island(drawings):
     with pytest.raises(KeyError, match="has no pin FG_P"):
-        neuron.Placed(drawings["hevel_calsw"], 0.0).box("FG_P")
+        assembly.PlacedPart(drawings["hevel_calsw"], 0.0).box("FG_P")
     with pytest.raises(ValueError, match="0 TopVia1 shapes"):
-        neuron.Placed(drawings["hevel_calsw"], 0.0).island()
+        assembly.PlacedPart(drawings["hevel_calsw"], 0.0).island()

@@ -1,8 +1,8 @@
-import klayout.db as db
-
 from .. import devices, kit, layout, row
 from ..devices import PMOS_BOTTOM
 from ..layout import Drawing
+from .assembly import (PlacedPart, bare_via, check_clear, landing_stack, metal3_junction, metal3_riser,
+                       narrow_landing, straight_wire, wire_overhang)
 from .buffers import rbuf_1
 from .common import INV, NOR2, edge_wire, gate_width, m2_link, pin_centre, rails, signal_bottom, signal_top, via_reach
 
@@ -25,6 +25,15 @@ SW1_L = 0.13
 TG_L = 0.13
 TG_WN = 0.40
 TG_WP = 0.80
+
+# SWITCH HEIGHTS
+SW1_PAD_Y = 2.20
+SW1_GATE_PIN_TOP = 3.00  # Metal1 pin up from the SW1 gate pad
+SW1_FG_REACH = 0.25     # SW1's FG strip past its Via1
+TG_N_PAD_Y = 1.99       # NMOS gate pads of the SW2 selector
+TG_P_PAD_Y = 2.86
+TG_P_BOTTOM = 3.17      # PMOS active of the SW2 selector
+G_STRIP_OVERLAP = 0.10  # G strip down onto the middle column's strip
 
 # SIGNAL HEIGHTS
 LOCAL_Y = 1.60          # Metal2 between the two gates of a driver
@@ -192,12 +201,11 @@ def calsw():
 
     bottom = signal_bottom()
     sw1 = devices.mos(drawing, sw1_gate, SW1_L, SW1_W, bottom, gaps=(kit.rule("Cnt_f"), gap_far))
-    pad_y = 2.20
-    drawing.box("GatPoly", sw1_gate - SW1_L / 2, sw1.top, sw1_gate + SW1_L / 2, pad_y)
-    pad = devices.gate_pad(drawing, sw1_gate, pad_y)
-    drawing.pin("SW1", "Metal1", sw1_gate - strip, pad_y - pad / 2, sw1_gate + strip, 3.0)
+    drawing.box("GatPoly", sw1_gate - SW1_L / 2, sw1.top, sw1_gate + SW1_L / 2, SW1_PAD_Y)
+    pad = devices.gate_pad(drawing, sw1_gate, SW1_PAD_Y)
+    drawing.pin("SW1", "Metal1", sw1_gate - strip, SW1_PAD_Y - pad / 2, sw1_gate + strip, SW1_GATE_PIN_TOP)
     fg_via = row.ABUT_FG
-    devices.strip(drawing, sw1.left_x, sw1.strip_bottom, fg_via + 0.25)
+    devices.strip(drawing, sw1.left_x, sw1.strip_bottom, fg_via + SW1_FG_REACH)
     devices.strip(drawing, sw1.right_x, sw1.strip_bottom, row.ABUT_OUT + via_reach())
     drawing.via(1, sw1.left_x, fg_via, lower=False, upper=False)
     drawing.box("Metal2", 0, fg_via - half, 0.75, fg_via + half)
@@ -205,12 +213,12 @@ def calsw():
     edge_wire(drawing, sw1.right_x, row.ABUT_OUT, 0.0)
 
     # SW2 selector: two transmission gates sharing G in the middle
-    n_pad, p_pad = 1.99, 2.86
-    tg_p_bottom = 3.17
+    n_pad, p_pad = TG_N_PAD_Y, TG_P_PAD_Y
     for gate in (columns[1], columns[3]):
-        n = devices.mos(drawing, gate, TG_L, TG_WN, bottom, gaps=(tg_gap, tg_gap), poly_up=n_pad - bottom - TG_WN - kit.rule("Gat_c"))
-        p = devices.mos(drawing, gate, TG_L, TG_WP, tg_p_bottom, gaps=(tg_gap, tg_gap), below=signal_top(),
-                        poly_down=tg_p_bottom - p_pad - kit.rule("Gat_c"))
+        n = devices.mos(drawing, gate, TG_L, TG_WN, bottom, gaps=(tg_gap, tg_gap),
+                        poly_up=n_pad - bottom - TG_WN - kit.rule("Gat_c"))
+        p = devices.mos(drawing, gate, TG_L, TG_WP, TG_P_BOTTOM, gaps=(tg_gap, tg_gap), below=signal_top(),
+                        poly_down=TG_P_BOTTOM - p_pad - kit.rule("Gat_c"))
         devices.gate_pad(drawing, gate, n_pad)
         devices.gate_pad(drawing, gate, p_pad)
     for x in (columns[0], columns[2], columns[4]):
@@ -219,7 +227,7 @@ def calsw():
     drawing.pin("D0", "Metal1", columns[4] - strip, n.strip_bottom, columns[4] + strip, p.strip_top)
 
     # G out to the left edge
-    devices.strip(drawing, columns[2], p.strip_top - 0.1, row.ABUT_G + via_reach())
+    devices.strip(drawing, columns[2], p.strip_top - G_STRIP_OVERLAP, row.ABUT_G + via_reach())
     drawing.via(1, columns[2], row.ABUT_G, lower=False, upper=False)
     edge_wire(drawing, columns[2], row.ABUT_G, 0.0)
 
@@ -255,13 +263,8 @@ def calsw():
 
 
 # NVL CORE
-# Extraction couples a wire into a floating gate where it passes the gate's
-# island, Metal2 and switch: 0.19 fF from a Metal2 wire on the row next to
-# it, 0.12 fF from one on the outermost row, 0.01 fF under a VSS strip on
-# the row between. Under the plates the coupling is small. A, B, C2, OUT_P,
-# OUT_R and Y_M therefore take the outermost rows, a VSS strip shields the
-# bottom one at each island, and SW1 and SW2, which do not switch in
-# operation, use the inner rows.
+# The rows are chosen to keep coupling into the floating gates low, as
+# set out in the note "NVL core layout" (section Rows).
 FAR_LOW = 0.26          # Metal2 A then OUT_R; Metal4 B
 FAR_HIGH = 5.03         # Metal2 OUT_P; Metal4 C2, OUT_R, Y_M; Metal3 Y_M
 NEAR_LOW = 0.67         # Metal2 C2 between the plates, VSS at the islands
@@ -279,106 +282,156 @@ SHIELD_MARGIN = 0.72    # past the island and the SW1 gate
 SHIELD_VIA_PITCH = 0.96
 
 
-class Placed:
-    """A part of the core at its x offset, looked up in core coordinates."""
-
-    def __init__(self, part: Drawing, x: float):
-        self.part = part
-        self.x = x
-
-    def box(self, net):
-        for name, _, (x1, y1, x2, y2) in self.part.pins:
-            if name == net:
-                return x1 + self.x, y1, x2 + self.x, y2
-        raise KeyError(f"{self.part.name} has no pin {net}")
-
-    def centre(self, net):
-        x1, _, x2, _ = self.box(net)
-        return round((x1 + x2) / 2, 4)
-
-    def island(self):
-        """x of the floating-gate island, where TopVia1 comes down from the plate."""
-        index = self.part.layout.find_layer(*kit.layer("TopVia1"))
-        boxes = [] if index is None else [shape.bbox() for shape in self.part.cell.shapes(index).each()]
-        if len(boxes) != 1:
-            raise ValueError(f"{self.part.name} has {len(boxes)} TopVia1 shapes, not one island")
-        return round(self.x + boxes[0].center().x * layout.DBU, 4)
-
-    def span(self, layer, y):
-        """x extent of the part's own shapes on a layer that a wire at y must keep clear of."""
-        half = layout.metal_width(layer) / 2 + kit.rule("Mn_b")
-        index = self.part.layout.find_layer(*kit.layer(layer))
-        if index is None:
-            return None
-        band = db.Box(layout.um(0), layout.um(y - half), layout.um(self.part.width), layout.um(y + half))
-        found = [shape.bbox() for shape in self.part.cell.shapes(index).each_overlapping(band)]
-        if not found:
-            return None
-        return (self.x + min(box.left for box in found) * layout.DBU,
-                self.x + max(box.right for box in found) * layout.DBU)
-
-
-def reach():
-    """How far a wire runs past a via centre, so the via keeps its end enclosure."""
-    return layout.via_size(2) / 2 + kit.rule("Vn_c1")
-
-
-def run(drawing: Drawing, layer, x1, y1, x2, y2):
-    """Straight wire between two via centres."""
-    half = layout.metal_width(layer) / 2
-    if y1 == y2:
-        drawing.box(layer, min(x1, x2) - reach(), y1 - half, max(x1, x2) + reach(), y1 + half)
-    elif x1 == x2:
-        drawing.box(layer, x1 - half, min(y1, y2) - reach(), x1 + half, max(y1, y2) + reach())
-    else:
-        raise ValueError(f"{drawing.name}: wire ({x1},{y1})-({x2},{y2}) is not straight")
-
-
-def cut(drawing: Drawing, level, x, y):
-    drawing.via(level, x, y, lower=False, upper=False)
-
-
-def land(drawing: Drawing, x, y, high=2):
-    """Vias from a Metal1 strip up to Metal{high}, with pads between."""
-    for level in range(1, high + 1):
-        drawing.via(level, x, y, lower=False, upper=level < high)
-
-
-def junction(drawing: Drawing, x, y):
-    """Via2 and Via3 at one point, on a Metal3 pad laid along the row."""
-    side, height = layout.pad_size("Metal3", layout.via_size(2))
-    drawing.centred("Metal3", x, y, height, side)
-    cut(drawing, 2, x, y)
-    cut(drawing, 3, x, y)
-
-
-def narrow_land(drawing: Drawing, x, y):
-    """Via1 and Via2 on a Metal2 pad no wider than a wire, beside the switch's SW2 wiring."""
-    width = layout.via_size(1) + 2 * kit.rule("Vn_c")
-    height = round(kit.rule("Mn_d") / width + 0.005, 2)
-    drawing.centred("Metal2", x, y, width, height)
-    cut(drawing, 1, x, y)
-    cut(drawing, 2, x, y)
-
-
 def input_pin(drawing: Drawing, net, x):
     """Metal2 pin over an input strip, on a Via1 at its foot."""
-    cut(drawing, 1, x, PIN_Y)
+    bare_via(drawing, 1, x, PIN_Y)
     half = layout.pad_size("Metal2", layout.via_size(1))[0] / 2
-    drawing.pin(net, "Metal2", x - half, PIN_Y - reach(), x + half, PIN_TOP)
+    drawing.pin(net, "Metal2", x - half, PIN_Y - wire_overhang(), x + half, PIN_TOP)
 
 
-def riser_to(drawing: Drawing, x, low, track, layer):
-    """Metal3 from a landing at low up or down to a track, and the via onto the track."""
-    run(drawing, "Metal3", x, low, x, track)
-    cut(drawing, 2 if layer == "Metal2" else 3, x, track)
+def wire_inputs(drawing: Drawing, pre, main):
+    """A on Metal2 and B on Metal4, both on the far low row."""
+    for net, layer in (("A", "Metal2"), ("B", "Metal4")):
+        ends = [pre.centre(net), main.centre(net)]
+        straight_wire(drawing, layer, ends[0], FAR_LOW, ends[1], FAR_LOW)
+        for end in ends:
+            metal3_riser(drawing, end, PIN_Y, FAR_LOW, layer)
+            landing_stack(drawing, end, PIN_Y)
+        input_pin(drawing, net, ends[0])
 
 
-def clear_of(name, x, blocked, layer):
-    """Fail where a wire end at x would crowd a part's own wiring on the same row."""
-    if blocked and blocked[0] - kit.rule("Mn_b") - reach() < x < blocked[1] + kit.rule("Mn_b") + reach():
-        raise ValueError(f"hevel_nvl: {name} at x = {x} um crowds the {layer} between "
-                         f"{blocked[0]:.3f} and {blocked[1]:.3f} um")
+def wire_configuration(drawing: Drawing, pre, pre_buffer, main):
+    # C2
+    # Metal4 on the far high row past the pre-inverter's plate, then down
+    # between the rbuf's strips to the near row, which no plate overlaps there
+    ends = [pre.centre("C2"), main.centre("C2")]
+    turn = round((pre_buffer.centre("A") + pre_buffer.centre("X")) / 2, 4)
+    landing_stack(drawing, ends[0], LANDING_Y)
+    metal3_riser(drawing, ends[0], LANDING_Y, FAR_HIGH, "Metal4")
+    straight_wire(drawing, "Metal4", ends[0], FAR_HIGH, turn, FAR_HIGH)
+    bare_via(drawing, 3, turn, FAR_HIGH)
+    metal3_riser(drawing, turn, FAR_HIGH, NEAR_LOW, "Metal2")
+    straight_wire(drawing, "Metal2", turn, NEAR_LOW, ends[1], NEAR_LOW)
+    metal3_riser(drawing, ends[1], PIN_Y, NEAR_LOW, "Metal2")
+    landing_stack(drawing, ends[1], PIN_Y)
+    input_pin(drawing, "C2", ends[0])
+
+    # C1 and C3
+    # C1's strip stays the pin, because a Metal2 pin there would crowd a
+    # neighbour's abutment stubs on the left edge
+    drawing.pin("C1", "Metal1", *pre.box("C1"))
+    input_pin(drawing, "C3", main.centre("C3"))
+
+
+def wire_switch_controls(drawing: Drawing, pre, pre_switch, main, main_switch):
+    # SW2
+    taps = []
+    for part, (left, right) in ((pre, ("C2", "A")), (main, ("C3", "A"))):
+        tap = round((part.centre(left) + part.centre(right)) / 2, 4)
+        bare_via(drawing, 2, tap, SW2_Y)
+        metal3_riser(drawing, tap, SW2_Y, SW2_TRACK, "Metal2")
+        taps.append(tap)
+    for switch in (pre_switch, main_switch):
+        tap = switch.centre("SW2")
+        landing_stack(drawing, tap, LANDING_Y)
+        metal3_riser(drawing, tap, LANDING_Y, SW2_TRACK, "Metal2")
+        taps.append(tap)
+    straight_wire(drawing, "Metal2", min(taps), SW2_TRACK, max(taps), SW2_TRACK)
+    drawing.pin("SW2", "Metal2", *pre.box("SW2"))
+
+    # SW1
+    taps = [switch.centre("SW1") for switch in (pre_switch, main_switch)]
+    for tap in taps:
+        landing_stack(drawing, tap, SW1_LANDING_Y)
+        metal3_riser(drawing, tap, SW1_LANDING_Y, SW1_TRACK, "Metal2")
+    straight_wire(drawing, "Metal2", taps[0], SW1_TRACK, taps[1], SW1_TRACK)
+
+
+def wire_stage_outputs(drawing: Drawing, pre_switch, pre_buffer, main, main_switch, out_buffer):
+    # OUT_P
+    # In the pre-inverter's switch, OUT's Metal2 is carried on to D1
+    d1 = pre_switch.centre("D1")
+    half = layout.metal_width("Metal2") / 2
+    enclosure = layout.via_size(1) / 2 + kit.rule("Vn_c")
+    drawing.box("Metal2", pre_switch.x, row.ABUT_OUT - half, d1 + enclosure, row.ABUT_OUT + half)
+    drawing.centred("Metal2", d1, row.ABUT_OUT, 2 * enclosure, 2 * wire_overhang())
+    bare_via(drawing, 1, d1, row.ABUT_OUT)
+    taps = [(d1, row.ABUT_OUT), (pre_buffer.centre("A"), LANDING_Y), (main_switch.centre("D1"), D1_LANDING_Y)]
+    landing_stack(drawing, taps[1][0], LANDING_Y)
+    narrow_landing(drawing, *taps[2])
+    bare_via(drawing, 2, d1, row.ABUT_OUT)
+    for tap, low in taps:
+        metal3_riser(drawing, tap, low, FAR_HIGH, "Metal2")
+    straight_wire(drawing, "Metal2", taps[0][0], FAR_HIGH, taps[-1][0], FAR_HIGH)
+
+    # OUT_R
+    # Metal4 on the far high row up to the main inverter's A plate wire,
+    # down past A's end, then Metal2 on the far low row
+    start = pre_buffer.centre("X")
+    turn = round((main.centre("A") + main.centre("B")) / 2, 4)
+    check_clear(drawing.name, "OUT_R's turn", turn, main.span("Metal4", FAR_HIGH), "Metal4")
+    end = main_switch.centre("D0")
+    landing_stack(drawing, start, LANDING_Y)
+    metal3_riser(drawing, start, LANDING_Y, FAR_HIGH, "Metal4")
+    straight_wire(drawing, "Metal4", start, FAR_HIGH, turn, FAR_HIGH)
+    bare_via(drawing, 3, turn, FAR_HIGH)
+    metal3_riser(drawing, turn, FAR_HIGH, FAR_LOW, "Metal2")
+    straight_wire(drawing, "Metal2", turn, FAR_LOW, end, FAR_LOW)
+    metal3_junction(drawing, end, FAR_LOW)
+    straight_wire(drawing, "Metal4", end, FAR_LOW, end, LANDING_Y)
+    landing_stack(drawing, end, LANDING_Y, high=3)
+    bare_via(drawing, 3, end, LANDING_Y)
+
+    # Y_M
+    # Metal3 on the far high row until the main inverter's A plate wire
+    # ends, then Metal4
+    start, end = main.centre("Y"), out_buffer.centre("A")
+    turn = round(main.span("Metal4", FAR_HIGH)[1] + kit.rule("Mn_b") + wire_overhang(), 4)
+    landing_stack(drawing, start, Y_LANDING_Y)
+    straight_wire(drawing, "Metal3", start, Y_LANDING_Y, start, FAR_HIGH)
+    straight_wire(drawing, "Metal3", start, FAR_HIGH, turn, FAR_HIGH)
+    bare_via(drawing, 3, turn, FAR_HIGH)
+    straight_wire(drawing, "Metal4", turn, FAR_HIGH, end, FAR_HIGH)
+    landing_stack(drawing, end, LANDING_Y)
+    metal3_riser(drawing, end, LANDING_Y, FAR_HIGH, "Metal4")
+    input_pin(drawing, "Y", out_buffer.centre("X"))
+    drawing.directions["Y"] = "OUTPUT"
+
+
+def sw1_pin(drawing: Drawing, main):
+    # A tab below the track, because the router finds no via onto a
+    # track that has a neighbour at the least space on both sides
+    tab = main.x + SW1_PIN_X
+    low, high = SW1_PIN_Y
+    via = high - wire_overhang()
+    bare_via(drawing, 2, tab, via)
+    metal3_riser(drawing, tab, via, SW1_TRACK, "Metal2")
+    pad = layout.pad_size("Metal2", layout.via_size(2))[0] / 2
+    drawing.pin("SW1", "Metal2", tab - pad, low, tab + pad, high)
+
+
+def shield_floating_gates(drawing: Drawing, pre, pre_switch, main, main_switch):
+    """VSS on Metal2 along the near low row, from each island past its switch's SW1 gate."""
+    for inverter, switch in ((pre, pre_switch), (main, main_switch)):
+        start = inverter.island() - SHIELD_MARGIN
+        end = switch.centre("SW1") + SHIELD_MARGIN
+        straight_wire(drawing, "Metal2", start, NEAR_LOW, end, NEAR_LOW)
+        count = int((end - start) / SHIELD_VIA_PITCH) + 1
+        for step in range(count):
+            bare_via(drawing, 1, round(start + step * (end - start) / (count - 1), 4), NEAR_LOW)
+
+
+def tie_to_vdd(drawing: Drawing, switch, net):
+    """Metal1 from the top of a switch pin strip up into the VDD rail."""
+    x1, _, x2, top = switch.box(net)
+    drawing.box("Metal1", x1, top - layout.metal_width("Metal1"), x2, row.HEIGHT - row.RAIL_WIDTH / 2)
+
+
+def label_internal_nets(drawing: Drawing, pre_switch, main_switch):
+    half = layout.metal_width("Metal2") / 2
+    for net, part, y in (("FG_P", pre_switch, row.ABUT_FG), ("FG_M", main_switch, row.ABUT_FG),
+                         ("OUT_P", pre_switch, row.ABUT_OUT), ("G3", main_switch, row.ABUT_G)):
+        drawing.label(net, "Metal2", part.x + half, y)
 
 
 def core():
@@ -387,143 +440,19 @@ def core():
     placed, x = [], 0.0
     for part in parts:
         drawing.embed(part, x)
-        placed.append(Placed(part, x))
+        placed.append(PlacedPart(part, x))
         x = round(x + part.width, 3)
     pre, pre_switch, pre_buffer, main, main_switch, out_buffer = placed
-    space = kit.rule("Mn_b")
 
-    # A AND B
-    # A on Metal2 and B on Metal4, both on the far low row
-    for net, layer in (("A", "Metal2"), ("B", "Metal4")):
-        ends = [pre.centre(net), main.centre(net)]
-        run(drawing, layer, ends[0], FAR_LOW, ends[1], FAR_LOW)
-        for end in ends:
-            riser_to(drawing, end, PIN_Y, FAR_LOW, layer)
-            land(drawing, end, PIN_Y)
-        input_pin(drawing, net, ends[0])
-
-    # C2
-    # Metal4 on the far high row past the pre-inverter's plate, then down
-    # between the rbuf's strips to the near row, which no plate overlaps there
-    ends = [pre.centre("C2"), main.centre("C2")]
-    turn = round((pre_buffer.centre("A") + pre_buffer.centre("X")) / 2, 4)
-    land(drawing, ends[0], LANDING_Y)
-    riser_to(drawing, ends[0], LANDING_Y, FAR_HIGH, "Metal4")
-    run(drawing, "Metal4", ends[0], FAR_HIGH, turn, FAR_HIGH)
-    cut(drawing, 3, turn, FAR_HIGH)
-    riser_to(drawing, turn, FAR_HIGH, NEAR_LOW, "Metal2")
-    run(drawing, "Metal2", turn, NEAR_LOW, ends[1], NEAR_LOW)
-    riser_to(drawing, ends[1], PIN_Y, NEAR_LOW, "Metal2")
-    land(drawing, ends[1], PIN_Y)
-    input_pin(drawing, "C2", ends[0])
-
-    # C1 AND C3
-    # C1's strip stays the pin, because a Metal2 pin there would crowd a
-    # neighbour's abutment stubs on the left edge
-    drawing.pin("C1", "Metal1", *pre.box("C1"))
-    input_pin(drawing, "C3", main.centre("C3"))
-
-    # SW2
-    taps = []
-    for part, (left, right) in ((pre, ("C2", "A")), (main, ("C3", "A"))):
-        tap = round((part.centre(left) + part.centre(right)) / 2, 4)
-        cut(drawing, 2, tap, SW2_Y)
-        riser_to(drawing, tap, SW2_Y, SW2_TRACK, "Metal2")
-        taps.append(tap)
-    for switch in (pre_switch, main_switch):
-        tap = switch.centre("SW2")
-        land(drawing, tap, LANDING_Y)
-        riser_to(drawing, tap, LANDING_Y, SW2_TRACK, "Metal2")
-        taps.append(tap)
-    run(drawing, "Metal2", min(taps), SW2_TRACK, max(taps), SW2_TRACK)
-    drawing.pin("SW2", "Metal2", *pre.box("SW2"))
-
-    # SW1
-    taps = [switch.centre("SW1") for switch in (pre_switch, main_switch)]
-    for tap in taps:
-        land(drawing, tap, SW1_LANDING_Y)
-        riser_to(drawing, tap, SW1_LANDING_Y, SW1_TRACK, "Metal2")
-    run(drawing, "Metal2", taps[0], SW1_TRACK, taps[1], SW1_TRACK)
-
-    # OUT_P
-    # In the pre-inverter's switch, OUT's Metal2 is carried on to D1
-    d1 = pre_switch.centre("D1")
-    half = layout.metal_width("Metal2") / 2
-    enclosure = layout.via_size(1) / 2 + kit.rule("Vn_c")
-    drawing.box("Metal2", pre_switch.x, row.ABUT_OUT - half, d1 + enclosure, row.ABUT_OUT + half)
-    drawing.centred("Metal2", d1, row.ABUT_OUT, 2 * enclosure, 2 * reach())
-    cut(drawing, 1, d1, row.ABUT_OUT)
-    taps = [(d1, row.ABUT_OUT), (pre_buffer.centre("A"), LANDING_Y), (main_switch.centre("D1"), D1_LANDING_Y)]
-    land(drawing, taps[1][0], LANDING_Y)
-    narrow_land(drawing, *taps[2])
-    cut(drawing, 2, d1, row.ABUT_OUT)
-    for tap, low in taps:
-        riser_to(drawing, tap, low, FAR_HIGH, "Metal2")
-    run(drawing, "Metal2", taps[0][0], FAR_HIGH, taps[-1][0], FAR_HIGH)
-
-    # OUT_R
-    # Metal4 on the far high row up to the main inverter's A plate wire,
-    # down past A's end, then Metal2 on the far low row
-    start = pre_buffer.centre("X")
-    turn = round((main.centre("A") + main.centre("B")) / 2, 4)
-    clear_of("OUT_R's turn", turn, main.span("Metal4", FAR_HIGH), "Metal4")
-    end = main_switch.centre("D0")
-    land(drawing, start, LANDING_Y)
-    riser_to(drawing, start, LANDING_Y, FAR_HIGH, "Metal4")
-    run(drawing, "Metal4", start, FAR_HIGH, turn, FAR_HIGH)
-    cut(drawing, 3, turn, FAR_HIGH)
-    riser_to(drawing, turn, FAR_HIGH, FAR_LOW, "Metal2")
-    run(drawing, "Metal2", turn, FAR_LOW, end, FAR_LOW)
-    junction(drawing, end, FAR_LOW)
-    run(drawing, "Metal4", end, FAR_LOW, end, LANDING_Y)
-    land(drawing, end, LANDING_Y, high=3)
-    cut(drawing, 3, end, LANDING_Y)
-
-    # Y_M
-    # Metal3 on the far high row until the main inverter's A plate wire
-    # ends, then Metal4
-    start, end = main.centre("Y"), out_buffer.centre("A")
-    turn = round(main.span("Metal4", FAR_HIGH)[1] + space + reach(), 4)
-    land(drawing, start, Y_LANDING_Y)
-    run(drawing, "Metal3", start, Y_LANDING_Y, start, FAR_HIGH)
-    run(drawing, "Metal3", start, FAR_HIGH, turn, FAR_HIGH)
-    cut(drawing, 3, turn, FAR_HIGH)
-    run(drawing, "Metal4", turn, FAR_HIGH, end, FAR_HIGH)
-    land(drawing, end, LANDING_Y)
-    riser_to(drawing, end, LANDING_Y, FAR_HIGH, "Metal4")
-    input_pin(drawing, "Y", out_buffer.centre("X"))
-    drawing.directions["Y"] = "OUTPUT"
-
-    # SW1 pin
-    # A tab below the track, because the router finds no via onto a
-    # track that has a neighbour at the least space on both sides
-    tab = main.x + SW1_PIN_X
-    low, high = SW1_PIN_Y
-    via = high - reach()
-    cut(drawing, 2, tab, via)
-    riser_to(drawing, tab, via, SW1_TRACK, "Metal2")
-    pad = layout.pad_size("Metal2", layout.via_size(2))[0] / 2
-    drawing.pin("SW1", "Metal2", tab - pad, low, tab + pad, high)
-
-    # FLOATING-GATE SHIELDS
-    for inverter, switch in ((pre, pre_switch), (main, main_switch)):
-        start = inverter.island() - SHIELD_MARGIN
-        end = switch.centre("SW1") + SHIELD_MARGIN
-        run(drawing, "Metal2", start, NEAR_LOW, end, NEAR_LOW)
-        count = int((end - start) / SHIELD_VIA_PITCH) + 1
-        for step in range(count):
-            cut(drawing, 1, round(start + step * (end - start) / (count - 1), 4), NEAR_LOW)
-
-    # VDD onto the pre-inverter switch's D0
-    x1, _, x2, top = pre_switch.box("D0")
-    drawing.box("Metal1", x1, top - layout.metal_width("Metal1"), x2, row.HEIGHT - row.RAIL_WIDTH / 2)
-
-    # NET LABELS
-    for net, part, y in (("FG_P", pre_switch, row.ABUT_FG), ("FG_M", main_switch, row.ABUT_FG),
-                         ("OUT_P", pre_switch, row.ABUT_OUT), ("G3", main_switch, row.ABUT_G)):
-        drawing.label(net, "Metal2", part.x + half, y)
+    wire_inputs(drawing, pre, main)
+    wire_configuration(drawing, pre, pre_buffer, main)
+    wire_switch_controls(drawing, pre, pre_switch, main, main_switch)
+    wire_stage_outputs(drawing, pre_switch, pre_buffer, main, main_switch, out_buffer)
+    sw1_pin(drawing, main)
+    shield_floating_gates(drawing, pre, pre_switch, main, main_switch)
+    tie_to_vdd(drawing, pre_switch, "D0")
+    label_internal_nets(drawing, pre_switch, main_switch)
     rails(drawing)
     return drawing
-
 
 BUILDERS = {"hevel_preinv": preinv, "hevel_maininv": maininv, "hevel_calsw": calsw, "hevel_nvl": core}

@@ -1,0 +1,100 @@
+import klayout.db as db
+
+from .. import kit, layout
+from ..layout import Drawing
+
+
+class PlacedPart:
+    """A part of an abutted cell at its x offset, looked up in the cell's coordinates."""
+
+    def __init__(self, part: Drawing, x: float):
+        self.part = part
+        self.x = x
+
+    def box(self, net):
+        for name, _, (x1, y1, x2, y2) in self.part.pins:
+            if name == net:
+                return x1 + self.x, y1, x2 + self.x, y2
+        raise KeyError(f"{self.part.name} has no pin {net}")
+
+    def centre(self, net):
+        x1, _, x2, _ = self.box(net)
+        return round((x1 + x2) / 2, 4)
+
+    def island(self):
+        """x of the floating-gate island, where TopVia1 comes down from the plate."""
+        index = self.part.layout.find_layer(*kit.layer("TopVia1"))
+        boxes = [] if index is None else [shape.bbox() for shape in self.part.cell.shapes(index).each()]
+        if len(boxes) != 1:
+            raise ValueError(f"{self.part.name} has {len(boxes)} TopVia1 shapes, not one island")
+        return round(self.x + boxes[0].center().x * layout.DBU, 4)
+
+    def span(self, layer, y):
+        """x extent of the part's own shapes on a layer that a wire at y must keep clear of."""
+        half = layout.metal_width(layer) / 2 + kit.rule("Mn_b")
+        index = self.part.layout.find_layer(*kit.layer(layer))
+        if index is None:
+            return None
+        band = db.Box(layout.um(0), layout.um(y - half), layout.um(self.part.width), layout.um(y + half))
+        found = [shape.bbox() for shape in self.part.cell.shapes(index).each_overlapping(band)]
+        if not found:
+            return None
+        return (self.x + min(box.left for box in found) * layout.DBU,
+                self.x + max(box.right for box in found) * layout.DBU)
+
+
+def wire_overhang():
+    """How far a wire runs past a via centre, so the via keeps its end enclosure."""
+    return layout.via_size(2) / 2 + kit.rule("Vn_c1")
+
+
+def straight_wire(drawing: Drawing, layer, x1, y1, x2, y2):
+    """Straight wire between two via centres."""
+    half = layout.metal_width(layer) / 2
+    if y1 == y2:
+        drawing.box(layer, min(x1, x2) - wire_overhang(), y1 - half, max(x1, x2) + wire_overhang(), y1 + half)
+    elif x1 == x2:
+        drawing.box(layer, x1 - half, min(y1, y2) - wire_overhang(), x1 + half, max(y1, y2) + wire_overhang())
+    else:
+        raise ValueError(f"{drawing.name}: wire ({x1},{y1})-({x2},{y2}) is not straight")
+
+
+def bare_via(drawing: Drawing, level, x, y):
+    drawing.via(level, x, y, lower=False, upper=False)
+
+
+def landing_stack(drawing: Drawing, x, y, high=2):
+    """Vias from a Metal1 strip up to Metal{high}, with pads between."""
+    for level in range(1, high + 1):
+        drawing.via(level, x, y, lower=False, upper=level < high)
+
+
+def metal3_junction(drawing: Drawing, x, y):
+    """Via2 and Via3 at one point, on a Metal3 pad laid along the row."""
+    side, height = layout.pad_size("Metal3", layout.via_size(2))
+    drawing.centred("Metal3", x, y, height, side)
+    bare_via(drawing, 2, x, y)
+    bare_via(drawing, 3, x, y)
+
+
+def narrow_landing(drawing: Drawing, x, y):
+    """Via1 and Via2 on a Metal2 pad no wider than a wire, for a landing beside other Metal2."""
+    width = layout.via_size(1) + 2 * kit.rule("Vn_c")
+    height = round(kit.rule("Mn_d") / width + 0.005, 2)
+    drawing.centred("Metal2", x, y, width, height)
+    bare_via(drawing, 1, x, y)
+    bare_via(drawing, 2, x, y)
+
+
+def metal3_riser(drawing: Drawing, x, low, track, layer):
+    """Metal3 from a landing at low up or down to a track, and the via onto the track."""
+    straight_wire(drawing, "Metal3", x, low, x, track)
+    bare_via(drawing, 2 if layer == "Metal2" else 3, x, track)
+
+
+def check_clear(cell, name, x, blocked, layer):
+    """Fail where a wire end at x would crowd a part's own wiring on the same row."""
+    space = kit.rule("Mn_b")
+    if blocked and blocked[0] - space - wire_overhang() < x < blocked[1] + space + wire_overhang():
+        raise ValueError(f"{cell}: {name} at x = {x} um crowds the {layer} between "
+                         f"{blocked[0]:.3f} and {blocked[1]:.3f} um")

@@ -23,7 +23,7 @@ hevel_cfg3 buffers CCLK once, through two inverters, into the clock pair CK and 
 
 hevel_rbuf_1 restores the pre-inverter's output, which can sit well away from the rails. Its first stage is a minimum inverter, which loads that output lightly (3.5 fF at tt) and limits the current that flows while an input near mid-rail turns on both of its transistors. It is also the only buffer that OpenROAD's resizer and clock tree synthesis will use in the routed block, so its Liberty describes a plain buffer (function A).
 
-hevel_nvl places its six stages side by side, so FG, OUT and the feedback gate of each weighted inverter meet its switch by abutment, and wires the rest on Metal2 to Metal4 (Metal5 and TopMetal1 hold only the MIM arrays). The long nets run on Metal2 and Metal4 rows over the rails. In the extracted netlist a wire couples into a floating gate where it passes the gate's island, Metal2 and switch (0.19 fF from a Metal2 wire on the row next to it, 0.12 fF from one on the outermost row), and little under the plates. A, B, C2, OUT_P, OUT_R and Y_M therefore take the outermost rows (0.26 and 5.03 um), SW1 and SW2, which do not switch in operation, take the inner rows, and a VSS strip on Metal2 shields the bottom row at each island, which brings A's coupling into FG_P down to 0.008 fF. Every signal port except C1 is a Metal2 pin with room beside it and free Metal3 above for the router's Via2. SW1's pin is a tab below its track, because the router found no Via2 onto a track with a neighbour at the least space on each side. C1 stays the Metal1 strip of its driver, because a Metal2 pin there would crowd a neighbour's abutment stubs. The labels FG_P, FG_M, OUT_P and G3 are texts on Metal2 drawing (10/0), which Magic reads as net names and not as ports. Texts on Metal2 text (10/25) or label (10/1) are lost in sign-off's extraction, and on Metal2 pin (10/2) they make the net a port.
+hevel_nvl wires its abutted stages on Metal2 to Metal4, as the note "NVL core layout" describes.
 
 hevel_nvl's Verilog model and its Liberty function for Y are written from hevel.fpd's function table, so Y depends on A, B and C1 to C3 only. SW1 and SW2 are bias pins in sign-off, left open and driven by a fixture that holds both high from t = 0, drops SW1 at 100 ns and SW2 at 101 ns. The characteriser uses the same fixture, so every run starts calibrated, and the Liberty holds delays with fresh charge. The model gives X while SW1 or SW2 is exactly 1 and the function while they are 0 or open.
 
