@@ -1,11 +1,10 @@
 import re
-import shutil
-import subprocess
 import tempfile
 from pathlib import Path
 
+from . import ngspice
+
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S*)\s*$")
-FAILURE = re.compile(r"^\s*(error|fatal)\b|\bfailed!|no such variable|not available or has zero length", re.I)
 
 
 class BenchError(RuntimeError):
@@ -26,7 +25,7 @@ def parse(output: str) -> dict:
     figures = {}
     problems = []
     for line in output.splitlines():
-        if FAILURE.search(line):
+        if ngspice.FAILURE.search(line):
             problems.append(line.strip())
             continue
         match = FIGURE.match(line)
@@ -45,16 +44,10 @@ def parse(output: str) -> dict:
 
 
 def run(deck: Path, cells: Path, params: dict) -> dict:
-    """Run a bench deck in ngspice on given cells, one thread, in its own folder."""
-    ngspice = shutil.which("ngspice")
-    if ngspice is None:
-        raise BenchError("ngspice is not on PATH")
+    """Run a bench deck in ngspice on given cells, in a run folder of its own."""
     with tempfile.TemporaryDirectory(prefix="hevel-bench-") as folder:
-        path = Path(folder) / "run.sp"
-        path.write_text(deck_with(deck, cells, params))
-        result = subprocess.run([ngspice, "-b", str(path)], cwd=folder, capture_output=True,
-                                text=True, env={"OMP_NUM_THREADS": "1", "PATH": "/usr/bin:/bin"})
-        output = result.stdout + result.stderr
-    if result.returncode != 0:
-        raise BenchError(f"ngspice exited with {result.returncode}: {output[-500:]}")
+        try:
+            output = ngspice.batch(Path(folder) / "run", deck_with(deck, cells, params), Path(deck).name)
+        except ngspice.SimulationError as error:
+            raise BenchError(str(error)) from None
     return parse(output)

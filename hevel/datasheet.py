@@ -111,10 +111,10 @@ def datasheet(name, lef_path, libraries):
     lines += [f"| {pin} | {direction} | {use} |" for pin, (direction, use) in sorted(pins.items())]
 
     corners = {}
-    for corner, library in libraries.items():
-        cells = [cell for cell in library.children("cell") if cell.name == name]
+    for corner, liberty in libraries.items():
+        cells = [cell for cell in liberty.children("cell") if cell.name == name]
         if cells:
-            corners[corner] = dict(((label, unit), value) for label, value, unit in cell_figures(cells[0], library))
+            corners[corner] = dict(((label, unit), value) for label, value, unit in cell_figures(cells[0], liberty))
     if corners:
         names = list(corners)
         labels = list(dict.fromkeys(key for figures in corners.values() for key in figures))

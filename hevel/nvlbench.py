@@ -1,14 +1,11 @@
 import argparse
 import csv
 import os
-import re
-import shutil
-import subprocess
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import calibration, fgcap, fpd
+from . import calibration, fgcap, fpd, ngspice
 from .characterise import spice
 from .characterise.waves import MeasureError, Trace, ramp
 
@@ -43,9 +40,6 @@ SHIFT_ROUNDS = 2  # whole drifted runs of one direction before the shift must be
 SHIFT_START = calibration.SW1_FALL + 0.3  # ns, charge pulse inside the SW1-open, SW2-high window
 SHIFT_WIDTH = 0.3  # ns
 CAPACITANCE_GUESS = 75e-15  # F, first charge per volt of shift
-
-IC_MISSING = re.compile(r"IC on non-existent node", re.I)
-
 
 class BenchError(RuntimeError):
     pass
@@ -203,38 +197,15 @@ def vector_names():
 
 
 # RUN
-def check_log(text: str, context: str):
-    for line in text.splitlines():
-        if IC_MISSING.search(line):
-            raise BenchError(f"{context}: ngspice dropped an initial condition: {line.strip()}")
+def run_deck(folder: Path, text: str, context: str) -> str:
     try:
-        spice.check_output(text, context)
-    except spice.SimulationError as error:
+        return ngspice.batch(folder, text, context)
+    except ngspice.SimulationError as error:
         raise BenchError(str(error)) from None
 
 
-def ngspice_run(folder: Path, text: str, context: str) -> str:
-    """One ngspice batch run in its own folder, one thread; its log, checked."""
-    ngspice = shutil.which("ngspice")
-    if ngspice is None:
-        raise BenchError("ngspice is not on PATH")
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    (folder / ".spiceinit").write_text(spice.spiceinit())
-    (folder / "deck.sp").write_text(text)
-    result = subprocess.run([ngspice, "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                            env=dict(os.environ, OMP_NUM_THREADS="1"))
-    log = result.stdout + result.stderr
-    (folder / "ngspice.out").write_text(log)
-    if result.returncode != 0:
-        raise BenchError(f"{context}: ngspice exited with {result.returncode}, see {folder / 'ngspice.out'}")
-    check_log(log, context)
-    return log
-
-
 def simulate(folder: Path, text: str, context: str) -> Trace:
-    ngspice_run(folder, text, context)
+    run_deck(folder, text, context)
     try:
         return spice.read_table(folder / "data.txt", vector_names())
     except spice.SimulationError as error:
@@ -528,7 +499,7 @@ class Model:
         levels = {"fg_p": cal.threshold_pre, "fg_m": cal.threshold_main, "out_p": cal.threshold_pre,
                   "out_m": cal.threshold_main, "vdd": setup.vdd, "g3": cal.g3, "g5": cal.out_p}
         text, probes = fgcap.ac_deck(setup.header, setup.netlist, by_gate, levels)
-        log = ngspice_run(folder, text, "capacitances")
+        log = run_deck(folder, text, "capacitances")
         try:
             caps = fgcap.couplings(probes, fgcap.read_values(log, len(probes)))
         except fgcap.NetlistError as error:

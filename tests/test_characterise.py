@@ -1,12 +1,11 @@
 import math
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
-from hevel.characterise import __main__ as command
 from hevel import libreader as reader
+from hevel import ngspice
+from hevel.characterise import __main__ as command
 from hevel.characterise import cells, conditions, libwriter, runs, search, spice, verilog
 from hevel.characterise.waves import MeasureError, Trace, Wave, clean, ramp, transition
 
@@ -166,7 +165,7 @@ def test_truncated_rawfile_fails_clearly():
 
 def test_an_error_in_the_log_fails():
     with pytest.raises(spice.SimulationError, match="no such vector"):
-        spice.check_output((CASES / "log_error.txt").read_text(), "leakage")
+        ngspice.check_output((CASES / "log_error.txt").read_text(), "leakage")
 
 
 def test_ngspice_that_stops_early_fails_clearly(tmp_path):
@@ -291,14 +290,11 @@ def test_clock_energy_per_bit_matches_a_second_simulation(tmp_path):
         point = runs.table_point(simulator, CFG3, TT, 0, 0)
     per_bit = (point["clock_energy"]["rise"] + point["clock_energy"]["fall"]) / 3 / 1e-15
 
-    folder = tmp_path / "second"
-    folder.mkdir()
-    (folder / ".spiceinit").write_text(spice.spiceinit())
     models = spice.kit.kit_root() / "libs.tech/ngspice/models"
-    (folder / "second.sp").write_text(SECOND.format(models=models, netlist=SCHEMATIC))
-    result = subprocess.run([shutil.which("ngspice"), "-b", "second.sp"], cwd=folder, capture_output=True, text=True)
-    figures = [line for line in result.stdout.splitlines() if line.startswith("per_bit_fj")]
-    assert figures, result.stdout[-500:]
+    deck = SECOND.format(models=models, netlist=SCHEMATIC)
+    output = ngspice.batch(tmp_path / "second", deck, "second simulation")
+    figures = [line for line in output.splitlines() if line.startswith("per_bit_fj")]
+    assert figures, output[-500:]
     second = float(figures[0].split("=")[1])
     # the second run also pays leakage over its 50 ns, far below a femtojoule a bit
     assert 10 < second < 30

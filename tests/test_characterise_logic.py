@@ -1,13 +1,13 @@
 import dataclasses
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
 from hevel import libreader as reader
+from hevel import ngspice
 from hevel.characterise import __main__ as command
 from hevel.characterise import cells, conditions, function, libwriter, runs, spice, verilog
+from hevel.characterise import waves
 from hevel.characterise.waves import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -240,16 +240,12 @@ def test_buffer_delay_matches_a_second_simulation(tmp_path):
         point = runs.logic_point(simulator, RBUF, TT, *POINT)
     ours = [point["arcs"][("X", "A", sense, 0)]["delay"] for sense in ("rise", "fall")]
 
-    folder = tmp_path / "second"
-    folder.mkdir()
-    (folder / ".spiceinit").write_text(spice.spiceinit())
     models = spice.kit.kit_root() / "libs.tech/ngspice/models"
-    ramp = conditions.TRANSITIONS[POINT[0]] / 0.6
-    (folder / "second.sp").write_text(SECOND.format(models=models, netlist=SCHEMATIC, ramp=f"{ramp:.6g}",
-                                                    load=conditions.LOADS[POINT[1]]))
-    result = subprocess.run([shutil.which("ngspice"), "-b", "second.sp"], cwd=folder, capture_output=True, text=True)
-    figures = [line for line in result.stdout.splitlines() if line.startswith("delays_ps")]
-    assert figures, result.stdout[-500:]
+    ramp = waves.ramp(conditions.TRANSITIONS[POINT[0]])
+    deck = SECOND.format(models=models, netlist=SCHEMATIC, ramp=f"{ramp:.6g}", load=conditions.LOADS[POINT[1]])
+    output = ngspice.batch(tmp_path / "second", deck, "second simulation")
+    figures = [line for line in output.splitlines() if line.startswith("delays_ps")]
+    assert figures, output[-500:]
     second = [float(word) * 1e9 for word in figures[0].split("=")[1].split()]
     # rise and fall differ by far more than the tolerance, so a swap cannot pass
     assert abs(second[0] - second[1]) > 0.1 * max(second)

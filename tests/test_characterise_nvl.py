@@ -7,10 +7,11 @@ from pathlib import Path
 
 import pytest
 
-from hevel import fpd
+from hevel import fpd, ngspice
 from hevel import libreader as reader
 from hevel.characterise import __main__ as command
 from hevel.characterise import cells, conditions, function, libwriter, nvlfunction, runs, spice, verilog
+from hevel.characterise import waves
 from hevel.characterise.waves import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -430,18 +431,15 @@ def test_nor_delay_and_leakage_match_a_second_simulation(tmp_path):
     assert state == {"A": 0, "B": 0, "C1": 0, "C2": 0, "C3": 0}
 
     # the same from a deck of its own
-    folder = tmp_path / "second"
-    folder.mkdir()
-    (folder / ".spiceinit").write_text(spice.spiceinit())
     models = spice.kit.kit_root() / "libs.tech/ngspice/models"
-    ramp = conditions.TRANSITIONS[POINT[0]] / 0.6
+    ramp = waves.ramp(conditions.TRANSITIONS[POINT[0]])
     load = conditions.LOADS[POINT[1]]
-    (folder / "second.sp").write_text(SECOND.format(
+    deck = SECOND.format(
         models=models, netlist=netlist, load=load, rise=120, rise_end=120 + ramp, fall=130, fall_end=130 + ramp,
-        c2=140, c2_end=140.2, quiet=149, stop=150, before=118, between=128, after=139))
-    result = subprocess.run([shutil.which("ngspice"), "-b", "second.sp"], cwd=folder, capture_output=True, text=True)
-    figures = [line for line in result.stdout.splitlines() if line.startswith("figures")]
-    assert figures, result.stdout[-800:]
+        c2=140, c2_end=140.2, quiet=149, stop=150, before=118, between=128, after=139)
+    output = ngspice.batch(tmp_path / "second", deck, "second simulation")
+    figures = [line for line in output.splitlines() if line.startswith("figures")]
+    assert figures, output[-800:]
     rise, fall, supply, before, between, charge = (float(word) for word in figures[0].split("=")[1].split())
     second = [rise * 1e9, fall * 1e9]
 

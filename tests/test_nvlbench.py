@@ -158,17 +158,7 @@ def test_an_output_that_does_not_move_fails():
         nvlbench.arcs(trace, arc_pattern(), 1.2, "drawn")
 
 
-# NGSPICE OUTPUT
-@pytest.mark.parametrize("text, message", [
-    ("Warning : IC on non-existent node - xdut.fg_q, ignored\n", "initial condition"),
-    ("Error: no such vector v(xdut.fg_m)\n", "no such vector"),
-    ("doAnalyses: TRAN:  Timestep too small\n", "Timestep too small"),
-])
-def test_ngspice_complaints_fail(text, message):
-    with pytest.raises(nvlbench.BenchError, match=message):
-        nvlbench.check_log("Circuit: x\n" + text, "test")
-
-
+# RUNS
 def test_a_run_without_its_data_fails(tmp_path):
     bench = setup(tmp_path)
     text = nvlbench.deck(bench, nvlbench.fpd_pattern(), 1e-9, "no data").replace("wrdata data.txt", "wrdata other.txt")
@@ -362,7 +352,7 @@ def test_a_switch_that_never_closes_fails_functions(tmp_path):
 
 def test_a_misspelt_floating_gate_fails(tmp_path):
     bench = setup(tmp_path, rename=("FG_M", "FG_MAIN"))
-    with pytest.raises(nvlbench.BenchError, match="initial condition"):
+    with pytest.raises(nvlbench.BenchError, match="IC on non-existent node"):
         nvlbench.run_initial_charge(bench, io.StringIO())
 
 
@@ -370,8 +360,8 @@ def test_a_misspelt_initial_condition_fails(tmp_path):
     bench = setup(tmp_path)
     text = nvlbench.deck(bench, nvlbench.fpd_pattern(), 1e-9, "misspelt", initial=0.0)
     assert "v(xdut.fg_m)=0" in text
-    with pytest.raises(nvlbench.BenchError, match="initial condition.*fg_mm"):
-        nvlbench.ngspice_run(tmp_path / "run", text.replace("v(xdut.fg_m)=0", "v(xdut.fg_mm)=0"), "test")
+    with pytest.raises(nvlbench.BenchError, match="IC on non-existent node.*fg_mm"):
+        nvlbench.run_deck(tmp_path / "run", text.replace("v(xdut.fg_m)=0", "v(xdut.fg_mm)=0"), "test")
 
 
 # DRIFT BENCH ON THE STAND-INS

@@ -1,20 +1,9 @@
-import os
-import re
-import shutil
-import subprocess
 from pathlib import Path
 
-from .. import kit
+from .. import kit, ngspice
+from ..ngspice import SimulationError
 from . import conditions
 from .waves import Trace
-
-FAILURE = re.compile(r"\berror\b|\bfatal\b|aborted|timestep too small|unknown subckt|"
-                     r"could not find|no such vector|singular matrix", re.I)
-MARK = "@@hevel"
-
-
-class SimulationError(RuntimeError):
-    pass
 
 
 # NETLIST
@@ -86,13 +75,6 @@ def deck(cell, corner, netlist: Path, title: str) -> str:
     lines += list(cell.fixture)
     lines.append(f".option {conditions.SPICE_OPTIONS}")
     lines.append(".end")
-    return "\n".join(lines) + "\n"
-
-
-def spiceinit() -> str:
-    osdi = kit.kit_root() / "libs.tech/ngspice/osdi"
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
-    lines += [f"osdi {osdi / name}" for name in ("mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi")]
     return "\n".join(lines) + "\n"
 
 
@@ -170,58 +152,8 @@ def read_raw(path: Path) -> tuple:
     return times, nodes
 
 
-def check_output(text: str, context: str):
-    for line in text.splitlines():
-        if FAILURE.search(line) and MARK not in line:
-            raise SimulationError(f"{context}: ngspice said: {line.strip()}")
-
-
 # SESSION
-class Session:
-    """One ngspice process in pipe mode, in its own folder, one thread."""
-
-    def __init__(self, folder: Path, deck_text: str, names: list):
-        self.folder = Path(folder)
-        self.names = names
-        self.count = 0
-        ngspice = shutil.which("ngspice")
-        if ngspice is None:
-            raise SimulationError("ngspice is not on PATH")
-        if self.folder.exists():
-            shutil.rmtree(self.folder)
-        self.folder.mkdir(parents=True)
-        (self.folder / ".spiceinit").write_text(spiceinit())
-        (self.folder / "deck.sp").write_text(deck_text)
-        self.log = open(self.folder / "ngspice.log", "w")
-        environment = dict(os.environ, OMP_NUM_THREADS="1")
-        self.process = subprocess.Popen([ngspice, "-p", "deck.sp"], cwd=self.folder, stdin=subprocess.PIPE,
-                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
-                                        bufsize=1, env=environment)
-        self.command("set wr_singlescale\nset wr_vecnames\nset num_threads=1", "loading the deck")
-
-    def command(self, text: str, context: str) -> str:
-        self.count += 1
-        mark = f"{MARK}{self.count}"
-        try:
-            self.process.stdin.write(f"{text}\necho {mark}\n")
-            self.process.stdin.flush()
-        except BrokenPipeError:
-            raise SimulationError(f"{context}: ngspice has stopped ({self.folder})") from None
-        lines = []
-        while True:
-            line = self.process.stdout.readline()
-            if not line:
-                self.log.write("".join(lines))
-                tail = " | ".join(part.strip() for part in lines[-4:])
-                raise SimulationError(f"{context}: ngspice ended before it finished ({self.folder}): {tail}")
-            if line.strip() == mark:
-                break
-            lines.append(line)
-        output = "".join(lines)
-        self.log.write(output)
-        check_output(output, context)
-        return output
-
+class Session(ngspice.Session):
     def tran(self, waves: dict, loads: dict, vdd: float, stop: float, shortest_ramp: float, label: str,
              raw: bool = False) -> Trace:
         """One transient analysis with the given input waves (ns) and output loads (pF)."""
@@ -240,18 +172,3 @@ class Session:
         self.command("\n".join(commands), label)
         return read_table(self.folder / data, self.names)
 
-    def close(self):
-        if self.process.poll() is None:
-            try:
-                self.process.stdin.write("quit\n")
-                self.process.stdin.flush()
-            except BrokenPipeError:
-                pass
-            self.process.wait()
-        self.log.close()
-
-    def __enter__(self):
-        return self
-
-    def __exit__(self, *exception):
-        self.close()
