@@ -212,6 +212,12 @@ def simulate(folder: Path, text: str, context: str) -> Trace:
         raise BenchError(f"{context}: {error}") from None
 
 
+def print_figures(figures: dict, out):
+    """Each figure as "name = number", the form that sign-off reads."""
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}", file=out)
+
+
 def at(trace: Trace, vector: str, time: float) -> float:
     try:
         return trace.at(vector, time)
@@ -404,8 +410,7 @@ def report_fpd(result: list, figures: dict, out=sys.stdout):
         if point.margin < MARGIN:
             print(f"miss {bits(point.combination)} {point.function}: V(FG_M) {point.main.value:.4f} V, "
                   f"margin {point.margin * 1e3:.1f} mV", file=out)
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}", file=out)
+    print_figures(figures, out)
 
 
 # FPD WITH THE NETLIST'S CAPACITANCES
@@ -567,8 +572,7 @@ def run_initial_charge(setup: Setup, out=sys.stdout) -> dict:
         figures[f"y_correct_from_{name}"] = sum(1 for point in result if point.y_ok)
         figures[f"min_margin_from_{name}_mv"] = least(point.margin for point in result) * 1e3
         figures[f"threshold_main_from_{name}_v"] = cal.threshold_main
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}", file=out)
+    print_figures(figures, out)
     return figures
 
 
@@ -727,8 +731,7 @@ def run_drift(setup: Setup, out=sys.stdout) -> dict:
         print(f"slowest arc drifted {name}: {arc.pin} to {bits(arc.combination)} "
               f"{function_of(arc.combination[:3])[0]}, Y {'rises' if arc.direction > 0 else 'falls'}", file=out)
     figures["derate"] = derate(worst.delay, drifted)
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}", file=out)
+    print_figures(figures, out)
     return figures
 
 

@@ -105,16 +105,6 @@ def supply_power(trace, cell, vdd):
     return total
 
 
-def all_power(trace, cell, vdd):
-    total = list(supply_power(trace, cell, vdd))
-    for pin in cell.inputs:
-        voltage = trace.column(f"v({pin.lower()})")
-        current = trace.column(f"i(v{pin.lower()})")
-        total = [power - v * i for power, v, i in zip(total, voltage, current)]
-    trace.columns["all"] = total
-    return total
-
-
 def energy(trace, start, end):
     """Supply energy (J) over the window beyond the leakage at its start."""
     leakage = trace.at("supply", start)
@@ -414,6 +404,41 @@ def cell_results(cell, found: dict) -> dict:
     return {kind: found[(kind, None)] for kind in job_kinds(cell)}
 
 
+# SEARCHES
+def bisect_point(simulator, cell, corner, names: dict, bracket, schedule, shortest_ramp, label) -> dict:
+    """Bisect every search of one grid point at once, over shared runs.
+
+    schedule(values) gives the timeline and, for each search, the outputs
+    that must move cleanly: (delay key, output, edge time, window end, direction).
+    The runs at the passing ends keep each delay key's delay, which bounds the
+    push-out of the runs after them.
+    """
+    references = {}
+    count = 0
+
+    def simulate(values, reference):
+        nonlocal count
+        timeline, checks = schedule(values)
+        count += 1
+        trace = simulator.tran(timeline.waves, loads(cell, conditions.CONSTRAINT_LOAD), corner.vdd, timeline.time,
+                               shortest_ramp, f"{label}_{count}")
+        verdicts = {}
+        for key, outputs in checks.items():
+            passed_all = True
+            for delay_key, output, edge_time, end, expect in outputs:
+                limit = push_out_limit(references, delay_key, reference)
+                passed, delay = clean(trace, f"v({output.lower()})", corner.vdd, edge_time, edge_time, end, expect,
+                                      limit)
+                if reference and passed:
+                    references[delay_key] = delay
+                passed_all = passed_all and passed
+            verdicts[key] = passed_all
+        return verdicts
+
+    searches = {key: search.Bisection(name, *bracket, conditions.SEARCH_STEPS) for key, name in names.items()}
+    return search.run(searches, simulate)
+
+
 # SETUP AND HOLD
 def constraint_schedule(cell, kind, values, data_transition, clock_transition):
     """Rising then falling data under test, each bit at its own offset, from a known state."""
@@ -456,32 +481,21 @@ def constraint_job(job, cell, corner):
     with session(job, cell, corner, f"{cell.name} {kind}") as simulator:
         for i, data_transition in enumerate(conditions.CONSTRAINT_TRANSITIONS):
             for j, clock_transition in enumerate(conditions.CONSTRAINT_TRANSITIONS):
-                references = {}
-                count = [0]
 
-                def simulate(values, reference):
+                def schedule(values):
                     timeline, tests = constraint_schedule(cell, kind, values, data_transition, clock_transition)
-                    count[0] += 1
-                    trace = simulator.tran(timeline.waves, loads(cell, conditions.CONSTRAINT_LOAD), corner.vdd,
-                                           timeline.time, ramp(min(data_transition, clock_transition)),
-                                           f"{kind}_{i}_{j}_{count[0]}")
-                    verdicts = {}
+                    checks = {}
                     for sense, (edge, after, expect) in tests.items():
                         for register in cell.registers:
                             key = (sense, register.data)
-                            limit = push_out_limit(references, key, reference)
-                            passed, delay = clean(trace, f"v({register.output.lower()})", corner.vdd, edge.clock,
-                                                  edge.clock, after.end, expect, limit)
-                            if reference and passed:
-                                references[key] = delay
-                            verdicts[key] = passed
-                    return verdicts
+                            checks[key] = [(key, register.output, edge.clock, after.end, expect)]
+                    return timeline, checks
 
-                searches = {(sense, register.data): search.Bisection(
-                    f"{cell.name} {kind} {sense} of {register.data} at {corner.name}, transitions "
-                    f"{data_transition:g} and {clock_transition:g} ns", *bracket, conditions.SEARCH_STEPS)
-                    for sense in ("rise", "fall") for register in cell.registers}
-                found = search.run(searches, simulate)
+                names = {(sense, register.data): f"{cell.name} {kind} {sense} of {register.data} at {corner.name}, "
+                         f"transitions {data_transition:g} and {clock_transition:g} ns"
+                         for sense in ("rise", "fall") for register in cell.registers}
+                found = bisect_point(simulator, cell, corner, names, bracket, schedule,
+                                     ramp(min(data_transition, clock_transition)), f"{kind}_{i}_{j}")
                 for key, value in found.items():
                     results[(key[0], key[1], i, j)] = value
     return results
@@ -509,33 +523,18 @@ def pulse_job(job, cell, corner):
     results = {}
     with session(job, cell, corner, f"{cell.name} pulse width") as simulator:
         for i, clock_transition in enumerate(conditions.PULSE_TRANSITIONS):
-            references = {}
-            count = [0]
 
-            def simulate(widths, reference):
+            def schedule(widths):
                 timeline, tests = pulse_schedule(cell, widths, clock_transition)
-                count[0] += 1
-                trace = simulator.tran(timeline.waves, loads(cell, conditions.CONSTRAINT_LOAD), corner.vdd,
-                                       timeline.time, ramp(min(clock_transition, conditions.PULSE_TRANSITIONS[0])),
-                                       f"pulse_{i}_{count[0]}")
-                verdicts = {}
-                for level, (edge_time, step, expect) in tests.items():
-                    passed_all = True
-                    for register in cell.registers:
-                        key = (level, register.output)
-                        limit = push_out_limit(references, key, reference)
-                        passed, delay = clean(trace, f"v({register.output.lower()})", corner.vdd, edge_time,
-                                              edge_time, step.end, expect, limit)
-                        if reference and passed:
-                            references[key] = delay
-                        passed_all = passed_all and passed
-                    verdicts[level] = passed_all
-                return verdicts
+                checks = {level: [((level, register.output), register.output, edge_time, step.end, expect)
+                                  for register in cell.registers]
+                          for level, (edge_time, step, expect) in tests.items()}
+                return timeline, checks
 
-            searches = {level: search.Bisection(
-                f"{cell.name} {level} pulse of {cell.clock} at {corner.name}, transition {clock_transition:g} ns",
-                *conditions.PULSE_BRACKET, conditions.SEARCH_STEPS) for level in ("high", "low")}
-            found = search.run(searches, simulate)
+            names = {level: f"{cell.name} {level} pulse of {cell.clock} at {corner.name}, "
+                     f"transition {clock_transition:g} ns" for level in ("high", "low")}
+            found = bisect_point(simulator, cell, corner, names, conditions.PULSE_BRACKET, schedule,
+                                 ramp(min(clock_transition, conditions.PULSE_TRANSITIONS[0])), f"pulse_{i}")
             for level, value in found.items():
                 results[(level, i)] = value
     return results
