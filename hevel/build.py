@@ -13,7 +13,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     try:
-        names = args.names or library.names()
+        names = library.chosen(args.names)
         for name in names:
             cells.generator(name)
     except library.LibraryError as error:

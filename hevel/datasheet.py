@@ -140,9 +140,7 @@ def main(argv=None):
     parser.add_argument("names", nargs="*", help="cells (default: every cell of the cell table)")
     args = parser.parse_args(argv)
     try:
-        names = args.names or library.names()
-        for name in names:
-            library.cell(name)
+        names = library.chosen(args.names)
     except library.LibraryError as error:
         parser.error(str(error))
 

@@ -73,6 +73,15 @@ def cell(name: str, table=None) -> LibraryCell:
     return cells[name]
 
 
+def chosen(asked) -> list:
+    """The cells asked for, each checked against the table, or every cell when none is asked for."""
+    if not asked:
+        return names()
+    for name in asked:
+        cell(name)
+    return list(asked)
+
+
 def names(table=None, kind="all") -> list:
     """Cell names of one kind: all, liberty, bench, fill or a family's name."""
     cells = check(table).values()

@@ -117,3 +117,10 @@ def test_bad_generator_fails(monkeypatch, cell, message):
     monkeypatch.setattr(library, "TABLE", library.TABLE + (cell,))
     with pytest.raises(library.LibraryError, match=message):
         cells.draw("hevel_x")
+
+
+def test_cells_asked_for_are_checked():
+    assert library.chosen([]) == library.names()
+    assert library.chosen(["hevel_tap"]) == ["hevel_tap"]
+    with pytest.raises(library.LibraryError, match="hevel_nokit_2 is not in the cell table"):
+        library.chosen(["hevel_tap", "hevel_nokit_2"])
