@@ -164,28 +164,52 @@ def bias(net: str, levels: dict) -> float:
 
 
 def ac_deck(header: Path, netlist: Path, elements_by_gate: dict, levels: dict) -> tuple:
-    """One small-signal deck; each copy of an element excites one of its nets."""
+    """One small-signal deck; every element is placed once, each of its nets on its own source."""
     lines = ["* floating-gate capacitances", f".include {Path(header).resolve()}",
              f".include {Path(netlist).resolve()}"]
+
+    # elements, once each
+    # An element on both gates (a capacitor from FG_P to FG_M) is placed once and read by both.
+    placed = {}
+    for elements in elements_by_gate.values():
+        for element in elements:
+            if element.name not in placed:
+                placed[element.name] = (len(placed) + 1, element, list(dict.fromkeys(element.nets)))
+            elif placed[element.name][1] != element:
+                raise NetlistError(f"two different elements are named {element.name}")
+    for number, element, nets in placed.values():
+        nodes = {net: f"k{number}_{index}" for index, net in enumerate(nets)}
+        for index, net in enumerate(nets):
+            lines.append(f"vk{number}_{index} {nodes[net]} 0 dc {bias(net, levels):.6g} ac {int(index == 0)}")
+        letter = element.name.split("_")[-1][0]
+        lines.append(f"{letter}k{number} {' '.join(nodes[net] for net in element.nets)} {' '.join(element.rest)}")
+
+    # probes
     probes = []
-    count = 0
     for gate, elements in elements_by_gate.items():
         for element in elements:
-            nets = list(dict.fromkeys(element.nets))
+            number, _, nets = placed[element.name]
             for excited in nets:
-                count += 1
-                nodes = {net: f"k{count}_{index}" for index, net in enumerate(nets)}
-                for index, net in enumerate(nets):
-                    drive = 1 if net == excited else 0
-                    lines.append(f"vk{count}_{index} {nodes[net]} 0 dc {bias(net, levels):.6g} ac {drive}")
-                letter = element.name.split("_")[-1][0]
-                lines.append(f"{letter}k{count} {' '.join(nodes[net] for net in element.nets)} "
-                             f"{' '.join(element.rest)}")
-                probes.append((count, gate, element.name, excited, f"vk{count}_{nets.index(gate)}"))
-    lines += [".control", f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}"]
-    for count, _, _, _, source in probes:
-        lines.append(f"let c{count} = imag(i({source})) / {2 * math.pi * FREQUENCY:.9g}")
-        lines.append(f"echo cap{count} = $&c{count}")
+                probes.append((len(probes) + 1, gate, element.name, excited, f"vk{number}_{nets.index(gate)}"))
+
+    # one AC run for each net position
+    # Every instance of a kit subcircuit draws its own mismatch, so the total and the parts must
+    # come from one instance. Only the AC magnitudes are altered between runs. Run r excites the
+    # r-th net of every element together, which is safe because the elements share only ground.
+    lines += [".control"]
+    positions = max((len(nets) for _, _, nets in placed.values()), default=0)
+    for position in range(positions):
+        if position:
+            for number, _, nets in placed.values():
+                if position - 1 < len(nets):
+                    lines.append(f"alter @vk{number}_{position - 1}[acmag]=0")
+                if position < len(nets):
+                    lines.append(f"alter @vk{number}_{position}[acmag]=1")
+        lines.append(f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}")
+        for count, _, name, excited, source in probes:
+            if placed[name][2].index(excited) == position:
+                lines.append(f"let c{count} = imag(i({source})) / {2 * math.pi * FREQUENCY:.9g}")
+                lines.append(f"echo cap{count} = $&c{count}")
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n", probes
 

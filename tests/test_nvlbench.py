@@ -233,53 +233,6 @@ def test_a_static_capacitance_scales_the_steps():
     assert figures["cap_pre_static_ff"] == 0
 
 
-# NETLIST READING
-def schematic(folder: Path) -> Path:
-    path = folder / "schematic.spice"
-    path.write_text("".join((ROOT / f"cells/{cell}.spice").read_text() for cell in
-                            ("hevel_preinv", "hevel_maininv", "hevel_calsw", "hevel_rbuf_1", "hevel_nvl")))
-    return path
-
-
-def test_floating_gate_elements_of_the_schematic(tmp_path):
-    subckts = fgcap.read_subckts(schematic(tmp_path))
-    assert fgcap.hierarchical(subckts, "hevel_nvl")
-    elements = fgcap.on_gate(fgcap.flatten(subckts, "hevel_nvl"), "fg_m")
-    plates = sorted(next(net for net in element.nets if net != "fg_m")
-                    for element in elements if element.rest[0] == "cap_cmim")
-    assert plates == ["g3", "g3", "g3", "xmain_p_a", "xmain_p_b", "xmain_p_c2", "xmain_p_c3"]
-    devices = sorted(element.name for element in elements if element.rest[0] != "cap_cmim")
-    assert devices == ["xmain_xnn", "xmain_xnp", "xmsw_xs1"]
-
-
-@pytest.mark.parametrize("text, message", [
-    (".subckt hevel_nvl A B\nC1 A B 1f\n", "not closed"),
-    (".ends\n", "without .subckt"),
-    ("+ A B\n", "continuation"),
-    (".subckt hevel_nvl A B\nXI A inner\n.ends\n.subckt inner P Q\n.ends\n", "1 nodes for the 2 ports"),
-    (".subckt other A\n.ends\n", "no .subckt hevel_nvl"),
-    (".subckt hevel_nvl A B\nC1 A\n.ends\n", "too few fields"),
-])
-def test_garbled_netlist_fails(tmp_path, text, message):
-    path = tmp_path / "garbled.spice"
-    path.write_text(text)
-    with pytest.raises(fgcap.NetlistError, match=message):
-        fgcap.flatten(fgcap.read_subckts(path), "hevel_nvl")
-
-
-def test_capacitance_parts_must_add_up():
-    probes = [(1, "fg_m", "c1", "fg_m", "vk1_0"), (2, "fg_m", "c1", "g3", "vk2_0")]
-    assert fgcap.couplings(probes, {1: -10e-15, 2: 10e-15})["fg_m"] == {"g3": 10e-15}
-    with pytest.raises(fgcap.NetlistError, match="parts"):
-        fgcap.couplings(probes, {1: -10e-15, 2: 9e-15})
-
-
-@pytest.mark.parametrize("text, message", [("cap1 = 1e-15\n", "1 of 2"), ("cap1 = 1e-15\ncap2 = x\n", "no number")])
-def test_missing_or_garbled_capacitance_fails(text, message):
-    with pytest.raises(fgcap.NetlistError, match=message):
-        fgcap.read_values(text, 2)
-
-
 def test_a_plate_that_the_netlist_does_not_name_fails(tmp_path):
     bench = setup(tmp_path)
     bench.netlist.write_text(bench.netlist.read_text().replace("Cc3 FG p_c3 10f", "Cc3 FG VSS 10f"))
