@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from hevel import fgcap, kit, nvlbench
+from hevel import fgcap, kit, ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
 SMALL = ROOT / "tests/cases/fgcap_mismatch.spice"
@@ -102,7 +102,7 @@ def test_total_and_parts_come_from_one_mismatch_draw(tmp_path):
     header = tmp_path / "header.spice"
     header.write_text(MISMATCH.format(models=kit.kit_root() / "libs.tech/ngspice/models", seed=612200001))
     text, probes = small_deck(header)
-    log = nvlbench.ngspice_run(tmp_path / "run", text, "capacitances")
+    log = ngspice.batch(tmp_path / "run", text, "capacitances")
     values = fgcap.read_values(log, len(probes))
     caps = fgcap.couplings(probes, values)
 
