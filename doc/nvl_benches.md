@@ -23,6 +23,8 @@ The 32 combinations of C1 C2 C3 A B follow in binary order, 10 ns each, with 100
 
 The recomputed FPD uses small-signal device capacitances at the trip point, so its error grows with the distance from threshold.
 
+Each element is placed once in the small-signal deck, with every one of its nets on a source of its own, and one AC run a net position excites one net of every element. The current of the gate's own source must then equal the sum of the parts within 2 %. A deck with one copy of the element for each excited net failed that check in 7 of 10 mismatch samples at tt (seed 20261220), because every copy of a kit device draws its own mismatch. With one copy, `signoff sim signoff/hevel.toml fpd --corner tt --samples 10 --seed 20261220` gave 32 of 32 in every sample, with the least margin from 63.8 to 68.3 mV. Note that the capacitance run is still a separate ngspice run, so under mismatch its devices draw apart from those of the transient run it recomputes, and the recomputed figures carry that spread (about 0.12 fF sigma on the 70 to 80 fF of a gate).
+
 | figure | meaning |
 |---|---|
 | pass_count | combinations with V(FG_M) on the right side by at least 30 mV |
