@@ -39,7 +39,8 @@ views: build-views lib
 	mkdir -p lib
 	cp build/lib/*.lib lib/
 	$(PYTHON) -m hevel.characterise.verilog --out cells $(LIB_CELLS)
-	$(PYTHON) -m hevel.datasheet --out doc/datasheets $(CELLS)
+	$(PYTHON) -m hevel.datasheet --out build/datasheets $(CELLS)
+	cp build/datasheets/*.md doc/datasheets/
 
 build-views: $(VENV)/installed
 	$(PYTHON) -m hevel.build --gds build/gds --lef build/lef $(CELLS)
