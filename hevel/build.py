@@ -9,11 +9,12 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m hevel.build")
     parser.add_argument("--gds", default="build/gds", help="folder for the GDS views")
     parser.add_argument("--lef", default="build/lef", help="folder for the LEF views")
-    parser.add_argument("names", nargs="*", help="cells to build (default: every cell of the cell table)")
+    parser.add_argument("names", nargs="*", type=library.known,
+                        help="cells to build (default: every cell of the cell table)")
     args = parser.parse_args(argv)
 
+    names = args.names or library.names()
     try:
-        names = library.chosen(args.names)
         for name in names:
             cells.generator(name)
     except library.LibraryError as error:

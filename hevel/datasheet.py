@@ -137,12 +137,9 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m hevel.datasheet")
     parser.add_argument("--lef", default="lef", help="folder of the LEF views")
     parser.add_argument("--out", default="doc/datasheets", help="folder for the datasheets")
-    parser.add_argument("names", nargs="*", help="cells (default: every cell of the cell table)")
+    parser.add_argument("names", nargs="*", type=library.known, help="cells (default: every cell of the cell table)")
     args = parser.parse_args(argv)
-    try:
-        names = library.chosen(args.names)
-    except library.LibraryError as error:
-        parser.error(str(error))
+    names = args.names or library.names()
 
     libraries = {corner: libreader.read(path) for corner, path in CORNERS.items() if Path(path).is_file()}
     texts = {name: datasheet(name, Path(args.lef) / f"{name}.lef", libraries) for name in names}

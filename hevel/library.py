@@ -73,13 +73,12 @@ def cell(name: str, table=None) -> LibraryCell:
     return cells[name]
 
 
-def chosen(asked) -> list:
-    """The cells asked for, each checked against the table, or every cell when none is asked for."""
-    if not asked:
-        return names()
-    for name in asked:
-        cell(name)
-    return list(asked)
+def known(name: str) -> str:
+    """A cell name on the command line, checked against the table."""
+    try:
+        return cell(name).name
+    except LibraryError as error:
+        raise argparse.ArgumentTypeError(str(error)) from None
 
 
 def names(table=None, kind="all") -> list:

@@ -1,3 +1,4 @@
+import argparse
 import re
 import subprocess
 import sys
@@ -120,7 +121,6 @@ def test_bad_generator_fails(monkeypatch, cell, message):
 
 
 def test_cells_asked_for_are_checked():
-    assert library.chosen([]) == library.names()
-    assert library.chosen(["hevel_tap"]) == ["hevel_tap"]
-    with pytest.raises(library.LibraryError, match="hevel_nokit_2 is not in the cell table"):
-        library.chosen(["hevel_tap", "hevel_nokit_2"])
+    assert library.known("hevel_tap") == "hevel_tap"
+    with pytest.raises(argparse.ArgumentTypeError, match="hevel_nokit_2 is not in the cell table"):
+        library.known("hevel_nokit_2")

@@ -106,6 +106,14 @@ The run of commit 9c176ca took 70 CPU minutes. With everything above it would ta
 
 The budget is held in signoff/pending as ci_time:budget_to_come until a measured run shows it fits.
 
+## Later runs
+
+| commit | change | whole CI | side by side | `signoff run` | verdict |
+|---|---|---|---|---|---|
+| 4665a38 | one cell table, one ngspice runner, the FPD capacitance read under mismatch, 423 unit tests in place of 370 | 40 min 19 s, 4704 CPU s | 12 min 48 s, 1503 CPU s (characterisation 1297, unit tests 103) | 26 min 43 s, 3141 CPU s (faults 230 s) | OPEN, 12 passed, same items open |
+
+The run of 4665a38 was made as the others were, with processes outside CI's tree at 1.6 CPU s in all. It lies within the spread of the two runs below. The 53 new unit tests added about 1 CPU s, because most of them read the cell table or run small decks.
+
 ## Spread between runs
 
 The merge commit dc662cb holds the same code as 9c176ca, and its run under the same conditions took 40 min 28 s and 4714 CPU s, 12 % more. Processes outside CI's own tree used 2.3 CPU s in all during it. The ngspice work grew the most (arcs 1820 against 1512 CPU s, the characterisation 1336 against 1129), while the unit tests, which are mostly Python, took 100 against 102 CPU s. The machine is a virtual one, so we take about 12 % as the spread of a whole run here and compare cuts on the same work.
