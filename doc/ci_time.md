@@ -112,7 +112,7 @@ The budget is held in signoff/pending as ci_time:budget_to_come until a measured
 |---|---|---|---|---|---|
 | 4665a38 | one cell table, one ngspice runner, the FPD capacitance read under mismatch, 423 unit tests in place of 370 | 40 min 19 s, 4704 CPU s | 12 min 48 s, 1503 CPU s (characterisation 1297, unit tests 103) | 26 min 43 s, 3141 CPU s (faults 230 s) | OPEN, 12 passed, same items open |
 
-The run of 4665a38 was made as the others were, with processes outside CI's tree at 1.6 CPU s in all. It lies within the spread of the two runs below. The 53 new unit tests added about 1 CPU s, because most of them read the cell table or run small decks.
+The run of 4665a38 was made as the others were, with processes outside CI's tree at 1.6 CPU s in all. It lies within the spread of the two runs below. The unit tests took 103 CPU s against 102 and 100 there, although 53 were added, because most of the new ones read the cell table or run small decks.
 
 ## Spread between runs
 
