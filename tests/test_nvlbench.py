@@ -1,4 +1,5 @@
 import csv
+import dataclasses
 import io
 import re
 from pathlib import Path
@@ -6,7 +7,7 @@ from types import SimpleNamespace
 
 import pytest
 
-from hevel import fgcap, fpd, fpdplot, nvlbench
+from hevel import fpd, nvlbench
 from hevel.characterise.waves import Trace
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -158,17 +159,7 @@ def test_an_output_that_does_not_move_fails():
         nvlbench.arcs(trace, arc_pattern(), 1.2, "drawn")
 
 
-# NGSPICE OUTPUT
-@pytest.mark.parametrize("text, message", [
-    ("Warning : IC on non-existent node - xdut.fg_q, ignored\n", "initial condition"),
-    ("Error: no such vector v(xdut.fg_m)\n", "no such vector"),
-    ("doAnalyses: TRAN:  Timestep too small\n", "Timestep too small"),
-])
-def test_ngspice_complaints_fail(text, message):
-    with pytest.raises(nvlbench.BenchError, match=message):
-        nvlbench.check_log("Circuit: x\n" + text, "test")
-
-
+# RUNS
 def test_a_run_without_its_data_fails(tmp_path):
     bench = setup(tmp_path)
     text = nvlbench.deck(bench, nvlbench.fpd_pattern(), 1e-9, "no data").replace("wrdata data.txt", "wrdata other.txt")
@@ -204,7 +195,7 @@ def ideal_model(v_inv=0.6, extra=None):
             "fg_m": {"xmain_p_c2": unit, "xmain_p_c3": unit, "g3": 3 * unit, "xmain_p_a": unit, "xmain_p_b": unit}}
     for gate, more in (extra or {}).items():
         caps[gate].update(more)
-    cal = nvlbench.Calibration(*[v_inv] * 8)
+    cal = nvlbench.Calibration(**{field.name: v_inv for field in dataclasses.fields(nvlbench.Calibration)})
     return nvlbench.Model(caps, cal, 1.2, {pin: 0 for pin in nvlbench.INPUTS})
 
 
@@ -231,53 +222,6 @@ def test_a_static_capacitance_scales_the_steps():
     assert figures["cap_main_ff"] == pytest.approx(80)
     assert figures["cap_main_static_ff"] == pytest.approx(10)
     assert figures["cap_pre_static_ff"] == 0
-
-
-# NETLIST READING
-def schematic(folder: Path) -> Path:
-    path = folder / "schematic.spice"
-    path.write_text("".join((ROOT / f"cells/{cell}.spice").read_text() for cell in
-                            ("hevel_preinv", "hevel_maininv", "hevel_calsw", "hevel_rbuf_1", "hevel_nvl")))
-    return path
-
-
-def test_floating_gate_elements_of_the_schematic(tmp_path):
-    subckts = fgcap.read_subckts(schematic(tmp_path))
-    assert fgcap.hierarchical(subckts, "hevel_nvl")
-    elements = fgcap.on_gate(fgcap.flatten(subckts, "hevel_nvl"), "fg_m")
-    plates = sorted(next(net for net in element.nets if net != "fg_m")
-                    for element in elements if element.rest[0] == "cap_cmim")
-    assert plates == ["g3", "g3", "g3", "xmain_p_a", "xmain_p_b", "xmain_p_c2", "xmain_p_c3"]
-    devices = sorted(element.name for element in elements if element.rest[0] != "cap_cmim")
-    assert devices == ["xmain_xnn", "xmain_xnp", "xmsw_xs1"]
-
-
-@pytest.mark.parametrize("text, message", [
-    (".subckt hevel_nvl A B\nC1 A B 1f\n", "not closed"),
-    (".ends\n", "without .subckt"),
-    ("+ A B\n", "continuation"),
-    (".subckt hevel_nvl A B\nXI A inner\n.ends\n.subckt inner P Q\n.ends\n", "1 nodes for the 2 ports"),
-    (".subckt other A\n.ends\n", "no .subckt hevel_nvl"),
-    (".subckt hevel_nvl A B\nC1 A\n.ends\n", "too few fields"),
-])
-def test_garbled_netlist_fails(tmp_path, text, message):
-    path = tmp_path / "garbled.spice"
-    path.write_text(text)
-    with pytest.raises(fgcap.NetlistError, match=message):
-        fgcap.flatten(fgcap.read_subckts(path), "hevel_nvl")
-
-
-def test_capacitance_parts_must_add_up():
-    probes = [(1, "fg_m", "c1", "fg_m", "vk1_0"), (2, "fg_m", "c1", "g3", "vk2_0")]
-    assert fgcap.couplings(probes, {1: -10e-15, 2: 10e-15})["fg_m"] == {"g3": 10e-15}
-    with pytest.raises(fgcap.NetlistError, match="parts"):
-        fgcap.couplings(probes, {1: -10e-15, 2: 9e-15})
-
-
-@pytest.mark.parametrize("text, message", [("cap1 = 1e-15\n", "1 of 2"), ("cap1 = 1e-15\ncap2 = x\n", "no number")])
-def test_missing_or_garbled_capacitance_fails(text, message):
-    with pytest.raises(fgcap.NetlistError, match=message):
-        fgcap.read_values(text, 2)
 
 
 def test_a_plate_that_the_netlist_does_not_name_fails(tmp_path):
@@ -362,7 +306,7 @@ def test_a_switch_that_never_closes_fails_functions(tmp_path):
 
 def test_a_misspelt_floating_gate_fails(tmp_path):
     bench = setup(tmp_path, rename=("FG_M", "FG_MAIN"))
-    with pytest.raises(nvlbench.BenchError, match="initial condition"):
+    with pytest.raises(nvlbench.BenchError, match="IC on non-existent node"):
         nvlbench.run_initial_charge(bench, io.StringIO())
 
 
@@ -370,8 +314,8 @@ def test_a_misspelt_initial_condition_fails(tmp_path):
     bench = setup(tmp_path)
     text = nvlbench.deck(bench, nvlbench.fpd_pattern(), 1e-9, "misspelt", initial=0.0)
     assert "v(xdut.fg_m)=0" in text
-    with pytest.raises(nvlbench.BenchError, match="initial condition.*fg_mm"):
-        nvlbench.ngspice_run(tmp_path / "run", text.replace("v(xdut.fg_m)=0", "v(xdut.fg_mm)=0"), "test")
+    with pytest.raises(nvlbench.BenchError, match="IC on non-existent node.*fg_mm"):
+        nvlbench.run_deck(tmp_path / "run", text.replace("v(xdut.fg_m)=0", "v(xdut.fg_mm)=0"), "test")
 
 
 # DRIFT BENCH ON THE STAND-INS
@@ -393,53 +337,3 @@ def test_drift_bench_on_ideal_cells(tmp_path):
     text = out.getvalue()
     assert re.search(r"drifted up: .* Y falls", text)
     assert re.search(r"drifted down: .* Y rises", text)
-
-
-# PLOT
-def bench_csv(folder: Path, corner="tt", rows=None, first=None) -> Path:
-    path = folder / f"fpd_{corner}.csv"
-    lines = [first or f"# generated by python -m hevel.nvlbench fpd: hevel_nvl schematic at {corner}",
-             ",".join(nvlbench.COLUMNS)]
-    for combination in (rows if rows is not None else nvlbench.combinations()):
-        level = nvlbench.ideal_level(combination)
-        lines.append(",".join([corner, *map(str, combination), "F", str(level), f"{level * 70:.2f}"]
-                              + ["1.00"] * 7))
-    path.write_text("\n".join(lines) + "\n")
-    return path
-
-
-def test_plot_of_two_corners(tmp_path):
-    runs = [fpdplot.read_points(bench_csv(tmp_path, corner)) for corner in ("tt", "ss")]
-    assert runs[0][1] == "schematic" and runs[0][2][(1, 1, 0, 0, 0)] == -350.0
-    picture = fpdplot.svg(runs, ["fpd_tt.csv", "fpd_ss.csv"])
-    assert picture.startswith("<!-- generated by python -m hevel.fpdplot")
-    assert picture.count("<circle") == 32 + 1 and picture.count("<rect") == 32 + 1 + 2
-
-
-@pytest.mark.parametrize("change, message", [
-    ({"rows": nvlbench.combinations()[1:]}, "31 combinations"),
-    ({"rows": nvlbench.combinations()[:31] + [(0, 0, 0, 0, 0)]}, "appears twice"),
-    ({"first": "corner,c1"}, "first line"),
-    ({"first": "# generated by python -m hevel.nvlbench fpd: hevel_nvl schematic at ss"}, "names ss"),
-])
-def test_garbled_report_fails(tmp_path, change, message):
-    with pytest.raises(fpdplot.PlotError, match=message):
-        fpdplot.read_points(bench_csv(tmp_path, **change))
-
-
-def test_missing_or_unreadable_report_fails(tmp_path):
-    with pytest.raises(fpdplot.PlotError, match="no such file"):
-        fpdplot.read_points(tmp_path / "none.csv")
-    path = bench_csv(tmp_path)
-    path.write_text(path.read_text().replace("tt,0,0,0,0,1,F,1,70.00", "tt,0,0,0,0,1,F,1,seventy"))
-    with pytest.raises(fpdplot.PlotError, match="cannot be read"):
-        fpdplot.read_points(path)
-
-
-def test_the_bench_calibrates_with_the_characterisers_fixture():
-    from hevel.characterise import cells
-
-    vdd = 1.08
-    wanted = [line.replace("{vdd}", f"{vdd:g}").lower() for line in cells.NVL_FIXTURE]
-    assert nvlbench.fixture(vdd) == wanted
-    assert nvlbench.FIRST_SLOT == cells.NVL_START

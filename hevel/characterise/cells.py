@@ -1,7 +1,7 @@
 from dataclasses import dataclass, field
 
-from .. import fpd
-from . import nvl, template
+from .. import calibration, fpd, library
+from . import conditions, nvlfunction
 from .function import FunctionError, evaluate, parse, sense, swing
 from .function import states as assignments
 
@@ -37,7 +37,7 @@ class Cell:
     fixture: tuple = ()  # SPICE lines around the cell, nodes named as its ports
     start: float = 0.0  # ns, first input event, after the fixture has settled
     calibration: dict = None  # input levels while the fixture calibrates
-    settle: float = template.SETTLE  # ns after each input edge at the smallest load
+    settle: float = conditions.SETTLE  # ns after each input edge at the smallest load
     source: str = None  # where the function comes from, for generated files
 
     @property
@@ -60,19 +60,8 @@ def uniform(pins, level):
     return {pin: level for pin in pins}
 
 
-# CELL TABLE
-# SW1 and SW2 of hevel_nvl stay high from t = 0, so the operating point is
-# PHASE1 and every run starts calibrated. SW1 falls at 100 ns, which is over
-# seven SW1 time constants at ss, and SW2 falls 1 ns later. The inputs hold
-# the calibration pattern meanwhile, because wiring capacitance from the pin
-# nets to the floating gates makes the calibrated charge depend on them.
-NVL_FIXTURE = ("vsw1 SW1 0 pwl(0 {vdd} 100n {vdd} 100.1n 0)",
-               "vsw2 SW2 0 pwl(0 {vdd} 101n {vdd} 101.1n 0)")
-NVL_START = 110.0  # ns
-# Each neuron inverter switches with only the floating-gate margin as
-# overdrive, so Y follows an input by up to 4.3 ns at ss, extracted.
-NVL_SETTLE = 6.0  # ns
-NVL_FUNCTION = nvl.liberty_function()
+# CELL DESCRIPTIONS
+NVL_FUNCTION = nvlfunction.liberty_function()
 
 CFG3_DATA = ("D0", "D1", "D2")
 CFG3_OUTPUTS = ("Q0", "Q1", "Q2")
@@ -80,7 +69,7 @@ CFG3_OUTPUTS = ("Q0", "Q1", "Q2")
 CELLS = {
     "hevel_cfg3": Cell(
         name="hevel_cfg3",
-        ports=("CCLK", "D0", "D1", "D2", "Q0", "Q1", "Q2", "VDD", "VSS"),
+        ports=library.cell("hevel_cfg3").ports,
         inputs=("CCLK",) + CFG3_DATA,
         outputs=CFG3_OUTPUTS,
         supplies={"VDD": "vdd", "VSS": "0"},
@@ -95,7 +84,7 @@ CELLS = {
     ),
     "hevel_rbuf_1": Cell(
         name="hevel_rbuf_1",
-        ports=("A", "X", "VDD", "VSS"),
+        ports=library.cell("hevel_rbuf_1").ports,
         inputs=("A",),
         outputs=("X",),
         supplies={"VDD": "vdd", "VSS": "0"},
@@ -105,23 +94,23 @@ CELLS = {
     ),
     "hevel_nvl": Cell(
         name="hevel_nvl",
-        ports=("A", "B", "C1", "C2", "C3", "SW1", "SW2", "Y", "VDD", "VSS"),
-        inputs=nvl.INPUTS,
+        ports=library.cell("hevel_nvl").ports,
+        inputs=nvlfunction.INPUTS,
         outputs=("Y",),
         supplies={"VDD": "vdd", "VSS": "0"},
         functions={"Y": NVL_FUNCTION},
-        side_states={pin: nvl.side_states(NVL_FUNCTION, pin) for pin in nvl.INPUTS},
+        side_states={pin: nvlfunction.side_states(NVL_FUNCTION, pin) for pin in nvlfunction.INPUTS},
         leakage_states=(
             {"A": 0, "B": 0, "C1": 0, "C2": 0, "C3": 0},
             {"A": 1, "B": 0, "C1": 0, "C2": 1, "C3": 1},
             {"A": 1, "B": 1, "C1": 1, "C2": 1, "C3": 1},
         ),
         bias=("SW1", "SW2"),
-        fixture=NVL_FIXTURE,
-        start=NVL_START,
+        fixture=calibration.sources(),
+        start=calibration.FIRST_SLOT,
         calibration=dict(fpd.CALIBRATION_PATTERN),
-        settle=NVL_SETTLE,
-        source=nvl.SOURCE,
+        settle=calibration.SETTLE,
+        source=nvlfunction.SOURCE,
     ),
 }
 
@@ -131,11 +120,28 @@ class CellError(ValueError):
 
 
 def cell(name: str) -> Cell:
+    check_table()
     if name not in CELLS:
-        raise CellError(f"no description of {name} in the cell table; known: {', '.join(sorted(CELLS))}")
+        raise CellError(f"no description of {name} in the characteriser's table; known: {', '.join(sorted(CELLS))}")
     described = CELLS[name]
     check(described)
     return described
+
+
+def check_table(described=None, table=None):
+    """The characteriser describes exactly the cells that the cell table gives Liberty."""
+    described = CELLS if described is None else described
+    try:
+        wanted = library.names(table, "liberty")
+    except library.LibraryError as error:
+        raise CellError(str(error)) from None
+    missing = [name for name in wanted if name not in described]
+    extra = [name for name in described if name not in wanted]
+    if missing:
+        raise CellError(f"the cell table gives {', '.join(missing)} Liberty, but the characteriser "
+                        f"does not describe them")
+    if extra:
+        raise CellError(f"the characteriser describes {', '.join(extra)}, which the cell table gives no Liberty")
 
 
 def check(described: Cell):
