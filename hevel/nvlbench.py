@@ -5,12 +5,11 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import calibration, fgcap, fpd, ngspice
+from . import calibration, fgcap, fpd, library, ngspice
 from .characterise import spice
 from .characterise.waves import MeasureError, Trace, ramp
 
 CELL = "hevel_nvl"
-PORTS = ("A", "B", "C1", "C2", "C3", "SW1", "SW2", "Y", "VDD", "VSS")
 INPUTS = ("C1", "C2", "C3", "A", "B")  # order of a combination's bits
 PROBES = ("fg_p", "fg_m", "out_p", "g3")  # labelled in the top cell
 
@@ -153,8 +152,9 @@ def instance_line(netlist: Path) -> str:
         ports = spice.subckt_ports(netlist, CELL)
     except spice.SimulationError as error:
         raise BenchError(str(error)) from None
-    if sorted(port.upper() for port in ports) != sorted(PORTS):
-        raise BenchError(f"{netlist}: {CELL} has ports {' '.join(ports)}, expected {' '.join(PORTS)}")
+    wanted = library.cell(CELL).ports
+    if sorted(port.upper() for port in ports) != sorted(wanted):
+        raise BenchError(f"{netlist}: {CELL} has ports {' '.join(ports)}, expected {' '.join(wanted)}")
     return f"xdut {' '.join(port.lower() for port in ports)} {CELL}"
 
 
