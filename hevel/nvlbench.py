@@ -19,8 +19,10 @@ RELEASED = calibration.SW2_FALL - 0.1  # SW1 open, SW2 still forcing the calibra
 
 # STUDY LIMITS
 MARGIN = 0.030  # V, the project's stated margin
+HOLD_COUNT = 30  # combinations of 32 that must keep the margin
 LEVEL_UNIT = 1 / 14  # of VDD, ideal step between V(FG_M) levels
 PASS_LEVEL = 0.9  # share of VDD that a settled output must pass
+SUPPLY_NOISE = 1e-9  # A, a settled supply current taken as zero
 
 # SCHEDULES
 FPD_SLOT = 10.0  # ns
@@ -116,10 +118,15 @@ def fpd_pattern() -> Pattern:
     return pattern
 
 
+# Every one of the 12 changes of A B, single and double, once: an Euler
+# circuit of the four input pairs
+WALK = [(0, 0), (0, 1), (0, 0), (1, 0), (0, 0), (1, 1), (0, 1), (1, 0), (0, 1), (1, 1), (1, 0), (1, 1), (0, 0)]
+
+
 def delay_pattern() -> Pattern:
-    """Each function in turn, then every single-input step of A B in both directions."""
+    """Each function in turn, then every change of A B."""
     pattern = Pattern(DELAY_RAMP)
-    walk = [(0, 0), (0, 1), (1, 1), (1, 0), (0, 0), (1, 0), (1, 1), (0, 1), (0, 0)]
+    walk = WALK
     for code, _ in fpd.FUNCTIONS.values():
         for a, b in walk:
             pattern.add(dict(zip(INPUTS, code + (a, b))), DELAY_SLOT)
@@ -134,6 +141,7 @@ class Setup:
     folder: Path
     vdd: float
     corner: str
+    cell: str = CELL  # subcircuit name, which a study variant changes
 
     @classmethod
     def from_environment(cls, args):
@@ -147,15 +155,15 @@ class Setup:
                    Path(pick(args.dir, "SIGNOFF_DIR")), vdd, args.corner or os.environ.get("SIGNOFF_CORNER", "-"))
 
 
-def instance_line(netlist: Path) -> str:
+def instance_line(netlist: Path, cell: str = CELL) -> str:
     try:
-        ports = spice.subckt_ports(netlist, CELL)
+        ports = spice.subckt_ports(netlist, cell)
     except spice.SimulationError as error:
         raise BenchError(str(error)) from None
     wanted = library.cell(CELL).ports
     if sorted(port.upper() for port in ports) != sorted(wanted):
-        raise BenchError(f"{netlist}: {CELL} has ports {' '.join(ports)}, expected {' '.join(wanted)}")
-    return f"xdut {' '.join(port.lower() for port in ports)} {CELL}"
+        raise BenchError(f"{netlist}: {cell} has ports {' '.join(ports)}, expected {' '.join(wanted)}")
+    return f"xdut {' '.join(port.lower() for port in ports)} {cell}"
 
 
 def deck(setup: Setup, pattern: Pattern, max_step: float, title: str, initial=None, charge=None,
@@ -164,7 +172,7 @@ def deck(setup: Setup, pattern: Pattern, max_step: float, title: str, initial=No
     lines = [f"* {title}",
              f".include {setup.header.resolve()}",
              f".include {setup.netlist.resolve()}",
-             instance_line(setup.netlist),
+             instance_line(setup.netlist, setup.cell),
              f"vvdd vdd 0 {vdd:g}",
              "vvss vss 0 0",
              *calibration.sources(vdd)]
@@ -193,7 +201,7 @@ def deck(setup: Setup, pattern: Pattern, max_step: float, title: str, initial=No
 
 
 def vector_names():
-    return [f"v({pin.lower()})" for pin in INPUTS] + ["v(y)"] + [f"v(xdut.{probe})" for probe in PROBES]
+    return [f"v({pin.lower()})" for pin in INPUTS] + ["v(y)"] + [f"v(xdut.{probe})" for probe in PROBES] + ["i(vvdd)"]
 
 
 # RUN
@@ -234,6 +242,7 @@ class Sample:
     out_p: float
     g3: float
     y: float
+    supply: float = float("nan")  # A drawn from VDD
 
 
 @dataclass
@@ -263,7 +272,7 @@ def samples(trace: Trace, pattern: Pattern) -> list:
     for slot, time in zip(pattern.slots, pattern.sample_times()):
         combination = tuple(slot.levels[pin] for pin in INPUTS)
         found.append(Sample(combination, *(at(trace, f"v(xdut.{probe})", time) for probe in PROBES),
-                            at(trace, "v(y)", time)))
+                            at(trace, "v(y)", time), -at(trace, "i(vvdd)", time)))
     return found
 
 
@@ -320,6 +329,11 @@ def points(found: list, cal: Calibration, vdd: float, model=None) -> list:
     return result
 
 
+def holds(count: int) -> int:
+    """1 when enough combinations keep the margin, the figure whose mean over samples is the yield."""
+    return int(count >= HOLD_COUNT)
+
+
 def pass_count(margins) -> int:
     """Combinations on the right side by at least the stated margin."""
     return sum(1 for value in margins if value >= MARGIN)
@@ -338,6 +352,21 @@ def largest_error(pairs) -> float:
     if not errors:
         raise BenchError("no value to compare")
     return max(errors, key=abs)
+
+
+def static_power(found: list, vdd: float) -> tuple:
+    """Mean over the combinations and largest supply power of the settled samples (W). A
+    combination sampled more than once counts once, at the mean of its samples."""
+    powers = {}
+    for sample in found:
+        powers.setdefault(sample.combination, []).append(vdd * sample.supply)
+    every = [power for values in powers.values() for power in values]
+    if not every or any(power != power for power in every):
+        raise BenchError("the supply current is missing from a sample")
+    if min(every) < -vdd * SUPPLY_NOISE:
+        raise BenchError(f"the cell gives power back to VDD ({min(every) * 1e6:.3f} uW) in a settled sample")
+    means = [sum(values) / len(values) for values in powers.values()]
+    return sum(means) / len(means), max(every)
 
 
 def level_margins(result: list) -> dict:
@@ -359,8 +388,10 @@ def bits(combination) -> str:
 def fpd_figures(result: list, cal: Calibration) -> dict:
     if sorted(point.combination for point in result) != combinations():
         raise BenchError(f"{len(result)} samples do not hold each of the 32 combinations once")
+    count = pass_count(point.margin for point in result)
     figures = {
-        "pass_count": pass_count(point.margin for point in result),
+        "pass_count": count,
+        "holds": holds(count),
         "miss_count": sum(1 for point in result if point.margin < MARGIN),
         "y_correct": sum(1 for point in result if point.y_ok),
         "min_margin_mv": least(point.margin for point in result) * 1e3,
@@ -494,13 +525,13 @@ class Model:
     def measure(cls, setup: Setup, cal: Calibration, folder: Path, first: dict):
         try:
             subckts = fgcap.read_subckts(setup.netlist)
-            elements = fgcap.flatten(subckts, CELL)
+            elements = fgcap.flatten(subckts, setup.cell)
         except fgcap.NetlistError as error:
             raise BenchError(f"{setup.netlist}: {error}") from None
         by_gate = {gate: fgcap.on_gate(elements, gate) for gate in fgcap.FLOATING}
         for gate, found in by_gate.items():
             if not found:
-                raise BenchError(f"{setup.netlist}: no element of {CELL} touches {gate}")
+                raise BenchError(f"{setup.netlist}: no element of {setup.cell} touches {gate}")
         levels = {"fg_p": cal.threshold_pre, "fg_m": cal.threshold_main, "out_p": cal.threshold_pre,
                   "out_m": cal.threshold_main, "vdd": setup.vdd, "g3": cal.g3, "g5": cal.out_p}
         text, probes = fgcap.ac_deck(setup.header, setup.netlist, by_gate, levels)
@@ -514,20 +545,22 @@ class Model:
             if missing:
                 raise BenchError(f"{setup.netlist}: no capacitance from {gate} to {', '.join(missing)}")
         # Only extraction writes hevel_nvl flat in this project, and the schematic is hierarchical.
-        kind = "schematic" if fgcap.hierarchical(subckts, CELL) else "extracted netlist"
+        kind = "schematic" if fgcap.hierarchical(subckts, setup.cell) else "extracted netlist"
         return cls(caps, cal, setup.vdd, first, kind)
 
 
 # BENCHES
 def run_fpd(setup: Setup, out=sys.stdout) -> dict:
     pattern = fpd_pattern()
-    text = deck(setup, pattern, MAX_STEP_FPD, f"{CELL} FPD bench at {setup.corner}")
+    text = deck(setup, pattern, MAX_STEP_FPD, f"{setup.cell} FPD bench at {setup.corner}")
     trace = simulate(setup.folder / "fpd", text, "fpd")
     cal = read_calibration(trace)
     found = samples(trace, pattern)
     model = Model.measure(setup, cal, setup.folder / "capacitance", pattern.slots[0].levels)
     result = points(found, cal, setup.vdd, model)
     figures = fpd_figures(result, cal)
+    mean, largest = static_power(found, setup.vdd)
+    figures.update(static_power_uw=mean * 1e6, static_power_max_uw=largest * 1e6)
     figures.update(model.figures())
     report_fpd(result, figures, out)
     write_points(setup.folder / f"fpd_{setup.corner}.csv", result, setup.corner, model.kind)
@@ -553,7 +586,7 @@ def run_initial_charge(setup: Setup, out=sys.stdout) -> dict:
     pattern = fpd_pattern()
     figures = {}
     for name, start in (("zero", 0.0), ("vdd", setup.vdd)):
-        text = deck(setup, pattern, MAX_STEP_FPD, f"{CELL} initial-charge bench from {name} at {setup.corner}",
+        text = deck(setup, pattern, MAX_STEP_FPD, f"{setup.cell} initial-charge bench from {name} at {setup.corner}",
                     initial=start)
         trace = simulate(setup.folder / f"from_{name}", text, f"initial charge from {name}")
         for probe in ("fg_p", "fg_m"):
@@ -579,19 +612,20 @@ def run_initial_charge(setup: Setup, out=sys.stdout) -> dict:
 # DRIFT
 @dataclass
 class Arc:
-    pin: str
+    pin: str  # A, B, or AB for a step of both
     combination: tuple  # after the step
     direction: int  # of Y
     delay: float  # ns
 
 
 def arcs(trace: Trace, pattern: Pattern, vdd: float, context: str) -> tuple:
-    """Every single A or B step that moves Y, with its delay to Y's last mid-swing crossing, and
+    """Every step of A, B or both that moves Y, with its delay to Y's last mid-swing crossing, and
     the count of steps in which Y crossed mid-swing more often than its function asks (hazards)."""
     found, hazards = [], 0
     for previous, slot in zip(pattern.slots, pattern.slots[1:]):
-        if len(slot.moved) != 1 or slot.moved[0] not in ("A", "B"):
+        if not slot.moved or not set(slot.moved) <= {"A", "B"}:
             continue
+        pin = "".join(sorted(slot.moved))
         before = expected_y(tuple(previous.levels[pin] for pin in INPUTS))
         combination = tuple(slot.levels[pin] for pin in INPUTS)
         after = expected_y(combination)
@@ -601,9 +635,9 @@ def arcs(trace: Trace, pattern: Pattern, vdd: float, context: str) -> tuple:
             continue
         direction = 1 if after else -1
         if not crossings or crossings[-1][1] != direction:
-            raise BenchError(f"{context}: {slot.moved[0]} step to {bits(combination)} at {slot.start:.1f} ns: "
+            raise BenchError(f"{context}: {pin} step to {bits(combination)} at {slot.start:.1f} ns: "
                              f"Y should {'rise' if after else 'fall'} but does not")
-        found.append(Arc(slot.moved[0], combination, direction, crossings[-1][0] - (slot.start + pattern.ramp / 2)))
+        found.append(Arc(pin, combination, direction, crossings[-1][0] - (slot.start + pattern.ramp / 2)))
     return found, hazards
 
 
@@ -667,13 +701,13 @@ def shifted(setup: Setup, pattern: Pattern, fresh: list, direction: int, target:
     goal = direction * target
     charge = {gate: goal * CAPACITANCE_GUESS for gate in fgcap.FLOATING}
     short = Pattern(pattern.ramp, pattern.slots[:2])
-    text = deck(setup, short, MAX_STEP_DELAY, f"{CELL} drift scale {name}", charge=charge, load=DELAY_LOAD,
+    text = deck(setup, short, MAX_STEP_DELAY, f"{setup.cell} drift scale {name}", charge=charge, load=DELAY_LOAD,
                 options=DELAY_OPTIONS)
     found = samples(simulate(setup.folder / f"scale_{name}", text, f"drift scale {name}"), short)
     obtained = shifts(found, fresh[:2], direction)
     for round_number in range(1, SHIFT_ROUNDS + 1):
         charge = rescale(charge, obtained, goal)
-        text = deck(setup, pattern, MAX_STEP_DELAY, f"{CELL} drifted {name} at {setup.corner}", charge=charge,
+        text = deck(setup, pattern, MAX_STEP_DELAY, f"{setup.cell} drifted {name} at {setup.corner}", charge=charge,
                     load=DELAY_LOAD, options=DELAY_OPTIONS)
         trace = simulate(setup.folder / f"drift_{name}_{round_number}", text, f"drift {name}")
         found = samples(trace, pattern)
@@ -690,9 +724,20 @@ def derate(fresh: float, drifted: dict) -> float:
     return max(drifted.values()) / fresh
 
 
-def run_drift(setup: Setup, out=sys.stdout) -> dict:
+@dataclass
+class Fresh:
+    pattern: Pattern
+    cal: Calibration
+    samples: list
+    worst: Arc
+    arc_count: int
+    figures: dict
+
+
+def run_fresh(setup: Setup, out=sys.stdout) -> Fresh:
+    """The delay walk just after calibration."""
     pattern = delay_pattern()
-    text = deck(setup, pattern, MAX_STEP_DELAY, f"{CELL} fresh delays at {setup.corner}", load=DELAY_LOAD,
+    text = deck(setup, pattern, MAX_STEP_DELAY, f"{setup.cell} fresh delays at {setup.corner}", load=DELAY_LOAD,
                 options=DELAY_OPTIONS)
     trace = simulate(setup.folder / "fresh", text, "fresh")
     cal = read_calibration(trace)
@@ -700,37 +745,53 @@ def run_drift(setup: Setup, out=sys.stdout) -> dict:
     if len({sample.combination for sample in fresh}) != 32:
         raise BenchError("the delay pattern does not visit all 32 combinations")
     fresh_points = points(fresh, cal, setup.vdd)
-    fresh_margin = least(point.margin for point in fresh_points)
-    target = drift_target(fresh_margin)
     check_outputs(fresh, setup.vdd, "fresh")
     fresh_arcs, hazards = arcs(trace, pattern, setup.vdd, "fresh")
     worst = slowest(fresh_arcs)
+    power, power_max = static_power(fresh, setup.vdd)
     figures = {"delay_fresh_ps": worst.delay * 1e3,
                "delay_fresh_a_ps": slowest(fresh_arcs, "A").delay * 1e3,
                "delay_fresh_b_ps": slowest(fresh_arcs, "B").delay * 1e3,
+               "delay_fresh_ab_ps": slowest(fresh_arcs, "AB").delay * 1e3,
                "arc_count": len(fresh_arcs),
                "hazards_fresh": hazards,
-               "margin_fresh_mv": fresh_margin * 1e3,
-               "shift_target_mv": target * 1e3}
+               "margin_fresh_mv": least(point.margin for point in fresh_points) * 1e3,
+               "margin_fresh_pre_mv": least(point.pre.margin for point in fresh_points) * 1e3,
+               "static_power_uw": power * 1e6,
+               "static_power_max_uw": power_max * 1e6}
     print(f"slowest fresh arc: {worst.pin} to {bits(worst.combination)} {function_of(worst.combination[:3])[0]}, "
           f"Y {'rises' if worst.direction > 0 else 'falls'}", file=out)
+    return Fresh(pattern, cal, fresh, worst, len(fresh_arcs), figures)
+
+
+def run_drifted(setup: Setup, fresh: Fresh, out=sys.stdout) -> dict:
+    """Both gates shifted up, then down, until the worst combination keeps the stated margin."""
+    target = drift_target(fresh.figures["margin_fresh_mv"] * 1e-3)
+    figures = {"shift_target_mv": target * 1e3}
     drifted = {}
     for direction, name in ((1, "up"), (-1, "down")):
-        trace, found, obtained = shifted(setup, pattern, fresh, direction, target, name)
+        trace, found, obtained = shifted(setup, fresh.pattern, fresh.samples, direction, target, name)
         check_outputs(found, setup.vdd, f"drift {name}")
-        result, hazards = arcs(trace, pattern, setup.vdd, f"drift {name}")
+        result, hazards = arcs(trace, fresh.pattern, setup.vdd, f"drift {name}")
         figures[f"hazards_{name}"] = hazards
-        if len(result) != len(fresh_arcs):
-            raise BenchError(f"drift {name}: {len(result)} arcs moved Y, the fresh run had {len(fresh_arcs)}")
+        if len(result) != fresh.arc_count:
+            raise BenchError(f"drift {name}: {len(result)} arcs moved Y, the fresh run had {fresh.arc_count}")
         arc = slowest(result)
         drifted[name] = arc.delay
         figures[f"delay_{name}_ps"] = arc.delay * 1e3
         figures[f"shift_{name}_mv"] = obtained["fg_m"] * 1e3
         figures[f"shift_pre_{name}_mv"] = obtained["fg_p"] * 1e3
-        figures[f"margin_{name}_mv"] = least(point.margin for point in points(found, cal, setup.vdd)) * 1e3
+        figures[f"margin_{name}_mv"] = least(point.margin for point in points(found, fresh.cal, setup.vdd)) * 1e3
         print(f"slowest arc drifted {name}: {arc.pin} to {bits(arc.combination)} "
               f"{function_of(arc.combination[:3])[0]}, Y {'rises' if arc.direction > 0 else 'falls'}", file=out)
-    figures["derate"] = derate(worst.delay, drifted)
+    figures["derate"] = derate(fresh.worst.delay, drifted)
+    return figures
+
+
+def run_drift(setup: Setup, out=sys.stdout) -> dict:
+    fresh = run_fresh(setup, out)
+    figures = dict(fresh.figures)
+    figures.update(run_drifted(setup, fresh, out))
     print_figures(figures, out)
     return figures
 

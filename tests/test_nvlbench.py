@@ -123,6 +123,40 @@ def test_functions_counted_whole():
         nvlbench.functions_correct(found[1:], 1.2)
 
 
+def test_holds_needs_thirty_combinations():
+    assert nvlbench.holds(30) == 1
+    assert nvlbench.holds(29) == 0
+    assert nvlbench.holds(32) == 1
+
+
+def supplied(currents):
+    return [nvlbench.Sample((0, 0, 0, 0, 0), 0, 0, 0, 0, 0, current) for current in currents]
+
+
+@pytest.mark.parametrize("currents", [(10e-6, 20e-6, 30e-6), (30e-6, 20e-6, 10e-6)])
+def test_static_power_mean_and_largest_in_either_order(currents):
+    found = [nvlbench.Sample((0, 0, 0, 0, index), 0, 0, 0, 0, 0, current) for index, current in enumerate(currents)]
+    mean, largest = nvlbench.static_power(found, 1.2)
+    assert mean == pytest.approx(24e-6)
+    assert largest == pytest.approx(36e-6)
+
+
+def test_static_power_counts_each_combination_once():
+    # two samples of one combination at 10 and 30 uA, one of another at 50 uA
+    found = supplied([10e-6, 30e-6]) + [nvlbench.Sample((0, 0, 0, 0, 1), 0, 0, 0, 0, 0, 50e-6)]
+    mean, _ = nvlbench.static_power(found, 1.0)
+    assert mean == pytest.approx(35e-6)
+
+
+def test_static_power_refuses_a_missing_or_reversed_current():
+    with pytest.raises(nvlbench.BenchError, match="missing"):
+        nvlbench.static_power(supplied([10e-6, float("nan")]), 1.2)
+    with pytest.raises(nvlbench.BenchError, match="missing"):
+        nvlbench.static_power([], 1.2)
+    with pytest.raises(nvlbench.BenchError, match="back to VDD"):
+        nvlbench.static_power(supplied([10e-6, -2e-9]), 1.2)
+
+
 def test_fpd_figures_need_every_combination():
     point = SimpleNamespace(combination=(0, 0, 0, 0, 0), margin=0.1)
     with pytest.raises(nvlbench.BenchError, match="32 combinations"):
@@ -151,6 +185,26 @@ def test_delay_from_input_midpoint_to_last_crossing():
     found, hazards = nvlbench.arcs(glitch, pattern, 1.2, "drawn")
     assert found[0].delay == pytest.approx(114.75 - 114.05)
     assert hazards == 1
+
+
+def test_a_step_of_both_inputs_is_one_arc():
+    pattern = nvlbench.Pattern(0.1)
+    for a, b in ((0, 0), (1, 1)):
+        pattern.add({"C1": 0, "C2": 0, "C3": 0, "A": a, "B": b}, 4.0)
+    trace = Trace([0, 114.2, 114.5, 122], {"v(y)": [0, 0, 1.2, 1.2]})
+    found, _ = nvlbench.arcs(trace, pattern, 1.2, "drawn")
+    assert [(arc.pin, arc.direction) for arc in found] == [("AB", 1)]
+    assert found[0].delay == pytest.approx(0.30)
+
+
+def test_the_delay_walk_takes_every_change_of_a_b_once():
+    steps = list(zip(nvlbench.WALK, nvlbench.WALK[1:]))
+    pairs = [(a, b) for a in (0, 1) for b in (0, 1)]
+    assert sorted(steps) == sorted((x, y) for x in pairs for y in pairs if x != y)
+    assert nvlbench.WALK[0] == nvlbench.WALK[-1] == (0, 0)
+    pattern = nvlbench.delay_pattern()
+    assert len(pattern.slots) == 8 * len(nvlbench.WALK)
+    assert sum(1 for slot in pattern.slots if len(slot.moved) == 2 and set(slot.moved) == {"A", "B"}) == 8 * 4
 
 
 def test_an_output_that_does_not_move_fails():
@@ -261,7 +315,15 @@ def test_fpd_bench_just_past_the_margin(tmp_path, margin, passes):
     figures = nvlbench.run_fpd(setup(tmp_path, cpar=f"{cpar:.6f}f"), out)
     assert figures["min_margin_mv"] == pytest.approx(margin, abs=0.02)
     assert figures["pass_count"] == passes
+    assert figures["holds"] == int(passes >= 30)
     assert out.getvalue().count("\nmiss ") == 32 - passes
+
+
+def test_static_power_against_a_hand_sum(tmp_path):
+    # 120 kOhm from VDD to VSS in each of the two switches: 2 x 1.2 V x 10 uA
+    figures = nvlbench.run_fpd(setup(tmp_path, rsupply="120k"), io.StringIO())
+    assert figures["static_power_uw"] == pytest.approx(24.0, rel=1e-3)
+    assert figures["static_power_max_uw"] == pytest.approx(24.0, rel=1e-3)
 
 
 def test_fpd_bench_with_a_shifted_threshold(tmp_path):
@@ -329,7 +391,10 @@ def test_drift_bench_on_ideal_cells(tmp_path):
     assert figures["shift_down_mv"] == pytest.approx(-45.0, abs=0.5)
     assert figures["margin_up_mv"] == pytest.approx(30.0, abs=0.5)
     assert figures["margin_down_mv"] == pytest.approx(30.0, abs=0.5)
-    assert figures["arc_count"] == 32
+    # every function's changes of A B that move Y: 6 for OR, NOR, NAND and AND, 8 for XOR and XNOR
+    assert figures["arc_count"] == 40
+    assert figures["margin_fresh_pre_mv"] == pytest.approx(100 * 60 / 70, abs=0.05)
+    assert figures["static_power_uw"] == pytest.approx(0.0, abs=1e-3)
     slowest = max(figures["delay_up_ps"], figures["delay_down_ps"])
     assert figures["derate"] == pytest.approx(slowest / figures["delay_fresh_ps"])
     assert figures["derate"] > 1

@@ -1,9 +1,10 @@
 * Ideal stand-ins for hevel_preinv, hevel_maininv and hevel_calsw
 * Units of 10 fF, a lumped parasitic cpar on each floating gate, inverters
 * whose input equals their output at VDD/2 + shift behind rout, an SW1 of ron (100 kOhm) on and roff off
-* and a coupling cinj from SW1 onto the floating gate. Logic levels are
+* and a coupling cinj from SW1 onto the floating gate, and rsupply from VDD to VSS
+* in each switch. Logic levels are
 * smooth and every plate driver has 1 kOhm, so ngspice keeps its step.
-.param shift=0 cpar=10f cinj=0 gain=30 ron=100k roff=1e16 rout=10k
+.param shift=0 cpar=10f cinj=0 gain=30 ron=100k roff=1e16 rout=10k rsupply=1e16
 .func high(x, v) {0.5 * (1 + tanh(40 * (x / v - 0.5)))}
 
 .subckt hevel_preinv A B C1 C2 SW2 G5 FG OUT VDD VSS
@@ -50,4 +51,5 @@ S1 FG OUT SW1 VSS sw1
 Cinj SW1 FG {cinj}
 Bg d_g VSS V = high(V(SW2), V(VDD)) * V(D1) + (1 - high(V(SW2), V(VDD))) * V(D0)
 Rg d_g G 1k
+Rsupply VDD VSS {rsupply}
 .ends hevel_calsw

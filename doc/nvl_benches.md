@@ -28,6 +28,8 @@ Each element is placed once in the small-signal deck, with every one of its nets
 | figure | meaning |
 |---|---|
 | pass_count | combinations with V(FG_M) on the right side by at least 30 mV |
+| holds | 1 when pass_count is at least 30, else 0; its mean over mismatch samples is the yield of row fpd_yield |
+| static_power_uw, static_power_max_uw | supply power in operation at the end of each slot, the mean and the largest over the 32 combinations |
 | miss_count | the others, each also printed as a `miss` line with its value |
 | min_margin_mv | smallest FG_M margin of the 32 |
 | margin_below5_mv to margin_above5_mv | smallest FG_M margin at each ideal level, in steps of VDD/14 |
@@ -53,16 +55,17 @@ The FPD pattern is run twice, with `.ic` V(FG_P) = V(FG_M) = 0 and then = VDD on
 
 ## Drift bench
 
-Each function is set in turn, and A and B walk 00, 01, 11, 10, 00, 10, 11, 01, 00, so that every single-input step is taken in both directions. Slots are 6 ns, edges have a 0.1 ns 20-80 % transition and Y drives 8 fF. A delay runs from the input's mid-swing to Y's last mid-swing crossing in the slot. The slowest of the 32 steps that move Y is the fresh delay, and the same walk visits all 32 combinations, which gives the fresh smallest FG_M margin.
+Each function is set in turn, and A and B walk 00, 01, 00, 10, 00, 11, 01, 10, 01, 11, 10, 11, 00, which takes each of the 12 changes of A B once, the four in which both inputs move among them. Slots are 6 ns, edges have a 0.1 ns 20-80 % transition and Y drives 8 fF. A delay runs from the input's mid-swing to Y's last mid-swing crossing in the slot. The slowest of the 40 steps that move Y is the fresh delay, and the same walk visits all 32 combinations, which gives the fresh smallest FG_M and FG_P margins and the static power (the supply current of each combination at the end of its slots, averaged over the 32).
 
 The allowed drift is that margin less 30 mV. Both gates are then shifted by it, up and then down, with a 0.3 ns current pulse into FG_P and FG_M at 100.3 ns, after SW1 has opened. A short run over the first two slots scales the charges to the shift, and the whole walk is run again. The shift is read against the fresh run on the combinations one VDD/14 from threshold on the side that the shift approaches, and must lie within 0.5 mV at FG_M and 1 mV at FG_P. A second scaled run is allowed, and the bench fails after that. ngspice runs these decks with `trtol=1` and a 50 ps largest step, which kept the slowest delay within 1 ps of a 5 ps step.
 
 | figure | meaning |
 |---|---|
-| delay_fresh_ps | slowest A-to-Y or B-to-Y delay just after calibration (delay_fresh_a_ps and _b_ps by pin) |
+| delay_fresh_ps | slowest A-to-Y or B-to-Y delay just after calibration (delay_fresh_a_ps, _b_ps and _ab_ps by the inputs that move) |
+| static_power_uw, static_power_max_uw | supply power in operation, the mean over the 32 combinations and the largest |
 | delay_up_ps, delay_down_ps | the same with both gates shifted up or down |
 | derate | the slower drifted delay over the fresh delay |
-| margin_fresh_mv, shift_target_mv | fresh smallest margin and the shift it allows |
+| margin_fresh_mv, margin_fresh_pre_mv, shift_target_mv | fresh smallest FG_M and FG_P margins, and the shift that the FG_M margin allows |
 | shift_up_mv, shift_down_mv | shift obtained at FG_M (shift_pre_ at FG_P) |
 | margin_up_mv, margin_down_mv | smallest FG_M margin while shifted; 30 mV on the side the worse direction approaches |
 | hazards_fresh, hazards_up, hazards_down | steps in which Y crossed mid-swing more often than its function asks |
