@@ -20,8 +20,9 @@ HOLD = 20e3
 # The rate is read early and briefly, because some gates still settle for
 # about 200 ns after SW2 falls and a gate's leakage falls as it drifts. The
 # fastest gate (6.3 mV/us at 125 C and 1.32 V) moves 13 mV in the window, under
-# 3 % of its distance from threshold, and the slowest at tt still moves
-# 30 uV, far above the run's noise.
+# 3 % of its distance from threshold, and the slowest (8.7 uV/us at ss) still
+# moves 17 uV, far above the 0.3 uV by which a ten times finer step limit
+# moved a reading at tt.
 WINDOW = (1e3, 3e3)
 MAX_STEP = 1e3
 # Gear in place of the trapezoidal rule, because trapezoidal steps of 100 ns

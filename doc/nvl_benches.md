@@ -1,6 +1,6 @@
 # NVL core benches
 
-Three benches judge hevel_nvl after one calibration: the FPD bench, the initial-charge bench and the drift bench. Each is a `command` bench of the sign-off configuration (`python -m hevel.nvlbench fpd`, `initial-charge` and `drift`). The command writes its own ngspice decks around the netlist that sign-off hands it, runs them one at a time with one thread, and prints its figures as `name = number`. It exits non-zero when a run fails, a measure finds nothing, ngspice reports an error, or a vector is missing.
+Four benches judge hevel_nvl after one calibration: the FPD bench, the initial-charge bench, the drift bench and the retention bench. Each is a `command` bench of the sign-off configuration (`python -m hevel.nvlbench fpd`, `initial-charge` and `drift`, and `python -m hevel.retention`). The command writes its own ngspice decks around the netlist that sign-off hands it, runs them one at a time with one thread, and prints its figures as `name = number`. It exits non-zero when a run fails, a measure finds nothing, ngspice reports an error, or a vector is missing.
 
 ## Fixture
 
@@ -68,6 +68,64 @@ The allowed drift is that margin less 30 mV. Both gates are then shifted by it, 
 | hazards_fresh, hazards_up, hazards_down | steps in which Y crossed mid-swing more often than its function asks |
 
 Liberty of hevel_nvl holds fresh-charge delays, because sign-off's arcs check re-simulates it just after calibration. The derate is the stated factor for the slowdown late in a refresh interval.
+
+## Retention bench
+
+One deck holds 32 instances of hevel_nvl, one for each combination of C1 C2 C3 A B and named after it (x01011, whose Y drives the net y01011). Each instance holds its combination from t = 0 under the fixture, and after calibration the gates are left alone until 20 us. The bench probes FG_P, FG_M, OUT_P and G3 of every instance (`x01011.fg_m`) and its Y.
+
+ngspice integrates this deck with Gear's method and a largest step of 1 us. The same deck at tt with the trapezoidal rule and a 100 ns step limit made 53 of the 64 gates fall, by up to 2.5 mV/us, for the first few hundred nanoseconds, and left settled levels up to 0.5 mV from a run with Gear's method and a 50 ps limit. With Gear's method and the 1 us limit the settled levels agreed with the 50 ps run within 6 uV, and the rates with a 100 ns run within 0.15 uV/us.
+
+| reading | time |
+|---|---|
+| calibrated threshold of each gate, SW1 still closed | 99.9 ns |
+| level after settling, and its margin on the side the function table asks for, as in the FPD bench | 107.1 ns |
+| drift rate, and the rates over the two halves of the window | 1 to 3 us |
+| Y right | 107.1 ns and 20 us |
+
+The window is early and short. Some gates still settle for about 200 ns after SW2 falls, and a gate's leakage falls as it drifts, so a late or long window would read a smaller rate. At 125 C and 1.32 V the fastest gate moves 12.7 mV in the window, 2.7 % of its distance from threshold, and the slowest gate of all four runs (8.7 uV/us at ss) still moves 17 uV. The bench fails when the two halves of a worst rate differ by more than 5 % of it, and when any reading is not a number.
+
+The charge that a gate loses does not depend on the combination it is read at, and the inputs may change at any time between refreshes. The worst case of a gate and direction is therefore the largest rate in that direction over the 32 combinations, held while the combination with the least margin on the side that this direction approaches is read. A gate that must stay below its threshold is approached by an upward drift. Its time is the margin less 30 mV over the rate. A direction in which no combination drifts gives no time, and a margin already under 30 mV gives 0 and a `miss` line. The refresh window runs from SW1 rising until the outputs have settled after SW2 falls (101 ns, 0.1 ns and 6 ns of the fixture), 107.1 ns in all.
+
+| figure | meaning |
+|---|---|
+| rate_main_up_mv_per_us, rate_main_down_mv_per_us | largest drift rate of FG_M up and down, as a size (rate_pre_ for FG_P) |
+| rate_main_up_first_half_mv_per_us, _second_half_ | the rate of the same combination over 1 to 2 us and 2 to 3 us |
+| margin_main_up_mv, margin_main_down_mv | least FG_M margin among the combinations that the direction approaches |
+| time_main_up_us, time_main_down_us | that margin less 30 mV over that rate |
+| time_us | least of the four times |
+| duty_cycle_pct | refresh window over time_us, left out when time_us is 0 |
+| threshold_main_v, threshold_main_spread_uv | mean calibrated threshold of the 32 instances, and its spread |
+| window_drift_mv | drift of the fastest gate over the window |
+| y_correct, y_correct_held | combinations with Y right after settling and at 20 us |
+
+The bench prints every combination's offsets, margins and rates, and the combinations that set each rate and margin. It also writes retention_CORNER.csv in its run folder.
+
+These results come from `signoff sim signoff/hevel.toml retention --corner tt` and `--corner ss`, each of which also runs the row at 125 C and 1.32 V, on the extracted hevel_nvl, with the bench code of commit a6310be and the layout of commit 0de1825. The CPU time is that of the command alone on the header of each run, with `/usr/bin/time -v`.
+
+| figure | tt | ss | tt, 125 C, 1.32 V | ss, 125 C, 1.32 V |
+|---|---|---|---|---|
+| time_us | 131.0 | 69.1 | 7.46 | 66.1 |
+| set by | FG_P down | FG_M down | FG_M down | FG_M down |
+| duty_cycle_pct | 0.082 | 0.155 | 1.44 | 0.162 |
+| rate FG_M up, down (mV/us) | 0.213, 0.252 | 0.060, 0.408 | 0.443, 4.99 | 0.126, 0.561 |
+| rate FG_P up, down (mV/us) | 0.300, 0.377 | 0.089, 0.510 | 0.639, 6.34 | 0.179, 0.750 |
+| margin FG_M up, down (mV) | 68.5, 67.7 | 67.9, 58.2 | 83.5, 67.2 | 86.6, 67.1 |
+| margin FG_P up, down (mV) | 79.4, 79.4 | 75.4, 71.6 | 91.2, 84.4 | 93.5, 85.7 |
+| threshold_main_v | 0.5999 | 0.5516 | 0.6801 | 0.6842 |
+| window_drift_mv | 0.75 | 1.02 | 12.7 | 1.50 |
+| y_correct_held | 32 | 32 | 32 | 32 |
+| CPU time | 33 s | 38 s | 35 s | 36 s |
+
+In every run each gate drifts towards its own threshold, which is towards the level of its inverter's output. The fastest rates come from the combinations farthest from threshold (00111 under ALL-1 for FG_M down, 11000 under ALL-0 for FG_M up, 11011 and 11111 for FG_P down), and the least margins from those nearest to it (01000 under NOR for FG_M down). The near combinations drift far more slowly themselves (FG_M of 01000 at 0.12 mV/us at tt, 125 C, 1.32 V), so the time is reached only when the inputs sit at the fastest combination for most of an interval and then move to the nearest one. The halves of the four worst rates agree within 0.9 % at every point.
+
+The worst rate was compared with SW1's leakage at its own bias. At tt it is FG_P of 11111 (AND), and at 125 C and 1.32 V FG_P of 11011 (ALL-0), both about 440 to 480 mV above threshold with OUT_P at VSS. Operating points of the extracted hevel_calsw and hevel_preinv (`signoff extract signoff/hevel.toml hevel_calsw hevel_preinv`) on the header of each run held FG at the gate's level at 2 us (1.0388 V and 1.1459 V) and OUT at OUT_P's level (5 uV and 0.25 mV), with SW1 and SW2 at VSS and the pre-inverter's inputs and G5 at VDD, and gave the current drawn from FG. The capacitance is fpd.cap_pre_ff from `signoff sim signoff/hevel.toml fpd --corner tt`, and with `--at temp=125 --at vdd=1.32`, at commit 0de1825.
+
+| point | worst rate | cap_pre_ff | SW1 | SW1 over C | pre-inverter | both over C |
+|---|---|---|---|---|---|---|
+| tt | 0.377 mV/us | 69.87 fF | 4.52 pA | 0.065 mV/us | 21.2 pA | 0.368 mV/us |
+| tt, 125 C, 1.32 V | 6.34 mV/us | 69.94 fF | 365 pA | 5.22 mV/us | 68.6 pA | 6.20 mV/us |
+
+SW1 alone gives 17 % of the worst rate at tt and 82 % hot. The rest flows into the gates of the pre-inverter's own transistors, as the kit's MIM model has no DC path, and the two together give 98 % at both points. Note that the calsw bench takes SW1's leakage at FG = VDD/2 with OUT at VSS, where SW1 leaks less than at these levels (`signoff sim signoff/hevel.toml calsw --corner tt` gave 3.18 pA at tt and 269 pA at 125 C and 1.32 V).
 
 ## Results
 
