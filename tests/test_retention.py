@@ -203,6 +203,14 @@ def test_a_missing_cell_fails(tmp_path):
     assert retention.main(arguments) == 1
 
 
+def test_a_gate_that_is_not_labelled_fails(tmp_path):
+    netlist = tmp_path / "unlabelled.spice"
+    netlist.write_text((CASES / "retention_cell.spice").read_text().replace("fg_p", "fg_pre"))
+    setup = nvlbench.Setup(HEADER, netlist, tmp_path / "run", VDD, "standin")
+    with pytest.raises(retention.BenchError, match="ngspice said"):
+        retention.simulate(setup)
+
+
 # STAND-IN AGAINST A HAND CALCULATION
 def hand_level(combination, gate):
     """Half the ideal FPD offset at VDD/2 from the fixed threshold."""
