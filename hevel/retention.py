@@ -51,7 +51,7 @@ def vector_names():
 
 
 def deck(setup: Setup, title: str) -> str:
-    ports = instance_line(setup.netlist).split()[1:-1]
+    ports = instance_line(setup.netlist, setup.cell).split()[1:-1]
     lines = [f"* {title}",
              f".include {setup.header.resolve()}",
              f".include {setup.netlist.resolve()}",
@@ -63,7 +63,7 @@ def deck(setup: Setup, title: str) -> str:
     for combination in combinations():
         nets = {pin.lower(): "high" if level else "low" for pin, level in zip(INPUTS, combination)}
         nets["y"] = output(combination)
-        lines.append(f"{instance(combination)} {' '.join(nets.get(port, port) for port in ports)} {CELL}")
+        lines.append(f"{instance(combination)} {' '.join(nets.get(port, port) for port in ports)} {setup.cell}")
     lines += [f".option {OPTIONS}",
               ".control",
               "set wr_singlescale",
@@ -88,7 +88,7 @@ def read_data(folder: Path) -> Trace:
 
 def simulate(setup: Setup) -> Trace:
     folder = setup.folder / "retention"
-    run_deck(folder, deck(setup, f"{CELL} retention bench at {setup.corner}"), "retention")
+    run_deck(folder, deck(setup, f"{setup.cell} retention bench at {setup.corner}"), "retention")
     return read_data(folder)
 
 
@@ -329,9 +329,10 @@ def main(argv=None):
     parser.add_argument("--dir", help="run folder (default: SIGNOFF_DIR)")
     parser.add_argument("--vdd", help="supply in V (default: SIGNOFF_VDD)")
     parser.add_argument("--corner", help="corner name for the report (default: SIGNOFF_CORNER)")
+    parser.add_argument("--cell", default=CELL, help=f"subcircuit of the core, for a study variant (default: {CELL})")
     args = parser.parse_args(argv)
     try:
-        run(Setup.from_environment(args))
+        run(replace(Setup.from_environment(args), cell=args.cell))
     except (BenchError, MeasureError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
