@@ -1,3 +1,5 @@
+import functools
+import math
 from dataclasses import dataclass
 
 from . import kit, row
@@ -10,7 +12,7 @@ PMOS_BOTTOM = 2.97
 
 @dataclass
 class Mos:
-    gate_x: float
+    gate_x: float           # centre of the gates
     length: float
     bottom: float
     top: float
@@ -36,32 +38,45 @@ def mos(drawing: Drawing, gate_x, length, width, bottom, gaps=None, below=None, 
     runs the end cap past the active, plus poly_down and poly_up where a
     pad is reached.
     """
+    return series(drawing, [gate_x], length, width, bottom, gaps, below, poly_down, poly_up)
+
+
+def series(drawing: Drawing, gates, length, width, bottom, gaps=None, below=None, poly_down=0.0, poly_up=0.0):
+    """Transistors in series on one active, gates at the x given, contacted at both ends only.
+
+    The diffusion between two gates is shared and left without contacts.
+    """
     gaps = (kit.rule("Cnt_f"), kit.rule("Cnt_f")) if gaps is None else gaps
     contact, enclosure, space = kit.rule("Cnt_a"), kit.rule("Cnt_c"), kit.rule("Cnt_b")
     if width < contact + 2 * enclosure - 1e-9:
         raise ValueError(f"{drawing.name}: a {width} um wide transistor cannot hold a contact")
+    for first, second in zip(gates, gates[1:]):
+        if second - first < length + kit.rule("Gat_b") - 1e-9:
+            raise ValueError(f"{drawing.name}: gates at {first} and {second} um are closer than Gat.b")
     top = bottom + width
-    left = gate_x - length / 2 - gaps[0] - contact - enclosure
-    right = gate_x + length / 2 + gaps[1] + contact + enclosure
+    left = gates[0] - length / 2 - gaps[0] - contact - enclosure
+    right = gates[-1] + length / 2 + gaps[1] + contact + enclosure
     drawing.box("Activ", left, bottom, right, top)
     cap = kit.rule("Gat_c")
-    drawing.box("GatPoly", gate_x - length / 2, bottom - cap - poly_down,
-                gate_x + length / 2, top + cap + poly_up)
+    for gate_x in gates:
+        drawing.box("GatPoly", gate_x - length / 2, bottom - cap - poly_down,
+                    gate_x + length / 2, top + cap + poly_up)
 
     lowest = bottom + enclosure
     highest = top - enclosure if below is None else min(top - enclosure, below)
     pitch = contact + space
     count = int((highest - lowest + space) / pitch + 1e-9)
     if count < 1:
-        raise ValueError(f"{drawing.name}: no contact fits the transistor at {gate_x} um")
+        raise ValueError(f"{drawing.name}: no contact fits the transistor at {gates[0]} um")
     first = lowest + (highest - lowest - (count * contact + (count - 1) * space)) / 2 + contact / 2
     heights = [round(first + index * pitch, 4) for index in range(count)]
-    left_x = gate_x - length / 2 - gaps[0] - contact / 2
-    right_x = gate_x + length / 2 + gaps[1] + contact / 2
+    left_x = gates[0] - length / 2 - gaps[0] - contact / 2
+    right_x = gates[-1] + length / 2 + gaps[1] + contact / 2
     for x in (left_x, right_x):
         for y in heights:
             drawing.centred("Cont", x, y, contact, contact)
-    return Mos(gate_x, length, bottom, top, round(left_x, 4), round(right_x, 4), heights)
+    centre = gates[0] if len(gates) == 1 else round((gates[0] + gates[-1]) / 2, 4)
+    return Mos(centre, length, bottom, top, round(left_x, 4), round(right_x, 4), heights)
 
 
 def strip_width():
@@ -90,21 +105,61 @@ def gate_pad(drawing: Drawing, x, y):
 
 
 # MIM ARRAY
-def mim_unit():
-    """Unit coupling capacitor of 10 fF, as drawn (um)."""
-    return 1.65, 3.87
+# The Metal5 plates stay this far inside the row edges and from each other,
+# so a mirrored row's plate is 0.24 um away, past Mn.b.
+PLATE_MARGIN = 0.12
+
+
+def round_up(value, step=0.01):
+    return round(math.ceil(round(value / step, 6)) * step, 4)
+
+
+def mim_capacitance(width, length):
+    """cap_cmim at tt from the kit's model (fF): area term plus edge term."""
+    area, edge = kit.mim_model()
+    return area * width * length + 2 * edge * (width + length)
+
+
+def longest_mim():
+    """MIM length the row allows inside a plate of full height."""
+    return round(row.HEIGHT - 2 * kit.rule("Mim_c") - 2 * plate_margin(), 4)
+
+
+@functools.cache
+def mim_unit(unit_ff):
+    """MIM rectangle (width, length in um) of a unit coupling capacitor.
+
+    The longest length the row allows is kept, and the width is solved.
+    Where that width is under MIM.a, the width is MIM.a and the length is
+    solved instead. Both are rounded up to 0.01 um.
+    """
+    if isinstance(unit_ff, bool) or not isinstance(unit_ff, (int, float)) or not math.isfinite(unit_ff) \
+            or unit_ff <= 0:
+        raise ValueError(f"a MIM unit of {unit_ff!r} fF is not a positive capacitance")
+    area, edge = kit.mim_model()
+    least = kit.rule("Mim_a")
+    length = longest_mim()
+    width = round_up((unit_ff - 2 * edge * length) / (area * length + 2 * edge))
+    if width < least:
+        width = least
+        length = round_up((unit_ff - 2 * edge * width) / (area * width + 2 * edge))
+        shortest = max(least, round_up(kit.rule("Mim_f") / width))
+        if length < shortest:
+            raise ValueError(f"a MIM unit of {unit_ff} fF is under the smallest legal rectangle, "
+                             f"{width:.2f} x {shortest:.2f} um ({mim_capacitance(width, shortest):.2f} fF)")
+    if width * length > kit.rule("Mim_g"):
+        raise ValueError(f"a MIM unit of {unit_ff} fF is over the largest MIM area of {kit.rule('Mim_g')} um2")
+    return width, length
 
 
 def plate_margin():
-    width, length = mim_unit()
-    margin = (row.HEIGHT - length - 2 * kit.rule("Mim_c")) / 2
-    if 2 * margin < kit.rule("Mn_b") - 1e-9:
-        raise ValueError("the MIM unit leaves too little Metal5 space to a mirrored row")
-    return round(margin, 4)
+    if 2 * PLATE_MARGIN < kit.rule("Mn_b") - 1e-9:
+        raise ValueError("the plate margin leaves too little Metal5 space to a mirrored row")
+    return PLATE_MARGIN
 
 
-def unit_pitch():
-    width, _ = mim_unit()
+def unit_pitch(unit):
+    width, _ = unit
     return round(width + 2 * kit.rule("Mim_c") + 2 * plate_margin(), 4)
 
 
@@ -117,9 +172,9 @@ def island_width():
     return kit.rule("TV1_a") + 2 * kit.rule("TV1_c")
 
 
-def array_width(units: int):
+def array_width(units: int, unit):
     """Cell width that holds a MIM array of this many units and the floating-gate island."""
-    island_left = plate_margin() + units * unit_pitch() - 2 * plate_margin() + kit.rule("Mn_b")
+    island_left = plate_margin() + units * unit_pitch(unit) - 2 * plate_margin() + kit.rule("Mn_b")
     via_right = island_left + island_width() / 2 + kit.rule("TV1_a") / 2
     return row.snap(via_right + kit.rule("TV1_d") + top_keepout())
 
@@ -131,14 +186,16 @@ class Array:
     island_y: float
 
 
-def mim_array(drawing: Drawing, nets: list, island_y: float):
+def mim_array(drawing: Drawing, nets: list, island_y: float, unit):
     """Units left to right, one net each; neighbours of one net share a Metal5 plate.
 
     Every top plate joins one TopMetal1 plate, the floating gate, which comes
-    down through TopVia1 onto a Metal5 island right of the array.
+    down through TopVia1 onto a Metal5 island right of the array. The plates
+    keep their full height whatever the unit, and a shorter MIM is centred
+    on its plate.
     """
-    width, length = mim_unit()
-    margin, pitch, enclosure = plate_margin(), unit_pitch(), kit.rule("Mim_c")
+    width, length = unit
+    margin, pitch, enclosure = plate_margin(), unit_pitch(unit), kit.rule("Mim_c")
     height = row.HEIGHT
     plates = {}
     runs = []
@@ -152,15 +209,20 @@ def mim_array(drawing: Drawing, nets: list, island_y: float):
         drawing.box("Metal5", x1, margin, x2, height - margin)
         plates.setdefault(net, []).append((x1, x2))
 
+    # TopVia1 rows inside the MIM
     keepout = top_keepout()
+    mim_bottom = margin + enclosure + (longest_mim() - length) / 2
+    mim_top = mim_bottom + length
     via, via_space = kit.rule("TV1_a"), kit.rule("TV1_b")
-    bottom = max(margin + enclosure + kit.rule("Mim_d"), keepout + kit.rule("TV1_d"))
-    top = min(height - margin - enclosure - kit.rule("Mim_d"), height - keepout - kit.rule("TV1_d"))
+    bottom = max(mim_bottom + kit.rule("Mim_d"), keepout + kit.rule("TV1_d"))
+    top = min(mim_top - kit.rule("Mim_d"), height - keepout - kit.rule("TV1_d"))
     count = int((top - bottom + via_space) / (via + via_space) + 1e-9)
+    if count < 1:
+        raise ValueError(f"{drawing.name}: no TopVia1 fits a MIM of {width} x {length} um")
     start = bottom + (top - bottom - (count * via + (count - 1) * via_space)) / 2
     for index in range(len(nets)):
         x1 = margin + index * pitch + enclosure
-        drawing.box("MIM", x1, margin + enclosure, x1 + width, height - margin - enclosure)
+        drawing.box("MIM", x1, mim_bottom, x1 + width, mim_top)
         for via_row in range(count):
             y = start + via_row * (via + via_space)
             drawing.box("Vmim", x1 + (width - via) / 2, y, x1 + (width + via) / 2, y + via)

@@ -67,3 +67,54 @@ def layer(name: str) -> tuple:
     if key not in table:
         raise KitError(f"the kit has no layer named {key!r}")
     return table[key]
+
+
+# MIM MODEL
+def model_folder() -> Path:
+    return kit_root() / "libs.tech/ngspice/models"
+
+
+def read_model_file(name: str) -> str:
+    path = model_folder() / name
+    if not path.is_file():
+        raise KitError(f"kit model file not found: {path}")
+    return path.read_text()
+
+
+def spice_number(text: str, what: str) -> float:
+    try:
+        value = float(text)
+    except ValueError:
+        raise KitError(f"{what} is {text!r}, not a plain number") from None
+    if not value > 0 or value == float("inf"):
+        raise KitError(f"{what} is {text!r}, not a positive number")
+    return value
+
+
+def mim_area_capacitance(corner_text: str, section: str = "cap_typ") -> float:
+    """cap_carea of one section of cornerCAP.lib, in fF/um2."""
+    match = re.search(rf"^\.lib\s+{section}\s*$(.*?)^\.endl\s+{section}\s*$", corner_text, re.I | re.M | re.S)
+    if match is None:
+        raise KitError(f"cornerCAP.lib has no section {section}")
+    found = re.findall(r"^\s*\.param\s+cap_carea\s*=\s*(\S+)\s*$", match.group(1), re.I | re.M)
+    if len(found) != 1:
+        raise KitError(f"section {section} of cornerCAP.lib sets cap_carea {len(found)} times, not once")
+    return spice_number(found[0], f"cap_carea of {section}") * 1e15
+
+
+def mim_edge_capacitance(model_text: str) -> float:
+    """CJSW of cmim_core in capacitors_mod.lib, in fF/um of perimeter."""
+    found = re.findall(r"^\s*\.model\s+cmim_core\s+C\s*\(([^)]*)\)", model_text, re.I | re.M)
+    if len(found) != 1:
+        raise KitError(f"capacitors_mod.lib defines cmim_core {len(found)} times, not once")
+    value = re.search(r"\bCJSW\s*=\s*(\S+)", found[0], re.I)
+    if value is None:
+        raise KitError("cmim_core in capacitors_mod.lib has no CJSW")
+    return spice_number(value.group(1), "CJSW of cmim_core") * 1e15
+
+
+@functools.cache
+def mim_model() -> tuple:
+    """Area (fF/um2) and edge (fF/um) capacitance of cap_cmim at tt, from the kit's models."""
+    return (mim_area_capacitance(read_model_file("cornerCAP.lib")),
+            mim_edge_capacitance(read_model_file("capacitors_mod.lib")))

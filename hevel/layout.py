@@ -131,6 +131,12 @@ def in_tie_row(box: "db.Box") -> bool:
     return box.top < rail or box.bottom > um(row.HEIGHT) - rail
 
 
+def on_grid(value: float) -> float:
+    """The nearest point of the kit's drawing grid."""
+    step = kit.rule("grid")
+    return round(round(value / step) * step, 4)
+
+
 def metal_width(layer: str) -> float:
     return kit.rule("M1_a") if layer == "Metal1" else kit.rule("Mn_a")
 

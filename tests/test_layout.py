@@ -1,8 +1,12 @@
+from pathlib import Path
+
 import klayout.db as db
 import pytest
 
 from hevel import build, cells, devices, kit, layout, lef, library, row
 from hevel.cells import assembly, ends, neuron, registers
+
+ROOT = Path(__file__).resolve().parent.parent
 
 
 @pytest.fixture(scope="module")
@@ -63,12 +67,12 @@ def test_units_and_top_metal_keepout(drawings, name, units):
         assert box.top <= layout.um(row.HEIGHT) - keepout
 
 
-def test_unit_that_crowds_a_mirrored_row_fails(monkeypatch):
-    # 2 x 0.105 um meets Mn.b exactly; 0.01 um taller leaves too little
-    taller = row.HEIGHT - 2 * kit.rule("Mim_c") - kit.rule("Mn_b")
-    monkeypatch.setattr(devices, "mim_unit", lambda: (1.65, taller))
+def test_plate_margin_that_crowds_a_mirrored_row_fails(monkeypatch):
+    # 2 x 0.105 um meets Mn.b exactly; 5 nm less leaves too little
+    assert devices.longest_mim() == pytest.approx(3.87)
+    monkeypatch.setattr(devices, "PLATE_MARGIN", kit.rule("Mn_b") / 2)
     assert 2 * devices.plate_margin() == pytest.approx(kit.rule("Mn_b"))
-    monkeypatch.setattr(devices, "mim_unit", lambda: (1.65, taller + 0.01))
+    monkeypatch.setattr(devices, "PLATE_MARGIN", kit.rule("Mn_b") / 2 - 0.005)
     with pytest.raises(ValueError, match="Metal5 space"):
         devices.plate_margin()
 
@@ -204,6 +208,11 @@ def test_lef_names_every_pin_and_covers_the_top_metal(drawings):
     assert "LAYER TopMetal1 ;" in lef.cell_lef(drawings["hevel_preinv"])
     assert "CLASS CORE WELLTAP ;" in lef.cell_lef(drawings["hevel_tap"])
     assert "CLASS CORE SPACER ;" in lef.cell_lef(drawings["hevel_fill_2"])
+
+
+def test_library_point_draws_the_committed_lef(drawings):
+    for name, drawing in drawings.items():
+        assert lef.cell_lef(drawing) == (ROOT / f"lef/{name}.lef").read_text(), name
 
 
 def test_obstructions_refuse_a_slanted_shape():

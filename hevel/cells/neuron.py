@@ -1,3 +1,7 @@
+import math
+import re
+from dataclasses import dataclass, fields, replace
+
 from .. import devices, kit, layout, row
 from ..devices import PMOS_BOTTOM
 from ..layout import Drawing
@@ -13,15 +17,49 @@ DRIVER_GATES = {
     "and": ((INV, "i"), (NOR2, "i0")),
 }
 
-# NEURON INVERTER
-# Sized for a trip point at VDD/2 at tt (Wp/Wn = 5 gave 0.602 V at L = 0.3 um).
-NEURON_L = 0.30
-NEURON_WN = 0.30
-NEURON_WP = 1.45
+
+# DESIGN POINT
+@dataclass(frozen=True)
+class DesignPoint:
+    """Unit capacitance, neuron inverter and SW1 of the core (fF and um)."""
+    unit_ff: float
+    length: float           # neuron inverter
+    nmos_width: float
+    pmos_width: float
+    switch_count: int       # SW1 NMOS in series
+    switch_width: float
+    switch_length: float
+
+    def __post_init__(self):
+        for field in fields(self):
+            value = getattr(self, field.name)
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0 \
+                    or not math.isfinite(value):
+                raise ValueError(f"design point: {field.name} is {value!r}, not a positive number")
+        if not isinstance(self.switch_count, int):
+            raise ValueError(f"design point: switch_count is {self.switch_count!r}, not a whole number")
+
+
+# The library's cells. The neuron inverter is sized for a trip point at VDD/2 at tt.
+LIBRARY_POINT = DesignPoint(unit_ff=10, length=0.30, nmos_width=0.30, pmos_width=1.45,
+                            switch_count=1, switch_width=0.30, switch_length=0.13)
+
+# VARIANTS
+# Named hevel_nvl_u{unit}_{size}, with _{stack} for a stacked SW1, and
+# hevel_calsw_{stack}. Each PMOS width gives a trip point within 1 mV of
+# VDD/2 in a DC scan of the bare inverter at tt and 1.2 V.
+VARIANT_UNITS_FF = (5, 10, 20)
+INVERTER_SIZES = {          # tag: length, NMOS width, PMOS width
+    "l13n30": (0.13, 0.30, 0.43),
+    "l13n60": (0.13, 0.60, 0.80),
+    "l20n30": (0.20, 0.30, 1.00),
+    "l30n30": (LIBRARY_POINT.length, LIBRARY_POINT.nmos_width, LIBRARY_POINT.pmos_width),
+}
+SWITCH_STACKS = {           # tag: SW1 NMOS in series, their width
+    "s2n45": (2, 0.45),
+}
 
 # CALIBRATION SWITCHES
-SW1_W = 0.30
-SW1_L = 0.13
 TG_L = 0.13
 TG_WN = 0.40
 TG_WP = 0.80
@@ -39,20 +77,27 @@ G_STRIP_OVERLAP = 0.10  # G strip down onto the middle column's strip
 LOCAL_Y = 1.60          # Metal2 between the two gates of a driver
 SW2_Y = 2.90            # Metal2 to every driver's SW2 input
 STACK_Y = 3.60          # driver output stacks from Metal1 to Metal4
+DROP_Y = 2.25           # a driver output stack that a wire passes over at STACK_Y
 HIGH_TRACK = 4.61       # Metal4 plate wires that pass other stacks
 LOW_TRACK = 0.70
 
 
-def plate_via(drawing: Drawing, plates, net, x, y, track_y):
-    """Metal4 from a stack at (x, y) onto a Metal5 plate of the net, on its own track."""
+def plate_target(plates, net, x):
+    """x of the Via4 onto a plate of the net for a stack at x, which is x itself over the plate."""
     spans = plates[net]
     margin = layout.via_size(4) / 2 + kit.rule("Vn_c1") + kit.rule("Mn_a")
-    inside = [span for span in spans if span[0] + margin <= x <= span[1] - margin]
-    if inside and track_y == y:
+    if any(span[0] + margin <= x <= span[1] - margin for span in spans):
+        return x
+    x1, x2 = min(spans, key=lambda span: min(abs(span[0] - x), abs(span[1] - x)))
+    return min(max(x, x1 + margin), x2 - margin)
+
+
+def plate_via(drawing: Drawing, plates, net, x, y, track_y):
+    """Metal4 from a stack at (x, y) onto a Metal5 plate of the net, on its own track."""
+    target = plate_target(plates, net, x)
+    if target == x and track_y == y:
         drawing.via(4, x, y, lower=False, upper=False)
         return
-    x1, x2 = min(spans, key=lambda span: min(abs(span[0] - x), abs(span[1] - x)))
-    target = min(max(x, x1 + margin), x2 - margin)
     side, height = layout.pad_size("Metal4", layout.via_size(4))
     if track_y == y:
         # one bar of pad height, so the two pads leave no notch
@@ -60,6 +105,33 @@ def plate_via(drawing: Drawing, plates, net, x, y, track_y):
     else:
         drawing.wire("Metal4", [(x, y), (x, track_y), (target, track_y)])
     drawing.via(4, target, track_y, lower=track_y != y, upper=False)
+
+
+def stack_heights(name, order, stacks, plates, feed_x):
+    """Height of each driver's plate stack: STACK_Y, or DROP_Y where a wire would pass over it there.
+
+    The wires that can pass over a stack are the Metal4 bars of other plates
+    on the stack row and the feedback gate's Metal2 to the right edge. A
+    bar on the lower row that passes another stack there fails.
+    """
+    clear = layout.pad_size("Metal4", layout.via_size(4))[0] + kit.rule("Mn_b")
+    bars = {}
+    for (plate, stack_x), (*_, track) in zip(stacks, order):
+        if track == STACK_Y:
+            target = plate_target(plates, plate, stack_x)
+            bars[plate] = (min(stack_x, target), max(stack_x, target))
+
+    def passed(plate, stack_x, runs):
+        return [other for other, (x1, x2) in runs.items() if other != plate and x1 - clear < stack_x < x2 + clear]
+
+    feedback = {None: (feed_x - layout.via_size(1) / 2 - kit.rule("Vn_c1"), math.inf)}
+    heights = [DROP_Y if passed(plate, stack_x, {**bars, **feedback}) else STACK_Y for plate, stack_x in stacks]
+    lower = {plate: bars[plate] for (plate, _), y in zip(stacks, heights) if y == DROP_Y and plate in bars}
+    for (plate, stack_x), y in zip(stacks, heights):
+        crossing = passed(plate, stack_x, lower) if y == DROP_Y else []
+        if crossing:
+            raise ValueError(f"{name}: the Metal4 to {crossing[0]} passes the {plate} stack on the lower row too")
+    return heights
 
 
 def drivers(drawing: Drawing, order, start=0.0):
@@ -91,33 +163,33 @@ def drivers(drawing: Drawing, order, start=0.0):
     return stacks, sw2_points, x
 
 
-def neuron_inverter(drawing: Drawing, pad_x, pad_y):
+def neuron_inverter(drawing: Drawing, pad_x, pad_y, point: DesignPoint):
     """Inverter on the floating gate, its poly pad under the Metal5 island.
 
     The pad sits toward the source side, where the source strips are short
     and run into the rails, so it keeps M1.b to the drain strip.
     """
     shift = (kit.rule("M1_b") + devices.gate_pad_side() / 2 + devices.strip_width() / 2
-             - NEURON_L / 2 - kit.rule("Cnt_f") - kit.rule("Cnt_a") / 2)
+             - point.length / 2 - kit.rule("Cnt_f") - kit.rule("Cnt_a") / 2)
     gate_x = round(pad_x + max(shift, 0.0) + 0.005, 2)
-    nmos = devices.mos(drawing, gate_x, NEURON_L, NEURON_WN, signal_bottom(),
-                       poly_up=PMOS_BOTTOM - signal_bottom() - NEURON_WN)
-    pmos = devices.mos(drawing, gate_x, NEURON_L, NEURON_WP, PMOS_BOTTOM, below=signal_top())
+    nmos = devices.mos(drawing, gate_x, point.length, point.nmos_width, signal_bottom(),
+                       poly_up=PMOS_BOTTOM - signal_bottom() - point.nmos_width)
+    pmos = devices.mos(drawing, gate_x, point.length, point.pmos_width, PMOS_BOTTOM, below=signal_top())
     devices.gate_pad(drawing, pad_x, pad_y)
     devices.strip(drawing, nmos.left_x, row.RAIL_WIDTH / 2, nmos.strip_top)
     devices.strip(drawing, pmos.left_x, pmos.strip_bottom, row.HEIGHT - row.RAIL_WIDTH / 2)
-    devices.strip(drawing, nmos.right_x, nmos.strip_bottom, pmos.strip_top)
+    devices.strip(drawing, nmos.right_x, nmos.strip_bottom, max(pmos.strip_top, row.ABUT_OUT + via_reach()))
     return nmos.right_x
 
 
-def weighted_inverter(name, order, nets, feedback, output_inverter=False):
-    units = len(nets)
-    width = devices.array_width(units)
+def weighted_inverter(name, order, nets, feedback, point: DesignPoint, output_inverter=False):
+    unit = devices.mim_unit(point.unit_ff)
+    width = devices.array_width(len(nets), unit)
     drawing = Drawing(name, width)
     layout.tie_background(drawing, 0.0, width)
 
     stacks, sw2_points, x = drivers(drawing, order)
-    array = devices.mim_array(drawing, nets, island_y=row.HEIGHT / 2)
+    array = devices.mim_array(drawing, nets, island_y=row.HEIGHT / 2, unit=unit)
 
     # SW2 forcing
     m2_link(drawing, sw2_points, SW2_Y)
@@ -125,12 +197,15 @@ def weighted_inverter(name, order, nets, feedback, output_inverter=False):
     drawing.pin("SW2", "Metal2", sw2_points[0] - 0.1, SW2_Y - half, sw2_points[-1] + 0.1, SW2_Y + half)
 
     # plate stacks
-    for (plate, stack_x), (*_, track) in zip(stacks, order):
-        drawing.stack(stack_x, STACK_Y, 1, 4, bottom_pad=False)
-        plate_via(drawing, array.plates, plate, stack_x, STACK_Y, track)
+    spans = array.plates[feedback]
+    feed_x = spans[-1][1] - layout.pad_size("Metal2", layout.via_size(2))[0]
+    heights = stack_heights(name, order, stacks, array.plates, feed_x)
+    for (plate, stack_x), (*_, track), y in zip(stacks, order, heights):
+        drawing.stack(stack_x, y, 1, 4, bottom_pad=False)
+        plate_via(drawing, array.plates, plate, stack_x, y, y if track == STACK_Y else track)
 
     # neuron inverter and floating gate
-    drain_x = neuron_inverter(drawing, array.island_x, array.island_y)
+    drain_x = neuron_inverter(drawing, array.island_x, array.island_y, point)
     drawing.stack(array.island_x, array.island_y, 1, 5, bottom_pad=False, top_pad=False)
     drawing.wire("Metal2", [(array.island_x, array.island_y), (array.island_x, row.ABUT_FG)])
     edge_wire(drawing, array.island_x, row.ABUT_FG, width)
@@ -148,8 +223,6 @@ def weighted_inverter(name, order, nets, feedback, output_inverter=False):
         drawing.pin("Y", "Metal1", x + output_x - strip, low, x + output_x + strip, high)
 
     # feedback gate plate from the right edge
-    spans = array.plates[feedback]
-    feed_x = spans[-1][1] - layout.pad_size("Metal2", layout.via_size(2))[0]
     edge_wire(drawing, feed_x, row.ABUT_G, width)
     drawing.stack(feed_x, row.ABUT_G, 2, 4, bottom_pad=False)
     drawing.via(4, feed_x, row.ABUT_G, lower=False, upper=False)
@@ -163,22 +236,26 @@ def weighted_inverter(name, order, nets, feedback, output_inverter=False):
     return drawing
 
 
-def preinv():
+def preinv(point: DesignPoint = LIBRARY_POINT, name="hevel_preinv"):
     order = [("or", "C1", "P_C1", STACK_Y), ("or", "C2", "P_C2", STACK_Y),
              ("and", "A", "P_A", STACK_Y), ("and", "B", "P_B", STACK_Y)]
     nets = ["P_C1", "P_C2", "P_C2", "P_A", "P_B", "G5"]
-    return weighted_inverter("hevel_preinv", order, nets, "G5")
+    return weighted_inverter(name, order, nets, "G5", point)
 
 
-def maininv():
+def maininv(point: DesignPoint = LIBRARY_POINT, name="hevel_maininv"):
     order = [("or", "C2", "P_C2", STACK_Y), ("or", "C3", "P_C3", STACK_Y),
              ("and", "A", "P_A", HIGH_TRACK), ("and", "B", "P_B", LOW_TRACK)]
     nets = ["P_C2", "P_C3", "G3", "G3", "G3", "P_A", "P_B"]
-    return weighted_inverter("hevel_maininv", order, nets, "G3", output_inverter=True)
+    return weighted_inverter(name, order, nets, "G3", point, output_inverter=True)
 
 
-def calsw():
-    """SW1 from FG to OUT, the SW2 selector onto G, and the local SW2 complement."""
+def calsw(point: DesignPoint = LIBRARY_POINT, name="hevel_calsw"):
+    """SW1 from FG to OUT, the SW2 selector onto G, and the local SW2 complement.
+
+    SW1 is the point's stack of NMOS in series, sharing the diffusion
+    between them, with one gate pad over the middle of the stack.
+    """
     gap_far = 0.30
     tg_gap = 0.35
     contact = kit.rule("Cnt_a")
@@ -186,8 +263,10 @@ def calsw():
     half = layout.metal_width("Metal2") / 2
 
     # SW1
-    sw1_gate = 0.70
-    sw1_x2 = sw1_gate + SW1_L / 2 + gap_far + contact / 2
+    first_gate = 0.70
+    length = point.switch_length
+    gates = [round(first_gate + index * (length + kit.rule("Gat_b")), 4) for index in range(point.switch_count)]
+    sw1_x2 = gates[-1] + length / 2 + gap_far + contact / 2
     tg_reach = TG_L / 2 + tg_gap + contact / 2
     x0 = sw1_x2 + contact / 2 + kit.rule("Cnt_c") + kit.rule("Act_b") + kit.rule("Cnt_c") + contact / 2
     x0 = max(x0, sw1_x2 + 2 * strip + kit.rule("M1_b"))
@@ -196,16 +275,24 @@ def calsw():
     tg_right = columns[4] + contact / 2 + kit.rule("Cnt_c")
     inv_x = row.snap(tg_right + kit.rule("Act_b"))
     width = inv_x + gate_width(INV)
-    drawing = Drawing("hevel_calsw", width)
+    drawing = Drawing(name, width)
     layout.tie_background(drawing, 0.0, width)
 
     bottom = signal_bottom()
-    sw1 = devices.mos(drawing, sw1_gate, SW1_L, SW1_W, bottom, gaps=(kit.rule("Cnt_f"), gap_far))
-    drawing.box("GatPoly", sw1_gate - SW1_L / 2, sw1.top, sw1_gate + SW1_L / 2, SW1_PAD_Y)
-    pad = devices.gate_pad(drawing, sw1_gate, SW1_PAD_Y)
-    drawing.pin("SW1", "Metal1", sw1_gate - strip, SW1_PAD_Y - pad / 2, sw1_gate + strip, SW1_GATE_PIN_TOP)
+    sw1 = devices.series(drawing, gates, length, point.switch_width, bottom, gaps=(kit.rule("Cnt_f"), gap_far))
+    for gate in gates:
+        drawing.box("GatPoly", gate - length / 2, sw1.top, gate + length / 2, SW1_PAD_Y)
+    if len(gates) > 1:
+        poly = kit.rule("Cnt_a") + 2 * kit.rule("Cnt_d")
+        drawing.box("GatPoly", gates[0] - length / 2, SW1_PAD_Y - poly / 2,
+                    gates[-1] + length / 2, SW1_PAD_Y + poly / 2)
+    pad_x = sw1.gate_x
+    pad = devices.gate_pad(drawing, pad_x, SW1_PAD_Y)
+    drawing.pin("SW1", "Metal1", pad_x - strip, SW1_PAD_Y - pad / 2, pad_x + strip, SW1_GATE_PIN_TOP)
     fg_via = row.ABUT_FG
-    devices.strip(drawing, sw1.left_x, sw1.strip_bottom, fg_via + SW1_FG_REACH)
+    fg_top = fg_via + SW1_FG_REACH
+    least = devices.round_up(kit.rule("M1_d") / devices.strip_width())
+    devices.strip(drawing, sw1.left_x, min(sw1.strip_bottom, fg_via - via_reach(), fg_top - least), fg_top)
     devices.strip(drawing, sw1.right_x, sw1.strip_bottom, row.ABUT_OUT + via_reach())
     drawing.via(1, sw1.left_x, fg_via, lower=False, upper=False)
     drawing.box("Metal2", 0, fg_via - half, 0.75, fg_via + half)
@@ -384,9 +471,10 @@ def wire_stage_outputs(drawing: Drawing, pre_switch, pre_buffer, main, main_swit
 
     # Y_M
     # Metal3 on the far high row until the main inverter's A plate wire
-    # ends, then Metal4
+    # ends, then Metal4, which starts over Y itself where the wire ends
+    # left of it
     start, end = main.centre("Y"), out_buffer.centre("A")
-    turn = round(main.span("Metal4", FAR_HIGH)[1] + kit.rule("Mn_b") + wire_overhang(), 4)
+    turn = max(round(main.span("Metal4", FAR_HIGH)[1] + kit.rule("Mn_b") + wire_overhang(), 4), start)
     landing_stack(drawing, start, Y_LANDING_Y)
     straight_wire(drawing, "Metal3", start, Y_LANDING_Y, start, FAR_HIGH)
     straight_wire(drawing, "Metal3", start, FAR_HIGH, turn, FAR_HIGH)
@@ -418,7 +506,7 @@ def shield_floating_gates(drawing: Drawing, pre, pre_switch, main, main_switch):
         straight_wire(drawing, "Metal2", start, NEAR_LOW, end, NEAR_LOW)
         count = int((end - start) / SHIELD_VIA_PITCH) + 1
         for step in range(count):
-            bare_via(drawing, 1, round(start + step * (end - start) / (count - 1), 4), NEAR_LOW)
+            bare_via(drawing, 1, layout.on_grid(start + step * (end - start) / (count - 1)), NEAR_LOW)
 
 
 def tie_to_vdd(drawing: Drawing, switch, net):
@@ -434,9 +522,12 @@ def label_internal_nets(drawing: Drawing, pre_switch, main_switch):
         drawing.label(net, "Metal2", part.x + half, y)
 
 
-def core():
-    parts = [preinv(), calsw(), rbuf_1(), maininv(), calsw(), rbuf_1()]
-    drawing = Drawing("hevel_nvl", round(sum(part.width for part in parts), 3))
+def core(point: DesignPoint = LIBRARY_POINT, name="hevel_nvl"):
+    """The six stages abutted and wired; a stage that differs from the library's is drawn under its own name."""
+    switch = switch_name(point)
+    parts = [preinv(point, inverter_name("hevel_preinv", point)), calsw(point, switch), rbuf_1(),
+             maininv(point, inverter_name("hevel_maininv", point)), calsw(point, switch), rbuf_1()]
+    drawing = Drawing(name, round(sum(part.width for part in parts), 3))
     placed, x = [], 0.0
     for part in parts:
         drawing.embed(part, x)
@@ -454,3 +545,86 @@ def core():
     label_internal_nets(drawing, pre_switch, main_switch)
     rails(drawing)
     return drawing
+
+
+# VARIANT NAMES
+NVL_VARIANT = re.compile(r"hevel_nvl_u([^_]+)_([^_]+)(?:_([^_]+))?")
+CALSW_VARIANT = re.compile(r"hevel_calsw_([^_]+)")
+
+
+class VariantError(ValueError):
+    pass
+
+
+def known_tags() -> str:
+    return (f"units {', '.join(str(unit) for unit in VARIANT_UNITS_FF)} fF, sizes {', '.join(INVERTER_SIZES)}, "
+            f"SW1 stacks {', '.join(SWITCH_STACKS)}")
+
+
+def switch_point(point: DesignPoint, tag: str) -> DesignPoint:
+    if tag not in SWITCH_STACKS:
+        raise VariantError(f"unknown SW1 stack {tag!r}; known are {known_tags()}")
+    count, width = SWITCH_STACKS[tag]
+    return replace(point, switch_count=count, switch_width=width)
+
+
+def variant(name: str):
+    """The generator and design point of a variant name (hevel_nvl_u5_l13n30, hevel_calsw_s2n45)."""
+    match = NVL_VARIANT.fullmatch(name)
+    if match:
+        unit, size, switch = match.groups()
+        units = {str(value): value for value in VARIANT_UNITS_FF}
+        if unit not in units:
+            raise VariantError(f"{name}: unknown unit u{unit}; known are {known_tags()}")
+        if size not in INVERTER_SIZES:
+            raise VariantError(f"{name}: unknown size {size!r}; known are {known_tags()}")
+        length, nmos_width, pmos_width = INVERTER_SIZES[size]
+        point = replace(LIBRARY_POINT, unit_ff=units[unit], length=length, nmos_width=nmos_width,
+                        pmos_width=pmos_width)
+        return core, point if switch is None else switch_point(point, switch)
+    match = CALSW_VARIANT.fullmatch(name)
+    if match:
+        return calsw, switch_point(LIBRARY_POINT, match.group(1))
+    raise VariantError(f"{name} is no variant name: hevel_nvl_u{{unit}}_{{size}}, optionally with _{{stack}}, "
+                       f"or hevel_calsw_{{stack}}, with {known_tags()}")
+
+
+def draw_variant(name: str) -> Drawing:
+    generator, point = variant(name)
+    return generator(point, name)
+
+
+def hundredths(value: float) -> str:
+    return str(round(value * 100))
+
+
+def size_tag(point: DesignPoint) -> str:
+    sizes = (point.length, point.nmos_width, point.pmos_width)
+    for tag, known in INVERTER_SIZES.items():
+        if known == sizes:
+            return tag
+    return "l{}n{}p{}".format(*(hundredths(value) for value in sizes))
+
+
+def switch_tag(point: DesignPoint) -> str:
+    return f"s{point.switch_count}n{hundredths(point.switch_width)}"
+
+
+def inverter_name(base: str, point: DesignPoint) -> str:
+    """A weighted inverter's name: the library's at the library point, else suffixed with its unit and size."""
+    own = (point.unit_ff, point.length, point.nmos_width, point.pmos_width)
+    if own == (LIBRARY_POINT.unit_ff, LIBRARY_POINT.length, LIBRARY_POINT.nmos_width, LIBRARY_POINT.pmos_width):
+        return base
+    return f"{base}_u{point.unit_ff:g}_{size_tag(point)}"
+
+
+def switch_name(point: DesignPoint) -> str:
+    own = (point.switch_count, point.switch_width, point.switch_length)
+    if own == (LIBRARY_POINT.switch_count, LIBRARY_POINT.switch_width, LIBRARY_POINT.switch_length):
+        return "hevel_calsw"
+    return f"hevel_calsw_{switch_tag(point)}"
+
+
+def variant_name(point: DesignPoint) -> str:
+    name = f"hevel_nvl_u{point.unit_ff:g}_{size_tag(point)}"
+    return name if switch_name(point) == "hevel_calsw" else f"{name}_{switch_tag(point)}"
