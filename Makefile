@@ -21,7 +21,12 @@ BLOCK_RESULTS := $(BLOCK)/work/results/ihp-sg13g2/hevel_block/base
 
 FPD_RUNS ?= build/signoff/hevel/spec/fpd
 
-.PHONY: all views build-views lib verilog datasheets fpd-plot block signoff derate test unit clean
+# DESIGN STUDY
+# Variants of hevel_nvl and hevel_calsw, read from their own configuration
+SWEEP_CONFIG := signoff/sweep.toml
+SWEEP_CELLS ?= $(shell $(PYTHON_BASE) -m hevel.sweep --list)
+
+.PHONY: all views build-views lib verilog datasheets fpd-plot sweep-views block signoff derate test unit clean
 
 # the block reads the Liberty that views commits, and sign-off reads the block
 all: views .WAIT block .WAIT signoff
@@ -63,6 +68,13 @@ datasheets: $(VENV)/installed
 fpd-plot: $(VENV)/installed
 	cp $(FPD_RUNS)/tt/fpd_tt.csv $(FPD_RUNS)/ss/fpd_ss.csv doc/
 	$(PYTHON) -m hevel.fpdplot doc/fpd_tt.csv doc/fpd_ss.csv --out doc/fpd.svg
+
+# GDS, LEF and schematic of the variants into build/sweep, then their
+# extracted netlists; the library's tap closes their rows in sign-off
+sweep-views: $(VENV)/installed
+	$(PYTHON) -m hevel.build --gds build/gds --lef build/lef hevel_tap
+	$(PYTHON) -m hevel.sweep --out build/sweep $(SWEEP_CELLS)
+	signoff extract $(SWEEP_CONFIG) $(SWEEP_CELLS) --to build/sweep/extracted
 
 # the routed block, placed and routed by OpenROAD-flow-scripts on a copy
 # of the kit's platform that holds our site and cells; the flow takes its
