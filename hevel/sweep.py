@@ -77,33 +77,30 @@ def replace_lines(lines: list, pattern: str, make, source: str, count=None) -> l
     return result
 
 
-def check_rewritten(lines: list, word: str, pattern: str, source: str):
-    """Every line naming a device of the kind must have been rewritten."""
+def check_form(lines: list, word: str, pattern: str, source: str):
+    """Every line that names the word must be of the form the rewrite knows, so that none keeps its size."""
     for line in lines:
         if re.search(rf"\b{word}\b", line) and not line.startswith("*") and not re.fullmatch(pattern, line):
             raise SweepError(f"{source}: the line {line!r} is not of a form the rewrite knows")
 
 
 CAP_LINE = r"(X\S+ FG \S+ cap_cmim) w=\S+ l=\S+"
-REWRITTEN_CAP = r"X\S+ FG \S+ cap_cmim w=\S+ l=\S+"
+NEURON_NMOS = r"(XNN \S+ \S+ \S+ \S+ sg13_lv_nmos) w=\S+ l=\S+"
+NEURON_PMOS = r"(XNP \S+ \S+ \S+ \S+ sg13_lv_pmos) w=\S+ l=\S+"
+
+
+def sized(width: float, length: float):
+    return lambda match: f"{match.group(1)} w={size(width)} l={size(length)}"
 
 
 def inverter_schematic(folder: Path, base: str, point, name: str) -> list:
     from .devices import mim_unit
     source = f"{base}.spice"
-    width, length = mim_unit(point.unit_ff)
     lines = rename(subckt(folder, base), base, name)
-    check_rewritten(lines, "cap_cmim", REWRITTEN_CAP, source)
-    lines = replace_lines(lines, CAP_LINE, lambda match: f"{match.group(1)} w={size(width)} l={size(length)}",
-                          source)
-    for device, model, device_width in (("XNN", "sg13_lv_nmos", point.nmos_width),
-                                        ("XNP", "sg13_lv_pmos", point.pmos_width)):
-        lines = replace_lines(
-            lines, rf"({device} \S+ \S+ \S+ \S+ {model}) w=\S+ l=\S+",
-            lambda match, device_width=device_width: f"{match.group(1)} w={size(device_width)} "
-                                                     f"l={size(point.length)}",
-            source, count=1)
-    return lines
+    check_form(lines, "cap_cmim", CAP_LINE, source)
+    lines = replace_lines(lines, CAP_LINE, sized(*mim_unit(point.unit_ff)), source)
+    lines = replace_lines(lines, NEURON_NMOS, sized(point.nmos_width, point.length), source, count=1)
+    return replace_lines(lines, NEURON_PMOS, sized(point.pmos_width, point.length), source, count=1)
 
 
 def switch_schematic(folder: Path, point, name: str) -> list:
@@ -191,7 +188,7 @@ def main(argv=None):
             print(" ".join(names))
             return 0
         build(names, Path(args.out))
-    except (SweepError, ValueError) as error:
+    except ValueError as error:
         print(f"sweep: {error}", file=sys.stderr)
         return 1
     return 0
