@@ -25,7 +25,7 @@ hevel_cfg3 buffers CCLK once, through two inverters, into the clock pair CK and 
 
 hevel_rbuf_1 restores the pre-inverter's output, which can sit well away from the rails. Its first stage is a minimum inverter, which loads that output lightly (3.5 fF at tt) and limits the current that flows while an input near mid-rail turns on both of its transistors. It is also the only buffer that OpenROAD's resizer and clock tree synthesis will use in the routed block, so its Liberty describes a plain buffer (function A).
 
-hevel_nvl wires its abutted stages on Metal2 to Metal4, as the note "NVL core layout" describes.
+hevel_nvl wires its abutted stages on Metal2 to Metal4, as the note "NVL core layout" describes. The same generator draws the core at other unit capacitances, neuron inverter sizes and SW1 stacks for the unit and sizing study. These variants are no library cells, and sign-off checks them through their own configuration, signoff/sweep.toml (note "NVL core layout", section Variants).
 
 hevel_nvl's Verilog model and its Liberty function for Y are written from hevel.fpd's function table, so Y depends on A, B and C1 to C3 only. SW1 and SW2 are bias pins in sign-off, left open and driven by a fixture that holds both high from t = 0, drops SW1 at 100 ns and SW2 at 101 ns. The characteriser uses the same fixture, so every run starts calibrated, and the Liberty holds delays with fresh charge. The model gives X while SW1 or SW2 is exactly 1 and the function while they are 0 or open.
 
@@ -71,6 +71,7 @@ Two commands do all the set-up on a fresh machine. Both create the Python enviro
 | `make verilog` | writes the Verilog models of those cells from the committed Liberty in lib/ |
 | `make fpd-plot` | copies the FPD bench reports of the last sign-off run to doc/ and draws doc/fpd.svg (`FPD_RUNS` names another run folder) |
 | `make block` | places and routes the block of flow/ with OpenROAD-flow-scripts into build/block (`BLOCK_CORES`) |
+| `make sweep-views` | builds the hevel_nvl and hevel_calsw variants of signoff/sweep.toml (or those in `SWEEP_CELLS`) into build/sweep and extracts them into build/sweep/extracted |
 
 `make` and `make test` both rebuild the routed block before the sign-off run. `.ci/run` installs the Debian packages it needs, calls `make test` and prints signoff/pending. The core counts `LIB_JOBS`, `BLOCK_CORES` and `SIGNOFF_JOBS` (the sign-off run's `-j`) default to what `nproc` gives, so a run under `taskset` uses only the cores it is given.
 

@@ -47,3 +47,41 @@ Every Metal2 pin has room beside it and free Metal3 above for the router's Via2.
 ## Net labels
 
 The labels FG_P, FG_M, OUT_P and G3 are texts on Metal2 drawing (10/0), which Magic reads as net names and not as ports. Texts on Metal2 text (10/25) or label (10/1) are lost in sign-off's extraction, and on Metal2 pin (10/2) they make the net a port.
+
+## Design points
+
+The generator draws the core at a design point: the MIM unit capacitance, the neuron inverter's length and widths, and SW1 as a stack of NMOS in series with their width. The library's cells are drawn at 10 fF, L = 0.30 um, Wn = 0.30 um and Wp = 1.45 um, with one SW1 of 0.30 by 0.13 um.
+
+We take the unit from the kit's cap_cmim model at tt, which is an area term of 1.5 fF/um2 and an edge term of 0.04 fF/um of perimeter. A unit keeps the longest MIM that the row allows, 3.87 um, and takes the width that gives its capacitance. Where that width would be under MIM.a, the width is MIM.a and the length is solved instead. Both are rounded up to 0.01 um.
+
+| unit | MIM (um) | capacitance by the model |
+|---|---|---|
+| 5 fF | 1.14 x 2.75 | 5.01 fF |
+| 10 fF | 1.65 x 3.87 | 10.02 fF |
+| 20 fF | 3.35 x 3.87 | 20.02 fF |
+
+The Metal5 plates keep their full height and their 0.24 um space whatever the unit, so a shorter MIM is centred on its plate and its TopVia1 rows follow its own length. The input drivers stay where they are, so the plates move against their stacks. A driver's stack leaves the stack row (3.60 um) for 2.25 um where another plate's Metal4 on that row, or the feedback gate's Metal2 to the right edge, would pass over it. This moves the B driver's stack of hevel_maininv at 5 fF and of hevel_preinv at 20 fF, and no stack at 10 fF.
+
+## Variants
+
+The variants of the unit and sizing study are named hevel_nvl_u{unit}_{size}, for units of 5, 10 and 20 fF. A stacked SW1 adds a suffix, and hevel_calsw_s2n45 is the switch alone with that stack.
+
+| tag | neuron inverter L | Wn | Wp |
+|---|---|---|---|
+| l13n30 | 0.13 um | 0.30 um | 0.43 um |
+| l13n60 | 0.13 um | 0.60 um | 0.80 um |
+| l20n30 | 0.20 um | 0.30 um | 1.00 um |
+| l30n30 | 0.30 um | 0.30 um | 1.45 um |
+| s2n45 (SW1) | two NMOS in series | 0.45 um | |
+
+Each PMOS width is chosen for a trip point at VDD/2 at tt. A stage that differs from the library's is drawn under the variant's suffix (hevel_preinv_u5_l13n30), so hevel_nvl_u10_l30n30 has the library's stages and the library core's shapes. The schematic of a variant is rewritten from the library's schematics, with every subcircuit in one file.
+
+`make sweep-views` writes GDS, LEF and schematic into build/sweep and extracts the variants into build/sweep/extracted through signoff/sweep.toml. In the run of commit 4afb261 (`signoff run signoff/sweep.toml --only drc,lvs -j 3`), every variant passed DRC and LVS.
+
+| variant | width | hevel_preinv stage | hevel_maininv stage |
+|---|---|---|---|
+| hevel_nvl_u5_* | 55.20 um | 17.76 um | 20.16 um |
+| hevel_nvl_u10_* | 61.44 um | 20.64 um | 23.52 um |
+| hevel_nvl_u20_* | 83.52 um | 30.72 um | 35.52 um |
+
+Every hevel_calsw, stacked or not, is 5.76 um wide.
