@@ -25,8 +25,11 @@ FPD_RUNS ?= build/signoff/hevel/spec/fpd
 # Variants of hevel_nvl and hevel_calsw, read from their own configuration
 SWEEP_CONFIG := signoff/sweep.toml
 SWEEP_CELLS ?= $(shell $(PYTHON_BASE) -m hevel.sweep --list)
+GRID_CELLS := $(filter hevel_nvl_%,$(SWEEP_CELLS))
+UNIT_SWEEP := build/signoff/unit_sweep
+YIELD_SEED ?= 20261220
 
-.PHONY: all views build-views lib verilog datasheets fpd-plot sweep-views block signoff derate test unit clean
+.PHONY: all views build-views lib verilog datasheets fpd-plot sweep-views study-views unit-sweep fpd-yield block signoff derate test unit clean
 
 # the block reads the Liberty that views commits, and sign-off reads the block
 all: views .WAIT block .WAIT signoff
@@ -76,6 +79,28 @@ sweep-views: $(VENV)/installed
 	$(PYTHON) -m hevel.sweep --out build/sweep $(SWEEP_CELLS)
 	signoff extract $(SWEEP_CONFIG) $(SWEEP_CELLS) --to build/sweep/extracted
 
+# the unit sweep's variants at the library's inverter size, which sign-off
+# simulates beside the library's hevel_nvl; the tap comes from build-views
+study-views: build-views
+	cells="$$($(PYTHON) -m hevel.unitsweep chosen --list)" && \
+	$(PYTHON) -m hevel.sweep --out build/sweep $$cells && \
+	signoff extract $(SWEEP_CONFIG) $$cells --to build/sweep/extracted
+
+# the whole grid of the unit sweep, with retention at tt and ss, one sign-off
+# simulation a variant (make -j 3 unit-sweep), then its table in doc/
+unit-sweep: sweep-views
+	rm -rf $(UNIT_SWEEP)
+	$(MAKE) --no-print-directory $(GRID_CELLS:%=$(UNIT_SWEEP)/%.done)
+	$(PYTHON) -m hevel.unitsweep table --out doc/unit_sweep.csv $(GRID_CELLS:%=$(UNIT_SWEEP)/%)
+
+$(UNIT_SWEEP)/%.done:
+	signoff sim $(CONFIG) unit_sweep -D sweep="$* --retention" -j 2 --out $(UNIT_SWEEP)/$*
+	touch $@
+
+# the yield of the FPD bench over 300 mismatch samples at tt
+fpd-yield: build-views
+	signoff sim $(CONFIG) fpd --corner tt --samples 300 --seed $(YIELD_SEED) -j $(SIGNOFF_JOBS) --out build/signoff/fpd_yield
+
 # the routed block, placed and routed by OpenROAD-flow-scripts on a copy
 # of the kit's platform that holds our site and cells; the flow takes its
 # steps one at a time, whatever --jobs make test runs with
@@ -102,10 +127,10 @@ derate: $(VENV)/installed
 		--source "the sign-off run of commit $(shell git rev-parse --short HEAD)"
 
 # CI leaves the committed views alone, so the rebuilt check compares them with build/.
-# The characterisation, the datasheets, the unit tests and the routed block
-# need only the views, so they share the cores.
+# The characterisation, the datasheets, the unit tests, the routed block and
+# the unit sweep's variants need only the views, so they share the cores.
 test: $(VENV)/installed
-	$(MAKE) --no-print-directory --jobs=4 --output-sync=target lib datasheets unit block
+	$(MAKE) --no-print-directory --jobs=4 --output-sync=target lib datasheets unit block study-views
 	$(MAKE) --no-print-directory signoff
 
 unit: $(VENV)/installed
