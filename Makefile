@@ -25,8 +25,8 @@ FPD_RUNS ?= build/signoff/hevel/spec/fpd
 # Variants of hevel_nvl and hevel_calsw, read from their own configuration
 SWEEP_CONFIG := signoff/sweep.toml
 SWEEP_CELLS ?= $(shell $(PYTHON_BASE) -m hevel.sweep --list)
-GRID_CELLS := $(filter hevel_nvl_%,$(SWEEP_CELLS))
 UNIT_SWEEP := build/signoff/unit_sweep
+GRID_JOBS ?= 3
 YIELD_SEED ?= 20261220
 
 .PHONY: all views build-views lib verilog datasheets fpd-plot sweep-views study-views unit-sweep fpd-yield block signoff derate test unit clean
@@ -86,16 +86,12 @@ study-views: build-views
 	$(PYTHON) -m hevel.sweep --out build/sweep $$cells && \
 	signoff extract $(SWEEP_CONFIG) $$cells --to build/sweep/extracted
 
-# the whole grid of the unit sweep, with retention at tt and ss, one sign-off
-# simulation a variant (make -j 3 unit-sweep), then its table in doc/
+# the whole grid of the unit sweep with retention, at tt and ss side by side
+# and GRID_JOBS variants at once in each, then its table in doc/
 unit-sweep: sweep-views
 	rm -rf $(UNIT_SWEEP)
-	$(MAKE) --no-print-directory $(GRID_CELLS:%=$(UNIT_SWEEP)/%.done)
-	$(PYTHON) -m hevel.unitsweep table --out doc/unit_sweep.csv $(GRID_CELLS:%=$(UNIT_SWEEP)/%)
-
-$(UNIT_SWEEP)/%.done:
-	signoff sim $(CONFIG) unit_sweep -D sweep="$* --retention" -j 2 --out $(UNIT_SWEEP)/$*
-	touch $@
+	signoff sim $(CONFIG) unit_sweep -D sweep="grid --retention --jobs $(GRID_JOBS)" -j 2 --out $(UNIT_SWEEP)
+	$(PYTHON) -m hevel.unitsweep table --out doc/unit_sweep.csv $(UNIT_SWEEP)
 
 # the yield of the FPD bench over 300 mismatch samples at tt
 fpd-yield: build-views

@@ -46,6 +46,10 @@ class BenchError(RuntimeError):
     pass
 
 
+class WrongOutput(BenchError):
+    """Y is wrong at the end of a slot: the core is broken or too slow for the slots."""
+
+
 # COMBINATIONS
 def combinations():
     """All 32 (C1, C2, C3, A, B) in binary order, configuration bits first."""
@@ -123,13 +127,13 @@ def fpd_pattern() -> Pattern:
 WALK = [(0, 0), (0, 1), (0, 0), (1, 0), (0, 0), (1, 1), (0, 1), (1, 0), (0, 1), (1, 1), (1, 0), (1, 1), (0, 0)]
 
 
-def delay_pattern() -> Pattern:
+def delay_pattern(slot=DELAY_SLOT) -> Pattern:
     """Each function in turn, then every change of A B."""
     pattern = Pattern(DELAY_RAMP)
     walk = WALK
     for code, _ in fpd.FUNCTIONS.values():
         for a, b in walk:
-            pattern.add(dict(zip(INPUTS, code + (a, b))), DELAY_SLOT)
+            pattern.add(dict(zip(INPUTS, code + (a, b))), slot)
     return pattern
 
 
@@ -635,7 +639,7 @@ def arcs(trace: Trace, pattern: Pattern, vdd: float, context: str) -> tuple:
             continue
         direction = 1 if after else -1
         if not crossings or crossings[-1][1] != direction:
-            raise BenchError(f"{context}: {pin} step to {bits(combination)} at {slot.start:.1f} ns: "
+            raise WrongOutput(f"{context}: {pin} step to {bits(combination)} at {slot.start:.1f} ns: "
                              f"Y should {'rise' if after else 'fall'} but does not")
         found.append(Arc(pin, combination, direction, crossings[-1][0] - (slot.start + pattern.ramp / 2)))
     return found, hazards
@@ -644,7 +648,7 @@ def arcs(trace: Trace, pattern: Pattern, vdd: float, context: str) -> tuple:
 def check_outputs(found: list, vdd: float, context: str):
     wrong = [bits(sample.combination) for sample in found if not y_correct(sample, vdd)]
     if wrong:
-        raise BenchError(f"{context}: Y is wrong at the end of {len(wrong)} slots ({', '.join(wrong[:4])})")
+        raise WrongOutput(f"{context}: Y is wrong at the end of {len(wrong)} slots ({', '.join(wrong[:4])})")
 
 
 def slowest(found: list, pin=None) -> Arc:
@@ -734,9 +738,9 @@ class Fresh:
     figures: dict
 
 
-def run_fresh(setup: Setup, out=sys.stdout) -> Fresh:
+def run_fresh(setup: Setup, out=sys.stdout, slot=DELAY_SLOT) -> Fresh:
     """The delay walk just after calibration."""
-    pattern = delay_pattern()
+    pattern = delay_pattern(slot)
     text = deck(setup, pattern, MAX_STEP_DELAY, f"{setup.cell} fresh delays at {setup.corner}", load=DELAY_LOAD,
                 options=DELAY_OPTIONS)
     trace = simulate(setup.folder / "fresh", text, "fresh")

@@ -3,6 +3,7 @@ import csv
 import io
 import re
 import sys
+from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, replace
 from pathlib import Path
 
@@ -15,7 +16,10 @@ EXTRACTED = Path("build/sweep/extracted")
 LEF_FOLDER = Path("build/sweep/lef")
 LIBRARY_LEF = Path("lef/hevel_nvl.lef")
 COLUMNS = ["corner", "variant", "unit_ff", "size", "switch", "margin_mv", "margin_pre_mv", "delay_ns",
-           "delay_margin_ns", "static_power_uw", "area_um2", "retention_us"]
+           "delay_margin_ns", "static_power_uw", "area_um2", "retention_us", "note"]
+# Twice the drift bench's slots, so that a variant slower than the library
+# still settles before each sample and the static power is read at rest
+SLOT = 2 * nvlbench.DELAY_SLOT
 
 
 @dataclass
@@ -58,10 +62,7 @@ def study_names(which: str) -> list:
         return [neuron.variant_name(replace(neuron.LIBRARY_POINT, unit_ff=unit)) for unit in neuron.VARIANT_UNITS_FF]
     if which == "grid":
         return [name for name in sweep.configured() if name.startswith("hevel_nvl_")]
-    if which in sweep.configured():
-        point_of(which)
-        return [which]
-    raise BenchError(f"no study {which!r}; give {', '.join(STUDIES)} or a core variant of the sweep")
+    raise BenchError(f"no study {which!r}; the studies are {', '.join(STUDIES)}")
 
 
 def point_of(name: str):
@@ -93,18 +94,28 @@ def variants(which: str, library_netlist: Path) -> list:
 def measure(setup: Setup, variant: Variant, out, with_retention=False) -> dict:
     """Margins, delays fresh and with the stated margin left, static power and area of one variant."""
     report = io.StringIO()
-    fresh = nvlbench.run_fresh(setup, report)
+    try:
+        fresh = nvlbench.run_fresh(setup, report, SLOT)
+    except nvlbench.WrongOutput as error:
+        print(f"miss {variant.name}: {error}", file=out)
+        return {"area_um2": area(variant.lef), "note": f"too slow for {SLOT:g} ns slots just after calibration"}
     figures = {"margin_mv": fresh.figures["margin_fresh_mv"],
                "margin_pre_mv": fresh.figures["margin_fresh_pre_mv"],
                "delay_ns": fresh.figures["delay_fresh_ps"] * 1e-3,
                "static_power_uw": fresh.figures["static_power_uw"],
                "area_um2": area(variant.lef)}
     if fresh.figures["margin_fresh_mv"] * 1e-3 > nvlbench.MARGIN:
-        drifted = nvlbench.run_drifted(setup, fresh, report)
-        figures["delay_margin_ns"] = max(drifted["delay_up_ps"], drifted["delay_down_ps"]) * 1e-3
+        try:
+            drifted = nvlbench.run_drifted(setup, fresh, report)
+            figures["delay_margin_ns"] = max(drifted["delay_up_ps"], drifted["delay_down_ps"]) * 1e-3
+        except nvlbench.WrongOutput as error:
+            # a result of the variant, not a failed run: it is too slow for the walk's slots
+            print(f"miss {variant.name}: {error}", file=out)
+            figures["note"] = f"too slow for {SLOT:g} ns slots with {nvlbench.MARGIN * 1e3:.0f} mV left"
     else:
         print(f"miss {variant.name}: the fresh smallest margin is {figures['margin_mv']:.1f} mV, so no delay "
               f"with {nvlbench.MARGIN * 1e3:.0f} mV left", file=out)
+        figures["note"] = f"under {nvlbench.MARGIN * 1e3:.0f} mV just after calibration"
     if with_retention:
         held = retention.run(replace(setup, folder=setup.folder / "retention"), report)
         figures["retention_us"] = held["time_us"]
@@ -128,17 +139,41 @@ def write_table(path: Path, rows: list):
                              for name in COLUMNS])
 
 
-def run(setup: Setup, which: str, out=sys.stdout, with_retention=False) -> dict:
-    figures, rows = {}, []
-    for variant in variants(which, setup.netlist):
-        one = Setup(setup.header, variant.netlist, setup.folder / variant.name, setup.vdd, setup.corner, variant.cell)
+def measure_one(setup: Setup, variant: Variant, with_retention: bool) -> tuple:
+    """One variant in a worker of its own: its figures, what it printed, and the error of a failed run."""
+    one = Setup(setup.header, variant.netlist, setup.folder / variant.name, setup.vdd, setup.corner, variant.cell)
+    out = io.StringIO()
+    try:
         found = measure(one, variant, out, with_retention)
-        print(f"{variant.name}: " + ", ".join(f"{name} {value:.4g}" for name, value in found.items()), file=out)
+    except (BenchError, MeasureError) as error:
+        print(f"error {variant.name}: {error}", file=out)
+        return {}, out.getvalue(), f"{variant.name}: {error}"
+    numbers = {name: value for name, value in found.items() if isinstance(value, float)}
+    print(f"{variant.name}: " + ", ".join(f"{name} {value:.4g}" for name, value in numbers.items()), file=out)
+    return found, out.getvalue(), None
+
+
+def run(setup: Setup, which: str, out=sys.stdout, with_retention=False, jobs=1) -> dict:
+    chosen = variants(which, setup.netlist)
+    if jobs > 1:
+        with ProcessPoolExecutor(jobs) as pool:
+            results = list(pool.map(measure_one, [setup] * len(chosen), chosen, [with_retention] * len(chosen)))
+    else:
+        results = [measure_one(setup, variant, with_retention) for variant in chosen]
+    figures, rows, errors = {}, [], []
+    for variant, (found, printed, error) in zip(chosen, results):
+        out.write(printed)
+        if error:
+            errors.append(error)
+            continue
         for name, value in found.items():
-            figures[figure_name(name, label(variant.point))] = value
+            if name != "note":
+                figures[figure_name(name, label(variant.point))] = value
         rows.append({"corner": setup.corner, "variant": variant.name, "unit_ff": variant.point.unit_ff,
                      "size": neuron.size_tag(variant.point), "switch": neuron.switch_tag(variant.point), **found})
     write_table(setup.folder / f"unit_sweep_{setup.corner}.csv", rows)
+    if errors:
+        raise BenchError(f"{len(errors)} of {len(chosen)} variants failed: {'; '.join(errors)}")
     nvlbench.print_figures(figures, out)
     return figures
 
@@ -184,7 +219,7 @@ def main(argv=None):
         return table(argv[1:])
     parser = argparse.ArgumentParser(prog="python -m hevel.unitsweep",
                                      description="Margin, delay, static power and area of hevel_nvl variants.")
-    parser.add_argument("which", help="chosen (the three units at the library's size), grid, or one variant")
+    parser.add_argument("which", choices=STUDIES, help="the three units at the library's size, or the grid")
     parser.add_argument("--header", help="models, corner and vdd (default: SIGNOFF_HEADER)")
     parser.add_argument("--netlist", help="the library's hevel_nvl (default: SIGNOFF_NETLIST)")
     parser.add_argument("--dir", help="run folder (default: SIGNOFF_DIR)")
@@ -192,12 +227,15 @@ def main(argv=None):
     parser.add_argument("--corner", help="corner name for the report (default: SIGNOFF_CORNER)")
     parser.add_argument("--list", action="store_true", help="print the variants that need extraction and stop")
     parser.add_argument("--retention", action="store_true", help="run the retention bench on each variant too")
+    parser.add_argument("--jobs", type=int, default=1, help="variants simulated at once, one ngspice each")
     args = parser.parse_args(argv)
     try:
         if args.list:
             print(" ".join(name for name in study_names(args.which) if point_of(name) != neuron.LIBRARY_POINT))
             return 0
-        run(Setup.from_environment(args), args.which, with_retention=args.retention)
+        if args.jobs < 1:
+            raise BenchError(f"--jobs {args.jobs}: at least one variant must run at a time")
+        run(Setup.from_environment(args), args.which, with_retention=args.retention, jobs=args.jobs)
     except (BenchError, MeasureError, sweep.SweepError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -97,11 +97,33 @@ def fake_fresh(margin_mv):
 def test_the_drifted_delay_is_the_slower_direction_just_past_the_margin(tmp_path, monkeypatch, up, down):
     bench, variant = stand_in(tmp_path)
     bench.folder.mkdir(parents=True)
-    monkeypatch.setattr(nvlbench, "run_fresh", lambda setup, out: fake_fresh(30.1))
+    monkeypatch.setattr(nvlbench, "run_fresh", lambda setup, out, slot: fake_fresh(30.1))
     monkeypatch.setattr(nvlbench, "run_drifted", lambda setup, fresh, out: {"delay_up_ps": up, "delay_down_ps": down})
     figures = unitsweep.measure(bench, variant, io.StringIO())
     assert figures["delay_margin_ns"] == pytest.approx(2.6)
     assert figures["delay_ns"] == pytest.approx(2.0)
+
+
+def test_a_variant_too_slow_for_the_slots_is_a_miss_and_a_failed_run_is_an_error(tmp_path, monkeypatch):
+    bench, variant = stand_in(tmp_path)
+    bench.folder.mkdir(parents=True)
+    monkeypatch.setattr(nvlbench, "run_fresh", lambda setup, out, slot: fake_fresh(45.0))
+
+    def too_slow(setup, fresh, out):
+        raise nvlbench.WrongOutput("drift down: Y is wrong at the end of 4 slots")
+
+    monkeypatch.setattr(nvlbench, "run_drifted", too_slow)
+    out = io.StringIO()
+    figures = unitsweep.measure(bench, variant, out)
+    assert "delay_margin_ns" not in figures
+    assert "miss hevel_nvl_u10_l30n30: drift down" in out.getvalue()
+
+    def broken(setup, fresh, out):
+        raise nvlbench.BenchError("drift up: ngspice failed")
+
+    monkeypatch.setattr(nvlbench, "run_drifted", broken)
+    with pytest.raises(nvlbench.BenchError, match="ngspice failed"):
+        unitsweep.measure(bench, variant, io.StringIO())
 
 
 # TABLE
