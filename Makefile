@@ -87,11 +87,14 @@ study-views: build-views
 	signoff extract $(SWEEP_CONFIG) $$cells --to build/sweep/extracted
 
 # the whole grid of the unit sweep with retention, at tt and ss side by side
-# and GRID_JOBS variants at once in each, then its table in doc/
+# and GRID_JOBS variants at once in each, then the retention alone on a
+# typical die at 125 C and 1.32 V, and the table of both in doc/
 unit-sweep: sweep-views
-	rm -rf $(UNIT_SWEEP)
+	rm -rf $(UNIT_SWEEP) $(UNIT_SWEEP)_hot
 	signoff sim $(CONFIG) unit_sweep -D sweep="grid --retention --jobs $(GRID_JOBS)" -j 2 --out $(UNIT_SWEEP)
-	$(PYTHON) -m hevel.unitsweep table --out doc/unit_sweep.csv $(UNIT_SWEEP)
+	signoff sim $(CONFIG) unit_sweep -D sweep="grid --retention-only --jobs $(GRID_JOBS)" --corner tt \
+		--at temp=125 --at vdd=1.32 --out $(UNIT_SWEEP)_hot
+	$(PYTHON) -m hevel.unitsweep table --out doc/unit_sweep.csv $(UNIT_SWEEP) $(UNIT_SWEEP)_hot
 
 # the yield of the FPD bench over 300 mismatch samples at tt
 fpd-yield: build-views

@@ -146,6 +146,6 @@ def test_a_run_table_reads_back(tmp_path):
         folder.mkdir(parents=True)
         unitsweep.write_table(folder / f"unit_sweep_{corner}.csv", [dict(rows[0], corner=corner)])
     found = unitsweep.collect([tmp_path])
-    assert [row["corner"] for row in found] == ["tt", "ss"]
-    assert found[0]["margin_mv"] == "61.23"
-    assert found[0]["delay_margin_ns"] == ""
+    assert [row["corner"] for row in found] == ["ss", "tt"]
+    assert found[1]["margin_mv"] == "61.23"
+    assert found[1]["delay_margin_ns"] == ""
