@@ -40,10 +40,6 @@ class DesignPoint:
             raise ValueError(f"design point: switch_count is {self.switch_count!r}, not a whole number")
 
 
-# The library's cells. The neuron inverter is sized for a trip point at VDD/2 at tt.
-LIBRARY_POINT = DesignPoint(unit_ff=10, length=0.30, nmos_width=0.30, pmos_width=1.45,
-                            switch_count=1, switch_width=0.30, switch_length=0.13)
-
 # VARIANTS
 # Named hevel_nvl_u{unit}_{size}, with _{stack} for a stacked SW1, and
 # hevel_calsw_{stack}. Each PMOS width gives a trip point within 1 mV of
@@ -53,8 +49,13 @@ INVERTER_SIZES = {          # tag: length, NMOS width, PMOS width
     "l13n30": (0.13, 0.30, 0.43),
     "l13n60": (0.13, 0.60, 0.80),
     "l20n30": (0.20, 0.30, 1.00),
-    "l30n30": (LIBRARY_POINT.length, LIBRARY_POINT.nmos_width, LIBRARY_POINT.pmos_width),
+    "l30n30": (0.30, 0.30, 1.45),
 }
+
+# The library's cells, at the point that the unit sweep chose: 5 fF units
+# and the l13n60 neuron inverter (note "NVL design study").
+LIBRARY_POINT = DesignPoint(unit_ff=5, length=0.13, nmos_width=0.60, pmos_width=0.80,
+                            switch_count=1, switch_width=0.30, switch_length=0.13)
 SWITCH_STACKS = {           # tag: SW1 NMOS in series, their width
     "s2n45": (2, 0.45),
 }
