@@ -151,9 +151,9 @@ def test_plates_keep_full_height_and_vias_follow_the_mim(unit_ff):
 # DESIGN POINT
 def test_library_point():
     point = neuron.LIBRARY_POINT
-    assert (point.unit_ff, point.length, point.nmos_width, point.pmos_width) == (10, 0.30, 0.30, 1.45)
+    assert (point.unit_ff, point.length, point.nmos_width, point.pmos_width) == (5, 0.13, 0.60, 0.80)
     assert (point.switch_count, point.switch_width, point.switch_length) == (1, 0.30, 0.13)
-    assert neuron.INVERTER_SIZES["l30n30"] == (0.30, 0.30, 1.45)
+    assert neuron.INVERTER_SIZES["l13n60"] == (0.13, 0.60, 0.80)
 
 
 @pytest.mark.parametrize("field, value", [
@@ -186,7 +186,7 @@ def test_names_give_their_points():
     assert generator is neuron.core
     assert (point.unit_ff, point.length, point.nmos_width, point.pmos_width) == (5, 0.13, 0.30, 0.43)
     assert (point.switch_count, point.switch_width) == (1, 0.30)
-    _, point = neuron.variant("hevel_nvl_u10_l30n30")
+    _, point = neuron.variant("hevel_nvl_u5_l13n60")
     assert point == neuron.LIBRARY_POINT
     _, point = neuron.variant("hevel_nvl_u10_l30n30_s2n45")
     assert (point.switch_count, point.switch_width, point.switch_length) == (2, 0.45, 0.13)
@@ -217,19 +217,21 @@ def test_garbled_or_unknown_name_fails_listing_the_known(name, message):
 def test_stage_names_follow_what_differs():
     _, point = neuron.variant("hevel_nvl_u5_l13n30_s2n45")
     assert neuron.inverter_name("hevel_preinv", point) == "hevel_preinv_u5_l13n30"
+    _, point = neuron.variant("hevel_nvl_u5_l13n60_s2n45")
+    assert neuron.inverter_name("hevel_preinv", point) == "hevel_preinv"
     assert neuron.switch_name(point) == "hevel_calsw_s2n45"
     _, point = neuron.variant("hevel_nvl_u10_l20n30")
     assert neuron.inverter_name("hevel_maininv", point) == "hevel_maininv_u10_l20n30"
     assert neuron.switch_name(point) == "hevel_calsw"
     assert neuron.inverter_name("hevel_preinv", neuron.LIBRARY_POINT) == "hevel_preinv"
-    other = replace(neuron.LIBRARY_POINT, length=0.25, pmos_width=1.2)
-    assert neuron.variant_name(other) == "hevel_nvl_u10_l25n30p120"
+    other = replace(neuron.LIBRARY_POINT, length=0.25, nmos_width=0.30, pmos_width=1.2)
+    assert neuron.variant_name(other) == "hevel_nvl_u5_l25n30p120"
 
 
 # VARIANT LAYOUTS
 def test_library_point_variant_is_the_library_core():
-    library, variant = neuron.core(), neuron.draw_variant("hevel_nvl_u10_l30n30")
-    assert variant.cell.name == "hevel_nvl_u10_l30n30"
+    library, variant = neuron.core(), neuron.draw_variant("hevel_nvl_u5_l13n60")
+    assert variant.cell.name == "hevel_nvl_u5_l13n60"
     assert variant.width == library.width
     assert variant.pins == library.pins
     for index in library.layout.layer_indexes():
@@ -355,8 +357,8 @@ def subcircuits(text):
 
 
 def test_library_point_schematic_is_the_library_schematics():
-    found = subcircuits(sweep.schematic("hevel_nvl_u10_l30n30"))
-    assert set(found) == {"hevel_nvl_u10_l30n30", *sweep.STAGES}
+    found = subcircuits(sweep.schematic("hevel_nvl_u5_l13n60"))
+    assert set(found) == {"hevel_nvl_u5_l13n60", *sweep.STAGES}
     for stage in sweep.STAGES:
         assert found[stage] == subcircuits((ROOT / f"cells/{stage}.spice").read_text())[stage]
 
@@ -376,10 +378,10 @@ def edit(folder, name, old, new):
 
 
 @pytest.mark.parametrize("name, old, new, message", [
-    ("hevel_preinv", "XNN OUT FG VSS VSS sg13_lv_nmos w=0.30u l=0.30u\n", "", "0 lines match '\\(XNN"),
-    ("hevel_maininv", "XNP OUT FG VDD VDD sg13_lv_pmos w=1.45u l=0.30u",
-     "XNP OUT FG VDD VDD sg13_lv_pmos l=0.30u w=1.45u", "0 lines match '\\(XNP"),
-    ("hevel_preinv", "XKB FG P_B cap_cmim w=1.65u l=3.87u", "XKB FG P_B cap_cmim\n+ w=1.65u l=3.87u",
+    ("hevel_preinv", "XNN OUT FG VSS VSS sg13_lv_nmos w=0.60u l=0.13u\n", "", "0 lines match '\\(XNN"),
+    ("hevel_maininv", "XNP OUT FG VDD VDD sg13_lv_pmos w=0.80u l=0.13u",
+     "XNP OUT FG VDD VDD sg13_lv_pmos l=0.13u w=0.80u", "0 lines match '\\(XNP"),
+    ("hevel_preinv", "XKB FG P_B cap_cmim w=1.14u l=2.75u", "XKB FG P_B cap_cmim\n+ w=1.14u l=2.75u",
      "the line 'XKB FG P_B cap_cmim' is not of a form"),
     ("hevel_calsw", "XS1 FG SW1 OUT VSS sg13_lv_nmos w=0.30u l=0.13u", "XS1 FG SW1 OUT VSS sg13_lv_nmos w=0.30u",
      "0 lines match 'XS1"),

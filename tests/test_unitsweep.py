@@ -18,13 +18,14 @@ def test_the_chosen_study_is_three_units_at_the_library_size():
     names = unitsweep.study_names("chosen")
     points = [unitsweep.point_of(name) for name in names]
     assert [point.unit_ff for point in points] == [5, 10, 20]
-    assert all(replace(point, unit_ff=10) == neuron.LIBRARY_POINT for point in points)
+    assert all(replace(point, unit_ff=5) == neuron.LIBRARY_POINT for point in points)
     assert [unitsweep.label(point) for point in points] == ["5ff", "10ff", "20ff"]
 
 
 def test_labels_carry_the_tags_that_differ_from_the_library():
     assert unitsweep.label(unitsweep.point_of("hevel_nvl_u5_l13n30")) == "5ff_l13n30"
-    assert unitsweep.label(unitsweep.point_of("hevel_nvl_u10_l30n30_s2n45")) == "10ff_s2n45"
+    assert unitsweep.label(unitsweep.point_of("hevel_nvl_u10_l30n30_s2n45")) == "10ff_l30n30_s2n45"
+    assert unitsweep.label(unitsweep.point_of("hevel_nvl_u20_l13n60")) == "20ff"
 
 
 def test_figure_names_put_the_label_before_the_unit():
@@ -44,7 +45,8 @@ def test_an_unknown_study_or_a_switch_variant_fails():
 
 def test_a_variant_without_its_netlist_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(unitsweep, "EXTRACTED", tmp_path)
-    with pytest.raises(unitsweep.BenchError, match="no extracted netlist of hevel_nvl_u5"):
+    (tmp_path / "hevel_nvl.spice").write_text("* the library's netlist\n")
+    with pytest.raises(unitsweep.BenchError, match="no extracted netlist of hevel_nvl_u10"):
         unitsweep.variants("chosen", tmp_path / "hevel_nvl.spice")
 
 
@@ -72,7 +74,7 @@ def stand_in(tmp_path, **params):
     lef = tmp_path / "cell.lef"
     lef.write_text("  SIZE 10 BY 5.31 ;\n")
     bench = setup(tmp_path, **params)
-    return bench, unitsweep.Variant("hevel_nvl_u10_l30n30", neuron.LIBRARY_POINT, bench.netlist, lef, "hevel_nvl")
+    return bench, unitsweep.Variant("hevel_nvl_u5_l13n60", neuron.LIBRARY_POINT, bench.netlist, lef, "hevel_nvl")
 
 
 def test_a_variant_under_the_margin_gets_no_drifted_delay(tmp_path):
@@ -83,7 +85,7 @@ def test_a_variant_under_the_margin_gets_no_drifted_delay(tmp_path):
     figures = unitsweep.measure(bench, variant, out)
     assert figures["margin_mv"] == pytest.approx(29.9, abs=0.05)
     assert "delay_margin_ns" not in figures
-    assert "miss hevel_nvl_u10_l30n30" in out.getvalue()
+    assert "miss hevel_nvl_u5_l13n60" in out.getvalue()
     assert figures["area_um2"] == pytest.approx(53.1)
 
 
@@ -116,7 +118,7 @@ def test_a_variant_too_slow_for_the_slots_is_a_miss_and_a_failed_run_is_an_error
     out = io.StringIO()
     figures = unitsweep.measure(bench, variant, out)
     assert "delay_margin_ns" not in figures
-    assert "miss hevel_nvl_u10_l30n30: drift down" in out.getvalue()
+    assert "miss hevel_nvl_u5_l13n60: drift down" in out.getvalue()
 
     def broken(setup, fresh, out):
         raise nvlbench.BenchError("drift up: ngspice failed")
