@@ -127,8 +127,15 @@ unless a unit test is named.
        transient, and R_on x 90 fF as a second figure) and the charge
        injected when SW1 falls. In the CI run of 2026-12-19 it gave
        122 kOhm, 11.4 ns (R_on x 90 fF: 11.0 ns) and -1.8 mV at ss, and
-       45 kOhm, 4.1 ns and -2.1 mV at tt. The retention testbench is not
-       built yet and is held by a row in signoff/pending.
+       45 kOhm, 4.1 ns and -2.1 mV at tt. The retention testbench
+       (``python -m hevel.retention``, row retention_time) holds all 32
+       combinations after one calibration and takes the largest drift rate
+       in each direction against the least margin on the side it approaches,
+       for FG_P and FG_M. Its unit tests in tests/test_retention.py hold the
+       rates to a hand calculation on a stand-in with known leakage
+       resistors, in both directions. A stacked SW1 of two 0.45 um NMOS
+       halves the hot leakage but comes to 14.1 ns at ss (note "NVL design
+       study", section A switch that leaks less), so SW1 stays one NMOS.
    * - R5
      - During PHASE1 Y sits near the main inverter's trip point for at least
        45 ns at ss. At 500 MHz the output register captures about 22
@@ -191,7 +198,12 @@ unless a unit test is named.
        Capacitors and devices).
      - ``benches/unit_sweep`` results in the study before any slice is
        drawn.
-     - Not built yet. Held by a row in signoff/pending.
+     - Built. The unit sweep (``python -m hevel.unitsweep``) ran on all
+       twelve extracted variants of 5, 10 and 20 fF and four inverter sizes
+       before any slice exists, and CI runs the three units at the chosen
+       size (rows unit_sweep_*). The library took 5 fF and the l13n60
+       inverter, and hevel_nvl is 55.20 um wide, so the column pitch is
+       fixed from that width (note "NVL design study").
    * - R10
      - Eighteen of the 32 combinations sit at the smallest ideal distance,
        nine on each side of the threshold. A one-sided shift, such as a trip
@@ -262,10 +274,15 @@ unless a unit test is named.
        shortest retention time of all runs.
      - ``benches/retention``. SW1's leakage is printed now by
        ``benches/calsw.sp`` (rows sw1_leakage and sw1_leakage_hot).
-     - Not built yet. Listed in signoff/pending. The case holds and is
-       worse than estimated. In the CI run of 2026-12-19 the extracted SW1
-       leaked 269 pA at tt, 125 C and 1.32 V against 23.5 pA at ss, 125 C
-       and 1.08 V, which moves a 90 fF floating gate by 3.0 mV/us.
+     - Built for tt and ss; the ff process waits for the ff corner, whose
+       row stays in signoff/pending. The case holds and is worse than
+       estimated. In the CI run of 2026-12-19 the extracted SW1 leaked
+       269 pA at tt, 125 C and 1.32 V against 23.5 pA at ss, 125 C and
+       1.08 V. The retention testbench runs at tt, ss and, through the row
+       retention_time_hot, at 125 C and 1.32 V on both processes. In the
+       unit sweep's run the chosen core held 154 us at tt, 37.5 us at ss and
+       4.74 us at tt, 125 C and 1.32 V, which sets the refresh interval
+       (note "NVL design study").
    * - C4
      - The fmax pattern covers input states, not transitions. Counting 00,
        01, 10, 11 never makes Y rise through both neuron inverters, as XOR

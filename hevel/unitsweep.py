@@ -17,9 +17,9 @@ LEF_FOLDER = Path("build/sweep/lef")
 LIBRARY_LEF = Path("lef/hevel_nvl.lef")
 COLUMNS = ["corner", "variant", "unit_ff", "size", "switch", "margin_mv", "margin_pre_mv", "delay_ns",
            "delay_margin_ns", "static_power_uw", "area_um2", "retention_us", "note"]
-# Twice the drift bench's slots, so that a variant slower than the library
-# still settles before each sample and the static power is read at rest
-SLOT = 2 * nvlbench.DELAY_SLOT
+# The grid takes twice the drift bench's slots, so that a variant much slower
+# than the library still settles before each sample
+GRID_SLOT = 2 * nvlbench.DELAY_SLOT
 
 
 @dataclass
@@ -91,24 +91,34 @@ def variants(which: str, library_netlist: Path) -> list:
     return chosen
 
 
-def measure(setup: Setup, variant: Variant, out, with_retention=False) -> dict:
+def settled(setup: Setup) -> dict:
+    """Margins and static power from the FPD bench's pattern, 10 ns a combination."""
+    pattern = nvlbench.fpd_pattern()
+    text = nvlbench.deck(setup, pattern, nvlbench.MAX_STEP_FPD, f"{setup.cell} margins at {setup.corner}")
+    trace = nvlbench.simulate(setup.folder / "fpd", text, "fpd")
+    found = nvlbench.samples(trace, pattern)
+    result = nvlbench.points(found, nvlbench.read_calibration(trace), setup.vdd)
+    power, _ = nvlbench.static_power(found, setup.vdd)
+    return {"margin_mv": nvlbench.least(point.margin for point in result) * 1e3,
+            "margin_pre_mv": nvlbench.least(point.pre.margin for point in result) * 1e3,
+            "static_power_uw": power * 1e6}
+
+
+def measure(setup: Setup, variant: Variant, out, with_retention=False, slot=nvlbench.DELAY_SLOT) -> dict:
     """Margins, delays fresh and with the stated margin left, static power and area of one variant,
-    and its retention time where asked ("only" leaves the delays out)."""
+    and its retention time where asked ("only" leaves the rest out)."""
     report = io.StringIO()
     if with_retention == "only":
         held = retention.run(replace(setup, folder=setup.folder / "retention"), report)
         (setup.folder / "retention.txt").write_text(report.getvalue())
         return {"area_um2": area(variant.lef), "retention_us": held["time_us"]}
+    figures = {**settled(setup), "area_um2": area(variant.lef)}
     try:
-        fresh = nvlbench.run_fresh(setup, report, SLOT)
+        fresh = nvlbench.run_fresh(setup, report, slot)
     except nvlbench.WrongOutput as error:
         print(f"miss {variant.name}: {error}", file=out)
-        return {"area_um2": area(variant.lef), "note": f"too slow for {SLOT:g} ns slots just after calibration"}
-    figures = {"margin_mv": fresh.figures["margin_fresh_mv"],
-               "margin_pre_mv": fresh.figures["margin_fresh_pre_mv"],
-               "delay_ns": fresh.figures["delay_fresh_ps"] * 1e-3,
-               "static_power_uw": fresh.figures["static_power_uw"],
-               "area_um2": area(variant.lef)}
+        return {**figures, "note": f"too slow for {slot:g} ns slots just after calibration"}
+    figures["delay_ns"] = fresh.figures["delay_fresh_ps"] * 1e-3
     if fresh.figures["margin_fresh_mv"] * 1e-3 > nvlbench.MARGIN:
         try:
             drifted = nvlbench.run_drifted(setup, fresh, report)
@@ -116,9 +126,9 @@ def measure(setup: Setup, variant: Variant, out, with_retention=False) -> dict:
         except nvlbench.WrongOutput as error:
             # a result of the variant, not a failed run: it is too slow for the walk's slots
             print(f"miss {variant.name}: {error}", file=out)
-            figures["note"] = f"too slow for {SLOT:g} ns slots with {nvlbench.MARGIN * 1e3:.0f} mV left"
+            figures["note"] = f"too slow for {slot:g} ns slots with {nvlbench.MARGIN * 1e3:.0f} mV left"
     else:
-        print(f"miss {variant.name}: the fresh smallest margin is {figures['margin_mv']:.1f} mV, so no delay "
+        print(f"miss {variant.name}: the walk's smallest margin is {fresh.figures['margin_fresh_mv']:.1f} mV, so no delay "
               f"with {nvlbench.MARGIN * 1e3:.0f} mV left", file=out)
         figures["note"] = f"under {nvlbench.MARGIN * 1e3:.0f} mV just after calibration"
     if with_retention:
@@ -144,12 +154,12 @@ def write_table(path: Path, rows: list):
                              for name in COLUMNS])
 
 
-def measure_one(setup: Setup, variant: Variant, with_retention: bool) -> tuple:
+def measure_one(setup: Setup, variant: Variant, with_retention, slot) -> tuple:
     """One variant in a worker of its own: its figures, what it printed, and the error of a failed run."""
     one = Setup(setup.header, variant.netlist, setup.folder / variant.name, setup.vdd, setup.corner, variant.cell)
     out = io.StringIO()
     try:
-        found = measure(one, variant, out, with_retention)
+        found = measure(one, variant, out, with_retention, slot)
     except (BenchError, MeasureError) as error:
         print(f"error {variant.name}: {error}", file=out)
         return {}, out.getvalue(), f"{variant.name}: {error}"
@@ -158,13 +168,14 @@ def measure_one(setup: Setup, variant: Variant, with_retention: bool) -> tuple:
     return found, out.getvalue(), None
 
 
-def run(setup: Setup, which: str, out=sys.stdout, with_retention=False, jobs=1) -> dict:
+def run(setup: Setup, which: str, out=sys.stdout, with_retention=False, jobs=1, slot=nvlbench.DELAY_SLOT) -> dict:
     chosen = variants(which, setup.netlist)
     if jobs > 1:
         with ProcessPoolExecutor(jobs) as pool:
-            results = list(pool.map(measure_one, [setup] * len(chosen), chosen, [with_retention] * len(chosen)))
+            results = list(pool.map(measure_one, [setup] * len(chosen), chosen, [with_retention] * len(chosen),
+                                    [slot] * len(chosen)))
     else:
-        results = [measure_one(setup, variant, with_retention) for variant in chosen]
+        results = [measure_one(setup, variant, with_retention, slot) for variant in chosen]
     figures, rows, errors = {}, [], []
     for variant, (found, printed, error) in zip(chosen, results):
         out.write(printed)
@@ -235,6 +246,8 @@ def main(argv=None):
     parser.add_argument("--retention", action="store_true", help="run the retention bench on each variant too")
     parser.add_argument("--retention-only", action="store_true", help="run only the retention bench on each variant")
     parser.add_argument("--jobs", type=int, default=1, help="variants simulated at once, one ngspice each")
+    parser.add_argument("--slot", type=float, default=nvlbench.DELAY_SLOT,
+                        help=f"ns a step of the delay walk (the grid takes {GRID_SLOT:g})")
     args = parser.parse_args(argv)
     try:
         if args.list:
@@ -243,7 +256,7 @@ def main(argv=None):
         if args.jobs < 1:
             raise BenchError(f"--jobs {args.jobs}: at least one variant must run at a time")
         with_retention = "only" if args.retention_only else args.retention
-        run(Setup.from_environment(args), args.which, with_retention=with_retention, jobs=args.jobs)
+        run(Setup.from_environment(args), args.which, with_retention=with_retention, jobs=args.jobs, slot=args.slot)
     except (BenchError, MeasureError, sweep.SweepError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -78,7 +78,8 @@ def stand_in(tmp_path, **params):
 
 
 def test_a_variant_under_the_margin_gets_no_drifted_delay(tmp_path):
-    # 10 fF units with cpar for 29.9 mV at the eighteen combinations at VDD/14
+    # 10 fF units with cpar for 29.9 mV at the eighteen combinations at VDD/14;
+    # the FPD pattern and the walk both read it
     cpar = 70 * (UNIT * 1e3 / 29.9 - 1)
     bench, variant = stand_in(tmp_path, cpar=f"{cpar:.6f}f")
     out = io.StringIO()
@@ -99,6 +100,7 @@ def fake_fresh(margin_mv):
 def test_the_drifted_delay_is_the_slower_direction_just_past_the_margin(tmp_path, monkeypatch, up, down):
     bench, variant = stand_in(tmp_path)
     bench.folder.mkdir(parents=True)
+    monkeypatch.setattr(unitsweep, "settled", lambda setup: {"margin_mv": 30.1})
     monkeypatch.setattr(nvlbench, "run_fresh", lambda setup, out, slot: fake_fresh(30.1))
     monkeypatch.setattr(nvlbench, "run_drifted", lambda setup, fresh, out: {"delay_up_ps": up, "delay_down_ps": down})
     figures = unitsweep.measure(bench, variant, io.StringIO())
@@ -109,6 +111,7 @@ def test_the_drifted_delay_is_the_slower_direction_just_past_the_margin(tmp_path
 def test_a_variant_too_slow_for_the_slots_is_a_miss_and_a_failed_run_is_an_error(tmp_path, monkeypatch):
     bench, variant = stand_in(tmp_path)
     bench.folder.mkdir(parents=True)
+    monkeypatch.setattr(unitsweep, "settled", lambda setup: {"margin_mv": 45.0})
     monkeypatch.setattr(nvlbench, "run_fresh", lambda setup, out, slot: fake_fresh(45.0))
 
     def too_slow(setup, fresh, out):

@@ -10,12 +10,12 @@ Every library cell is one entry of the cell table in hevel/library.py, with its 
 
 | cell | content | width (um) |
 |---|---|---|
-| hevel_preinv | four input drivers gated by SW2, MIM array 1:2:1:1:1 of 10 fF units, neuron inverter | 20.64 |
-| hevel_maininv | four input drivers gated by SW2, MIM array 1:1:3:1:1, neuron inverter, output inverter | 23.52 |
+| hevel_preinv | four input drivers gated by SW2, MIM array 1:2:1:1:1 of 5 fF units, neuron inverter | 17.76 |
+| hevel_maininv | four input drivers gated by SW2, MIM array 1:1:3:1:1, neuron inverter, output inverter | 20.16 |
 | hevel_calsw | SW1 NMOS switch from FG to OUT, SW2 selector onto the feedback gate, local SW2 complement | 5.76 |
 | hevel_cfg3 | three rising-edge configuration flip-flops (CCLK, D0 to D2, Q0 to Q2) on one local clock driver | 40.32 |
 | hevel_rbuf_1 | restoring buffer X1 (A to X): a minimum inverter, then an X1 output inverter | 2.88 |
-| hevel_nvl | NVL core: hevel_preinv, hevel_calsw, hevel_rbuf_1, hevel_maininv, hevel_calsw, hevel_rbuf_1 abutted, wired on Metal2 to Metal4 over the rails, FG_P, FG_M, OUT_P and G3 labelled on Metal2 | 61.44 |
+| hevel_nvl | NVL core: hevel_preinv, hevel_calsw, hevel_rbuf_1, hevel_maininv, hevel_calsw, hevel_rbuf_1 abutted, wired on Metal2 to Metal4 over the rails, FG_P, FG_M, OUT_P and G3 labelled on Metal2 | 55.20 |
 | hevel_tap | slice-end tap: substrate and NWell ties under the rails, NWell, pSD and active closed at both sides, nothing above Metal1 | 4.32 |
 | hevel_fill_1, _2, _4 | fill: rails and ties | 0.48, 0.96, 1.92 |
 

@@ -103,7 +103,7 @@ The charge that a gate loses does not depend on the combination it is read at, a
 
 The bench prints every combination's offsets, margins and rates, and the combinations that set each rate and margin. It also writes retention_CORNER.csv in its run folder.
 
-These results come from `signoff sim signoff/hevel.toml retention --corner tt` and `--corner ss`, each of which also runs the row at 125 C and 1.32 V, on the extracted hevel_nvl, with the bench code of commit a6310be and the layout of commit 0de1825. The CPU time is that of the command alone on the header of each run, with `/usr/bin/time -v`.
+These results come from `signoff sim signoff/hevel.toml retention --corner tt` and `--corner ss`, each of which also runs the row at 125 C and 1.32 V, on the extracted hevel_nvl, with the bench code of commit a6310be and the layout of commit 0de1825, where the core still had 10 fF units and the l30n30 inverter. The present core's retention is in the note "NVL design study". The CPU time is that of the command alone on the header of each run, with `/usr/bin/time -v`.
 
 | figure | tt | ss | tt, 125 C, 1.32 V | ss, 125 C, 1.32 V |
 |---|---|---|---|---|
@@ -132,7 +132,7 @@ SW1 alone gives 17 % of the worst rate at tt and 82 % hot. The rest flows into t
 
 ## Results
 
-These come from `signoff sim signoff/hevel.toml BENCH --corner CORNER` on the extracted netlist of hevel_nvl from `signoff extract`, with `taskset -c 0,1`, one bench and corner at a time, with the bench code of commit 3b0f8cb and the layout of commit 20dc41b. doc/fpd_tt.csv, doc/fpd_ss.csv and doc/fpd.svg come from a run of `signoff sim signoff/hevel.toml fpd` on the same tree.
+These come from `signoff sim signoff/hevel.toml BENCH --corner CORNER` on the extracted netlist of hevel_nvl from `signoff extract`, with `taskset -c 0,1`, one bench and corner at a time, with the bench code of commit 3b0f8cb and the layout of commit 20dc41b. That core had 10 fF units and the l30n30 inverter, and the drift walk then took only the eight single-input steps. The present core's figures are in the note "NVL design study". doc/fpd_tt.csv, doc/fpd_ss.csv and doc/fpd.svg come from a run of `signoff sim signoff/hevel.toml fpd` on the same tree.
 
 | figure | tt | ss |
 |---|---|---|

@@ -50,7 +50,7 @@ The labels FG_P, FG_M, OUT_P and G3 are texts on Metal2 drawing (10/0), which Ma
 
 ## Design points
 
-The generator draws the core at a design point: the MIM unit capacitance, the neuron inverter's length and widths, and SW1 as a stack of NMOS in series with their width. The library's cells are drawn at 10 fF, L = 0.30 um, Wn = 0.30 um and Wp = 1.45 um, with one SW1 of 0.30 by 0.13 um.
+The generator draws the core at a design point: the MIM unit capacitance, the neuron inverter's length and widths, and SW1 as a stack of NMOS in series with their width. The library's cells are drawn at the point that the NVL design study chose: 5 fF, L = 0.13 um, Wn = 0.60 um and Wp = 0.80 um, with one SW1 of 0.30 by 0.13 um.
 
 We take the unit from the kit's cap_cmim model at tt, which is an area term of 1.5 fF/um2 and an edge term of 0.04 fF/um of perimeter. A unit keeps the longest MIM that the row allows, 3.87 um, and takes the width that gives its capacitance. Where that width would be under MIM.a, the width is MIM.a and the length is solved instead. Both are rounded up to 0.01 um.
 

@@ -1,0 +1,95 @@
+# NVL design study
+
+The speed of hevel_nvl is set by the floating-gate margin, because that margin is the only overdrive of each neuron inverter. A larger unit capacitance keeps more of the ideal VDD/14 step against the inverter's own gate and the wiring, but loads the input drivers and G3 more. A larger neuron inverter switches its output harder for the same overdrive, but takes more of the coupling and draws more crowbar current. We drew the core at three unit capacitances and four inverter sizes, extracted every variant and measured each one on the same benches, and the library cells now take the point chosen here.
+
+## Design points
+
+| unit | MIM rectangle | hevel_nvl width |
+|---|---|---|
+| 5 fF | 1.14 x 2.75 um | 55.20 um |
+| 10 fF | 1.65 x 3.87 um | 61.44 um |
+| 20 fF | 3.35 x 3.87 um | 83.52 um |
+
+| size | L | Wn | Wp | trip point at tt (bare inverter, schematic) |
+|---|---|---|---|---|
+| l13n30 | 0.13 um | 0.30 um | 0.43 um | 0.600 V |
+| l13n60 | 0.13 um | 0.60 um | 0.80 um | 0.600 V |
+| l20n30 | 0.20 um | 0.30 um | 1.00 um | 0.601 V |
+| l30n30 | 0.30 um | 0.30 um | 1.45 um | 0.600 V |
+
+The generator and the variant names (hevel_nvl_u5_l13n60 and so on) are described in the note "NVL core layout", section Variants. Every variant passed DRC and LVS in `signoff run signoff/sweep.toml --only drc,lvs` at commit 4afb261.
+
+## Unit sweep bench
+
+The unit sweep is a command bench of the sign-off configuration (`python -m hevel.unitsweep`). For each variant it runs the drift bench's walk of the note "NVL core benches" with 12 ns slots in place of 6 ns, so that a variant slower than the library still settles before each sample. The walk takes all 12 changes of A B in every function and visits all 32 combinations.
+
+| figure | meaning |
+|---|---|
+| margin_UNIT_mv, margin_pre_UNIT_mv | smallest FG_M and FG_P margin over the 32 combinations, just after calibration |
+| delay_UNIT_ns | slowest A, B or A-and-B to Y delay just after calibration, 8 fF on Y |
+| delay_margin_UNIT_ns | the same with both floating gates shifted until the worst combination keeps 30 mV, the slower of the two directions |
+| static_power_UNIT_uw | supply power in operation, the mean over the 32 combinations |
+| area_UNIT_um2 | width times height of the variant's LEF |
+
+UNIT is 5ff, 10ff or 20ff at the library's inverter size, and carries the size tag for the other sizes (10ff_l30n30). In CI the bench runs the three units at the library's size, and those figures fill the rows unit_sweep_margin_5ff, _10ff and _20ff, unit_sweep_delay_10ff and unit_sweep_static_power_10ff. The library's own point is simulated on the netlist of hevel_nvl that sign-off extracts, and the other two units on the variants that `make study-views` extracts. `make unit-sweep` runs the whole grid, with the retention bench on every variant too, at tt and ss, then the retention bench alone at tt, 125 C and 1.32 V, and writes doc/unit_sweep.csv.
+
+## Results
+
+These come from the commands of `make unit-sweep`: `signoff sim signoff/hevel.toml unit_sweep -D sweep="grid --retention --jobs 3"` with the code of commit 7c57c6c, and the hot retention run with `--retention-only --corner tt --at temp=125 --at vdd=1.32` with the code of commit ae5d4e7. The layouts are those of commit ae5d4e7, where the library was still at 10 fF and l30n30. doc/unit_sweep.csv holds every figure. Each pair is tt / ss, and retention is tt / ss / tt at 125 C and 1.32 V.
+
+| variant | FG_M margin (mV) | FG_P margin (mV) | delay (ns) | delay with 30 mV left (ns) | static power (uW) | area (um2) | retention (us) |
+|---|---|---|---|---|---|---|---|
+| u5_l13n30 | 64.1 / 57.5 | 78.3 / 71.3 | 2.56 / 4.90 | 2.88 / 5.45 | 3.66 / 1.39 | 293.1 | 247 / 39.8 / 5.09 |
+| **u5_l13n60** | 60.1 / 55.7 | 73.0 / 67.6 | 1.66 / 2.97 | **1.81 / 3.20** | 8.30 / 3.33 | 293.1 | 154 / 37.5 / 4.74 |
+| u5_l20n30 | 59.6 / 51.8 | 72.4 / 65.7 | 2.03 / 3.59 | 2.24 / 3.88 | 7.59 / 3.43 | 293.1 | 118 / 31.1 / 3.93 |
+| u5_l30n30 | 54.9 / 47.8 | 64.0 / 60.5 | 2.12 / 3.74 | 2.31 / 4.01 | 9.85 / 4.47 | 293.1 | 63.6 / 24.8 / 2.98 |
+| u10_l13n30 | 73.4 / 65.2 | 87.7 / 79.1 | 2.71 / 5.15 | 3.23 / 6.07 | 3.18 / 1.23 | 326.2 | 544 / 93.4 / 11.3 |
+| u10_l13n60 | 71.2 / 64.9 | 84.7 / 77.3 | 1.79 / 3.19 | 2.04 / 3.60 | 7.20 / 2.96 | 326.2 | 321 / 92.4 / 10.9 |
+| u10_l20n30 | 70.6 / 60.7 | 84.2 / 75.4 | 2.15 / 3.80 | 2.52 / 4.35 | 6.62 / 3.04 | 326.2 | 239 / 79.2 / 9.20 |
+| u10_l30n30 (the former library point) | 67.7 / 58.1 | 78.5 / 72.1 | 2.22 / 3.92 | 2.59 / 4.46 | 8.37 / 3.84 | 326.2 | 131 / 69.1 / 7.46 |
+| u20_l13n30 | 78.7 / 69.5 | 93.0 / 83.6 | 3.25 / 6.15 | 4.00 / 7.49 | 3.15 / 1.16 | 443.5 | 1108 / 199 / 23.8 |
+| u20_l13n60 | 77.6 / 70.2 | 91.5 / 82.9 | 2.20 / 3.92 | 2.58 / 4.54 | 6.79 / 2.75 | 443.5 | 646 / 204 / 23.2 |
+| u20_l20n30 | 77.1 / 65.9 | 91.1 / 81.1 | 2.60 / 4.59 | 3.14 / 5.39 | 6.27 / 2.86 | 443.5 | 478 / 177 / 19.9 |
+| u20_l30n30 | 75.7 / 64.4 | 87.7 / 79.2 | 2.66 / 4.72 | 3.21 / 5.50 | 7.85 / 3.58 | 443.5 | 261 / 158 / 16.6 |
+
+Every variant keeps all 32 combinations beyond 30 mV at both corners. The slowest step is the same in every variant, A and B rising together under NOR (Y rises) or falling together under NAND (Y falls), which moves FG_P by two steps and then G3 by three steps against them.
+
+- The short, wide inverter (l13n60) is the fastest at every unit. Its 0.13 um gate takes less of the coupling than the 0.30 um one, so the margin is higher, and its drive for the same overdrive is higher too.
+- The narrow short inverter (l13n30) has the highest margin and the lowest static power, but it drives its output too weakly and is the slowest of all.
+- A smaller unit is faster at every size, because the minimum-size input drivers and the G3 switch charge less. The margin falls by about 10 mV from 10 to 5 fF.
+- Retention grows with the unit and is longest with the short inverters, whose gates leak less into the floating gate. At 25 C most of the drift goes into the pre-inverter's own gates (note "NVL core benches", section Retention bench), so the 0.13 um inverters hold two to four times longer than the 0.30 um ones at tt.
+
+## Choice
+
+The library takes 5 fF units and the l13n60 inverter. It is the fastest core of the grid with 30 mV left, 3.20 ns at ss against 3.60 ns for the next (10 fF, l13n60) and 4.46 ns for the former library point, and it is also the smallest. It keeps 55.7 mV at ss just after calibration.
+
+Its cost is retention. It holds 4.74 us on a typical die at 125 C and 1.32 V, against 10.9 us at 10 fF. The column stops the clock for 107.1 ns a refresh, so the refresh takes 2.3 % of the time at that die against 1.0 %. The 11 % shorter delay outweighs the 1.3 % of extra refresh time, so the 5 fF core is also the faster one on the clock that a slice can run. Its static power is 8.3 uW at tt against 7.2 uW at 10 fF.
+
+hevel_nvl is now 55.20 um wide, hevel_preinv 17.76 um and hevel_maininv 20.16 um. The column pitch is fixed from these widths when the NVL slice is drawn.
+
+## Refresh interval
+
+The refresh interval is the shortest retention time of every run of the retention bench on the library's hevel_nvl. It is set on a typical die at 125 C and 1.32 V, where SW1 leaks the most (calsw bench, sw1_leakage_hot).
+
+| run | retention | refresh duty cycle |
+|---|---|---|
+| tt | 154 us | 0.07 % |
+| ss | 37.5 us | 0.29 % |
+| tt, 125 C, 1.32 V | 4.74 us | 2.26 % |
+
+These are the grid's runs of hevel_nvl_u5_l13n60, which is drawn as the library cell is. The sign-off run of CI gives the same rows on the library cell itself (retention_time, retention_time_hot and refresh_duty_cycle), and its run at ss, 125 C and 1.32 V as well.
+
+## A switch that leaks less
+
+SW1 sets 82 % of the hot die's worst drift (note "NVL core benches", section Retention bench). We drew SW1 as a stack of two NMOS of W 0.45 um (hevel_calsw_s2n45) and ran benches/calsw.sp on its extracted netlist with each corner's deck of a `signoff sim signoff/hevel.toml calsw` run, the cell's netlist renamed to hevel_calsw.
+
+| SW1 | leakage, tt at 125 C and 1.32 V | leakage at ss | time constant at ss, 90 fF | injection at tt |
+|---|---|---|---|---|
+| one NMOS, W 0.30 um (library) | 269 pA | 23.5 pA | 11.4 ns | 2.09 mV |
+| two NMOS in series, W 0.45 um | 133 pA | 13.6 pA | 14.1 ns | 3.82 mV |
+
+A longer single device leaks more, not less, in this kit: a schematic operating point at tt, 125 C and 1.32 V gave 702 pA at L 0.18 um and 1582 pA at L 0.26 um against 269 pA at 0.13 um. The stack halves the leakage, but its time constant is 94 % of the 15 ns that the specification allows, so seven time constants take 99 ns of the 100 ns PHASE1, and its injection nearly doubles. At most it would double the hot retention, from a duty cycle of 2.3 % to about 1.3 %, so the library keeps the single SW1. The retention bench could not read hevel_nvl_u10_l30n30_s2n45 in the grid: its largest upward FG_M rate (combination 11000) changed by 7 to 15 % between the two halves of the bench's window at every corner, which the bench refuses (more than 5 %). That variant has no row in doc/unit_sweep.csv.
+
+## Yield under mismatch
+
+The row fpd_yield runs the FPD bench on 10 mismatch samples at tt in CI and takes the mean of `holds`, which is 1 when at least 30 of the 32 combinations keep 30 mV. Every sample must hold (at least 0.99).
