@@ -543,62 +543,62 @@ library (hevel_ss_1p08V_125C) {
     }
   }
   cell (hevel_nvl) {
-    area : 326.246;
-    cell_leakage_power : 4.424e+06;
+    area : 293.112;
+    cell_leakage_power : 3.91693e+06;
     leakage_power () {
-      value : 3.70612e+06;
+      value : 2.94713e+06;
       when : "!A&!B&!C1&!C2&!C3";
     }
     leakage_power () {
-      value : 6.37547e+06;
+      value : 5.64633e+06;
       when : "A&!B&!C1&C2&C3";
     }
     leakage_power () {
-      value : 3.19041e+06;
+      value : 3.15734e+06;
       when : "A&B&C1&C2&C3";
     }
     pin (A) {
       direction : input;
-      capacitance : 0.0162956;
-      rise_capacitance : 0.0162956;
-      fall_capacitance : 0.0162832;
+      capacitance : 0.0159882;
+      rise_capacitance : 0.0159882;
+      fall_capacitance : 0.0159761;
       max_transition : 0.8;
     }
     pin (B) {
       direction : input;
-      capacitance : 0.014808;
-      rise_capacitance : 0.014808;
-      fall_capacitance : 0.0147916;
+      capacitance : 0.0144936;
+      rise_capacitance : 0.0144936;
+      fall_capacitance : 0.0144819;
       max_transition : 0.8;
     }
     pin (C1) {
       direction : input;
-      capacitance : 0.00483496;
-      rise_capacitance : 0.00481355;
-      fall_capacitance : 0.00483496;
+      capacitance : 0.00483329;
+      rise_capacitance : 0.00481354;
+      fall_capacitance : 0.00483329;
       max_transition : 0.8;
     }
     pin (C2) {
       direction : input;
-      capacitance : 0.0141124;
-      rise_capacitance : 0.0141099;
-      fall_capacitance : 0.0141124;
+      capacitance : 0.0138608;
+      rise_capacitance : 0.0138608;
+      fall_capacitance : 0.0138595;
       max_transition : 0.8;
     }
     pin (C3) {
       direction : input;
-      capacitance : 0.00511768;
-      rise_capacitance : 0.00511566;
-      fall_capacitance : 0.00511768;
+      capacitance : 0.005116;
+      rise_capacitance : 0.00511461;
+      fall_capacitance : 0.005116;
       max_transition : 0.8;
     }
     pin (SW1) {
       direction : input;
-      capacitance : 0.00773388;
+      capacitance : 0.00714852;
     }
     pin (SW2) {
       direction : input;
-      capacitance : 0.0503737;
+      capacitance : 0.0497388;
     }
     pin (Y) {
       direction : output;
@@ -610,34 +610,34 @@ library (hevel_ss_1p08V_125C) {
         timing_sense : non_unate;
         cell_rise (delay_template) {
           values ( \
-            "3.75422, 3.78386, 3.8424, 3.96099", \
-            "3.79011, 3.81945, 3.87803, 3.99621", \
-            "3.85765, 3.88721, 3.94571, 4.06385", \
-            "3.95493, 3.98428, 4.04291, 4.16126" \
+            "2.84125, 2.86984, 2.92824, 3.04692", \
+            "2.87659, 2.90486, 2.96357, 3.08201", \
+            "2.94312, 2.97141, 3.03026, 3.1484", \
+            "3.03803, 3.06644, 3.12507, 3.24333" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "0.0388818, 0.0652997, 0.141589, 0.310897", \
-            "0.0389307, 0.065351, 0.141595, 0.311334", \
-            "0.0389341, 0.0653461, 0.141556, 0.311338", \
-            "0.0392333, 0.0653606, 0.141608, 0.311326" \
+            "0.0351572, 0.0623389, 0.14121, 0.310429", \
+            "0.0351825, 0.0626416, 0.140801, 0.30995", \
+            "0.0352388, 0.0623455, 0.140931, 0.310146", \
+            "0.0352674, 0.0628131, 0.140725, 0.309675" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "3.75819, 3.78067, 3.81684, 3.87962", \
-            "3.78966, 3.81205, 3.84828, 3.91121", \
-            "3.83637, 3.85879, 3.89506, 3.95806", \
-            "3.89744, 3.91984, 3.95623, 4.01908" \
+            "2.77246, 2.79455, 2.83063, 2.89345", \
+            "2.80394, 2.8261, 2.86213, 2.92496", \
+            "2.85073, 2.87284, 2.90892, 2.97182", \
+            "2.91196, 2.93409, 2.96992, 3.03295" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "0.0335975, 0.0478154, 0.0824829, 0.158204", \
-            "0.0335937, 0.0477927, 0.0824796, 0.158204", \
-            "0.0335835, 0.0477863, 0.0823813, 0.158204", \
-            "0.0335853, 0.0477727, 0.082443, 0.158524" \
+            "0.0328914, 0.0472002, 0.0819394, 0.158308", \
+            "0.0328346, 0.0471276, 0.0816478, 0.158117", \
+            "0.0327642, 0.0471904, 0.0818645, 0.158314", \
+            "0.0328693, 0.0474294, 0.0818199, 0.158284" \
           );
         }
       }
@@ -647,34 +647,34 @@ library (hevel_ss_1p08V_125C) {
         timing_sense : non_unate;
         cell_rise (delay_template) {
           values ( \
-            "3.75493, 3.78436, 3.84312, 3.96138", \
-            "3.79052, 3.82005, 3.8787, 3.99682", \
-            "3.85822, 3.88759, 3.9462, 4.06449", \
-            "3.95555, 3.98523, 4.0437, 4.16187" \
+            "2.84325, 2.87178, 2.93018, 3.04859", \
+            "2.87841, 2.9067, 2.96542, 3.08377", \
+            "2.94497, 2.97342, 3.03208, 3.15049", \
+            "3.04086, 3.06905, 3.12782, 3.24612" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "0.0389012, 0.0653481, 0.141589, 0.311337", \
-            "0.0389294, 0.0653521, 0.141414, 0.311333", \
-            "0.0391969, 0.0653572, 0.142572, 0.311184", \
-            "0.0389399, 0.0650566, 0.141597, 0.311325" \
+            "0.0352272, 0.0624043, 0.140761, 0.308816", \
+            "0.0352788, 0.0623732, 0.141227, 0.31007", \
+            "0.0351889, 0.0623295, 0.141192, 0.309464", \
+            "0.0352633, 0.0626837, 0.14052, 0.308861" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "3.75297, 3.77555, 3.81175, 3.87449", \
-            "3.78464, 3.80697, 3.84313, 3.90591", \
-            "3.83106, 3.85338, 3.88974, 3.9525", \
-            "3.8922, 3.91453, 3.95088, 4.01383" \
+            "2.77072, 2.79278, 2.82896, 2.8919", \
+            "2.80197, 2.82419, 2.86019, 2.92308", \
+            "2.84864, 2.87077, 2.90688, 2.96986", \
+            "2.91047, 2.93259, 2.96869, 3.03156" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "0.0335978, 0.0478146, 0.0824592, 0.158205", \
-            "0.0335912, 0.0478262, 0.0824556, 0.158206", \
-            "0.0335823, 0.0477966, 0.082166, 0.158204", \
-            "0.033585, 0.0477784, 0.0824713, 0.158439" \
+            "0.0328803, 0.0474321, 0.0820257, 0.158298", \
+            "0.0328563, 0.0472874, 0.0818457, 0.158226", \
+            "0.0328864, 0.0472411, 0.0816472, 0.158794", \
+            "0.032867, 0.0473958, 0.0818527, 0.158276" \
           );
         }
       }
@@ -684,34 +684,34 @@ library (hevel_ss_1p08V_125C) {
         timing_sense : negative_unate;
         cell_rise (delay_template) {
           values ( \
-            "3.81298, 3.84247, 3.90113, 4.01944", \
-            "3.84176, 3.87103, 3.92978, 4.0481", \
-            "3.90518, 3.93459, 3.99321, 4.11162", \
-            "4.0096, 4.03918, 4.09777, 4.21613" \
+            "2.89701, 2.92543, 2.98412, 3.1026", \
+            "2.92568, 2.95393, 3.01275, 3.1311", \
+            "2.98798, 3.01627, 3.07487, 3.19337", \
+            "3.09007, 3.11793, 3.17692, 3.29544" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "0.0389299, 0.0653485, 0.14158, 0.311338", \
-            "0.0389346, 0.065353, 0.141588, 0.30972", \
-            "0.0389294, 0.0653576, 0.141599, 0.311337", \
-            "0.0389392, 0.0653615, 0.142314, 0.310681" \
+            "0.0351079, 0.0623419, 0.141008, 0.310219", \
+            "0.03528, 0.0626543, 0.141102, 0.310229", \
+            "0.0352608, 0.0627516, 0.140897, 0.310424", \
+            "0.0352485, 0.0623144, 0.140694, 0.310232" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "3.65609, 3.67846, 3.71468, 3.77737", \
-            "3.69111, 3.71348, 3.74974, 3.81248", \
-            "3.74813, 3.77051, 3.80684, 3.86946", \
-            "3.82531, 3.84736, 3.88368, 3.9467" \
+            "2.69191, 2.71402, 2.75007, 2.81284", \
+            "2.72707, 2.74922, 2.78526, 2.84797", \
+            "2.78452, 2.80658, 2.8427, 2.90555", \
+            "2.86176, 2.88389, 2.91995, 2.98284" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "0.0335973, 0.0477933, 0.0824816, 0.158204", \
-            "0.0335924, 0.0477907, 0.0824787, 0.158205", \
-            "0.0335822, 0.0478342, 0.0824748, 0.15833", \
-            "0.0335771, 0.0477462, 0.0823716, 0.158329" \
+            "0.032889, 0.0472382, 0.081644, 0.15857", \
+            "0.0328753, 0.0473571, 0.0820084, 0.158534", \
+            "0.0327621, 0.0474329, 0.0818918, 0.158265", \
+            "0.0327559, 0.0473116, 0.0819971, 0.15874" \
           );
         }
       }
@@ -721,34 +721,34 @@ library (hevel_ss_1p08V_125C) {
         timing_sense : non_unate;
         cell_rise (delay_template) {
           values ( \
-            "3.91748, 3.94649, 4.00532, 4.12384", \
-            "3.94514, 3.97443, 4.03312, 4.15151", \
-            "4.00885, 4.038, 4.09672, 4.21525", \
-            "4.12082, 4.1504, 4.20881, 4.3273" \
+            "2.93152, 2.95951, 3.01819, 3.13656", \
+            "2.95919, 2.98758, 3.04605, 3.16442", \
+            "3.02412, 3.05226, 3.11086, 3.22936", \
+            "3.13542, 3.16338, 3.22218, 3.3407" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "0.0388231, 0.0651515, 0.141238, 0.308334", \
-            "0.0388436, 0.0648867, 0.142485, 0.308971", \
-            "0.0388307, 0.0651693, 0.142104, 0.31102", \
-            "0.0388544, 0.0651484, 0.142506, 0.30975" \
+            "0.0347788, 0.0622532, 0.140775, 0.309708", \
+            "0.0347827, 0.0622586, 0.141061, 0.309101", \
+            "0.0348018, 0.062217, 0.140804, 0.310461", \
+            "0.0349406, 0.0621788, 0.140957, 0.309149" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "3.81155, 3.83384, 3.87003, 3.93276", \
-            "3.84498, 3.86741, 3.90354, 3.96633", \
-            "3.90213, 3.92445, 3.96062, 4.02342", \
-            "3.98326, 4.00549, 4.04181, 4.1046" \
+            "2.75608, 2.77812, 2.81406, 2.87683", \
+            "2.78968, 2.81175, 2.8477, 2.91055", \
+            "2.84762, 2.86964, 2.90566, 2.96855", \
+            "2.92944, 2.95152, 2.98745, 3.05044" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "0.0334617, 0.0477102, 0.0822672, 0.158377", \
-            "0.0334389, 0.0476796, 0.0822656, 0.158268", \
-            "0.0334416, 0.0476859, 0.0822624, 0.158266", \
-            "0.0334362, 0.0476818, 0.0819482, 0.158371" \
+            "0.0326, 0.0470432, 0.0817112, 0.158036", \
+            "0.0326432, 0.0472191, 0.0817507, 0.158307", \
+            "0.0325021, 0.0470973, 0.0817531, 0.158432", \
+            "0.0326307, 0.0471101, 0.0818241, 0.15838" \
           );
         }
       }
@@ -758,34 +758,34 @@ library (hevel_ss_1p08V_125C) {
         timing_sense : positive_unate;
         cell_rise (delay_template) {
           values ( \
-            "1.27328, 1.30251, 1.36117, 1.4795", \
-            "1.30834, 1.3376, 1.39632, 1.5146", \
-            "1.36564, 1.39518, 1.45374, 1.57213", \
-            "1.44385, 1.47341, 1.53201, 1.65029" \
+            "0.904073, 0.932281, 0.990688, 1.10939", \
+            "0.939233, 0.967458, 1.02587, 1.14447", \
+            "0.997066, 1.0254, 1.0841, 1.20264", \
+            "1.07603, 1.10427, 1.16297, 1.28158" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "0.0387244, 0.0651063, 0.142223, 0.311069", \
-            "0.0387059, 0.06504, 0.142092, 0.311111", \
-            "0.0388194, 0.0647958, 0.142431, 0.311078", \
-            "0.0389673, 0.0650948, 0.142442, 0.311049" \
+            "0.0347647, 0.0622562, 0.140811, 0.309881", \
+            "0.0347683, 0.0626027, 0.140886, 0.310631", \
+            "0.0348287, 0.062252, 0.141047, 0.309619", \
+            "0.0348785, 0.0621599, 0.141028, 0.308868" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "1.03613, 1.05853, 1.09461, 1.15751", \
-            "1.06456, 1.08681, 1.12292, 1.18584", \
-            "1.12792, 1.15019, 1.18629, 1.24923", \
-            "1.23463, 1.2567, 1.29296, 1.35577" \
+            "0.924188, 0.946171, 0.982243, 1.045", \
+            "0.952536, 0.974467, 1.0105, 1.07327", \
+            "1.01526, 1.03725, 1.07313, 1.13591", \
+            "1.11887, 1.14083, 1.17678, 1.23953" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "0.0333085, 0.0476525, 0.0823072, 0.158429", \
-            "0.0332306, 0.0477927, 0.0821633, 0.158211", \
-            "0.0333077, 0.0476574, 0.0822198, 0.158403", \
-            "0.0332988, 0.0475922, 0.082153, 0.158195" \
+            "0.0325846, 0.047036, 0.0817572, 0.158157", \
+            "0.0325885, 0.0470308, 0.0816508, 0.158202", \
+            "0.0325848, 0.0470034, 0.0816482, 0.158124", \
+            "0.032578, 0.0471696, 0.0818622, 0.158233" \
           );
         }
       }
@@ -793,18 +793,18 @@ library (hevel_ss_1p08V_125C) {
         related_pin : "A";
         rise_power (energy_template) {
           values ( \
-            "0.106302, 0.106466, 0.1066, 0.106649", \
-            "0.217251, 0.143537, 0.17838, 0.203345", \
-            "0.10614, 0.106328, 0.106462, 0.106467", \
-            "0.108352, 0.108567, 0.108705, 0.108754" \
+            "0.089835, 0.0900698, 0.0902266, 0.0902284", \
+            "0.19735, 0.202176, 0.127599, 0.138365", \
+            "0.0896586, 0.0898634, 0.0900026, 0.0899978", \
+            "0.0919302, 0.0921194, 0.092306, 0.0922792" \
           );
         }
         fall_power (energy_template) {
           values ( \
-            "0.0813639, 0.0816254, 0.0818555, 0.0819747", \
-            "0.0819387, 0.0811694, 0.0817947, 0.0820848", \
-            "0.080664, 0.0809048, 0.081141, 0.0812507", \
-            "0.0830441, 0.0832909, 0.0835284, 0.0836352" \
+            "0.0675966, 0.0678617, 0.0680833, 0.068167", \
+            "0.0680888, 0.0681069, 0.0674177, 0.0676626", \
+            "0.0668271, 0.0671295, 0.0673018, 0.0673952", \
+            "0.0691688, 0.069435, 0.0696636, 0.0697434" \
           );
         }
       }
@@ -812,18 +812,18 @@ library (hevel_ss_1p08V_125C) {
         related_pin : "B";
         rise_power (energy_template) {
           values ( \
-            "0.106999, 0.107159, 0.107295, 0.107346", \
-            "0.229809, 0.15517, 0.198059, 0.216975", \
-            "0.106864, 0.10702, 0.107195, 0.107196", \
-            "0.109053, 0.109272, 0.10938, 0.109448" \
+            "0.0903306, 0.0905248, 0.0907204, 0.090695", \
+            "0.149759, 0.207014, 0.116171, 0.159608", \
+            "0.0901514, 0.0903366, 0.0905099, 0.0905026", \
+            "0.0924028, 0.0926253, 0.092762, 0.0927756" \
           );
         }
         fall_power (energy_template) {
           values ( \
-            "0.0792674, 0.0794869, 0.0797564, 0.0798816", \
-            "0.0799919, 0.0791312, 0.0799325, 0.0801214", \
-            "0.0785335, 0.0787762, 0.0790083, 0.0791482", \
-            "0.0808897, 0.0811576, 0.0813936, 0.0815159" \
+            "0.065454, 0.0657183, 0.0659191, 0.0660331", \
+            "0.0653352, 0.0663397, 0.065297, 0.0654291", \
+            "0.0647039, 0.064969, 0.0651867, 0.0653054", \
+            "0.0670475, 0.0673267, 0.067536, 0.0676301" \
           );
         }
       }
@@ -831,18 +831,18 @@ library (hevel_ss_1p08V_125C) {
         related_pin : "C1";
         rise_power (energy_template) {
           values ( \
-            "0.0900239, 0.0901693, 0.0902772, 0.0902501", \
-            "0.0981615, 0.0942931, 0.114055, 0.10557", \
-            "0.0892597, 0.089396, 0.0894836, 0.0894603", \
-            "0.0892892, 0.0894356, 0.0894807, 0.0894782" \
+            "0.0750589, 0.0752759, 0.0754528, 0.0754208", \
+            "0.0874139, 0.0902387, 0.0876905, 0.0899257", \
+            "0.0749506, 0.0751673, 0.0753771, 0.075326", \
+            "0.0756887, 0.075924, 0.0760877, 0.076064" \
           );
         }
         fall_power (energy_template) {
           values ( \
-            "0.0650665, 0.065351, 0.065567, 0.0656491", \
-            "0.0648676, 0.0651133, 0.0653454, 0.0654277", \
-            "0.0649721, 0.0652598, 0.0654885, 0.0655732", \
-            "0.0661516, 0.0664403, 0.066648, 0.0667395" \
+            "0.0530342, 0.0533078, 0.0535077, 0.0535783", \
+            "0.0527942, 0.0530835, 0.0533715, 0.0534541", \
+            "0.0528872, 0.0531649, 0.0533577, 0.0534464", \
+            "0.0540506, 0.054325, 0.0545121, 0.0545911" \
           );
         }
       }
@@ -850,18 +850,18 @@ library (hevel_ss_1p08V_125C) {
         related_pin : "C2";
         rise_power (energy_template) {
           values ( \
-            "0.114268, 0.114429, 0.114612, 0.11461", \
-            "0.113708, 0.113183, 0.113939, 0.113459", \
-            "0.113804, 0.113974, 0.11409, 0.114164", \
-            "0.115142, 0.115296, 0.115475, 0.115474" \
+            "0.096946, 0.0971435, 0.0973334, 0.097318", \
+            "0.0961687, 0.0965783, 0.0965788, 0.0966237", \
+            "0.0964707, 0.0966597, 0.0968528, 0.0968356", \
+            "0.0978209, 0.0980185, 0.0981644, 0.0981798" \
           );
         }
         fall_power (energy_template) {
           values ( \
-            "0.077424, 0.0776762, 0.0778926, 0.078002", \
-            "0.0669609, 0.0670595, 0.055414, 0.00881967", \
-            "0.0767461, 0.0770454, 0.0772298, 0.0773756", \
-            "0.0789097, 0.0791861, 0.0793874, 0.0800676" \
+            "0.064412, 0.0646715, 0.0648963, 0.0649873", \
+            "0.0435866, 0.055328, 0.0543832, 0.0394167", \
+            "0.0637822, 0.0640291, 0.0642661, 0.0643364", \
+            "0.0659551, 0.0661987, 0.0664465, 0.0672632" \
           );
         }
       }
@@ -869,18 +869,18 @@ library (hevel_ss_1p08V_125C) {
         related_pin : "C3";
         rise_power (energy_template) {
           values ( \
-            "0.034446, 0.0345577, 0.0346161, 0.0346028", \
-            "0.030319, 0.0252517, 0.031547, 0.0294425", \
-            "0.0339814, 0.0341307, 0.0341521, 0.0341666", \
-            "0.0350478, 0.035011, 0.0351425, 0.0351465" \
+            "0.0285052, 0.0286563, 0.0287334, 0.0287507", \
+            "0.0239343, 0.023044, 0.0227076, 0.0234172", \
+            "0.0280253, 0.0281571, 0.0282031, 0.0282535", \
+            "0.028897, 0.0290508, 0.0291116, 0.029214" \
           );
         }
         fall_power (energy_template) {
           values ( \
-            "0.039834, 0.040012, 0.0401961, 0.040341", \
-            "0.0394842, 0.0395232, 0.0397078, 0.039988", \
-            "0.0393285, 0.0395069, 0.0396957, 0.0398373", \
-            "0.0397021, 0.0398775, 0.0400633, 0.040196" \
+            "0.0357677, 0.0359413, 0.0361314, 0.0362722", \
+            "0.0354385, 0.0356074, 0.0358011, 0.0359585", \
+            "0.0353367, 0.0355368, 0.0357068, 0.0358568", \
+            "0.0358081, 0.0359812, 0.0361619, 0.0363068" \
           );
         }
       }

@@ -543,62 +543,62 @@ library (hevel_tt_1p20V_25C) {
     }
   }
   cell (hevel_nvl) {
-    area : 326.246;
-    cell_leakage_power : 9.91378e+06;
+    area : 293.112;
+    cell_leakage_power : 9.82793e+06;
     leakage_power () {
-      value : 8.40522e+06;
+      value : 7.09653e+06;
       when : "!A&!B&!C1&!C2&!C3";
     }
     leakage_power () {
-      value : 1.44247e+07;
+      value : 1.42247e+07;
       when : "A&!B&!C1&C2&C3";
     }
     leakage_power () {
-      value : 6.91138e+06;
+      value : 8.16258e+06;
       when : "A&B&C1&C2&C3";
     }
     pin (A) {
       direction : input;
-      capacitance : 0.0166784;
-      rise_capacitance : 0.0166784;
-      fall_capacitance : 0.0166626;
+      capacitance : 0.0163645;
+      rise_capacitance : 0.0163645;
+      fall_capacitance : 0.0163516;
       max_transition : 0.8;
     }
     pin (B) {
       direction : input;
-      capacitance : 0.0151866;
-      rise_capacitance : 0.015181;
-      fall_capacitance : 0.0151866;
+      capacitance : 0.0148663;
+      rise_capacitance : 0.0148663;
+      fall_capacitance : 0.0148655;
       max_transition : 0.8;
     }
     pin (C1) {
       direction : input;
-      capacitance : 0.00501798;
-      rise_capacitance : 0.0049995;
-      fall_capacitance : 0.00501798;
+      capacitance : 0.0050146;
+      rise_capacitance : 0.00500418;
+      fall_capacitance : 0.0050146;
       max_transition : 0.8;
     }
     pin (C2) {
       direction : input;
-      capacitance : 0.0144823;
-      rise_capacitance : 0.0144823;
-      fall_capacitance : 0.0144795;
+      capacitance : 0.0142365;
+      rise_capacitance : 0.0142363;
+      fall_capacitance : 0.0142365;
       max_transition : 0.8;
     }
     pin (C3) {
       direction : input;
-      capacitance : 0.00530497;
-      rise_capacitance : 0.00530208;
-      fall_capacitance : 0.00530497;
+      capacitance : 0.0053048;
+      rise_capacitance : 0.00530224;
+      fall_capacitance : 0.0053048;
       max_transition : 0.8;
     }
     pin (SW1) {
       direction : input;
-      capacitance : 0.00782189;
+      capacitance : 0.00719914;
     }
     pin (SW2) {
       direction : input;
-      capacitance : 0.0518106;
+      capacitance : 0.0511419;
     }
     pin (Y) {
       direction : output;
@@ -610,34 +610,34 @@ library (hevel_tt_1p20V_25C) {
         timing_sense : non_unate;
         cell_rise (delay_template) {
           values ( \
-            "2.11561, 2.13383, 2.17112, 2.24644", \
-            "2.14817, 2.16642, 2.20374, 2.27897", \
-            "2.1955, 2.21393, 2.25122, 2.32638", \
-            "2.26416, 2.28239, 2.31981, 2.39496" \
+            "1.5707, 1.58849, 1.62578, 1.70118", \
+            "1.60303, 1.62071, 1.658, 1.73355", \
+            "1.64948, 1.66723, 1.70456, 1.77997", \
+            "1.71632, 1.73409, 1.77139, 1.84689" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "0.0227759, 0.040177, 0.0906057, 0.200053", \
-            "0.0228053, 0.0401754, 0.0906312, 0.200273", \
-            "0.0228061, 0.0401305, 0.090632, 0.200605", \
-            "0.0227787, 0.040185, 0.0904724, 0.200131" \
+            "0.0210418, 0.0391221, 0.0902827, 0.199754", \
+            "0.0210433, 0.0392243, 0.0902148, 0.199898", \
+            "0.0210419, 0.0391168, 0.0903034, 0.200152", \
+            "0.021043, 0.0393209, 0.0903127, 0.200092" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "2.11016, 2.12408, 2.14657, 2.18483", \
-            "2.13554, 2.14954, 2.17196, 2.21032", \
-            "2.16683, 2.18082, 2.20318, 2.24154", \
-            "2.20385, 2.21784, 2.24013, 2.27857" \
+            "1.51708, 1.53066, 1.55291, 1.59111", \
+            "1.5426, 1.55622, 1.57841, 1.61666", \
+            "1.57387, 1.5875, 1.60962, 1.64793", \
+            "1.61102, 1.62463, 1.6469, 1.68517" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "0.0205876, 0.0297081, 0.050865, 0.097391", \
-            "0.0205849, 0.0296942, 0.050977, 0.0971641", \
-            "0.0205866, 0.0297036, 0.0507664, 0.0971763", \
-            "0.0205832, 0.0295961, 0.0509721, 0.0973869" \
+            "0.0193881, 0.0286363, 0.0502669, 0.0970544", \
+            "0.0193741, 0.0286536, 0.0502096, 0.0970505", \
+            "0.0193901, 0.0287073, 0.0501836, 0.0971233", \
+            "0.0193936, 0.0286404, 0.0501914, 0.0971303" \
           );
         }
       }
@@ -647,34 +647,34 @@ library (hevel_tt_1p20V_25C) {
         timing_sense : non_unate;
         cell_rise (delay_template) {
           values ( \
-            "2.11586, 2.13409, 2.1715, 2.24674", \
-            "2.14841, 2.16662, 2.20392, 2.27922", \
-            "2.19587, 2.21403, 2.25171, 2.3268", \
-            "2.26475, 2.28297, 2.32046, 2.39565" \
+            "1.57176, 1.58957, 1.62685, 1.70229", \
+            "1.60403, 1.62172, 1.65905, 1.7345", \
+            "1.65077, 1.66854, 1.70592, 1.78126", \
+            "1.71874, 1.73655, 1.77388, 1.84924" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "0.0228045, 0.0401797, 0.0906569, 0.200063", \
-            "0.0228056, 0.0401769, 0.0906161, 0.200063", \
-            "0.0228043, 0.0401803, 0.0905458, 0.200061", \
-            "0.022808, 0.0401772, 0.0906299, 0.200068" \
+            "0.0210282, 0.0392869, 0.0903126, 0.19883", \
+            "0.0209858, 0.0393012, 0.0902234, 0.199016", \
+            "0.021042, 0.0392887, 0.0901198, 0.198976", \
+            "0.0210419, 0.0393026, 0.0902136, 0.198732" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "2.10662, 2.12052, 2.14297, 2.18131", \
-            "2.132, 2.14588, 2.16834, 2.20661", \
-            "2.16327, 2.17723, 2.1995, 2.23789", \
-            "2.2006, 2.21457, 2.23688, 2.2753" \
+            "1.51579, 1.52935, 1.55154, 1.58971", \
+            "1.54099, 1.55457, 1.57678, 1.61502", \
+            "1.57245, 1.586, 1.60818, 1.64643", \
+            "1.6109, 1.62447, 1.64672, 1.68499" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "0.0206741, 0.0297834, 0.0507549, 0.097388", \
-            "0.020523, 0.0296031, 0.0508552, 0.0970742", \
-            "0.020626, 0.0297031, 0.0507588, 0.0971869", \
-            "0.0205232, 0.0296944, 0.0507436, 0.0973863" \
+            "0.0193819, 0.0286344, 0.0501601, 0.0970846", \
+            "0.0193772, 0.0286351, 0.0502744, 0.0970834", \
+            "0.0193811, 0.0286395, 0.0502399, 0.0971512", \
+            "0.0193896, 0.0286411, 0.0502431, 0.096845" \
           );
         }
       }
@@ -684,34 +684,34 @@ library (hevel_tt_1p20V_25C) {
         timing_sense : negative_unate;
         cell_rise (delay_template) {
           values ( \
-            "2.15213, 2.17044, 2.20773, 2.28299", \
-            "2.17763, 2.19586, 2.23328, 2.30854", \
-            "2.22521, 2.24345, 2.28081, 2.35612", \
-            "2.30124, 2.31951, 2.35694, 2.4322" \
+            "1.60549, 1.62325, 1.66057, 1.73598", \
+            "1.631, 1.64879, 1.68612, 1.76161", \
+            "1.67741, 1.69512, 1.73248, 1.80806", \
+            "1.75145, 1.7693, 1.80659, 1.88201" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "0.0228048, 0.0401767, 0.0906074, 0.200597", \
-            "0.022806, 0.0401279, 0.0906285, 0.200067", \
-            "0.0228071, 0.0401816, 0.0903812, 0.20007", \
-            "0.0228084, 0.0401767, 0.0906239, 0.200068" \
+            "0.021042, 0.0392851, 0.090313, 0.199482", \
+            "0.021042, 0.0392893, 0.0903125, 0.199749", \
+            "0.0210422, 0.0392872, 0.09031, 0.200019", \
+            "0.021042, 0.0392838, 0.0902828, 0.19945" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "2.04731, 2.06134, 2.08372, 2.12198", \
-            "2.07721, 2.09116, 2.11355, 2.15191", \
-            "2.11667, 2.13065, 2.15299, 2.19131", \
-            "2.16441, 2.17836, 2.20063, 2.23897" \
+            "1.46738, 1.4809, 1.50303, 1.54131", \
+            "1.49725, 1.5109, 1.53302, 1.57127", \
+            "1.53694, 1.55054, 1.57273, 1.61096", \
+            "1.58454, 1.59811, 1.62023, 1.65856" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "0.020632, 0.0297424, 0.050747, 0.0971805", \
-            "0.0206135, 0.0296447, 0.0508659, 0.0973616", \
-            "0.020531, 0.0296944, 0.0508539, 0.0973404", \
-            "0.0206282, 0.0297004, 0.0508668, 0.0971933" \
+            "0.0193813, 0.028655, 0.0501549, 0.0970731", \
+            "0.0193824, 0.0286358, 0.050267, 0.0970836", \
+            "0.0193819, 0.0286542, 0.0502828, 0.0971168", \
+            "0.0193922, 0.0286224, 0.0501818, 0.0971272" \
           );
         }
       }
@@ -721,34 +721,34 @@ library (hevel_tt_1p20V_25C) {
         timing_sense : non_unate;
         cell_rise (delay_template) {
           values ( \
-            "2.20843, 2.22667, 2.26392, 2.33943", \
-            "2.23337, 2.2515, 2.2889, 2.36433", \
-            "2.28349, 2.30171, 2.33913, 2.41436", \
-            "2.3661, 2.38448, 2.42187, 2.49727" \
+            "1.62519, 1.64286, 1.68031, 1.75566", \
+            "1.65058, 1.66831, 1.70565, 1.78108", \
+            "1.70078, 1.7185, 1.75591, 1.83135", \
+            "1.78265, 1.80034, 1.83764, 1.91308" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "0.0226566, 0.0399783, 0.090215, 0.199617", \
-            "0.0226639, 0.0399846, 0.0902231, 0.199837", \
-            "0.0226689, 0.0401752, 0.0901799, 0.200277", \
-            "0.0226276, 0.0399951, 0.0901824, 0.198747" \
+            "0.020841, 0.0389173, 0.0901481, 0.199218", \
+            "0.0208401, 0.0390285, 0.0898305, 0.199716", \
+            "0.020796, 0.0391447, 0.0901558, 0.199857", \
+            "0.0208648, 0.0390108, 0.0901457, 0.199699" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "2.14026, 2.15416, 2.17654, 2.21483", \
-            "2.16934, 2.18329, 2.20564, 2.24394", \
-            "2.20971, 2.22367, 2.24592, 2.28443", \
-            "2.26136, 2.27523, 2.29753, 2.33584" \
+            "1.50727, 1.5208, 1.54295, 1.58122", \
+            "1.53657, 1.55012, 1.5723, 1.61054", \
+            "1.57742, 1.59095, 1.61304, 1.6513", \
+            "1.63017, 1.64371, 1.66573, 1.7041" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "0.0205041, 0.0296415, 0.0507831, 0.0972079", \
-            "0.0204564, 0.0296763, 0.0506638, 0.097292", \
-            "0.0204366, 0.0296463, 0.0509383, 0.0972387", \
-            "0.0204863, 0.0295911, 0.050915, 0.0972397" \
+            "0.0192696, 0.0284927, 0.0500615, 0.0971823", \
+            "0.0192657, 0.0284978, 0.0500331, 0.0971836", \
+            "0.0192526, 0.0284936, 0.0500643, 0.0971037", \
+            "0.0192772, 0.0285576, 0.0500316, 0.0970916" \
           );
         }
       }
@@ -758,34 +758,34 @@ library (hevel_tt_1p20V_25C) {
         timing_sense : positive_unate;
         cell_rise (delay_template) {
           values ( \
-            "0.676766, 0.69487, 0.732148, 0.807589", \
-            "0.70683, 0.724935, 0.762285, 0.837609", \
-            "0.74684, 0.764921, 0.802313, 0.877603", \
-            "0.796119, 0.814197, 0.851579, 0.926953" \
+            "0.491448, 0.509187, 0.546542, 0.621955", \
+            "0.521562, 0.539227, 0.576591, 0.65207", \
+            "0.561767, 0.579462, 0.616709, 0.692116", \
+            "0.610942, 0.628564, 0.665877, 0.741379" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "0.0224099, 0.0400935, 0.0905623, 0.200629", \
-            "0.0224139, 0.0399106, 0.0903263, 0.200629", \
-            "0.022409, 0.039911, 0.0901629, 0.200633", \
-            "0.0223875, 0.0400977, 0.0905915, 0.199909" \
+            "0.0207327, 0.0389264, 0.0900415, 0.199154", \
+            "0.020719, 0.0388829, 0.0899178, 0.199873", \
+            "0.0207031, 0.0390545, 0.0902062, 0.199097", \
+            "0.0207431, 0.0388254, 0.0905423, 0.200087" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "0.628443, 0.642411, 0.664815, 0.703116", \
-            "0.653868, 0.667822, 0.690195, 0.728536", \
-            "0.702313, 0.716186, 0.738569, 0.776914", \
-            "0.780323, 0.794279, 0.816681, 0.855078" \
+            "0.517504, 0.531058, 0.553234, 0.591491", \
+            "0.54296, 0.556502, 0.578688, 0.616935", \
+            "0.590089, 0.603657, 0.62582, 0.664073", \
+            "0.665869, 0.679288, 0.701557, 0.739781" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "0.020436, 0.0295461, 0.0508138, 0.0973599", \
-            "0.0204675, 0.0295455, 0.0507942, 0.0972522", \
-            "0.0204555, 0.0295391, 0.0508446, 0.0969924", \
-            "0.020434, 0.0295686, 0.0506339, 0.0970102" \
+            "0.0192878, 0.0285051, 0.0501345, 0.0968961", \
+            "0.0192887, 0.0284691, 0.0501713, 0.0970458", \
+            "0.0192865, 0.0284948, 0.0500418, 0.0971058", \
+            "0.0192012, 0.0283415, 0.0498505, 0.0969234" \
           );
         }
       }
@@ -793,18 +793,18 @@ library (hevel_tt_1p20V_25C) {
         related_pin : "A";
         rise_power (energy_template) {
           values ( \
-            "0.129668, 0.129858, 0.130043, 0.129971", \
-            "0.194107, 0.187089, 0.262677, 0.174584", \
-            "0.131375, 0.131587, 0.131791, 0.131711", \
-            "0.137873, 0.138055, 0.138273, 0.138113" \
+            "0.109866, 0.110135, 0.110325, 0.110315", \
+            "0.241779, 0.172986, 0.191854, 0.145593", \
+            "0.111632, 0.111874, 0.112076, 0.112107", \
+            "0.118215, 0.118515, 0.118714, 0.118688" \
           );
         }
         fall_power (energy_template) {
           values ( \
-            "0.0983783, 0.0986992, 0.0989859, 0.0991609", \
-            "0.0983951, 0.0981544, 0.0997798, 0.0987603", \
-            "0.0990932, 0.0994213, 0.099695, 0.0998448", \
-            "0.105371, 0.105649, 0.105933, 0.106105" \
+            "0.0819318, 0.0822742, 0.082548, 0.0826664", \
+            "0.0813368, 0.0822404, 0.0826909, 0.0820753", \
+            "0.0826031, 0.0829393, 0.0832218, 0.0833484", \
+            "0.088913, 0.0892624, 0.0895865, 0.0896672" \
           );
         }
       }
@@ -812,18 +812,18 @@ library (hevel_tt_1p20V_25C) {
         related_pin : "B";
         rise_power (energy_template) {
           values ( \
-            "0.130505, 0.130738, 0.13091, 0.130848", \
-            "0.200679, 0.173535, 0.208294, 0.172819", \
-            "0.132252, 0.132485, 0.132658, 0.132571", \
-            "0.138633, 0.1389, 0.139097, 0.139014" \
+            "0.110464, 0.110727, 0.110918, 0.110774", \
+            "0.166464, 0.213194, 0.202691, 0.150538", \
+            "0.112202, 0.112483, 0.112661, 0.112575", \
+            "0.118786, 0.119074, 0.11926, 0.119153" \
           );
         }
         fall_power (energy_template) {
           values ( \
-            "0.0957517, 0.0960643, 0.096361, 0.0965006", \
-            "0.0958727, 0.0955796, 0.0964838, 0.0961198", \
-            "0.0965142, 0.096779, 0.0970792, 0.0972142", \
-            "0.102729, 0.10298, 0.103316, 0.103469" \
+            "0.0792665, 0.0796152, 0.0798823, 0.0800082", \
+            "0.0790174, 0.079575, 0.0802123, 0.0795793", \
+            "0.079963, 0.0803326, 0.0805827, 0.0807029", \
+            "0.086284, 0.0866215, 0.0869237, 0.0870304" \
           );
         }
       }
@@ -831,18 +831,18 @@ library (hevel_tt_1p20V_25C) {
         related_pin : "C1";
         rise_power (energy_template) {
           values ( \
-            "0.109104, 0.109245, 0.109281, 0.1093", \
-            "0.115445, 0.121173, 0.145473, 0.124275", \
-            "0.108343, 0.108461, 0.108549, 0.10852", \
-            "0.110724, 0.110943, 0.111164, 0.111033" \
+            "0.0926445, 0.0929453, 0.0931652, 0.0930271", \
+            "0.121746, 0.127551, 0.118613, 0.110893", \
+            "0.093145, 0.0934134, 0.0936504, 0.0935133", \
+            "0.0959498, 0.0962258, 0.096456, 0.0962532" \
           );
         }
         fall_power (energy_template) {
           values ( \
-            "0.0789524, 0.0792883, 0.0795668, 0.0796782", \
-            "0.0787554, 0.0791922, 0.0793575, 0.0795551", \
-            "0.0794905, 0.0798697, 0.0801016, 0.0802117", \
-            "0.082613, 0.0829727, 0.0832286, 0.0833409" \
+            "0.0650258, 0.0653818, 0.0656278, 0.0657343", \
+            "0.0648743, 0.0654611, 0.0654395, 0.0655842", \
+            "0.065573, 0.065915, 0.066183, 0.0662809", \
+            "0.0687143, 0.0690664, 0.0693316, 0.0694186" \
           );
         }
       }
@@ -850,18 +850,18 @@ library (hevel_tt_1p20V_25C) {
         related_pin : "C2";
         rise_power (energy_template) {
           values ( \
-            "0.139805, 0.14003, 0.140211, 0.140119", \
-            "0.139214, 0.139095, 0.13909, 0.139539", \
-            "0.140185, 0.140396, 0.140583, 0.140509", \
-            "0.145363, 0.145557, 0.145743, 0.145678" \
+            "0.119239, 0.11951, 0.119698, 0.119641", \
+            "0.118557, 0.118937, 0.118857, 0.118988", \
+            "0.119731, 0.120007, 0.120188, 0.12014", \
+            "0.125018, 0.125306, 0.125473, 0.125387" \
           );
         }
         fall_power (energy_template) {
           values ( \
-            "0.093316, 0.0936342, 0.0939192, 0.0940573", \
-            "0.0754965, 0.0680821, 0.078507, 0.0731018", \
-            "0.0937379, 0.0941046, 0.0943331, 0.094467", \
-            "0.0999254, 0.100057, 0.100355, 0.100962" \
+            "0.0781801, 0.078541, 0.0788076, 0.0789224", \
+            "0.0511281, 0.0600016, 0.0370976, 0.0473991", \
+            "0.0788385, 0.0791444, 0.0794607, 0.0795064", \
+            "0.0849104, 0.0852841, 0.0855175, 0.0866229" \
           );
         }
       }
@@ -869,18 +869,18 @@ library (hevel_tt_1p20V_25C) {
         related_pin : "C3";
         rise_power (energy_template) {
           values ( \
-            "0.0396764, 0.0398077, 0.0398888, 0.0399374", \
-            "0.0327074, 0.0311068, 0.0322724, 0.0342401", \
-            "0.0397107, 0.0398719, 0.0399183, 0.0399767", \
-            "0.0425307, 0.0426451, 0.0427099, 0.0428876" \
+            "0.0344028, 0.0345453, 0.0346231, 0.0346076", \
+            "0.0294076, 0.0297076, 0.0265067, 0.0282407", \
+            "0.0342559, 0.0343939, 0.0345357, 0.0344354", \
+            "0.0370298, 0.0371595, 0.0371958, 0.0373472" \
           );
         }
         fall_power (energy_template) {
           values ( \
-            "0.0495631, 0.0497852, 0.0500259, 0.0502103", \
-            "0.0490861, 0.0492659, 0.0495385, 0.0497559", \
-            "0.0492914, 0.0494779, 0.0497267, 0.0499107", \
-            "0.0512935, 0.0514947, 0.0517268, 0.051906" \
+            "0.0443145, 0.0445464, 0.0448094, 0.0450005", \
+            "0.0438965, 0.0441492, 0.0443976, 0.044602", \
+            "0.04421, 0.0444415, 0.0447078, 0.044896", \
+            "0.0464277, 0.0466577, 0.0469088, 0.0470947" \
           );
         }
       }

@@ -2,7 +2,7 @@
 
 # hevel_nvl
 
-61.44 x 5.31 um on the HEVEL row.
+55.20 x 5.31 um on the HEVEL row.
 
 ## Pins
 
@@ -25,24 +25,24 @@ Read from the Liberty views at an input and clock transition of 100 ps and an ou
 
 | figure | tt | ss | unit |
 |---|---|---|---|
-| area | 326.2 | 326.2 | um2 |
-| leakage, mean of states | 9914 | 4424 | nW |
-| A capacitance | 16.68 | 16.3 | fF |
-| B capacitance | 15.19 | 14.81 | fF |
-| C1 capacitance | 5.018 | 4.835 | fF |
-| C2 capacitance | 14.48 | 14.11 | fF |
-| C3 capacitance | 5.305 | 5.118 | fF |
-| SW1 capacitance | 7.822 | 7.734 | fF |
-| SW2 capacitance | 51.81 | 50.37 | fF |
-| A to Y delay, Y rise | 2159 | 3807 | ps |
-| A to Y delay, Y fall | 2144 | 3802 | ps |
-| B to Y delay, Y rise | 2159 | 3807 | ps |
-| B to Y delay, Y fall | 2140 | 3797 | ps |
-| C1 to Y delay, Y rise | 2188 | 3858 | ps |
-| C1 to Y delay, Y fall | 2085 | 3704 | ps |
-| C2 to Y delay, Y rise | 2244 | 3962 | ps |
-| C2 to Y delay, Y fall | 2177 | 3858 | ps |
-| C3 to Y delay, Y rise | 717.2 | 1325 | ps |
-| C3 to Y delay, Y fall | 661.8 | 1077 | ps |
+| area | 293.1 | 293.1 | um2 |
+| leakage, mean of states | 9828 | 3917 | nW |
+| A capacitance | 16.36 | 15.99 | fF |
+| B capacitance | 14.87 | 14.49 | fF |
+| C1 capacitance | 5.015 | 4.833 | fF |
+| C2 capacitance | 14.24 | 13.86 | fF |
+| C3 capacitance | 5.305 | 5.116 | fF |
+| SW1 capacitance | 7.199 | 7.149 | fF |
+| SW2 capacitance | 51.14 | 49.74 | fF |
+| A to Y delay, Y rise | 1613 | 2893 | ps |
+| A to Y delay, Y fall | 1550 | 2817 | ps |
+| B to Y delay, Y rise | 1614 | 2895 | ps |
+| B to Y delay, Y fall | 1549 | 2815 | ps |
+| C1 to Y delay, Y rise | 1641 | 2942 | ps |
+| C1 to Y delay, Y fall | 1505 | 2740 | ps |
+| C2 to Y delay, Y rise | 1661 | 2975 | ps |
+| C2 to Y delay, Y fall | 1544 | 2802 | ps |
+| C3 to Y delay, Y rise | 531.7 | 955.4 | ps |
+| C3 to Y delay, Y fall | 550.7 | 965.1 | ps |
 
 Liberty: lib/hevel_tt_1p20V_25C.lib (tt), lib/hevel_ss_1p08V_125C.lib (ss).
