@@ -12,7 +12,7 @@ SW2_FALL = 101.0
 SWITCH_FALL = 0.1  # full swing of either switch
 FIRST_SLOT = 110.0  # first input event
 # Each neuron inverter switches with only the floating-gate margin as
-# overdrive, so Y follows an input by up to 4.3 ns at ss, extracted.
+# overdrive, so Y follows an input by up to 3.2 ns at ss, extracted, with 30 mV left.
 SETTLE = 6.0  # after each input edge
 
 # Bench decks that hold the fixture as .param lines, with the times they must give
