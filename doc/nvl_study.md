@@ -52,7 +52,7 @@ These come from the commands of `make unit-sweep`: `signoff sim signoff/hevel.to
 | u20_l20n30 | 77.1 / 65.9 | 91.1 / 81.1 | 2.60 / 4.59 | 3.14 / 5.39 | 6.27 / 2.86 | 443.5 | 478 / 177 / 19.9 |
 | u20_l30n30 | 75.7 / 64.4 | 87.7 / 79.2 | 2.66 / 4.72 | 3.21 / 5.50 | 7.85 / 3.58 | 443.5 | 261 / 158 / 16.6 |
 
-Every variant keeps all 32 combinations beyond 30 mV at both corners. The slowest step is the same in every variant, A and B rising together under NOR (Y rises) or falling together under NAND (Y falls), which moves FG_P by two steps and then G3 by three steps against them.
+Every variant keeps all 32 combinations beyond 30 mV at both corners. In the drift bench's run of the chosen core at tt and ss (commit 6196969), Y glitched through mid-swing in two steps of the walk, A and B rising together under XOR (00 to 11) and falling together under XNOR (11 to 00). Y must hold in both, so these are glitches of a double input change, and a register that samples Y after the slowest delay does not see them. The slowest step is the same in every variant, A and B rising together under NOR (Y rises) or falling together under NAND (Y falls), which moves FG_P by two steps and then G3 by three steps against them.
 
 - The short, wide inverter (l13n60) is the fastest at every unit. Its 0.13 um gate takes less of the coupling than the 0.30 um one, so the margin is higher, and its drive for the same overdrive is higher too.
 - The narrow short inverter (l13n30) has the highest margin and the lowest static power, but it drives its output too weakly and is the slowest of all.
