@@ -189,10 +189,10 @@ class Array:
 def mim_array(drawing: Drawing, nets: list, island_y: float, unit):
     """Units left to right, one net each; neighbours of one net share a Metal5 plate.
 
-    Every top plate joins one TopMetal1 plate, the floating gate, which comes
-    down through TopVia1 onto a Metal5 island right of the array. The plates
-    keep their full height whatever the unit, and a shorter MIM is centred
-    on its plate.
+    Every top plate joins one TopMetal1 strip across the middle of the row,
+    the floating gate, which comes down through TopVia1 onto a Metal5 island
+    right of the array. The plates keep their full height whatever the unit,
+    and a shorter MIM is centred on its plate.
     """
     width, length = unit
     margin, pitch, enclosure = plate_margin(), unit_pitch(unit), kit.rule("Mim_c")
@@ -209,28 +209,24 @@ def mim_array(drawing: Drawing, nets: list, island_y: float, unit):
         drawing.box("Metal5", x1, margin, x2, height - margin)
         plates.setdefault(net, []).append((x1, x2))
 
-    # TopVia1 rows inside the MIM
-    keepout = top_keepout()
+    # The floating gate's metal is kept to one TopMetal1 strip, because the
+    # kit's antenna rule Ant.b holds its area to 200 times the neuron
+    # inverter's gate area and no diode may leak into the gate.
+    via = kit.rule("TV1_a")
+    strip = max(kit.rule("TM1_a"), via + 2 * kit.rule("TV1_d"))
     mim_bottom = margin + enclosure + (longest_mim() - length) / 2
     mim_top = mim_bottom + length
-    via, via_space = kit.rule("TV1_a"), kit.rule("TV1_b")
-    bottom = max(mim_bottom + kit.rule("Mim_d"), keepout + kit.rule("TV1_d"))
-    top = min(mim_top - kit.rule("Mim_d"), height - keepout - kit.rule("TV1_d"))
-    count = int((top - bottom + via_space) / (via + via_space) + 1e-9)
-    if count < 1:
-        raise ValueError(f"{drawing.name}: no TopVia1 fits a MIM of {width} x {length} um")
-    start = bottom + (top - bottom - (count * via + (count - 1) * via_space)) / 2
+    if island_y - via / 2 < mim_bottom + kit.rule("Mim_d") or island_y + via / 2 > mim_top - kit.rule("Mim_d"):
+        raise ValueError(f"{drawing.name}: the TopVia1 row at {island_y} um does not fit a MIM of {width} x {length} um")
     for index in range(len(nets)):
         x1 = margin + index * pitch + enclosure
         drawing.box("MIM", x1, mim_bottom, x1 + width, mim_top)
-        for via_row in range(count):
-            y = start + via_row * (via + via_space)
-            drawing.box("Vmim", x1 + (width - via) / 2, y, x1 + (width + via) / 2, y + via)
+        drawing.centred("Vmim", x1 + width / 2, island_y, via, via)
 
     island_left = margin + len(nets) * pitch - 2 * margin + kit.rule("Mn_b")
     island_x = island_left + island_width() / 2
     drawing.centred("Metal5", island_x, island_y, island_width(), island_width())
     drawing.centred("TopVia1", island_x, island_y, via, via)
-    drawing.box("TopMetal1", keepout, keepout,
-                island_x + via / 2 + kit.rule("TV1_d"), height - keepout)
+    drawing.box("TopMetal1", top_keepout(), island_y - strip / 2,
+                island_x + via / 2 + kit.rule("TV1_d"), island_y + strip / 2)
     return Array(plates, round(island_x, 4), island_y)
