@@ -544,61 +544,61 @@ library (hevel_ss_1p08V_125C) {
   }
   cell (hevel_nvl) {
     area : 293.112;
-    cell_leakage_power : 3.91693e+06;
+    cell_leakage_power : 3.93355e+06;
     leakage_power () {
-      value : 2.94713e+06;
+      value : 2.96753e+06;
       when : "!A&!B&!C1&!C2&!C3";
     }
     leakage_power () {
-      value : 5.64633e+06;
+      value : 5.65709e+06;
       when : "A&!B&!C1&C2&C3";
     }
     leakage_power () {
-      value : 3.15734e+06;
+      value : 3.17604e+06;
       when : "A&B&C1&C2&C3";
     }
     pin (A) {
       direction : input;
-      capacitance : 0.0159882;
-      rise_capacitance : 0.0159882;
-      fall_capacitance : 0.0159761;
+      capacitance : 0.0159758;
+      rise_capacitance : 0.0159758;
+      fall_capacitance : 0.0159612;
       max_transition : 0.8;
     }
     pin (B) {
       direction : input;
-      capacitance : 0.0144936;
-      rise_capacitance : 0.0144936;
-      fall_capacitance : 0.0144819;
+      capacitance : 0.0144668;
+      rise_capacitance : 0.0144668;
+      fall_capacitance : 0.0144497;
       max_transition : 0.8;
     }
     pin (C1) {
       direction : input;
-      capacitance : 0.00483329;
-      rise_capacitance : 0.00481354;
-      fall_capacitance : 0.00483329;
+      capacitance : 0.00483336;
+      rise_capacitance : 0.00481321;
+      fall_capacitance : 0.00483336;
       max_transition : 0.8;
     }
     pin (C2) {
       direction : input;
-      capacitance : 0.0138608;
-      rise_capacitance : 0.0138608;
-      fall_capacitance : 0.0138595;
+      capacitance : 0.0138456;
+      rise_capacitance : 0.0138456;
+      fall_capacitance : 0.0138383;
       max_transition : 0.8;
     }
     pin (C3) {
       direction : input;
-      capacitance : 0.005116;
-      rise_capacitance : 0.00511461;
-      fall_capacitance : 0.005116;
+      capacitance : 0.00511589;
+      rise_capacitance : 0.00511589;
+      fall_capacitance : 0.00511453;
       max_transition : 0.8;
     }
     pin (SW1) {
       direction : input;
-      capacitance : 0.00714852;
+      capacitance : 0.00714072;
     }
     pin (SW2) {
       direction : input;
-      capacitance : 0.0497388;
+      capacitance : 0.0497005;
     }
     pin (Y) {
       direction : output;
@@ -610,34 +610,34 @@ library (hevel_ss_1p08V_125C) {
         timing_sense : non_unate;
         cell_rise (delay_template) {
           values ( \
-            "2.84125, 2.86984, 2.92824, 3.04692", \
-            "2.87659, 2.90486, 2.96357, 3.08201", \
-            "2.94312, 2.97141, 3.03026, 3.1484", \
-            "3.03803, 3.06644, 3.12507, 3.24333" \
+            "2.81826, 2.84648, 2.90516, 3.02353", \
+            "2.8534, 2.88167, 2.94016, 3.05867", \
+            "2.91968, 2.94782, 3.00636, 3.12483", \
+            "3.01436, 3.0426, 3.10117, 3.21983" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "0.0351572, 0.0623389, 0.14121, 0.310429", \
-            "0.0351825, 0.0626416, 0.140801, 0.30995", \
-            "0.0352388, 0.0623455, 0.140931, 0.310146", \
-            "0.0352674, 0.0628131, 0.140725, 0.309675" \
+            "0.0350098, 0.0625519, 0.140976, 0.309224", \
+            "0.035006, 0.0625554, 0.140995, 0.310297", \
+            "0.0350714, 0.0623401, 0.140997, 0.309383", \
+            "0.0350863, 0.0625794, 0.140997, 0.309378" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "2.77246, 2.79455, 2.83063, 2.89345", \
-            "2.80394, 2.8261, 2.86213, 2.92496", \
-            "2.85073, 2.87284, 2.90892, 2.97182", \
-            "2.91196, 2.93409, 2.96992, 3.03295" \
+            "2.76129, 2.78333, 2.81927, 2.88222", \
+            "2.79295, 2.81507, 2.85106, 2.91396", \
+            "2.83991, 2.86205, 2.89806, 2.96103", \
+            "2.90127, 2.92333, 2.95945, 3.02244" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "0.0328914, 0.0472002, 0.0819394, 0.158308", \
-            "0.0328346, 0.0471276, 0.0816478, 0.158117", \
-            "0.0327642, 0.0471904, 0.0818645, 0.158314", \
-            "0.0328693, 0.0474294, 0.0818199, 0.158284" \
+            "0.03268, 0.0472095, 0.0815659, 0.158376", \
+            "0.0326921, 0.0472067, 0.0815627, 0.158777", \
+            "0.0327488, 0.0473206, 0.0815594, 0.158771", \
+            "0.0327123, 0.0472413, 0.0817516, 0.158235" \
           );
         }
       }
@@ -647,34 +647,34 @@ library (hevel_ss_1p08V_125C) {
         timing_sense : non_unate;
         cell_rise (delay_template) {
           values ( \
-            "2.84325, 2.87178, 2.93018, 3.04859", \
-            "2.87841, 2.9067, 2.96542, 3.08377", \
-            "2.94497, 2.97342, 3.03208, 3.15049", \
-            "3.04086, 3.06905, 3.12782, 3.24612" \
+            "2.82011, 2.84836, 2.90657, 3.02521", \
+            "2.85488, 2.88313, 2.94172, 3.06025", \
+            "2.92122, 2.94933, 3.00815, 3.12635", \
+            "3.01671, 3.04497, 3.10334, 3.22183" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "0.0352272, 0.0624043, 0.140761, 0.308816", \
-            "0.0352788, 0.0623732, 0.141227, 0.31007", \
-            "0.0351889, 0.0623295, 0.141192, 0.309464", \
-            "0.0352633, 0.0626837, 0.14052, 0.308861" \
+            "0.0351132, 0.0623338, 0.140986, 0.310527", \
+            "0.0350849, 0.0625498, 0.140998, 0.309345", \
+            "0.0350934, 0.0626878, 0.141174, 0.308584", \
+            "0.0350245, 0.0625598, 0.140996, 0.308901" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "2.77072, 2.79278, 2.82896, 2.8919", \
-            "2.80197, 2.82419, 2.86019, 2.92308", \
-            "2.84864, 2.87077, 2.90688, 2.96986", \
-            "2.91047, 2.93259, 2.96869, 3.03156" \
+            "2.75911, 2.78113, 2.81725, 2.88006", \
+            "2.79066, 2.81275, 2.84873, 2.91162", \
+            "2.83755, 2.85959, 2.89568, 2.95864", \
+            "2.89931, 2.92144, 2.95752, 3.02073" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "0.0328803, 0.0474321, 0.0820257, 0.158298", \
-            "0.0328563, 0.0472874, 0.0818457, 0.158226", \
-            "0.0328864, 0.0472411, 0.0816472, 0.158794", \
-            "0.032867, 0.0473958, 0.0818527, 0.158276" \
+            "0.0327585, 0.047204, 0.0819377, 0.158775", \
+            "0.0326228, 0.0472483, 0.0816428, 0.15845", \
+            "0.0327421, 0.047319, 0.0818705, 0.158271", \
+            "0.0327375, 0.0472884, 0.0818706, 0.158594" \
           );
         }
       }
@@ -684,34 +684,34 @@ library (hevel_ss_1p08V_125C) {
         timing_sense : negative_unate;
         cell_rise (delay_template) {
           values ( \
-            "2.89701, 2.92543, 2.98412, 3.1026", \
-            "2.92568, 2.95393, 3.01275, 3.1311", \
-            "2.98798, 3.01627, 3.07487, 3.19337", \
-            "3.09007, 3.11793, 3.17692, 3.29544" \
+            "2.874, 2.90217, 2.9608, 3.07929", \
+            "2.90257, 2.93065, 2.98927, 3.10777", \
+            "2.9647, 2.99311, 3.05175, 3.16999", \
+            "3.06638, 3.09433, 3.15301, 3.27129" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "0.0351079, 0.0623419, 0.141008, 0.310219", \
-            "0.03528, 0.0626543, 0.141102, 0.310229", \
-            "0.0352608, 0.0627516, 0.140897, 0.310424", \
-            "0.0352485, 0.0623144, 0.140694, 0.310232" \
+            "0.0351028, 0.062338, 0.140987, 0.310223", \
+            "0.0350838, 0.0625533, 0.1407, 0.310426", \
+            "0.0350016, 0.062553, 0.141169, 0.310406", \
+            "0.0351158, 0.0623796, 0.140909, 0.310413" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "2.69191, 2.71402, 2.75007, 2.81284", \
-            "2.72707, 2.74922, 2.78526, 2.84797", \
-            "2.78452, 2.80658, 2.8427, 2.90555", \
-            "2.86176, 2.88389, 2.91995, 2.98284" \
+            "2.6812, 2.70331, 2.73931, 2.80209", \
+            "2.71665, 2.73876, 2.77463, 2.83761", \
+            "2.77438, 2.79639, 2.83251, 2.89542", \
+            "2.85166, 2.87388, 2.90987, 2.97302" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "0.032889, 0.0472382, 0.081644, 0.15857", \
-            "0.0328753, 0.0473571, 0.0820084, 0.158534", \
-            "0.0327621, 0.0474329, 0.0818918, 0.158265", \
-            "0.0327559, 0.0473116, 0.0819971, 0.15874" \
+            "0.0327144, 0.0470884, 0.0817402, 0.158407", \
+            "0.0326235, 0.0472251, 0.0817356, 0.158417", \
+            "0.0327487, 0.0472002, 0.0818752, 0.158745", \
+            "0.0327531, 0.0471553, 0.081555, 0.158772" \
           );
         }
       }
@@ -721,34 +721,34 @@ library (hevel_ss_1p08V_125C) {
         timing_sense : non_unate;
         cell_rise (delay_template) {
           values ( \
-            "2.93152, 2.95951, 3.01819, 3.13656", \
-            "2.95919, 2.98758, 3.04605, 3.16442", \
-            "3.02412, 3.05226, 3.11086, 3.22936", \
-            "3.13542, 3.16338, 3.22218, 3.3407" \
+            "2.90733, 2.93552, 2.99408, 3.11253", \
+            "2.93549, 2.96364, 3.02242, 3.14041", \
+            "2.99993, 3.02809, 3.08672, 3.20488", \
+            "3.1107, 3.13889, 3.19776, 3.31609" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "0.0347788, 0.0622532, 0.140775, 0.309708", \
-            "0.0347827, 0.0622586, 0.141061, 0.309101", \
-            "0.0348018, 0.062217, 0.140804, 0.310461", \
-            "0.0349406, 0.0621788, 0.140957, 0.309149" \
+            "0.0346379, 0.0622031, 0.14096, 0.309504", \
+            "0.0347494, 0.0622421, 0.140933, 0.310456", \
+            "0.0347596, 0.0621829, 0.140957, 0.310191", \
+            "0.0347922, 0.062223, 0.141023, 0.308822" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "2.75608, 2.77812, 2.81406, 2.87683", \
-            "2.78968, 2.81175, 2.8477, 2.91055", \
-            "2.84762, 2.86964, 2.90566, 2.96855", \
-            "2.92944, 2.95152, 2.98745, 3.05044" \
+            "2.7431, 2.76517, 2.80111, 2.8637", \
+            "2.77695, 2.79899, 2.83497, 2.89771", \
+            "2.83515, 2.85725, 2.89304, 2.95595", \
+            "2.91702, 2.93903, 2.97503, 3.03798" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "0.0326, 0.0470432, 0.0817112, 0.158036", \
-            "0.0326432, 0.0472191, 0.0817507, 0.158307", \
-            "0.0325021, 0.0470973, 0.0817531, 0.158432", \
-            "0.0326307, 0.0471101, 0.0818241, 0.15838" \
+            "0.0325205, 0.0470538, 0.0816122, 0.158193", \
+            "0.0325215, 0.0471139, 0.0817828, 0.158177", \
+            "0.0325125, 0.0468142, 0.0816321, 0.158302", \
+            "0.0324896, 0.0470975, 0.0816904, 0.158298" \
           );
         }
       }
@@ -758,34 +758,34 @@ library (hevel_ss_1p08V_125C) {
         timing_sense : positive_unate;
         cell_rise (delay_template) {
           values ( \
-            "0.904073, 0.932281, 0.990688, 1.10939", \
-            "0.939233, 0.967458, 1.02587, 1.14447", \
-            "0.997066, 1.0254, 1.0841, 1.20264", \
-            "1.07603, 1.10427, 1.16297, 1.28158" \
+            "0.893573, 0.921681, 0.980178, 1.0988", \
+            "0.928716, 0.956827, 1.01532, 1.13393", \
+            "0.986736, 1.01485, 1.07354, 1.19211", \
+            "1.06545, 1.09384, 1.15239, 1.27107" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "0.0347647, 0.0622562, 0.140811, 0.309881", \
-            "0.0347683, 0.0626027, 0.140886, 0.310631", \
-            "0.0348287, 0.062252, 0.141047, 0.309619", \
-            "0.0348785, 0.0621599, 0.141028, 0.308868" \
+            "0.0346543, 0.0622069, 0.140917, 0.309741", \
+            "0.0346549, 0.0621147, 0.140943, 0.309753", \
+            "0.0346628, 0.06226, 0.140969, 0.308614", \
+            "0.0347005, 0.06251, 0.141029, 0.310698" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "0.924188, 0.946171, 0.982243, 1.045", \
-            "0.952536, 0.974467, 1.0105, 1.07327", \
-            "1.01526, 1.03725, 1.07313, 1.13591", \
-            "1.11887, 1.14083, 1.17678, 1.23953" \
+            "0.915602, 0.937493, 0.973482, 1.03628", \
+            "0.943887, 0.965816, 1.00176, 1.06453", \
+            "1.00653, 1.02842, 1.06442, 1.12712", \
+            "1.11022, 1.13207, 1.16798, 1.23065" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "0.0325846, 0.047036, 0.0817572, 0.158157", \
-            "0.0325885, 0.0470308, 0.0816508, 0.158202", \
-            "0.0325848, 0.0470034, 0.0816482, 0.158124", \
-            "0.032578, 0.0471696, 0.0818622, 0.158233" \
+            "0.0324454, 0.0470455, 0.0815534, 0.158475", \
+            "0.0324429, 0.0468961, 0.081551, 0.15817", \
+            "0.0324312, 0.0469062, 0.0817467, 0.15818", \
+            "0.0324111, 0.046806, 0.0815673, 0.158203" \
           );
         }
       }
@@ -793,18 +793,18 @@ library (hevel_ss_1p08V_125C) {
         related_pin : "A";
         rise_power (energy_template) {
           values ( \
-            "0.089835, 0.0900698, 0.0902266, 0.0902284", \
-            "0.19735, 0.202176, 0.127599, 0.138365", \
-            "0.0896586, 0.0898634, 0.0900026, 0.0899978", \
-            "0.0919302, 0.0921194, 0.092306, 0.0922792" \
+            "0.0895272, 0.0897444, 0.0899228, 0.0898816", \
+            "0.15685, 0.133685, 0.111172, 0.139863", \
+            "0.0893496, 0.0895291, 0.089703, 0.0896907", \
+            "0.0916161, 0.0918039, 0.0919547, 0.091964" \
           );
         }
         fall_power (energy_template) {
           values ( \
-            "0.0675966, 0.0678617, 0.0680833, 0.068167", \
-            "0.0680888, 0.0681069, 0.0674177, 0.0676626", \
-            "0.0668271, 0.0671295, 0.0673018, 0.0673952", \
-            "0.0691688, 0.069435, 0.0696636, 0.0697434" \
+            "0.0672925, 0.0675554, 0.0677795, 0.0678608", \
+            "0.0665771, 0.0671829, 0.0670234, 0.0671011", \
+            "0.0665175, 0.0667829, 0.0670036, 0.0670913", \
+            "0.0688712, 0.0691517, 0.0693747, 0.0694511" \
           );
         }
       }
@@ -812,18 +812,18 @@ library (hevel_ss_1p08V_125C) {
         related_pin : "B";
         rise_power (energy_template) {
           values ( \
-            "0.0903306, 0.0905248, 0.0907204, 0.090695", \
-            "0.149759, 0.207014, 0.116171, 0.159608", \
-            "0.0901514, 0.0903366, 0.0905099, 0.0905026", \
-            "0.0924028, 0.0926253, 0.092762, 0.0927756" \
+            "0.089986, 0.0901754, 0.0903665, 0.0903669", \
+            "0.141617, 0.139414, 0.117648, 0.242199", \
+            "0.0898076, 0.0899998, 0.0901935, 0.0901417", \
+            "0.0920619, 0.0922759, 0.0924525, 0.092297" \
           );
         }
         fall_power (energy_template) {
           values ( \
-            "0.065454, 0.0657183, 0.0659191, 0.0660331", \
-            "0.0653352, 0.0663397, 0.065297, 0.0654291", \
-            "0.0647039, 0.064969, 0.0651867, 0.0653054", \
-            "0.0670475, 0.0673267, 0.067536, 0.0676301" \
+            "0.0651383, 0.0654213, 0.0656151, 0.065717", \
+            "0.0649182, 0.0651442, 0.0649301, 0.0650724", \
+            "0.0643937, 0.064675, 0.0648848, 0.0649817", \
+            "0.0667587, 0.0669898, 0.0672388, 0.0673338" \
           );
         }
       }
@@ -831,18 +831,18 @@ library (hevel_ss_1p08V_125C) {
         related_pin : "C1";
         rise_power (energy_template) {
           values ( \
-            "0.0750589, 0.0752759, 0.0754528, 0.0754208", \
-            "0.0874139, 0.0902387, 0.0876905, 0.0899257", \
-            "0.0749506, 0.0751673, 0.0753771, 0.075326", \
-            "0.0756887, 0.075924, 0.0760877, 0.076064" \
+            "0.074781, 0.0750066, 0.0752093, 0.0751449", \
+            "0.0852808, 0.0828614, 0.0831742, 0.0862763", \
+            "0.0746756, 0.0748864, 0.0750992, 0.0750294", \
+            "0.07545, 0.0756526, 0.0758519, 0.0757341" \
           );
         }
         fall_power (energy_template) {
           values ( \
-            "0.0530342, 0.0533078, 0.0535077, 0.0535783", \
-            "0.0527942, 0.0530835, 0.0533715, 0.0534541", \
-            "0.0528872, 0.0531649, 0.0533577, 0.0534464", \
-            "0.0540506, 0.054325, 0.0545121, 0.0545911" \
+            "0.0528192, 0.0531013, 0.0532851, 0.0533669", \
+            "0.052678, 0.0528537, 0.0531045, 0.0532065", \
+            "0.052676, 0.0529474, 0.0531415, 0.0532158", \
+            "0.0538266, 0.0541064, 0.0543042, 0.0543898" \
           );
         }
       }
@@ -850,18 +850,18 @@ library (hevel_ss_1p08V_125C) {
         related_pin : "C2";
         rise_power (energy_template) {
           values ( \
-            "0.096946, 0.0971435, 0.0973334, 0.097318", \
-            "0.0961687, 0.0965783, 0.0965788, 0.0966237", \
-            "0.0964707, 0.0966597, 0.0968528, 0.0968356", \
-            "0.0978209, 0.0980185, 0.0981644, 0.0981798" \
+            "0.0965849, 0.0967666, 0.0969325, 0.0969547", \
+            "0.0957735, 0.0956565, 0.0962726, 0.0963682", \
+            "0.0960952, 0.0963136, 0.0964267, 0.0964697", \
+            "0.0974553, 0.0976541, 0.0977867, 0.0977869" \
           );
         }
         fall_power (energy_template) {
           values ( \
-            "0.064412, 0.0646715, 0.0648963, 0.0649873", \
-            "0.0435866, 0.055328, 0.0543832, 0.0394167", \
-            "0.0637822, 0.0640291, 0.0642661, 0.0643364", \
-            "0.0659551, 0.0661987, 0.0664465, 0.0672632" \
+            "0.0640781, 0.0643478, 0.0645727, 0.0646575", \
+            "0.0458492, 0.054129, 0.0426453, 0.0477212", \
+            "0.0634601, 0.0637437, 0.0639385, 0.0640264", \
+            "0.0656642, 0.0661212, 0.0679108, 0.0673658" \
           );
         }
       }
@@ -869,18 +869,18 @@ library (hevel_ss_1p08V_125C) {
         related_pin : "C3";
         rise_power (energy_template) {
           values ( \
-            "0.0285052, 0.0286563, 0.0287334, 0.0287507", \
-            "0.0239343, 0.023044, 0.0227076, 0.0234172", \
-            "0.0280253, 0.0281571, 0.0282031, 0.0282535", \
-            "0.028897, 0.0290508, 0.0291116, 0.029214" \
+            "0.0283806, 0.0285212, 0.0285985, 0.0286139", \
+            "0.0247803, 0.0227134, 0.0242363, 0.0219745", \
+            "0.0278874, 0.0280342, 0.0281034, 0.028137", \
+            "0.0288017, 0.028985, 0.0294472, 0.0290771" \
           );
         }
         fall_power (energy_template) {
           values ( \
-            "0.0357677, 0.0359413, 0.0361314, 0.0362722", \
-            "0.0354385, 0.0356074, 0.0358011, 0.0359585", \
-            "0.0353367, 0.0355368, 0.0357068, 0.0358568", \
-            "0.0358081, 0.0359812, 0.0361619, 0.0363068" \
+            "0.035688, 0.035848, 0.0360377, 0.0361831", \
+            "0.0353443, 0.035509, 0.0357259, 0.035848", \
+            "0.0352517, 0.0354249, 0.0356253, 0.035764", \
+            "0.0357138, 0.0358813, 0.0360751, 0.0362188" \
           );
         }
       }

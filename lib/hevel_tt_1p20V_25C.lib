@@ -544,61 +544,61 @@ library (hevel_tt_1p20V_25C) {
   }
   cell (hevel_nvl) {
     area : 293.112;
-    cell_leakage_power : 9.82793e+06;
+    cell_leakage_power : 9.8763e+06;
     leakage_power () {
-      value : 7.09653e+06;
+      value : 7.15129e+06;
       when : "!A&!B&!C1&!C2&!C3";
     }
     leakage_power () {
-      value : 1.42247e+07;
+      value : 1.42599e+07;
       when : "A&!B&!C1&C2&C3";
     }
     leakage_power () {
-      value : 8.16258e+06;
+      value : 8.21773e+06;
       when : "A&B&C1&C2&C3";
     }
     pin (A) {
       direction : input;
-      capacitance : 0.0163645;
-      rise_capacitance : 0.0163645;
-      fall_capacitance : 0.0163516;
+      capacitance : 0.0163519;
+      rise_capacitance : 0.0163519;
+      fall_capacitance : 0.0163393;
       max_transition : 0.8;
     }
     pin (B) {
       direction : input;
-      capacitance : 0.0148663;
-      rise_capacitance : 0.0148663;
-      fall_capacitance : 0.0148655;
+      capacitance : 0.0148406;
+      rise_capacitance : 0.0148406;
+      fall_capacitance : 0.014838;
       max_transition : 0.8;
     }
     pin (C1) {
       direction : input;
-      capacitance : 0.0050146;
-      rise_capacitance : 0.00500418;
-      fall_capacitance : 0.0050146;
+      capacitance : 0.00501838;
+      rise_capacitance : 0.00500067;
+      fall_capacitance : 0.00501838;
       max_transition : 0.8;
     }
     pin (C2) {
       direction : input;
-      capacitance : 0.0142365;
-      rise_capacitance : 0.0142363;
-      fall_capacitance : 0.0142365;
+      capacitance : 0.0142168;
+      rise_capacitance : 0.0142168;
+      fall_capacitance : 0.0142119;
       max_transition : 0.8;
     }
     pin (C3) {
       direction : input;
-      capacitance : 0.0053048;
-      rise_capacitance : 0.00530224;
-      fall_capacitance : 0.0053048;
+      capacitance : 0.00530656;
+      rise_capacitance : 0.00530086;
+      fall_capacitance : 0.00530656;
       max_transition : 0.8;
     }
     pin (SW1) {
       direction : input;
-      capacitance : 0.00719914;
+      capacitance : 0.00719059;
     }
     pin (SW2) {
       direction : input;
-      capacitance : 0.0511419;
+      capacitance : 0.0510993;
     }
     pin (Y) {
       direction : output;
@@ -610,34 +610,34 @@ library (hevel_tt_1p20V_25C) {
         timing_sense : non_unate;
         cell_rise (delay_template) {
           values ( \
-            "1.5707, 1.58849, 1.62578, 1.70118", \
-            "1.60303, 1.62071, 1.658, 1.73355", \
-            "1.64948, 1.66723, 1.70456, 1.77997", \
-            "1.71632, 1.73409, 1.77139, 1.84689" \
+            "1.55737, 1.57503, 1.61234, 1.68791", \
+            "1.58959, 1.60735, 1.64479, 1.72006", \
+            "1.6361, 1.65374, 1.6912, 1.76664", \
+            "1.70281, 1.72042, 1.75792, 1.83347" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "0.0210418, 0.0391221, 0.0902827, 0.199754", \
-            "0.0210433, 0.0392243, 0.0902148, 0.199898", \
-            "0.0210419, 0.0391168, 0.0903034, 0.200152", \
-            "0.021043, 0.0393209, 0.0903127, 0.200092" \
+            "0.0209681, 0.0390332, 0.0901533, 0.199793", \
+            "0.0209464, 0.0390341, 0.0902318, 0.200147", \
+            "0.0209682, 0.0390329, 0.0901434, 0.199784", \
+            "0.0209681, 0.0390326, 0.0899586, 0.200246" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "1.51708, 1.53066, 1.55291, 1.59111", \
-            "1.5426, 1.55622, 1.57841, 1.61666", \
-            "1.57387, 1.5875, 1.60962, 1.64793", \
-            "1.61102, 1.62463, 1.6469, 1.68517" \
+            "1.51085, 1.52441, 1.54651, 1.58475", \
+            "1.53629, 1.54992, 1.57201, 1.61024", \
+            "1.5676, 1.58113, 1.60327, 1.64163", \
+            "1.60454, 1.61818, 1.64034, 1.67867" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "0.0193881, 0.0286363, 0.0502669, 0.0970544", \
-            "0.0193741, 0.0286536, 0.0502096, 0.0970505", \
-            "0.0193901, 0.0287073, 0.0501836, 0.0971233", \
-            "0.0193936, 0.0286404, 0.0501914, 0.0971303" \
+            "0.0193287, 0.0286546, 0.0501577, 0.0966736", \
+            "0.0193297, 0.0286515, 0.0501569, 0.0971488", \
+            "0.0193292, 0.0285819, 0.0501039, 0.0971955", \
+            "0.0193681, 0.0285865, 0.0501055, 0.0970831" \
           );
         }
       }
@@ -647,34 +647,34 @@ library (hevel_tt_1p20V_25C) {
         timing_sense : non_unate;
         cell_rise (delay_template) {
           values ( \
-            "1.57176, 1.58957, 1.62685, 1.70229", \
-            "1.60403, 1.62172, 1.65905, 1.7345", \
-            "1.65077, 1.66854, 1.70592, 1.78126", \
-            "1.71874, 1.73655, 1.77388, 1.84924" \
+            "1.55823, 1.57597, 1.61333, 1.68875", \
+            "1.59053, 1.60816, 1.6456, 1.72107", \
+            "1.63713, 1.65481, 1.69218, 1.76775", \
+            "1.70483, 1.72253, 1.75988, 1.83538" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "0.0210282, 0.0392869, 0.0903126, 0.19883", \
-            "0.0209858, 0.0393012, 0.0902234, 0.199016", \
-            "0.021042, 0.0392887, 0.0901198, 0.198976", \
-            "0.0210419, 0.0393026, 0.0902136, 0.198732" \
+            "0.0209682, 0.0390324, 0.090063, 0.200316", \
+            "0.0209559, 0.0390324, 0.0898843, 0.200165", \
+            "0.0209542, 0.0390325, 0.0901177, 0.200244", \
+            "0.0209554, 0.0390325, 0.0901209, 0.200324" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "1.51579, 1.52935, 1.55154, 1.58971", \
-            "1.54099, 1.55457, 1.57678, 1.61502", \
-            "1.57245, 1.586, 1.60818, 1.64643", \
-            "1.6109, 1.62447, 1.64672, 1.68499" \
+            "1.50912, 1.52279, 1.54488, 1.58312", \
+            "1.53442, 1.54801, 1.57021, 1.60842", \
+            "1.5658, 1.57934, 1.60149, 1.63974", \
+            "1.60382, 1.61738, 1.63955, 1.67778" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "0.0193819, 0.0286344, 0.0501601, 0.0970846", \
-            "0.0193772, 0.0286351, 0.0502744, 0.0970834", \
-            "0.0193811, 0.0286395, 0.0502399, 0.0971512", \
-            "0.0193896, 0.0286411, 0.0502431, 0.096845" \
+            "0.0193324, 0.0285707, 0.0501621, 0.0966596", \
+            "0.0193257, 0.0285852, 0.050105, 0.0971945", \
+            "0.0193234, 0.028626, 0.0501044, 0.0971972", \
+            "0.0193227, 0.028589, 0.0502307, 0.0971967" \
           );
         }
       }
@@ -684,34 +684,34 @@ library (hevel_tt_1p20V_25C) {
         timing_sense : negative_unate;
         cell_rise (delay_template) {
           values ( \
-            "1.60549, 1.62325, 1.66057, 1.73598", \
-            "1.631, 1.64879, 1.68612, 1.76161", \
-            "1.67741, 1.69512, 1.73248, 1.80806", \
-            "1.75145, 1.7693, 1.80659, 1.88201" \
+            "1.59214, 1.60987, 1.64724, 1.72271", \
+            "1.61767, 1.63541, 1.67277, 1.74823", \
+            "1.66402, 1.6818, 1.71915, 1.79462", \
+            "1.73811, 1.75579, 1.79321, 1.8686" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "0.021042, 0.0392851, 0.090313, 0.199482", \
-            "0.021042, 0.0392893, 0.0903125, 0.199749", \
-            "0.0210422, 0.0392872, 0.09031, 0.200019", \
-            "0.021042, 0.0392838, 0.0902828, 0.19945" \
+            "0.0209683, 0.0390325, 0.090142, 0.199488", \
+            "0.0209686, 0.0390326, 0.0901436, 0.199477", \
+            "0.0209682, 0.0390325, 0.0901443, 0.199409", \
+            "0.02094, 0.0390326, 0.0902386, 0.199757" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "1.46738, 1.4809, 1.50303, 1.54131", \
-            "1.49725, 1.5109, 1.53302, 1.57127", \
-            "1.53694, 1.55054, 1.57273, 1.61096", \
-            "1.58454, 1.59811, 1.62023, 1.65856" \
+            "1.46138, 1.47503, 1.49708, 1.53541", \
+            "1.49131, 1.50498, 1.5271, 1.5653", \
+            "1.53098, 1.54461, 1.56672, 1.60492", \
+            "1.57854, 1.59215, 1.61423, 1.65243" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "0.0193813, 0.028655, 0.0501549, 0.0970731", \
-            "0.0193824, 0.0286358, 0.050267, 0.0970836", \
-            "0.0193819, 0.0286542, 0.0502828, 0.0971168", \
-            "0.0193922, 0.0286224, 0.0501818, 0.0971272" \
+            "0.0193209, 0.0285665, 0.0501616, 0.0971943", \
+            "0.0193667, 0.0286546, 0.0501068, 0.0971505", \
+            "0.0193078, 0.0285666, 0.0501399, 0.0966671", \
+            "0.0193318, 0.0286488, 0.0501467, 0.0967197" \
           );
         }
       }
@@ -721,34 +721,34 @@ library (hevel_tt_1p20V_25C) {
         timing_sense : non_unate;
         cell_rise (delay_template) {
           values ( \
-            "1.62519, 1.64286, 1.68031, 1.75566", \
-            "1.65058, 1.66831, 1.70565, 1.78108", \
-            "1.70078, 1.7185, 1.75591, 1.83135", \
-            "1.78265, 1.80034, 1.83764, 1.91308" \
+            "1.61141, 1.62907, 1.66646, 1.74187", \
+            "1.63679, 1.65438, 1.69187, 1.76727", \
+            "1.68702, 1.70469, 1.74206, 1.81746", \
+            "1.76848, 1.78612, 1.82364, 1.89903" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "0.020841, 0.0389173, 0.0901481, 0.199218", \
-            "0.0208401, 0.0390285, 0.0898305, 0.199716", \
-            "0.020796, 0.0391447, 0.0901558, 0.199857", \
-            "0.0208648, 0.0390108, 0.0901457, 0.199699" \
+            "0.0207597, 0.0390642, 0.0899384, 0.199785", \
+            "0.0207704, 0.0388774, 0.089888, 0.199184", \
+            "0.0207703, 0.03906, 0.0899388, 0.19938", \
+            "0.0207707, 0.039085, 0.089932, 0.199258" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "1.50727, 1.5208, 1.54295, 1.58122", \
-            "1.53657, 1.55012, 1.5723, 1.61054", \
-            "1.57742, 1.59095, 1.61304, 1.6513", \
-            "1.63017, 1.64371, 1.66573, 1.7041" \
+            "1.49991, 1.5135, 1.5356, 1.57379", \
+            "1.5293, 1.54283, 1.56497, 1.60317", \
+            "1.5701, 1.58364, 1.60566, 1.64397", \
+            "1.62241, 1.63606, 1.65806, 1.69633" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "0.0192696, 0.0284927, 0.0500615, 0.0971823", \
-            "0.0192657, 0.0284978, 0.0500331, 0.0971836", \
-            "0.0192526, 0.0284936, 0.0500643, 0.0971037", \
-            "0.0192772, 0.0285576, 0.0500316, 0.0970916" \
+            "0.0191928, 0.0285184, 0.0499695, 0.0970612", \
+            "0.0192089, 0.0284746, 0.0500659, 0.09717", \
+            "0.0192282, 0.0284572, 0.0499868, 0.0971692", \
+            "0.019234, 0.028468, 0.0500148, 0.0970989" \
           );
         }
       }
@@ -758,34 +758,34 @@ library (hevel_tt_1p20V_25C) {
         timing_sense : positive_unate;
         cell_rise (delay_template) {
           values ( \
-            "0.491448, 0.509187, 0.546542, 0.621955", \
-            "0.521562, 0.539227, 0.576591, 0.65207", \
-            "0.561767, 0.579462, 0.616709, 0.692116", \
-            "0.610942, 0.628564, 0.665877, 0.741379" \
+            "0.485717, 0.503349, 0.540663, 0.616138", \
+            "0.515793, 0.533389, 0.570772, 0.646159", \
+            "0.555936, 0.573587, 0.610856, 0.686448", \
+            "0.605059, 0.622721, 0.660111, 0.735651" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "0.0207327, 0.0389264, 0.0900415, 0.199154", \
-            "0.020719, 0.0388829, 0.0899178, 0.199873", \
-            "0.0207031, 0.0390545, 0.0902062, 0.199097", \
-            "0.0207431, 0.0388254, 0.0905423, 0.200087" \
+            "0.0206518, 0.0389061, 0.0902782, 0.199324", \
+            "0.0206415, 0.0389561, 0.0902085, 0.199246", \
+            "0.0206505, 0.038849, 0.090019, 0.199942", \
+            "0.0206474, 0.0390257, 0.0904366, 0.200428" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "0.517504, 0.531058, 0.553234, 0.591491", \
-            "0.54296, 0.556502, 0.578688, 0.616935", \
-            "0.590089, 0.603657, 0.62582, 0.664073", \
-            "0.665869, 0.679288, 0.701557, 0.739781" \
+            "0.512656, 0.526204, 0.548351, 0.586601", \
+            "0.538073, 0.551632, 0.573794, 0.612022", \
+            "0.585212, 0.598758, 0.62086, 0.659098", \
+            "0.660881, 0.674321, 0.696363, 0.734736" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "0.0192878, 0.0285051, 0.0501345, 0.0968961", \
-            "0.0192887, 0.0284691, 0.0501713, 0.0970458", \
-            "0.0192865, 0.0284948, 0.0500418, 0.0971058", \
-            "0.0192012, 0.0283415, 0.0498505, 0.0969234" \
+            "0.0192108, 0.0283855, 0.0499406, 0.0968716", \
+            "0.019213, 0.0284296, 0.0498856, 0.0970023", \
+            "0.0192128, 0.0284347, 0.0498445, 0.0969079", \
+            "0.0191065, 0.0282616, 0.0499092, 0.0971796" \
           );
         }
       }
@@ -793,18 +793,18 @@ library (hevel_tt_1p20V_25C) {
         related_pin : "A";
         rise_power (energy_template) {
           values ( \
-            "0.109866, 0.110135, 0.110325, 0.110315", \
-            "0.241779, 0.172986, 0.191854, 0.145593", \
-            "0.111632, 0.111874, 0.112076, 0.112107", \
-            "0.118215, 0.118515, 0.118714, 0.118688" \
+            "0.109477, 0.109725, 0.109924, 0.109922", \
+            "0.138866, 0.230032, 0.160013, 0.139564", \
+            "0.111226, 0.11149, 0.111672, 0.111685", \
+            "0.117843, 0.118091, 0.118266, 0.118335" \
           );
         }
         fall_power (energy_template) {
           values ( \
-            "0.0819318, 0.0822742, 0.082548, 0.0826664", \
-            "0.0813368, 0.0822404, 0.0826909, 0.0820753", \
-            "0.0826031, 0.0829393, 0.0832218, 0.0833484", \
-            "0.088913, 0.0892624, 0.0895865, 0.0896672" \
+            "0.0815561, 0.0818929, 0.082158, 0.0822782", \
+            "0.0809555, 0.0826579, 0.0819452, 0.081695", \
+            "0.0822212, 0.0825677, 0.0828477, 0.0829676", \
+            "0.0885698, 0.0889149, 0.0891527, 0.0892872" \
           );
         }
       }
@@ -812,18 +812,18 @@ library (hevel_tt_1p20V_25C) {
         related_pin : "B";
         rise_power (energy_template) {
           values ( \
-            "0.110464, 0.110727, 0.110918, 0.110774", \
-            "0.166464, 0.213194, 0.202691, 0.150538", \
-            "0.112202, 0.112483, 0.112661, 0.112575", \
-            "0.118786, 0.119074, 0.11926, 0.119153" \
+            "0.110026, 0.110267, 0.110468, 0.110505", \
+            "0.262384, 0.266974, 0.141597, 0.164485", \
+            "0.111767, 0.112012, 0.11224, 0.11216", \
+            "0.118334, 0.118644, 0.118817, 0.118836" \
           );
         }
         fall_power (energy_template) {
           values ( \
-            "0.0792665, 0.0796152, 0.0798823, 0.0800082", \
-            "0.0790174, 0.079575, 0.0802123, 0.0795793", \
-            "0.079963, 0.0803326, 0.0805827, 0.0807029", \
-            "0.086284, 0.0866215, 0.0869237, 0.0870304" \
+            "0.078859, 0.0792223, 0.0794797, 0.0796045", \
+            "0.0783163, 0.0801731, 0.0789962, 0.0791641", \
+            "0.0796143, 0.0799196, 0.0802057, 0.0803194", \
+            "0.0859032, 0.0862684, 0.0865045, 0.0866273" \
           );
         }
       }
@@ -831,18 +831,18 @@ library (hevel_tt_1p20V_25C) {
         related_pin : "C1";
         rise_power (energy_template) {
           values ( \
-            "0.0926445, 0.0929453, 0.0931652, 0.0930271", \
-            "0.121746, 0.127551, 0.118613, 0.110893", \
-            "0.093145, 0.0934134, 0.0936504, 0.0935133", \
-            "0.0959498, 0.0962258, 0.096456, 0.0962532" \
+            "0.0922936, 0.0925916, 0.0928019, 0.0926822", \
+            "0.108597, 0.1001, 0.117517, 0.108997", \
+            "0.0927793, 0.0930708, 0.0932868, 0.0932014", \
+            "0.0955919, 0.0958471, 0.0960919, 0.0959775" \
           );
         }
         fall_power (energy_template) {
           values ( \
-            "0.0650258, 0.0653818, 0.0656278, 0.0657343", \
-            "0.0648743, 0.0654611, 0.0654395, 0.0655842", \
-            "0.065573, 0.065915, 0.066183, 0.0662809", \
-            "0.0687143, 0.0690664, 0.0693316, 0.0694186" \
+            "0.0647479, 0.0651051, 0.0653552, 0.0654621", \
+            "0.06458, 0.0649261, 0.0654393, 0.0652882", \
+            "0.0653048, 0.0656399, 0.0658904, 0.0660119", \
+            "0.0684408, 0.0688089, 0.0690346, 0.069146" \
           );
         }
       }
@@ -850,18 +850,18 @@ library (hevel_tt_1p20V_25C) {
         related_pin : "C2";
         rise_power (energy_template) {
           values ( \
-            "0.119239, 0.11951, 0.119698, 0.119641", \
-            "0.118557, 0.118937, 0.118857, 0.118988", \
-            "0.119731, 0.120007, 0.120188, 0.12014", \
-            "0.125018, 0.125306, 0.125473, 0.125387" \
+            "0.118776, 0.119041, 0.119241, 0.119216", \
+            "0.118188, 0.118451, 0.118574, 0.118509", \
+            "0.119274, 0.119548, 0.119736, 0.119693", \
+            "0.124567, 0.124802, 0.125019, 0.124941" \
           );
         }
         fall_power (energy_template) {
           values ( \
-            "0.0781801, 0.078541, 0.0788076, 0.0789224", \
-            "0.0511281, 0.0600016, 0.0370976, 0.0473991", \
-            "0.0788385, 0.0791444, 0.0794607, 0.0795064", \
-            "0.0849104, 0.0852841, 0.0855175, 0.0866229" \
+            "0.0777915, 0.0781323, 0.0784053, 0.0785149", \
+            "0.0639756, 0.0575919, 0.0521363, 0.0492395", \
+            "0.0784166, 0.0787622, 0.0790032, 0.0791189", \
+            "0.0844815, 0.0849023, 0.085112, 0.0861335" \
           );
         }
       }
@@ -869,18 +869,18 @@ library (hevel_tt_1p20V_25C) {
         related_pin : "C3";
         rise_power (energy_template) {
           values ( \
-            "0.0344028, 0.0345453, 0.0346231, 0.0346076", \
-            "0.0294076, 0.0297076, 0.0265067, 0.0282407", \
-            "0.0342559, 0.0343939, 0.0345357, 0.0344354", \
-            "0.0370298, 0.0371595, 0.0371958, 0.0373472" \
+            "0.0342252, 0.034381, 0.0344848, 0.0344612", \
+            "0.0280919, 0.0280805, 0.0272658, 0.0274217", \
+            "0.0340969, 0.034254, 0.0343532, 0.0344075", \
+            "0.0368322, 0.0369917, 0.037049, 0.0372715" \
           );
         }
         fall_power (energy_template) {
           values ( \
-            "0.0443145, 0.0445464, 0.0448094, 0.0450005", \
-            "0.0438965, 0.0441492, 0.0443976, 0.044602", \
-            "0.04421, 0.0444415, 0.0447078, 0.044896", \
-            "0.0464277, 0.0466577, 0.0469088, 0.0470947" \
+            "0.0441863, 0.0444226, 0.0446893, 0.0448744", \
+            "0.0437396, 0.0440085, 0.0442996, 0.0444582", \
+            "0.0440862, 0.0443249, 0.044584, 0.0447658", \
+            "0.0463163, 0.0465497, 0.0468168, 0.046988" \
           );
         }
       }

@@ -26,23 +26,23 @@ Read from the Liberty views at an input and clock transition of 100 ps and an ou
 | figure | tt | ss | unit |
 |---|---|---|---|
 | area | 293.1 | 293.1 | um2 |
-| leakage, mean of states | 9828 | 3917 | nW |
-| A capacitance | 16.36 | 15.99 | fF |
-| B capacitance | 14.87 | 14.49 | fF |
-| C1 capacitance | 5.015 | 4.833 | fF |
-| C2 capacitance | 14.24 | 13.86 | fF |
-| C3 capacitance | 5.305 | 5.116 | fF |
-| SW1 capacitance | 7.199 | 7.149 | fF |
-| SW2 capacitance | 51.14 | 49.74 | fF |
-| A to Y delay, Y rise | 1613 | 2893 | ps |
-| A to Y delay, Y fall | 1550 | 2817 | ps |
-| B to Y delay, Y rise | 1614 | 2895 | ps |
-| B to Y delay, Y fall | 1549 | 2815 | ps |
-| C1 to Y delay, Y rise | 1641 | 2942 | ps |
-| C1 to Y delay, Y fall | 1505 | 2740 | ps |
-| C2 to Y delay, Y rise | 1661 | 2975 | ps |
-| C2 to Y delay, Y fall | 1544 | 2802 | ps |
-| C3 to Y delay, Y rise | 531.7 | 955.4 | ps |
-| C3 to Y delay, Y fall | 550.7 | 965.1 | ps |
+| leakage, mean of states | 9876 | 3934 | nW |
+| A capacitance | 16.35 | 15.98 | fF |
+| B capacitance | 14.84 | 14.47 | fF |
+| C1 capacitance | 5.018 | 4.833 | fF |
+| C2 capacitance | 14.22 | 13.85 | fF |
+| C3 capacitance | 5.307 | 5.116 | fF |
+| SW1 capacitance | 7.191 | 7.141 | fF |
+| SW2 capacitance | 51.1 | 49.7 | fF |
+| A to Y delay, Y rise | 1600 | 2870 | ps |
+| A to Y delay, Y fall | 1544 | 2806 | ps |
+| B to Y delay, Y rise | 1601 | 2871 | ps |
+| B to Y delay, Y fall | 1542 | 2803 | ps |
+| C1 to Y delay, Y rise | 1628 | 2919 | ps |
+| C1 to Y delay, Y fall | 1499 | 2729 | ps |
+| C2 to Y delay, Y rise | 1647 | 2952 | ps |
+| C2 to Y delay, Y fall | 1537 | 2790 | ps |
+| C3 to Y delay, Y rise | 525.8 | 944.8 | ps |
+| C3 to Y delay, Y fall | 545.8 | 956.4 | ps |
 
 Liberty: lib/hevel_tt_1p20V_25C.lib (tt), lib/hevel_ss_1p08V_125C.lib (ss).
