@@ -19,7 +19,7 @@ Every library cell is one entry of the cell table in hevel/library.py, with its 
 | hevel_tap | slice-end tap: substrate and NWell ties under the rails, NWell, pSD and active closed at both sides, nothing above Metal1 | 4.32 |
 | hevel_fill_1, _2, _4 | fill: rails and ties | 0.48, 0.96, 1.92 |
 
-Every cell is one row of 5.31 um on a 0.48 um grid, with 1.12 um Metal1 rails. FG, OUT and the feedback gate leave a weighted inverter only as Metal2 abutment pins on its right edge, where hevel_calsw is placed against it. The coupling capacitors are cap_cmim between Metal5 and the MIM top plate, and all top plates join on one TopMetal1 plate, the floating gate.
+Every cell is one row of 5.31 um on a 0.48 um grid, with 1.12 um Metal1 rails. FG, OUT and the feedback gate leave a weighted inverter only as Metal2 abutment pins on its right edge, where hevel_calsw is placed against it. The coupling capacitors are cap_cmim between Metal5 and the MIM top plate, and all top plates join on one TopMetal1 strip, the floating gate, kept narrow for the kit's antenna rule.
 
 hevel_cfg3 buffers CCLK once, through two inverters, into the clock pair CK and CKN that every bit shares. Each bit is a master and a slave latch of clocked inverters with clocked keepers, so it loads the clock pair with eight minimum gates and has no clock inverter of its own. The two clock phases run on Metal2 tracks kept apart, and the clock pins of each clocked inverter overlap as little as c4m-flexcell allows, because the coupling between phases that swing against each other costs twice its share of clock energy.
 
@@ -66,7 +66,7 @@ Two commands do all the set-up on a fresh machine. Both create the Python enviro
 | command | what it does |
 |---|---|
 | `make` | rebuilds every view (GDS in build/gds; LEF, Liberty, Verilog models and datasheets into build/ and their committed folders), then runs `signoff run signoff/hevel.toml` |
-| `make test` | rebuilds the views into build/ only and characterises them while the unit tests and the routed block run beside it, then the same sign-off run, whose rebuilt check compares the committed views with build/ |
+| `make test` | rebuilds the views into build/ only and characterises them while the unit tests, the routed block and the unit sweep's two variants run beside it, then the same sign-off run, whose rebuilt check compares the committed views with build/ |
 | `make lib` | extracts the cells that have Liberty and characterises them into build/lib (one ngspice process a core, `LIB_JOBS`) |
 | `make verilog` | writes the Verilog models of those cells from the committed Liberty in lib/ |
 | `make fpd-plot` | copies the FPD bench reports of the last sign-off run to doc/ and draws doc/fpd.svg (`FPD_RUNS` names another run folder) |

@@ -60,7 +60,9 @@ We take the unit from the kit's cap_cmim model at tt, which is an area term of 1
 | 10 fF | 1.65 x 3.87 | 10.02 fF |
 | 20 fF | 3.35 x 3.87 | 20.02 fF |
 
-The Metal5 plates keep their full height and their 0.24 um space whatever the unit, so a shorter MIM is centred on its plate and its TopVia1 rows follow its own length. The input drivers stay where they are, so the plates move against their stacks. A driver's stack leaves the stack row (3.60 um) for 2.25 um where another plate's Metal4 on that row, or the feedback gate's Metal2 to the right edge, would pass over it. This moves the B driver's stack of hevel_maininv at 5 fF and of hevel_preinv at 20 fF, and no stack at 10 fF.
+The Metal5 plates keep their full height and their 0.24 um space whatever the unit, so a shorter MIM is centred on its plate.
+
+The MIM top plates join on one TopMetal1 strip of 1.64 um (TM1.a) across the middle of the row, with one TopVia1 over the middle of each MIM. The floating gate has no diffusion in a weighted inverter, and only SW1's small drain in hevel_nvl, so the kit's antenna rule Ant.b holds the gate's metal to 200 times the neuron inverter's gate area. A TopMetal1 plate over the whole array broke that rule with the 0.13 um inverter (four markers on hevel_preinv at 5 fF and l13n60), and the strip keeps hevel_preinv, hevel_maininv and hevel_nvl free of markers in the kit's antenna deck. The input drivers stay where they are, so the plates move against their stacks. A driver's stack leaves the stack row (3.60 um) for 2.25 um where another plate's Metal4 on that row, or the feedback gate's Metal2 to the right edge, would pass over it. This moves the B driver's stack of hevel_maininv at 5 fF and of hevel_preinv at 20 fF, and no stack at 10 fF.
 
 ## Variants
 

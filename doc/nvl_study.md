@@ -35,22 +35,22 @@ UNIT is 5ff, 10ff or 20ff at the library's inverter size, and carries the size t
 
 ## Results
 
-These come from the commands of `make unit-sweep`: `signoff sim signoff/hevel.toml unit_sweep -D sweep="grid --retention --jobs 3"` with the code of commit 7c57c6c, and the hot retention run with `--retention-only --corner tt --at temp=125 --at vdd=1.32` with the code of commit ae5d4e7. The layouts are those of commit ae5d4e7, where the library was still at 10 fF and l30n30. doc/unit_sweep.csv holds every figure. Each pair is tt / ss, and retention is tt / ss / tt at 125 C and 1.32 V.
+These come from the commands of `make unit-sweep`: `signoff sim signoff/hevel.toml unit_sweep -D sweep="grid --retention --jobs 3"` with the code of commit 7c57c6c, which took margins and static power from the walk with 12 ns slots, and the hot retention run with `--retention-only --corner tt --at temp=125 --at vdd=1.32` with the code of commit ae5d4e7. The layouts are those of commit ae5d4e7, where the library was still at 10 fF and l30n30 and the floating gate still had a TopMetal1 plate over the whole array (section Antenna rule). doc/unit_sweep.csv holds every figure. Each pair is tt / ss, and retention is tt / ss / tt at 125 C and 1.32 V. The last column is the kit's antenna deck on the variant drawn with the TopMetal1 strip of commit d463132.
 
-| variant | FG_M margin (mV) | FG_P margin (mV) | delay (ns) | delay with 30 mV left (ns) | static power (uW) | area (um2) | retention (us) |
-|---|---|---|---|---|---|---|---|
-| u5_l13n30 | 64.1 / 57.5 | 78.3 / 71.3 | 2.56 / 4.90 | 2.88 / 5.45 | 3.66 / 1.39 | 293.1 | 247 / 39.8 / 5.09 |
-| **u5_l13n60** | 60.1 / 55.7 | 73.0 / 67.6 | 1.66 / 2.97 | **1.81 / 3.20** | 8.30 / 3.33 | 293.1 | 154 / 37.5 / 4.74 |
-| u5_l20n30 | 59.6 / 51.8 | 72.4 / 65.7 | 2.03 / 3.59 | 2.24 / 3.88 | 7.59 / 3.43 | 293.1 | 118 / 31.1 / 3.93 |
-| u5_l30n30 | 54.9 / 47.8 | 64.0 / 60.5 | 2.12 / 3.74 | 2.31 / 4.01 | 9.85 / 4.47 | 293.1 | 63.6 / 24.8 / 2.98 |
-| u10_l13n30 | 73.4 / 65.2 | 87.7 / 79.1 | 2.71 / 5.15 | 3.23 / 6.07 | 3.18 / 1.23 | 326.2 | 544 / 93.4 / 11.3 |
-| u10_l13n60 | 71.2 / 64.9 | 84.7 / 77.3 | 1.79 / 3.19 | 2.04 / 3.60 | 7.20 / 2.96 | 326.2 | 321 / 92.4 / 10.9 |
-| u10_l20n30 | 70.6 / 60.7 | 84.2 / 75.4 | 2.15 / 3.80 | 2.52 / 4.35 | 6.62 / 3.04 | 326.2 | 239 / 79.2 / 9.20 |
-| u10_l30n30 (the former library point) | 67.7 / 58.1 | 78.5 / 72.1 | 2.22 / 3.92 | 2.59 / 4.46 | 8.37 / 3.84 | 326.2 | 131 / 69.1 / 7.46 |
-| u20_l13n30 | 78.7 / 69.5 | 93.0 / 83.6 | 3.25 / 6.15 | 4.00 / 7.49 | 3.15 / 1.16 | 443.5 | 1108 / 199 / 23.8 |
-| u20_l13n60 | 77.6 / 70.2 | 91.5 / 82.9 | 2.20 / 3.92 | 2.58 / 4.54 | 6.79 / 2.75 | 443.5 | 646 / 204 / 23.2 |
-| u20_l20n30 | 77.1 / 65.9 | 91.1 / 81.1 | 2.60 / 4.59 | 3.14 / 5.39 | 6.27 / 2.86 | 443.5 | 478 / 177 / 19.9 |
-| u20_l30n30 | 75.7 / 64.4 | 87.7 / 79.2 | 2.66 / 4.72 | 3.21 / 5.50 | 7.85 / 3.58 | 443.5 | 261 / 158 / 16.6 |
+| variant | FG_M margin (mV) | FG_P margin (mV) | delay (ns) | delay with 30 mV left (ns) | static power (uW) | area (um2) | retention (us) | Ant.b markers |
+|---|---|---|---|---|---|---|---|---|
+| u5_l13n30 | 64.1 / 57.5 | 78.3 / 71.3 | 2.56 / 4.90 | 2.88 / 5.45 | 3.66 / 1.39 | 293.1 | 247 / 39.8 / 5.09 | 8 |
+| **u5_l13n60** | 60.1 / 55.7 | 73.0 / 67.6 | 1.66 / 2.97 | **1.81 / 3.20** | 8.30 / 3.33 | 293.1 | 154 / 37.5 / 4.74 | none |
+| u5_l20n30 | 59.6 / 51.8 | 72.4 / 65.7 | 2.03 / 3.59 | 2.24 / 3.88 | 7.59 / 3.43 | 293.1 | 118 / 31.1 / 3.93 | none |
+| u5_l30n30 | 54.9 / 47.8 | 64.0 / 60.5 | 2.12 / 3.74 | 2.31 / 4.01 | 9.85 / 4.47 | 293.1 | 63.6 / 24.8 / 2.98 | none |
+| u10_l13n30 | 73.4 / 65.2 | 87.7 / 79.1 | 2.71 / 5.15 | 3.23 / 6.07 | 3.18 / 1.23 | 326.2 | 544 / 93.4 / 11.3 | 8 |
+| u10_l13n60 | 71.2 / 64.9 | 84.7 / 77.3 | 1.79 / 3.19 | 2.04 / 3.60 | 7.20 / 2.96 | 326.2 | 321 / 92.4 / 10.9 | 4 |
+| u10_l20n30 | 70.6 / 60.7 | 84.2 / 75.4 | 2.15 / 3.80 | 2.52 / 4.35 | 6.62 / 3.04 | 326.2 | 239 / 79.2 / 9.20 | none |
+| u10_l30n30 (the former library point) | 67.7 / 58.1 | 78.5 / 72.1 | 2.22 / 3.92 | 2.59 / 4.46 | 8.37 / 3.84 | 326.2 | 131 / 69.1 / 7.46 | none |
+| u20_l13n30 | 78.7 / 69.5 | 93.0 / 83.6 | 3.25 / 6.15 | 4.00 / 7.49 | 3.15 / 1.16 | 443.5 | 1108 / 199 / 23.8 | 8 |
+| u20_l13n60 | 77.6 / 70.2 | 91.5 / 82.9 | 2.20 / 3.92 | 2.58 / 4.54 | 6.79 / 2.75 | 443.5 | 646 / 204 / 23.2 | 8 |
+| u20_l20n30 | 77.1 / 65.9 | 91.1 / 81.1 | 2.60 / 4.59 | 3.14 / 5.39 | 6.27 / 2.86 | 443.5 | 478 / 177 / 19.9 | 4 |
+| u20_l30n30 | 75.7 / 64.4 | 87.7 / 79.2 | 2.66 / 4.72 | 3.21 / 5.50 | 7.85 / 3.58 | 443.5 | 261 / 158 / 16.6 | none |
 
 Every variant keeps all 32 combinations beyond 30 mV at both corners. In the drift bench's run of the chosen core at tt and ss (commit 6196969), Y glitched through mid-swing in two steps of the walk, A and B rising together under XOR (00 to 11) and falling together under XNOR (11 to 00). Y must hold in both, so these are glitches of a double input change, and a register that samples Y after the slowest delay does not see them. The slowest step is the same in every variant, A and B rising together under NOR (Y rises) or falling together under NAND (Y falls), which moves FG_P by two steps and then G3 by three steps against them.
 
@@ -59,9 +59,13 @@ Every variant keeps all 32 combinations beyond 30 mV at both corners. In the dri
 - A smaller unit is faster at every size, because the minimum-size input drivers and the G3 switch charge less. The margin falls by about 10 mV from 10 to 5 fF.
 - Retention grows with the unit and is longest with the short inverters, whose gates leak less into the floating gate. At 25 C most of the drift goes into the pre-inverter's own gates (note "NVL core benches", section Retention bench), so the 0.13 um inverters hold two to four times longer than the 0.30 um ones at tt.
 
+## Antenna rule
+
+The floating gate may carry no diode, so the kit's antenna rule Ant.b holds all metal on it to 200 times the gate area of its neuron inverter. The unit sweep itself does not see this, because sign-off's drc leaves antennas out, and the kit's antenna deck runs only on the routed block. With a TopMetal1 plate over the whole array, the routed block of the 5 fF l13n60 core had 16 markers, four on each floating gate. The generator now keeps the floating gate's TopMetal1 to one strip across the row (note "NVL core layout", section Design points). We ran the kit's antenna deck (`run_drc.py --antenna_only`, as `python -m hevel.block check` runs it) on every variant with the strip. A larger unit needs a longer strip, so with the 0.13 um inverters only the 5 fF l13n60 core keeps the rule, and the 20 fF array breaks it even with the l20n30 inverter.
+
 ## Choice
 
-The library takes 5 fF units and the l13n60 inverter. It is the fastest core of the grid with 30 mV left, 3.20 ns at ss against 3.60 ns for the next (10 fF, l13n60) and 4.46 ns for the former library point, and it is also the smallest. It keeps 55.7 mV at ss just after calibration.
+The library takes 5 fF units and the l13n60 inverter. It is the fastest core of the grid with 30 mV left, 3.20 ns at ss against 3.60 ns for the next (10 fF, l13n60) and 4.46 ns for the former library point, and it is also the smallest. It keeps 55.7 mV at ss just after calibration. Of the 0.13 um cores it is also the only one that keeps the antenna rule, and the fastest core that does after it is 5 fF with l20n30, at 3.88 ns.
 
 Its cost is retention. It holds 4.74 us on a typical die at 125 C and 1.32 V, against 10.9 us at 10 fF. The column stops the clock for 107.1 ns a refresh, so the refresh takes 2.3 % of the time at that die against 1.0 %. The 11 % shorter delay outweighs the 1.3 % of extra refresh time, so the 5 fF core is also the faster one on the clock that a slice can run. Its static power is 8.3 uW at tt against 7.2 uW at 10 fF.
 
