@@ -25,7 +25,7 @@ GRID_SLOT = 2 * nvlbench.DELAY_SLOT
 @dataclass
 class Variant:
     name: str
-    point: object  # neuron.DesignPoint
+    point: neuron.DesignPoint
     netlist: Path
     lef: Path
     cell: str  # subcircuit in the netlist
