@@ -63,8 +63,8 @@ Further definitions for hevel_nvl:
 `signoff`'s logic and liberty checks pass for hevel_nvl at tt and ss. Its arcs check passes the capacitances, the mean leakage and most delays and slews, and fails the items below, which stand in signoff/pending as faults of `signoff` itself:
 
 - Delays and slews of some arcs. `signoff` picks the slowest side state from runs whose input edge comes at 2 to 4 ns, while the fixture still holds SW2 high, and then holds the table to that state. The walks of all 36 side states above, at the grid points of the failing items, gave `signoff`'s delay for the state it picked within 0.4 %, and a slower state that the table holds within 0.05 %.
-- Leakage. `signoff` solves the states at DC, where the fixture holds SW1 and SW2 high, so it finds the calibrating cell (65.0 uW at tt, 26.3 uW at ss) in every state.
-- Energy. `signoff` finds 10.5 to 12.0 pJ at tt for one rise and fall, which is about the calibrating crowbar current over PHASE1 of two runs. The characteriser's windows begin after the calibration and give 0.23 pJ.
+- Leakage. `signoff` solves the states at DC, where the fixture holds SW1 and SW2 high, so it finds the calibrating cell (64.1 uW at tt, 26.2 uW at ss in the CI run of the 5 fF core) in every state.
+- Energy. `signoff` finds 10.2 to 11.9 pJ at tt for one rise and fall, which is about the calibrating crowbar current over PHASE1 of two runs. The characteriser's windows begin after the calibration and give 0.19 pJ.
 
 The delays, the leakage and the energy are held instead by the surveys and sweeps above and by the second simulation below.
 
