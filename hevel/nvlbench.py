@@ -23,6 +23,10 @@ HOLD_COUNT = 30  # combinations of 32 that must keep the margin
 LEVEL_UNIT = 1 / 14  # of VDD, ideal step between V(FG_M) levels
 PASS_LEVEL = 0.9  # share of VDD that a settled output must pass
 SUPPLY_NOISE = 1e-9  # A, a settled supply current taken as zero
+# The supply current is averaged over the last ns before each sample, because
+# the trapezoidal rule rings on it from step to step: single points of one
+# settled combination at ss lay up to 10 uW apart.
+SUPPLY_WINDOW = 1.0  # ns
 
 # SCHEDULES
 FPD_SLOT = 10.0  # ns
@@ -276,8 +280,16 @@ def samples(trace: Trace, pattern: Pattern) -> list:
     for slot, time in zip(pattern.slots, pattern.sample_times()):
         combination = tuple(slot.levels[pin] for pin in INPUTS)
         found.append(Sample(combination, *(at(trace, f"v(xdut.{probe})", time) for probe in PROBES),
-                            at(trace, "v(y)", time), -at(trace, "i(vvdd)", time)))
+                            at(trace, "v(y)", time), supply_current(trace, time)))
     return found
+
+
+def supply_current(trace: Trace, time: float) -> float:
+    """Current drawn from VDD, averaged over SUPPLY_WINDOW up to the sample (A)."""
+    try:
+        return -trace.integral("i(vvdd)", time - SUPPLY_WINDOW, time) / SUPPLY_WINDOW
+    except MeasureError as error:
+        raise BenchError(str(error)) from None
 
 
 def y_correct(sample: Sample, vdd: float) -> bool:

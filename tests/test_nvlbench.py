@@ -319,6 +319,16 @@ def test_fpd_bench_just_past_the_margin(tmp_path, margin, passes):
     assert out.getvalue().count("\nmiss ") == 32 - passes
 
 
+def test_supply_current_is_the_mean_of_the_last_ns():
+    # a current that rings between 10 and 30 uA in the last ns averages to 20 uA
+    trace = Trace([0.0, 9.0, 9.25, 9.5, 9.75, 10.0], {"i(vvdd)": [-20e-6, -10e-6, -30e-6, -10e-6, -30e-6, -10e-6]})
+    assert nvlbench.supply_current(trace, 10.0) == pytest.approx(20e-6)
+    with pytest.raises(nvlbench.BenchError, match="outside the run"):
+        nvlbench.supply_current(trace, 0.5)
+    with pytest.raises(nvlbench.BenchError, match="no vector"):
+        nvlbench.supply_current(Trace([0.0, 10.0], {"v(y)": [0.0, 0.0]}), 10.0)
+
+
 def test_static_power_against_a_hand_sum(tmp_path):
     # 120 kOhm from VDD to VSS in each of the two switches: 2 x 1.2 V x 10 uA
     figures = nvlbench.run_fpd(setup(tmp_path, rsupply="120k"), io.StringIO())
