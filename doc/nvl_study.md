@@ -35,29 +35,37 @@ UNIT is 5ff, 10ff or 20ff at the library's inverter size, and carries the size t
 
 ## Results
 
-These come from the commands of `make unit-sweep`: `signoff sim signoff/hevel.toml unit_sweep -D sweep="grid --retention --jobs 3"` with the code of commit 7c57c6c, which took margins and static power from the walk with 12 ns slots, and the hot retention run with `--retention-only --corner tt --at temp=125 --at vdd=1.32` with the code of commit ae5d4e7. The layouts are those of commit ae5d4e7, where the library was still at 10 fF and l30n30 and the floating gate still had a TopMetal1 plate over the whole array (section Antenna rule). doc/unit_sweep.csv holds every figure. Each pair is tt / ss, and retention is tt / ss / tt at 125 C and 1.32 V. The last column is the kit's antenna deck on the variant drawn with the TopMetal1 strip of commit d463132.
+These come from the commands of `make unit-sweep`: `signoff sim signoff/hevel.toml unit_sweep -D sweep="grid --retention --jobs 3"` with the code of commit 7c57c6c, which took margins and static power from the walk with 12 ns slots, and the hot retention run with `--retention-only --corner tt --at temp=125 --at vdd=1.32` with the code of commit ae5d4e7. The layouts are those of commit ae5d4e7, where the library was still at 10 fF and l30n30 and the floating gate still had a TopMetal1 plate over the whole array (section Antenna rule). doc/unit_sweep.csv holds every figure. Its static power was read from single samples of the supply current, on which the trapezoidal rule rings by up to 10 uW from one step to the next, so it is left out here (the bench now averages over the last ns of each sample, table below). Each pair is tt / ss, and retention is tt / ss / tt at 125 C and 1.32 V. The last column is the kit's antenna deck on the variant drawn with the TopMetal1 strip of commit d463132.
 
-| variant | FG_M margin (mV) | FG_P margin (mV) | delay (ns) | delay with 30 mV left (ns) | static power (uW) | area (um2) | retention (us) | Ant.b markers |
-|---|---|---|---|---|---|---|---|---|
-| u5_l13n30 | 64.1 / 57.5 | 78.3 / 71.3 | 2.56 / 4.90 | 2.88 / 5.45 | 3.66 / 1.39 | 293.1 | 247 / 39.8 / 5.09 | 8 |
-| **u5_l13n60** | 60.1 / 55.7 | 73.0 / 67.6 | 1.66 / 2.97 | **1.81 / 3.20** | 8.30 / 3.33 | 293.1 | 154 / 37.5 / 4.74 | none |
-| u5_l20n30 | 59.6 / 51.8 | 72.4 / 65.7 | 2.03 / 3.59 | 2.24 / 3.88 | 7.59 / 3.43 | 293.1 | 118 / 31.1 / 3.93 | none |
-| u5_l30n30 | 54.9 / 47.8 | 64.0 / 60.5 | 2.12 / 3.74 | 2.31 / 4.01 | 9.85 / 4.47 | 293.1 | 63.6 / 24.8 / 2.98 | none |
-| u10_l13n30 | 73.4 / 65.2 | 87.7 / 79.1 | 2.71 / 5.15 | 3.23 / 6.07 | 3.18 / 1.23 | 326.2 | 544 / 93.4 / 11.3 | 8 |
-| u10_l13n60 | 71.2 / 64.9 | 84.7 / 77.3 | 1.79 / 3.19 | 2.04 / 3.60 | 7.20 / 2.96 | 326.2 | 321 / 92.4 / 10.9 | 4 |
-| u10_l20n30 | 70.6 / 60.7 | 84.2 / 75.4 | 2.15 / 3.80 | 2.52 / 4.35 | 6.62 / 3.04 | 326.2 | 239 / 79.2 / 9.20 | none |
-| u10_l30n30 (the former library point) | 67.7 / 58.1 | 78.5 / 72.1 | 2.22 / 3.92 | 2.59 / 4.46 | 8.37 / 3.84 | 326.2 | 131 / 69.1 / 7.46 | none |
-| u20_l13n30 | 78.7 / 69.5 | 93.0 / 83.6 | 3.25 / 6.15 | 4.00 / 7.49 | 3.15 / 1.16 | 443.5 | 1108 / 199 / 23.8 | 8 |
-| u20_l13n60 | 77.6 / 70.2 | 91.5 / 82.9 | 2.20 / 3.92 | 2.58 / 4.54 | 6.79 / 2.75 | 443.5 | 646 / 204 / 23.2 | 8 |
-| u20_l20n30 | 77.1 / 65.9 | 91.1 / 81.1 | 2.60 / 4.59 | 3.14 / 5.39 | 6.27 / 2.86 | 443.5 | 478 / 177 / 19.9 | 4 |
-| u20_l30n30 | 75.7 / 64.4 | 87.7 / 79.2 | 2.66 / 4.72 | 3.21 / 5.50 | 7.85 / 3.58 | 443.5 | 261 / 158 / 16.6 | none |
+| variant | FG_M margin (mV) | FG_P margin (mV) | delay (ns) | delay with 30 mV left (ns) | area (um2) | retention (us) | Ant.b markers |
+|---|---|---|---|---|---|---|---|
+| u5_l13n30 | 64.1 / 57.5 | 78.3 / 71.3 | 2.56 / 4.90 | 2.88 / 5.45 | 293.1 | 247 / 39.8 / 5.09 | 8 |
+| **u5_l13n60** | 60.1 / 55.7 | 73.0 / 67.6 | 1.66 / 2.97 | **1.81 / 3.20** | 293.1 | 154 / 37.5 / 4.74 | none |
+| u5_l20n30 | 59.6 / 51.8 | 72.4 / 65.7 | 2.03 / 3.59 | 2.24 / 3.88 | 293.1 | 118 / 31.1 / 3.93 | none |
+| u5_l30n30 | 54.9 / 47.8 | 64.0 / 60.5 | 2.12 / 3.74 | 2.31 / 4.01 | 293.1 | 63.6 / 24.8 / 2.98 | none |
+| u10_l13n30 | 73.4 / 65.2 | 87.7 / 79.1 | 2.71 / 5.15 | 3.23 / 6.07 | 326.2 | 544 / 93.4 / 11.3 | 8 |
+| u10_l13n60 | 71.2 / 64.9 | 84.7 / 77.3 | 1.79 / 3.19 | 2.04 / 3.60 | 326.2 | 321 / 92.4 / 10.9 | 4 |
+| u10_l20n30 | 70.6 / 60.7 | 84.2 / 75.4 | 2.15 / 3.80 | 2.52 / 4.35 | 326.2 | 239 / 79.2 / 9.20 | none |
+| u10_l30n30 (the former library point) | 67.7 / 58.1 | 78.5 / 72.1 | 2.22 / 3.92 | 2.59 / 4.46 | 326.2 | 131 / 69.1 / 7.46 | none |
+| u20_l13n30 | 78.7 / 69.5 | 93.0 / 83.6 | 3.25 / 6.15 | 4.00 / 7.49 | 443.5 | 1108 / 199 / 23.8 | 8 |
+| u20_l13n60 | 77.6 / 70.2 | 91.5 / 82.9 | 2.20 / 3.92 | 2.58 / 4.54 | 443.5 | 646 / 204 / 23.2 | 8 |
+| u20_l20n30 | 77.1 / 65.9 | 91.1 / 81.1 | 2.60 / 4.59 | 3.14 / 5.39 | 443.5 | 478 / 177 / 19.9 | 4 |
+| u20_l30n30 | 75.7 / 64.4 | 87.7 / 79.2 | 2.66 / 4.72 | 3.21 / 5.50 | 443.5 | 261 / 158 / 16.6 | none |
 
-Every variant keeps all 32 combinations beyond 30 mV at both corners. In the drift bench's run of the chosen core at tt and ss (commit 6196969), Y glitched through mid-swing in two steps of the walk, A and B rising together under XOR (00 to 11) and falling together under XNOR (11 to 00). Y must hold in both, so these are glitches of a double input change, and a register that samples Y after the slowest delay does not see them. The slowest step is the same in every variant, A and B rising together under NOR (Y rises) or falling together under NAND (Y falls), which moves FG_P by two steps and then G3 by three steps against them.
+Every variant keeps all 32 combinations beyond 30 mV at both corners. In the drift bench's run of the chosen core at tt and ss (commit 6196969), Y glitched through mid-swing in two steps of the walk, A and B rising together under XOR (00 to 11) and falling together under XNOR (11 to 00). Y must hold in both, so these are glitches of a double input change, and a register that samples Y after the slowest delay does not see them. The slowest step is the same in every variant, A and B rising together under NOR (Y rises) or falling together under NAND (Y falls).
 
 - The short, wide inverter (l13n60) is the fastest at every unit. Its 0.13 um gate takes less of the coupling than the 0.30 um one, so the margin is higher, and its drive for the same overdrive is higher too.
-- The narrow short inverter (l13n30) has the highest margin and the lowest static power, but it drives its output too weakly and is the slowest of all.
+- The narrow short inverter (l13n30) has the highest margin of each unit, but it drives its output too weakly and is the slowest of all.
 - A smaller unit is faster at every size, because the minimum-size input drivers and the G3 switch charge less. The margin falls by about 10 mV from 10 to 5 fF.
 - Retention grows with the unit and is longest with the short inverters, whose gates leak less into the floating gate. At 25 C most of the drift goes into the pre-inverter's own gates (note "NVL core benches", section Retention bench), so the 0.13 um inverters hold two to four times longer than the 0.30 um ones at tt.
+
+The three units at the chosen inverter size, drawn with the TopMetal1 strip, come from `signoff sim signoff/hevel.toml unit_sweep fpd retention drift` at commit 3b00a2c, which runs them as CI does, with the drift bench's 6 ns slots and the margins and static power from the FPD pattern. The grid's figures of the same variants lie within 0.5 mV and 0.03 ns of them.
+
+| unit at l13n60 | FG_M margin (mV) | FG_P margin (mV) | delay (ns) | delay with 30 mV left (ns) | static power (uW) | area (um2) |
+|---|---|---|---|---|---|---|
+| 5 fF (the library) | 60.3 / 56.0 | 72.6 / 67.5 | 1.64 / 2.94 | 1.79 / 3.19 | 8.13 / 3.27 | 293.1 |
+| 10 fF | 71.5 / 65.2 | 84.6 / 77.4 | 1.77 / 3.17 | 2.02 / 3.62 | 7.19 / 2.91 | 326.2 |
+| 20 fF | 77.8 / 70.4 | 91.5 / 83.0 | 2.18 / 3.90 | 2.57 / 4.53 | 6.71 / 2.73 | 443.5 |
 
 ## Antenna rule
 
@@ -67,21 +75,22 @@ The floating gate may carry no diode, so the kit's antenna rule Ant.b holds all 
 
 The library takes 5 fF units and the l13n60 inverter. It is the fastest core of the grid with 30 mV left, 3.20 ns at ss against 3.60 ns for the next (10 fF, l13n60) and 4.46 ns for the former library point, and it is also the smallest. It keeps 55.7 mV at ss just after calibration. Of the 0.13 um cores it is also the only one that keeps the antenna rule, and the fastest core that does after it is 5 fF with l20n30, at 3.88 ns.
 
-Its cost is retention. It holds 4.74 us on a typical die at 125 C and 1.32 V, against 10.9 us at 10 fF. The column stops the clock for 107.1 ns a refresh, so the refresh takes 2.3 % of the time at that die against 1.0 %. The 11 % shorter delay outweighs the 1.3 % of extra refresh time, so the 5 fF core is also the faster one on the clock that a slice can run. Its static power is 8.3 uW at tt against 7.2 uW at 10 fF.
+Its cost is retention. It holds 4.74 us on a typical die at 125 C and 1.32 V, against 10.9 us at 10 fF. The column stops the clock for 107.1 ns a refresh, so the refresh takes 2.3 % of the time at that die against 1.0 %. The 11 % shorter delay outweighs the 1.3 % of extra refresh time, so the 5 fF core is also the faster one on the clock that a slice can run. Its static power is 8.13 uW at tt against 7.19 uW at 10 fF.
 
 hevel_nvl is now 55.20 um wide, hevel_preinv 17.76 um and hevel_maininv 20.16 um. The column pitch is fixed from these widths when the NVL slice is drawn.
 
 ## Refresh interval
 
-The refresh interval is the shortest retention time of every run of the retention bench on the library's hevel_nvl. It is set on a typical die at 125 C and 1.32 V, where SW1 leaks the most (calsw bench, sw1_leakage_hot).
+The refresh interval is the shortest retention time of every run of the retention bench on the library's hevel_nvl. It is set on a typical die at 125 C and 1.32 V, where SW1 leaks the most (calsw bench, sw1_leakage_hot). These are the rows retention_time, retention_time_hot and refresh_duty_cycle of `signoff sim signoff/hevel.toml unit_sweep fpd retention drift` at commit 3b00a2c, on the library cell with the TopMetal1 strip. The duty cycle at 125 C is the retention bench's own figure of those runs.
 
-| run | retention | refresh duty cycle |
-|---|---|---|
-| tt | 154 us | 0.07 % |
-| ss | 37.5 us | 0.29 % |
-| tt, 125 C, 1.32 V | 4.74 us | 2.26 % |
+| run | retention | set by | refresh duty cycle |
+|---|---|---|---|
+| tt | 150 us | FG_P drifting down | 0.071 % |
+| ss | 36.9 us | FG_M drifting down | 0.29 % |
+| tt, 125 C, 1.32 V | 4.65 us | FG_M drifting down | 2.30 % |
+| ss, 125 C, 1.32 V | 50.6 us | FG_M drifting down | 0.21 % |
 
-These are the grid's runs of hevel_nvl_u5_l13n60, which is drawn as the library cell is. The sign-off run of CI gives the same rows on the library cell itself (retention_time, retention_time_hot and refresh_duty_cycle), and its run at ss, 125 C and 1.32 V as well.
+The refresh interval is therefore 4.65 us, and the column's clock is stopped for 107.1 ns of it, 2.3 % of the time. The ff process at 125 C and 1.32 V waits for the ff corner and is held in signoff/pending.
 
 ## A switch that leaks less
 
@@ -96,4 +105,6 @@ A longer single device leaks more, not less, in this kit: a schematic operating 
 
 ## Yield under mismatch
 
-The row fpd_yield runs the FPD bench on 10 mismatch samples at tt in CI and takes the mean of `holds`, which is 1 when at least 30 of the 32 combinations keep 30 mV. Every sample must hold (at least 0.99).
+The row fpd_yield runs the FPD bench on 10 mismatch samples at tt in CI and takes the mean of `holds`, which is 1 when at least 30 of the 32 combinations keep 30 mV. Every sample must hold (at least 0.99). Ten is the fewest that the specification allows, and the note "CI time" gives their cost.
+
+`make fpd-yield`, which is `signoff sim signoff/hevel.toml fpd --corner tt --samples 300 --seed 20261220`, ran on the library cell with the TopMetal1 strip at commit 943e0f4. All 300 samples held all 32 combinations, so the yield is 300 of 300 (1.000). Over the samples the smallest FG_M margin lay between 48.8 and 63.8 mV (sigma 2.5 mV), and the smallest FG_P margin between 67.0 and 74.5 mV (sigma 1.5 mV). The calibrated thresholds spread by 8 mV (sigma), which the calibration takes out.
