@@ -279,10 +279,11 @@ unless a unit test is named.
        estimated. In the CI run of 2026-12-19 the extracted SW1 leaked
        269 pA at tt, 125 C and 1.32 V against 23.5 pA at ss, 125 C and
        1.08 V. The retention testbench runs at tt, ss and, through the row
-       retention_time_hot, at 125 C and 1.32 V on both processes. In the
-       unit sweep's run the chosen core held 154 us at tt, 37.5 us at ss and
-       4.74 us at tt, 125 C and 1.32 V, which sets the refresh interval
-       (note "NVL design study").
+       retention_time_hot, at 125 C and 1.32 V on both processes. The
+       library's hevel_nvl held 150 us at tt, 36.9 us at ss, 4.65 us at tt,
+       125 C and 1.32 V, and 50.6 us at ss, 125 C and 1.32 V
+       (``signoff sim`` at commit 3b00a2c), so the hot typical die sets the
+       refresh interval (note "NVL design study").
    * - C4
      - The fmax pattern covers input states, not transitions. Counting 00,
        01, 10, 11 never makes Y rise through both neuron inverters, as XOR

@@ -812,15 +812,20 @@ def run_drift(setup: Setup, out=sys.stdout) -> dict:
     return figures
 
 
+def add_setup_options(parser, netlist="cells"):
+    """The options of a bench command, each defaulting to what sign-off sets."""
+    parser.add_argument("--header", help="models, corner and vdd (default: SIGNOFF_HEADER)")
+    parser.add_argument("--netlist", help=f"{netlist} (default: SIGNOFF_NETLIST)")
+    parser.add_argument("--dir", help="run folder (default: SIGNOFF_DIR)")
+    parser.add_argument("--vdd", help="supply in V (default: SIGNOFF_VDD)")
+    parser.add_argument("--corner", help="corner name for the report (default: SIGNOFF_CORNER)")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m hevel.nvlbench",
                                      description="Benches of hevel_nvl after one calibration.")
     parser.add_argument("bench", choices=("fpd", "initial-charge", "drift"))
-    parser.add_argument("--header", help="models, corner and vdd (default: SIGNOFF_HEADER)")
-    parser.add_argument("--netlist", help="cells (default: SIGNOFF_NETLIST)")
-    parser.add_argument("--dir", help="run folder (default: SIGNOFF_DIR)")
-    parser.add_argument("--vdd", help="supply in V (default: SIGNOFF_VDD)")
-    parser.add_argument("--corner", help="corner name for the report (default: SIGNOFF_CORNER)")
+    add_setup_options(parser)
     args = parser.parse_args(argv)
     benches = {"fpd": run_fpd, "initial-charge": run_initial_charge, "drift": run_drift}
     try:

@@ -8,9 +8,9 @@ from pathlib import Path
 from . import calibration
 from .characterise import spice
 from .characterise.waves import MeasureError, Trace
-from .nvlbench import (CELL, INPUTS, MARGIN, PROBES, BenchError, Sample, Setup, at, bits, combinations, expected_out_pre,
-                       expected_y, function_of, instance_line, points, print_figures, read_calibration, run_deck,
-                       y_correct)
+from .nvlbench import (CELL, INPUTS, MARGIN, PROBES, BenchError, Sample, Setup, add_setup_options, at, bits,
+                       combinations, expected_out_pre, expected_y, function_of, instance_line, points, print_figures,
+                       read_calibration, run_deck, y_correct)
 
 # HOLD (ns)
 # The user clock is stopped from SW1 rising, at 0 here, until the outputs
@@ -324,11 +324,7 @@ def run(setup: Setup, out=sys.stdout) -> dict:
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m hevel.retention",
                                      description="Retention of hevel_nvl's floating gates after one calibration.")
-    parser.add_argument("--header", help="models, corner and vdd (default: SIGNOFF_HEADER)")
-    parser.add_argument("--netlist", help="cells (default: SIGNOFF_NETLIST)")
-    parser.add_argument("--dir", help="run folder (default: SIGNOFF_DIR)")
-    parser.add_argument("--vdd", help="supply in V (default: SIGNOFF_VDD)")
-    parser.add_argument("--corner", help="corner name for the report (default: SIGNOFF_CORNER)")
+    add_setup_options(parser)
     parser.add_argument("--cell", default=CELL, help=f"subcircuit of the core, for a study variant (default: {CELL})")
     args = parser.parse_args(argv)
     try:

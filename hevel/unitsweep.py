@@ -237,11 +237,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m hevel.unitsweep",
                                      description="Margin, delay, static power and area of hevel_nvl variants.")
     parser.add_argument("which", choices=STUDIES, help="the three units at the library's size, or the grid")
-    parser.add_argument("--header", help="models, corner and vdd (default: SIGNOFF_HEADER)")
-    parser.add_argument("--netlist", help="the library's hevel_nvl (default: SIGNOFF_NETLIST)")
-    parser.add_argument("--dir", help="run folder (default: SIGNOFF_DIR)")
-    parser.add_argument("--vdd", help="supply in V (default: SIGNOFF_VDD)")
-    parser.add_argument("--corner", help="corner name for the report (default: SIGNOFF_CORNER)")
+    nvlbench.add_setup_options(parser, netlist="the library's hevel_nvl")
     parser.add_argument("--list", action="store_true", help="print the variants that need extraction and stop")
     parser.add_argument("--retention", action="store_true", help="run the retention bench on each variant too")
     parser.add_argument("--retention-only", action="store_true", help="run only the retention bench on each variant")
