@@ -95,9 +95,9 @@ Each estimate comes from a measured run of something of its kind, in CPU minutes
 | hevel_fsel_1 | 7.4 | the mux's characterisation cost an output edge, with 72 edges a grid point against the mux's 128; hevel_nvl's 624 arcs transients at the mux's 0.2 CPU s each |
 | three slices | 5.8 | the abutment check with 18 row cells in place of 10, growing with the square of the count; DRC, LVS and extraction at 3.5 CPU s a cell's area |
 | three arrays | 2.8 | DRC, LVS and extraction of four slices each |
-| unit sweep | 9.6 | three extracted units, each with the fpd and drift benches at tt and ss |
-| retention | 5.1 | three runs (tt, ss, hot) of 32 combinations held 20 us each at a 10 ns step, at the fpd bench's 1.6 ms a time point |
-| mismatch | 2.2 | ten samples of the fpd bench at tt (6.5 for thirty) |
+| unit sweep | 9.6 | three extracted units, each with the fpd and drift benches at tt and ss (in CI since commit 3ae17ef, measured 16.6) |
+| retention | 5.1 | three runs (tt, ss, hot) of 32 combinations held 20 us each at a 10 ns step, at the fpd bench's 1.6 ms a time point (in CI since commit 3ae17ef, measured 1.9 for four runs) |
+| mismatch | 2.2 | ten samples of the fpd bench at tt (6.5 for thirty) (in CI since commit 3ae17ef, measured 3.4 with the two nominal runs) |
 | fmax | 62 | 36 runs of the NVL slice (six periods, two corners, fresh and both drifts) of about 20,000 time points at twice the drift bench's 2 ms a point, and 36 runs of the two CMOS slices and the kit reference of about 12,000 points at 2 ms |
 | kit comparison | 8.8 | constraint searches of both flip-flops at hevel_cfg3's setup and hold cost, and the delays of the mux and the clock energy of the configuration cells |
 | all to come | 146 | |
@@ -113,6 +113,23 @@ The budget is held in signoff/pending as ci_time:budget_to_come until a measured
 | 4665a38 | one cell table, one ngspice runner, the FPD capacitance read under mismatch, 423 unit tests in place of 370 | 40 min 19 s, 4704 CPU s | 12 min 48 s, 1503 CPU s (characterisation 1297, unit tests 103) | 26 min 43 s, 3141 CPU s (faults 230 s) | OPEN, 12 passed, same items open |
 
 The run of 4665a38 was made as the others were, with processes outside CI's tree at 1.6 CPU s in all. It lies within the spread of the two runs below. The unit tests took 103 CPU s against 102 and 100 there, although 53 were added, because most of the new ones read the cell table or run small decks.
+
+The run of 3ae17ef adds the NVL design study: the unit sweep on three extracted units at tt and ss, the retention bench at tt, ss and 125 C with 1.32 V, the FPD bench on ten mismatch samples (row fpd_yield), and a drift walk that takes all 12 changes of A B in place of 8. It was made as the others were, with processes outside CI's tree at under 1 CPU s (the sampler's `ps`). It took 60 min 7 s, 7 s over the 60 minutes, and the row ci_time:two_core in signoff/pending holds that.
+
+| commit | change | whole CI | side by side | `signoff run` | verdict |
+|---|---|---|---|---|---|
+| 3ae17ef | NVL design study: unit sweep, retention, ten mismatch samples, the 12-change walk; library core at 5 fF and l13n60 | 60 min 7 s, 7005 CPU s | 15 min 45 s, 1827 CPU s (characterisation 1189 of ngspice) | 43 min 32 s, 5130 CPU s | OPEN, 12 passed, same items open |
+
+| bench of the sign-off run | ngspice transients | CPU |
+|---|---|---|
+| unit_sweep (3 units, tt and ss) | 40 | 997 s |
+| drift | 14 | 415 s |
+| fpd (2 nominal and 10 mismatch samples, each with its small-signal run) | 24 | 230 s |
+| retention (4 runs) | 4 | 114 s |
+
+The mismatch row's ten samples cost 197 CPU s. Thirty would add about 400 CPU s, which CI cannot hold, so the row keeps ten, the fewest that the specification allows.
+
+The drift walk of 13 steps a function costs about 1.4 times the former walk of 9, and two of the four drifted directions needed the second scaled run that the bench allows (drift_up_2 and drift_down_2, about 40 CPU s each). The unit sweep simulates the library's own point again beside the fpd and drift benches, about a third of its 997 CPU s. Both are the first places to cut.
 
 ## Spread between runs
 
