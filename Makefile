@@ -91,7 +91,7 @@ study-views: build-views
 # typical die at 125 C and 1.32 V, and the table of both in doc/
 unit-sweep: sweep-views
 	rm -rf $(UNIT_SWEEP) $(UNIT_SWEEP)_hot
-	signoff sim $(CONFIG) unit_sweep -D sweep="grid --retention --slot 12 --jobs $(GRID_JOBS)" -j 2 --out $(UNIT_SWEEP)
+	signoff sim $(CONFIG) unit_sweep -D sweep="grid --retention --jobs $(GRID_JOBS)" -j 2 --out $(UNIT_SWEEP)
 	signoff sim $(CONFIG) unit_sweep -D sweep="grid --retention-only --jobs $(GRID_JOBS)" --corner tt \
 		--at temp=125 --at vdd=1.32 --out $(UNIT_SWEEP)_hot
 	$(PYTHON) -m hevel.unitsweep table --out doc/unit_sweep.csv $(UNIT_SWEEP) $(UNIT_SWEEP)_hot

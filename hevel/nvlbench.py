@@ -134,9 +134,8 @@ WALK = [(0, 0), (0, 1), (0, 0), (1, 0), (0, 0), (1, 1), (0, 1), (1, 0), (0, 1), 
 def delay_pattern(slot=DELAY_SLOT) -> Pattern:
     """Each function in turn, then every change of A B."""
     pattern = Pattern(DELAY_RAMP)
-    walk = WALK
     for code, _ in fpd.FUNCTIONS.values():
-        for a, b in walk:
+        for a, b in WALK:
             pattern.add(dict(zip(INPUTS, code + (a, b))), slot)
     return pattern
 

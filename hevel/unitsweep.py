@@ -242,8 +242,8 @@ def main(argv=None):
     parser.add_argument("--retention", action="store_true", help="run the retention bench on each variant too")
     parser.add_argument("--retention-only", action="store_true", help="run only the retention bench on each variant")
     parser.add_argument("--jobs", type=int, default=1, help="variants simulated at once, one ngspice each")
-    parser.add_argument("--slot", type=float, default=nvlbench.DELAY_SLOT,
-                        help=f"ns a step of the delay walk (the grid takes {GRID_SLOT:g})")
+    parser.add_argument("--slot", type=float,
+                        help=f"ns a step of the delay walk (default: {nvlbench.DELAY_SLOT:g}, and {GRID_SLOT:g} for the grid)")
     args = parser.parse_args(argv)
     try:
         if args.list:
@@ -252,7 +252,8 @@ def main(argv=None):
         if args.jobs < 1:
             raise BenchError(f"--jobs {args.jobs}: at least one variant must run at a time")
         with_retention = "only" if args.retention_only else args.retention
-        run(Setup.from_environment(args), args.which, with_retention=with_retention, jobs=args.jobs, slot=args.slot)
+        slot = args.slot or (GRID_SLOT if args.which == "grid" else nvlbench.DELAY_SLOT)
+        run(Setup.from_environment(args), args.which, with_retention=with_retention, jobs=args.jobs, slot=slot)
     except (BenchError, MeasureError, sweep.SweepError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
