@@ -22,8 +22,10 @@ BLOCK_RESULTS := $(BLOCK)/work/results/ihp-sg13g2/hevel_block/base
 FPD_RUNS ?= build/signoff/hevel/spec/fpd
 
 # DESIGN STUDY
-# Variants of hevel_nvl and hevel_calsw, read from their own configuration
+# Variants of hevel_nvl and hevel_calsw, read from their own configuration;
+# the unit sweep's bench stands in a configuration of its own, outside CI
 SWEEP_CONFIG := signoff/sweep.toml
+STUDY_CONFIG := signoff/study.toml
 SWEEP_CELLS ?= $(shell $(PYTHON_BASE) -m hevel.sweep --list)
 UNIT_SWEEP := build/signoff/unit_sweep
 GRID_JOBS ?= 3
@@ -79,8 +81,8 @@ sweep-views: $(VENV)/installed
 	$(PYTHON) -m hevel.sweep --out build/sweep $(SWEEP_CELLS)
 	signoff extract $(SWEEP_CONFIG) $(SWEEP_CELLS) --to build/sweep/extracted
 
-# the unit sweep's variants at the library's inverter size, which sign-off
-# simulates beside the library's hevel_nvl; the tap comes from build-views
+# the unit sweep's variants at the library's inverter size, which the
+# chosen study simulates beside the library's hevel_nvl; the tap comes from build-views
 study-views: build-views
 	cells="$$($(PYTHON) -m hevel.unitsweep chosen --list)" && \
 	$(PYTHON) -m hevel.sweep --out build/sweep $$cells && \
@@ -91,8 +93,8 @@ study-views: build-views
 # typical die at 125 C and 1.32 V, and the table of both in doc/
 unit-sweep: sweep-views
 	rm -rf $(UNIT_SWEEP) $(UNIT_SWEEP)_hot
-	signoff sim $(CONFIG) unit_sweep -D sweep="grid --retention --jobs $(GRID_JOBS)" -j 2 --out $(UNIT_SWEEP)
-	signoff sim $(CONFIG) unit_sweep -D sweep="grid --retention-only --jobs $(GRID_JOBS)" --corner tt \
+	signoff sim $(STUDY_CONFIG) unit_sweep -D sweep="grid --retention --jobs $(GRID_JOBS)" -j 2 --out $(UNIT_SWEEP)
+	signoff sim $(STUDY_CONFIG) unit_sweep -D sweep="grid --retention-only --jobs $(GRID_JOBS)" --corner tt \
 		--at temp=125 --at vdd=1.32 --out $(UNIT_SWEEP)_hot
 	$(PYTHON) -m hevel.unitsweep table --out doc/unit_sweep.csv $(UNIT_SWEEP) $(UNIT_SWEEP)_hot
 
@@ -126,10 +128,10 @@ derate: $(VENV)/installed
 		--source "the sign-off run of commit $(shell git rev-parse --short HEAD)"
 
 # CI leaves the committed views alone, so the rebuilt check compares them with build/.
-# The characterisation, the datasheets, the unit tests, the routed block and
-# the unit sweep's variants need only the views, so they share the cores.
+# The characterisation, the datasheets, the unit tests and the routed block
+# need only the views, so they share the cores.
 test: $(VENV)/installed
-	$(MAKE) --no-print-directory --jobs=4 --output-sync=target lib datasheets unit block study-views
+	$(MAKE) --no-print-directory --jobs=4 --output-sync=target lib datasheets unit block
 	$(MAKE) --no-print-directory signoff
 
 unit: $(VENV)/installed

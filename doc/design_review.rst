@@ -445,6 +445,127 @@ family.
        15 arcs items of hevel_nvl that fail all stand under the four
        ``tool:`` rows, and the run ended OPEN.
 
+Slices, headline and CI budget
+------------------------------
+
+After the NVL design study landed, one reviewer with no part in the change
+read the requirements and the whole plan, in which the sections on NVL core
+speed, slices and arrays, studies, CI time and corners were new or
+rewritten. The cases below were worked through those sections by reading,
+not by simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 7 25 18 18
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - L1
+     - The rule that chose the NVL core could not fail. The refresh interval
+       is the time the worst combination takes to drift down to 30 mV, so
+       any core that starts above 30 mV keeps 30 mV until the next refresh.
+       A core left with 31 mV at ss would lose its spare millivolt in a few
+       microseconds and refresh that often, with a window of at least
+       107 ns. The clock would then be stopped for several percent of the
+       time, and no testbench would fail.
+     - high
+     - The library keeps the fastest core with 30 mV left at ss whose
+       refresh duty cycle is at most 5 % on a typical die at 125 C and
+       1.32 V, where SW1 leaks the most. The limit is the locked row
+       refresh_duty_cycle_hot. The headline also prints the NVL slice's
+       rate with the duty cycle taken off, which is fmax times one less the
+       duty cycle (HEVEL architecture, NVL core speed and Studies).
+     - The row refresh_duty_cycle_hot in ``signoff run``, judged on the
+       retention testbench's duty cycle at 125 C and 1.32 V. The rate
+       without the duty cycle in ``benches/fmax``.
+     - Partly built. signoff/hevel.limits.toml holds
+       refresh_duty_cycle_hot (at most 5 % at 125 C and 1.32 V), and the
+       retention testbench already prints the duty cycle at that point.
+       For the library's hevel_nvl it gave 2.30 % on a typical die at
+       125 C and 1.32 V (``signoff sim signoff/hevel.toml unit_sweep fpd
+       retention drift`` at commit 3b00a2c, note "NVL design study"). The
+       rate with the duty cycle taken off comes with the headline bench
+       work. The NVL core speed work must keep the row when it re-sizes the
+       core.
+   * - L2
+     - The fmax pattern holds one refresh and eight configuration loads in
+       96 captures. A refresh keeps both neuron inverters at their trip
+       points for about 107 ns, about a third of the pattern's time at ss,
+       while in a fabric it recurs only about once in a thousand cycles.
+       An energy a cycle taken over the whole pattern would weigh the
+       refresh hundreds of times too heavily.
+     - high
+     - The energy a cycle is taken over the capture cycles only, at one
+       period common to all four slices (the slowest slice's), with
+       hevel_nvl's static power inside it. The energy of a refresh times
+       the refresh duty cycle and the energy of a configuration load are
+       printed on separate lines (HEVEL architecture, Studies).
+     - The energy lines of ``benches/fmax`` and a check of them against a
+       hand sum.
+     - Not built yet. The headline bench work builds the energy lines and
+       their check. The fmax bench is listed in signoff/pending.
+   * - L3
+     - Leakage pulls each floating gate towards its threshold from the side
+       it sits on. In NOR with A and B falling, FG_P ends below its
+       threshold and FG_M above it, so the slowest drift for that change
+       moves the two gates in opposite directions. Neither the drift
+       testbench (both gates up, then both down) nor the planned drifted
+       fmax run tries that pair, and the drift derate of 1.09 at tt may be
+       too low. The case was found by reading the drift testbench, not by
+       a run.
+     - medium
+     - The drift testbench shifts the two gates in all four sign pairs and
+       reports the slowest. The drifted fmax run shifts the gates in that
+       pair after their release, by the drift allowed until the next
+       refresh, and holds no refresh, because a refresh would undo the
+       shift (HEVEL architecture, NVL core speed and Studies).
+     - The drift testbench (hevel.nvlbench) over the four sign pairs, and
+       the row fmax_nvl_drifted of ``benches/fmax``.
+     - Not built yet. In hevel/nvlbench.py the drift run injects charge of
+       the same sign into both gates, first up and then down, so it tries
+       two of the four pairs. The NVL core speed work adds the other two,
+       and the headline bench work builds the drifted fmax run with the
+       slowest pair.
+   * - L4
+     - Device evaluation is about 90 % of every run, and an array holds four
+       slices. A logic check of four NVL slices at 110 ns a vector
+       therefore costs at least four times the slice's, about 43 CPU
+       minutes for the three arrays against a budget line of 12. That
+       takes the two-core total past 100 minutes.
+     - medium
+     - An array's logic check walks a vector list of our own (the
+       ``vectors`` key). The calibration is held once in unjudged vectors,
+       then every slice is loaded with a different function and every
+       change of A and B is run on all four at once, with the functions
+       rotated until each slice has held each one. ``signoff`` still
+       judges every capture against the array's Verilog model. The bar is
+       the two-core total, not each budget line (HEVEL architecture,
+       Slices and arrays and CI time).
+     - The arrays' logic items in ``signoff run`` and their measured cost in
+       doc/ci_time.md.
+     - Not built yet. The arrays work builds the arrays' vector lists.
+       hevel_nvl's logic check now walks such a list, which holds the
+       calibration once, in the sign-off configuration, and its measured
+       cost goes into doc/ci_time.md.
+   * - L5
+     - The block's supply grid is Metal1 followpins and a ring with no
+       straps. Rows are cut around a macro, the router does not route
+       supply nets, and the platform's default macro halo keeps the rows
+       40 um away. An array placed as a macro would then have VDD and VSS
+       as separate nets, and the routed check's LVS would fail.
+     - medium
+     - The NVL array is placed on the row grid with no halo, with its rails
+       on the rows' rails and end taps abutting it, because the supply
+       reaches the array only through those rails (HEVEL architecture,
+       Slices and arrays).
+     - ``signoff`` routed with the NVL array in the block.
+     - Not built yet. The arrays work places the array on the row grid in
+       the routed block.
+
 Closing an item
 ---------------
 

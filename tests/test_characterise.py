@@ -1,3 +1,4 @@
+import dataclasses
 import math
 from pathlib import Path
 
@@ -64,12 +65,12 @@ def test_bracket_the_wrong_way_round_fails():
         search.run({"only": bisection}, lambda values, reference: {key: value < 0 for key, value in values.items()})
 
 
-def test_searches_that_share_runs_keep_their_own_results():
+@pytest.mark.parametrize("limits", [{"a": 0.3, "b": 0.7}, {"a": 0.7, "b": 0.3}])
+def test_searches_that_share_runs_keep_their_own_results(limits):
     searches = {"a": search.Bisection("a", 0, 1, 8), "b": search.Bisection("b", 0, 1, 8)}
-    limits = {"a": 0.3, "b": 0.7}
     found = search.run(searches, lambda values, reference: {key: values[key] >= limits[key] for key in values})
-    assert 0.3 <= found["a"] < 0.3 + 1 / 256
-    assert 0.7 <= found["b"] < 0.7 + 1 / 256
+    for key, limit in limits.items():
+        assert limit <= found[key] < limit + 1 / 256
 
 
 def test_a_result_before_the_last_step_is_refused():
@@ -327,6 +328,41 @@ def test_when_names_every_pin():
 def test_ramp_spans_the_full_swing():
     assert ramp(0.3) == pytest.approx(0.5)
     assert math.isclose(ramp(conditions.TRANSITIONS[0]) * 0.6, conditions.TRANSITIONS[0])
+
+
+def slow_bit_standin(folder, slow):
+    """The stand-in with a slower output, so that a push-out of 2 % stands above the simulator's
+    noise, and one bit whose master latch takes four times longer to charge."""
+    bit = slow[1:]
+    text = STANDIN.read_text().replace("Rq q_int Q 1k", "Rq q_int Q 100k")
+    text = text.replace(f"Xb{bit} CCLK D{bit} Q{bit} VDD VSS standin_bit", f"Xb{bit} CCLK D{bit} Q{bit} VDD VSS slow_bit")
+    body = text[text.index(".subckt standin_bit"):text.index(".ends standin_bit")]
+    body = body.replace(".subckt standin_bit", ".subckt slow_bit").replace("Cm m VSS 10f", "Cm m VSS 40f")
+    path = folder / f"standin_slow_{slow}.spice"
+    path.write_text(text + "\n" + body + ".ends slow_bit\n")
+    return path
+
+
+def rise_setup(cell, netlist, folder, monkeypatch):
+    monkeypatch.setattr(conditions, "CONSTRAINT_TRANSITIONS", (0.0186,))
+    _, found = runs.execute(runs.Job("setup", cell.name, "tt", str(netlist), str(folder)))
+    return {data: value for (sense, data, i, j), value in found.items() if sense == "rise"}
+
+
+@pytest.mark.parametrize("slow, fast", [("D0", "D2"), ("D2", "D0")])
+def test_a_bit_that_fails_while_its_neighbours_pass_gets_its_own_setup(tmp_path, monkeypatch, slow, fast):
+    netlist = slow_bit_standin(tmp_path, slow)
+    found = rise_setup(CFG3, netlist, tmp_path / "all", monkeypatch)
+    alone = dataclasses.replace(CFG3, registers=tuple(register for register in CFG3.registers
+                                                      if register.data == slow),
+                                side_states=({register.data: 0 for register in CFG3.registers
+                                              if register.data != slow},))
+    monkeypatch.setattr(cells, "CELLS", {**cells.CELLS, CFG3.name: alone})
+    own = rise_setup(alone, netlist, tmp_path / "alone", monkeypatch)
+    step = (conditions.SETUP_BRACKET[1] - conditions.SETUP_BRACKET[0]) / 2 ** conditions.SEARCH_STEPS
+    assert found[slow] > found[fast] + step
+    assert found["D1"] == found[fast]
+    assert abs(found[slow] - own[slow]) <= step + 1e-12
 
 
 @pytest.mark.parametrize("kind, bracket", [("setup", (-0.3, -0.2)), ("pulse", (0.0, 0.001))])

@@ -27,7 +27,7 @@ hevel_rbuf_1 restores the pre-inverter's output, which can sit well away from th
 
 hevel_nvl wires its abutted stages on Metal2 to Metal4, as the note "NVL core layout" describes. The same generator draws the core at other unit capacitances, neuron inverter sizes and SW1 stacks for the unit and sizing study. These variants are no library cells, and sign-off checks them through their own configuration, signoff/sweep.toml (note "NVL core layout", section Variants).
 
-hevel_nvl's Verilog model and its Liberty function for Y are written from hevel.fpd's function table, so Y depends on A, B and C1 to C3 only. SW1 and SW2 are bias pins in sign-off, left open and driven by a fixture that holds both high from t = 0, drops SW1 at 100 ns and SW2 at 101 ns. The characteriser uses the same fixture, so every run starts calibrated, and the Liberty holds delays with fresh charge. The model gives X while SW1 or SW2 is exactly 1 and the function while they are 0 or open.
+hevel_nvl's Verilog model and its Liberty function for Y are written from hevel.fpd's function table, so Y depends on A, B and C1 to C3 only. SW1 and SW2 are bias pins in sign-off, left open and driven by a fixture that holds both high from t = 0, drops SW1 at 100 ns and SW2 at 101 ns. The characteriser uses the same fixture, so every run starts calibrated, and the Liberty holds delays with fresh charge. The model gives X while SW1 or SW2 is exactly 1 and the function while they are 0 or open. Sign-off's logic check walks a vector list of our own, which hevel.logicwalk writes into signoff/hevel.toml. It holds the calibration in unjudged vectors, then takes every single input change from each of the 32 states and every double change of A and B once, 6 ns a vector.
 
 hevel_tap is closed at both sides, so it can stand at either end of a row in any flip, as OpenROAD's endcap placement needs (MY or R180 at the right end). It draws nothing above Metal1, so the column's Metal2 tracks (centres 0.72 to 4.08 um) run over a slice's left end tap, and its least width of 4.32 um follows from them. Sign-off places every row cell between two taps for DRC. A one-step fill has no room for a contacted tie of its own, so hevel_fill_1 runs its ties 0.24 um past both sides, where they merge with the ties of its neighbours.
 
@@ -66,14 +66,14 @@ Two commands do all the set-up on a fresh machine. Both create the Python enviro
 | command | what it does |
 |---|---|
 | `make` | rebuilds every view (GDS in build/gds; LEF, Liberty, Verilog models and datasheets into build/ and their committed folders), then runs `signoff run signoff/hevel.toml` |
-| `make test` | rebuilds the views into build/ only and characterises them while the unit tests, the routed block and the unit sweep's two variants run beside it, then the same sign-off run, whose rebuilt check compares the committed views with build/ |
+| `make test` | rebuilds the views into build/ only and characterises them while the unit tests and the routed block run beside it, then the same sign-off run, whose rebuilt check compares the committed views with build/ |
 | `make lib` | extracts the cells that have Liberty and characterises them into build/lib (one ngspice process a core, `LIB_JOBS`) |
 | `make verilog` | writes the Verilog models of those cells from the committed Liberty in lib/ |
 | `make fpd-plot` | copies the FPD bench reports of the last sign-off run to doc/ and draws doc/fpd.svg (`FPD_RUNS` names another run folder) |
 | `make block` | places and routes the block of flow/ with OpenROAD-flow-scripts into build/block (`BLOCK_CORES`) |
 | `make sweep-views` | builds the hevel_nvl and hevel_calsw variants of signoff/sweep.toml (or those in `SWEEP_CELLS`) into build/sweep and extracts them into build/sweep/extracted |
-| `make study-views` | builds and extracts the two variants of hevel_nvl that the unit sweep simulates in sign-off beside the library's own (its units at the library's inverter size); `make test` runs it |
-| `make unit-sweep` | the whole grid of the unit sweep with retention at tt and ss, and retention alone on a typical die at 125 C and 1.32 V, `GRID_JOBS` variants at once, into doc/unit_sweep.csv (note "NVL design study") |
+| `make study-views` | builds and extracts the two variants of hevel_nvl that the unit sweep's chosen study simulates beside the library's own (its units at the library's inverter size), for `signoff sim signoff/study.toml unit_sweep` |
+| `make unit-sweep` | the whole grid of the unit sweep (the bench of signoff/study.toml, which CI does not run) with retention at tt and ss, and retention alone on a typical die at 125 C and 1.32 V, `GRID_JOBS` variants at once, into doc/unit_sweep.csv (note "NVL design study") |
 | `make fpd-yield` | the FPD bench over 300 mismatch samples at tt, seed `YIELD_SEED`, into build/signoff/fpd_yield |
 
 `make` and `make test` both rebuild the routed block before the sign-off run. `.ci/run` installs the Debian packages it needs, calls `make test` and prints signoff/pending. The core counts `LIB_JOBS`, `BLOCK_CORES` and `SIGNOFF_JOBS` (the sign-off run's `-j`) default to what `nproc` gives, so a run under `taskset` uses only the cores it is given.

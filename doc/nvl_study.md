@@ -21,7 +21,7 @@ The generator and the variant names (hevel_nvl_u5_l13n60 and so on) are describe
 
 ## Unit sweep bench
 
-The unit sweep is a command bench of the sign-off configuration (`python -m hevel.unitsweep`). For each variant it runs the drift bench's walk of the note "NVL core benches" with 12 ns slots in place of 6 ns, so that a variant slower than the library still settles before each sample. The walk takes all 12 changes of A B in every function and visits all 32 combinations.
+The unit sweep is a command bench (`python -m hevel.unitsweep`) of its own configuration, signoff/study.toml, which adds it to the library's. CI does not run it, because its variants are no library cells and the choice is made. For each variant it runs the drift bench's walk of the note "NVL core benches" with 12 ns slots in place of 6 ns, so that a variant slower than the library still settles before each sample. The walk takes all 12 changes of A B in every function and visits all 32 combinations.
 
 | figure | meaning |
 |---|---|
@@ -31,7 +31,7 @@ The unit sweep is a command bench of the sign-off configuration (`python -m heve
 | static_power_UNIT_uw | supply power in operation, the mean over the 32 combinations |
 | area_UNIT_um2 | width times height of the variant's LEF |
 
-UNIT is 5ff, 10ff or 20ff at the library's inverter size, and carries the size tag for the other sizes (10ff_l30n30). In CI the bench runs the three units at the library's size, and those figures fill the rows unit_sweep_margin_5ff, _10ff and _20ff, unit_sweep_delay_10ff and unit_sweep_static_power_10ff. The library's own point is simulated on the netlist of hevel_nvl that sign-off extracts, and the other two units on the variants that `make study-views` extracts. `make unit-sweep` runs the whole grid, with the retention bench on every variant too, at tt and ss, then the retention bench alone at tt, 125 C and 1.32 V, and writes doc/unit_sweep.csv.
+UNIT is 5ff, 10ff or 20ff at the library's inverter size, and carries the size tag for the other sizes (10ff_l30n30). The chosen study (`signoff sim signoff/study.toml unit_sweep`) runs the three units at the library's size. Until the study's choice was made it ran in CI and filled the stretch rows unit_sweep_margin_5ff, _10ff and _20ff, unit_sweep_delay_10ff and unit_sweep_static_power_10ff, which the specification no longer holds. The library's own point is simulated on the netlist of hevel_nvl that sign-off extracts, and the other two units on the variants that `make study-views` extracts. `make unit-sweep` runs the whole grid, with the retention bench on every variant too, at tt and ss, then the retention bench alone at tt, 125 C and 1.32 V, and writes doc/unit_sweep.csv.
 
 ## Results
 
