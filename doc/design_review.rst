@@ -51,8 +51,9 @@ unless a unit test is named.
      - Built. The fixture in the sign-off configuration and in the
        characteriser's cell table is the same, which a unit test checks.
        ``signoff``'s logic check passes on the extracted hevel_nvl at tt and
-       ss, 123 of 123 steps for the Verilog model and for the Liberty
-       function. Its arcs check is held by ``tool:`` rows in
+       ss, 193 of 193 steps of the project's own vector list for the
+       Verilog model and for the Liberty function (CI run of commit
+       e0ce56b). Its arcs check is held by ``tool:`` rows in
        signoff/pending for side states, leakage and energy that it takes
        inside the calibration.
    * - R2
@@ -485,9 +486,9 @@ not by simulation.
      - Partly built. signoff/hevel.limits.toml holds
        refresh_duty_cycle_hot (at most 5 % at 125 C and 1.32 V), and the
        retention testbench already prints the duty cycle at that point.
-       For the library's hevel_nvl it gave 2.30 % on a typical die at
-       125 C and 1.32 V (``signoff sim signoff/hevel.toml unit_sweep fpd
-       retention drift`` at commit 3b00a2c, note "NVL design study"). The
+       For the library's hevel_nvl the row is met with 2.30 % on a typical
+       die at 125 C and 1.32 V, and 0.21 % on the ss process at that point
+       (sign-off run of the CI run of commit e0ce56b). The
        rate with the duty cycle taken off comes with the headline bench
        work. The NVL core speed work must keep the row when it re-sizes the
        core.

@@ -24,7 +24,7 @@ The run count is planned before anything is simulated and must stay within the b
 
 - Inputs are straight ramps over the full swing. A 20-80 % transition T lasts T / 0.6 of ramp, as in the kit's Liberty.
 - All registers of a bank load on the same edge in the table runs. On the hevel_cfg3 schematic at tt, at the first and the last grid point, this moved the clock-to-output delay by at most 1.2 % against one bit switching with the other two steady.
-- A constraint test passes when the output moves once the right way, settles within 10 % of the rail without coming back, and its delay is at most 2 % over the delay at the bracket's passing end. Each search runs the passing end, then the failing end, and stops with an error unless one passes and the other fails. Six bisection steps follow, and the passing end is written.
+- A constraint test passes when the output moves once the right way, settles within 10 % of the rail without coming back, and its delay is at most 2 % over the delay at the bracket's passing end. Each search runs the passing end, then the failing end, and stops with an error unless one passes and the other fails. Six bisection steps follow, and the passing end is written. Every bit of a register takes the same offset in each run, so each bit is judged with its neighbours switching in the same cycle. A slower bit still gets its own figure, which a unit test shows on a stand-in with one slow bit, first at D0 and then at D2.
 - A pulse width is measured at mid-swing. A pulse narrower than its ramp is a runt that does not reach the far rail.
 - Clock energy is taken with every data pin steady. The output's energy is the rest of the clock edge that moves it, less the load's CV2 on a rise, shared among the registers that switch. Data energy is given with the clock high and with it low.
 - Leakage is the power of every source at DC. Each state is reached in a transient and then solved at DC from that transient's node voltages, because internal nodes of off stacks take far longer than any transient to settle.

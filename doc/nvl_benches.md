@@ -14,6 +14,17 @@ The benches probe only the nets that hevel_nvl labels in its top cell (FG_P, FG_
 | 100.9 ns | released levels, SW1 open and SW2 still high |
 | 0.5 ns before each slot ends | settled V(FG_P), V(FG_M), V(OUT_P), V(G3) and V(Y) |
 
+## Logic check
+
+`signoff`'s own walk of hevel_nvl's inputs gave every vector the 110 ns that only the first one needs to wait for the calibration. The [[cell]] entry of hevel_nvl now holds a vector list of our own, which `python -m hevel.logicwalk` prints and a unit test holds to the configuration. The first 19 vectors are unjudged and hold the calibration pattern (C1 = C2 = C3 = 1, A = B = 0) until the first input slot at 110 ns. One closed walk from that state then takes every single input change from each of the 32 states and every double change of A and B under every configuration, each exactly once, so 192 changes. `signoff` gives each vector 6 ns or more (6.57 ns in the runs below).
+
+| walk | changes | distinct single changes | double changes of A and B | ngspice time points at tt | CPU at tt / ss |
+|---|---|---|---|---|---|
+| `signoff`'s own, 110 ns a vector | 123 | 109 of 160 | none | 21,939 | 64.2 / 75.2 s |
+| ours, 6 ns a vector after the calibration | 192 | 160 of 160 | 32 of 32 | 28,599 | 83.5 / 88.5 s |
+
+Both rows are the logic decks that `signoff run --only logic` wrote at commit 1f9d9a5 and with our list, run again with `/usr/bin/time ngspice -b`, the four decks side by side on an otherwise idle eight-core machine. The quiet part of a 110 ns vector is cheap, because ngspice takes few steps while nothing moves, so a change costs 0.43 CPU s at tt in our list against 0.52 s before. The list walks every change that the tool's walk takes and 83 that it does not, among them the double changes that are the core's slowest, for 24 % more CPU time.
+
 ## FPD bench
 
 The 32 combinations of C1 C2 C3 A B follow in binary order, 10 ns each, with 100 ps input edges. Each V(FG_M) and V(FG_P) is taken against its own calibrated threshold, on the side that the function table asks for, and is compared with two predictions.
@@ -166,10 +177,10 @@ Two deliberate faults show that the benches see a broken core. Each is a patch u
 | sw1_removed | SW1 (XS1) left out of the pre-inverter's switch XPSW, the main inverter's switch unchanged | sw1_removed_zero | initial_charge_zero | 8 | 0 |
 | | | sw1_removed_vdd | initial_charge_vdd | 8 | 0 |
 | c1_c2_swapped | C1 couples into FG_P with two MIM units and C2 with one | c1_c2_swapped_fpd | fpd_combinations | 32 | 24 |
-| | | c1_c2_swapped_logic | hevel_nvl's logic, Y at tt and ss | 123 of 123 steps agree | 30 of 123 steps differ |
+| | | c1_c2_swapped_logic | hevel_nvl's logic, Y at tt and ss | 193 of 193 steps agree | 48 of 193 steps differ |
 
 The figures are the same at tt and ss. Without SW1, FG_P keeps the charge that `.ic` gives it, so OUT_P stays high after a start from 0 and low after a start from VDD. Y is then right in 12 of the 32 combinations and no function is right at all four input pairs. With C1 and C2 swapped, the pre-inverter gives the wrong output in the two mixed combinations of A and B under NOR, XNOR, XOR and NAND, and G3, three of the main inverter's seven units, then moves V(FG_M) by six steps of VDD/14 to the wrong side.
 
 Before the entries were written, each patch was applied to a copy and checked with `signoff run signoff/hevel.toml --only drc,lvs`. Both passed, with 88 devices matched in the faulty hevel_nvl against 89 in the clean one for sw1_removed. With only the generator of c1_c2_swapped applied, LVS fails on the areas of XKC1 and XKC2A, so the swap is real in the layout.
 
-The swapped capacitors also fail hevel_nvl's logic check. With the patch applied to a copy, `signoff run signoff/hevel.toml --only logic` found 30 of the 123 steps wrong for Y at tt and at ss, against the Liberty function and the Verilog model alike, where the clean cell agrees in every step.
+The swapped capacitors also fail hevel_nvl's logic check. With the patch applied to a copy, `signoff run signoff/hevel.toml --only logic` found 30 of the tool's 123 steps wrong for Y at tt and at ss, against the Liberty function and the Verilog model alike, where the clean cell agrees in every step. On our vector list (section Logic check) the faults check of the CI run of commit e0ce56b found 48 of 193 steps wrong at tt, the first at the change of A from 0 to 1 under XNOR.
