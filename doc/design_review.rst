@@ -51,9 +51,8 @@ unless a unit test is named.
      - Built. The fixture in the sign-off configuration and in the
        characteriser's cell table is the same, which a unit test checks.
        ``signoff``'s logic check passes on the extracted hevel_nvl at tt and
-       ss, 193 of 193 steps of the project's own vector list for the
-       Verilog model and for the Liberty function (CI run of commit
-       e0ce56b). Its arcs check is held by ``tool:`` rows in
+       ss, 123 of 123 steps for the Verilog model and for the Liberty
+       function. Its arcs check is held by ``tool:`` rows in
        signoff/pending for side states, leakage and energy that it takes
        inside the calibration.
    * - R2
@@ -549,9 +548,12 @@ not by simulation.
      - The arrays' logic items in ``signoff run`` and their measured cost in
        doc/ci_time.md.
      - Not built yet. The arrays work builds the arrays' vector lists.
-       hevel_nvl's logic check now walks such a list, which holds the
-       calibration once, in the sign-off configuration, and its measured
-       cost goes into doc/ci_time.md.
+       A list of this kind was tried on hevel_nvl, whose calibration it
+       held once, and ``signoff``'s logic check took it (note "NVL core
+       benches", section Logic check). On a cell with Liberty the same list
+       also drives the arcs check, which then cost about eight times as
+       much, so hevel_nvl keeps its 110 ns step. A slice or an array is a
+       block without Liberty, so its list drives the logic check alone.
    * - L5
      - The block's supply grid is Metal1 followpins and a ring with no
        straps. Rows are cut around a macro, the router does not route

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from hevel import calibration, logicwalk, nvlbench
+from hevel import calibration, nvlbench
 from hevel.characterise import cells
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -15,7 +15,7 @@ def test_every_user_takes_the_one_fixture():
     entry = next(entry for entry in config["cell"] if entry["name"] == "hevel_nvl")
     lines = [line.strip() for line in entry["fixture"].splitlines() if line.strip()]
     assert lines == list(calibration.sources())
-    assert entry["step_ns"] * logicwalk.settle_vectors() >= calibration.FIRST_SLOT
+    assert entry["step_ns"] == calibration.FIRST_SLOT
 
     nvl = cells.cell("hevel_nvl")
     assert nvl.fixture == calibration.sources()

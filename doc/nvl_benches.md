@@ -16,14 +16,16 @@ The benches probe only the nets that hevel_nvl labels in its top cell (FG_P, FG_
 
 ## Logic check
 
-`signoff`'s own walk of hevel_nvl's inputs gave every vector the 110 ns that only the first one needs to wait for the calibration. The [[cell]] entry of hevel_nvl now holds a vector list of our own, which `python -m hevel.logicwalk` prints and a unit test holds to the configuration. The first 19 vectors are unjudged and hold the calibration pattern (C1 = C2 = C3 = 1, A = B = 0) until the first input slot at 110 ns. One closed walk from that state then takes every single input change from each of the 32 states and every double change of A and B under every configuration, each exactly once, so 192 changes. `signoff` gives each vector 6 ns or more (6.57 ns in the runs below).
+`signoff`'s logic check walks hevel_nvl's inputs in 123 steps of 110 ns, because its step must let the first vector wait for the calibration. We tried a vector list of our own (the `vectors` key), which held the calibration pattern (C1 = C2 = C3 = 1, A = B = 0) in 19 unjudged vectors until the first input slot at 110 ns, and then took every single input change from each of the 32 states and every double change of A and B under every configuration, 192 changes in one closed walk at 6 ns or more a vector. `signoff` takes such a list for a cell with a fixture, and it passed at tt and ss. We did not keep it, for the cost below.
 
-| walk | changes | distinct single changes | double changes of A and B | ngspice time points at tt | CPU at tt / ss |
-|---|---|---|---|---|---|
-| `signoff`'s own, 110 ns a vector | 123 | 109 of 160 | none | 21,939 | 64.2 / 75.2 s |
-| ours, 6 ns a vector after the calibration | 192 | 160 of 160 | 32 of 32 | 28,599 | 83.5 / 88.5 s |
+| run | logic check | arcs check of hevel_nvl |
+|---|---|---|
+| `signoff`'s own walk, 110 ns a vector | 123 changes (109 distinct single changes, no double change), 64.2 / 75.2 CPU s at tt / ss | 624 transients, 1246 CPU s (two-core run of commit 9c176ca), the input edge inside the calibration |
+| our list | 192 changes (all 160 single and 32 double changes), 83.5 / 88.5 CPU s | 168 transients, about 9,900 CPU s (ngspice time of its decks in the CI run of commit e0ce56b), every edge after the calibration |
 
-Both rows are the logic decks that `signoff run --only logic` wrote at commit 1f9d9a5 and with our list, run again with `/usr/bin/time ngspice -b`, the four decks side by side on an otherwise idle eight-core machine. The quiet part of a 110 ns vector is cheap, because ngspice takes few steps while nothing moves, so a change costs 0.43 CPU s at tt in our list against 0.52 s before. The list walks every change that the tool's walk takes and 83 that it does not, among them the double changes that are the core's slowest, for 24 % more CPU time.
+The logic decks were run again with `/usr/bin/time ngspice -b`, four side by side on an otherwise idle eight-core machine. The quiet part of a 110 ns vector is cheap, so a change cost 0.43 CPU s at tt in our list against 0.52 s in the tool's walk, and the list cost 24 % more for 56 % more changes.
+
+With a vector list the arcs check reaches each side state by replaying the list from the start up to the state's first visit, and so it times every edge after the calibration. In the CI run of commit e0ce56b every delay, slew and energy item of hevel_nvl passed at tt and ss, and only the leakage items failed, as before. But every arcs transient then simulates the calibration and the replayed vectors (28 on average over the 32 states, 57 at most), at about 60 CPU s a transient. By our count, a list that visits all 32 states in a Gray path first would cut the replays to about half, which would still leave the check near four times its CPU time without a list. That list was not run. The step of 110 ns stays, and the `tool:` rows for the arcs of hevel_nvl in signoff/pending record what the list showed.
 
 ## FPD bench
 
@@ -177,10 +179,10 @@ Two deliberate faults show that the benches see a broken core. Each is a patch u
 | sw1_removed | SW1 (XS1) left out of the pre-inverter's switch XPSW, the main inverter's switch unchanged | sw1_removed_zero | initial_charge_zero | 8 | 0 |
 | | | sw1_removed_vdd | initial_charge_vdd | 8 | 0 |
 | c1_c2_swapped | C1 couples into FG_P with two MIM units and C2 with one | c1_c2_swapped_fpd | fpd_combinations | 32 | 24 |
-| | | c1_c2_swapped_logic | hevel_nvl's logic, Y at tt and ss | 193 of 193 steps agree | 48 of 193 steps differ |
+| | | c1_c2_swapped_logic | hevel_nvl's logic, Y at tt and ss | 123 of 123 steps agree | 30 of 123 steps differ |
 
 The figures are the same at tt and ss. Without SW1, FG_P keeps the charge that `.ic` gives it, so OUT_P stays high after a start from 0 and low after a start from VDD. Y is then right in 12 of the 32 combinations and no function is right at all four input pairs. With C1 and C2 swapped, the pre-inverter gives the wrong output in the two mixed combinations of A and B under NOR, XNOR, XOR and NAND, and G3, three of the main inverter's seven units, then moves V(FG_M) by six steps of VDD/14 to the wrong side.
 
 Before the entries were written, each patch was applied to a copy and checked with `signoff run signoff/hevel.toml --only drc,lvs`. Both passed, with 88 devices matched in the faulty hevel_nvl against 89 in the clean one for sw1_removed. With only the generator of c1_c2_swapped applied, LVS fails on the areas of XKC1 and XKC2A, so the swap is real in the layout.
 
-The swapped capacitors also fail hevel_nvl's logic check. With the patch applied to a copy, `signoff run signoff/hevel.toml --only logic` found 30 of the tool's 123 steps wrong for Y at tt and at ss, against the Liberty function and the Verilog model alike, where the clean cell agrees in every step. On our vector list (section Logic check) the faults check of the CI run of commit e0ce56b found 48 of 193 steps wrong at tt, the first at the change of A from 0 to 1 under XNOR.
+The swapped capacitors also fail hevel_nvl's logic check. With the patch applied to a copy, `signoff run signoff/hevel.toml --only logic` found 30 of the 123 steps wrong for Y at tt and at ss, against the Liberty function and the Verilog model alike, where the clean cell agrees in every step. On the vector list that we tried (section Logic check), the faults check of the CI run of commit e0ce56b found 48 of 193 steps wrong at tt.
