@@ -4,9 +4,36 @@ CI must end within 60 minutes, and a later machine may have only two cores, so w
 
 Wall times come from a time stamp on every line of the CI log and from the sign-off report. CPU times come from the accounting records, summed over each stage's process tree. Each ngspice, KLayout, Magic and Netgen process was matched to its deck or log by the time it ended, which gives the CPU time of each check, cell and bench.
 
-The profile below is of commit 9c176ca on 2026-12-20, which holds the cuts. The run of commit 5be786f on the same day, just before them, is the "before" of each cut. A second run of the same code, the merge commit dc662cb, is the last section.
+The latest two-core run, of commit a28d708, comes first, with the cuts made before the library doubles and the budget of the parts still to come. The profile of commit 9c176ca on 2026-12-20 follows it. The run of commit 5be786f on the same day, just before that profile's cuts, is the "before" of each of them. A second run of the same code, the merge commit dc662cb, is the last section.
 
-## Stages
+## Run of commit a28d708
+
+The run was made as the others were: a fresh clone with shared/ beside it, an empty HOME, `CI=true taskset -c 0,1 bash .ci/run`, nothing else running and process accounting on. It ended green with SIGNOFF OPEN, 12 checks passed and liberty and arcs open under their pending rows, as before.
+
+| stage | wall | CPU | command |
+|---|---|---|---|
+| Debian packages and the Python environment | 46 s | 45 s | first lines of .ci/run and `make test` |
+| views, characterisation, unit tests, routed block and datasheets, side by side | 11 min 58 s | 1409 s (ngspice 1247 s) | `make lib datasheets unit block` (the characterisation alone 701 s wall) |
+| `signoff run`, whole | 29 min 8 s | 3430 s (ngspice 3171 s) | `signoff run signoff/hevel.toml -j 2` |
+| whole CI | 41 min 56 s | 4899 s | `bash .ci/run` |
+
+The run of commit 3ae17ef took 60 min 7 s and 7005 CPU s, of which the unit sweep took 997. The work the two runs share therefore took about 6,000 CPU s on that machine and about 4,900 on this one, so this machine ran it about 18 % faster, beyond the spread of 12 % that we see between runs on one machine. The budget below counts in CPU minutes of this run, and the slower machine would need about a fifth more.
+
+## Cuts before the library doubles
+
+The two-core run of commit 3ae17ef took 60 min 7 s and 7005 CPU s. Three cuts were tried that weaken no check. Only the first was kept.
+
+| cut | before | after | kept |
+|---|---|---|---|
+| The unit sweep's variants leave CI. Its bench moves to signoff/study.toml, `make test` no longer builds the two study variants, and the specification drops the unit_sweep_* rows | unit_sweep bench 997 CPU s and 40 transients, and the study variants' build and extraction, in the run of 3ae17ef | none | yes |
+| Every bit of a register tries its own offset in each run of a constraint search, and a last run puts every bit at the result | hevel_cfg3's setup and hold at tt and ss, 128 transients | 136 transients | no |
+| hevel_nvl's logic check walks a vector list of our own that waits for the calibration once | logic 64.2 + 75.2 CPU s; arcs 1246 CPU s | logic 83.5 + 88.5 CPU s; arcs about 9,900 CPU s | no |
+
+The constraint searches were run with the extracted hevel_cfg3 at tt and ss, `python -m hevel.characterise hevel_cfg3 --jobs 8`, in a scratch copy of the characteriser. The three bits push each other's clock-to-output delay out when they switch in the same cycle. At tt with both transitions at 18.6 ps, all three bits at the search's result gave 320.5 ps against 312.6 ps at the passing end, which is over the 2 % push-out bound, while the probes an offset apart had passed at 306.4 to 314.7 ps. The probes therefore land lower than a search in which all bits share each offset. The last run caught this at 5 of the 16 grid points (four for each of setup and hold at each corner), each of which then searched every bit on its own, so the count rose from 128 to 136 transients. Three entries of the tables moved up one step of 12.5 ps, one at tt and two at ss, alike for every bit. The characteriser keeps one offset for all bits in each run. Its unit tests now cover a slow bit among fast ones, first at D0 and then at D2.
+
+The vector list and both of its costs are described in the note "NVL core benches", section Logic check. It walked 69 changes more than the tool's own walk for 24 % more logic time. On a cell with Liberty the same list also drives `signoff`'s arcs check, which then times every edge after the calibration, and every delay, slew and energy item of hevel_nvl passed. But the check replays the list up to each side state, and its decks took about 9,900 CPU s in the eight-core CI run of commit e0ce56b. The step of 110 ns stays.
+
+## Stages of commit 9c176ca
 
 | stage | budget | wall | CPU | command |
 |---|---|---|---|---|
@@ -62,7 +89,7 @@ The checks overlap, so their walls add up to more than the run. ngspice took 252
 
 hevel_nvl's 624 arcs transients are the largest item of the whole run. `signoff` gives each side state of each arc a transient of its own, most of whose 330 ns is the fixture's calibration, and that check is not ours to change. The logic check simulates each cell and corner in one long transient (123 steps of 110 ns for hevel_nvl, 347 steps for hevel_cfg3).
 
-## Cuts
+## Cuts of commit 9c176ca
 
 Each cut was measured before and after. The whole-run figures are the two timed runs.
 
@@ -84,27 +111,32 @@ We looked at these and left them:
 
 ## Budget for what is still to come
 
-Each estimate comes from a measured run of something of its kind, in CPU minutes at tt and ss. The kit cells sg13g2_mux4_1 and sg13g2_dfrbp_1 were extracted with `signoff extract`. Our characteriser was run on the mux with every side state at all 16 grid points (267 CPU s at tt, 269 CPU s at ss), and a `signoff run --only arcs` and `--only logic` of a scratch configuration on the kit's own Liberty of both cells, on two cores, gave the cost of those two checks for a cell of each kind. None of these scratch runs is part of the project.
+Each line is a part still to come, in CPU minutes at tt and ss, from a measured run of its kind. The architecture's estimate stands beside it. The kit cells sg13g2_mux4_1 and sg13g2_dfrbp_1 were extracted with `signoff extract` and run through our characteriser and through `signoff run --only arcs` and `--only logic` of a scratch configuration, as the budget of commit 9c176ca records. The cost of a change of hevel_nvl comes from the logic decks of the vector list above, 0.90 CPU s at tt and ss together, and that of a step of a CMOS cell from hevel_cfg3's logic check. Transistor counts are those of the extracted hevel_nvl (76) and hevel_cfg3 (64) and of the kit's netlists of sg13g2_dfrbp_1 (34) and sg13g2_mux4_1 (26).
 
-| to come | CPU min | basis |
-|---|---|---|
-| hevel_dffr_1 | 10.9 | hevel_cfg3's characterisation, plus recovery and removal searches at the cost of its setup job; `signoff`'s arcs and logic of sg13g2_dfrbp_1 |
-| hevel_cfg4 | 19.7 | hevel_cfg3's characterisation, arcs, logic and clock-cut fault, times 4/3 |
-| hevel_clkbuf_2 | 0.5 | hevel_rbuf_1 |
-| hevel_mux4_1 | 10.7 | our characteriser and `signoff`'s arcs and logic on sg13g2_mux4_1 |
-| hevel_fsel_1 | 7.4 | the mux's characterisation cost an output edge, with 72 edges a grid point against the mux's 128; hevel_nvl's 624 arcs transients at the mux's 0.2 CPU s each |
-| three slices | 5.8 | the abutment check with 18 row cells in place of 10, growing with the square of the count; DRC, LVS and extraction at 3.5 CPU s a cell's area |
-| three arrays | 2.8 | DRC, LVS and extraction of four slices each |
-| unit sweep | 9.6 | three extracted units, each with the fpd and drift benches at tt and ss (in CI since commit 3ae17ef, measured 16.6) |
-| retention | 5.1 | three runs (tt, ss, hot) of 32 combinations held 20 us each at a 10 ns step, at the fpd bench's 1.6 ms a time point (in CI since commit 3ae17ef, measured 1.9 for four runs) |
-| mismatch | 2.2 | ten samples of the fpd bench at tt (6.5 for thirty) (in CI since commit 3ae17ef, measured 3.4 with the two nominal runs) |
-| fmax | 62 | 36 runs of the NVL slice (six periods, two corners, fresh and both drifts) of about 20,000 time points at twice the drift bench's 2 ms a point, and 36 runs of the two CMOS slices and the kit reference of about 12,000 points at 2 ms |
-| kit comparison | 8.8 | constraint searches of both flip-flops at hevel_cfg3's setup and hold cost, and the delays of the mux and the clock energy of the configuration cells |
-| all to come | 146 | |
+| part | architecture's estimate | measured line | basis |
+|---|---|---|---|
+| NVL core re-size | in the library's 100 | 4.0 | the drift bench over four sign pairs in place of two: two more drifted directions at each corner, each one or two transients at the 29.6 CPU s a transient of the drift bench in the run of 3ae17ef; the re-drawn core keeps every other run count |
+| hevel_dffr_1, hevel_clkbuf_2 and the kit comparison | 20 | 20.2 | 10.9 for the flip-flop (hevel_cfg3's characterisation with recovery and removal searches at its setup job's cost, `signoff`'s arcs and logic of sg13g2_dfrbp_1), 0.5 for the buffer (hevel_rbuf_1), 8.8 for the comparison (constraint searches of both flip-flops at hevel_cfg3's cost, the delays of the mux and the clock energy of the configuration cells) |
+| hevel_cfg4 | 15 | 19.7 | hevel_cfg3's characterisation, arcs, logic and clock-cut fault (888 CPU s in the run of 9c176ca) times 4/3; the searches stay one a bit (section Cuts) |
+| hevel_mux4_1 and hevel_fsel_1 | 15 | 18.1 | 10.7 for the mux from our characteriser and `signoff`'s arcs and logic on the extracted sg13g2_mux4_1, 7.4 for the selector from the mux's cost an output edge |
+| NVL slice | 6 | 5.7 | 1.9 of DRC, LVS, extraction and abutment, a third of the 5.8 measured for three slices of row cells; 3.8 for its logic on a vector list that waits for the calibration once: 108 changes (8 loads, 96 captures, the calibration) at 0.90 CPU s a change of hevel_nvl at tt and ss (section Cuts), times 180/76 transistors |
+| rival slices | 6 | 7.6 | 3.9 of layout checks; 1.9 each for the logic of 108 steps at hevel_cfg3's 0.44 CPU s a step at tt and ss (153 CPU s for 347 steps in the run of 9c176ca), times 151/64 transistors |
+| arrays | 12 | 33.1 | 2.8 of layout checks; 15.3 for the NVL array's 108 steps (8 rotations of one load and 12 changes) at four NVL slices' cost a step; 7.5 for each rival array at four rival slices' cost |
+| fmax bench | 15 | 56.5 | three runs (relaxed, candidate, one step below) at each corner for the NVL slice fresh and drifted, the two rival slices and the kit reference; a run is 96 captures, 8 loads and a refresh, at the slice's cost a step with two launching flip-flops and their buffer: 162 CPU s for the NVL slice, 81 s for the others |
+| all to come | 89 | 164.9 | |
+| ff corner | about a fifth of the total | 104 | the NVL core's logic deck took 92.5 CPU s at ff, 1.32 V and -40 C, and 92.5 s at tt, run side by side; tt takes 46 to 49 % of the two corners' ngspice time in the logic decks, so a third corner adds about 0.47 of the ngspice time of every check and bench |
 
-The run of commit 9c176ca took 70 CPU minutes. With everything above it would take about 216, which at the 1.93 cores that CI keeps busy is about 112 minutes on two cores, 52 minutes over the 60. Most of it lands in the sign-off run, whose benches grow by 88 CPU minutes (fmax 62 of them) and whose arcs, logic, faults and layout checks of the new cells and blocks add 27, so it would take about 83 minutes against its 35. The characterisation would grow to 51 CPU minutes, about 26 minutes on two cores against its 15, as hevel_mux4_1 and hevel_fsel_1 walk every side state at every grid point. Without fmax the total is about 80 minutes.
+The run of commit a28d708 took 81.7 CPU minutes. With every part above it would take about 247, which at the 1.93 cores that CI keeps busy is about 128 minutes on two cores of this machine. That is past the bar of 100 minutes and past the 120 minutes after which nothing lands, so at least 54 CPU minutes must come out of the parts before they land, as the plan asks of a part that takes the total past the bar. The ff corner would add about 54 minutes more.
 
-The budget is held in signoff/pending as ci_time:budget_to_come until a measured run shows it fits.
+Five lines moved by more than a quarter from the architecture's estimates:
+
+- The fmax bench, 56.5 against 15. The estimate counted a parallel set of fixed periods, but the bench as planned runs three full patterns a slice and corner, five slices and two corners, and each NVL pattern costs 96 changes of the core with its registers.
+- The arrays, 33.1 against 12. The NVL array alone needs 15.3 for a walk that rotates eight functions over four slices, because every step simulates four slices. Design review item L4 put the three arrays at about 43 with 110 ns vectors, and the vector list brings that to 33, not to 12.
+- The rival slices, 7.6 against 6, from their logic at hevel_cfg3's cost a step scaled by their size.
+- hevel_cfg4, 19.7 against 15, because the constraint cut above did not hold.
+- The ff corner, about 104 against a fifth of the total (about 49). A third corner costs about as much as tt in every ngspice run, and ngspice takes 90 % of the CPU time (4417 of 4899 CPU s in the run of a28d708).
+
+The fmax bench and the arrays carry most of the excess. The budget is held in signoff/pending as ci_time:budget_to_come until a measured run shows it fits.
 
 ## Later runs
 
@@ -119,6 +151,7 @@ The run of 3ae17ef adds the NVL design study: the unit sweep on three extracted 
 | commit | change | whole CI | side by side | `signoff run` | verdict |
 |---|---|---|---|---|---|
 | 3ae17ef | NVL design study: unit sweep, retention, ten mismatch samples, the 12-change walk; library core at 5 fF and l13n60 | 60 min 7 s, 7005 CPU s | 15 min 45 s, 1827 CPU s (characterisation 1189 of ngspice) | 43 min 32 s, 5130 CPU s | OPEN, 12 passed, same items open |
+| a28d708 | the unit sweep's variants out of CI, refresh_duty_cycle_hot in the specification | 41 min 56 s, 4899 CPU s | 11 min 58 s, 1409 CPU s (characterisation 701 s wall) | 29 min 8 s, 3430 CPU s | OPEN, 12 passed, same items open |
 
 | bench of the sign-off run | ngspice transients | CPU |
 |---|---|---|
