@@ -27,11 +27,11 @@ The two-core run of commit 3ae17ef took 60 min 7 s and 7005 CPU s. Three cuts we
 |---|---|---|---|
 | The unit sweep's variants leave CI. Its bench moves to signoff/study.toml, `make test` no longer builds the two study variants, and the specification drops the unit_sweep_* rows | unit_sweep bench 997 CPU s and 40 transients, and the study variants' build and extraction, in the run of 3ae17ef | none | yes |
 | Every bit of a register tries its own offset in each run of a constraint search, and a last run puts every bit at the result | hevel_cfg3's setup and hold at tt and ss, 128 transients | 136 transients | no |
-| hevel_nvl's logic check walks a vector list of our own that waits for the calibration once | logic 64.2 + 75.2 CPU s; arcs 1246 CPU s | logic 83.5 + 88.5 CPU s; arcs about 9,900 CPU s | no |
+| hevel_nvl's logic check walks a vector list of our own that waits for the calibration once | logic 64.2 + 75.2 CPU s; arcs 1246 CPU s | logic 83.5 + 88.5 CPU s; arcs about 9,900 s of ngspice run time | no |
 
 The constraint searches were run with the extracted hevel_cfg3 at tt and ss, `python -m hevel.characterise hevel_cfg3 --jobs 8`, in a scratch copy of the characteriser. The three bits push each other's clock-to-output delay out when they switch in the same cycle. At tt with both transitions at 18.6 ps, all three bits at the search's result gave 320.5 ps against 312.6 ps at the passing end, which is over the 2 % push-out bound, while the probes an offset apart had passed at 306.4 to 314.7 ps. The probes therefore land lower than a search in which all bits share each offset. The last run caught this at 5 of the 16 grid points (four for each of setup and hold at each corner), each of which then searched every bit on its own, so the count rose from 128 to 136 transients. Three entries of the tables moved up one step of 12.5 ps, one at tt and two at ss, alike for every bit. The characteriser keeps one offset for all bits in each run. Its unit tests now cover a slow bit among fast ones, first at D0 and then at D2.
 
-The vector list and both of its costs are described in the note "NVL core benches", section Logic check. It walked 69 changes more than the tool's own walk for 24 % more logic time. On a cell with Liberty the same list also drives `signoff`'s arcs check, which then times every edge after the calibration, and every delay, slew and energy item of hevel_nvl passed. But the check replays the list up to each side state, and its decks took about 9,900 CPU s in the eight-core CI run of commit e0ce56b. The step of 110 ns stays.
+The vector list and both of its costs are described in the note "NVL core benches", section Logic check. It walked 69 changes more than the tool's own walk for 24 % more logic time. On a cell with Liberty the same list also drives `signoff`'s arcs check, which then times every edge after the calibration, and every delay, slew and energy item of hevel_nvl passed. But the check replays the list up to each side state, and its decks ran for about 9,900 s, one deck a core, in the eight-core CI run of commit e0ce56b. The step of 110 ns stays.
 
 ## Stages of commit 9c176ca
 

@@ -21,11 +21,11 @@ The benches probe only the nets that hevel_nvl labels in its top cell (FG_P, FG_
 | run | logic check | arcs check of hevel_nvl |
 |---|---|---|
 | `signoff`'s own walk, 110 ns a vector | 123 changes (109 distinct single changes, no double change), 64.2 / 75.2 CPU s at tt / ss | 624 transients, 1246 CPU s (two-core run of commit 9c176ca), the input edge inside the calibration |
-| our list | 192 changes (all 160 single and 32 double changes), 83.5 / 88.5 CPU s | 168 transients, about 9,900 CPU s (ngspice time of its decks in the CI run of commit e0ce56b), every edge after the calibration |
+| our list | 192 changes (all 160 single and 32 double changes), 83.5 / 88.5 CPU s | 168 transients, about 9,900 s of ngspice run time, one deck a core (eight-core CI run of commit e0ce56b), every edge after the calibration |
 
 The logic decks were run again with `/usr/bin/time ngspice -b`, four side by side on an otherwise idle eight-core machine. The quiet part of a 110 ns vector is cheap, so a change cost 0.43 CPU s at tt in our list against 0.52 s in the tool's walk, and the list cost 24 % more for 56 % more changes.
 
-With a vector list the arcs check reaches each side state by replaying the list from the start up to the state's first visit, and so it times every edge after the calibration. In the CI run of commit e0ce56b every delay, slew and energy item of hevel_nvl passed at tt and ss, and only the leakage items failed, as before. But every arcs transient then simulates the calibration and the replayed vectors (28 on average over the 32 states, 57 at most), at about 60 CPU s a transient. By our count, a list that visits all 32 states in a Gray path first would cut the replays to about half, which would still leave the check near four times its CPU time without a list. That list was not run. The step of 110 ns stays, and the `tool:` rows for the arcs of hevel_nvl in signoff/pending record what the list showed.
+With a vector list the arcs check reaches each side state by replaying the list from the start up to the state's first visit, and so it times every edge after the calibration. In the CI run of commit e0ce56b every delay, slew and energy item of hevel_nvl passed at tt and ss, and only the leakage items failed, as before. But every arcs transient then simulates the calibration and the replayed vectors (28 on average over the 32 states, 57 at most), at about 60 CPU s a transient. By our count, a list that visits all 32 states in a Gray path first would cut the replays to about half, which would still leave the check near four times its CPU time without a list. That list was not run to the end. The step of 110 ns stays, and the `tool:` rows for the arcs of hevel_nvl in signoff/pending record what the list showed.
 
 ## FPD bench
 
