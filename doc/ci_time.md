@@ -17,7 +17,7 @@ The run was made as the others were: a fresh clone with shared/ beside it, an em
 | `signoff run`, whole | 29 min 8 s | 3430 s (ngspice 3171 s) | `signoff run signoff/hevel.toml -j 2` |
 | whole CI | 41 min 56 s | 4899 s | `bash .ci/run` |
 
-The run of commit 3ae17ef took 60 min 7 s and 7005 CPU s, of which the unit sweep took 997. The work the two runs share therefore took about 6,000 CPU s on that machine and about 4,900 on this one, so this machine ran it about 18 % faster, beyond the spread of 12 % that we see between runs on one machine. The budget below counts in CPU minutes of this run, and the slower machine would need about a fifth more.
+A second run of the same code, the final commit be2af33 (documents only since a28d708), was made in the same way on the same machine an hour later. It took 54 min 28 s and 6325 CPU s, 29 % more, and every stage grew alike (side by side 18 min 1 s and 2173 CPU s, the sign-off run 35 min 23 s and 4132 CPU s). Nothing else ran, so the virtual machine itself was slower. The run of commit 3ae17ef took 60 min 7 s and 7005 CPU s, of which the unit sweep took 997, so the work that it shares with these two runs took about 6,000 CPU s there, between the two runs here. Runs of one commit on this machine therefore spread by up to 29 %, not the 12 % of the last section, and the two-core margin to 60 minutes is thin. The budget below counts in CPU minutes of the faster run, and the slower one would need about 29 % more.
 
 ## Cuts before the library doubles
 
@@ -126,7 +126,7 @@ Each line is a part still to come, in CPU minutes at tt and ss, from a measured 
 | all to come | 89 | 164.9 | |
 | ff corner | about a fifth of the total | 104 | the NVL core's logic deck took 92.5 CPU s at ff, 1.32 V and -40 C, and 92.5 s at tt, run side by side; tt takes 46 to 49 % of the two corners' ngspice time in the logic decks, so a third corner adds about 0.47 of the ngspice time of every check and bench |
 
-The run of commit a28d708 took 81.7 CPU minutes. With every part above it would take about 247, which at the 1.93 cores that CI keeps busy is about 128 minutes on two cores of this machine. That is past the bar of 100 minutes and past the 120 minutes after which nothing lands, so at least 54 CPU minutes must come out of the parts before they land, as the plan asks of a part that takes the total past the bar. The ff corner would add about 54 minutes more.
+The run of commit a28d708 took 81.7 CPU minutes. With every part above it would take about 247, which at the 1.93 cores that CI keeps busy is about 128 minutes on two cores of this machine, and about 165 in the slower state of the run of be2af33. That is past the bar of 100 minutes and past the 120 minutes after which nothing lands, so at least 54 CPU minutes must come out of the parts before they land, as the plan asks of a part that takes the total past the bar. The ff corner would add about 54 minutes more.
 
 Five lines moved by more than a quarter from the architecture's estimates:
 
@@ -152,6 +152,7 @@ The run of 3ae17ef adds the NVL design study: the unit sweep on three extracted 
 |---|---|---|---|---|---|
 | 3ae17ef | NVL design study: unit sweep, retention, ten mismatch samples, the 12-change walk; library core at 5 fF and l13n60 | 60 min 7 s, 7005 CPU s | 15 min 45 s, 1827 CPU s (characterisation 1189 of ngspice) | 43 min 32 s, 5130 CPU s | OPEN, 12 passed, same items open |
 | a28d708 | the unit sweep's variants out of CI, refresh_duty_cycle_hot in the specification | 41 min 56 s, 4899 CPU s | 11 min 58 s, 1409 CPU s (characterisation 701 s wall) | 29 min 8 s, 3430 CPU s | OPEN, 12 passed, same items open |
+| be2af33 | documents only since a28d708 | 54 min 28 s, 6325 CPU s | 18 min 1 s, 2173 CPU s (characterisation 1057 s wall) | 35 min 23 s, 4132 CPU s | OPEN, 12 passed, same items open |
 
 | bench of the sign-off run | ngspice transients | CPU |
 |---|---|---|
