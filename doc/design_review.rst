@@ -106,10 +106,10 @@ unless a unit test is named.
        and ``test_planned_runs_one_past_the_budget_fail`` hold it there.
        The two-core run of commit a28d708, after the unit sweep's variants
        left CI, took 41 min 56 s, and a run of the same code at commit
-       be2af33 took 54 min 28 s on the same machine. The note's budget for the parts still to
-       come, one line a part from a measured run of its kind, brings the
-       total to about 128 minutes on two cores, and signoff/pending holds
-       that as the row ci_time:budget_to_come.
+       be2af33 took 54 min 28 s on the same machine. The note's budget for
+       the parts still to come, one line a part from a measured run of its
+       kind, brings the total to about 128 minutes on two cores, and
+       signoff/pending holds that as the row ci_time:budget_to_come.
    * - R4
      - With a transmission-gate SW1 at ss and 125 C, 24.6 pA flows into FG_M
        when it sits 50 mV below the trip point and OUT is near V_DD, which
