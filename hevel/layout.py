@@ -108,9 +108,13 @@ class Drawing:
                     continue
                 self.cell.shapes(target).insert(polygon.transformed(shift))
 
-    def embed(self, part: "Drawing", x: float):
-        """Copy another drawing's shapes at x, less its boundary, pin shapes and labels."""
-        shift = db.Trans(um(x), 0)
+    def embed(self, part: "Drawing", x: float, mirrored=False):
+        """Copy another drawing's shapes at x, less its boundary, pin shapes and labels.
+
+        A mirrored part is flipped about its vertical centre line, so its
+        right edge comes to x.
+        """
+        shift = db.Trans(db.Trans.M90, um(x + part.width), 0) if mirrored else db.Trans(um(x), 0)
         skipped = {kit.layer("prBoundary")} | {kit.layer(f"{metal}.pin") for metal in METALS}
         for index in part.layout.layer_indexes():
             info = part.layout.get_info(index)

@@ -275,7 +275,8 @@ def test_clock_tracks_reach_both_clock_pins_of_the_clocked_inverter():
 
 
 # NVL CORE
-CORE_PARTS = ["hevel_preinv", "hevel_calsw", "hevel_rbuf_1", "hevel_maininv", "hevel_calsw", "hevel_rbuf_1"]
+CORE_PARTS = ["hevel_preinv", "hevel_calsw", "hevel_rbuf_1", "hevel_calsw", "hevel_maininv", "hevel_rbuf_1"]
+CORE_MIRRORED = [False, False, False, True, True, False]
 CORE_LABELS = {"FG_P": (1, row.ABUT_FG), "FG_M": (4, row.ABUT_FG),
                "OUT_P": (1, row.ABUT_OUT), "G3": (4, row.ABUT_G)}
 
@@ -351,11 +352,17 @@ def test_core_draws_nothing_above_metal4_of_its_own(drawings):
     for name in ("Via4", "Metal5", "TopVia1", "TopMetal1"):
         own = db.Region(drawing.cell.shapes(drawing.layout.find_layer(*kit.layer(name)))).merged()
         parts = db.Region()
-        for part, x in zip(CORE_PARTS, origins):
+        for part, x, mirrored in zip(CORE_PARTS, origins, CORE_MIRRORED):
             source = drawings[part]
             index = source.layout.find_layer(*kit.layer(name))
-            if index is not None:
-                parts.insert(db.Region(source.cell.shapes(index)).moved(layout.um(x), 0))
+            if index is None:
+                continue
+            shapes = db.Region(source.cell.shapes(index))
+            if mirrored:
+                shapes = shapes.transformed(db.Trans(db.Trans.M90, layout.um(x + source.width), 0))
+            else:
+                shapes = shapes.moved(layout.um(x), 0)
+            parts.insert(shapes)
         assert (own ^ parts.merged()).is_empty(), name
 
 
@@ -367,8 +374,8 @@ def test_core_shields_the_bottom_row_at_both_islands(drawings):
     assert neuron.NEAR_LOW + half + space <= row.ABUT_FG - half + 1e-9
     vias = db.Region(drawing.cell.shapes(drawing.layout.find_layer(*kit.layer("Via1"))))
     origins = part_origins(drawings)
-    for part in (0, 3):
-        island = assembly.PlacedPart(drawings[CORE_PARTS[part]], origins[part]).island()
+    for part in (0, 4):
+        island = assembly.PlacedPart(drawings[CORE_PARTS[part]], origins[part], CORE_MIRRORED[part]).island()
         shield = piece_at(drawing, "Metal2", layout.um(island), layout.um(neuron.NEAR_LOW))
         assert shield is not None
         assert shield.bbox().top < layout.um(row.RAIL_WIDTH)
@@ -433,16 +440,36 @@ def test_router_via2_site_needs_free_metal3_above():
     assert not via2_sites(drawing, (1.0, 1.0, 2.0, 3.0))
 
 
-def test_core_refuses_a_turn_that_crowds_a_part_wire():
-    blocked = (10.0, 12.0)
-    edge = blocked[0] - kit.rule("Mn_b") - assembly.wire_overhang()
-    assembly.check_clear("hevel_nvl", "turn", edge - 0.001, blocked, "Metal4")
-    assembly.check_clear("hevel_nvl", "turn", 9.0, None, "Metal4")
-    with pytest.raises(ValueError, match="crowds the Metal4"):
-        assembly.check_clear("hevel_nvl", "turn", edge + 0.001, blocked, "Metal4")
-    with pytest.raises(ValueError, match="crowds the Metal4"):
-        assembly.check_clear("hevel_nvl", "turn", blocked[1] + kit.rule("Mn_b") + assembly.wire_overhang() - 0.001,
-                             blocked, "Metal4")
+def test_mirrored_part_lookups_flip_about_the_part_centre(drawings):
+    switch = drawings["hevel_calsw"]
+    plain = assembly.PlacedPart(switch, 10.0)
+    flipped = assembly.PlacedPart(switch, 10.0, mirrored=True)
+    x1, y1, x2, y2 = plain.box("D1")
+    assert flipped.box("D1") == pytest.approx((20.0 + switch.width - x2, y1, 20.0 + switch.width - x1, y2))
+    assert flipped.edge("right") - flipped.centre("SW1") == pytest.approx(plain.centre("SW1") - plain.edge("left"))
+    inverter = drawings["hevel_maininv"]
+    placed = assembly.PlacedPart(inverter, 5.0, mirrored=True)
+    assert placed.island() - 5.0 == pytest.approx(inverter.width - assembly.PlacedPart(inverter, 0.0).island())
+
+
+def test_mirrored_embed_matches_the_lookups(drawings):
+    switch = drawings["hevel_calsw"]
+    host = layout.Drawing("host", 2 * switch.width)
+    host.embed(switch, switch.width, mirrored=True)
+    placed = assembly.PlacedPart(switch, switch.width, mirrored=True)
+    x1, y1, x2, y2 = placed.box("D0")
+    strip = piece_at(host, "Metal1", layout.um((x1 + x2) / 2), layout.um((y1 + y2) / 2))
+    assert strip is not None
+    assert strip.bbox().left == layout.um(x1) and strip.bbox().right == layout.um(x2)
+
+
+def test_core_refuses_metal4_of_a_stage_on_the_c2_row(drawings):
+    crowded = layout.Drawing("crowded", 4.8)
+    crowded.box("Metal4", 1.0, neuron.FAR_HIGH - 0.1, 2.0, neuron.FAR_HIGH + 0.1)
+    host = layout.Drawing("host", 60.0 - 0.48)
+    for pre, main in ((crowded, drawings["hevel_maininv"]), (drawings["hevel_preinv"], crowded)):
+        with pytest.raises(ValueError, match="Metal4 on the far high row"):
+            neuron.wire_configuration(host, assembly.PlacedPart(pre, 0.0), assembly.PlacedPart(main, 20.0, True))
 
 
 def test_core_lookups_fail_on_a_missing_pin_or_island(drawings):

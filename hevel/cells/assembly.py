@@ -5,16 +5,27 @@ from ..layout import Drawing
 
 
 class PlacedPart:
-    """A part of an abutted cell at its x offset, looked up in the cell's coordinates."""
+    """A part of an abutted cell at its x offset, looked up in the cell's coordinates.
 
-    def __init__(self, part: Drawing, x: float):
+    A mirrored part is flipped about its vertical centre line.
+    """
+
+    def __init__(self, part: Drawing, x: float, mirrored=False):
         self.part = part
         self.x = x
+        self.mirrored = mirrored
+
+    def place(self, x1, x2):
+        """x extent of a span in the part's own coordinates, in the cell's."""
+        if self.mirrored:
+            x1, x2 = self.part.width - x2, self.part.width - x1
+        return round(self.x + x1, 4), round(self.x + x2, 4)
 
     def box(self, net):
         for name, _, (x1, y1, x2, y2) in self.part.pins:
             if name == net:
-                return x1 + self.x, y1, x2 + self.x, y2
+                x1, x2 = self.place(x1, x2)
+                return x1, y1, x2, y2
         raise KeyError(f"{self.part.name} has no pin {net}")
 
     def centre(self, net):
@@ -27,7 +38,12 @@ class PlacedPart:
         boxes = [] if index is None else [shape.bbox() for shape in self.part.cell.shapes(index).each()]
         if len(boxes) != 1:
             raise ValueError(f"{self.part.name} has {len(boxes)} TopVia1 shapes, not one island")
-        return round(self.x + boxes[0].center().x * layout.DBU, 4)
+        centre = boxes[0].center().x * layout.DBU
+        return round(sum(self.place(centre, centre)) / 2, 4)
+
+    def edge(self, side):
+        """x of the part's left or right edge in the cell."""
+        return round(self.x if side == "left" else self.x + self.part.width, 4)
 
     def span(self, layer, y):
         """x extent of the part's own shapes on a layer that a wire at y must keep clear of."""
@@ -39,8 +55,7 @@ class PlacedPart:
         found = [shape.bbox() for shape in self.part.cell.shapes(index).each_overlapping(band)]
         if not found:
             return None
-        return (self.x + min(box.left for box in found) * layout.DBU,
-                self.x + max(box.right for box in found) * layout.DBU)
+        return self.place(min(box.left for box in found) * layout.DBU, max(box.right for box in found) * layout.DBU)
 
 
 def wire_overhang():
@@ -69,14 +84,6 @@ def landing_stack(drawing: Drawing, x, y, high=2):
         drawing.via(level, x, y, lower=False, upper=level < high)
 
 
-def metal3_junction(drawing: Drawing, x, y):
-    """Via2 and Via3 at one point, on a Metal3 pad laid along the row."""
-    side, height = layout.pad_size("Metal3", layout.via_size(2))
-    drawing.centred("Metal3", x, y, height, side)
-    bare_via(drawing, 2, x, y)
-    bare_via(drawing, 3, x, y)
-
-
 def narrow_landing(drawing: Drawing, x, y):
     """Via1 and Via2 on a Metal2 pad no wider than a wire, for a landing beside other Metal2."""
     width = layout.via_size(1) + 2 * kit.rule("Vn_c")
@@ -90,11 +97,3 @@ def metal3_riser(drawing: Drawing, x, low, track, layer):
     """Metal3 from a landing at low up or down to a track, and the via onto the track."""
     straight_wire(drawing, "Metal3", x, low, x, track)
     bare_via(drawing, 2 if layer == "Metal2" else 3, x, track)
-
-
-def check_clear(cell, name, x, blocked, layer):
-    """Fail where a wire end at x would crowd a part's own wiring on the same row."""
-    space = kit.rule("Mn_b")
-    if blocked and blocked[0] - space - wire_overhang() < x < blocked[1] + space + wire_overhang():
-        raise ValueError(f"{cell}: {name} at x = {x} um crowds the {layer} between "
-                         f"{blocked[0]:.3f} and {blocked[1]:.3f} um")

@@ -5,7 +5,7 @@ from dataclasses import dataclass, fields, replace
 from .. import devices, kit, layout, row
 from ..devices import PMOS_BOTTOM
 from ..layout import Drawing
-from .assembly import (PlacedPart, bare_via, check_clear, landing_stack, metal3_junction, metal3_riser,
+from .assembly import (PlacedPart, bare_via, landing_stack, metal3_riser,
                        narrow_landing, straight_wire, wire_overhang)
 from .buffers import rbuf_1
 from .common import INV, NOR2, edge_wire, gate_width, m2_link, pin_centre, rails, signal_bottom, signal_top, via_reach
@@ -246,8 +246,8 @@ def preinv(point: DesignPoint = LIBRARY_POINT, name="hevel_preinv"):
 
 def maininv(point: DesignPoint = LIBRARY_POINT, name="hevel_maininv"):
     order = [("or", "C2", "P_C2", STACK_Y), ("or", "C3", "P_C3", STACK_Y),
-             ("and", "A", "P_A", HIGH_TRACK), ("and", "B", "P_B", LOW_TRACK)]
-    nets = ["P_C2", "P_C3", "G3", "G3", "G3", "P_A", "P_B"]
+             ("and", "A", "P_A", STACK_Y), ("and", "B", "P_B", STACK_Y)]
+    nets = ["P_C2", "P_C3", "P_A", "P_B", "G3", "G3", "G3"]
     return weighted_inverter(name, order, nets, "G3", point, output_inverter=True)
 
 
@@ -351,20 +351,21 @@ def calsw(point: DesignPoint = LIBRARY_POINT, name="hevel_calsw"):
 
 
 # NVL CORE
-# The rows are chosen to keep coupling into the floating gates low, as
-# set out in the note "NVL core layout" (section Rows).
-FAR_LOW = 0.26          # Metal2 A then OUT_R; Metal4 B
-FAR_HIGH = 5.03         # Metal2 OUT_P; Metal4 C2, OUT_R, Y_M; Metal3 Y_M
-NEAR_LOW = 0.67         # Metal2 C2 between the plates, VSS at the islands
-SW2_TRACK = 4.21        # Metal2
-SW1_TRACK = 4.62        # Metal2
+# The main inverter and its switch are mirrored, so that both switches sit
+# either side of the pre-inverter's rbuf and the nets that a neuron inverter
+# drives stay short (note "NVL core layout"). The rows keep coupling into
+# the floating gates low, as set out in that note (section Rows).
+FAR_LOW = 0.26          # Metal2 A; Metal4 B
+NEAR_LOW = 0.67         # Metal2 VSS at the islands
+SW2_TRACK = 4.21        # Metal2 SW2; Metal4 SW1
+OUT_R_TRACK = 4.62      # Metal4
+FAR_HIGH = 5.03         # Metal2 OUT_P, then Y_M; Metal4 C2
 PIN_Y = 1.55            # Via1 onto an input strip, under its Metal2 pin
 PIN_TOP = 2.55
 LANDING_Y = STACK_Y     # Via1 onto a strip reached from above
 Y_LANDING_Y = 2.30      # below the main inverter's OUT wire
 SW1_LANDING_Y = 2.60
 D1_LANDING_Y = 2.86
-SW1_PIN_X = 13.5        # in the main inverter, between its drivers and its output inverter
 SW1_PIN_Y = (1.60, 2.60)
 SHIELD_MARGIN = 0.72    # past the island and the SW1 gate
 SHIELD_VIA_PITCH = 0.96
@@ -377,62 +378,67 @@ def input_pin(drawing: Drawing, net, x):
     drawing.pin(net, "Metal2", x - half, PIN_Y - wire_overhang(), x + half, PIN_TOP)
 
 
+def riser_wire(drawing: Drawing, layer, taps, track):
+    """Metal3 risers from landings at (x, low) onto one track of a layer, and the track."""
+    for x, low in taps:
+        metal3_riser(drawing, x, low, track, layer)
+    xs = [x for x, _ in taps]
+    straight_wire(drawing, layer, min(xs), track, max(xs), track)
+
+
 def wire_inputs(drawing: Drawing, pre, main):
     """A on Metal2 and B on Metal4, both on the far low row."""
     for net, layer in (("A", "Metal2"), ("B", "Metal4")):
         ends = [pre.centre(net), main.centre(net)]
-        straight_wire(drawing, layer, ends[0], FAR_LOW, ends[1], FAR_LOW)
         for end in ends:
-            metal3_riser(drawing, end, PIN_Y, FAR_LOW, layer)
             landing_stack(drawing, end, PIN_Y)
+        riser_wire(drawing, layer, [(end, PIN_Y) for end in ends], FAR_LOW)
         input_pin(drawing, net, ends[0])
 
 
-def wire_configuration(drawing: Drawing, pre, pre_buffer, main):
-    # C2
-    # Metal4 on the far high row past the pre-inverter's plate, then down
-    # between the rbuf's strips to the near row, which no plate overlaps there
+def wire_configuration(drawing: Drawing, pre, main):
+    """C2 on Metal4 along the far high row, which no plate wire uses; C1 and C3 are pins only."""
+    if main.span("Metal4", FAR_HIGH) or pre.span("Metal4", FAR_HIGH):
+        raise ValueError(f"{drawing.name}: a weighted inverter has Metal4 on the far high row, which C2 takes")
     ends = [pre.centre("C2"), main.centre("C2")]
-    turn = round((pre_buffer.centre("A") + pre_buffer.centre("X")) / 2, 4)
-    landing_stack(drawing, ends[0], LANDING_Y)
-    metal3_riser(drawing, ends[0], LANDING_Y, FAR_HIGH, "Metal4")
-    straight_wire(drawing, "Metal4", ends[0], FAR_HIGH, turn, FAR_HIGH)
-    bare_via(drawing, 3, turn, FAR_HIGH)
-    metal3_riser(drawing, turn, FAR_HIGH, NEAR_LOW, "Metal2")
-    straight_wire(drawing, "Metal2", turn, NEAR_LOW, ends[1], NEAR_LOW)
-    metal3_riser(drawing, ends[1], PIN_Y, NEAR_LOW, "Metal2")
-    landing_stack(drawing, ends[1], PIN_Y)
+    for end in ends:
+        landing_stack(drawing, end, LANDING_Y)
+    riser_wire(drawing, "Metal4", [(end, LANDING_Y) for end in ends], FAR_HIGH)
     input_pin(drawing, "C2", ends[0])
 
-    # C1 and C3
     # C1's strip stays the pin, because a Metal2 pin there would crowd a
     # neighbour's abutment stubs on the left edge
     drawing.pin("C1", "Metal1", *pre.box("C1"))
     input_pin(drawing, "C3", main.centre("C3"))
 
 
-def wire_switch_controls(drawing: Drawing, pre, pre_switch, main, main_switch):
+def wire_switch_controls(drawing: Drawing, pre, pre_switch, pre_buffer, main, main_switch):
     # SW2
     taps = []
     for part, (left, right) in ((pre, ("C2", "A")), (main, ("C3", "A"))):
         tap = round((part.centre(left) + part.centre(right)) / 2, 4)
         bare_via(drawing, 2, tap, SW2_Y)
-        metal3_riser(drawing, tap, SW2_Y, SW2_TRACK, "Metal2")
-        taps.append(tap)
+        taps.append((tap, SW2_Y))
     for switch in (pre_switch, main_switch):
         tap = switch.centre("SW2")
         landing_stack(drawing, tap, LANDING_Y)
-        metal3_riser(drawing, tap, LANDING_Y, SW2_TRACK, "Metal2")
-        taps.append(tap)
-    straight_wire(drawing, "Metal2", min(taps), SW2_TRACK, max(taps), SW2_TRACK)
+        taps.append((tap, LANDING_Y))
+    riser_wire(drawing, "Metal2", taps, SW2_TRACK)
     drawing.pin("SW2", "Metal2", *pre.box("SW2"))
 
     # SW1
-    taps = [switch.centre("SW1") for switch in (pre_switch, main_switch)]
-    for tap in taps:
-        landing_stack(drawing, tap, SW1_LANDING_Y)
-        metal3_riser(drawing, tap, SW1_LANDING_Y, SW1_TRACK, "Metal2")
-    straight_wire(drawing, "Metal2", taps[0], SW1_TRACK, taps[1], SW1_TRACK)
+    # The pin is a tab between the rbuf's strips, because the router finds
+    # no via onto a track that has a neighbour at the least space on both sides
+    taps = [(switch.centre("SW1"), SW1_LANDING_Y) for switch in (pre_switch, main_switch)]
+    for tap, low in taps:
+        landing_stack(drawing, tap, low)
+    tab = round((pre_buffer.centre("A") + pre_buffer.centre("X")) / 2, 4)
+    low, high = SW1_PIN_Y
+    via = high - wire_overhang()
+    bare_via(drawing, 2, tab, via)
+    riser_wire(drawing, "Metal4", [*taps, (tab, via)], SW2_TRACK)
+    pad = layout.pad_size("Metal2", layout.via_size(2))[0] / 2
+    drawing.pin("SW1", "Metal2", tab - pad, low, tab + pad, high)
 
 
 def wire_stage_outputs(drawing: Drawing, pre_switch, pre_buffer, main, main_switch, out_buffer):
@@ -444,66 +450,32 @@ def wire_stage_outputs(drawing: Drawing, pre_switch, pre_buffer, main, main_swit
     drawing.box("Metal2", pre_switch.x, row.ABUT_OUT - half, d1 + enclosure, row.ABUT_OUT + half)
     drawing.centred("Metal2", d1, row.ABUT_OUT, 2 * enclosure, 2 * wire_overhang())
     bare_via(drawing, 1, d1, row.ABUT_OUT)
-    taps = [(d1, row.ABUT_OUT), (pre_buffer.centre("A"), LANDING_Y), (main_switch.centre("D1"), D1_LANDING_Y)]
-    landing_stack(drawing, taps[1][0], LANDING_Y)
-    narrow_landing(drawing, *taps[2])
     bare_via(drawing, 2, d1, row.ABUT_OUT)
-    for tap, low in taps:
-        metal3_riser(drawing, tap, low, FAR_HIGH, "Metal2")
-    straight_wire(drawing, "Metal2", taps[0][0], FAR_HIGH, taps[-1][0], FAR_HIGH)
+    taps = [(d1, row.ABUT_OUT), (pre_buffer.centre("A"), LANDING_Y), (main_switch.centre("D1"), D1_LANDING_Y)]
+    landing_stack(drawing, *taps[1])
+    narrow_landing(drawing, *taps[2])
+    riser_wire(drawing, "Metal2", taps, FAR_HIGH)
 
     # OUT_R
-    # Metal4 on the far high row up to the main inverter's A plate wire,
-    # down past A's end, then Metal2 on the far low row
-    start = pre_buffer.centre("X")
-    turn = round((main.centre("A") + main.centre("B")) / 2, 4)
-    check_clear(drawing.name, "OUT_R's turn", turn, main.span("Metal4", FAR_HIGH), "Metal4")
-    end = main_switch.centre("D0")
-    landing_stack(drawing, start, LANDING_Y)
-    metal3_riser(drawing, start, LANDING_Y, FAR_HIGH, "Metal4")
-    straight_wire(drawing, "Metal4", start, FAR_HIGH, turn, FAR_HIGH)
-    bare_via(drawing, 3, turn, FAR_HIGH)
-    metal3_riser(drawing, turn, FAR_HIGH, FAR_LOW, "Metal2")
-    straight_wire(drawing, "Metal2", turn, FAR_LOW, end, FAR_LOW)
-    metal3_junction(drawing, end, FAR_LOW)
-    straight_wire(drawing, "Metal4", end, FAR_LOW, end, LANDING_Y)
-    landing_stack(drawing, end, LANDING_Y, high=3)
-    bare_via(drawing, 3, end, LANDING_Y)
+    taps = [(pre_buffer.centre("X"), LANDING_Y), (main_switch.centre("D0"), LANDING_Y)]
+    for tap in taps:
+        landing_stack(drawing, *tap)
+    riser_wire(drawing, "Metal4", taps, OUT_R_TRACK)
 
     # Y_M
-    # Metal3 on the far high row until the main inverter's A plate wire
-    # ends, then Metal4, which starts over Y itself where the wire ends
-    # left of it
-    start, end = main.centre("Y"), out_buffer.centre("A")
-    turn = max(round(main.span("Metal4", FAR_HIGH)[1] + kit.rule("Mn_b") + wire_overhang(), 4), start)
-    landing_stack(drawing, start, Y_LANDING_Y)
-    straight_wire(drawing, "Metal3", start, Y_LANDING_Y, start, FAR_HIGH)
-    straight_wire(drawing, "Metal3", start, FAR_HIGH, turn, FAR_HIGH)
-    bare_via(drawing, 3, turn, FAR_HIGH)
-    straight_wire(drawing, "Metal4", turn, FAR_HIGH, end, FAR_HIGH)
-    landing_stack(drawing, end, LANDING_Y)
-    metal3_riser(drawing, end, LANDING_Y, FAR_HIGH, "Metal4")
+    taps = [(main.centre("Y"), Y_LANDING_Y), (out_buffer.centre("A"), LANDING_Y)]
+    for tap in taps:
+        landing_stack(drawing, *tap)
+    riser_wire(drawing, "Metal2", taps, FAR_HIGH)
     input_pin(drawing, "Y", out_buffer.centre("X"))
     drawing.directions["Y"] = "OUTPUT"
-
-
-def sw1_pin(drawing: Drawing, main):
-    # A tab below the track, because the router finds no via onto a
-    # track that has a neighbour at the least space on both sides
-    tab = main.x + SW1_PIN_X
-    low, high = SW1_PIN_Y
-    via = high - wire_overhang()
-    bare_via(drawing, 2, tab, via)
-    metal3_riser(drawing, tab, via, SW1_TRACK, "Metal2")
-    pad = layout.pad_size("Metal2", layout.via_size(2))[0] / 2
-    drawing.pin("SW1", "Metal2", tab - pad, low, tab + pad, high)
 
 
 def shield_floating_gates(drawing: Drawing, pre, pre_switch, main, main_switch):
     """VSS on Metal2 along the near low row, from each island past its switch's SW1 gate."""
     for inverter, switch in ((pre, pre_switch), (main, main_switch)):
-        start = inverter.island() - SHIELD_MARGIN
-        end = switch.centre("SW1") + SHIELD_MARGIN
+        ends = sorted((inverter.island(), switch.centre("SW1")))
+        start, end = ends[0] - SHIELD_MARGIN, ends[1] + SHIELD_MARGIN
         straight_wire(drawing, "Metal2", start, NEAR_LOW, end, NEAR_LOW)
         count = int((end - start) / SHIELD_VIA_PITCH) + 1
         for step in range(count):
@@ -517,30 +489,33 @@ def tie_to_vdd(drawing: Drawing, switch, net):
 
 
 def label_internal_nets(drawing: Drawing, pre_switch, main_switch):
+    """Labels on the abutment stubs, each just inside its switch."""
     half = layout.metal_width("Metal2") / 2
-    for net, part, y in (("FG_P", pre_switch, row.ABUT_FG), ("FG_M", main_switch, row.ABUT_FG),
-                         ("OUT_P", pre_switch, row.ABUT_OUT), ("G3", main_switch, row.ABUT_G)):
-        drawing.label(net, "Metal2", part.x + half, y)
+    pre_x = pre_switch.edge("left") + half
+    main_x = main_switch.edge("right") - half
+    for net, x, y in (("FG_P", pre_x, row.ABUT_FG), ("FG_M", main_x, row.ABUT_FG),
+                      ("OUT_P", pre_x, row.ABUT_OUT), ("G3", main_x, row.ABUT_G)):
+        drawing.label(net, "Metal2", x, y)
 
 
 def core(point: DesignPoint = LIBRARY_POINT, name="hevel_nvl"):
     """The six stages abutted and wired; a stage that differs from the library's is drawn under its own name."""
     switch = switch_name(point)
-    parts = [preinv(point, inverter_name("hevel_preinv", point)), calsw(point, switch), rbuf_1(),
-             maininv(point, inverter_name("hevel_maininv", point)), calsw(point, switch), rbuf_1()]
-    drawing = Drawing(name, round(sum(part.width for part in parts), 3))
+    parts = [(preinv(point, inverter_name("hevel_preinv", point)), False), (calsw(point, switch), False),
+             (rbuf_1(), False), (calsw(point, switch), True),
+             (maininv(point, inverter_name("hevel_maininv", point)), True), (rbuf_1(), False)]
+    drawing = Drawing(name, round(sum(part.width for part, _ in parts), 3))
     placed, x = [], 0.0
-    for part in parts:
-        drawing.embed(part, x)
-        placed.append(PlacedPart(part, x))
+    for part, mirrored in parts:
+        drawing.embed(part, x, mirrored)
+        placed.append(PlacedPart(part, x, mirrored))
         x = round(x + part.width, 3)
-    pre, pre_switch, pre_buffer, main, main_switch, out_buffer = placed
+    pre, pre_switch, pre_buffer, main_switch, main, out_buffer = placed
 
     wire_inputs(drawing, pre, main)
-    wire_configuration(drawing, pre, pre_buffer, main)
-    wire_switch_controls(drawing, pre, pre_switch, main, main_switch)
+    wire_configuration(drawing, pre, main)
+    wire_switch_controls(drawing, pre, pre_switch, pre_buffer, main, main_switch)
     wire_stage_outputs(drawing, pre_switch, pre_buffer, main, main_switch, out_buffer)
-    sw1_pin(drawing, main)
     shield_floating_gates(drawing, pre, pre_switch, main, main_switch)
     tie_to_vdd(drawing, pre_switch, "D0")
     label_internal_nets(drawing, pre_switch, main_switch)
