@@ -28,10 +28,11 @@ SWEEP_CONFIG := signoff/sweep.toml
 STUDY_CONFIG := signoff/study.toml
 SWEEP_CELLS ?= $(shell $(PYTHON_BASE) -m hevel.sweep --list)
 UNIT_SWEEP := build/signoff/unit_sweep
+STAGE_DELAYS := build/signoff/stages
 GRID_JOBS ?= 3
 YIELD_SEED ?= 20261220
 
-.PHONY: all views build-views lib verilog datasheets fpd-plot sweep-views study-views unit-sweep fpd-yield block signoff derate test unit clean
+.PHONY: all views build-views lib verilog datasheets fpd-plot sweep-views study-views unit-sweep stage-delays fpd-yield block signoff derate test unit clean
 
 # the block reads the Liberty that views commits, and sign-off reads the block
 all: views .WAIT block .WAIT signoff
@@ -97,6 +98,12 @@ unit-sweep: sweep-views
 	signoff sim $(STUDY_CONFIG) unit_sweep -D sweep="grid --retention-only --jobs $(GRID_JOBS)" --corner tt \
 		--at temp=125 --at vdd=1.32 --out $(UNIT_SWEEP)_hot
 	$(PYTHON) -m hevel.unitsweep table --out doc/unit_sweep.csv $(UNIT_SWEEP) $(UNIT_SWEEP)_hot
+
+# the delay of each stage along hevel_nvl's slowest fresh arc, extracted and
+# on the schematic, at tt and ss with one corner a core
+stage-delays: build-views
+	signoff sim $(STUDY_CONFIG) stages --corner tt,ss -j 2 --out $(STAGE_DELAYS)
+	signoff sim $(STUDY_CONFIG) stages --corner tt,ss -j 2 --schematic --out $(STAGE_DELAYS)_schematic
 
 # the yield of the FPD bench over 300 mismatch samples at tt
 fpd-yield: build-views
