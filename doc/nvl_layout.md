@@ -87,3 +87,43 @@ Each PMOS width is chosen for a trip point at VDD/2 at tt. A stage that differs 
 | hevel_nvl_u20_* | 83.52 um | 30.72 um | 35.52 um |
 
 Every hevel_calsw, stacked or not, is 5.76 um wide.
+
+## Stage delays
+
+To see where the core's time goes, we split its slowest change of A and B into the stages along the path. The bench (`python -m hevel.stages`, row stages of signoff/study.toml) runs the drift bench's fresh walk once, with the plates, OUT_M and Y_M written beside the nets that the walk already keeps. It takes the slowest arc as the drift bench does, and each stage runs from the previous node's crossing to its own node's crossing.
+
+| stage | from | to |
+|---|---|---|
+| input | A or B at VDD/2 | its pre-inverter plate at VDD/2 |
+| FG_P | the plate | FG_P at its calibrated threshold |
+| OUT_P | FG_P | OUT_P at VDD/2 |
+| G3 | OUT_P | G3 at VDD/2, through the restoring buffer and the main inverter's selector |
+| FG_M | G3 | FG_M at its calibrated threshold |
+| OUT | FG_M | OUT_M at VDD/2 |
+| Y | OUT_M | Y at VDD/2, through the output inverter (Y_M) and the output rbuf |
+
+Where A and B move together, the later plate counts. A node's last crossing in the step is taken, and it must go the way the node settles, so the bench fails on an arc that leaves a node of the path on its side of the threshold. FG_M also takes the plates' own step and may cross before G3 does, which gives a negative FG_M stage. The stages must add up to the drift bench's delay of the arc, from the input's mid-ramp to Y's crossing, within 0.5 ps. In these runs they differ by 0.017 ps, because the PWL source rounds the end of each input ramp to 0.1 ps.
+
+The figures below come from `signoff sim signoff/study.toml stages --corner tt,ss -j 2` and the same with `--schematic`, the two commands of `make stage-delays`, at commit 617b0c8 on the library's layout of that tree. Sign-off extracts hevel_nvl itself for the first. The drift bench's fresh walk, run on the header and netlist of each tt run, gave the same arc and delay. Delays are in ps.
+
+| stage | extracted, tt | extracted, ss | schematic, tt | schematic, ss |
+|---|---|---|---|---|
+| slowest arc | NOR, A and B fall from 11, Y rises | the same | NAND, A and B rise to 11, Y falls | the same |
+| input | 83.9 | 114.7 | 102.8 | 150.7 |
+| FG_P | 1.2 | 1.9 | 15.9 | 28.4 |
+| OUT_P | 513.4 | 968.8 | 176.1 | 320.0 |
+| G3 | 335.5 | 603.0 | 218.2 | 387.5 |
+| FG_M | 114.5 | 181.6 | 40.6 | 71.6 |
+| OUT | 335.6 | 606.0 | 201.4 | 368.3 |
+| Y | 255.7 | 462.0 | 174.4 | 303.4 |
+| OUT_M to Y_M, part of Y | 143.0 | 263.2 | 70.6 | 122.2 |
+| arc delay | 1639.8 | 2938.1 | 929.4 | 1629.8 |
+
+Note that the schematic's slowest arc is another step, so the difference between the columns mixes the layout with the arc. We read the extracted run at tt as follows:
+
+- OUT_P is the largest stage, 31 % of the arc and 2.9 times its schematic figure. It holds about half of the 710 ps that extraction adds.
+- The four stages after it (G3, FG_M, OUT and Y) take another 64 %, each 1.5 to 2.8 times its schematic figure.
+- The input drivers take 5 %. FG_P crosses within 2 ps of the later plate, as it moves with the plates through the MIM capacitors.
+- FG_M crosses after G3 in every run. On both arcs the plates first move FG_M away from its threshold, and G3 brings it across.
+
+Only the fresh walk was run, at tt and ss, without mismatch samples or the hot corner. Each configuration took under a minute on two cores. After a new floorplan, `make stage-delays` gives the after columns.
