@@ -6,8 +6,9 @@ from . import kit, row
 from .layout import Drawing
 
 # PMOS BAND
-# Lowest PMOS active edge, as c4m-flexcell draws it on the same canvas.
+# Lowest and highest PMOS active edge, as c4m-flexcell draws them on the same canvas.
 PMOS_BOTTOM = 2.97
+PMOS_TOP = 4.42
 
 
 @dataclass
@@ -19,6 +20,7 @@ class Mos:
     left_x: float           # contact column centres
     right_x: float
     contacts: list          # contact centre heights
+    columns: list = None    # every contact column of a fingered device
 
     @property
     def strip_bottom(self):
@@ -47,7 +49,7 @@ def series(drawing: Drawing, gates, length, width, bottom, gaps=None, below=None
     The diffusion between two gates is shared and left without contacts.
     """
     gaps = (kit.rule("Cnt_f"), kit.rule("Cnt_f")) if gaps is None else gaps
-    contact, enclosure, space = kit.rule("Cnt_a"), kit.rule("Cnt_c"), kit.rule("Cnt_b")
+    contact, enclosure = kit.rule("Cnt_a"), kit.rule("Cnt_c")
     if width < contact + 2 * enclosure - 1e-9:
         raise ValueError(f"{drawing.name}: a {width} um wide transistor cannot hold a contact")
     for first, second in zip(gates, gates[1:]):
@@ -62,14 +64,7 @@ def series(drawing: Drawing, gates, length, width, bottom, gaps=None, below=None
         drawing.box("GatPoly", gate_x - length / 2, bottom - cap - poly_down,
                     gate_x + length / 2, top + cap + poly_up)
 
-    lowest = bottom + enclosure
-    highest = top - enclosure if below is None else min(top - enclosure, below)
-    pitch = contact + space
-    count = int((highest - lowest + space) / pitch + 1e-9)
-    if count < 1:
-        raise ValueError(f"{drawing.name}: no contact fits the transistor at {gates[0]} um")
-    first = lowest + (highest - lowest - (count * contact + (count - 1) * space)) / 2 + contact / 2
-    heights = [round(first + index * pitch, 4) for index in range(count)]
+    heights = contact_heights(drawing, gates[0], bottom, top, below)
     left_x = gates[0] - length / 2 - gaps[0] - contact / 2
     right_x = gates[-1] + length / 2 + gaps[1] + contact / 2
     for x in (left_x, right_x):
@@ -77,6 +72,55 @@ def series(drawing: Drawing, gates, length, width, bottom, gaps=None, below=None
             drawing.centred("Cont", x, y, contact, contact)
     centre = gates[0] if len(gates) == 1 else round((gates[0] + gates[-1]) / 2, 4)
     return Mos(centre, length, bottom, top, round(left_x, 4), round(right_x, 4), heights)
+
+
+def contact_heights(drawing: Drawing, gate_x, bottom, top, below=None):
+    """Centre heights of one contact column across an active, none above below."""
+    contact, enclosure, space = kit.rule("Cnt_a"), kit.rule("Cnt_c"), kit.rule("Cnt_b")
+    lowest = bottom + enclosure
+    highest = top - enclosure if below is None else min(top - enclosure, below)
+    pitch = contact + space
+    count = int((highest - lowest + space) / pitch + 1e-9)
+    if count < 1:
+        raise ValueError(f"{drawing.name}: no contact fits the transistor at {gate_x} um")
+    first = lowest + (highest - lowest - (count * contact + (count - 1) * space)) / 2 + contact / 2
+    return [round(first + index * pitch, 4) for index in range(count)]
+
+
+def finger_pitch(length):
+    """Gate pitch of fingers with a contact column in every diffusion between them."""
+    return round(length + 2 * kit.rule("Cnt_f") + kit.rule("Cnt_a"), 4)
+
+
+def fingers(drawing: Drawing, gates, length, width, bottom, below=None, poly_up=0.0):
+    """Parallel fingers on one active, gates at the x given, a contact column in every diffusion.
+
+    The columns alternate between the two terminals, starting from the
+    left. Returns a Mos whose columns list every contact column.
+    """
+    contact, enclosure = kit.rule("Cnt_a"), kit.rule("Cnt_c")
+    if width < contact + 2 * enclosure - 1e-9:
+        raise ValueError(f"{drawing.name}: a {width} um wide transistor cannot hold a contact")
+    pitch = finger_pitch(length)
+    for first, second in zip(gates, gates[1:]):
+        if abs(second - first - pitch) > 1e-6:
+            raise ValueError(f"{drawing.name}: fingers at {first} and {second} um are not {pitch} um apart")
+    gap = kit.rule("Cnt_f")
+    top = bottom + width
+    left = gates[0] - length / 2 - gap - contact - enclosure
+    right = gates[-1] + length / 2 + gap + contact + enclosure
+    drawing.box("Activ", left, bottom, right, top)
+    cap = kit.rule("Gat_c")
+    for gate_x in gates:
+        drawing.box("GatPoly", gate_x - length / 2, bottom - cap, gate_x + length / 2, top + cap + poly_up)
+
+    heights = contact_heights(drawing, gates[0], bottom, top, below)
+    columns = [round(gates[0] - length / 2 - gap - contact / 2 + index * pitch, 4) for index in range(len(gates) + 1)]
+    for x in columns:
+        for y in heights:
+            drawing.centred("Cont", x, y, contact, contact)
+    centre = gates[0] if len(gates) == 1 else round((gates[0] + gates[-1]) / 2, 4)
+    return Mos(centre, length, bottom, top, columns[0], columns[-1], heights, columns)
 
 
 def strip_width():
@@ -170,6 +214,12 @@ def top_keepout():
 
 def island_width():
     return kit.rule("TV1_a") + 2 * kit.rule("TV1_c")
+
+
+def island_centre(units: int, unit):
+    """x of the floating-gate island right of a MIM array of this many units."""
+    island_left = plate_margin() + units * unit_pitch(unit) - 2 * plate_margin() + kit.rule("Mn_b")
+    return round(island_left + island_width() / 2, 4)
 
 
 def array_width(units: int, unit):

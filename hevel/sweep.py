@@ -89,18 +89,22 @@ NEURON_NMOS = r"(XNN \S+ \S+ \S+ \S+ sg13_lv_nmos) w=\S+ l=\S+"
 NEURON_PMOS = r"(XNP \S+ \S+ \S+ \S+ sg13_lv_pmos) w=\S+ l=\S+"
 
 
-def sized(width: float, length: float):
-    return lambda match: f"{match.group(1)} w={size(width)} l={size(length)}"
+def sized(width: float, length: float, fingers=1):
+    """A device line's sizes; a device of several fingers gives its total width and ng."""
+    count = f" ng={fingers}" if fingers > 1 else ""
+    return lambda match: f"{match.group(1)} w={size(width)} l={size(length)}{count}"
 
 
 def inverter_schematic(folder: Path, base: str, point, name: str) -> list:
+    from .cells.neuron import neuron_fingers
     from .devices import mim_unit
     source = f"{base}.spice"
     lines = rename(subckt(folder, base), base, name)
     check_form(lines, "cap_cmim", CAP_LINE, source)
     lines = replace_lines(lines, CAP_LINE, sized(*mim_unit(point.unit_ff)), source)
-    lines = replace_lines(lines, NEURON_NMOS, sized(point.nmos_width, point.length), source, count=1)
-    return replace_lines(lines, NEURON_PMOS, sized(point.pmos_width, point.length), source, count=1)
+    fingers = neuron_fingers(point)
+    lines = replace_lines(lines, NEURON_NMOS, sized(point.nmos_width, point.length, fingers), source, count=1)
+    return replace_lines(lines, NEURON_PMOS, sized(point.pmos_width, point.length, fingers), source, count=1)
 
 
 def switch_schematic(folder: Path, point, name: str) -> list:

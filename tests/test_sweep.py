@@ -14,6 +14,7 @@ from hevel.cells import neuron
 
 ROOT = Path(__file__).resolve().parent.parent
 GRID = [f"hevel_nvl_u{unit}_{size}" for unit in (5, 10, 20) for size in ("l13n30", "l13n60", "l20n30", "l30n30")]
+WIDE = [f"hevel_nvl_u{unit}_{size}" for unit in (5, 10) for size in ("l13n120", "l13n240")]
 
 # cap_cmim at tt: cap_carea of cornerCAP.lib's cap_typ and CJSW of cmim_core
 AREA_FF = 1.5
@@ -168,7 +169,7 @@ def test_garbled_design_point_fails(field, value):
 # VARIANT NAMES
 def test_sweep_configuration_holds_the_grid():
     config = tomllib.loads((ROOT / "signoff/sweep.toml").read_text())
-    assert sweep.configured() == [*GRID, "hevel_nvl_u10_l30n30_s2n45", "hevel_calsw_s2n45"]
+    assert sweep.configured() == [*GRID, "hevel_nvl_u10_l30n30_s2n45", "hevel_calsw_s2n45", *WIDE]
     assert config["library"]["tap"] == "hevel_tap"
 
 
@@ -195,6 +196,19 @@ def test_names_give_their_points():
     assert point == replace(neuron.LIBRARY_POINT, switch_count=2, switch_width=0.45)
 
 
+@pytest.mark.parametrize("name, unit_ff, nmos_width, pmos_width", [
+    ("hevel_nvl_u5_l13n120", 5, 1.20, 1.60), ("hevel_nvl_u10_l13n120", 10, 1.20, 1.60),
+    ("hevel_nvl_u5_l13n240", 5, 2.40, 3.285), ("hevel_nvl_u10_l13n240", 10, 2.40, 3.285),
+])
+def test_wide_sizes_give_their_points(name, unit_ff, nmos_width, pmos_width):
+    generator, point = neuron.variant(name)
+    assert generator is neuron.core
+    assert (point.unit_ff, point.length, point.nmos_width, point.pmos_width) == (unit_ff, 0.13, nmos_width, pmos_width)
+    assert point.switch_count == 1
+    assert neuron.variant_name(point) == name
+    assert neuron.inverter_name("hevel_maininv", point) == f"hevel_maininv_{name.removeprefix('hevel_nvl_')}"
+
+
 @pytest.mark.parametrize("name, message", [
     ("hevel_nvl_u10", "no variant name"),
     ("hevel_nvl", "no variant name"),
@@ -204,6 +218,8 @@ def test_names_give_their_points():
     ("hevel_nvl_u7_l30n30", "unknown unit u7"),
     ("hevel_nvl_u010_l30n30", "unknown unit u010"),
     ("hevel_nvl_u10_l30n31", "unknown size 'l30n31'"),
+    ("hevel_nvl_u5_l13n480", "unknown size 'l13n480'"),
+    ("hevel_nvl_u5_l13n120_x2", "unknown SW1 stack 'x2'"),
     ("hevel_nvl_u10_l30n30_s3n45", "unknown SW1 stack 's3n45'"),
     ("hevel_calsw_s2n30", "unknown SW1 stack 's2n30'"),
     ("hevel_calsw_", "no variant name"),
@@ -211,7 +227,8 @@ def test_names_give_their_points():
 def test_garbled_or_unknown_name_fails_listing_the_known(name, message):
     with pytest.raises(neuron.VariantError, match=message) as raised:
         neuron.variant(name)
-    assert "units 5, 10, 20 fF, sizes l13n30, l13n60, l20n30, l30n30, SW1 stacks s2n45" in str(raised.value)
+    assert "units 5, 10, 20 fF, sizes l13n30, l13n60, l13n120, l13n240, l20n30, l30n30, SW1 stacks s2n45" \
+        in str(raised.value)
 
 
 def test_stage_names_follow_what_differs():
@@ -248,17 +265,92 @@ def gates(drawing):
                   for box in (polygon.bbox() for polygon in channels.each()))
 
 
-@pytest.mark.parametrize("name", ["hevel_nvl_u5_l13n60", "hevel_nvl_u20_l20n30"])
-def test_weighted_inverters_draw_the_point(name):
+@pytest.mark.parametrize("name, fingers", [
+    ("hevel_nvl_u5_l13n60", 1), ("hevel_nvl_u20_l20n30", 1), ("hevel_nvl_u5_l13n120", 2), ("hevel_nvl_u10_l13n240", 3),
+])
+def test_weighted_inverters_draw_the_point(name, fingers):
     _, point = neuron.variant(name)
+    assert neuron.neuron_fingers(point) == fingers
+    nmos, pmos = (round(width / fingers, 4) for width in (point.nmos_width, point.pmos_width))
     for generator in (neuron.preinv, neuron.maininv):
         drawing = generator(point, "hevel_stage")
         found = gates(drawing)
-        assert found.count((point.length, point.nmos_width)) == 1
-        assert found.count((point.length, point.pmos_width)) == 1
+        assert found.count((point.length, nmos)) == fingers
+        assert found.count((point.length, pmos)) == fingers
         assert len(boxes(drawing, "MIM")) == (6 if generator is neuron.preinv else 7)
         for x1, y1, x2, y2 in boxes(drawing, "MIM"):
             assert (x2 - x1, y2 - y1) == pytest.approx(devices.mim_unit(point.unit_ff))
+
+
+# NEURON INVERTER FINGERS
+def test_finger_limits_from_the_pad_and_the_pmos_band():
+    # pad poly from 2.505 um, Gat.d 0.07 um above the NMOS, which starts at 1.28 um
+    assert neuron.finger_limits() == pytest.approx((1.155, 1.45))
+
+
+@pytest.mark.parametrize("nmos_width, pmos_width, fingers", [
+    (1.155, 1.45, 1), (1.16, 1.45, 2), (0.30, 1.46, 2), (1.20, 1.60, 2), (2.31, 2.90, 2), (2.325, 2.85, 3),
+    (2.40, 3.285, 3), (2.40, 1.50, 3), (0.30, 4.35, 3), (0.60, 4.50, 4),
+])
+def test_finger_count_follows_the_wider_need(nmos_width, pmos_width, fingers):
+    point = replace(neuron.LIBRARY_POINT, nmos_width=nmos_width, pmos_width=pmos_width)
+    assert neuron.neuron_fingers(point) == fingers
+
+
+@pytest.mark.parametrize("nmos_width, pmos_width", [(1.165, 1.60), (1.20, 1.615), (2.40, 3.28)])
+def test_fingers_off_the_grid_fail(nmos_width, pmos_width):
+    point = replace(neuron.LIBRARY_POINT, nmos_width=nmos_width, pmos_width=pmos_width)
+    with pytest.raises(ValueError, match="fingers is off the 0.005 um grid"):
+        neuron.neuron_fingers(point)
+
+
+def neuron_poly(drawing):
+    """Poly shapes that touch a channel of the neuron inverter, the rightmost transistors of a preinv."""
+    right = max(polygon.bbox().right for polygon in (region(drawing, "GatPoly") & region(drawing, "Activ")).each())
+    poly = region(drawing, "GatPoly")
+    return [polygon for polygon in poly.each() if polygon.bbox().right >= right - layout.um(3.0)]
+
+
+@pytest.mark.parametrize("name", ["hevel_nvl_u5_l13n60", "hevel_nvl_u5_l13n120", "hevel_nvl_u10_l13n240"])
+def test_neuron_fingers_join_on_poly_under_the_island(name):
+    _, point = neuron.variant(name)
+    drawing = neuron.preinv(point, "hevel_stage")
+    poly = neuron_poly(drawing)
+    assert len(poly) == 1
+    channels = db.Region(poly[0]) & region(drawing, "Activ")
+    assert channels.count() == 2 * neuron.neuron_fingers(point)
+    island = [box for box in boxes(drawing, "TopVia1")]
+    assert len(island) == 1
+    x = (island[0][0] + island[0][2]) / 2
+    pad = db.Region(db.Box(layout.um(x - 0.15), layout.um(row.HEIGHT / 2 - 0.15),
+                           layout.um(x + 0.15), layout.um(row.HEIGHT / 2 + 0.15)))
+    assert not (pad & db.Region(poly[0])).is_empty()
+
+
+@pytest.mark.parametrize("name, preinv, maininv", [
+    ("hevel_nvl_u5_l13n60", 17.76, 20.16), ("hevel_nvl_u5_l13n120", 17.76, 20.16),
+    ("hevel_nvl_u5_l13n240", 17.76, 20.64), ("hevel_nvl_u10_l13n120", 20.64, 23.52),
+    ("hevel_nvl_u10_l13n240", 21.12, 24.00),
+])
+def test_stage_widens_only_where_the_fingers_reach_past_it(name, preinv, maininv):
+    _, point = neuron.variant(name)
+    for generator, width in ((neuron.preinv, preinv), (neuron.maininv, maininv)):
+        drawing = generator(point, "hevel_stage")
+        assert drawing.width == pytest.approx(width)
+        right = max(box[2] for box in boxes(drawing, "Activ") if box[1] > row.RAIL_WIDTH)
+        assert right <= drawing.width - kit.rule("Act_b") / 2 + 1e-9
+
+
+def test_uneven_or_too_narrow_fingers_fail():
+    drawing = layout.Drawing("hevel_fingers", 4.8)
+    pitch = devices.finger_pitch(0.13)
+    assert pitch == pytest.approx(0.51)
+    found = devices.fingers(drawing, [1.0, 1.0 + pitch, 1.0 + 2 * pitch], 0.13, 0.60, 1.28)
+    assert found.columns == pytest.approx([0.745, 1.255, 1.765, 2.275])
+    with pytest.raises(ValueError, match="are not 0.51 um apart"):
+        devices.fingers(drawing, [3.0, 3.0 + pitch + 0.005], 0.13, 0.60, 1.28)
+    with pytest.raises(ValueError, match="cannot hold a contact"):
+        devices.fingers(drawing, [3.0, 3.0 + pitch], 0.13, 0.295, 1.28)
 
 
 def test_stacked_switch_shares_its_middle_diffusion():
@@ -329,6 +421,17 @@ def test_variant_schematic_holds_its_sizes_and_no_library_size():
     assert "XPRE A B C1 C2 SW2 G5 FG_P OUT_P VDD VSS hevel_preinv_u20_l13n60" in text
     assert ".subckt hevel_maininv_u20_l13n60 " in text
     assert ".subckt hevel_preinv " not in text and " hevel_preinv\n" not in text
+
+
+@pytest.mark.parametrize("name, nmos, pmos", [
+    ("hevel_nvl_u5_l13n120", "w=1.20u l=0.13u ng=2", "w=1.60u l=0.13u ng=2"),
+    ("hevel_nvl_u10_l13n240", "w=2.40u l=0.13u ng=3", "w=3.285u l=0.13u ng=3"),
+])
+def test_fingered_inverter_schematic_gives_total_width_and_fingers(name, nmos, pmos):
+    text = sweep.schematic(name)
+    assert device_lines(text, "XNN") == [f"XNN OUT FG VSS VSS sg13_lv_nmos {nmos}"] * 2
+    assert device_lines(text, "XNP") == [f"XNP OUT FG VDD VDD sg13_lv_pmos {pmos}"] * 2
+    assert text.count(" ng=") == 4
 
 
 def test_stacked_switch_schematic():

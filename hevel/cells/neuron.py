@@ -3,7 +3,7 @@ import re
 from dataclasses import dataclass, fields, replace
 
 from .. import devices, kit, layout, row
-from ..devices import PMOS_BOTTOM
+from ..devices import PMOS_BOTTOM, PMOS_TOP
 from ..layout import Drawing
 from .assembly import (PlacedPart, bare_via, check_clear, landing_stack, metal3_junction, metal3_riser,
                        narrow_landing, straight_wire, wire_overhang)
@@ -43,11 +43,14 @@ class DesignPoint:
 # VARIANTS
 # Named hevel_nvl_u{unit}_{size}, with _{stack} for a stacked SW1, and
 # hevel_calsw_{stack}. Each PMOS width gives a trip point within 1 mV of
-# VDD/2 in a DC scan of the bare inverter at tt and 1.2 V.
+# VDD/2 in a DC scan of the bare inverter at tt and 1.2 V, drawn with the
+# fingers of its layout (ng).
 VARIANT_UNITS_FF = (5, 10, 20)
 INVERTER_SIZES = {          # tag: length, NMOS width, PMOS width
     "l13n30": (0.13, 0.30, 0.43),
     "l13n60": (0.13, 0.60, 0.80),
+    "l13n120": (0.13, 1.20, 1.60),
+    "l13n240": (0.13, 2.40, 3.285),
     "l20n30": (0.20, 0.30, 1.00),
     "l30n30": (0.30, 0.30, 1.45),
 }
@@ -164,28 +167,92 @@ def drivers(drawing: Drawing, order, start=0.0):
     return stacks, sw2_points, x
 
 
+def finger_limits(pad_y=row.HEIGHT / 2):
+    """Widest NMOS and PMOS finger of a neuron inverter whose gate pad is at pad_y.
+
+    The NMOS keeps Gat.d below the poly of the pad, and the PMOS stays
+    inside the band that c4m-flexcell draws.
+    """
+    poly = kit.rule("Cnt_a") + 2 * kit.rule("Cnt_d")
+    nmos = pad_y - poly / 2 - kit.rule("Gat_d") - signal_bottom()
+    step = kit.rule("grid")
+    return math.floor(round(nmos / step, 6)) * step, round(PMOS_TOP - PMOS_BOTTOM, 4)
+
+
+def neuron_fingers(point: DesignPoint, pad_y=row.HEIGHT / 2) -> int:
+    """Fewest fingers that hold both widths of the neuron inverter, each on the kit's grid."""
+    limits = finger_limits(pad_y)
+    widths = (point.nmos_width, point.pmos_width)
+    count = max(math.ceil(round(width / limit, 6)) for width, limit in zip(widths, limits))
+    step = kit.rule("grid")
+    for width in widths:
+        steps = width / count / step
+        if abs(steps - round(steps)) > 1e-6:
+            raise ValueError(f"a neuron inverter of {width} um in {count} fingers is off the {step} um grid")
+    return count
+
+
+def neuron_reach(point: DesignPoint, pad_y=row.HEIGHT / 2) -> float:
+    """How far right of its gate pad the neuron inverter's active reaches."""
+    contact_column = kit.rule("Cnt_f") + kit.rule("Cnt_a") + kit.rule("Cnt_c")
+    return round(neuron_gate_offset(point) + point.length / 2 + contact_column
+                 + (neuron_fingers(point, pad_y) - 1) * devices.finger_pitch(point.length), 4)
+
+
+def neuron_gate_offset(point: DesignPoint) -> float:
+    """First gate of the neuron inverter right of its pad, so that the pad keeps M1.b to the drain strip."""
+    shift = (kit.rule("M1_b") + devices.gate_pad_side() / 2 + devices.strip_width() / 2
+             - point.length / 2 - kit.rule("Cnt_f") - kit.rule("Cnt_a") / 2)
+    return max(shift, 0.0)
+
+
 def neuron_inverter(drawing: Drawing, pad_x, pad_y, point: DesignPoint):
     """Inverter on the floating gate, its poly pad under the Metal5 island.
 
     The pad sits toward the source side, where the source strips are short
-    and run into the rails, so it keeps M1.b to the drain strip.
+    and run into the rails, so it keeps M1.b to the drain strip. Wider
+    inverters take more fingers to the right, their gates joined by poly
+    alone between the NMOS and the PMOS. Returns the drain columns.
     """
-    shift = (kit.rule("M1_b") + devices.gate_pad_side() / 2 + devices.strip_width() / 2
-             - point.length / 2 - kit.rule("Cnt_f") - kit.rule("Cnt_a") / 2)
-    gate_x = round(pad_x + max(shift, 0.0) + 0.005, 2)
-    nmos = devices.mos(drawing, gate_x, point.length, point.nmos_width, signal_bottom(),
-                       poly_up=PMOS_BOTTOM - signal_bottom() - point.nmos_width)
-    pmos = devices.mos(drawing, gate_x, point.length, point.pmos_width, PMOS_BOTTOM, below=signal_top())
+    count = neuron_fingers(point, pad_y)
+    gate_x = round(pad_x + neuron_gate_offset(point) + 0.005, 2)
+    gates = [round(gate_x + index * devices.finger_pitch(point.length), 4) for index in range(count)]
+    nmos_width, pmos_width = (round(width / count, 4) for width in (point.nmos_width, point.pmos_width))
+    pad = devices.gate_pad_side()
+    below_pad = pad_y - pad / 2 - kit.rule("M1_b") - kit.rule("M1_c1") - kit.rule("Cnt_a") / 2
+    nmos = devices.fingers(drawing, gates, point.length, nmos_width, signal_bottom(), below=below_pad,
+                           poly_up=PMOS_BOTTOM - signal_bottom() - nmos_width)
+    pmos = devices.fingers(drawing, gates, point.length, pmos_width, PMOS_BOTTOM, below=signal_top())
     devices.gate_pad(drawing, pad_x, pad_y)
-    devices.strip(drawing, nmos.left_x, row.RAIL_WIDTH / 2, nmos.strip_top)
-    devices.strip(drawing, pmos.left_x, pmos.strip_bottom, row.HEIGHT - row.RAIL_WIDTH / 2)
-    devices.strip(drawing, nmos.right_x, nmos.strip_bottom, max(pmos.strip_top, row.ABUT_OUT + via_reach()))
-    return nmos.right_x
+    if count > 1:
+        poly = kit.rule("Cnt_a") + 2 * kit.rule("Cnt_d")
+        drawing.box("GatPoly", gates[0] - point.length / 2, pad_y - poly / 2,
+                    gates[-1] + point.length / 2, pad_y + poly / 2)
+
+    # sources to the rails, drains joined on Metal2 by the caller
+    for x in nmos.columns[::2]:
+        devices.strip(drawing, x, row.RAIL_WIDTH / 2, nmos.strip_top)
+        devices.strip(drawing, x, pmos.strip_bottom, row.HEIGHT - row.RAIL_WIDTH / 2)
+    drains = nmos.columns[1::2]
+    for x in drains:
+        devices.strip(drawing, x, nmos.strip_bottom, max(pmos.strip_top, row.ABUT_OUT + via_reach()))
+    return drains
+
+
+def stage_width(units, unit, point: DesignPoint):
+    """Width of a weighted inverter: its array's, or more where the neuron inverter's fingers reach past it.
+
+    The active keeps half of Act.b to the right edge, so the switch placed
+    against it needs no more.
+    """
+    width = devices.array_width(units, unit)
+    right = devices.island_centre(units, unit) + neuron_reach(point) + kit.rule("Act_b") / 2
+    return max(width, row.snap(round(right, 4)))
 
 
 def weighted_inverter(name, order, nets, feedback, point: DesignPoint, output_inverter=False):
     unit = devices.mim_unit(point.unit_ff)
-    width = devices.array_width(len(nets), unit)
+    width = stage_width(len(nets), unit, point)
     drawing = Drawing(name, width)
     layout.tie_background(drawing, 0.0, width)
 
@@ -206,11 +273,13 @@ def weighted_inverter(name, order, nets, feedback, point: DesignPoint, output_in
         plate_via(drawing, array.plates, plate, stack_x, y, y if track == STACK_Y else track)
 
     # neuron inverter and floating gate
-    drain_x = neuron_inverter(drawing, array.island_x, array.island_y, point)
+    drains = neuron_inverter(drawing, array.island_x, array.island_y, point)
+    drain_x = drains[0]
     drawing.stack(array.island_x, array.island_y, 1, 5, bottom_pad=False, top_pad=False)
     drawing.wire("Metal2", [(array.island_x, array.island_y), (array.island_x, row.ABUT_FG)])
     edge_wire(drawing, array.island_x, row.ABUT_FG, width)
-    drawing.via(1, drain_x, row.ABUT_OUT, lower=False, upper=False)
+    for drain in drains:
+        drawing.via(1, drain, row.ABUT_OUT, lower=False, upper=False)
     edge_wire(drawing, drain_x, row.ABUT_OUT, width)
 
     # output inverter
