@@ -64,6 +64,8 @@ The Metal5 plates keep their full height and their 0.24 um space whatever the un
 
 The MIM top plates join on one TopMetal1 strip of 1.64 um (TM1.a) across the middle of the row, with one TopVia1 over the middle of each MIM. The floating gate has no diffusion in a weighted inverter, and only SW1's small drain in hevel_nvl, so the kit's antenna rule Ant.b holds the gate's metal to 200 times the neuron inverter's gate area. A TopMetal1 plate over the whole array broke that rule with the 0.13 um inverter (four markers on hevel_preinv at 5 fF and l13n60), and the strip keeps hevel_preinv, hevel_maininv and hevel_nvl free of markers in the kit's antenna deck. The input drivers stay where they are, so the plates move against their stacks. A driver's stack leaves the stack row (3.60 um) for 2.25 um where another plate's Metal4 on that row, or the feedback gate's Metal2 to the right edge, would pass over it. This moves the B driver's stack of hevel_maininv at 5 fF and of hevel_preinv at 20 fF, and no stack at 10 fF.
 
+A neuron inverter wider than one finger allows is drawn in fingers of equal width, side by side to the right of its gate pad, with a contact column in every diffusion. An NMOS finger can be at most 1.155 um wide, because its active must keep Gat.d below the poly of the gate pad, and a PMOS finger at most 1.45 um, the band that c4m-flexcell's gates use. The generator takes the fewest fingers that hold both widths, and each finger must lie on the kit's 5 nm grid. The gates join on a poly bar at the pad's height between the NMOS and the PMOS, so the floating gate still reaches the inverter only through poly and the island's via stack. The drains join on the OUT wire on Metal2. A weighted inverter widens by whole placement steps where its last finger would come closer than half of Act.b to the right edge.
+
 ## Variants
 
 The variants of the unit and sizing study are named hevel_nvl_u{unit}_{size}, for units of 5, 10 and 20 fF. A stacked SW1 adds a suffix, and hevel_calsw_s2n45 is the switch alone with that stack.
@@ -72,11 +74,24 @@ The variants of the unit and sizing study are named hevel_nvl_u{unit}_{size}, fo
 |---|---|---|---|
 | l13n30 | 0.13 um | 0.30 um | 0.43 um |
 | l13n60 | 0.13 um | 0.60 um | 0.80 um |
+| l13n120 | 0.13 um | 1.20 um | 1.60 um |
+| l13n240 | 0.13 um | 2.40 um | 3.285 um |
 | l20n30 | 0.20 um | 0.30 um | 1.00 um |
 | l30n30 | 0.30 um | 0.30 um | 1.45 um |
 | s2n45 (SW1) | two NMOS in series | 0.45 um | |
 
-Each PMOS width is chosen for a trip point at VDD/2 at tt. A stage that differs from the library's is drawn under the variant's suffix (hevel_preinv_u5_l13n30), so hevel_nvl_u10_l30n30 has the library's stages and the library core's shapes. The schematic of a variant is rewritten from the library's schematics, with every subcircuit in one file.
+Each PMOS width is chosen for a trip point at VDD/2 at tt. The trip point is read from a DC scan of the bare inverter on the schematic's device lines, with the kit's mos_tt models at 25 C and 1.2 V. The input steps from 0.5 to 0.7 V by 0.1 mV, and the trip point is where V(OUT) equals the input. A fingered inverter's lines give the total width and the finger count (ng), because the model takes the narrow-width effect per finger. Scanned as one 2.40 um device, l13n240 with Wp = 3.20 um trips at 0.589 V, and in three fingers at 0.599 V.
+
+| tag | fingers | trip point at tt |
+|---|---|---|
+| l13n30 | 1 | 0.6007 V |
+| l13n60 | 1 | 0.6000 V |
+| l13n120 | 2 of 0.60 / 0.80 um | 0.6000 V |
+| l13n240 | 3 of 0.80 / 1.095 um | 0.6000 V |
+| l20n30 | 1 | 0.6008 V |
+| l30n30 | 1 | 0.5999 V |
+
+The scans are a stand-alone ngspice deck of the two device lines, run on the sizes of commit 75d4a95, and the deck is not kept in the project. l13n120 is the l13n60 finger twice, so it trips where l13n60 does. l13n240 needs three fingers of 0.80 um, and 3.285 um is the PMOS width on the three-finger grid (15 nm steps) that comes nearest to 0.600 V (0.60002 V). A stage that differs from the library's is drawn under the variant's suffix (hevel_preinv_u5_l13n30), so hevel_nvl_u10_l30n30 has the library's stages and the library core's shapes. The schematic of a variant is rewritten from the library's schematics, with every subcircuit in one file.
 
 `make sweep-views` writes GDS, LEF and schematic into build/sweep and extracts the variants into build/sweep/extracted through signoff/sweep.toml. In the run of commit 4afb261 (`signoff run signoff/sweep.toml --only drc,lvs -j 3`), every variant passed DRC and LVS.
 
@@ -87,3 +102,16 @@ Each PMOS width is chosen for a trip point at VDD/2 at tt. A stage that differs 
 | hevel_nvl_u20_* | 83.52 um | 30.72 um | 35.52 um |
 
 Every hevel_calsw, stacked or not, is 5.76 um wide.
+
+The wider inverters extend the grid at 5 and 10 fF. A stage whose fingers reach past its array is wider than the table above, and the core grows with it.
+
+| variant | width | hevel_preinv stage | hevel_maininv stage | Ant.b markers |
+|---|---|---|---|---|
+| hevel_nvl_u5_l13n120 | 55.20 um | 17.76 um | 20.16 um | none |
+| hevel_nvl_u5_l13n240 | 55.68 um | 17.76 um | 20.64 um | none |
+| hevel_nvl_u10_l13n120 | 61.44 um | 20.64 um | 23.52 um | none |
+| hevel_nvl_u10_l13n240 | 62.40 um | 21.12 um | 24.00 um | none |
+
+In the run of commit 75d4a95 (`signoff run signoff/sweep.toml --only drc,lvs -j 2`), all 18 variants of the configuration, these four among them, passed DRC and LVS. The Ant.b column is the kit's antenna deck (`run_drc.py --antenna_only`, as `python -m hevel.block check` runs it) on each variant's GDS at the same commit. The deck gives 4 markers on hevel_nvl_u10_l13n60 and 8 on hevel_nvl_u5_l13n30, as the note "NVL design study" reports, so the larger gate area of the wide inverters is what keeps them clear. The unit sweep has not yet been run on the new variants.
+
+Variants with the input drivers, the SW2 selectors and the restoring buffer at twice their size are not drawn yet. Four drivers of twice the size take about 19 to 23 um of the row against the 15.9 um under the 5 fF array of hevel_preinv, c4m-flexcell offers no NOR2 above X1, and a selector PMOS of 1.60 um does not fit the 1.45 um band in one finger.
