@@ -43,7 +43,11 @@ def area(lef: Path) -> float:
 
 
 # STUDY POINTS
-STUDIES = ("chosen", "grid")
+STUDIES = ("chosen", "grid", "speed")
+# The core speed study: the library's inverter and the wider ones at the two
+# smaller units, on the mirrored floorplan
+SPEED_SIZES = ("l13n60", "l13n120", "l13n240")
+SPEED_UNITS_FF = (5, 10)
 
 
 def label(point) -> str:
@@ -62,6 +66,8 @@ def study_names(which: str) -> list:
         return [neuron.variant_name(replace(neuron.LIBRARY_POINT, unit_ff=unit)) for unit in neuron.VARIANT_UNITS_FF]
     if which == "grid":
         return [name for name in sweep.configured() if name.startswith("hevel_nvl_")]
+    if which == "speed":
+        return [f"hevel_nvl_u{unit}_{size}" for unit in SPEED_UNITS_FF for size in SPEED_SIZES]
     raise BenchError(f"no study {which!r}; the studies are {', '.join(STUDIES)}")
 
 
@@ -236,7 +242,8 @@ def main(argv=None):
         return table(argv[1:])
     parser = argparse.ArgumentParser(prog="python -m hevel.unitsweep",
                                      description="Margin, delay, static power and area of hevel_nvl variants.")
-    parser.add_argument("which", choices=STUDIES, help="the three units at the library's size, or the grid")
+    parser.add_argument("which", choices=STUDIES,
+                        help="the three units at the library's size, the grid, or the core speed study")
     nvlbench.add_setup_options(parser, netlist="the library's hevel_nvl")
     parser.add_argument("--list", action="store_true", help="print the variants that need extraction and stop")
     parser.add_argument("--retention", action="store_true", help="run the retention bench on each variant too")
@@ -252,7 +259,7 @@ def main(argv=None):
         if args.jobs < 1:
             raise BenchError(f"--jobs {args.jobs}: at least one variant must run at a time")
         with_retention = "only" if args.retention_only else args.retention
-        slot = args.slot or (GRID_SLOT if args.which == "grid" else nvlbench.DELAY_SLOT)
+        slot = args.slot or (nvlbench.DELAY_SLOT if args.which == "chosen" else GRID_SLOT)
         run(Setup.from_environment(args), args.which, with_retention=with_retention, jobs=args.jobs, slot=slot)
     except (BenchError, MeasureError, sweep.SweepError) as error:
         print(f"error: {error}", file=sys.stderr)

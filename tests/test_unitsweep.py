@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from hevel import nvlbench, unitsweep
+from hevel import nvlbench, sweep, unitsweep
 from hevel.cells import neuron
 
 from test_nvlbench import UNIT, setup
@@ -20,6 +20,15 @@ def test_the_chosen_study_is_three_units_at_the_library_size():
     assert [point.unit_ff for point in points] == [5, 10, 20]
     assert all(replace(point, unit_ff=5) == neuron.LIBRARY_POINT for point in points)
     assert [unitsweep.label(point) for point in points] == ["5ff", "10ff", "20ff"]
+
+
+def test_the_speed_study_is_three_sizes_at_five_and_ten_ff_and_in_the_sweep():
+    names = unitsweep.study_names("speed")
+    points = [unitsweep.point_of(name) for name in names]
+    assert [(point.unit_ff, point.nmos_width) for point in points] == [
+        (5, 0.60), (5, 1.20), (5, 2.40), (10, 0.60), (10, 1.20), (10, 2.40)]
+    assert neuron.LIBRARY_POINT in points
+    assert set(names) <= set(sweep.configured())
 
 
 def test_labels_carry_the_tags_that_differ_from_the_library():
