@@ -41,10 +41,13 @@ DELAY_OPTIONS = "trtol=1"  # within 1 ps of a 5 ps step on the slowest arc, in h
 
 # DRIFT
 SHIFT_TOLERANCE = {"fg_m": 0.5e-3, "fg_p": 1e-3}  # V, obtained against asked-for shift
-SHIFT_ROUNDS = 2  # whole drifted runs of one direction before the shift must be met
+SHIFT_ROUNDS = 2  # whole drifted runs of one sign pair before the shift must be met
 SHIFT_START = calibration.SW1_FALL + 0.3  # ns, charge pulse inside the SW1-open, SW2-high window
 SHIFT_WIDTH = 0.3  # ns
 CAPACITANCE_GUESS = 75e-15  # F, first charge per volt of shift
+# Sign pairs of the FG_P and FG_M shifts, named by FG_P's direction, then FG_M's. The pairs that move
+# together run first, because their charges seed the other two, which then need no scale run.
+PAIRS = {"up": (1, 1), "down": (-1, -1), "up_down": (1, -1), "down_up": (-1, 1)}
 
 class BenchError(RuntimeError):
     pass
@@ -694,49 +697,79 @@ def mean_shift(drifted: list, fresh: list, probe: str, level=None) -> float:
     return sum(moves) / len(moves)
 
 
-def shifts(drifted: list, fresh: list, direction: int) -> dict:
-    """FG_M where it nears the threshold, FG_P over every state, as FG_P's own state sets its step."""
-    return {"fg_m": mean_shift(drifted, fresh, "fg_m", approached(direction)),
+def shifts(drifted: list, fresh: list, main_direction: int) -> dict:
+    """FG_M where its own shift nears the threshold, FG_P over every state, as FG_P's own state sets its step."""
+    return {"fg_m": mean_shift(drifted, fresh, "fg_m", approached(main_direction)),
             "fg_p": mean_shift(drifted, fresh, "fg_p")}
 
 
-def rescale(charge: dict, obtained: dict, target: float) -> dict:
-    """Charges for the target shift, each gate scaled on its own, as charge sharing is linear."""
+def rescale(charge: dict, obtained: dict, goal: dict) -> dict:
+    """Charges for each gate's goal, each gate scaled on its own, as charge sharing is linear."""
     scaled = {}
     for gate, value in charge.items():
-        if obtained[gate] == 0 or (obtained[gate] > 0) != (value > 0):
+        if not abs(obtained[gate]) > 0 or (obtained[gate] > 0) != (value > 0):
             raise BenchError(f"a charge of {value:.3e} C moved {gate.upper()} by {obtained[gate] * 1e3:.3f} mV")
-        scaled[gate] = value * target / obtained[gate]
+        scaled[gate] = value * goal[gate] / obtained[gate]
     return scaled
 
 
-def shifted(setup: Setup, pattern: Pattern, fresh: list, direction: int, target: float, name: str):
-    """The drifted run of one direction. A short run scales the injected charges first, and the whole
-    pattern is run again, at most SHIFT_ROUNDS times in all, until its shift is within tolerance."""
-    goal = direction * target
-    charge = {gate: goal * CAPACITANCE_GUESS for gate in fgcap.FLOATING}
-    short = Pattern(pattern.ramp, pattern.slots[:2])
-    text = deck(setup, short, MAX_STEP_DELAY, f"{setup.cell} drift scale {name}", charge=charge, load=DELAY_LOAD,
-                options=DELAY_OPTIONS)
-    found = samples(simulate(setup.folder / f"scale_{name}", text, f"drift scale {name}"), short)
-    obtained = shifts(found, fresh[:2], direction)
+def pair_words(name: str) -> str:
+    pre, main = PAIRS[name]
+    return f"FG_P {'up' if pre > 0 else 'down'}, FG_M {'up' if main > 0 else 'down'}"
+
+
+@dataclass
+class Shifted:
+    trace: Trace
+    samples: list
+    obtained: dict  # gate to V, as shifts reads it
+    charge: dict  # gate to C, for the goal on this run's shift
+
+
+def shifted(setup: Setup, pattern: Pattern, fresh: list, name: str, target: float, seed=None) -> Shifted:
+    """The drifted run of one sign pair. Without seed charges, a short run scales the charges first.
+    The whole pattern is run, at most SHIFT_ROUNDS times, until its shift is within tolerance."""
+    pre, main = PAIRS[name]
+    goal = {"fg_p": pre * target, "fg_m": main * target}
+    if seed is None:
+        guess = {gate: goal[gate] * CAPACITANCE_GUESS for gate in fgcap.FLOATING}
+        short = Pattern(pattern.ramp, pattern.slots[:2])
+        text = deck(setup, short, MAX_STEP_DELAY, f"{setup.cell} drift scale {name}", charge=guess,
+                    load=DELAY_LOAD, options=DELAY_OPTIONS)
+        found = samples(simulate(setup.folder / f"scale_{name}", text, f"drift scale {name}"), short)
+        seed = rescale(guess, shifts(found, fresh[:2], main), goal)
+    charge = seed
     for round_number in range(1, SHIFT_ROUNDS + 1):
-        charge = rescale(charge, obtained, goal)
         text = deck(setup, pattern, MAX_STEP_DELAY, f"{setup.cell} drifted {name} at {setup.corner}", charge=charge,
                     load=DELAY_LOAD, options=DELAY_OPTIONS)
         trace = simulate(setup.folder / f"drift_{name}_{round_number}", text, f"drift {name}")
         found = samples(trace, pattern)
-        obtained = shifts(found, fresh, direction)
-        if all(abs(obtained[gate] - goal) <= SHIFT_TOLERANCE[gate] for gate in fgcap.FLOATING):
-            return trace, found, obtained
-    raise BenchError(f"drift {name}: the shift missed {goal * 1e3:.2f} mV after {SHIFT_ROUNDS} runs")
+        obtained = shifts(found, fresh, main)
+        next_charge = rescale(charge, obtained, goal)
+        if all(abs(obtained[gate] - goal[gate]) <= SHIFT_TOLERANCE[gate] for gate in fgcap.FLOATING):
+            return Shifted(trace, found, obtained, next_charge)
+        charge = next_charge
+    raise BenchError(f"drift {name} ({pair_words(name)}): the shift missed {goal['fg_p'] * 1e3:+.2f} mV at FG_P "
+                     f"and {goal['fg_m'] * 1e3:+.2f} mV at FG_M after {SHIFT_ROUNDS} runs, with "
+                     f"{obtained['fg_p'] * 1e3:+.2f} and {obtained['fg_m'] * 1e3:+.2f} mV in the last")
+
+
+def slowest_pair(drifted: dict) -> str:
+    """The sign pair whose drifted delay is the slowest."""
+    if sorted(drifted) != sorted(PAIRS):
+        raise BenchError(f"drifted delays of {', '.join(sorted(drifted)) or 'no pair'}, "
+                         f"not of the four pairs {', '.join(PAIRS)}")
+    for name, delay in drifted.items():
+        if not delay > 0:
+            raise BenchError(f"drift {name}: the drifted delay is {delay} ns")
+    return max(drifted, key=drifted.get)
 
 
 def derate(fresh: float, drifted: dict) -> float:
-    """The slower drifted delay over the fresh one."""
-    if fresh <= 0 or not drifted:
-        raise BenchError(f"no derate from a fresh delay of {fresh} ns and {len(drifted)} drifted runs")
-    return max(drifted.values()) / fresh
+    """The slowest pair's drifted delay over the fresh one."""
+    if not fresh > 0:
+        raise BenchError(f"no derate from a fresh delay of {fresh} ns")
+    return drifted[slowest_pair(drifted)] / fresh
 
 
 @dataclass
@@ -780,26 +813,38 @@ def run_fresh(setup: Setup, out=sys.stdout, slot=DELAY_SLOT) -> Fresh:
 
 
 def run_drifted(setup: Setup, fresh: Fresh, out=sys.stdout) -> dict:
-    """Both gates shifted up, then down, until the worst combination keeps the stated margin."""
+    """Every sign pair of FG_P and FG_M shifted until the worst combination keeps the stated margin."""
     target = drift_target(fresh.figures["margin_fresh_mv"] * 1e-3)
     figures = {"shift_target_mv": target * 1e3}
-    drifted = {}
-    for direction, name in ((1, "up"), (-1, "down")):
-        trace, found, obtained = shifted(setup, fresh.pattern, fresh.samples, direction, target, name)
-        check_outputs(found, setup.vdd, f"drift {name}")
-        result, hazards = arcs(trace, fresh.pattern, setup.vdd, f"drift {name}")
-        figures[f"hazards_{name}"] = hazards
+    drifted, charges = {}, {}  # charges keyed by gate and direction
+    for name, directions in PAIRS.items():
+        steps = list(zip(fgcap.FLOATING, directions))
+        seed = None
+        if all(step in charges for step in steps):
+            seed = {gate: charges[(gate, direction)] for gate, direction in steps}
+        run = shifted(setup, fresh.pattern, fresh.samples, name, target, seed)
+        for gate, direction in steps:
+            charges.setdefault((gate, direction), run.charge[gate])
+
+        check_outputs(run.samples, setup.vdd, f"drift {name}")
+        result, hazards = arcs(run.trace, fresh.pattern, setup.vdd, f"drift {name}")
         if len(result) != fresh.arc_count:
             raise BenchError(f"drift {name}: {len(result)} arcs moved Y, the fresh run had {fresh.arc_count}")
         arc = slowest(result)
         drifted[name] = arc.delay
+        figures[f"hazards_{name}"] = hazards
         figures[f"delay_{name}_ps"] = arc.delay * 1e3
-        figures[f"shift_{name}_mv"] = obtained["fg_m"] * 1e3
-        figures[f"shift_pre_{name}_mv"] = obtained["fg_p"] * 1e3
-        figures[f"margin_{name}_mv"] = least(point.margin for point in points(found, fresh.cal, setup.vdd)) * 1e3
-        print(f"slowest arc drifted {name}: {arc.pin} to {bits(arc.combination)} "
+        figures[f"shift_{name}_mv"] = run.obtained["fg_m"] * 1e3
+        figures[f"shift_pre_{name}_mv"] = run.obtained["fg_p"] * 1e3
+        kept = points(run.samples, fresh.cal, setup.vdd)
+        figures[f"margin_{name}_mv"] = least(point.margin for point in kept) * 1e3
+        print(f"slowest arc drifted {name} ({pair_words(name)}): {arc.pin} to {bits(arc.combination)} "
               f"{function_of(arc.combination[:3])[0]}, Y {'rises' if arc.direction > 0 else 'falls'}", file=out)
+
+    worst = slowest_pair(drifted)
+    figures["delay_drifted_ps"] = drifted[worst] * 1e3
     figures["derate"] = derate(fresh.worst.delay, drifted)
+    print(f"slowest pair: {worst} ({pair_words(worst)})", file=out)
     return figures
 
 

@@ -122,7 +122,7 @@ def measure(setup: Setup, variant: Variant, out, with_retention=False, slot=nvlb
     if fresh.figures["margin_fresh_mv"] * 1e-3 > nvlbench.MARGIN:
         try:
             drifted = nvlbench.run_drifted(setup, fresh, report)
-            figures["delay_margin_ns"] = max(drifted["delay_up_ps"], drifted["delay_down_ps"]) * 1e-3
+            figures["delay_margin_ns"] = drifted["delay_drifted_ps"] * 1e-3
         except nvlbench.WrongOutput as error:
             # a result of the variant, not a failed run: it is too slow for the walk's slots
             print(f"miss {variant.name}: {error}", file=out)

@@ -96,21 +96,39 @@ def test_drift_target_just_past_the_margin():
             nvlbench.drift_target(margin)
 
 
-@pytest.mark.parametrize("drifted", [{"up": 1.4, "down": 1.6}, {"up": 1.6, "down": 1.4}])
-def test_derate_takes_the_slower_direction(drifted):
+@pytest.mark.parametrize("mixed, slowest", [((1.6, 1.5), "up_down"), ((1.5, 1.6), "down_up")])
+def test_derate_takes_the_slowest_of_the_four_pairs(mixed, slowest):
+    drifted = {"up": 1.4, "down": 1.45, "up_down": mixed[0], "down_up": mixed[1]}
+    assert nvlbench.slowest_pair(drifted) == slowest
     assert nvlbench.derate(1.25, drifted) == pytest.approx(1.28)
-    with pytest.raises(nvlbench.BenchError):
-        nvlbench.derate(0.0, drifted)
+    for fresh in (0.0, float("nan")):
+        with pytest.raises(nvlbench.BenchError, match="fresh delay"):
+            nvlbench.derate(fresh, drifted)
+
+
+@pytest.mark.parametrize("drifted, message", [
+    ({"up": 1.4, "down": 1.6}, "not of the four pairs"),
+    ({"up": 1.4, "down": 1.6, "up_down": 1.5, "up_up": 1.5}, "not of the four pairs"),
+    ({}, "no pair"),
+    ({"up": 1.4, "down": 1.6, "up_down": float("nan"), "down_up": 1.5}, "up_down: the drifted delay is nan"),
+    ({"up": 1.4, "down": 0.0, "up_down": 1.5, "down_up": 1.5}, "down: the drifted delay is 0.0"),
+])
+def test_a_missing_or_garbled_pair_fails(drifted, message):
+    with pytest.raises(nvlbench.BenchError, match=message):
+        nvlbench.slowest_pair(drifted)
+    with pytest.raises(nvlbench.BenchError, match=message):
+        nvlbench.derate(1.25, drifted)
 
 
 def test_rescale_is_linear_and_refuses_a_wrong_sign():
-    charge = {"fg_m": 3e-15, "fg_p": 3e-15}
-    scaled = nvlbench.rescale(charge, {"fg_m": 0.040, "fg_p": 0.020}, 0.030)
-    assert scaled == pytest.approx({"fg_m": 2.25e-15, "fg_p": 4.5e-15})
-    with pytest.raises(nvlbench.BenchError):
-        nvlbench.rescale(charge, {"fg_m": -0.040, "fg_p": 0.020}, 0.030)
-    with pytest.raises(nvlbench.BenchError):
-        nvlbench.rescale(charge, {"fg_m": 0.0, "fg_p": 0.020}, 0.030)
+    charge = {"fg_m": -3e-15, "fg_p": 3e-15}
+    goal = {"fg_m": -0.030, "fg_p": 0.030}
+    scaled = nvlbench.rescale(charge, {"fg_m": -0.040, "fg_p": 0.020}, goal)
+    assert scaled == pytest.approx({"fg_m": -2.25e-15, "fg_p": 4.5e-15})
+    for obtained in ({"fg_m": 0.040, "fg_p": 0.020}, {"fg_m": 0.0, "fg_p": 0.020},
+                     {"fg_m": -0.040, "fg_p": float("nan")}):
+        with pytest.raises(nvlbench.BenchError, match="moved"):
+            nvlbench.rescale(charge, obtained, goal)
 
 
 def test_functions_counted_whole():
@@ -405,10 +423,138 @@ def test_drift_bench_on_ideal_cells(tmp_path):
     assert figures["arc_count"] == 40
     assert figures["margin_fresh_pre_mv"] == pytest.approx(100 * 60 / 70, abs=0.05)
     assert figures["static_power_uw"] == pytest.approx(0.0, abs=1e-3)
-    slowest = max(figures["delay_up_ps"], figures["delay_down_ps"])
-    assert figures["derate"] == pytest.approx(slowest / figures["delay_fresh_ps"])
+    # each pair keeps 30 mV on the side that its FG_M shift approaches, and FG_P moves as far
+    for name, (pre, main) in nvlbench.PAIRS.items():
+        assert figures[f"shift_{name}_mv"] == pytest.approx(45.0 * main, abs=0.5)
+        assert figures[f"shift_pre_{name}_mv"] == pytest.approx(45.0 * pre, abs=1.0)
+        assert figures[f"margin_{name}_mv"] == pytest.approx(30.0, abs=0.5)
+    delays = {name: figures[f"delay_{name}_ps"] for name in nvlbench.PAIRS}
+    assert figures["delay_drifted_ps"] == max(delays.values())
+    assert figures["derate"] == pytest.approx(max(delays.values()) / figures["delay_fresh_ps"])
     assert figures["derate"] > 1
     # FG_M moved up brings the combinations below threshold closer, so Y falls late
     text = out.getvalue()
-    assert re.search(r"drifted up: .* Y falls", text)
-    assert re.search(r"drifted down: .* Y rises", text)
+    assert re.search(r"drifted up \(FG_P up, FG_M up\): .* Y falls", text)
+    assert re.search(r"drifted down \(FG_P down, FG_M down\): .* Y rises", text)
+    worst = max(delays, key=delays.get)
+    assert f"slowest pair: {worst} ({nvlbench.pair_words(worst)})" in text
+
+
+# DRIFT PAIRS ON A STAND-IN SIMULATOR
+CAPACITANCE = {"fg_p": 70e-15, "fg_m": 80e-15}  # F, the stand-in's gates
+FRESH_DELAY = 2.0  # ns
+
+
+def linear_cell(charge):
+    """Shifts of (FG_P, FG_M) from the injected charges, by charge sharing alone."""
+    return {gate: charge[gate] / CAPACITANCE[gate] for gate in CAPACITANCE}
+
+
+def crosstalk(share):
+    """FG_M also follows the FG_P shift by a share of it."""
+    def cell(charge):
+        shift = linear_cell(charge)
+        return {"fg_p": shift["fg_p"], "fg_m": shift["fg_m"] + share * shift["fg_p"]}
+    return cell
+
+
+def fresh_sample(combination, step=0.075):
+    """V(FG_M) a step (V) from a threshold of 0.6 V for each VDD/14 of its ideal level."""
+    return nvlbench.Sample(combination, 0.68, 0.6 + step * nvlbench.ideal_level(combination), 0.0, 0.0,
+                           1.2 * nvlbench.expected_y(combination))
+
+
+def fresh_run(step=0.075):
+    pattern = nvlbench.delay_pattern()
+    found = [fresh_sample(tuple(slot.levels[pin] for pin in nvlbench.INPUTS), step) for slot in pattern.slots]
+    cal = nvlbench.Calibration(**{field.name: 0.6 for field in dataclasses.fields(nvlbench.Calibration)})
+    worst = nvlbench.Arc("AB", (0, 1, 0, 0, 0), 1, FRESH_DELAY)
+    figures = {"margin_fresh_mv": step * 1e3, "delay_fresh_ps": FRESH_DELAY * 1e3}
+    return nvlbench.Fresh(pattern, cal, found, worst, 40, figures)
+
+
+class StandIn:
+    """ngspice replaced: each deck's injected charges move the fresh samples as the cell says, and the
+    slowest arc of each pair takes its delay from a table."""
+
+    def __init__(self, monkeypatch, delays, cell=linear_cell, step=0.075):
+        self.delays, self.cell, self.step = delays, cell, step
+        self.runs = []  # context and charges of each transient
+        monkeypatch.setattr(nvlbench, "simulate", self.simulate)
+        monkeypatch.setattr(nvlbench, "samples", self.samples)
+        monkeypatch.setattr(nvlbench, "arcs", self.arcs)
+
+    def simulate(self, folder, text, context):
+        charge = {}
+        for gate in CAPACITANCE:
+            match = re.search(rf"^i{gate} 0 xdut\.{gate} pwl\(0 0 \S+ 0 \S+ (\S+) ", text, re.M)
+            charge[gate] = float(match.group(1)) * nvlbench.SHIFT_WIDTH * 1e-9
+        self.runs.append((context, charge))
+        return SimpleNamespace(name=context.split()[-1], shift=self.cell(charge))
+
+    def samples(self, trace, pattern):
+        found = []
+        for slot in pattern.slots:
+            sample = fresh_sample(tuple(slot.levels[pin] for pin in nvlbench.INPUTS), self.step)
+            found.append(dataclasses.replace(sample, fg_p=sample.fg_p + trace.shift["fg_p"],
+                                             fg_m=sample.fg_m + trace.shift["fg_m"]))
+        return found
+
+    def arcs(self, trace, pattern, vdd, context):
+        slowest = nvlbench.Arc("AB", (0, 1, 0, 0, 0), 1, self.delays[trace.name])
+        return [nvlbench.Arc("A", (0, 1, 0, 0, 1), -1, 1.0)] * 39 + [slowest], 0
+
+
+@pytest.mark.parametrize("mixed, slowest", [((2.60, 2.55), "up_down"), ((2.55, 2.60), "down_up")])
+def test_the_bench_names_the_slowest_of_two_unequal_pairs(tmp_path, monkeypatch, mixed, slowest):
+    delays = {"up": 2.40, "down": 2.45, "up_down": mixed[0], "down_up": mixed[1]}
+    stand_in = StandIn(monkeypatch, delays)
+    out = io.StringIO()
+    figures = nvlbench.run_drifted(setup(tmp_path), fresh_run(), out)
+    assert figures["delay_drifted_ps"] == pytest.approx(2600.0)
+    assert figures["derate"] == pytest.approx(1.30)
+    assert f"slowest pair: {slowest} ({nvlbench.pair_words(slowest)})" in out.getvalue()
+    for name, (pre, main) in nvlbench.PAIRS.items():
+        assert figures[f"delay_{name}_ps"] == pytest.approx(delays[name] * 1e3)
+        assert figures[f"shift_{name}_mv"] == pytest.approx(45.0 * main)
+        assert figures[f"shift_pre_{name}_mv"] == pytest.approx(45.0 * pre)
+        assert figures[f"margin_{name}_mv"] == pytest.approx(30.0)
+    # the pairs that move together scale their charges, and seed the other two
+    contexts = [context for context, _ in stand_in.runs]
+    assert contexts == ["drift scale up", "drift up", "drift scale down", "drift down", "drift up_down",
+                        "drift down_up"]
+    seeded = dict(stand_in.runs[4:])
+    assert seeded["drift up_down"] == pytest.approx({"fg_p": 0.045 * 70e-15, "fg_m": -0.045 * 80e-15})
+    assert seeded["drift down_up"] == pytest.approx({"fg_p": -0.045 * 70e-15, "fg_m": 0.045 * 80e-15})
+
+
+@pytest.mark.parametrize("share, runs", [(0.49 / 90, 6), (0.51 / 90, 8)])
+def test_a_seeded_pair_just_past_the_tolerance_runs_again(tmp_path, monkeypatch, share, runs):
+    # FG_M follows 45 mV of FG_P by the share, which the pairs that move together take into their
+    # charges; in a mixed pair the seed is then off by twice that, 0.49 or 0.51 mV at FG_M
+    stand_in = StandIn(monkeypatch, {name: 2.5 for name in nvlbench.PAIRS}, crosstalk(share))
+    figures = nvlbench.run_drifted(setup(tmp_path), fresh_run(), io.StringIO())
+    assert len(stand_in.runs) == runs
+    assert figures["shift_up_down_mv"] == pytest.approx(-45.0, abs=0.5)
+    assert figures["shift_down_up_mv"] == pytest.approx(45.0, abs=0.5)
+
+
+def test_a_pair_whose_shift_misses_fails(tmp_path, monkeypatch):
+    # FG_M stops 40 mV up while FG_P is pulled down, so down_up never reaches its 45 mV
+    def stuck(charge):
+        shift = linear_cell(charge)
+        if charge["fg_p"] < 0 < charge["fg_m"]:
+            shift["fg_m"] = min(shift["fg_m"], 0.040)
+        return shift
+
+    stand_in = StandIn(monkeypatch, {name: 2.5 for name in nvlbench.PAIRS}, stuck)
+    with pytest.raises(nvlbench.BenchError, match=r"drift down_up \(FG_P down, FG_M up\): the shift missed "
+                                                  r"-45.00 mV at FG_P and \+45.00 mV at FG_M after 2 runs"):
+        nvlbench.run_drifted(setup(tmp_path), fresh_run(), io.StringIO())
+    assert [context for context, _ in stand_in.runs][-2:] == ["drift down_up", "drift down_up"]
+
+
+def test_a_garbled_shift_fails(tmp_path, monkeypatch):
+    StandIn(monkeypatch, {name: 2.5 for name in nvlbench.PAIRS}, lambda charge: {"fg_p": float("nan"), "fg_m": 0.0})
+    with pytest.raises(nvlbench.BenchError, match="moved"):
+        nvlbench.run_drifted(setup(tmp_path), fresh_run(), io.StringIO())

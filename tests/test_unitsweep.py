@@ -7,7 +7,7 @@ import pytest
 from hevel import nvlbench, unitsweep
 from hevel.cells import neuron
 
-from test_nvlbench import UNIT, setup
+from test_nvlbench import UNIT, StandIn, fresh_run, setup
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests/cases"
@@ -96,13 +96,13 @@ def fake_fresh(margin_mv):
     return nvlbench.Fresh(None, None, [], None, 40, figures)
 
 
-@pytest.mark.parametrize("up, down", [(2500.0, 2600.0), (2600.0, 2500.0)])
-def test_the_drifted_delay_is_the_slower_direction_just_past_the_margin(tmp_path, monkeypatch, up, down):
+@pytest.mark.parametrize("mixed", [(2.60, 2.55), (2.55, 2.60)])
+def test_the_drifted_delay_is_the_slowest_pair_just_past_the_margin(tmp_path, monkeypatch, mixed):
     bench, variant = stand_in(tmp_path)
     bench.folder.mkdir(parents=True)
     monkeypatch.setattr(unitsweep, "settled", lambda setup: {"margin_mv": 30.1})
-    monkeypatch.setattr(nvlbench, "run_fresh", lambda setup, out, slot: fake_fresh(30.1))
-    monkeypatch.setattr(nvlbench, "run_drifted", lambda setup, fresh, out: {"delay_up_ps": up, "delay_down_ps": down})
+    monkeypatch.setattr(nvlbench, "run_fresh", lambda setup, out, slot: fresh_run(0.0301))
+    StandIn(monkeypatch, {"up": 2.40, "down": 2.45, "up_down": mixed[0], "down_up": mixed[1]}, step=0.0301)
     figures = unitsweep.measure(bench, variant, io.StringIO())
     assert figures["delay_margin_ns"] == pytest.approx(2.6)
     assert figures["delay_ns"] == pytest.approx(2.0)
