@@ -527,10 +527,16 @@ not by simulation.
        shift (HEVEL architecture, NVL core speed and Studies).
      - The drift testbench (hevel.nvlbench) over the four sign pairs, and
        the row fmax_nvl_drifted of ``benches/fmax``.
-     - Not built yet. In hevel/nvlbench.py the drift run injects charge of
-       the same sign into both gates, first up and then down, so it tries
-       two of the four pairs. The NVL core speed work adds the other two,
-       and the headline bench work builds the drifted fmax run with the
+     - The drift testbench now takes all four sign pairs and reports the
+       slowest (``signoff sim signoff/hevel.toml drift`` at commit
+       cfa6b63). On the extracted core FG_P up with FG_M down is the
+       slowest pair at tt and ss, with NOR and A and B falling as its
+       slowest step, and the derate rises from 1.090 to 1.327 at tt and
+       from 1.086 to 1.315 at ss. The committed flow/nvl_derate.tcl still
+       holds the derate of the two pairs that move together, so the derate
+       comparison of ``make signoff`` fails on this run's values until the
+       file is written again for the re-sized core. The drifted fmax run is
+       not built yet, and the headline bench work builds it with the
        slowest pair.
    * - L4
      - Device evaluation is about 90 % of every run, and an array holds four

@@ -70,20 +70,47 @@ The FPD pattern is run twice, with `.ic` V(FG_P) = V(FG_M) = 0 and then = VDD on
 
 Each function is set in turn, and A and B walk 00, 01, 00, 10, 00, 11, 01, 10, 01, 11, 10, 11, 00, which takes each of the 12 changes of A B once, the four in which both inputs move among them. Slots are 6 ns, edges have a 0.1 ns 20-80 % transition and Y drives 8 fF. A delay runs from the input's mid-swing to Y's last mid-swing crossing in the slot. The slowest of the 40 steps that move Y is the fresh delay, and the same walk visits all 32 combinations, which gives the fresh smallest FG_M and FG_P margins and the static power (the supply current of each combination at the end of its slots, averaged over the 32).
 
-The allowed drift is that margin less 30 mV. Both gates are then shifted by it, up and then down, with a 0.3 ns current pulse into FG_P and FG_M at 100.3 ns, after SW1 has opened. A short run over the first two slots scales the charges to the shift, and the whole walk is run again. The shift is read against the fresh run on the combinations one VDD/14 from threshold on the side that the shift approaches, and must lie within 0.5 mV at FG_M and 1 mV at FG_P. A second scaled run is allowed, and the bench fails after that. ngspice runs these decks with `trtol=1` and a 50 ps largest step, which kept the slowest delay within 1 ps of a 5 ps step.
+The allowed drift is that margin less 30 mV. Leakage pulls each floating gate towards its threshold from the side it sits on, so the two gates of one slow change can drift in opposite directions. Each gate is therefore shifted by the allowed drift in all four sign pairs below, with a 0.3 ns current pulse into FG_P and FG_M at 100.3 ns, after SW1 has opened, and the whole walk is run with each pair. The FG_M shift is read against the fresh run on the combinations one VDD/14 from threshold on the side that FG_M's shift approaches, and the FG_P shift over every combination. They must lie within 0.5 mV at FG_M and 1 mV at FG_P.
+
+| pair | FG_P | FG_M |
+|---|---|---|
+| up | up | up |
+| down | down | down |
+| up_down | up | down |
+| down_up | down | up |
+
+The two pairs that move together run first. For each, a short run over the first two slots scales the charges to the shift before the whole walk is run. Charge sharing is linear and each gate's charge is scaled on its own, so the charge that a gate needed for a direction in these runs seeds the two mixed pairs, which need no short run. Every pair is allowed a second whole run, with its charges rescaled to the first run's shift, and the bench fails when the shift still misses after that. ngspice runs these decks with `trtol=1` and a 50 ps largest step, which kept the slowest delay within 1 ps of a 5 ps step.
 
 | figure | meaning |
 |---|---|
 | delay_fresh_ps | slowest A-to-Y or B-to-Y delay just after calibration (delay_fresh_a_ps, _b_ps and _ab_ps by the inputs that move) |
 | static_power_uw, static_power_max_uw | supply power in operation, the mean over the 32 combinations and the largest |
-| delay_up_ps, delay_down_ps | the same with both gates shifted up or down |
-| derate | the slower drifted delay over the fresh delay |
+| delay_up_ps, delay_down_ps, delay_up_down_ps, delay_down_up_ps | the same with the gates shifted in each pair |
+| delay_drifted_ps | the slowest of the four, whose pair the bench prints on a line `slowest pair:` |
+| derate | delay_drifted_ps over the fresh delay |
 | margin_fresh_mv, margin_fresh_pre_mv, shift_target_mv | fresh smallest FG_M and FG_P margins, and the shift that the FG_M margin allows |
-| shift_up_mv, shift_down_mv | shift obtained at FG_M (shift_pre_ at FG_P) |
-| margin_up_mv, margin_down_mv | smallest FG_M margin while shifted; 30 mV on the side the worse direction approaches |
-| hazards_fresh, hazards_up, hazards_down | steps in which Y crossed mid-swing more often than its function asks |
+| shift_up_mv to shift_down_up_mv | shift obtained at FG_M in each pair (shift_pre_up_mv and so on at FG_P) |
+| margin_up_mv to margin_down_up_mv | smallest FG_M margin while shifted, 30 mV on the side that the pair's FG_M shift approaches |
+| hazards_fresh, hazards_up to hazards_down_up | steps in which Y crossed mid-swing more often than its function asks |
 
 Liberty of hevel_nvl holds fresh-charge delays, because sign-off's arcs check re-simulates it just after calibration. The derate is the stated factor for the slowdown late in a refresh interval.
+
+The library's hevel_nvl was run with `signoff sim signoff/hevel.toml drift -j 2 --out build/runs/drift_pairs` at commit cfa6b63, on the netlist that the command extracts. The CPU time is that of the bench command alone on the header and netlist of each corner of that run, with `/usr/bin/time -v`, beside the same command with the bench code of commit 9df3584, which took only the pairs up and down.
+
+| figure | tt | ss |
+|---|---|---|
+| delay_fresh_ps | 1640 | 2938 |
+| shift_target_mv | 30.3 | 26.0 |
+| delay_up_ps, delay_down_ps | 1747, 1787 | 3142, 3191 |
+| delay_up_down_ps, delay_down_up_ps | 2176, 2090 | 3864, 3740 |
+| slowest pair | up_down | up_down |
+| derate | 1.327 | 1.315 |
+| derate of the pairs up and down alone | 1.090 | 1.086 |
+| transients, four pairs | 9 | 9 |
+| CPU time, four pairs | 228 s | 224 s |
+| transients and CPU time, two pairs (commit 9df3584) | 7, 193 s | 7, 200 s |
+
+FG_P up with FG_M down is the slowest pair at both corners, and its slowest step is A and B falling together under NOR (Y rises), the change of design review item L3. It is 22 % slower than the slower pair that moves together at tt and 21 % at ss. The pairs up and down each needed their second whole run at both corners, and both mixed pairs met their shift in the first run from the seeded charges, within 0.1 mV at FG_M. The four pairs therefore cost two whole walks more than the two pairs at each corner. The machine was shared while these ran, and the same fresh deck took 21 s in one run and 33 to 44 s in another, so the two totals differ by less than those two walks. By the times of their decks and logs the mixed pairs took 64 s at tt and 58 s at ss, about 2.5 % of the 4899 CPU s of the CI run of commit a28d708 (note "CI time"). The derate of flow/nvl_derate.tcl (1.0896 at tt) is that of the pairs up and down alone. It is written again when the core is re-sized, and until then the derate comparison of `make signoff` fails.
 
 ## Retention bench
 
@@ -145,7 +172,7 @@ SW1 alone gives 17 % of the worst rate at tt and 82 % hot. The rest flows into t
 
 ## Results
 
-These come from `signoff sim signoff/hevel.toml BENCH --corner CORNER` on the extracted netlist of hevel_nvl from `signoff extract`, with `taskset -c 0,1`, one bench and corner at a time, with the bench code of commit 3b0f8cb and the layout of commit 20dc41b. That core had 10 fF units and the l30n30 inverter, and the drift walk then took only the eight single-input steps. The present core's figures are in the note "NVL design study". doc/fpd_tt.csv, doc/fpd_ss.csv and doc/fpd.svg come from a run of `signoff sim signoff/hevel.toml fpd` on the same tree.
+These come from `signoff sim signoff/hevel.toml BENCH --corner CORNER` on the extracted netlist of hevel_nvl from `signoff extract`, with `taskset -c 0,1`, one bench and corner at a time, with the bench code of commit 3b0f8cb and the layout of commit 20dc41b. That core had 10 fF units and the l30n30 inverter, and the drift walk then took only the eight single-input steps and the two sign pairs that move together. The present core's figures are in the note "NVL design study". doc/fpd_tt.csv, doc/fpd_ss.csv and doc/fpd.svg come from a run of `signoff sim signoff/hevel.toml fpd` on the same tree.
 
 | figure | tt | ss |
 |---|---|---|

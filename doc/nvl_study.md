@@ -27,7 +27,7 @@ The unit sweep is a command bench (`python -m hevel.unitsweep`) of its own confi
 |---|---|
 | margin_UNIT_mv, margin_pre_UNIT_mv | smallest FG_M and FG_P margin over the 32 combinations, just after calibration |
 | delay_UNIT_ns | slowest A, B or A-and-B to Y delay just after calibration, 8 fF on Y |
-| delay_margin_UNIT_ns | the same with both floating gates shifted until the worst combination keeps 30 mV, the slower of the two directions |
+| delay_margin_UNIT_ns | the same with the floating gates shifted until the worst combination keeps 30 mV, the slowest of the drift bench's four sign pairs (the results below took only the two pairs that move together) |
 | static_power_UNIT_uw | supply power in operation, the mean over the 32 combinations |
 | area_UNIT_um2 | width times height of the variant's LEF |
 
