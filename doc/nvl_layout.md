@@ -1,6 +1,6 @@
 # NVL core layout
 
-hevel_nvl places its six stages side by side in this order: hevel_preinv, hevel_calsw, hevel_rbuf_1, hevel_maininv, hevel_calsw and hevel_rbuf_1. FG, OUT and the feedback gate of each weighted inverter meet its switch by abutment. We wire the rest on Metal2 to Metal4, because Metal5 and TopMetal1 hold only the MIM arrays. The long nets run on Metal2 and Metal4 rows over the rails.
+hevel_nvl places its six stages side by side in this order: hevel_preinv, hevel_calsw, hevel_rbuf_1, hevel_calsw mirrored, hevel_maininv mirrored and hevel_rbuf_1. FG, OUT and the feedback gate of each weighted inverter meet its switch by abutment, so the main inverter and its switch are flipped together and its abutment edge faces the pre-inverter. Both switches then sit either side of the pre-inverter's rbuf, and the nets that a neuron inverter drives stay within the 16.1 um from the pre-inverter's switch to the main inverter's island. We wire the rest on Metal2 to Metal4, because Metal5 and TopMetal1 hold only the MIM arrays.
 
 The nets between the stages are:
 
@@ -8,27 +8,37 @@ The nets between the stages are:
 - OUT_R, from the pre-inverter's rbuf to D0 of the main inverter's switch.
 - Y_M, from the main inverter's output inverter to the output rbuf.
 - SW1 and SW2, from one pin each to both switches, and SW2 also to both inverters' drivers.
+- A, B and C2, from the pre-inverter's drivers to the main inverter's.
 
-D0 of the pre-inverter's switch is tied to VDD.
+D0 of the pre-inverter's switch is tied to VDD. In hevel_maininv the three G3 units sit next to the island, as G5 does in hevel_preinv, so the feedback gate's Metal2 to the switch is short and no longer runs beside OUT over the array.
+
+## Wiring on the fast nets
+
+The main inverter and its switch used to sit at the far end of the core, with OUT_P on Metal2 across the whole main inverter to its switch, beside SW1 on the next row. The table gives each net's wiring capacitance, the sum of the capacitors on it in the extracted netlist (`python -m hevel.netcap`), which leaves out the devices' own capacitance. The netlists are those that `signoff extract signoff/hevel.toml hevel_nvl` wrote at commit 9df3584 and at commit f1eb208, both at the 5 fF and l13n60 design point.
+
+| net | before (fF) | largest coupling before | after (fF) | largest coupling after |
+|---|---|---|---|---|
+| OUT_P | 13.05 | SW1 6.93 | 6.22 | VDD 1.30 |
+| OUT_M, the main inverter's OUT | 3.48 | G3 1.03 | 3.19 | G3 0.59 |
+| G3 | 9.86 | SW2 2.77 | 7.03 | SW2 1.50 |
+| OUT_R | 6.44 | VSS 2.91 | 3.13 | SW1 0.83 |
+| Y_M | 3.42 | VSS 0.95 | 4.74 | VDD 1.17 |
+
+Y_M grows, because the output inverter is now at the far end of the flipped main inverter from its switch. A restoring stage drives it, so it costs far less than the neuron inverters' nets.
 
 ## Rows
 
-In the extracted netlist a wire couples into a floating gate where it passes the gate's island, Metal2 and switch. Under the plates the coupling is small.
+A wire couples into a floating gate where it passes the gate's island, Metal2 and switch. At each island a VSS strip on Metal2 shields the bottom row, so A on Metal2 there couples 0.002 fF into FG_P and 0.001 fF into FG_M. B on Metal4 passes above the shield and couples 0.031 fF into FG_M, and C2 on Metal4 0.022 fF, against 5 fF a unit (extracted netlist of commit f1eb208).
 
-| wire past the island, Metal2 and switch | coupling into the floating gate |
-|---|---|
-| Metal2 on the row next to it | 0.19 fF |
-| Metal2 on the outermost row | 0.12 fF |
-| Metal2 on the outermost row, VSS strip on the row between | 0.01 fF |
+| row | Metal2 | Metal4 |
+|---|---|---|
+| 0.26 um | A | B |
+| 0.67 um | VSS shield at each island | |
+| 4.21 um | SW2 | SW1 |
+| 4.62 um | | OUT_R |
+| 5.03 um | OUT_P, then Y_M | C2 |
 
-A, B, C2, OUT_P, OUT_R and Y_M therefore take the outermost rows. SW1 and SW2 do not switch in operation, so they take inner rows. At each island a VSS strip on Metal2 shields the bottom row, which brings A's coupling into FG_P down to 0.008 fF.
-
-| row | nets |
-|---|---|
-| 0.26 um | A and OUT_R on Metal2, B on Metal4 |
-| next row up | C2 on Metal2 between the plates, and the VSS shield at each island |
-| upper inner rows | SW2 and SW1 on Metal2 |
-| 5.03 um | OUT_P on Metal2, C2, OUT_R and Y_M on Metal4, Y_M on Metal3 |
+The rows between hold the stages' own wiring and the abutment stubs. Metal3 carries only the risers between a landing and its row.
 
 ## Ports
 
@@ -38,11 +48,11 @@ A, B, C2, OUT_P, OUT_R and Y_M therefore take the outermost rows. SW1 and SW2 do
 | C3 | Metal2 | over the input strip of a main inverter driver |
 | C1 | Metal1 | the input strip of its pre-inverter driver |
 | SW2 | Metal2 | the pre-inverter's SW2 wire |
-| SW1 | Metal2 | a tab below the SW1 row, inside the main inverter |
+| SW1 | Metal2 | a tab between the strips of the pre-inverter's rbuf |
 | Y | Metal2 | over the output rbuf's X strip |
 | VDD, VSS | Metal1 | the rails |
 
-Every Metal2 pin has room beside it and free Metal3 above for the router's Via2. SW1's pin is a tab below its row, because the router found no Via2 onto a track with a neighbour at the least space on each side. C1 stays the Metal1 strip of its driver, because a Metal2 pin there would crowd a neighbour's abutment stubs.
+Every Metal2 pin has room beside it and free Metal3 above for the router's Via2. SW1 runs on Metal4, so its pin is a Metal2 tab with a riser up to its row. C1 stays the Metal1 strip of its driver, because a Metal2 pin there would crowd a neighbour's abutment stubs.
 
 ## Net labels
 
