@@ -236,13 +236,13 @@ class Array:
     island_y: float
 
 
-def mim_array(drawing: Drawing, nets: list, island_y: float, unit):
+def mim_array(drawing: Drawing, nets: list, island_y: float, unit, offset=0.0):
     """Units left to right, one net each; neighbours of one net share a Metal5 plate.
 
     Every top plate joins one TopMetal1 strip across the middle of the row,
     the floating gate, which comes down through TopVia1 onto a Metal5 island
     right of the array. The plates keep their full height whatever the unit,
-    and a shorter MIM is centred on its plate.
+    and a shorter MIM is centred on its plate. The array starts at offset.
     """
     width, length = unit
     margin, pitch, enclosure = plate_margin(), unit_pitch(unit), kit.rule("Mim_c")
@@ -250,7 +250,7 @@ def mim_array(drawing: Drawing, nets: list, island_y: float, unit):
     plates = {}
     runs = []
     for index, net in enumerate(nets):
-        left = margin + index * pitch
+        left = offset + margin + index * pitch
         if runs and runs[-1][0] == net:
             runs[-1][2] = left + pitch - 2 * margin
         else:
@@ -269,14 +269,14 @@ def mim_array(drawing: Drawing, nets: list, island_y: float, unit):
     if island_y - via / 2 < mim_bottom + kit.rule("Mim_d") or island_y + via / 2 > mim_top - kit.rule("Mim_d"):
         raise ValueError(f"{drawing.name}: the TopVia1 row at {island_y} um does not fit a MIM of {width} x {length} um")
     for index in range(len(nets)):
-        x1 = margin + index * pitch + enclosure
+        x1 = offset + margin + index * pitch + enclosure
         drawing.box("MIM", x1, mim_bottom, x1 + width, mim_top)
         drawing.centred("Vmim", x1 + width / 2, island_y, via, via)
 
-    island_left = margin + len(nets) * pitch - 2 * margin + kit.rule("Mn_b")
+    island_left = offset + margin + len(nets) * pitch - 2 * margin + kit.rule("Mn_b")
     island_x = island_left + island_width() / 2
     drawing.centred("Metal5", island_x, island_y, island_width(), island_width())
     drawing.centred("TopVia1", island_x, island_y, via, via)
-    drawing.box("TopMetal1", top_keepout(), island_y - strip / 2,
+    drawing.box("TopMetal1", offset + top_keepout(), island_y - strip / 2,
                 island_x + via / 2 + kit.rule("TV1_d"), island_y + strip / 2)
     return Array(plates, round(island_x, 4), island_y)

@@ -1,3 +1,4 @@
+import hashlib
 import math
 import shutil
 import subprocess
@@ -160,6 +161,7 @@ def test_library_point():
 @pytest.mark.parametrize("field, value", [
     ("unit_ff", 0), ("length", -0.13), ("nmos_width", math.nan), ("pmos_width", math.inf),
     ("switch_count", 0), ("switch_count", 1.5), ("switch_count", True), ("switch_width", "0.3"),
+    ("drive", 0), ("drive", 3), ("drive", 2.0), ("drive", True),
 ])
 def test_garbled_design_point_fails(field, value):
     with pytest.raises(ValueError, match=f"design point: {field}"):
@@ -169,7 +171,8 @@ def test_garbled_design_point_fails(field, value):
 # VARIANT NAMES
 def test_sweep_configuration_holds_the_grid():
     config = tomllib.loads((ROOT / "signoff/sweep.toml").read_text())
-    assert sweep.configured() == [*GRID, "hevel_nvl_u10_l30n30_s2n45", "hevel_calsw_s2n45", *WIDE]
+    assert sweep.configured() == [*GRID, "hevel_nvl_u10_l30n30_s2n45", "hevel_calsw_s2n45", *WIDE,
+                                  *(f"{name}_x2" for name in WIDE), "hevel_calsw_x2"]
     assert config["library"]["tap"] == "hevel_tap"
 
 
@@ -212,14 +215,19 @@ def test_wide_sizes_give_their_points(name, unit_ff, nmos_width, pmos_width):
 @pytest.mark.parametrize("name, message", [
     ("hevel_nvl_u10", "no variant name"),
     ("hevel_nvl", "no variant name"),
-    ("hevel_nvl_u10_l30n30_s2n45_x", "no variant name"),
+    ("hevel_nvl_u10_l30n30_s2n45_x", "unknown tags 's2n45_x'"),
     ("hevel_nvlu10_l30n30", "no variant name"),
     ("hevel_nokit_u10_l30n30", "no variant name"),
     ("hevel_nvl_u7_l30n30", "unknown unit u7"),
     ("hevel_nvl_u010_l30n30", "unknown unit u010"),
     ("hevel_nvl_u10_l30n31", "unknown size 'l30n31'"),
     ("hevel_nvl_u5_l13n480", "unknown size 'l13n480'"),
-    ("hevel_nvl_u5_l13n120_x2", "unknown SW1 stack 'x2'"),
+    ("hevel_nvl_u5_l13n120_x3", "unknown SW1 stack 'x3'"),
+    ("hevel_nvl_u5_l13n120_x2_x2", "unknown SW1 stack 'x2'"),
+    ("hevel_nvl_u5_l13n120_x2_s2n45", "unknown tags 'x2_s2n45'"),
+    ("hevel_nvl_u5_l13n120_s2n45_x2_x2", "unknown tags 's2n45_x2'"),
+    ("hevel_calsw_x3", "unknown SW1 stack 'x3'"),
+    ("hevel_calsw_x2_s2n45", "unknown tags 'x2_s2n45'"),
     ("hevel_nvl_u10_l30n30_s3n45", "unknown SW1 stack 's3n45'"),
     ("hevel_calsw_s2n30", "unknown SW1 stack 's2n30'"),
     ("hevel_calsw_", "no variant name"),
@@ -246,6 +254,89 @@ def test_stage_names_follow_what_differs():
 
 
 # VARIANT LAYOUTS
+@pytest.mark.parametrize("name, stack, stages", [
+    ("hevel_nvl_u5_l13n120_x2", None,
+     ("hevel_preinv_u5_l13n120_x2", "hevel_maininv_u5_l13n120_x2", "hevel_calsw_x2")),
+    ("hevel_nvl_u10_l30n30_s2n45_x2", (2, 0.45),
+     ("hevel_preinv_u10_l30n30_x2", "hevel_maininv_u10_l30n30_x2", "hevel_calsw_s2n45_x2")),
+    ("hevel_nvl_u5_l13n60_x2", None, ("hevel_preinv_x2", "hevel_maininv_x2", "hevel_calsw_x2")),
+])
+def test_x2_names_give_drive_two_with_and_without_a_stack(name, stack, stages):
+    generator, point = neuron.variant(name)
+    assert generator is neuron.core
+    assert point.drive == 2
+    assert (point.switch_count, point.switch_width) == (stack or (1, 0.30))
+    assert neuron.variant_name(point) == name
+    assert (neuron.inverter_name("hevel_preinv", point), neuron.inverter_name("hevel_maininv", point),
+            neuron.switch_name(point)) == stages
+    assert neuron.buffer_name(point) == "hevel_rbuf_2"
+    assert neuron.buffer_name(replace(point, drive=1)) == "hevel_rbuf_1"
+
+
+@pytest.mark.parametrize("name, point", [
+    ("hevel_calsw_x2", replace(neuron.LIBRARY_POINT, drive=2)),
+    ("hevel_calsw_s2n45_x2", replace(neuron.LIBRARY_POINT, switch_count=2, switch_width=0.45, drive=2)),
+])
+def test_x2_switch_names(name, point):
+    assert neuron.variant(name) == (neuron.calsw, point)
+    assert neuron.switch_name(point) == name
+
+
+def test_library_point_keeps_drive_one_and_its_names():
+    point = neuron.LIBRARY_POINT
+    assert point.drive == 1
+    assert neuron.variant_name(point) == "hevel_nvl_u5_l13n60"
+    assert (neuron.switch_name(point), neuron.buffer_name(point)) == ("hevel_calsw", "hevel_rbuf_1")
+
+
+def shape_digest(drawing):
+    """Digest of a drawing's merged shapes and texts, layer by layer."""
+    digest = hashlib.sha256()
+    found = drawing.layout
+    for index in sorted(found.layer_indexes(), key=lambda index: (found.get_info(index).layer,
+                                                                  found.get_info(index).datatype)):
+        info = found.get_info(index)
+        shapes = found.top_cell().shapes(index)
+        polygons = sorted(str(polygon) for polygon in db.Region(shapes).merged().each())
+        texts = sorted(f"{shape.text.string}@{shape.text.x},{shape.text.y}" for shape in shapes.each()
+                       if shape.is_text())
+        digest.update(f"{info.layer}/{info.datatype}:{';'.join(polygons)}|{';'.join(texts)}\n".encode())
+    return digest.hexdigest()
+
+
+def library_views():
+    """GDS and LEF digests of the library point's cells, from the build before drive 2 was drawn."""
+    rows = [line.split() for line in (ROOT / "tests/cases/library_point_views.txt").read_text().splitlines()]
+    if not rows or any(len(row) != 3 for row in rows):
+        raise ValueError("tests/cases/library_point_views.txt is not lines of a cell and two digests")
+    return {name: (shapes, lef_digest) for name, shapes, lef_digest in rows}
+
+
+@pytest.mark.parametrize("name", ["hevel_nvl", "hevel_preinv", "hevel_maininv", "hevel_calsw", "hevel_rbuf_1"])
+def test_library_point_cells_are_unchanged(name):
+    from hevel import cells, lef
+    drawing = cells.draw(name)
+    shapes, lef_digest = library_views()[name]
+    assert shape_digest(drawing) == shapes
+    assert hashlib.sha256(lef.cell_lef(drawing).encode()).hexdigest() == lef_digest
+
+
+def test_a_changed_shape_changes_the_digest():
+    from hevel import cells
+    drawing = cells.draw("hevel_rbuf_1")
+    before = shape_digest(drawing)
+    drawing.box("Metal2", 0.0, 0.0, 0.2, 0.2)
+    assert shape_digest(drawing) != before
+
+
+def test_garbled_library_views_fail(monkeypatch, tmp_path):
+    (tmp_path / "tests/cases").mkdir(parents=True)
+    (tmp_path / "tests/cases/library_point_views.txt").write_text("hevel_nvl 1234\n")
+    monkeypatch.setattr(sys.modules[__name__], "ROOT", tmp_path)
+    with pytest.raises(ValueError, match="not lines of a cell and two digests"):
+        library_views()
+
+
 def test_library_point_variant_is_the_library_core():
     library, variant = neuron.core(), neuron.draw_variant("hevel_nvl_u5_l13n60")
     assert variant.cell.name == "hevel_nvl_u5_l13n60"
@@ -466,6 +557,49 @@ def test_library_point_schematic_is_the_library_schematics():
         assert found[stage] == subcircuits((ROOT / f"cells/{stage}.spice").read_text())[stage]
 
 
+def mos_lines(block):
+    return {line.split()[0]: line for line in block if line.startswith("X") and "sg13_lv_" in line}
+
+
+def test_x2_schematic_doubles_the_drivers_selectors_and_pre_buffer_only():
+    single = subcircuits(sweep.schematic("hevel_nvl_u5_l13n120"))
+    double = subcircuits(sweep.schematic("hevel_nvl_u5_l13n120_x2"))
+    assert set(double) == {"hevel_nvl_u5_l13n120_x2", "hevel_preinv_u5_l13n120_x2", "hevel_maininv_u5_l13n120_x2",
+                           "hevel_calsw_x2", "hevel_rbuf_1", "hevel_rbuf_2"}
+    for stage in ("hevel_preinv", "hevel_maininv"):
+        before = mos_lines(single[f"{stage}_u5_l13n120"])
+        after = mos_lines(double[f"{stage}_u5_l13n120_x2"])
+        twins = {name: line for name, line in after.items() if name not in before}
+        assert len(twins) == 24
+        for name, line in twins.items():
+            original = before[name.removesuffix("B")]
+            assert line.split()[5:] == original.split()[5:]
+            assert line.split()[1:5] == [f"{net}2" if net.endswith("_S") else net for net in original.split()[1:5]]
+        assert {name: after[name] for name in before} == before
+        assert not any(name.startswith(("XNN", "XNP", "XY", "XK")) for name in twins)
+
+    before, after = mos_lines(single["hevel_calsw"]), mos_lines(double["hevel_calsw_x2"])
+    assert set(after) == set(before)
+    for name in before:
+        width = "0.80u" if name in ("XT1N", "XT0N") else "1.60u" if name in ("XT1P", "XT0P") else None
+        assert after[name] == (before[name].replace("w=0.40u", f"w={width}").replace("w=0.80u", f"w={width}")
+                               if width else before[name])
+    assert double["hevel_rbuf_1"] == single["hevel_rbuf_1"]
+    before, after = mos_lines(single["hevel_rbuf_1"]), mos_lines(double["hevel_rbuf_2"])
+    assert set(after) == {*before, "XN1B", "XP1B"}
+    assert after["XN1B"].split()[1:] == before["XN1"].split()[1:]
+    assert after["XP1B"].split()[1:] == before["XP1"].split()[1:]
+    core = double["hevel_nvl_u5_l13n120_x2"]
+    assert [line.split()[-1] for line in core if line.startswith(("XPBUF", "XYBUF"))] == ["hevel_rbuf_2", "hevel_rbuf_1"]
+
+
+def test_x2_switch_schematic_keeps_its_stack():
+    found = subcircuits(sweep.schematic("hevel_calsw_s2n45_x2"))
+    lines = mos_lines(found["hevel_calsw_s2n45_x2"])
+    assert lines["XS1A"].endswith("w=0.45u l=0.13u") and lines["XS1B"].endswith("w=0.45u l=0.13u")
+    assert lines["XT1P"].endswith("w=1.60u l=0.13u") and lines["XT0N"].endswith("w=0.80u l=0.13u")
+
+
 @pytest.fixture
 def schematics(tmp_path):
     for name in ("hevel_nvl", *sweep.STAGES):
@@ -496,6 +630,24 @@ def test_library_schematic_without_the_line_the_rewrite_needs_fails(schematics, 
     edit(schematics, name, old, new)
     with pytest.raises(sweep.SweepError, match=message):
         sweep.schematic("hevel_nvl_u5_l13n30_s2n45", schematics)
+
+
+@pytest.mark.parametrize("name, old, new, message", [
+    ("hevel_preinv", "XBP2 P_B SW2 B_S VDD sg13_lv_pmos w=1.45u l=0.13u\n", "", "23 lines match .* not 24"),
+    ("hevel_maininv", "XAN0 A_N A VSS VSS sg13_lv_nmos w=1.46u l=0.13u",
+     "XAN0 A_N A VSS VSS sg13_lv_nmos w=1.46u l=0.13u\nXAN3 A_N A VSS VSS sg13_lv_nmos w=1.46u l=0.13u",
+     "25 lines match .* not 24"),
+    ("hevel_calsw", "XT0P G SW2 D0 VDD sg13_lv_pmos w=0.80u l=0.13u", "XT0P G SW2 D0 VDD sg13_lv_pmos l=0.13u",
+     "3 lines match .* not 4"),
+    ("hevel_rbuf_1", "XP1 X A_N VDD VDD sg13_lv_pmos w=1.45u l=0.13u\n", "", "1 lines match .* not 2"),
+    ("hevel_nvl", "XPBUF OUT_P OUT_R VDD VSS hevel_rbuf_1", "XPBUF OUT_P OUT_R VDD VSS hevel_rbuf_2",
+     "0 lines match '\\(XPBUF"),
+])
+def test_library_schematic_the_x2_rewrite_cannot_read_fails(schematics, name, old, new, message):
+    assert sweep.schematic("hevel_nvl_u5_l13n120_x2", schematics)
+    edit(schematics, name, old, new)
+    with pytest.raises(sweep.SweepError, match=message):
+        sweep.schematic("hevel_nvl_u5_l13n120_x2", schematics)
 
 
 def test_missing_library_schematic_fails(schematics):

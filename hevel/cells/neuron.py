@@ -7,7 +7,7 @@ from ..devices import PMOS_BOTTOM, PMOS_TOP
 from ..layout import Drawing
 from .assembly import (PlacedPart, bare_via, landing_stack, metal3_riser,
                        narrow_landing, straight_wire, wire_overhang)
-from .buffers import rbuf_1
+from .buffers import rbuf_1, rbuf_2
 from .common import INV, NOR2, edge_wire, gate_width, m2_link, pin_centre, rails, signal_bottom, signal_top, via_reach
 
 # INPUT DRIVERS
@@ -16,6 +16,7 @@ DRIVER_GATES = {
     "or": ((NOR2, "i0"), (INV, "i")),
     "and": ((INV, "i"), (NOR2, "i0")),
 }
+DRIVES = (1, 2)             # X1 gates in parallel for each gate of a driver
 
 
 # DESIGN POINT
@@ -29,6 +30,7 @@ class DesignPoint:
     switch_count: int       # SW1 NMOS in series
     switch_width: float
     switch_length: float
+    drive: int = 1          # 2 doubles the input drivers, the SW2 selectors and the pre-inverter's rbuf
 
     def __post_init__(self):
         for field in fields(self):
@@ -38,6 +40,8 @@ class DesignPoint:
                 raise ValueError(f"design point: {field.name} is {value!r}, not a positive number")
         if not isinstance(self.switch_count, int):
             raise ValueError(f"design point: switch_count is {self.switch_count!r}, not a whole number")
+        if not isinstance(self.drive, int) or self.drive not in DRIVES:
+            raise ValueError(f"design point: drive is {self.drive!r}, not one of {DRIVES}")
 
 
 # VARIANTS
@@ -62,11 +66,14 @@ LIBRARY_POINT = DesignPoint(unit_ff=5, length=0.13, nmos_width=0.60, pmos_width=
 SWITCH_STACKS = {           # tag: SW1 NMOS in series, their width
     "s2n45": (2, 0.45),
 }
+DRIVE_TAG = "x2"            # last tag of a variant at drive 2
 
 # CALIBRATION SWITCHES
 TG_L = 0.13
-TG_WN = 0.40
+TG_WN = 0.40                # one finger; drive 2 draws two of each
 TG_WP = 0.80
+TG_GAP = 0.35               # contact to gate
+TG_GAP_X2 = 0.45            # wider, so the pads of neighbouring gates keep Mn.b
 
 # SWITCH HEIGHTS
 SW1_PAD_Y = 2.20
@@ -76,6 +83,7 @@ TG_N_PAD_Y = 1.99       # NMOS gate pads of the SW2 selector
 TG_P_PAD_Y = 2.86
 TG_P_BOTTOM = 3.17      # PMOS active of the SW2 selector
 G_STRIP_OVERLAP = 0.10  # G strip down onto the middle column's strip
+D1_JOIN_Y = 1.50        # Metal4 between the D1 columns at drive 2
 
 # SIGNAL HEIGHTS
 LOCAL_Y = 1.60          # Metal2 between the two gates of a driver
@@ -84,6 +92,8 @@ STACK_Y = 3.60          # driver output stacks from Metal1 to Metal4
 DROP_Y = 2.25           # a driver output stack that a wire passes over at STACK_Y
 HIGH_TRACK = 4.61       # Metal4 plate wires that pass other stacks
 LOW_TRACK = 0.70
+IN_Y = 2.25             # Metal2 between the two first gates of a driver at drive 2
+ISLAND_CLEARANCE = 1.00 # last gate's right edge to the island at drive 2
 
 
 def plate_target(plates, net, x):
@@ -106,6 +116,13 @@ def plate_via(drawing: Drawing, plates, net, x, y, track_y):
     if track_y == y:
         # one bar of pad height, so the two pads leave no notch
         drawing.box("Metal4", min(x, target) - side / 2, y - height / 2, max(x, target) + side / 2, y + height / 2)
+    elif track_y in (HIGH_TRACK, LOW_TRACK):
+        # No pad on the outer tracks, because a pad on the high track would
+        # come within Mn.b of the core's C2 wire on Metal4
+        drawing.wire("Metal4", [(x, y), (x, track_y), (target, track_y)])
+        straight_wire(drawing, "Metal4", target, track_y, target, track_y)
+        drawing.via(4, target, track_y, lower=False, upper=False)
+        return
     else:
         drawing.wire("Metal4", [(x, y), (x, track_y), (target, track_y)])
     drawing.via(4, target, track_y, lower=track_y != y, upper=False)
@@ -138,33 +155,76 @@ def stack_heights(name, order, stacks, plates, feed_x):
     return heights
 
 
-def drivers(drawing: Drawing, order, start=0.0):
+def drivers(drawing: Drawing, order, start=0.0, copies=1):
     """Input drivers gated by SW2, left to right.
 
     An "or" driver is NOR2(IN, SW2) then INV, so SW2 forces its plate high.
     An "and" driver is INV(IN) then NOR2(IN_N, SW2), so SW2 forces it low.
-    Returns the plate stacks (net, x) and the SW2 via points.
+    With two copies each gate is placed twice side by side, inputs tied on
+    Metal2 at IN_Y and outputs tied by the caller at the stack's height.
+    Returns the plate stacks (net, x), the SW2 via points, the right end
+    and, for each stack, the other output to tie to it (None for one copy).
     """
     x = start
-    stacks, sw2_points = [], []
+    stacks, sw2_points, partners = [], [], []
     for kind, net, plate, _ in order:
         if kind not in DRIVER_GATES:
             raise ValueError(f"unknown driver kind {kind!r}")
         (first, input_pin), (second, link_pin) = DRIVER_GATES[kind]
-        second_x = x + gate_width(first)
-        drawing.place(layout.flexcell(first), x)
-        drawing.place(layout.flexcell(second), second_x)
+        firsts = [x + index * gate_width(first) for index in range(copies)]
+        seconds = [firsts[-1] + gate_width(first) + index * gate_width(second) for index in range(copies)]
+        for first_x in firsts:
+            drawing.place(layout.flexcell(first), first_x)
+        for second_x in seconds:
+            drawing.place(layout.flexcell(second), second_x)
         input_x = x + pin_centre(first, input_pin)[0]
-        m2_link(drawing, [x + pin_centre(first, "nq")[0], second_x + pin_centre(second, link_pin)[0]], LOCAL_Y)
-        nor_x = x if first == NOR2 else second_x
+        links = [first_x + pin_centre(first, "nq")[0] for first_x in firsts]
+        m2_link(drawing, links + [second_x + pin_centre(second, link_pin)[0] for second_x in seconds], LOCAL_Y)
+        nors = firsts if first == NOR2 else seconds
 
         _, low, high = pin_centre(first, input_pin)
         half = devices.strip_width() / 2
         drawing.pin(net, "Metal1", input_x - half, low, input_x + half, high)
-        sw2_points.append(nor_x + pin_centre(NOR2, "i1")[0])
-        stacks.append((plate, second_x + pin_centre(second, "nq")[0]))
-        x = second_x + gate_width(second)
-    return stacks, sw2_points, x
+        if copies > 1:
+            m2_link(drawing, [first_x + pin_centre(first, input_pin)[0] for first_x in firsts], IN_Y)
+        sw2_points.extend(nor_x + pin_centre(NOR2, "i1")[0] for nor_x in nors)
+        outputs = [second_x + pin_centre(second, "nq")[0] for second_x in seconds]
+        stacks.append((plate, outputs[-1]))
+        partners.append(outputs[0] if copies > 1 else None)
+        x = seconds[-1] + gate_width(second)
+    return stacks, sw2_points, x, partners
+
+
+def driver_width(order, copies=1) -> float:
+    """Row taken by the drivers of an order."""
+    return round(sum(copies * (gate_width(DRIVER_GATES[kind][0][0]) + gate_width(DRIVER_GATES[kind][1][0]))
+                     for kind, *_ in order), 4)
+
+
+def plate_tracks(name, stacks, plates):
+    """Row of each stack's Metal4 to its plate: the stack row, or the high or low track where that would pass another stack.
+
+    A wire on the high or low track may not pass the rise of another wire
+    onto the same track.
+    """
+    clear = layout.pad_size("Metal4", layout.via_size(4))[0] + kit.rule("Mn_b")
+    runs = {STACK_Y: [], HIGH_TRACK: [], LOW_TRACK: []}
+    tracks = []
+    for plate, stack_x in stacks:
+        target = plate_target(plates, plate, stack_x)
+        x1, x2 = min(stack_x, target), max(stack_x, target)
+        others = [x for other, x in stacks if x != stack_x]
+        if not any(x1 - clear < x < x2 + clear for x in others):
+            tracks.append(STACK_Y)
+            continue
+        for track in (HIGH_TRACK, LOW_TRACK):
+            if all(x2 + clear <= a or b + clear <= x1 for a, b in runs[track]):
+                runs[track].append((x1, x2))
+                tracks.append(track)
+                break
+        else:
+            raise ValueError(f"{name}: no Metal4 track is free from the {plate} stack to its plate")
+    return tracks
 
 
 def finger_limits(pad_y=row.HEIGHT / 2):
@@ -239,25 +299,40 @@ def neuron_inverter(drawing: Drawing, pad_x, pad_y, point: DesignPoint):
     return drains
 
 
-def stage_width(units, unit, point: DesignPoint):
+def stage_width(units, unit, point: DesignPoint, shift=0.0):
     """Width of a weighted inverter: its array's, or more where the neuron inverter's fingers reach past it.
 
     The active keeps half of Act.b to the right edge, so the switch placed
-    against it needs no more.
+    against it needs no more. The array starts at shift.
     """
     width = devices.array_width(units, unit)
-    right = devices.island_centre(units, unit) + neuron_reach(point) + kit.rule("Act_b") / 2
+    if shift:
+        width = round(width + shift, 3)
+    right = devices.island_centre(units, unit) + shift + neuron_reach(point) + kit.rule("Act_b") / 2
     return max(width, row.snap(round(right, 4)))
+
+
+def array_shift(order, units, unit, point: DesignPoint, output_inverter=False):
+    """How far right the array moves so that its island clears the gates; none at drive 1.
+
+    At drive 2 the drivers are wider than the array, and the neuron
+    inverter under the island must stay right of them.
+    """
+    if point.drive == 1:
+        return 0.0
+    gates = driver_width(order, point.drive) + (gate_width(INV) if output_inverter else 0.0)
+    return max(0.0, row.snap(round(gates + ISLAND_CLEARANCE - devices.island_centre(units, unit), 4)))
 
 
 def weighted_inverter(name, order, nets, feedback, point: DesignPoint, output_inverter=False):
     unit = devices.mim_unit(point.unit_ff)
-    width = stage_width(len(nets), unit, point)
+    shift = array_shift(order, len(nets), unit, point, output_inverter)
+    width = stage_width(len(nets), unit, point, shift)
     drawing = Drawing(name, width)
     layout.tie_background(drawing, 0.0, width)
 
-    stacks, sw2_points, x = drivers(drawing, order)
-    array = devices.mim_array(drawing, nets, island_y=row.HEIGHT / 2, unit=unit)
+    stacks, sw2_points, x, partners = drivers(drawing, order, copies=point.drive)
+    array = devices.mim_array(drawing, nets, island_y=row.HEIGHT / 2, unit=unit, offset=shift)
 
     # SW2 forcing
     m2_link(drawing, sw2_points, SW2_Y)
@@ -267,10 +342,16 @@ def weighted_inverter(name, order, nets, feedback, point: DesignPoint, output_in
     # plate stacks
     spans = array.plates[feedback]
     feed_x = spans[-1][1] - layout.pad_size("Metal2", layout.via_size(2))[0]
+    if point.drive > 1:
+        tracks = plate_tracks(name, stacks, array.plates)
+        order = [(*entry[:-1], track) for entry, track in zip(order, tracks)]
     heights = stack_heights(name, order, stacks, array.plates, feed_x)
     for (plate, stack_x), (*_, track), y in zip(stacks, order, heights):
         drawing.stack(stack_x, y, 1, 4, bottom_pad=False)
         plate_via(drawing, array.plates, plate, stack_x, y, y if track == STACK_Y else track)
+    for (_, stack_x), partner, y in zip(stacks, partners, heights):
+        if partner is not None:
+            m2_link(drawing, [partner, stack_x], y)
 
     # neuron inverter and floating gate
     drains = neuron_inverter(drawing, array.island_x, array.island_y, point)
@@ -324,10 +405,11 @@ def calsw(point: DesignPoint = LIBRARY_POINT, name="hevel_calsw"):
     """SW1 from FG to OUT, the SW2 selector onto G, and the local SW2 complement.
 
     SW1 is the point's stack of NMOS in series, sharing the diffusion
-    between them, with one gate pad over the middle of the stack.
+    between them, with one gate pad over the middle of the stack. At drive
+    2 the selector is drawn twice, mirrored about D0.
     """
     gap_far = 0.30
-    tg_gap = 0.35
+    tg_gap = TG_GAP if point.drive == 1 else TG_GAP_X2
     contact = kit.rule("Cnt_a")
     strip = devices.strip_width() / 2
     half = layout.metal_width("Metal2") / 2
@@ -341,8 +423,8 @@ def calsw(point: DesignPoint = LIBRARY_POINT, name="hevel_calsw"):
     x0 = sw1_x2 + contact / 2 + kit.rule("Cnt_c") + kit.rule("Act_b") + kit.rule("Cnt_c") + contact / 2
     x0 = max(x0, sw1_x2 + 2 * strip + kit.rule("M1_b"))
     x0 = round(x0 + 0.005, 2)
-    columns = [round(x0 + index * tg_reach, 4) for index in range(5)]
-    tg_right = columns[4] + contact / 2 + kit.rule("Cnt_c")
+    columns = [round(x0 + index * tg_reach, 4) for index in range(4 * point.drive + 1)]
+    tg_right = columns[-1] + contact / 2 + kit.rule("Cnt_c")
     inv_x = row.snap(tg_right + kit.rule("Act_b"))
     width = inv_x + gate_width(INV)
     drawing = Drawing(name, width)
@@ -368,6 +450,23 @@ def calsw(point: DesignPoint = LIBRARY_POINT, name="hevel_calsw"):
     drawing.box("Metal2", 0, fg_via - half, 0.75, fg_via + half)
     drawing.via(1, sw1.right_x, row.ABUT_OUT, lower=False, upper=False)
     edge_wire(drawing, sw1.right_x, row.ABUT_OUT, 0.0)
+
+    if point.drive == 1:
+        selector(drawing, columns, bottom, tg_gap, inv_x)
+    else:
+        double_selector(drawing, columns, bottom, tg_gap, inv_x)
+
+    drawing.directions.update(FG="INOUT", OUT="INOUT", G="OUTPUT")
+    stub = layout.pad_size("Metal2", layout.via_size(1))[1]
+    for net, y in (("FG", row.ABUT_FG), ("OUT", row.ABUT_OUT), ("G", row.ABUT_G)):
+        drawing.pin(net, "Metal2", 0, y - half, stub, y + half)
+    rails(drawing)
+    return drawing
+
+
+def selector(drawing: Drawing, columns, bottom, tg_gap, inv_x):
+    """The SW2 selector between columns D1, T1, G, T0 and D0, and the local SW2 complement at inv_x."""
+    strip = devices.strip_width() / 2
 
     # SW2 selector: two transmission gates sharing G in the middle
     n_pad, p_pad = TG_N_PAD_Y, TG_P_PAD_Y
@@ -411,12 +510,77 @@ def calsw(point: DesignPoint = LIBRARY_POINT, name="hevel_calsw"):
     drawing.via(1, sw2n_x, n_pad, lower=False)
     drawing.via(2, sw2n_x, n_pad)
 
-    drawing.directions.update(FG="INOUT", OUT="INOUT", G="OUTPUT")
-    stub = layout.pad_size("Metal2", layout.via_size(1))[1]
-    for net, y in (("FG", row.ABUT_FG), ("OUT", row.ABUT_OUT), ("G", row.ABUT_G)):
-        drawing.pin(net, "Metal2", 0, y - half, stub, y + half)
-    rails(drawing)
-    return drawing
+
+def double_selector(drawing: Drawing, columns, bottom, tg_gap, inv_x):
+    """The SW2 selector twice, on columns D1, T1, G, T0, D0, T0, G, T1 and D1, and the SW2 complement.
+
+    The two D1 columns join on Metal4 low in the row and the two G columns
+    on Metal4 along the G row. SW2 snakes on Metal2 and SW2_N on Metal3
+    between the gate pads, as in the single selector.
+    """
+    strip = devices.strip_width() / 2
+    n_pad, p_pad = TG_N_PAD_Y, TG_P_PAD_Y
+    for gate in columns[1::2]:
+        n = devices.mos(drawing, gate, TG_L, TG_WN, bottom, gaps=(tg_gap, tg_gap),
+                        poly_up=n_pad - bottom - TG_WN - kit.rule("Gat_c"))
+        p = devices.mos(drawing, gate, TG_L, TG_WP, TG_P_BOTTOM, gaps=(tg_gap, tg_gap), below=signal_top(),
+                        poly_down=TG_P_BOTTOM - p_pad - kit.rule("Gat_c"))
+        devices.gate_pad(drawing, gate, n_pad)
+        devices.gate_pad(drawing, gate, p_pad)
+    for x in columns[::2]:
+        devices.strip(drawing, x, n.strip_bottom, p.strip_top)
+    drawing.pin("D1", "Metal1", columns[0] - strip, n.strip_bottom, columns[0] + strip, p.strip_top)
+    drawing.pin("D0", "Metal1", columns[4] - strip, n.strip_bottom, columns[4] + strip, p.strip_top)
+
+    # D1 columns
+    # Pads on Metal2 and Metal3 lie flat, so they keep Mn.b to the SW2 pads above
+    ends = (columns[0], columns[-1])
+    side, height = layout.pad_size("Metal2", layout.via_size(1))
+    for x in ends:
+        for level in (1, 2, 3):
+            drawing.via(level, x, D1_JOIN_Y, lower=False, upper=False)
+        for metal in ("Metal2", "Metal3"):
+            drawing.centred(metal, x, D1_JOIN_Y, height, side)
+    straight_wire(drawing, "Metal4", ends[0], D1_JOIN_Y, ends[1], D1_JOIN_Y)
+
+    # G out to the left edge
+    middles = (columns[2], columns[6])
+    for x in middles:
+        devices.strip(drawing, x, p.strip_top - G_STRIP_OVERLAP, row.ABUT_G + via_reach())
+    drawing.via(1, columns[2], row.ABUT_G, lower=False, upper=False)
+    edge_wire(drawing, columns[2], row.ABUT_G, 0.0)
+    # The join stays on the G row with bars no taller than a wire, because
+    # the core runs SW2 on Metal2 and SW1 on Metal4 across the switch above it
+    drawing.via(1, middles[1], row.ABUT_G, lower=False, upper=False)
+    length = devices.round_up(kit.rule("Mn_d") / layout.metal_width("Metal2")) + 0.02
+    for x in middles:
+        drawing.via(2, x, row.ABUT_G, lower=False, upper=False)
+        drawing.via(3, x, row.ABUT_G, lower=False, upper=False)
+        drawing.centred("Metal3", x, row.ABUT_G, length, layout.metal_width("Metal3"))
+    drawing.centred("Metal2", middles[1], row.ABUT_G, length, layout.metal_width("Metal2"))
+    straight_wire(drawing, "Metal4", middles[0], row.ABUT_G, middles[1], row.ABUT_G)
+
+    # SW2 complement
+    drawing.place(layout.flexcell(INV), inv_x)
+    sw2_x = inv_x + pin_centre(INV, "i")[0]
+    sw2n_x = inv_x + pin_centre(INV, "nq")[0]
+    _, low, high = pin_centre(INV, "i")
+    drawing.pin("SW2", "Metal1", sw2_x - strip, low, sw2_x + strip, high)
+
+    # SW2 on Metal2: N gates of T1, P gates of T0
+    drawing.via(1, columns[1], n_pad, lower=False)
+    for x, y in ((columns[3], p_pad), (columns[5], p_pad), (columns[7], n_pad), (sw2_x, n_pad)):
+        drawing.via(1, x, y, lower=False, upper=False)
+    endcap = kit.rule("Vn_c1")
+    drawing.wire("Metal2", [(columns[1], n_pad), (columns[2], n_pad), (columns[2], p_pad), (columns[6], p_pad),
+                            (columns[6], n_pad), (sw2_x + endcap, n_pad)])
+
+    # SW2_N on Metal3: P gates of T1, N gates of T0
+    for x, y in ((columns[1], p_pad), (columns[3], n_pad), (columns[5], n_pad), (columns[7], p_pad), (sw2n_x, p_pad)):
+        drawing.via(1, x, y, lower=False)
+        drawing.via(2, x, y)
+    drawing.wire("Metal3", [(columns[1], p_pad), (columns[2], p_pad), (columns[2], n_pad), (columns[6], n_pad),
+                            (columns[6], p_pad), (sw2n_x, p_pad)])
 
 
 # NVL CORE
@@ -571,7 +735,7 @@ def core(point: DesignPoint = LIBRARY_POINT, name="hevel_nvl"):
     """The six stages abutted and wired; a stage that differs from the library's is drawn under its own name."""
     switch = switch_name(point)
     parts = [(preinv(point, inverter_name("hevel_preinv", point)), False), (calsw(point, switch), False),
-             (rbuf_1(), False), (calsw(point, switch), True),
+             (rbuf_1() if point.drive == 1 else rbuf_2(), False), (calsw(point, switch), True),
              (maininv(point, inverter_name("hevel_maininv", point)), True), (rbuf_1(), False)]
     drawing = Drawing(name, round(sum(part.width for part, _ in parts), 3))
     placed, x = [], 0.0
@@ -593,8 +757,8 @@ def core(point: DesignPoint = LIBRARY_POINT, name="hevel_nvl"):
 
 
 # VARIANT NAMES
-NVL_VARIANT = re.compile(r"hevel_nvl_u([^_]+)_([^_]+)(?:_([^_]+))?")
-CALSW_VARIANT = re.compile(r"hevel_calsw_([^_]+)")
+NVL_VARIANT = re.compile(r"hevel_nvl_u([^_]+)_([^_]+)((?:_[^_]+)*)")
+CALSW_VARIANT = re.compile(r"hevel_calsw((?:_[^_]+)+)")
 
 
 class VariantError(ValueError):
@@ -603,7 +767,7 @@ class VariantError(ValueError):
 
 def known_tags() -> str:
     return (f"units {', '.join(str(unit) for unit in VARIANT_UNITS_FF)} fF, sizes {', '.join(INVERTER_SIZES)}, "
-            f"SW1 stacks {', '.join(SWITCH_STACKS)}")
+            f"SW1 stacks {', '.join(SWITCH_STACKS)}, and {DRIVE_TAG} last for drive 2")
 
 
 def switch_point(point: DesignPoint, tag: str) -> DesignPoint:
@@ -613,11 +777,26 @@ def switch_point(point: DesignPoint, tag: str) -> DesignPoint:
     return replace(point, switch_count=count, switch_width=width)
 
 
+def tagged_point(name: str, point: DesignPoint, tags: list) -> DesignPoint:
+    """The point with a name's trailing tags applied: an SW1 stack, then x2, each at most once."""
+    if tags and tags[-1] == DRIVE_TAG:
+        point = replace(point, drive=2)
+        tags = tags[:-1]
+    if len(tags) > 1:
+        raise VariantError(f"{name}: unknown tags {'_'.join(tags)!r}; known are {known_tags()}")
+    if tags:
+        try:
+            point = switch_point(point, tags[0])
+        except VariantError as error:
+            raise VariantError(f"{name}: {error}") from None
+    return point
+
+
 def variant(name: str):
-    """The generator and design point of a variant name (hevel_nvl_u5_l13n30, hevel_calsw_s2n45)."""
+    """The generator and design point of a variant name (hevel_nvl_u5_l13n30, hevel_calsw_s2n45, ..._x2)."""
     match = NVL_VARIANT.fullmatch(name)
     if match:
-        unit, size, switch = match.groups()
+        unit, size, tags = match.groups()
         units = {str(value): value for value in VARIANT_UNITS_FF}
         if unit not in units:
             raise VariantError(f"{name}: unknown unit u{unit}; known are {known_tags()}")
@@ -626,12 +805,12 @@ def variant(name: str):
         length, nmos_width, pmos_width = INVERTER_SIZES[size]
         point = replace(LIBRARY_POINT, unit_ff=units[unit], length=length, nmos_width=nmos_width,
                         pmos_width=pmos_width)
-        return core, point if switch is None else switch_point(point, switch)
+        return core, tagged_point(name, point, tags.split("_")[1:])
     match = CALSW_VARIANT.fullmatch(name)
     if match:
-        return calsw, switch_point(LIBRARY_POINT, match.group(1))
+        return calsw, tagged_point(name, LIBRARY_POINT, match.group(1).split("_")[1:])
     raise VariantError(f"{name} is no variant name: hevel_nvl_u{{unit}}_{{size}}, optionally with _{{stack}}, "
-                       f"or hevel_calsw_{{stack}}, with {known_tags()}")
+                       f"or hevel_calsw_{{stack}}, either optionally with _{DRIVE_TAG}, with {known_tags()}")
 
 
 def draw_variant(name: str) -> Drawing:
@@ -655,21 +834,32 @@ def switch_tag(point: DesignPoint) -> str:
     return f"s{point.switch_count}n{hundredths(point.switch_width)}"
 
 
+def drive_suffix(point: DesignPoint) -> str:
+    return f"_{DRIVE_TAG}" if point.drive == 2 else ""
+
+
 def inverter_name(base: str, point: DesignPoint) -> str:
-    """A weighted inverter's name: the library's at the library point, else suffixed with its unit and size."""
+    """A weighted inverter's name: the library's at the library point, else suffixed with its unit, size and drive."""
     own = (point.unit_ff, point.length, point.nmos_width, point.pmos_width)
     if own == (LIBRARY_POINT.unit_ff, LIBRARY_POINT.length, LIBRARY_POINT.nmos_width, LIBRARY_POINT.pmos_width):
-        return base
-    return f"{base}_u{point.unit_ff:g}_{size_tag(point)}"
+        return base + drive_suffix(point)
+    return f"{base}_u{point.unit_ff:g}_{size_tag(point)}{drive_suffix(point)}"
 
 
 def switch_name(point: DesignPoint) -> str:
     own = (point.switch_count, point.switch_width, point.switch_length)
     if own == (LIBRARY_POINT.switch_count, LIBRARY_POINT.switch_width, LIBRARY_POINT.switch_length):
-        return "hevel_calsw"
-    return f"hevel_calsw_{switch_tag(point)}"
+        return "hevel_calsw" + drive_suffix(point)
+    return f"hevel_calsw_{switch_tag(point)}{drive_suffix(point)}"
+
+
+def buffer_name(point: DesignPoint) -> str:
+    """The pre-inverter's restoring buffer; the output buffer is always hevel_rbuf_1."""
+    return "hevel_rbuf_1" if point.drive == 1 else "hevel_rbuf_2"
 
 
 def variant_name(point: DesignPoint) -> str:
     name = f"hevel_nvl_u{point.unit_ff:g}_{size_tag(point)}"
-    return name if switch_name(point) == "hevel_calsw" else f"{name}_{switch_tag(point)}"
+    if switch_name(replace(point, drive=1)) != "hevel_calsw":
+        name = f"{name}_{switch_tag(point)}"
+    return name + drive_suffix(point)
