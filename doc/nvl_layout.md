@@ -114,7 +114,34 @@ The wider inverters extend the grid at 5 and 10 fF. A stage whose fingers reach 
 
 In the run of commit 75d4a95 (`signoff run signoff/sweep.toml --only drc,lvs -j 2`), all 18 variants of the configuration, these four among them, passed DRC and LVS. The Ant.b column is the kit's antenna deck (`run_drc.py --antenna_only`, as `python -m hevel.block check` runs it) on each variant's GDS at the same commit. The deck gives 4 markers on hevel_nvl_u10_l13n60 and 8 on hevel_nvl_u5_l13n30, as the note "NVL design study" reports, so the larger gate area of the wide inverters is what keeps them clear. The unit sweep has not yet been run on the new variants.
 
-Variants with the input drivers, the SW2 selectors and the restoring buffer at twice their size are not drawn yet. Four drivers of twice the size take about 19 to 23 um of the row against the 15.9 um under the 5 fF array of hevel_preinv, c4m-flexcell offers no NOR2 above X1, and a selector PMOS of 1.60 um does not fit the 1.45 um band in one finger.
+### Drive 2
+
+A final tag `_x2` (hevel_nvl_u5_l13n120_x2, hevel_nvl_u10_l30n30_s2n45_x2) draws the core at drive 2. It doubles three things, and nothing else changes:
+
+- the input drivers of both weighted inverters,
+- the two SW2 selectors of the switch, to TG_WN = 0.80 um and TG_WP = 1.60 um,
+- the output stage of the pre-inverter's restoring buffer, which drives G3 through the main inverter's selector.
+
+The first stage of that buffer stays as it is, so OUT_P is not loaded more, and the output buffer on Y stays hevel_rbuf_1. The stages take the tag too (hevel_preinv_u5_l13n120_x2, hevel_maininv_u5_l13n120_x2), the switch is hevel_calsw_x2 (hevel_calsw_s2n45_x2 with a stacked SW1), and the pre-inverter's buffer is hevel_rbuf_2. At the library's unit and size the stages are hevel_preinv_x2 and hevel_maininv_x2, and the library's own cells do not change.
+
+c4m-flexcell offers no NOR2 above X1, so each gate of a driver is placed twice side by side as X1 gates in parallel. The two first gates have their inputs tied on Metal2 at 2.25 um, all four share the Metal2 link at 1.60 um, and the two outputs are tied on Metal2 at the height of the plate stack. Each NOR2 keeps its own series node between its PMOS. The drivers then take 26.88 um of the row, more than any array, so the array moves right by whole placement steps until its island is at least 1.00 um past the last gate. The stacks no longer sit under their plates. A plate wire that would pass another stack on the stack row goes up to the high Metal4 track (4.61 um), or to the low one (0.70 um) where the high one is taken, with its Via4 on the wire and no pad, because a pad there would come within Mn.b of the core's C2 on Metal4.
+
+A selector PMOS of 1.60 um does not fit the 1.45 um band in one finger, so hevel_calsw_x2 draws the two transmission gates twice, mirrored about D0, on the columns D1, T1, G, T0, D0, T0, G, T1 and D1. Every finger has the library's widths and pad heights, and the contact-to-gate space grows from 0.35 to 0.45 um so that the pads of neighbouring gates keep Mn.b. SW2 runs on Metal2 and SW2_N on Metal3 between the pads, as in hevel_calsw. The two D1 columns join on Metal4 at 1.50 um on flat pads, and the two G columns on Metal4 along the G row at 3.80 um, on bars no taller than a wire. The core runs SW2 on Metal2 and SW1 on Metal4 across the switch just above that row, and the G wire keeps exactly Mn.b to SW1.
+
+hevel_rbuf_2 places a second inv_x1 right of the first, with the inputs tied on Metal2 at 2.95 um and the outputs at 3.60 um, where the core lands on X. X stays the first inverter's strip, so the SW1 tab and OUT_R land where they do on hevel_rbuf_1.
+
+The schematic is rewritten from the library's schematics as for the other variants. Every device line of a driver gets a twin named with B, whose series node in a NOR2 is its own (C1_S2), the selector lines of hevel_calsw take twice their width, and hevel_rbuf_2 is hevel_rbuf_1 with XN1B and XP1B beside its output stage.
+
+| variant | width | hevel_preinv stage | hevel_maininv stage | Ant.b markers |
+|---|---|---|---|---|
+| hevel_nvl_u5_l13n120_x2 | 85.44 um | 29.76 um | 31.20 um | none |
+| hevel_nvl_u5_l13n240_x2 | 85.92 um | 29.76 um | 31.68 um | none |
+| hevel_nvl_u10_l13n120_x2 | 85.44 um | 29.76 um | 31.20 um | none |
+| hevel_nvl_u10_l13n240_x2 | 86.40 um | 30.24 um | 31.68 um | none |
+
+hevel_calsw_x2 is 8.64 um wide and hevel_rbuf_2 4.32 um. The stage widths are set by the drivers, so 5 and 10 fF give nearly the same core, because the wider 10 fF array is moved right by less. In the run of commit cf35314 (`signoff run signoff/sweep.toml --only drc,lvs -j 2`), all 23 cells of the configuration passed DRC and LVS, the four x2 variants and hevel_calsw_x2 among them. The Ant.b column is the kit's antenna deck (`run_drc.py --antenna_only`, through the antenna function of `hevel.block`) on each variant's GDS at the same commit. The x2 variants were extracted into build/sweep/extracted with `signoff extract`. The unit sweep and the stage delays have not been run on them.
+
+The library's cells were built before and after the change (`python -m hevel.build`), and hevel_nvl, hevel_preinv, hevel_maininv, hevel_calsw and hevel_rbuf_1 gave no difference in a KLayout XOR of the GDS and the same LEF text. A unit test holds a digest of their shapes and LEF.
 
 ## Stage delays
 
