@@ -43,11 +43,12 @@ def area(lef: Path) -> float:
 
 
 # STUDY POINTS
-STUDIES = ("chosen", "grid", "speed")
+STUDIES = ("chosen", "grid", "speed", "drive")
 # The core speed study: the library's inverter and the wider ones at the two
 # smaller units, on the mirrored floorplan
 SPEED_SIZES = ("l13n60", "l13n120", "l13n240")
 SPEED_UNITS_FF = (5, 10)
+DRIVE_SIZE = "l13n120"  # the widest inverter that keeps the kept fraction at 10 fF
 
 
 def label(point) -> str:
@@ -68,6 +69,8 @@ def study_names(which: str) -> list:
         return [name for name in sweep.configured() if name.startswith("hevel_nvl_")]
     if which == "speed":
         return [f"hevel_nvl_u{unit}_{size}" for unit in SPEED_UNITS_FF for size in SPEED_SIZES]
+    if which == "drive":
+        return [f"hevel_nvl_u{unit}_{DRIVE_SIZE}_x2" for unit in SPEED_UNITS_FF]
     raise BenchError(f"no study {which!r}; the studies are {', '.join(STUDIES)}")
 
 
@@ -243,7 +246,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m hevel.unitsweep",
                                      description="Margin, delay, static power and area of hevel_nvl variants.")
     parser.add_argument("which", choices=STUDIES,
-                        help="the three units at the library's size, the grid, or the core speed study")
+                        help="the three units at the library's size, the grid, the core speed study, or its drive 2 variants")
     nvlbench.add_setup_options(parser, netlist="the library's hevel_nvl")
     parser.add_argument("--list", action="store_true", help="print the variants that need extraction and stop")
     parser.add_argument("--retention", action="store_true", help="run the retention bench on each variant too")
