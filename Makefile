@@ -32,7 +32,7 @@ STAGE_DELAYS := build/signoff/stages
 GRID_JOBS ?= 3
 YIELD_SEED ?= 20261220
 
-.PHONY: all views build-views lib verilog datasheets fpd-plot sweep-views study-views unit-sweep stage-delays fpd-yield block signoff derate test unit clean
+.PHONY: all views build-views lib verilog datasheets fpd-plot sweep-views study-views unit-sweep speed-sweep stage-delays fpd-yield block signoff derate test unit clean
 
 # the block reads the Liberty that views commits, and sign-off reads the block
 all: views .WAIT block .WAIT signoff
@@ -104,6 +104,25 @@ unit-sweep: sweep-views
 stage-delays: build-views
 	signoff sim $(STUDY_CONFIG) stages --corner tt,ss -j 2 --out $(STAGE_DELAYS)
 	signoff sim $(STUDY_CONFIG) stages --corner tt,ss -j 2 --schematic --out $(STAGE_DELAYS)_schematic
+
+# the core speed study and its drive 2 variants on the mirrored floorplan,
+# with retention, then retention alone on the hot typical die; their rows
+# replace those of the same variants in doc/unit_sweep.csv
+SPEED := build/signoff/speed
+DRIVE := build/signoff/drive
+speed-sweep: build-views
+	cells="$$($(PYTHON) -m hevel.unitsweep speed --list) $$($(PYTHON) -m hevel.unitsweep drive --list)" && \
+	$(PYTHON) -m hevel.sweep --out build/sweep $$cells && \
+	signoff extract $(SWEEP_CONFIG) $$cells --to build/sweep/extracted
+	for study in speed drive; do \
+		signoff sim $(STUDY_CONFIG) unit_sweep -D sweep="$$study --retention --jobs $(GRID_JOBS)" -j 2 \
+			--out build/signoff/$$study || exit 1; \
+		signoff sim $(STUDY_CONFIG) unit_sweep -D sweep="$$study --retention-only --jobs $(GRID_JOBS)" --corner tt \
+			--at temp=125 --at vdd=1.32 --out build/signoff/$${study}_hot || exit 1; \
+	done
+	$(PYTHON) -m hevel.unitsweep table --out doc/unit_sweep.csv --keep doc/unit_sweep.csv \
+		--kept-note "former floorplan of commit ae5d4e7, gates shifted the same way only" \
+		$(SPEED) $(SPEED)_hot $(DRIVE) $(DRIVE)_hot
 
 # the yield of the FPD bench over 300 mismatch samples at tt
 fpd-yield: build-views

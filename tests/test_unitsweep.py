@@ -1,3 +1,4 @@
+import csv
 import io
 from dataclasses import replace
 from pathlib import Path
@@ -31,9 +32,18 @@ def test_the_speed_study_is_three_sizes_at_five_and_ten_ff_and_in_the_sweep():
     assert set(names) <= set(sweep.configured())
 
 
+def test_the_drive_study_is_the_library_and_the_drive_two_variants():
+    names = unitsweep.study_names("drive")
+    assert unitsweep.point_of(names[0]) == neuron.LIBRARY_POINT
+    assert [unitsweep.point_of(name).drive for name in names] == [1, 2, 2]
+    assert set(names[1:]) <= set(sweep.configured())
+
+
 def test_labels_carry_the_tags_that_differ_from_the_library():
     assert unitsweep.label(unitsweep.point_of("hevel_nvl_u5_l13n30")) == "5ff_l13n30"
     assert unitsweep.label(unitsweep.point_of("hevel_nvl_u10_l30n30_s2n45")) == "10ff_l30n30_s2n45"
+    assert unitsweep.label(unitsweep.point_of("hevel_nvl_u10_l30n30_s2n45_x2")) == "10ff_l30n30_s2n45_x2"
+    assert unitsweep.label(unitsweep.point_of("hevel_nvl_u5_l13n60_x2")) == "5ff_x2"
     assert unitsweep.label(unitsweep.point_of("hevel_nvl_u20_l13n60")) == "20ff"
 
 
@@ -163,3 +173,37 @@ def test_a_run_table_reads_back(tmp_path):
     assert [row["corner"] for row in found] == ["ss", "tt"]
     assert found[1]["margin_mv"] == "61.23"
     assert found[1]["delay_margin_ns"] == ""
+
+
+def test_a_former_table_keeps_the_rows_the_runs_leave(tmp_path, capsys):
+    rows = [{"corner": corner, "variant": "hevel_nvl_u5_l13n120", "unit_ff": 5, "size": "l13n120", "switch": "s1n30",
+             "delay_ns": 0.985, "area_um2": 293.1} for corner in ("tt", "ss")]
+    for row in rows:
+        folder = tmp_path / "run/spec/unit_sweep" / row["corner"]
+        folder.mkdir(parents=True)
+        unitsweep.write_table(folder / f"unit_sweep_{row['corner']}.csv", [row])
+    former = tmp_path / "former.csv"
+    old = [dict(rows[0], delay_ns=2.0), dict(rows[0], variant="hevel_nvl_u20_l30n30", size="l30n30", note="slow")]
+    unitsweep.write_table(former, old)
+    out = tmp_path / "table.csv"
+    assert unitsweep.main(["table", "--out", str(out), "--keep", str(former), "--kept-note", "old floorplan",
+                           str(tmp_path / "run")]) == 0
+    lines = out.read_text().splitlines()
+    assert lines[0].endswith("with the rows of the former table that the runs left")
+    found = {(row["corner"], row["variant"]): row for row in csv.DictReader(lines[1:])}
+    assert found[("tt", "hevel_nvl_u5_l13n120")]["delay_ns"] == "0.985"
+    assert found[("tt", "hevel_nvl_u20_l30n30")]["note"] == "slow; old floorplan"
+    assert len(found) == 3
+
+
+def test_a_former_table_that_is_missing_garbled_or_unnamed_fails(tmp_path):
+    with pytest.raises(unitsweep.BenchError, match="no former table"):
+        unitsweep.kept_rows(tmp_path / "none.csv", [], "old")
+    garbled = tmp_path / "garbled.csv"
+    garbled.write_text("# generated\nvariant,margin\nx,1\n")
+    with pytest.raises(unitsweep.BenchError, match="columns other than"):
+        unitsweep.kept_rows(garbled, [], "old")
+    former = tmp_path / "former.csv"
+    unitsweep.write_table(former, [{"corner": "tt", "variant": "hevel_nvl_u5_l30n30"}])
+    with pytest.raises(unitsweep.BenchError, match="need a note"):
+        unitsweep.kept_rows(former, [], " ")
