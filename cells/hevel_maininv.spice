@@ -29,16 +29,16 @@ XBN2 P_B SW2 VSS VSS sg13_lv_nmos w=1.46u l=0.13u
 XBP1 B_S B_N VDD VDD sg13_lv_pmos w=1.45u l=0.13u
 XBP2 P_B SW2 B_S VDD sg13_lv_pmos w=1.45u l=0.13u
 * coupling capacitors 1:1:3:1:1, top plates on FG
-XKC2 FG P_C2 cap_cmim w=1.14u l=2.75u
-XKC3 FG P_C3 cap_cmim w=1.14u l=2.75u
-XKG3A FG G3 cap_cmim w=1.14u l=2.75u
-XKG3B FG G3 cap_cmim w=1.14u l=2.75u
-XKG3C FG G3 cap_cmim w=1.14u l=2.75u
-XKA FG P_A cap_cmim w=1.14u l=2.75u
-XKB FG P_B cap_cmim w=1.14u l=2.75u
+XKC2 FG P_C2 cap_cmim w=1.65u l=3.87u
+XKC3 FG P_C3 cap_cmim w=1.65u l=3.87u
+XKG3A FG G3 cap_cmim w=1.65u l=3.87u
+XKG3B FG G3 cap_cmim w=1.65u l=3.87u
+XKG3C FG G3 cap_cmim w=1.65u l=3.87u
+XKA FG P_A cap_cmim w=1.65u l=3.87u
+XKB FG P_B cap_cmim w=1.65u l=3.87u
 * neuron inverter
-XNN OUT FG VSS VSS sg13_lv_nmos w=0.60u l=0.13u
-XNP OUT FG VDD VDD sg13_lv_pmos w=0.80u l=0.13u
+XNN OUT FG VSS VSS sg13_lv_nmos w=1.20u l=0.13u ng=2
+XNP OUT FG VDD VDD sg13_lv_pmos w=1.60u l=0.13u ng=2
 * output inverter
 XYN Y OUT VSS VSS sg13_lv_nmos w=1.46u l=0.13u
 XYP Y OUT VDD VDD sg13_lv_pmos w=1.45u l=0.13u

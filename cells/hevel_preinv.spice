@@ -29,13 +29,13 @@ XBN2 P_B SW2 VSS VSS sg13_lv_nmos w=1.46u l=0.13u
 XBP1 B_S B_N VDD VDD sg13_lv_pmos w=1.45u l=0.13u
 XBP2 P_B SW2 B_S VDD sg13_lv_pmos w=1.45u l=0.13u
 * coupling capacitors 1:2:1:1:1, top plates on FG
-XKC1 FG P_C1 cap_cmim w=1.14u l=2.75u
-XKC2A FG P_C2 cap_cmim w=1.14u l=2.75u
-XKC2B FG P_C2 cap_cmim w=1.14u l=2.75u
-XKA FG P_A cap_cmim w=1.14u l=2.75u
-XKB FG P_B cap_cmim w=1.14u l=2.75u
-XKG5 FG G5 cap_cmim w=1.14u l=2.75u
+XKC1 FG P_C1 cap_cmim w=1.65u l=3.87u
+XKC2A FG P_C2 cap_cmim w=1.65u l=3.87u
+XKC2B FG P_C2 cap_cmim w=1.65u l=3.87u
+XKA FG P_A cap_cmim w=1.65u l=3.87u
+XKB FG P_B cap_cmim w=1.65u l=3.87u
+XKG5 FG G5 cap_cmim w=1.65u l=3.87u
 * neuron inverter
-XNN OUT FG VSS VSS sg13_lv_nmos w=0.60u l=0.13u
-XNP OUT FG VDD VDD sg13_lv_pmos w=0.80u l=0.13u
+XNN OUT FG VSS VSS sg13_lv_nmos w=1.20u l=0.13u ng=2
+XNP OUT FG VDD VDD sg13_lv_pmos w=1.60u l=0.13u ng=2
 .ends hevel_preinv

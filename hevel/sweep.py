@@ -85,8 +85,8 @@ def check_form(lines: list, word: str, pattern: str, source: str):
 
 
 CAP_LINE = r"(X\S+ FG \S+ cap_cmim) w=\S+ l=\S+"
-NEURON_NMOS = r"(XNN \S+ \S+ \S+ \S+ sg13_lv_nmos) w=\S+ l=\S+"
-NEURON_PMOS = r"(XNP \S+ \S+ \S+ \S+ sg13_lv_pmos) w=\S+ l=\S+"
+NEURON_NMOS = r"(XNN \S+ \S+ \S+ \S+ sg13_lv_nmos) w=\S+ l=\S+(?: ng=\d+)?"
+NEURON_PMOS = r"(XNP \S+ \S+ \S+ \S+ sg13_lv_pmos) w=\S+ l=\S+(?: ng=\d+)?"
 
 
 DRIVER_DEVICE = r"X(?:C\d|A|B)[NP]\d \S+ \S+ \S+ \S+ sg13_lv_[np]mos w=\S+ l=\S+"

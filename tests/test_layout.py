@@ -310,7 +310,7 @@ def piece_at(drawing, layer, x, y):
 def test_core_is_its_parts_side_by_side(drawings):
     width = sum(drawings[name].width for name in CORE_PARTS)
     assert drawings["hevel_nvl"].width == pytest.approx(width)
-    assert width == pytest.approx(55.20)
+    assert width == pytest.approx(61.44)
 
 
 def test_core_pins_and_their_layers(drawings):

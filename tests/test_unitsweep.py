@@ -18,8 +18,9 @@ def test_the_chosen_study_is_three_units_at_the_library_size():
     names = unitsweep.study_names("chosen")
     points = [unitsweep.point_of(name) for name in names]
     assert [point.unit_ff for point in points] == [5, 10, 20]
-    assert all(replace(point, unit_ff=5) == neuron.LIBRARY_POINT for point in points)
+    assert all(replace(point, unit_ff=neuron.LIBRARY_POINT.unit_ff) == neuron.LIBRARY_POINT for point in points)
     assert [unitsweep.label(point) for point in points] == ["5ff", "10ff", "20ff"]
+    assert neuron.LIBRARY_POINT in points
 
 
 def test_the_speed_study_is_three_sizes_at_five_and_ten_ff_and_in_the_sweep():
@@ -34,7 +35,8 @@ def test_the_speed_study_is_three_sizes_at_five_and_ten_ff_and_in_the_sweep():
 def test_labels_carry_the_tags_that_differ_from_the_library():
     assert unitsweep.label(unitsweep.point_of("hevel_nvl_u5_l13n30")) == "5ff_l13n30"
     assert unitsweep.label(unitsweep.point_of("hevel_nvl_u10_l30n30_s2n45")) == "10ff_l30n30_s2n45"
-    assert unitsweep.label(unitsweep.point_of("hevel_nvl_u20_l13n60")) == "20ff"
+    assert unitsweep.label(unitsweep.point_of("hevel_nvl_u20_l13n120")) == "20ff"
+    assert unitsweep.label(unitsweep.point_of("hevel_nvl_u20_l13n60")) == "20ff_l13n60"
 
 
 def test_figure_names_put_the_label_before_the_unit():
@@ -55,7 +57,7 @@ def test_an_unknown_study_or_a_switch_variant_fails():
 def test_a_variant_without_its_netlist_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(unitsweep, "EXTRACTED", tmp_path)
     (tmp_path / "hevel_nvl.spice").write_text("* the library's netlist\n")
-    with pytest.raises(unitsweep.BenchError, match="no extracted netlist of hevel_nvl_u10"):
+    with pytest.raises(unitsweep.BenchError, match="no extracted netlist of hevel_nvl_u5"):
         unitsweep.variants("chosen", tmp_path / "hevel_nvl.spice")
 
 

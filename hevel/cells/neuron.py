@@ -59,9 +59,9 @@ INVERTER_SIZES = {          # tag: length, NMOS width, PMOS width
     "l30n30": (0.30, 0.30, 1.45),
 }
 
-# The library's cells, at the point that the unit sweep chose: 5 fF units
-# and the l13n60 neuron inverter (note "NVL design study").
-LIBRARY_POINT = DesignPoint(unit_ff=5, length=0.13, nmos_width=0.60, pmos_width=0.80,
+# The library's cells, at the point that the core speed study chose: 10 fF units
+# and the l13n120 neuron inverter (note "NVL design study").
+LIBRARY_POINT = DesignPoint(unit_ff=10, length=0.13, nmos_width=1.20, pmos_width=1.60,
                             switch_count=1, switch_width=0.30, switch_length=0.13)
 SWITCH_STACKS = {           # tag: SW1 NMOS in series, their width
     "s2n45": (2, 0.45),
