@@ -543,62 +543,62 @@ library (hevel_ss_1p08V_125C) {
     }
   }
   cell (hevel_nvl) {
-    area : 293.112;
-    cell_leakage_power : 3.93355e+06;
+    area : 326.246;
+    cell_leakage_power : 7.72118e+06;
     leakage_power () {
-      value : 2.96753e+06;
+      value : 5.8956e+06;
       when : "!A&!B&!C1&!C2&!C3";
     }
     leakage_power () {
-      value : 5.65709e+06;
+      value : 1.09141e+07;
       when : "A&!B&!C1&C2&C3";
     }
     leakage_power () {
-      value : 3.17604e+06;
+      value : 6.35388e+06;
       when : "A&B&C1&C2&C3";
     }
     pin (A) {
       direction : input;
-      capacitance : 0.0159758;
-      rise_capacitance : 0.0159758;
-      fall_capacitance : 0.0159612;
+      capacitance : 0.018223;
+      rise_capacitance : 0.018223;
+      fall_capacitance : 0.0181921;
       max_transition : 0.8;
     }
     pin (B) {
       direction : input;
-      capacitance : 0.0144668;
-      rise_capacitance : 0.0144668;
-      fall_capacitance : 0.0144497;
+      capacitance : 0.0151301;
+      rise_capacitance : 0.0151301;
+      fall_capacitance : 0.0151229;
       max_transition : 0.8;
     }
     pin (C1) {
       direction : input;
-      capacitance : 0.00483336;
-      rise_capacitance : 0.00481321;
-      fall_capacitance : 0.00483336;
+      capacitance : 0.00483388;
+      rise_capacitance : 0.00481479;
+      fall_capacitance : 0.00483388;
       max_transition : 0.8;
     }
     pin (C2) {
       direction : input;
-      capacitance : 0.0138456;
-      rise_capacitance : 0.0138456;
-      fall_capacitance : 0.0138383;
+      capacitance : 0.0194308;
+      rise_capacitance : 0.0194308;
+      fall_capacitance : 0.0194292;
       max_transition : 0.8;
     }
     pin (C3) {
       direction : input;
-      capacitance : 0.00511589;
-      rise_capacitance : 0.00511589;
-      fall_capacitance : 0.00511453;
+      capacitance : 0.00511421;
+      rise_capacitance : 0.00509024;
+      fall_capacitance : 0.00511421;
       max_transition : 0.8;
     }
     pin (SW1) {
       direction : input;
-      capacitance : 0.00714072;
+      capacitance : 0.00353843;
     }
     pin (SW2) {
       direction : input;
-      capacitance : 0.0497005;
+      capacitance : 0.0517755;
     }
     pin (Y) {
       direction : output;
@@ -610,34 +610,34 @@ library (hevel_ss_1p08V_125C) {
         timing_sense : non_unate;
         cell_rise (delay_template) {
           values ( \
-            "2.81826, 2.84648, 2.90516, 3.02353", \
-            "2.8534, 2.88167, 2.94016, 3.05867", \
-            "2.91968, 2.94782, 3.00636, 3.12483", \
-            "3.01436, 3.0426, 3.10117, 3.21983" \
+            "1.80882, 1.83569, 1.89444, 2.01333", \
+            "1.84444, 1.87124, 1.93005, 2.04887", \
+            "1.91235, 1.93922, 1.99801, 2.11683", \
+            "2.01066, 2.03742, 2.0962, 2.21487" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "0.0350098, 0.0625519, 0.140976, 0.309224", \
-            "0.035006, 0.0625554, 0.140995, 0.310297", \
-            "0.0350714, 0.0623401, 0.140997, 0.309383", \
-            "0.0350863, 0.0625794, 0.140997, 0.309378" \
+            "0.0298407, 0.0593843, 0.139626, 0.31127", \
+            "0.0298421, 0.0593719, 0.139694, 0.311384", \
+            "0.0298656, 0.059389, 0.140003, 0.311331", \
+            "0.0298957, 0.0596929, 0.140003, 0.310986" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "2.76129, 2.78333, 2.81927, 2.88222", \
-            "2.79295, 2.81507, 2.85106, 2.91396", \
-            "2.83991, 2.86205, 2.89806, 2.96103", \
-            "2.90127, 2.92333, 2.95945, 3.02244" \
+            "1.76321, 1.7838, 1.81885, 1.88158", \
+            "1.79475, 1.8154, 1.85052, 1.91302", \
+            "1.84159, 1.86218, 1.89712, 1.95994", \
+            "1.903, 1.9237, 1.95866, 2.02146" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "0.03268, 0.0472095, 0.0815659, 0.158376", \
-            "0.0326921, 0.0472067, 0.0815627, 0.158777", \
-            "0.0327488, 0.0473206, 0.0815594, 0.158771", \
-            "0.0327123, 0.0472413, 0.0817516, 0.158235" \
+            "0.0274592, 0.0428929, 0.0789619, 0.158107", \
+            "0.0274578, 0.04286, 0.0791448, 0.158057", \
+            "0.0274569, 0.0428902, 0.0791446, 0.158051", \
+            "0.0274574, 0.0428611, 0.0790409, 0.157496" \
           );
         }
       }
@@ -647,34 +647,34 @@ library (hevel_ss_1p08V_125C) {
         timing_sense : non_unate;
         cell_rise (delay_template) {
           values ( \
-            "2.82011, 2.84836, 2.90657, 3.02521", \
-            "2.85488, 2.88313, 2.94172, 3.06025", \
-            "2.92122, 2.94933, 3.00815, 3.12635", \
-            "3.01671, 3.04497, 3.10334, 3.22183" \
+            "1.80915, 1.83577, 1.89455, 2.01328", \
+            "1.84479, 1.87161, 1.9302, 2.04914", \
+            "1.91249, 1.93931, 1.99803, 2.11692", \
+            "2.01095, 2.03808, 2.09668, 2.21541" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "0.0351132, 0.0623338, 0.140986, 0.310527", \
-            "0.0350849, 0.0625498, 0.140998, 0.309345", \
-            "0.0350934, 0.0626878, 0.141174, 0.308584", \
-            "0.0350245, 0.0625598, 0.140996, 0.308901" \
+            "0.0298816, 0.059371, 0.139966, 0.311337", \
+            "0.0298872, 0.0596062, 0.140005, 0.310777", \
+            "0.0298431, 0.0593716, 0.139678, 0.311174", \
+            "0.0299038, 0.0595649, 0.140009, 0.309897" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "2.75911, 2.78113, 2.81725, 2.88006", \
-            "2.79066, 2.81275, 2.84873, 2.91162", \
-            "2.83755, 2.85959, 2.89568, 2.95864", \
-            "2.89931, 2.92144, 2.95752, 3.02073" \
+            "1.75832, 1.77879, 1.81389, 1.87652", \
+            "1.79009, 1.81068, 1.8457, 1.90802", \
+            "1.83603, 1.8566, 1.89162, 1.95442", \
+            "1.89749, 1.91807, 1.95302, 2.01603" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "0.0327585, 0.047204, 0.0819377, 0.158775", \
-            "0.0326228, 0.0472483, 0.0816428, 0.15845", \
-            "0.0327421, 0.047319, 0.0818705, 0.158271", \
-            "0.0327375, 0.0472884, 0.0818706, 0.158594" \
+            "0.0274607, 0.0428595, 0.0789443, 0.157776", \
+            "0.0274223, 0.0427473, 0.0791431, 0.157769", \
+            "0.0274554, 0.0428906, 0.0789576, 0.157413", \
+            "0.0274557, 0.0429007, 0.0789267, 0.158065" \
           );
         }
       }
@@ -684,34 +684,34 @@ library (hevel_ss_1p08V_125C) {
         timing_sense : negative_unate;
         cell_rise (delay_template) {
           values ( \
-            "2.874, 2.90217, 2.9608, 3.07929", \
-            "2.90257, 2.93065, 2.98927, 3.10777", \
-            "2.9647, 2.99311, 3.05175, 3.16999", \
-            "3.06638, 3.09433, 3.15301, 3.27129" \
+            "1.87098, 1.89781, 1.95662, 2.07541", \
+            "1.8997, 1.92656, 1.98532, 2.10427", \
+            "1.96322, 1.99009, 2.04883, 2.16777", \
+            "2.06871, 2.09558, 2.1544, 2.27346" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "0.0351028, 0.062338, 0.140987, 0.310223", \
-            "0.0350838, 0.0625533, 0.1407, 0.310426", \
-            "0.0350016, 0.062553, 0.141169, 0.310406", \
-            "0.0351158, 0.0623796, 0.140909, 0.310413" \
+            "0.0298416, 0.0593741, 0.139745, 0.31066", \
+            "0.0298833, 0.059388, 0.139766, 0.310282", \
+            "0.029844, 0.0593903, 0.139756, 0.310638", \
+            "0.0298585, 0.059695, 0.139578, 0.310178" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "2.6812, 2.70331, 2.73931, 2.80209", \
-            "2.71665, 2.73876, 2.77463, 2.83761", \
-            "2.77438, 2.79639, 2.83251, 2.89542", \
-            "2.85166, 2.87388, 2.90987, 2.97302" \
+            "1.64878, 1.6693, 1.70411, 1.76676", \
+            "1.68342, 1.70423, 1.7391, 1.80177", \
+            "1.74097, 1.76168, 1.79652, 1.85931", \
+            "1.81935, 1.84009, 1.87484, 1.9377" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "0.0327144, 0.0470884, 0.0817402, 0.158407", \
-            "0.0326235, 0.0472251, 0.0817356, 0.158417", \
-            "0.0327487, 0.0472002, 0.0818752, 0.158745", \
-            "0.0327531, 0.0471553, 0.081555, 0.158772" \
+            "0.0274298, 0.0427659, 0.0789523, 0.158071", \
+            "0.0274567, 0.0428791, 0.0790522, 0.157851", \
+            "0.0274547, 0.0427783, 0.079049, 0.157745", \
+            "0.0274525, 0.0429043, 0.0789642, 0.157763" \
           );
         }
       }
@@ -721,34 +721,34 @@ library (hevel_ss_1p08V_125C) {
         timing_sense : non_unate;
         cell_rise (delay_template) {
           values ( \
-            "2.90733, 2.93552, 2.99408, 3.11253", \
-            "2.93549, 2.96364, 3.02242, 3.14041", \
-            "2.99993, 3.02809, 3.08672, 3.20488", \
-            "3.1107, 3.13889, 3.19776, 3.31609" \
+            "1.91455, 1.94137, 2.00024, 2.11891", \
+            "1.9432, 1.97, 2.02886, 2.14769", \
+            "2.00818, 2.03495, 2.09378, 2.21274", \
+            "2.12244, 2.14908, 2.20809, 2.32702" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "0.0346379, 0.0622031, 0.14096, 0.309504", \
-            "0.0347494, 0.0622421, 0.140933, 0.310456", \
-            "0.0347596, 0.0621829, 0.140957, 0.310191", \
-            "0.0347922, 0.062223, 0.141023, 0.308822" \
+            "0.0298497, 0.0592912, 0.139684, 0.310966", \
+            "0.0296805, 0.0593378, 0.139684, 0.311155", \
+            "0.0296669, 0.0593023, 0.139989, 0.311258", \
+            "0.0297292, 0.0593123, 0.139872, 0.311131" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "2.7431, 2.76517, 2.80111, 2.8637", \
-            "2.77695, 2.79899, 2.83497, 2.89771", \
-            "2.83515, 2.85725, 2.89304, 2.95595", \
-            "2.91702, 2.93903, 2.97503, 3.03798" \
+            "1.74349, 1.76383, 1.79889, 1.86161", \
+            "1.77788, 1.79846, 1.83347, 1.89614", \
+            "1.83605, 1.85652, 1.89159, 1.95429", \
+            "1.91759, 1.93818, 1.97283, 2.03572" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "0.0325205, 0.0470538, 0.0816122, 0.158193", \
-            "0.0325215, 0.0471139, 0.0817828, 0.158177", \
-            "0.0325125, 0.0468142, 0.0816321, 0.158302", \
-            "0.0324896, 0.0470975, 0.0816904, 0.158298" \
+            "0.0274202, 0.0428611, 0.0789255, 0.157357", \
+            "0.0274139, 0.0428694, 0.0789287, 0.157356", \
+            "0.0274166, 0.0428557, 0.0789487, 0.157736", \
+            "0.0274175, 0.0428159, 0.0789819, 0.157706" \
           );
         }
       }
@@ -758,34 +758,34 @@ library (hevel_ss_1p08V_125C) {
         timing_sense : positive_unate;
         cell_rise (delay_template) {
           values ( \
-            "0.893573, 0.921681, 0.980178, 1.0988", \
-            "0.928716, 0.956827, 1.01532, 1.13393", \
-            "0.986736, 1.01485, 1.07354, 1.19211", \
-            "1.06545, 1.09384, 1.15239, 1.27107" \
+            "0.595285, 0.622136, 0.681005, 0.799637", \
+            "0.630376, 0.657187, 0.715966, 0.834654", \
+            "0.688775, 0.715564, 0.774367, 0.892993", \
+            "0.770243, 0.797127, 0.855848, 0.974866" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "0.0346543, 0.0622069, 0.140917, 0.309741", \
-            "0.0346549, 0.0621147, 0.140943, 0.309753", \
-            "0.0346628, 0.06226, 0.140969, 0.308614", \
-            "0.0347005, 0.06251, 0.141029, 0.310698" \
+            "0.0295383, 0.0595369, 0.140011, 0.311048", \
+            "0.0295499, 0.0595303, 0.140017, 0.311057", \
+            "0.0295328, 0.0595156, 0.140001, 0.310458", \
+            "0.0295511, 0.0594854, 0.139945, 0.31103" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "0.915602, 0.937493, 0.973482, 1.03628", \
-            "0.943887, 0.965816, 1.00176, 1.06453", \
-            "1.00653, 1.02842, 1.06442, 1.12712", \
-            "1.11022, 1.13207, 1.16798, 1.23065" \
+            "0.601723, 0.622141, 0.657021, 0.719751", \
+            "0.630345, 0.650756, 0.685719, 0.748428", \
+            "0.693926, 0.714394, 0.749273, 0.812042", \
+            "0.800325, 0.82087, 0.855659, 0.91825" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "0.0324454, 0.0470455, 0.0815534, 0.158475", \
-            "0.0324429, 0.0468961, 0.081551, 0.15817", \
-            "0.0324312, 0.0469062, 0.0817467, 0.15818", \
-            "0.0324111, 0.046806, 0.0815673, 0.158203" \
+            "0.0272039, 0.0425302, 0.0790135, 0.15773", \
+            "0.0272035, 0.042523, 0.0790202, 0.157823", \
+            "0.0272054, 0.0427541, 0.0790235, 0.158029", \
+            "0.027175, 0.042653, 0.0790581, 0.157787" \
           );
         }
       }
@@ -793,18 +793,18 @@ library (hevel_ss_1p08V_125C) {
         related_pin : "A";
         rise_power (energy_template) {
           values ( \
-            "0.0895272, 0.0897444, 0.0899228, 0.0898816", \
-            "0.15685, 0.133685, 0.111172, 0.139863", \
-            "0.0893496, 0.0895291, 0.089703, 0.0896907", \
-            "0.0916161, 0.0918039, 0.0919547, 0.091964" \
+            "0.0915021, 0.0917419, 0.0919294, 0.0919222", \
+            "0.134875, 0.165783, 0.196379, 0.203312", \
+            "0.0916232, 0.0918252, 0.0920245, 0.0920288", \
+            "0.0941047, 0.094311, 0.0944888, 0.0945286" \
           );
         }
         fall_power (energy_template) {
           values ( \
-            "0.0672925, 0.0675554, 0.0677795, 0.0678608", \
-            "0.0665771, 0.0671829, 0.0670234, 0.0671011", \
-            "0.0665175, 0.0667829, 0.0670036, 0.0670913", \
-            "0.0688712, 0.0691517, 0.0693747, 0.0694511" \
+            "0.0774891, 0.0777742, 0.0779766, 0.0780703", \
+            "0.0770051, 0.0778925, 0.0784137, 0.0784104", \
+            "0.0769103, 0.0771737, 0.0773978, 0.0774648", \
+            "0.0794114, 0.0797015, 0.0799158, 0.0799826" \
           );
         }
       }
@@ -812,18 +812,18 @@ library (hevel_ss_1p08V_125C) {
         related_pin : "B";
         rise_power (energy_template) {
           values ( \
-            "0.089986, 0.0901754, 0.0903665, 0.0903669", \
-            "0.141617, 0.139414, 0.117648, 0.242199", \
-            "0.0898076, 0.0899998, 0.0901935, 0.0901417", \
-            "0.0920619, 0.0922759, 0.0924525, 0.092297" \
+            "0.0934051, 0.0936207, 0.0938259, 0.0938339", \
+            "0.135129, 0.165465, 0.200972, 0.24072", \
+            "0.0935639, 0.0937822, 0.093985, 0.0939161", \
+            "0.0960534, 0.0962993, 0.0964487, 0.0961291" \
           );
         }
         fall_power (energy_template) {
           values ( \
-            "0.0651383, 0.0654213, 0.0656151, 0.065717", \
-            "0.0649182, 0.0651442, 0.0649301, 0.0650724", \
-            "0.0643937, 0.064675, 0.0648848, 0.0649817", \
-            "0.0667587, 0.0669898, 0.0672388, 0.0673338" \
+            "0.0769173, 0.0772101, 0.0774174, 0.0774973", \
+            "0.0766922, 0.0766867, 0.0779297, 0.0782816", \
+            "0.0763008, 0.0765944, 0.0767905, 0.0768973", \
+            "0.0788601, 0.0791138, 0.0793093, 0.0793913" \
           );
         }
       }
@@ -831,18 +831,18 @@ library (hevel_ss_1p08V_125C) {
         related_pin : "C1";
         rise_power (energy_template) {
           values ( \
-            "0.074781, 0.0750066, 0.0752093, 0.0751449", \
-            "0.0852808, 0.0828614, 0.0831742, 0.0862763", \
-            "0.0746756, 0.0748864, 0.0750992, 0.0750294", \
-            "0.07545, 0.0756526, 0.0758519, 0.0757341" \
+            "0.0722281, 0.0723797, 0.0725203, 0.0724972", \
+            "0.0819968, 0.0915939, 0.0945468, 0.0813998", \
+            "0.0722127, 0.0724549, 0.0726348, 0.0726142", \
+            "0.073229, 0.0734776, 0.0736491, 0.0735881" \
           );
         }
         fall_power (energy_template) {
           values ( \
-            "0.0528192, 0.0531013, 0.0532851, 0.0533669", \
-            "0.052678, 0.0528537, 0.0531045, 0.0532065", \
-            "0.052676, 0.0529474, 0.0531415, 0.0532158", \
-            "0.0538266, 0.0541064, 0.0543042, 0.0543898" \
+            "0.0588292, 0.0590643, 0.0592665, 0.0594092", \
+            "0.0583344, 0.0586693, 0.0589175, 0.0588732", \
+            "0.05785, 0.0581364, 0.0583247, 0.0584247", \
+            "0.0591837, 0.0594767, 0.0596603, 0.0597428" \
           );
         }
       }
@@ -850,18 +850,18 @@ library (hevel_ss_1p08V_125C) {
         related_pin : "C2";
         rise_power (energy_template) {
           values ( \
-            "0.0965849, 0.0967666, 0.0969325, 0.0969547", \
-            "0.0957735, 0.0956565, 0.0962726, 0.0963682", \
-            "0.0960952, 0.0963136, 0.0964267, 0.0964697", \
-            "0.0974553, 0.0976541, 0.0977867, 0.0977869" \
+            "0.100812, 0.101038, 0.101229, 0.101276", \
+            "0.0998513, 0.100439, 0.10058, 0.100736", \
+            "0.10069, 0.100914, 0.101098, 0.101162", \
+            "0.102598, 0.102825, 0.10301, 0.103063" \
           );
         }
         fall_power (energy_template) {
           values ( \
-            "0.0640781, 0.0643478, 0.0645727, 0.0646575", \
-            "0.0458492, 0.054129, 0.0426453, 0.0477212", \
-            "0.0634601, 0.0637437, 0.0639385, 0.0640264", \
-            "0.0656642, 0.0661212, 0.0679108, 0.0673658" \
+            "0.0748689, 0.0751568, 0.0753564, 0.0754349", \
+            "0.0564533, 0.0528802, 0.0425305, 0.0518427", \
+            "0.0744662, 0.074747, 0.0749433, 0.0750312", \
+            "0.0772065, 0.0775721, 0.0791026, 0.0786737" \
           );
         }
       }
@@ -869,18 +869,18 @@ library (hevel_ss_1p08V_125C) {
         related_pin : "C3";
         rise_power (energy_template) {
           values ( \
-            "0.0283806, 0.0285212, 0.0285985, 0.0286139", \
-            "0.0247803, 0.0227134, 0.0242363, 0.0219745", \
-            "0.0278874, 0.0280342, 0.0281034, 0.028137", \
-            "0.0288017, 0.028985, 0.0294472, 0.0290771" \
+            "0.0318109, 0.0319844, 0.0321084, 0.0321487", \
+            "0.0314514, 0.031657, 0.0318499, 0.0317615", \
+            "0.0313036, 0.0314685, 0.0316061, 0.0316694", \
+            "0.0321362, 0.0323095, 0.0324474, 0.0324876" \
           );
         }
         fall_power (energy_template) {
           values ( \
-            "0.035688, 0.035848, 0.0360377, 0.0361831", \
-            "0.0353443, 0.035509, 0.0357259, 0.035848", \
-            "0.0352517, 0.0354249, 0.0356253, 0.035764", \
-            "0.0357138, 0.0358813, 0.0360751, 0.0362188" \
+            "0.0388739, 0.0391062, 0.0393272, 0.0394602", \
+            "0.04344, 0.0447981, 0.0512594, 0.0441077", \
+            "0.0384828, 0.0387258, 0.0389389, 0.0390686", \
+            "0.0389163, 0.0391281, 0.0393577, 0.0394586" \
           );
         }
       }

@@ -543,62 +543,62 @@ library (hevel_tt_1p20V_25C) {
     }
   }
   cell (hevel_nvl) {
-    area : 293.112;
-    cell_leakage_power : 9.8763e+06;
+    area : 326.246;
+    cell_leakage_power : 1.94391e+07;
     leakage_power () {
-      value : 7.15129e+06;
+      value : 1.4283e+07;
       when : "!A&!B&!C1&!C2&!C3";
     }
     leakage_power () {
-      value : 1.42599e+07;
+      value : 2.75354e+07;
       when : "A&!B&!C1&C2&C3";
     }
     leakage_power () {
-      value : 8.21773e+06;
+      value : 1.64989e+07;
       when : "A&B&C1&C2&C3";
     }
     pin (A) {
       direction : input;
-      capacitance : 0.0163519;
-      rise_capacitance : 0.0163519;
-      fall_capacitance : 0.0163393;
+      capacitance : 0.0186023;
+      rise_capacitance : 0.0186023;
+      fall_capacitance : 0.0185842;
       max_transition : 0.8;
     }
     pin (B) {
       direction : input;
-      capacitance : 0.0148406;
-      rise_capacitance : 0.0148406;
-      fall_capacitance : 0.014838;
+      capacitance : 0.0155074;
+      rise_capacitance : 0.0155074;
+      fall_capacitance : 0.0155062;
       max_transition : 0.8;
     }
     pin (C1) {
       direction : input;
-      capacitance : 0.00501838;
-      rise_capacitance : 0.00500067;
-      fall_capacitance : 0.00501838;
+      capacitance : 0.00501927;
+      rise_capacitance : 0.00499945;
+      fall_capacitance : 0.00501927;
       max_transition : 0.8;
     }
     pin (C2) {
       direction : input;
-      capacitance : 0.0142168;
-      rise_capacitance : 0.0142168;
-      fall_capacitance : 0.0142119;
+      capacitance : 0.0198073;
+      rise_capacitance : 0.0198073;
+      fall_capacitance : 0.0197973;
       max_transition : 0.8;
     }
     pin (C3) {
       direction : input;
-      capacitance : 0.00530656;
-      rise_capacitance : 0.00530086;
-      fall_capacitance : 0.00530656;
+      capacitance : 0.00529138;
+      rise_capacitance : 0.00527688;
+      fall_capacitance : 0.00529138;
       max_transition : 0.8;
     }
     pin (SW1) {
       direction : input;
-      capacitance : 0.00719059;
+      capacitance : 0.00356553;
     }
     pin (SW2) {
       direction : input;
-      capacitance : 0.0510993;
+      capacitance : 0.053194;
     }
     pin (Y) {
       direction : output;
@@ -610,34 +610,34 @@ library (hevel_tt_1p20V_25C) {
         timing_sense : non_unate;
         cell_rise (delay_template) {
           values ( \
-            "1.55737, 1.57503, 1.61234, 1.68791", \
-            "1.58959, 1.60735, 1.64479, 1.72006", \
-            "1.6361, 1.65374, 1.6912, 1.76664", \
-            "1.70281, 1.72042, 1.75792, 1.83347" \
+            "1.02501, 1.04213, 1.07954, 1.15526", \
+            "1.05764, 1.07474, 1.11213, 1.18788", \
+            "1.10557, 1.12269, 1.16011, 1.23582", \
+            "1.17505, 1.19215, 1.22953, 1.3053" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "0.0209681, 0.0390332, 0.0901533, 0.199793", \
-            "0.0209464, 0.0390341, 0.0902318, 0.200147", \
-            "0.0209682, 0.0390329, 0.0901434, 0.199784", \
-            "0.0209681, 0.0390326, 0.0899586, 0.200246" \
+            "0.0184486, 0.0379709, 0.089919, 0.199871", \
+            "0.0184493, 0.0379709, 0.0900404, 0.19987", \
+            "0.0184484, 0.0379714, 0.0899496, 0.199871", \
+            "0.0184416, 0.037971, 0.0900541, 0.200772" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "1.51085, 1.52441, 1.54651, 1.58475", \
-            "1.53629, 1.54992, 1.57201, 1.61024", \
-            "1.5676, 1.58113, 1.60327, 1.64163", \
-            "1.60454, 1.61818, 1.64034, 1.67867" \
+            "0.984979, 0.997856, 1.0195, 1.05781", \
+            "1.01063, 1.02349, 1.04522, 1.08343", \
+            "1.04185, 1.0547, 1.07629, 1.11444", \
+            "1.07948, 1.09238, 1.11399, 1.15217" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "0.0193287, 0.0286546, 0.0501577, 0.0966736", \
-            "0.0193297, 0.0286515, 0.0501569, 0.0971488", \
-            "0.0193292, 0.0285819, 0.0501039, 0.0971955", \
-            "0.0193681, 0.0285865, 0.0501055, 0.0970831" \
+            "0.0168423, 0.0266055, 0.0488432, 0.0964871", \
+            "0.0168421, 0.026601, 0.0487579, 0.0964745", \
+            "0.0168418, 0.026601, 0.0488417, 0.0964754", \
+            "0.0168939, 0.026603, 0.0488211, 0.0965418" \
           );
         }
       }
@@ -647,34 +647,34 @@ library (hevel_tt_1p20V_25C) {
         timing_sense : non_unate;
         cell_rise (delay_template) {
           values ( \
-            "1.55823, 1.57597, 1.61333, 1.68875", \
-            "1.59053, 1.60816, 1.6456, 1.72107", \
-            "1.63713, 1.65481, 1.69218, 1.76775", \
-            "1.70483, 1.72253, 1.75988, 1.83538" \
+            "1.02523, 1.0423, 1.07966, 1.15539", \
+            "1.05785, 1.07497, 1.11233, 1.188", \
+            "1.10583, 1.12299, 1.16036, 1.23607", \
+            "1.17631, 1.19346, 1.2308, 1.3066" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "0.0209682, 0.0390324, 0.090063, 0.200316", \
-            "0.0209559, 0.0390324, 0.0898843, 0.200165", \
-            "0.0209542, 0.0390325, 0.0901177, 0.200244", \
-            "0.0209554, 0.0390325, 0.0901209, 0.200324" \
+            "0.0184479, 0.037971, 0.089916, 0.199496", \
+            "0.0184478, 0.0379716, 0.0899228, 0.199527", \
+            "0.0184789, 0.0379715, 0.0899072, 0.199524", \
+            "0.0184355, 0.0379714, 0.0896659, 0.200426" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "1.50912, 1.52279, 1.54488, 1.58312", \
-            "1.53442, 1.54801, 1.57021, 1.60842", \
-            "1.5658, 1.57934, 1.60149, 1.63974", \
-            "1.60382, 1.61738, 1.63955, 1.67778" \
+            "0.981726, 0.994788, 1.01631, 1.05445", \
+            "1.00722, 1.02017, 1.04172, 1.07985", \
+            "1.03823, 1.05114, 1.07274, 1.11087", \
+            "1.07702, 1.08992, 1.11152, 1.14969" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "0.0193324, 0.0285707, 0.0501621, 0.0966596", \
-            "0.0193257, 0.0285852, 0.050105, 0.0971945", \
-            "0.0193234, 0.028626, 0.0501044, 0.0971972", \
-            "0.0193227, 0.028589, 0.0502307, 0.0971967" \
+            "0.0168658, 0.0266046, 0.0488451, 0.0965024", \
+            "0.0168935, 0.0266048, 0.0488455, 0.096489", \
+            "0.016893, 0.0266055, 0.0488205, 0.0964786", \
+            "0.0168975, 0.0266576, 0.0488194, 0.0964542" \
           );
         }
       }
@@ -684,34 +684,34 @@ library (hevel_tt_1p20V_25C) {
         timing_sense : negative_unate;
         cell_rise (delay_template) {
           values ( \
-            "1.59214, 1.60987, 1.64724, 1.72271", \
-            "1.61767, 1.63541, 1.67277, 1.74823", \
-            "1.66402, 1.6818, 1.71915, 1.79462", \
-            "1.73811, 1.75579, 1.79321, 1.8686" \
+            "1.06326, 1.08038, 1.1178, 1.19352", \
+            "1.08889, 1.10594, 1.14341, 1.2191", \
+            "1.13671, 1.15382, 1.19126, 1.26708", \
+            "1.21391, 1.23105, 1.26846, 1.3442" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "0.0209683, 0.0390325, 0.090142, 0.199488", \
-            "0.0209686, 0.0390326, 0.0901436, 0.199477", \
-            "0.0209682, 0.0390325, 0.0901443, 0.199409", \
-            "0.02094, 0.0390326, 0.0902386, 0.199757" \
+            "0.0184747, 0.0379475, 0.0899957, 0.199934", \
+            "0.0184765, 0.0379461, 0.0899991, 0.199934", \
+            "0.0184779, 0.0379058, 0.0900102, 0.199677", \
+            "0.0184418, 0.0379711, 0.0897277, 0.199677" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "1.46138, 1.47503, 1.49708, 1.53541", \
-            "1.49131, 1.50498, 1.5271, 1.5653", \
-            "1.53098, 1.54461, 1.56672, 1.60492", \
-            "1.57854, 1.59215, 1.61423, 1.65243" \
+            "0.913713, 0.926759, 0.948367, 0.986343", \
+            "0.943639, 0.956567, 0.978176, 1.01648", \
+            "0.98369, 0.996795, 1.01845, 1.05634", \
+            "1.03299, 1.04586, 1.06749, 1.10575" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "0.0193209, 0.0285665, 0.0501616, 0.0971943", \
-            "0.0193667, 0.0286546, 0.0501068, 0.0971505", \
-            "0.0193078, 0.0285666, 0.0501399, 0.0966671", \
-            "0.0193318, 0.0286488, 0.0501467, 0.0967197" \
+            "0.0168696, 0.0266596, 0.0488438, 0.0963332", \
+            "0.0168688, 0.0266054, 0.0488429, 0.0964719", \
+            "0.0168719, 0.0266595, 0.0488574, 0.0963626", \
+            "0.0168948, 0.0266045, 0.048844, 0.096519" \
           );
         }
       }
@@ -721,34 +721,34 @@ library (hevel_tt_1p20V_25C) {
         timing_sense : non_unate;
         cell_rise (delay_template) {
           values ( \
-            "1.61141, 1.62907, 1.66646, 1.74187", \
-            "1.63679, 1.65438, 1.69187, 1.76727", \
-            "1.68702, 1.70469, 1.74206, 1.81746", \
-            "1.76848, 1.78612, 1.82364, 1.89903" \
+            "1.08865, 1.10573, 1.14314, 1.21892", \
+            "1.11416, 1.13127, 1.1687, 1.24445", \
+            "1.16524, 1.18232, 1.21967, 1.2955", \
+            "1.25008, 1.26714, 1.30459, 1.38041" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "0.0207597, 0.0390642, 0.0899384, 0.199785", \
-            "0.0207704, 0.0388774, 0.089888, 0.199184", \
-            "0.0207703, 0.03906, 0.0899388, 0.19938", \
-            "0.0207707, 0.039085, 0.089932, 0.199258" \
+            "0.018411, 0.0379532, 0.0898802, 0.200653", \
+            "0.0184051, 0.0379531, 0.0898821, 0.200617", \
+            "0.0183884, 0.0378456, 0.0899011, 0.199866", \
+            "0.0184031, 0.0379525, 0.0899586, 0.199877" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "1.49991, 1.5135, 1.5356, 1.57379", \
-            "1.5293, 1.54283, 1.56497, 1.60317", \
-            "1.5701, 1.58364, 1.60566, 1.64397", \
-            "1.62241, 1.63606, 1.65806, 1.69633" \
+            "0.972234, 0.98509, 1.00668, 1.0448", \
+            "1.00205, 1.01486, 1.03642, 1.07462", \
+            "1.04289, 1.05574, 1.07713, 1.11542", \
+            "1.09567, 1.10857, 1.13009, 1.16822" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "0.0191928, 0.0285184, 0.0499695, 0.0970612", \
-            "0.0192089, 0.0284746, 0.0500659, 0.09717", \
-            "0.0192282, 0.0284572, 0.0499868, 0.0971692", \
-            "0.019234, 0.028468, 0.0500148, 0.0970989" \
+            "0.0168753, 0.0265859, 0.0488378, 0.0964078", \
+            "0.0168756, 0.0265888, 0.0488038, 0.0964201", \
+            "0.0168239, 0.0265861, 0.0488362, 0.0967722", \
+            "0.0168721, 0.0265854, 0.048814, 0.0965967" \
           );
         }
       }
@@ -758,34 +758,34 @@ library (hevel_tt_1p20V_25C) {
         timing_sense : positive_unate;
         cell_rise (delay_template) {
           values ( \
-            "0.485717, 0.503349, 0.540663, 0.616138", \
-            "0.515793, 0.533389, 0.570772, 0.646159", \
-            "0.555936, 0.573587, 0.610856, 0.686448", \
-            "0.605059, 0.622721, 0.660111, 0.735651" \
+            "0.333539, 0.350609, 0.388041, 0.463821", \
+            "0.363808, 0.380907, 0.418305, 0.494075", \
+            "0.404712, 0.421732, 0.459255, 0.534949", \
+            "0.456301, 0.473412, 0.511044, 0.586724" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "0.0206518, 0.0389061, 0.0902782, 0.199324", \
-            "0.0206415, 0.0389561, 0.0902085, 0.199246", \
-            "0.0206505, 0.038849, 0.090019, 0.199942", \
-            "0.0206474, 0.0390257, 0.0904366, 0.200428" \
+            "0.0180469, 0.0378039, 0.0896597, 0.198651", \
+            "0.0181685, 0.0378305, 0.0900282, 0.199295", \
+            "0.018047, 0.0377302, 0.0900059, 0.198666", \
+            "0.0181422, 0.037835, 0.0899931, 0.198328" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "0.512656, 0.526204, 0.548351, 0.586601", \
-            "0.538073, 0.551632, 0.573794, 0.612022", \
-            "0.585212, 0.598758, 0.62086, 0.659098", \
-            "0.660881, 0.674321, 0.696363, 0.734736" \
+            "0.346489, 0.359294, 0.380795, 0.418947", \
+            "0.372045, 0.384851, 0.406417, 0.444527", \
+            "0.420242, 0.433062, 0.454629, 0.492749", \
+            "0.498102, 0.510913, 0.532496, 0.570576" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "0.0192108, 0.0283855, 0.0499406, 0.0968716", \
-            "0.019213, 0.0284296, 0.0498856, 0.0970023", \
-            "0.0192128, 0.0284347, 0.0498445, 0.0969079", \
-            "0.0191065, 0.0282616, 0.0499092, 0.0971796" \
+            "0.0167423, 0.0264982, 0.0488213, 0.0966208", \
+            "0.0167328, 0.0265269, 0.0487905, 0.0965509", \
+            "0.0166937, 0.0265203, 0.0487871, 0.0967925", \
+            "0.0167202, 0.026537, 0.048778, 0.0965528" \
           );
         }
       }
@@ -793,18 +793,18 @@ library (hevel_tt_1p20V_25C) {
         related_pin : "A";
         rise_power (energy_template) {
           values ( \
-            "0.109477, 0.109725, 0.109924, 0.109922", \
-            "0.138866, 0.230032, 0.160013, 0.139564", \
-            "0.111226, 0.11149, 0.111672, 0.111685", \
-            "0.117843, 0.118091, 0.118266, 0.118335" \
+            "0.111302, 0.111578, 0.111779, 0.111798", \
+            "0.266083, 0.212808, 0.153002, 0.159517", \
+            "0.113631, 0.113897, 0.114125, 0.114117", \
+            "0.120607, 0.12089, 0.121111, 0.121136" \
           );
         }
         fall_power (energy_template) {
           values ( \
-            "0.0815561, 0.0818929, 0.082158, 0.0822782", \
-            "0.0809555, 0.0826579, 0.0819452, 0.081695", \
-            "0.0822212, 0.0825677, 0.0828477, 0.0829676", \
-            "0.0885698, 0.0889149, 0.0891527, 0.0892872" \
+            "0.093776, 0.0941266, 0.0943932, 0.0945002", \
+            "0.0952079, 0.0948055, 0.0940536, 0.0942729", \
+            "0.0948305, 0.0951625, 0.0954229, 0.0955326", \
+            "0.101351, 0.101668, 0.101922, 0.102018" \
           );
         }
       }
@@ -812,18 +812,18 @@ library (hevel_tt_1p20V_25C) {
         related_pin : "B";
         rise_power (energy_template) {
           values ( \
-            "0.110026, 0.110267, 0.110468, 0.110505", \
-            "0.262384, 0.266974, 0.141597, 0.164485", \
-            "0.111767, 0.112012, 0.11224, 0.11216", \
-            "0.118334, 0.118644, 0.118817, 0.118836" \
+            "0.113634, 0.11391, 0.114142, 0.114198", \
+            "0.257498, 0.216984, 0.15853, 0.157467", \
+            "0.116012, 0.116279, 0.116507, 0.116577", \
+            "0.123126, 0.123445, 0.123663, 0.123724" \
           );
         }
         fall_power (energy_template) {
           values ( \
-            "0.078859, 0.0792223, 0.0794797, 0.0796045", \
-            "0.0783163, 0.0801731, 0.0789962, 0.0791641", \
-            "0.0796143, 0.0799196, 0.0802057, 0.0803194", \
-            "0.0859032, 0.0862684, 0.0865045, 0.0866273" \
+            "0.093107, 0.0934661, 0.0937072, 0.0938382", \
+            "0.094424, 0.0941811, 0.0934184, 0.0936405", \
+            "0.0941128, 0.094465, 0.0947333, 0.0948982", \
+            "0.100722, 0.101075, 0.101312, 0.101489" \
           );
         }
       }
@@ -831,18 +831,18 @@ library (hevel_tt_1p20V_25C) {
         related_pin : "C1";
         rise_power (energy_template) {
           values ( \
-            "0.0922936, 0.0925916, 0.0928019, 0.0926822", \
-            "0.108597, 0.1001, 0.117517, 0.108997", \
-            "0.0927793, 0.0930708, 0.0932868, 0.0932014", \
-            "0.0955919, 0.0958471, 0.0960919, 0.0959775" \
+            "0.0885884, 0.0888892, 0.0891113, 0.0890348", \
+            "0.0978672, 0.099351, 0.110208, 0.107337", \
+            "0.0895364, 0.0898402, 0.0900543, 0.0899835", \
+            "0.092899, 0.0931751, 0.09338, 0.0931849" \
           );
         }
         fall_power (energy_template) {
           values ( \
-            "0.0647479, 0.0651051, 0.0653552, 0.0654621", \
-            "0.06458, 0.0649261, 0.0654393, 0.0652882", \
-            "0.0653048, 0.0656399, 0.0658904, 0.0660119", \
-            "0.0684408, 0.0688089, 0.0690346, 0.069146" \
+            "0.0705264, 0.0708807, 0.0711328, 0.0712383", \
+            "0.0705979, 0.0708783, 0.0711855, 0.07139", \
+            "0.0714739, 0.0718464, 0.072082, 0.0722083", \
+            "0.0749357, 0.0753069, 0.0755523, 0.0756555" \
           );
         }
       }
@@ -850,18 +850,18 @@ library (hevel_tt_1p20V_25C) {
         related_pin : "C2";
         rise_power (energy_template) {
           values ( \
-            "0.118776, 0.119041, 0.119241, 0.119216", \
-            "0.118188, 0.118451, 0.118574, 0.118509", \
-            "0.119274, 0.119548, 0.119736, 0.119693", \
-            "0.124567, 0.124802, 0.125019, 0.124941" \
+            "0.123372, 0.123645, 0.123842, 0.123898", \
+            "0.1227, 0.123144, 0.123223, 0.123443", \
+            "0.124592, 0.124869, 0.125082, 0.125096", \
+            "0.131052, 0.13133, 0.131541, 0.131557" \
           );
         }
         fall_power (energy_template) {
           values ( \
-            "0.0777915, 0.0781323, 0.0784053, 0.0785149", \
-            "0.0639756, 0.0575919, 0.0521363, 0.0492395", \
-            "0.0784166, 0.0787622, 0.0790032, 0.0791189", \
-            "0.0844815, 0.0849023, 0.085112, 0.0861335" \
+            "0.0905084, 0.0908701, 0.0911165, 0.0912303", \
+            "0.0415042, 0.066143, 0.0617645, 0.0515892", \
+            "0.0917212, 0.0920861, 0.0923698, 0.0924788", \
+            "0.0988324, 0.0991837, 0.0995476, 0.102034" \
           );
         }
       }
@@ -869,18 +869,18 @@ library (hevel_tt_1p20V_25C) {
         related_pin : "C3";
         rise_power (energy_template) {
           values ( \
-            "0.0342252, 0.034381, 0.0344848, 0.0344612", \
-            "0.0280919, 0.0280805, 0.0272658, 0.0274217", \
-            "0.0340969, 0.034254, 0.0343532, 0.0344075", \
-            "0.0368322, 0.0369917, 0.037049, 0.0372715" \
+            "0.0381097, 0.038311, 0.0384683, 0.0384066", \
+            "0.0376573, 0.0380182, 0.0380286, 0.0380984", \
+            "0.0379078, 0.0381343, 0.0383272, 0.0382312", \
+            "0.0405839, 0.0407816, 0.0410243, 0.0408941" \
           );
         }
         fall_power (energy_template) {
           values ( \
-            "0.0441863, 0.0444226, 0.0446893, 0.0448744", \
-            "0.0437396, 0.0440085, 0.0442996, 0.0444582", \
-            "0.0440862, 0.0443249, 0.044584, 0.0447658", \
-            "0.0463163, 0.0465497, 0.0468168, 0.046988" \
+            "0.0477381, 0.048037, 0.0483143, 0.0484754", \
+            "0.0640727, 0.0672364, 0.0554084, 0.0697498", \
+            "0.0477424, 0.0480525, 0.0483245, 0.0484892", \
+            "0.0500552, 0.0503616, 0.0502849, 0.0505399" \
           );
         }
       }

@@ -2,7 +2,7 @@
 
 # hevel_maininv
 
-20.16 x 5.31 um on the HEVEL row.
+23.52 x 5.31 um on the HEVEL row.
 
 ## Pins
 

@@ -2,7 +2,7 @@
 
 # hevel_nvl
 
-55.20 x 5.31 um on the HEVEL row.
+61.44 x 5.31 um on the HEVEL row.
 
 ## Pins
 
@@ -25,24 +25,24 @@ Read from the Liberty views at an input and clock transition of 100 ps and an ou
 
 | figure | tt | ss | unit |
 |---|---|---|---|
-| area | 293.1 | 293.1 | um2 |
-| leakage, mean of states | 9876 | 3934 | nW |
-| A capacitance | 16.35 | 15.98 | fF |
-| B capacitance | 14.84 | 14.47 | fF |
-| C1 capacitance | 5.018 | 4.833 | fF |
-| C2 capacitance | 14.22 | 13.85 | fF |
-| C3 capacitance | 5.307 | 5.116 | fF |
-| SW1 capacitance | 7.191 | 7.141 | fF |
-| SW2 capacitance | 51.1 | 49.7 | fF |
-| A to Y delay, Y rise | 1600 | 2870 | ps |
-| A to Y delay, Y fall | 1544 | 2806 | ps |
-| B to Y delay, Y rise | 1601 | 2871 | ps |
-| B to Y delay, Y fall | 1542 | 2803 | ps |
-| C1 to Y delay, Y rise | 1628 | 2919 | ps |
-| C1 to Y delay, Y fall | 1499 | 2729 | ps |
-| C2 to Y delay, Y rise | 1647 | 2952 | ps |
-| C2 to Y delay, Y fall | 1537 | 2790 | ps |
-| C3 to Y delay, Y rise | 525.8 | 944.8 | ps |
-| C3 to Y delay, Y fall | 545.8 | 956.4 | ps |
+| area | 326.2 | 326.2 | um2 |
+| leakage, mean of states | 1.944e+04 | 7721 | nW |
+| A capacitance | 18.6 | 18.22 | fF |
+| B capacitance | 15.51 | 15.13 | fF |
+| C1 capacitance | 5.019 | 4.834 | fF |
+| C2 capacitance | 19.81 | 19.43 | fF |
+| C3 capacitance | 5.291 | 5.114 | fF |
+| SW1 capacitance | 3.566 | 3.538 | fF |
+| SW2 capacitance | 53.19 | 51.78 | fF |
+| A to Y delay, Y rise | 1067 | 1860 | ps |
+| A to Y delay, Y fall | 1018 | 1807 | ps |
+| B to Y delay, Y rise | 1068 | 1860 | ps |
+| B to Y delay, Y fall | 1015 | 1802 | ps |
+| C1 to Y delay, Y rise | 1099 | 1915 | ps |
+| C1 to Y delay, Y fall | 951 | 1695 | ps |
+| C2 to Y delay, Y rise | 1124 | 1959 | ps |
+| C2 to Y delay, Y fall | 1009 | 1790 | ps |
+| C3 to Y delay, Y rise | 373.6 | 645.7 | ps |
+| C3 to Y delay, Y fall | 379.4 | 642 | ps |
 
 Liberty: lib/hevel_tt_1p20V_25C.lib (tt), lib/hevel_ss_1p08V_125C.lib (ss).

@@ -2,7 +2,7 @@
 
 # hevel_preinv
 
-17.76 x 5.31 um on the HEVEL row.
+20.64 x 5.31 um on the HEVEL row.
 
 ## Pins
 
