@@ -228,30 +228,30 @@ unless a unit test is named.
        30 mV limit over one refresh interval. Stage delay roughly doubles
        late in the interval, while fmax and Liberty see only fresh charge.
      - high
-     - Liberty of hevel_nvl keeps fresh-charge delays, because
-       ``signoff``'s arcs check re-simulates it just after calibration. The
-       slowdown late in a refresh interval is a stated derate instead: the
-       slowest A-to-Y or B-to-Y delay with both floating gates shifted after
-       SW1 falls until the worst combination keeps 30 mV, in the slower
-       direction, over the fresh delay, on the extracted core at tt and ss.
-       Every timing run of a block that holds hevel_nvl applies it. The NVL
-       fmax testbench shifts both floating gates in the same way.
+     - Liberty of hevel_nvl keeps fresh-charge delays, because ``signoff``'s
+       arcs check re-simulates it just after calibration. The slowdown late in
+       a refresh interval is a stated derate instead: the slowest A-to-Y or
+       B-to-Y delay with the floating gates shifted after SW1 falls until the
+       worst combination keeps 30 mV, the slowest of the four sign pairs of the
+       two gates' shifts, over the fresh delay, on the extracted core at tt and
+       ss. Every timing run of a block that holds hevel_nvl applies it. The NVL
+       fmax testbench shifts both floating gates in the slowest pair.
      - The drift bench (hevel.nvlbench, rows nvl_delay_fresh and
        nvl_drift_derate) and ``benches/fmax``. The stage delay against
        overdrive is printed by ``benches/overdrive.sp`` (rows
        neuron_delay_fresh and neuron_delay_at_margin).
      - The drift bench is built, and the routed block's timing applies its
        derate at tt to hevel_nvl's cell delays (flow/nvl_derate.tcl, which
-       ``make signoff`` holds within 1% of the run's figure).
-       ``benches/fmax`` is listed in signoff/pending. On the extracted core
-       the slowest delay goes from 2172 ps to 2534 ps at tt (derate 1.166)
-       and from 3831 ps to 4354 ps at ss (derate 1.136). In the CI run of
-       2026-12-19 the
-       pre-inverter's neuron inverter alone took 884 ps at 62 mV of
-       overdrive and 1545 ps at 30 mV at ss (510 ps and 884 ps at tt),
-       1.75 times longer at the margin. The whole core slows less because
-       its input drivers, buffers and the pre-inverter do not lose their
-       overdrive.
+       ``make signoff`` holds within 1% of the run's figure). ``benches/fmax``
+       is listed in signoff/pending. On the library's present core, 10 fF with
+       the l13n120 inverter, the slowest delay goes from 1076 ps to 1384 ps at
+       tt (derate 1.286) and from 1872 ps to 2395 ps at ss (derate 1.280), in
+       both with FG_P up and FG_M down (``signoff run signoff/hevel.toml`` at
+       commit 927f9cf). In the same run the pre-inverter's neuron inverter
+       alone took 323 ps at 62 mV of overdrive and 566 ps at 30 mV at ss (184
+       ps and 318 ps at tt), 1.75 times longer at the margin. The whole core
+       slows less because its input drivers, buffers and the pre-inverter do
+       not lose their overdrive.
    * - C2
      - With A and B driven from ideal sources at the CLK edge, the fmax
        testbench credits the clock buffer's delay to the data path and leaves
@@ -484,15 +484,17 @@ not by simulation.
      - The row refresh_duty_cycle_hot in ``signoff run``, judged on the
        retention testbench's duty cycle at 125 C and 1.32 V. The rate
        without the duty cycle in ``benches/fmax``.
-     - Partly built. signoff/hevel.limits.toml holds
-       refresh_duty_cycle_hot (at most 5 % at 125 C and 1.32 V), and the
-       retention testbench already prints the duty cycle at that point.
-       For the library's hevel_nvl the row is met with 2.30 % on a typical
-       die at 125 C and 1.32 V, and 0.21 % on the ss process at that point
-       (sign-off run of the CI run of commit e0ce56b). The
-       rate with the duty cycle taken off comes with the headline bench
-       work. The NVL core speed work must keep the row when it re-sizes the
-       core.
+     - Partly built. signoff/hevel.limits.toml holds refresh_duty_cycle_hot (at
+       most 5 % at 125 C and 1.32 V), and the retention testbench prints the
+       duty cycle at that point. The NVL core speed work chose the library's
+       core by this rule over all four sign pairs, and it added that the core
+       must meet every row its stages are judged by, which ruled out the 5 fF
+       l13n120 core and the 10 fF l13n240 core (note "NVL design study",
+       sections Core speed and Choice). For the chosen core at 10 fF with the
+       l13n120 inverter the row is met with 1.18 % on a typical die at 125 C
+       and 1.32 V, and 0.11 % on the ss process at that point (``signoff run
+       signoff/hevel.toml`` at commit 927f9cf). The rate with the duty cycle
+       taken off comes with the headline bench work.
    * - L2
      - The fmax pattern holds one refresh and eight configuration loads in
        96 captures. A refresh keeps both neuron inverters at their trip
@@ -527,17 +529,16 @@ not by simulation.
        shift (HEVEL architecture, NVL core speed and Studies).
      - The drift testbench (hevel.nvlbench) over the four sign pairs, and
        the row fmax_nvl_drifted of ``benches/fmax``.
-     - The drift testbench now takes all four sign pairs and reports the
-       slowest (``signoff sim signoff/hevel.toml drift`` at commit
-       cfa6b63). On the extracted core FG_P up with FG_M down is the
-       slowest pair at tt and ss, with NOR and A and B falling as its
-       slowest step, and the derate rises from 1.090 to 1.327 at tt and
-       from 1.086 to 1.315 at ss. The committed flow/nvl_derate.tcl still
-       holds the derate of the two pairs that move together, so the derate
-       comparison of ``make signoff`` fails on this run's values until the
-       file is written again for the re-sized core. The drifted fmax run is
-       not built yet, and the headline bench work builds it with the
-       slowest pair.
+     - Built for the drift testbench. It takes all four sign pairs and reports
+       the slowest (``signoff sim signoff/hevel.toml drift`` at commit
+       cfa6b63). On the former 5 fF core FG_P up with FG_M down was the slowest
+       pair at tt and ss, with NOR and A and B falling as its slowest step, and
+       the derate rose from 1.090 to 1.327 at tt and from 1.086 to 1.315 at ss.
+       On the library's present core at 10 fF with the l13n120 inverter the
+       same pair is the slowest, with derates of 1.286 at tt and 1.280 at ss
+       (``signoff run signoff/hevel.toml`` at commit 927f9cf), and
+       flow/nvl_derate.tcl holds them. The drifted fmax run is not built yet,
+       and the headline bench work builds it with the slowest pair.
    * - L4
      - Device evaluation is about 90 % of every run, and an array holds four
        slices. A logic check of four NVL slices at 110 ns a vector

@@ -172,7 +172,7 @@ SW1 alone gives 17 % of the worst rate at tt and 82 % hot. The rest flows into t
 
 ## Results
 
-These come from `signoff sim signoff/hevel.toml BENCH --corner CORNER` on the extracted netlist of hevel_nvl from `signoff extract`, with `taskset -c 0,1`, one bench and corner at a time, with the bench code of commit 3b0f8cb and the layout of commit 20dc41b. That core had 10 fF units and the l30n30 inverter, and the drift walk then took only the eight single-input steps and the two sign pairs that move together. The present core's figures are in the note "NVL design study". doc/fpd_tt.csv, doc/fpd_ss.csv and doc/fpd.svg come from a run of `signoff sim signoff/hevel.toml fpd` on the same tree.
+These come from `signoff sim signoff/hevel.toml BENCH --corner CORNER` on the extracted netlist of hevel_nvl from `signoff extract`, with `taskset -c 0,1`, one bench and corner at a time, with the bench code of commit 3b0f8cb and the layout of commit 20dc41b. That core had 10 fF units and the l30n30 inverter, and the drift walk then took only the eight single-input steps and the two sign pairs that move together. The present core's figures are in the note "NVL design study". doc/fpd_tt.csv, doc/fpd_ss.csv and doc/fpd.svg come from the FPD runs of `signoff run signoff/hevel.toml` at commit 927f9cf, on the present core at 10 fF and l13n120, through `make fpd-plot`.
 
 | figure | tt | ss |
 |---|---|---|

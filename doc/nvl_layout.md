@@ -14,21 +14,34 @@ D0 of the pre-inverter's switch is tied to VDD. In hevel_maininv the three G3 un
 
 ## Wiring on the fast nets
 
-The main inverter and its switch used to sit at the far end of the core, with OUT_P on Metal2 across the whole main inverter to its switch, beside SW1 on the next row. The table gives each net's wiring capacitance, the sum of the capacitors on it in the extracted netlist (`python -m hevel.netcap`), which leaves out the devices' own capacitance. The netlists are those that `signoff extract signoff/hevel.toml hevel_nvl` wrote at commit 9df3584 and at commit f1eb208, both at the 5 fF and l13n60 design point.
+The main inverter and its switch used to sit at the far end of the core, with OUT_P on Metal2 across the whole main inverter to its switch, beside SW1 on the next row. The table gives each net's wiring capacitance, the sum of the capacitors on it in the extracted netlist (`python -m hevel.netcap`), which leaves out the devices' own capacitance. The netlists are those that `signoff extract signoff/hevel.toml hevel_nvl` wrote at commit 9df3584 and at commit f1eb208, both at the 5 fF and l13n60 design point, and at commit c379470 for the library's present core at 10 fF and l13n120.
 
-| net | before (fF) | largest coupling before | after (fF) | largest coupling after |
-|---|---|---|---|---|
-| OUT_P | 13.05 | SW1 6.93 | 6.22 | VDD 1.30 |
-| OUT_M, the main inverter's OUT | 3.48 | G3 1.03 | 3.19 | G3 0.59 |
-| G3 | 9.86 | SW2 2.77 | 7.03 | SW2 1.50 |
-| OUT_R | 6.44 | VSS 2.91 | 3.13 | SW1 0.83 |
-| Y_M | 3.42 | VSS 0.95 | 4.74 | VDD 1.17 |
+| net | before (fF) | largest coupling before | after (fF) | largest coupling after | library core (fF) |
+|---|---|---|---|---|---|
+| OUT_P | 13.05 | SW1 6.93 | 6.22 | VDD 1.30 | 6.33 |
+| OUT_M, the main inverter's OUT | 3.48 | G3 1.03 | 3.19 | G3 0.59 | 3.69 |
+| G3 | 9.86 | SW2 2.77 | 7.03 | SW2 1.50 | 7.06 |
+| OUT_R | 6.44 | VSS 2.91 | 3.13 | SW1 0.83 | 3.13 |
+| Y_M | 3.42 | VSS 0.95 | 4.74 | VDD 1.17 | 4.78 |
 
 Y_M grows, because the output inverter is now at the far end of the flipped main inverter from its switch. A restoring stage drives it, so it costs far less than the neuron inverters' nets.
 
+## Extracted against schematic
+
+The drift bench's slowest delay is the slowest of its four sign pairs with 30 mV left (note "NVL core benches", section Drift bench). Before, the bench took only the two pairs that move together. The extracted runs are sign-off's drift bench in the CI run of commit 9df3584 and in `signoff run signoff/hevel.toml` at commit 927f9cf, and the schematic runs are `signoff sim signoff/hevel.toml drift --schematic` at commits 9df3584 and 927f9cf. Delays are in ps.
+
+| core | corner | extracted, fresh | extracted, slowest | schematic, fresh | schematic, slowest | ratio of the slowest |
+|---|---|---|---|---|---|---|
+| 5 fF, l13n60, former floorplan, two pairs | tt | 1640 | 1787 | 929 | 1109 | 1.61 |
+| | ss | 2938 | 3191 | 1630 | 1904 | 1.68 |
+| 10 fF, l13n120, mirrored floorplan, four pairs | tt | 1076 | 1384 | 805 | 1056 | 1.31 |
+| | ss | 1872 | 2395 | 1397 | 1787 | 1.34 |
+
+The library core stays above 1.3 at both corners, and signoff/pending holds it. OUT_P still carries the largest share. With the capacitors on OUT_P taken out of the extracted netlist, the fresh delay at tt falls from 1076 to 945 ps, 131 of the 271 ps that extraction adds, and with those on OUT_M out it falls by 108 ps (one-off edits of the netlist run through the drift bench's fresh walk, not kept). Most of OUT_P's 6.33 fF now lies inside the two switches and the rbuf, on their D1 and A strips, and on 11 um of Metal2 over the VDD rail.
+
 ## Rows
 
-A wire couples into a floating gate where it passes the gate's island, Metal2 and switch. At each island a VSS strip on Metal2 shields the bottom row, so A on Metal2 there couples 0.002 fF into FG_P and 0.001 fF into FG_M. B on Metal4 passes above the shield and couples 0.031 fF into FG_M, and C2 on Metal4 0.022 fF, against 5 fF a unit (extracted netlist of commit f1eb208).
+A wire couples into a floating gate where it passes the gate's island, Metal2 and switch. At each island a VSS strip on Metal2 shields the bottom row, so A on Metal2 there couples 0.002 fF into each floating gate. B on Metal4 passes above the shield and couples 0.029 fF into FG_P and 0.026 fF into FG_M, and C2 on Metal4 0.026 and 0.023 fF, against 10 fF a unit (the library core's netlist of commit c379470).
 
 | row | Metal2 | Metal4 |
 |---|---|---|
@@ -60,7 +73,7 @@ The labels FG_P, FG_M, OUT_P and G3 are texts on Metal2 drawing (10/0), which Ma
 
 ## Design points
 
-The generator draws the core at a design point: the MIM unit capacitance, the neuron inverter's length and widths, and SW1 as a stack of NMOS in series with their width. The library's cells are drawn at the point that the NVL design study chose: 5 fF, L = 0.13 um, Wn = 0.60 um and Wp = 0.80 um, with one SW1 of 0.30 by 0.13 um.
+The generator draws the core at a design point: the MIM unit capacitance, the neuron inverter's length and widths, and SW1 as a stack of NMOS in series with their width. The library's cells are drawn at the point that the NVL design study chose: 10 fF, L = 0.13 um, Wn = 1.20 um and Wp = 1.60 um in two fingers, with one SW1 of 0.30 by 0.13 um.
 
 We take the unit from the kit's cap_cmim model at tt, which is an area term of 1.5 fF/um2 and an edge term of 0.04 fF/um of perimeter. A unit keeps the longest MIM that the row allows, 3.87 um, and takes the width that gives its capacitance. Where that width would be under MIM.a, the width is MIM.a and the length is solved instead. Both are rounded up to 0.01 um.
 
@@ -72,7 +85,7 @@ We take the unit from the kit's cap_cmim model at tt, which is an area term of 1
 
 The Metal5 plates keep their full height and their 0.24 um space whatever the unit, so a shorter MIM is centred on its plate.
 
-The MIM top plates join on one TopMetal1 strip of 1.64 um (TM1.a) across the middle of the row, with one TopVia1 over the middle of each MIM. The floating gate has no diffusion in a weighted inverter, and only SW1's small drain in hevel_nvl, so the kit's antenna rule Ant.b holds the gate's metal to 200 times the neuron inverter's gate area. A TopMetal1 plate over the whole array broke that rule with the 0.13 um inverter (four markers on hevel_preinv at 5 fF and l13n60), and the strip keeps hevel_preinv, hevel_maininv and hevel_nvl free of markers in the kit's antenna deck. The input drivers stay where they are, so the plates move against their stacks. A driver's stack leaves the stack row (3.60 um) for 2.25 um where another plate's Metal4 on that row, or the feedback gate's Metal2 to the right edge, would pass over it. This moves the B driver's stack of hevel_maininv at 5 fF and of hevel_preinv at 20 fF, and no stack at 10 fF.
+The MIM top plates join on one TopMetal1 strip of 1.64 um (TM1.a) across the middle of the row, with one TopVia1 over the middle of each MIM. The floating gate has no diffusion in a weighted inverter, and only SW1's small drain in hevel_nvl, so the kit's antenna rule Ant.b holds the gate's metal to 200 times the neuron inverter's gate area. A TopMetal1 plate over the whole array broke that rule with the 0.13 um inverter (four markers on hevel_preinv at 5 fF and l13n60), and the strip keeps hevel_preinv, hevel_maininv and hevel_nvl free of markers in the kit's antenna deck. The input drivers stay where they are, so the plates move against their stacks. A driver's stack leaves the stack row (3.60 um) for 2.25 um where another plate's Metal4 on that row, or the feedback gate's Metal2 to the right edge, would pass over it. With the l13n120 inverter this moves the A driver's stack of hevel_maininv at 5 fF and the B driver's stack of hevel_preinv at 20 fF, and no stack at 10 fF.
 
 A neuron inverter wider than one finger allows is drawn in fingers of equal width, side by side to the right of its gate pad, with a contact column in every diffusion. An NMOS finger can be at most 1.155 um wide, because its active must keep Gat.d below the poly of the gate pad, and a PMOS finger at most 1.45 um, the band that c4m-flexcell's gates use. The generator takes the fewest fingers that hold both widths, and each finger must lie on the kit's 5 nm grid. The gates join on a poly bar at the pad's height between the NMOS and the PMOS, so the floating gate still reaches the inverter only through poly and the island's via stack. The drains join on the OUT wire on Metal2. A weighted inverter widens by whole placement steps where its last finger would come closer than half of Act.b to the right edge.
 
@@ -191,4 +204,25 @@ Note that the schematic's slowest arc is another step, so the difference between
 - The input drivers take 5 %. FG_P crosses within 2 ps of the later plate, as it moves with the plates through the MIM capacitors.
 - FG_M crosses after G3 in every run. On both arcs the plates first move FG_M away from its threshold, and G3 brings it across.
 
-Only the fresh walk was run, at tt and ss, without mismatch samples or the hot corner. Each configuration took under a minute on two cores. After a new floorplan, `make stage-delays` gives the after columns.
+Only the fresh walk was run, at tt and ss, without mismatch samples or the hot corner. Each configuration took under a minute on two cores.
+
+The same two commands on the library's present core, 10 fF with the l13n120 inverter on the mirrored floorplan, at commit c379470 give the table below. Its extracted slowest arc is B falling under NOR to 01000 (Y rises) at tt and ss, one input of the change that was slowest before, and the schematic's is still A and B rising together under NAND.
+
+| stage | before, extracted, tt | after, extracted, tt | after, extracted, ss | after, schematic, tt | after, schematic, ss |
+|---|---|---|---|---|---|
+| input | 83.9 | 91.4 | 127.5 | 117.8 | 176.7 |
+| FG_P | 1.2 | -11.0 | -17.8 | 18.6 | 34.0 |
+| OUT_P | 513.4 | 157.7 | 301.3 | 111.2 | 197.0 |
+| G3 | 335.5 | 278.5 | 488.5 | 208.7 | 368.4 |
+| FG_M | 114.5 | 143.6 | 234.5 | 70.3 | 127.8 |
+| OUT | 335.6 | 207.4 | 367.6 | 140.4 | 245.2 |
+| Y | 255.7 | 208.6 | 370.3 | 138.0 | 247.8 |
+| OUT_M to Y_M, part of Y | 143.0 | 111.1 | 203.5 | 50.2 | 97.0 |
+| arc delay | 1639.8 | 1076.3 | 1871.8 | 805.0 | 1396.9 |
+
+- OUT_P fell from 513 to 158 ps at tt, from 31 % of the arc to 15 %, and is now 1.4 times its schematic figure against 2.9 times.
+- The G3 stage, the restoring buffer and the main inverter's selector driving the three G3 units, is now the largest, 26 % of the arc.
+- The main inverter's OUT took 207 ps against 336 ps, and FG_M 144 ps against 115 ps.
+- FG_P now crosses its threshold 11 ps before the plate reaches VDD/2, so that stage is negative, and the stages still add up to the arc.
+- The extracted arc is still 1.34 times the schematic's at tt (on another arc), and the G3 stage, the main inverter's OUT and Y_M hold most of the difference.
+

@@ -71,26 +71,53 @@ The three units at the chosen inverter size, drawn with the TopMetal1 strip, com
 
 The floating gate may carry no diode, so the kit's antenna rule Ant.b holds all metal on it to 200 times the gate area of its neuron inverter. The unit sweep itself does not see this, because sign-off's drc leaves antennas out, and the kit's antenna deck runs only on the routed block. With a TopMetal1 plate over the whole array, the routed block of the 5 fF l13n60 core had 16 markers, four on each floating gate. The generator now keeps the floating gate's TopMetal1 to one strip across the row (note "NVL core layout", section Design points). We ran the kit's antenna deck (`run_drc.py --antenna_only`, as `python -m hevel.block check` runs it) on every variant with the strip. A larger unit needs a longer strip, so with the 0.13 um inverters only the 5 fF l13n60 core keeps the rule, and the 20 fF array breaks it even with the l20n30 inverter.
 
+## Choice at 5 fF
+
+The grid above chose 5 fF units and the l13n60 inverter. It was the fastest core with 30 mV left, 3.20 ns at ss against 3.60 ns for the next (10 fF, l13n60) and 4.46 ns for the former library point, and the smallest. Of the 0.13 um cores it was also the only one that kept the antenna rule. Its cost was retention, 4.74 us on a typical die at 125 C and 1.32 V against 10.9 us at 10 fF. The study that follows replaced that choice.
+
+## Core speed
+
+Two levers were left after that choice: the wiring on the nets that the neuron inverters drive, and inverters wider than twice the minimum. The first is the mirrored floorplan (note "NVL core layout", section Wiring on the fast nets), which changes no device. For the second we drew l13n120 and l13n240 at 5 and 10 fF on that floorplan, and at l13n120 also the drive 2 variants, whose input drivers, SW2 selectors and G3 buffer are twice their size (note "NVL core layout", section Variants). Every delay with 30 mV left is now the slowest of the drift bench's four sign pairs (note "NVL core benches", section Drift bench), and in every variant the slowest pair is FG_P up with FG_M down, on NOR with A and B falling.
+
+The figures come from the studies speed and drive of signoff/study.toml, run with `-D sweep="speed --retention --jobs 3"` and the same with `--retention-only --corner tt --at temp=125 --at vdd=1.32`, which `make speed-sweep` now runs. The speed study ran with the code of commit bc708af and the drive study with that of commit d1e68f3, both on the floorplan of commit f1eb208 and before the library took the point chosen here. Each pair is tt / ss. The hot duty cycle is the 107.1 ns window over the hot retention. The kept fraction is the weighted-inverter testbench's pre_kept at tt (row preinv_kept_fraction, at least 0.80). For the wide cores we ran `signoff sim signoff/hevel.toml weighted_inverter` in a scratch copy of commit 73b0bf1 whose library point and two inverter schematics were edited to each point in turn, and the figure of l13n60 at 5 fF is that of the CI run of commit 9df3584. doc/unit_sweep.csv holds every figure.
+
+| variant | FG_M margin (mV) | delay (ns) | delay with 30 mV left (ns) | static power (uW) | area (um2) | retention (us), tt / ss / hot | hot duty cycle | pre_kept | Ant.b |
+|---|---|---|---|---|---|---|---|---|---|
+| u5_l13n60 | 57.1 / 53.3 | 1.34 / 2.39 | 1.69 / 3.01 | 8.06 / 3.24 | 293.1 | 130 / 31.6 / 4.09 | 2.6 % | 0.823 | none |
+| u5_l13n120 | 48.0 / 45.8 | 0.98 / 1.72 | 1.13 / 1.97 | 18.4 / 7.30 | 293.1 | 65.5 / 21.5 / 3.14 | 3.4 % | 0.739 | none |
+| u5_l13n240 | 34.0 / 34.2 | 0.83 / 1.41 | 0.85 / 1.45 | 48.3 / 19.3 | 295.7 | 8.79 / 5.16 / 1.52 | 7.0 % | not run | none |
+| u10_l13n60 | 69.6 / 63.7 | 1.42 / 2.53 | 2.01 / 3.53 | 7.15 / 2.89 | 326.2 | 316 / 86.4 / 10.2 | 1.0 % | not run | 4 |
+| **u10_l13n120** | 64.0 / 59.1 | 1.08 / 1.87 | **1.38 / 2.39** | 15.5 / 6.21 | 326.2 | 191 / 74.5 / 9.04 | 1.2 % | 0.852 | none |
+| u10_l13n240 | 53.6 / 51.1 | 0.92 / 1.56 | 1.07 / 1.83 | 38.2 / 15.4 | 331.3 | 91.5 / 53.6 / 6.89 | 1.6 % | 0.761 | none |
+| u5_l13n120_x2 | 48.2 / 46.0 | 1.07 / 1.89 | 1.23 / 2.19 | 18.4 / 7.32 | 453.7 | 66.3 / 21.8 / 3.17 | 3.4 % | as u5_l13n120 | none |
+| u10_l13n120_x2 | 64.1 / 59.3 | 1.09 / 1.93 | 1.43 / 2.52 | 15.5 / 6.23 | 453.7 | 190 / 74.8 / 9.07 | 1.2 % | as u10_l13n120 | none |
+
+What each step bought and cost, with 30 mV left at ss:
+
+- The mirrored floorplan alone took the 5 fF l13n60 core from 3.19 to 2.58 ns, both on the drift bench's two pairs that move together (the CI run of commit 9df3584, and `signoff sim signoff/hevel.toml drift` at commit f1eb208). Over all four pairs it is 3.01 ns. It changed no device, so static power and area stayed. The FG_M margin at ss fell from 56.0 to 53.2 mV in the same two runs, because the G3 plate next to the island couples a little more into FG_M.
+- Twice the inverter width (l13n120) cut the delay by 35 % at 5 fF and 32 % at 10 fF. It more than doubled the static power, took 5 to 9 mV of margin, and cut the hot retention by a quarter at 5 fF and by a tenth at 10 fF.
+- Four times the width (l13n240) cut another 26 % at 5 fF, but it left 34 mV of margin at 5 fF, a hot duty cycle of 7.0 %, and six times the static power of l13n60.
+- The wider inverter's gate takes its share of the coupling. The pre-inverter keeps 0.739 of it at 5 fF with l13n120 and 0.761 at 10 fF with l13n240, under the 0.80 that the specification asks, while 10 fF with l13n120 keeps 0.852.
+- Drive 2 made both l13n120 cores slower, by 11 % at 5 fF and 5 % at 10 fF, and larger by 55 % and 39 %. The doubled drivers need 26.9 um of row, and the wider G3 buffer and switch lengthen OUT_P again between the two switches. On the extracted 5 fF l13n120 netlist, a one-off edit that doubled only those devices and kept the wiring cut the drift bench's fresh delay at tt by 4 %, from 985 to 945 ps, so the devices could never buy much. The edit and its run are not kept.
+
 ## Choice
 
-The library takes 5 fF units and the l13n60 inverter. It is the fastest core of the grid with 30 mV left, 3.20 ns at ss against 3.60 ns for the next (10 fF, l13n60) and 4.46 ns for the former library point, and it is also the smallest. It keeps 55.7 mV at ss just after calibration. Of the 0.13 um cores it is also the only one that keeps the antenna rule, and the fastest core that does after it is 5 fF with l20n30, at 3.88 ns.
+The rule takes the fastest core with 30 mV left at ss over all four sign pairs that keeps Ant.b and whose hot duty cycle meets the limit of 5 %. We add that it must meet every row of the specification that its stages are judged by, which rules out the two cores under the kept fraction of 0.80. The library therefore takes 10 fF units and the l13n120 inverter (Wn 1.20 um, Wp 1.60 um, two fingers), at 2.39 ns at ss with 30 mV left against 3.01 ns for the former library core on the same floorplan and bench. u5_l13n120 would be 18 % faster and u10_l13n240 23 % faster, but their pre-inverters keep too little of the coupling, and u5_l13n240 also breaks the duty cycle.
 
-Its cost is retention. It holds 4.74 us on a typical die at 125 C and 1.32 V, against 10.9 us at 10 fF. The column stops the clock for 107.1 ns a refresh, so the refresh takes 2.3 % of the time at that die against 1.0 %. The 11 % shorter delay outweighs the 1.3 % of extra refresh time, so the 5 fF core is also the faster one on the clock that a slice can run. Its static power is 8.13 uW at tt against 7.19 uW at 10 fF.
-
-hevel_nvl is now 55.20 um wide, hevel_preinv 17.76 um and hevel_maininv 20.16 um. The column pitch is fixed from these widths when the NVL slice is drawn.
+Its cost is static power, 15.5 uW at tt and 6.21 uW at ss against 8.06 and 3.24 uW, which the fabric pays in every slice, and 11 % more area. Its hot retention is 9.04 us, so the refresh takes 1.2 % of the time. hevel_nvl is now 61.44 um wide, hevel_preinv 20.64 um and hevel_maininv 23.52 um. The column pitch is fixed from these widths when the NVL slice is drawn.
 
 ## Refresh interval
 
-The refresh interval is the shortest retention time of every run of the retention bench on the library's hevel_nvl. It is set on a typical die at 125 C and 1.32 V, where SW1 leaks the most (calsw bench, sw1_leakage_hot). These are the rows retention_time, retention_time_hot and refresh_duty_cycle of `signoff sim signoff/hevel.toml unit_sweep fpd retention drift` at commit 3b00a2c, on the library cell with the TopMetal1 strip. The duty cycle at 125 C is the retention bench's own figure of those runs.
+The refresh interval is the shortest retention time of every run of the retention bench on the library's hevel_nvl. It is set on a typical die at 125 C and 1.32 V, where SW1 leaks the most (calsw bench, sw1_leakage_hot). These are the rows retention_time, retention_time_hot and refresh_duty_cycle of `signoff run signoff/hevel.toml` at commit 927f9cf, on the library core at 10 fF and l13n120. The duty cycle at 125 C is the retention bench's own figure of those runs.
 
 | run | retention | set by | refresh duty cycle |
 |---|---|---|---|
-| tt | 150 us | FG_P drifting down | 0.071 % |
-| ss | 36.9 us | FG_M drifting down | 0.29 % |
-| tt, 125 C, 1.32 V | 4.65 us | FG_M drifting down | 2.30 % |
-| ss, 125 C, 1.32 V | 50.6 us | FG_M drifting down | 0.21 % |
+| tt | 191 us | FG_P drifting down | 0.056 % |
+| ss | 74.5 us | FG_M drifting down | 0.14 % |
+| tt, 125 C, 1.32 V | 9.04 us | FG_M drifting down | 1.18 % |
+| ss, 125 C, 1.32 V | 94.8 us | FG_M drifting down | 0.11 % |
 
-The refresh interval is therefore 4.65 us, and the column's clock is stopped for 107.1 ns of it, 2.3 % of the time. The ff process at 125 C and 1.32 V waits for the ff corner and is held in signoff/pending.
+The refresh interval is therefore 9.04 us, and the column's clock is stopped for 107.1 ns of it, 1.2 % of the time, against 2.3 % for the former 5 fF core. The ff process at 125 C and 1.32 V waits for the ff corner and is held in signoff/pending.
 
 ## A switch that leaks less
 
