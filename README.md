@@ -10,16 +10,16 @@ Every library cell is one entry of the cell table in hevel/library.py, with its 
 
 | cell | content | width (um) |
 |---|---|---|
-| hevel_preinv | four input drivers gated by SW2, MIM array 1:2:1:1:1 of 5 fF units, neuron inverter | 17.76 |
-| hevel_maininv | four input drivers gated by SW2, MIM array 1:1:3:1:1, neuron inverter, output inverter | 20.16 |
+| hevel_preinv | four input drivers gated by SW2, MIM array 1:2:1:1:1 of 10 fF units, neuron inverter of two fingers | 20.64 |
+| hevel_maininv | four input drivers gated by SW2, MIM array 1:1:3:1:1 with G3 next to the island, neuron inverter of two fingers, output inverter | 23.52 |
 | hevel_calsw | SW1 NMOS switch from FG to OUT, SW2 selector onto the feedback gate, local SW2 complement | 5.76 |
 | hevel_cfg3 | three rising-edge configuration flip-flops (CCLK, D0 to D2, Q0 to Q2) on one local clock driver | 40.32 |
 | hevel_rbuf_1 | restoring buffer X1 (A to X): a minimum inverter, then an X1 output inverter | 2.88 |
-| hevel_nvl | NVL core: hevel_preinv, hevel_calsw, hevel_rbuf_1, hevel_maininv, hevel_calsw, hevel_rbuf_1 abutted, wired on Metal2 to Metal4 over the rails, FG_P, FG_M, OUT_P and G3 labelled on Metal2 | 55.20 |
+| hevel_nvl | NVL core: hevel_preinv, hevel_calsw, hevel_rbuf_1, then hevel_calsw and hevel_maininv mirrored, and hevel_rbuf_1, abutted and wired on Metal2 to Metal4 over the rails, FG_P, FG_M, OUT_P and G3 labelled on Metal2 | 61.44 |
 | hevel_tap | slice-end tap: substrate and NWell ties under the rails, NWell, pSD and active closed at both sides, nothing above Metal1 | 4.32 |
 | hevel_fill_1, _2, _4 | fill: rails and ties | 0.48, 0.96, 1.92 |
 
-Every cell is one row of 5.31 um on a 0.48 um grid, with 1.12 um Metal1 rails. FG, OUT and the feedback gate leave a weighted inverter only as Metal2 abutment pins on its right edge, where hevel_calsw is placed against it. The coupling capacitors are cap_cmim between Metal5 and the MIM top plate, and all top plates join on one TopMetal1 strip, the floating gate, kept narrow for the kit's antenna rule.
+Every cell is one row of 5.31 um on a 0.48 um grid, with 1.12 um Metal1 rails. FG, OUT and the feedback gate leave a weighted inverter only as Metal2 abutment pins on its right edge, where hevel_calsw is placed against it (in hevel_nvl the main inverter and its switch are mirrored together). The coupling capacitors are cap_cmim between Metal5 and the MIM top plate, and all top plates join on one TopMetal1 strip, the floating gate, kept narrow for the kit's antenna rule.
 
 hevel_cfg3 buffers CCLK once, through two inverters, into the clock pair CK and CKN that every bit shares. Each bit is a master and a slave latch of clocked inverters with clocked keepers, so it loads the clock pair with eight minimum gates and has no clock inverter of its own. The two clock phases run on Metal2 tracks kept apart, and the clock pins of each clocked inverter overlap as little as c4m-flexcell allows, because the coupling between phases that swing against each other costs twice its share of clock energy.
 
@@ -74,6 +74,8 @@ Two commands do all the set-up on a fresh machine. Both create the Python enviro
 | `make sweep-views` | builds the hevel_nvl and hevel_calsw variants of signoff/sweep.toml (or those in `SWEEP_CELLS`) into build/sweep and extracts them into build/sweep/extracted |
 | `make study-views` | builds and extracts the two variants of hevel_nvl that the unit sweep's chosen study simulates beside the library's own (its units at the library's inverter size), for `signoff sim signoff/study.toml unit_sweep` |
 | `make unit-sweep` | the whole grid of the unit sweep (the bench of signoff/study.toml, which CI does not run) with retention at tt and ss, and retention alone on a typical die at 125 C and 1.32 V, `GRID_JOBS` variants at once, into doc/unit_sweep.csv (note "NVL design study") |
+| `make speed-sweep` | the core speed study and its drive 2 variants on the mirrored floorplan, the same way, with their rows replacing those of the same variants in doc/unit_sweep.csv (note "NVL design study", section Core speed) |
+| `make stage-delays` | the slowest fresh arc of hevel_nvl split into its stages, extracted and on the schematic, at tt and ss (note "NVL core layout", section Stage delays) |
 | `make fpd-yield` | the FPD bench over 300 mismatch samples at tt, seed `YIELD_SEED`, into build/signoff/fpd_yield |
 
 `make` and `make test` both rebuild the routed block before the sign-off run. `.ci/run` installs the Debian packages it needs, calls `make test` and prints signoff/pending. The core counts `LIB_JOBS`, `BLOCK_CORES` and `SIGNOFF_JOBS` (the sign-off run's `-j`) default to what `nproc` gives, so a run under `taskset` uses only the cores it is given.

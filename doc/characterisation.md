@@ -46,7 +46,7 @@ A sweep starts only when both surveys of its corner are in. The surveyed grid po
 
 The inputs hold the calibration pattern (C1 = C2 = C3 = 1, A = B = 0) until the first event in every run. The forced drives make the pin levels irrelevant to the ideal circuit, but the extracted cell has wiring capacitance from the pin nets to the floating gates. On the extracted cell at ss, a survey and a sweep that were calibrated with different input levels differed by 0.6 mV in V(FG_P) and by up to 1.02 % in delay. With the same levels the two floating gates agreed within 0.02 mV.
 
-Y settles for 6 ns after an edge, plus 25 ns a pF of load, because each neuron inverter switches with only the floating-gate margin as overdrive and Y followed an input by up to 4.3 ns at ss on the extracted cell with 10 fF units (3.2 ns with the present 5 fF units and 30 mV left, note "NVL design study"). With 4 ns the output of one edge was still moving when the next edge came. With 6 ns, all 40 arcs of both surveyed points agreed with their sweeps within 0.07 % at ss, extracted.
+Y settles for 6 ns after an edge, plus 25 ns a pF of load, because each neuron inverter switches with only the floating-gate margin as overdrive and Y followed an input by up to 4.3 ns at ss on the extracted cell with 10 fF units (2.4 ns with the present 10 fF l13n120 core and 30 mV left over all four sign pairs, note "NVL design study"). With 4 ns the output of one edge was still moving when the next edge came. With 6 ns, all 40 arcs of both surveyed points agreed with their sweeps within 0.07 % at ss, extracted.
 
 The arcs are one per input, none with a `when`: non-unate from A, B and C2, negative-unate from C1 and positive-unate from C3, each with the slowest side state at every grid point. The configuration bits are registers in a slice, not constants, so an STA run of a block would take the worst over every `when` anyway, and `signoff`'s liberty check wants an arc from every input that the function depends on. One arc per pin keeps the tables at 20 and the Verilog model at five paths, and the arcs check holds each of them to the slowest side state of all.
 
@@ -63,7 +63,7 @@ Further definitions for hevel_nvl:
 `signoff`'s logic and liberty checks pass for hevel_nvl at tt and ss. Its arcs check passes the capacitances, the mean leakage and most delays and slews, and fails the items below, which stand in signoff/pending as faults of `signoff` itself:
 
 - Delays and slews of some arcs. `signoff` picks the slowest side state from runs whose input edge comes at 2 to 4 ns, while the fixture still holds SW2 high, and then holds the table to that state. The walks of all 36 side states above, at the grid points of the failing items, gave `signoff`'s delay for the state it picked within 0.4 %, and a slower state that the table holds within 0.05 %.
-- Leakage. `signoff` solves the states at DC, where the fixture holds SW1 and SW2 high, so it finds the calibrating cell (64.1 uW at tt, 26.2 uW at ss in the CI run of the 5 fF core) in every state.
+- Leakage. `signoff` solves the states at DC, where the fixture holds SW1 and SW2 high, so it finds the calibrating cell (87.9 uW at tt, 35.8 uW at ss for the 10 fF l13n120 core in `signoff run signoff/hevel.toml` at commit 927f9cf) in every state.
 - Energy. `signoff` finds 10.2 to 11.9 pJ at tt for one rise and fall, which is about the calibrating crowbar current over PHASE1 of two runs. The characteriser's windows begin after the calibration and give 0.19 pJ.
 
 The delays, the leakage and the energy are held instead by the surveys and sweeps above and by the second simulation below.
@@ -72,4 +72,4 @@ The delays, the leakage and the energy are held instead by the surveys and sweep
 
 A separate ngspice deck (a pulse source on A and .meas from mid-swing to mid-swing) was run on the extracted hevel_rbuf_1 at tt at five grid points. Its A-to-X delays lay within 0.7 % of the Liberty tables, rise and fall each. A unit test makes the same comparison on the schematic at a transition of 0.8 ns and 1 fF, where rise and fall differ by about 20 %.
 
-hevel_nvl has a deck of its own in a unit test, on the schematic at tt. It calibrates with its own sources, holds the inputs as NOR (C2 = 1), moves A up and down at a transition of 0.3 ns and 1 fF, then lowers C2 and averages the supply power with every input low. At that point, on the schematic of the core with 5 fF units and the l13n60 inverter (`pytest -s tests/test_characterise_nvl.py -k second_simulation` at commit be59cf6), the characteriser gave A-to-Y delays of 0.943 ns (Y rising) and 0.729 ns (Y falling), 6.684 uW of static power and 138.5 fJ for one rise and fall of A, and the deck gave 0.942 ns, 0.732 ns, 6.683 uW and 138.0 fJ. The test allows 2 % for each, and rise and fall differ by 22 %.
+hevel_nvl has a deck of its own in a unit test, on the schematic at tt. It calibrates with its own sources, holds the inputs as NOR (C2 = 1), moves A up and down at a transition of 0.3 ns and 1 fF, then lowers C2 and averages the supply power with every input low. At that point, on the schematic of the core with 10 fF units and the l13n120 inverter (`pytest -s tests/test_characterise_nvl.py -k second_simulation` at commit 5ca5358), the characteriser gave A-to-Y delays of 0.829 ns (Y rising) and 0.642 ns (Y falling), 13.50 uW of static power and 164.9 fJ for one rise and fall of A, and the deck gave 0.830 ns, 0.644 ns, 13.50 uW and 164.6 fJ. The test allows 2 % for each, and rise and fall differ by 29 %.
