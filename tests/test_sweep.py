@@ -171,7 +171,8 @@ def test_garbled_design_point_fails(field, value):
 def test_sweep_configuration_holds_the_grid():
     config = tomllib.loads((ROOT / "signoff/sweep.toml").read_text())
     assert sweep.configured() == [*GRID, "hevel_nvl_u10_l30n30_s2n45", "hevel_calsw_s2n45", *WIDE,
-                                  *(f"{name}_x2" for name in WIDE), "hevel_calsw_x2"]
+                                  *(f"{name}_x2" for name in WIDE), "hevel_calsw_x2",
+                                  "hevel_nvl_u20_l13n120"]
     assert config["library"]["tap"] == "hevel_tap"
 
 

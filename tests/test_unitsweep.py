@@ -22,6 +22,7 @@ def test_the_chosen_study_is_three_units_at_the_library_size():
     assert all(replace(point, unit_ff=neuron.LIBRARY_POINT.unit_ff) == neuron.LIBRARY_POINT for point in points)
     assert [unitsweep.label(point) for point in points] == ["5ff", "10ff", "20ff"]
     assert neuron.LIBRARY_POINT in points
+    assert set(names) <= set(sweep.configured())
 
 
 def test_the_speed_study_is_three_sizes_at_five_and_ten_ff_and_in_the_sweep():
