@@ -464,6 +464,17 @@ def calsw(point: DesignPoint = LIBRARY_POINT, name="hevel_calsw"):
     return drawing
 
 
+def sw2_complement(drawing: Drawing, inv_x):
+    """The local SW2 inverter at inv_x, with SW2 its pin; x of its input and output strips."""
+    strip = devices.strip_width() / 2
+    drawing.place(layout.flexcell(INV), inv_x)
+    sw2_x = inv_x + pin_centre(INV, "i")[0]
+    sw2n_x = inv_x + pin_centre(INV, "nq")[0]
+    _, low, high = pin_centre(INV, "i")
+    drawing.pin("SW2", "Metal1", sw2_x - strip, low, sw2_x + strip, high)
+    return sw2_x, sw2n_x
+
+
 def selector(drawing: Drawing, columns, bottom, tg_gap, inv_x):
     """The SW2 selector between columns D1, T1, G, T0 and D0, and the local SW2 complement at inv_x."""
     strip = devices.strip_width() / 2
@@ -488,11 +499,7 @@ def selector(drawing: Drawing, columns, bottom, tg_gap, inv_x):
     edge_wire(drawing, columns[2], row.ABUT_G, 0.0)
 
     # SW2 complement
-    drawing.place(layout.flexcell(INV), inv_x)
-    sw2_x = inv_x + pin_centre(INV, "i")[0]
-    sw2n_x = inv_x + pin_centre(INV, "nq")[0]
-    _, low, high = pin_centre(INV, "i")
-    drawing.pin("SW2", "Metal1", sw2_x - strip, low, sw2_x + strip, high)
+    sw2_x, sw2n_x = sw2_complement(drawing, inv_x)
 
     # SW2 on Metal2: N gate left, P gate right
     drawing.via(1, columns[1], n_pad, lower=False)
@@ -561,11 +568,7 @@ def double_selector(drawing: Drawing, columns, bottom, tg_gap, inv_x):
     straight_wire(drawing, "Metal4", middles[0], row.ABUT_G, middles[1], row.ABUT_G)
 
     # SW2 complement
-    drawing.place(layout.flexcell(INV), inv_x)
-    sw2_x = inv_x + pin_centre(INV, "i")[0]
-    sw2n_x = inv_x + pin_centre(INV, "nq")[0]
-    _, low, high = pin_centre(INV, "i")
-    drawing.pin("SW2", "Metal1", sw2_x - strip, low, sw2_x + strip, high)
+    sw2_x, sw2n_x = sw2_complement(drawing, inv_x)
 
     # SW2 on Metal2: N gates of T1, P gates of T0
     drawing.via(1, columns[1], n_pad, lower=False)

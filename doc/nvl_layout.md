@@ -116,7 +116,7 @@ Each PMOS width is chosen for a trip point at VDD/2 at tt. The trip point is rea
 
 The scans are a stand-alone ngspice deck of the two device lines, run on the sizes of commit 75d4a95, and the deck is not kept in the project. l13n120 is the l13n60 finger twice, so it trips where l13n60 does. l13n240 needs three fingers of 0.80 um, and 3.285 um is the PMOS width on the three-finger grid (15 nm steps) that comes nearest to 0.600 V (0.60002 V). A stage that differs from the library's is drawn under the variant's suffix (hevel_preinv_u5_l13n30), so hevel_nvl_u10_l30n30 has the library's stages and the library core's shapes. The schematic of a variant is rewritten from the library's schematics, with every subcircuit in one file.
 
-`make sweep-views` writes GDS, LEF and schematic into build/sweep and extracts the variants into build/sweep/extracted through signoff/sweep.toml. In the run of commit 4afb261 (`signoff run signoff/sweep.toml --only drc,lvs -j 3`), every variant passed DRC and LVS.
+`make sweep-views` writes GDS, LEF and schematic into build/sweep and extracts the variants into build/sweep/extracted through signoff/sweep.toml. In the run of commit 4afb261 (`signoff run signoff/sweep.toml --only drc,lvs -j 3`), every variant passed DRC and LVS. Drawn again on the mirrored floorplan, all 24 cells of the present configuration passed DRC and LVS in the run of commit 5ca5358 (the same command), hevel_nvl_u20_l13n120 of the chosen study among them. On those drawings the kit's antenna deck, through the antenna function of `hevel.block`, found no marker on hevel_nvl and on the l13n60, l13n120 and l13n240 cores at 5 and 10 fF and hevel_nvl_u20_l13n120, except the 4 markers of hevel_nvl_u10_l13n60 that it found before.
 
 | variant | width | hevel_preinv stage | hevel_maininv stage |
 |---|---|---|---|
@@ -164,7 +164,7 @@ The schematic is rewritten from the library's schematics as for the other varian
 
 hevel_calsw_x2 is 8.64 um wide and hevel_rbuf_2 4.32 um. The stage widths are set by the drivers, so 5 and 10 fF give nearly the same core, because the wider 10 fF array is moved right by less. In the run of commit cf35314 (`signoff run signoff/sweep.toml --only drc,lvs -j 2`), all 23 cells of the configuration passed DRC and LVS, the four x2 variants and hevel_calsw_x2 among them. The Ant.b column is the kit's antenna deck (`run_drc.py --antenna_only`, through the antenna function of `hevel.block`) on each variant's GDS at the same commit. The x2 variants were extracted into build/sweep/extracted with `signoff extract`. The unit sweep and the stage delays have not been run on them.
 
-The library's cells were built before and after the change (`python -m hevel.build`), and hevel_nvl, hevel_preinv, hevel_maininv, hevel_calsw and hevel_rbuf_1 gave no difference in a KLayout XOR of the GDS and the same LEF text. A unit test holds a digest of their shapes and LEF.
+The library's cells were built before and after the change (`python -m hevel.build`), and hevel_nvl, hevel_preinv, hevel_maininv, hevel_calsw and hevel_rbuf_1 gave no difference in a KLayout XOR of the GDS and the same LEF text. A unit test held a digest of their shapes and LEF until the library took the 10 fF l13n120 point.
 
 ## Stage delays
 
