@@ -14,10 +14,12 @@ The speed of hevel_nvl is set by the floating-gate margin, because that margin i
 |---|---|---|---|---|
 | l13n30 | 0.13 um | 0.30 um | 0.43 um | 0.600 V |
 | l13n60 | 0.13 um | 0.60 um | 0.80 um | 0.600 V |
+| l13n120 (the library) | 0.13 um | 1.20 um in two fingers | 1.60 um in two fingers | 0.600 V |
+| l13n240 | 0.13 um | 2.40 um in three fingers | 3.285 um in three fingers | 0.600 V |
 | l20n30 | 0.20 um | 0.30 um | 1.00 um | 0.601 V |
 | l30n30 | 0.30 um | 0.30 um | 1.45 um | 0.600 V |
 
-The generator and the variant names (hevel_nvl_u5_l13n60 and so on) are described in the note "NVL core layout", section Variants. Every variant passed DRC and LVS in `signoff run signoff/sweep.toml --only drc,lvs` at commit 4afb261.
+The generator and the variant names (hevel_nvl_u5_l13n60 and so on) are described in the note "NVL core layout", section Variants. Every variant passed DRC and LVS in `signoff run signoff/sweep.toml --only drc,lvs` at commit 4afb261, and again on the mirrored floorplan at commit 5ca5358 with the wider sizes and the drive 2 variants.
 
 ## Unit sweep bench
 
@@ -134,4 +136,4 @@ A longer single device leaks more, not less, in this kit: a schematic operating 
 
 The row fpd_yield runs the FPD bench on 10 mismatch samples at tt in CI and takes the mean of `holds`, which is 1 when at least 30 of the 32 combinations keep 30 mV. Every sample must hold (at least 0.99). Ten is the fewest that the specification allows, and the note "CI time" gives their cost.
 
-`make fpd-yield`, which is `signoff sim signoff/hevel.toml fpd --corner tt --samples 300 --seed 20261220`, ran on the library cell with the TopMetal1 strip at commit 943e0f4. All 300 samples held all 32 combinations, so the yield is 300 of 300 (1.000). Over the samples the smallest FG_M margin lay between 48.8 and 63.8 mV (sigma 2.5 mV), and the smallest FG_P margin between 67.0 and 74.5 mV (sigma 1.5 mV). The calibrated thresholds spread by 8 mV (sigma), which the calibration takes out.
+`make fpd-yield`, which is `signoff sim signoff/hevel.toml fpd --corner tt --samples 300 --seed 20261220`, ran on the former 5 fF l13n60 cell with the TopMetal1 strip at commit 943e0f4. All 300 samples held all 32 combinations, so the yield is 300 of 300 (1.000). Over the samples the smallest FG_M margin lay between 48.8 and 63.8 mV (sigma 2.5 mV), and the smallest FG_P margin between 67.0 and 74.5 mV (sigma 1.5 mV). The calibrated thresholds spread by 8 mV (sigma), which the calibration takes out. The same command on the 10 fF l13n120 core at commit 9967384 also held all 300 samples (1.000). Its smallest FG_M margin lay between 57.4 and 67.8 mV (sigma 2.1 mV) and its smallest FG_P margin between 73.2 and 78.6 mV (sigma 1.1 mV), read from the samples' fpd_tt.csv reports.
