@@ -136,4 +136,4 @@ A longer single device leaks more, not less, in this kit: a schematic operating 
 
 The row fpd_yield runs the FPD bench on 10 mismatch samples at tt in CI and takes the mean of `holds`, which is 1 when at least 30 of the 32 combinations keep 30 mV. Every sample must hold (at least 0.99). Ten is the fewest that the specification allows, and the note "CI time" gives their cost.
 
-`make fpd-yield`, which is `signoff sim signoff/hevel.toml fpd --corner tt --samples 300 --seed 20261220`, ran on the former 5 fF l13n60 cell with the TopMetal1 strip at commit 943e0f4. All 300 samples held all 32 combinations, so the yield is 300 of 300 (1.000). Over the samples the smallest FG_M margin lay between 48.8 and 63.8 mV (sigma 2.5 mV), and the smallest FG_P margin between 67.0 and 74.5 mV (sigma 1.5 mV). The calibrated thresholds spread by 8 mV (sigma), which the calibration takes out. The same command on the 10 fF l13n120 core at commit 9967384 also held all 300 samples (1.000). Its smallest FG_M margin lay between 57.4 and 67.8 mV (sigma 2.1 mV) and its smallest FG_P margin between 73.2 and 78.6 mV (sigma 1.1 mV), read from the samples' fpd_tt.csv reports.
+`make fpd-yield`, which is `signoff sim signoff/hevel.toml fpd --corner tt --samples 300 --seed 20261220`, ran on the former 5 fF l13n60 cell with the TopMetal1 strip at commit 943e0f4. All 300 samples held all 32 combinations, so the yield is 300 of 300 (1.000). Over the samples the smallest FG_M margin lay between 48.8 and 63.8 mV (sigma 2.5 mV), and the smallest FG_P margin between 67.0 and 74.5 mV (sigma 1.5 mV). The calibrated thresholds spread by 8 mV (sigma), which the calibration takes out. The same command on the 10 fF l13n120 core at commit 5ca5358 also held all 300 samples (1.000). Its smallest FG_M margin lay between 57.4 and 67.8 mV (sigma 2.1 mV) and its smallest FG_P margin between 73.2 and 78.6 mV (sigma 1.1 mV), read from the samples' fpd_tt.csv reports.
