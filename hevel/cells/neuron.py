@@ -464,6 +464,20 @@ def calsw(point: DesignPoint = LIBRARY_POINT, name="hevel_calsw"):
     return drawing
 
 
+def transmission_gates(drawing: Drawing, columns, bottom, tg_gap):
+    """Selector devices on every odd column, with a contact strip on every even one; the last NMOS and PMOS."""
+    for gate in columns[1::2]:
+        n = devices.mos(drawing, gate, TG_L, TG_WN, bottom, gaps=(tg_gap, tg_gap),
+                        poly_up=TG_N_PAD_Y - bottom - TG_WN - kit.rule("Gat_c"))
+        p = devices.mos(drawing, gate, TG_L, TG_WP, TG_P_BOTTOM, gaps=(tg_gap, tg_gap), below=signal_top(),
+                        poly_down=TG_P_BOTTOM - TG_P_PAD_Y - kit.rule("Gat_c"))
+        devices.gate_pad(drawing, gate, TG_N_PAD_Y)
+        devices.gate_pad(drawing, gate, TG_P_PAD_Y)
+    for x in columns[::2]:
+        devices.strip(drawing, x, n.strip_bottom, p.strip_top)
+    return n, p
+
+
 def sw2_complement(drawing: Drawing, inv_x):
     """The local SW2 inverter at inv_x, with SW2 its pin; x of its input and output strips."""
     strip = devices.strip_width() / 2
@@ -481,15 +495,7 @@ def selector(drawing: Drawing, columns, bottom, tg_gap, inv_x):
 
     # SW2 selector: two transmission gates sharing G in the middle
     n_pad, p_pad = TG_N_PAD_Y, TG_P_PAD_Y
-    for gate in (columns[1], columns[3]):
-        n = devices.mos(drawing, gate, TG_L, TG_WN, bottom, gaps=(tg_gap, tg_gap),
-                        poly_up=n_pad - bottom - TG_WN - kit.rule("Gat_c"))
-        p = devices.mos(drawing, gate, TG_L, TG_WP, TG_P_BOTTOM, gaps=(tg_gap, tg_gap), below=signal_top(),
-                        poly_down=TG_P_BOTTOM - p_pad - kit.rule("Gat_c"))
-        devices.gate_pad(drawing, gate, n_pad)
-        devices.gate_pad(drawing, gate, p_pad)
-    for x in (columns[0], columns[2], columns[4]):
-        devices.strip(drawing, x, n.strip_bottom, p.strip_top)
+    n, p = transmission_gates(drawing, columns, bottom, tg_gap)
     drawing.pin("D1", "Metal1", columns[0] - strip, n.strip_bottom, columns[0] + strip, p.strip_top)
     drawing.pin("D0", "Metal1", columns[4] - strip, n.strip_bottom, columns[4] + strip, p.strip_top)
 
@@ -527,15 +533,7 @@ def double_selector(drawing: Drawing, columns, bottom, tg_gap, inv_x):
     """
     strip = devices.strip_width() / 2
     n_pad, p_pad = TG_N_PAD_Y, TG_P_PAD_Y
-    for gate in columns[1::2]:
-        n = devices.mos(drawing, gate, TG_L, TG_WN, bottom, gaps=(tg_gap, tg_gap),
-                        poly_up=n_pad - bottom - TG_WN - kit.rule("Gat_c"))
-        p = devices.mos(drawing, gate, TG_L, TG_WP, TG_P_BOTTOM, gaps=(tg_gap, tg_gap), below=signal_top(),
-                        poly_down=TG_P_BOTTOM - p_pad - kit.rule("Gat_c"))
-        devices.gate_pad(drawing, gate, n_pad)
-        devices.gate_pad(drawing, gate, p_pad)
-    for x in columns[::2]:
-        devices.strip(drawing, x, n.strip_bottom, p.strip_top)
+    n, p = transmission_gates(drawing, columns, bottom, tg_gap)
     drawing.pin("D1", "Metal1", columns[0] - strip, n.strip_bottom, columns[0] + strip, p.strip_top)
     drawing.pin("D0", "Metal1", columns[4] - strip, n.strip_bottom, columns[4] + strip, p.strip_top)
 
