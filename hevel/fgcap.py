@@ -92,34 +92,32 @@ def split_instance(words: list, subckts: dict) -> tuple:
     return words[1:end - 1], words[end - 1], words[end:]
 
 
-def flatten(subckts: dict, top: str) -> list:
-    """Capacitive elements of the top cell, nets named as signoff's extraction names them (x1/n is x1_n)."""
+def walk(subckts: dict, top: str, visit):
+    """Every element line of the top cell and of the cells below it, outside the instances of those
+    cells. visit(cell, words, name, prefix) gets the line's words, a function that names one of its
+    nodes flat, as signoff's extraction does (x1/n is x1_n), and as ngspice's path below the top
+    instance (x1.n), and the flat prefix of the line's cell."""
     top = top.lower()
     if top not in subckts:
         raise NetlistError(f"no .subckt {top} in the netlist")
-    elements = []
 
-    def walk(cell, prefix, mapping, depth):
+    def descend(cell, prefix, path, mapping, depth):
         if depth > 20:
             raise NetlistError(f"{cell.name}: hierarchy deeper than 20")
 
-        def net(name):
-            name = name.lower()
-            if name in mapping:
-                return mapping[name]
-            if name in ("0", "gnd"):
-                return "0"
-            return f"{prefix}_{name}" if prefix else name
-
-        def element(name):
-            return f"{prefix}_{name.lower()}" if prefix else name.lower()
+        def name(node):
+            node = node.lower()
+            if node in mapping:
+                return mapping[node]
+            if node in ("0", "gnd"):
+                return "0", "0"
+            return (f"{prefix}_{node}" if prefix else node), (f"{path}.{node}" if path else node)
 
         for line in cell.lines:
             words = line.split()
-            letter = words[0][0].lower()
             if words[0].startswith("."):
                 continue
-            if letter == "x":
+            if words[0][0].lower() == "x":
                 nodes, model, params = split_instance(words, subckts)
                 if model.lower() in subckts:
                     child = subckts[model.lower()]
@@ -128,20 +126,35 @@ def flatten(subckts: dict, top: str) -> list:
                     if len(nodes) != len(child.ports):
                         raise NetlistError(f"{words[0]}: {len(nodes)} nodes for the {len(child.ports)} ports "
                                            f"of {model}")
-                    inner = dict(zip(child.ports, (net(node) for node in nodes)))
-                    name = words[0].lower()
-                    walk(child, f"{prefix}_{name}" if prefix else name, inner, depth + 1)
-                else:
-                    elements.append(Element(element(words[0]), [canonical(net(node)) for node in nodes],
-                                            [model] + params))
-            elif letter in NODES:
-                count = NODES[letter]
-                if len(words) < count + 2:
-                    raise NetlistError(f"{words[0]}: too few fields")
-                elements.append(Element(element(words[0]), [canonical(net(node)) for node in words[1:count + 1]],
-                                        words[count + 1:]))
+                    inner = dict(zip(child.ports, (name(node) for node in nodes)))
+                    instance = words[0].lower()
+                    descend(child, f"{prefix}_{instance}" if prefix else instance,
+                            f"{path}.{instance}" if path else instance, inner, depth + 1)
+                    continue
+            visit(cell, words, name, prefix)
 
-    walk(subckts[top], "", {port: canonical(port) for port in subckts[top].ports}, 0)
+    ports = subckts[top].ports
+    descend(subckts[top], "", "", {port: (canonical(port), port.lower()) for port in ports}, 0)
+
+
+def flatten(subckts: dict, top: str) -> list:
+    """Capacitive elements of the top cell, nets named as signoff's extraction names them (x1/n is x1_n)."""
+    elements = []
+
+    def visit(cell, words, name, prefix):
+        element = f"{prefix}_{words[0].lower()}" if prefix else words[0].lower()
+        letter = words[0][0].lower()
+        if letter == "x":
+            nodes, model, params = split_instance(words, subckts)
+            elements.append(Element(element, [canonical(name(node)[0]) for node in nodes], [model] + params))
+        elif letter in NODES:
+            count = NODES[letter]
+            if len(words) < count + 2:
+                raise NetlistError(f"{words[0]}: too few fields")
+            elements.append(Element(element, [canonical(name(node)[0]) for node in words[1:count + 1]],
+                                    words[count + 1:]))
+
+    walk(subckts, top, visit)
     return elements
 
 

@@ -32,49 +32,25 @@ class PathError(BenchError):
 def nets(subckts: dict, top: str) -> dict:
     """Every net of the top cell and of the cells below it, from its flat name to its path below
     the instance as ngspice names it (xpre_p_a to xpre.p_a in a schematic, to xpre_p_a flat)."""
-    top = top.lower()
-    if top not in subckts:
-        raise BenchError(f"no .subckt {top} in the netlist")
     found = {}
 
-    def walk(cell, flat, dotted, mapping, depth):
-        if depth > 20:
-            raise BenchError(f"{cell.name}: hierarchy deeper than 20")
+    def visit(cell, words, name, prefix):
+        letter = words[0][0].lower()
+        if letter == "x":
+            nodes, _, _ = fgcap.split_instance(words, subckts)
+        elif letter in TERMINALS:
+            if len(words) < TERMINALS[letter] + 1:
+                raise BenchError(f"{cell.name}: {words[0]} has too few nodes")
+            nodes = words[1:TERMINALS[letter] + 1]
+        else:
+            raise BenchError(f"{cell.name}: {words[0]} is an element whose nodes are not read")
+        for flat, path in (name(node) for node in nodes):
+            found.setdefault(flat, path)
 
-        def name(net):
-            net = net.lower()
-            if net in mapping:
-                return mapping[net]
-            if net in ("0", "gnd"):
-                return "0", "0"
-            return flat + net, dotted + net
-
-        for line in cell.lines:
-            words = line.split()
-            if words[0].startswith("."):
-                continue
-            letter = words[0][0].lower()
-            if letter == "x":
-                nodes, model, _ = fgcap.split_instance(words, subckts)
-                named = [name(node) for node in nodes]
-                child = subckts.get(model.lower())
-                if child is not None:
-                    if len(nodes) != len(child.ports):
-                        raise BenchError(f"{words[0]}: {len(nodes)} nodes for the {len(child.ports)} ports of {model}")
-                    instance = words[0].lower()
-                    walk(child, f"{flat}{instance}_", f"{dotted}{instance}.", dict(zip(child.ports, named)),
-                         depth + 1)
-            elif letter in TERMINALS:
-                if len(words) < TERMINALS[letter] + 1:
-                    raise BenchError(f"{cell.name}: {words[0]} has too few nodes")
-                named = [name(node) for node in words[1:TERMINALS[letter] + 1]]
-            else:
-                raise BenchError(f"{cell.name}: {words[0]} is an element whose nodes are not read")
-            for flat_name, path in named:
-                found.setdefault(flat_name, path)
-
-    ports = subckts[top].ports
-    walk(subckts[top], "", "", {port: (port, port) for port in ports}, 0)
+    try:
+        fgcap.walk(subckts, top, visit)
+    except fgcap.NetlistError as error:
+        raise BenchError(str(error)) from None
     return found
 
 
