@@ -4,7 +4,27 @@ CI must end within 60 minutes, and a later machine may have only two cores, so w
 
 Wall times come from a time stamp on every line of the CI log and from the sign-off report. CPU times come from the accounting records, summed over each stage's process tree. Each ngspice, KLayout, Magic and Netgen process was matched to its deck or log by the time it ended, which gives the CPU time of each check, cell and bench.
 
-The latest two-core run, of commit a28d708, comes first, with the cuts made before the library doubles and the budget of the parts still to come. The profile of commit 9c176ca on 2026-12-20 follows it. The run of commit 5be786f on the same day, just before that profile's cuts, is the "before" of each of them. A second run of the same code, the merge commit dc662cb, is the last section.
+The latest two-core run, of commit 56ca548 with the 10 fF l13n120 core, comes first, then that of commit a28d708, with the cuts made before the library doubles and the budget of the parts still to come. The profile of commit 9c176ca on 2026-12-20 follows it. The run of commit 5be786f on the same day, just before that profile's cuts, is the "before" of each of them. A second run of the same code, the merge commit dc662cb, is the last section.
+
+## Run of commit 56ca548
+
+This run has the mirrored floorplan, the drift bench over four sign pairs and the library's core at 10 fF with the l13n120 inverter. It was made as the others were, and it ended green with SIGNOFF OPEN, 12 checks passed and liberty and arcs open under their pending rows. The eight-core run of the same commit from a fresh clone took 20 min 59 s and 4644 CPU s.
+
+| stage | wall | CPU | command |
+|---|---|---|---|
+| Debian packages, the Python environment, views, characterisation, unit tests, routed block and datasheets | 17 min 51 s | 2032 s (ngspice 1756 s) | the first lines of .ci/run and `make lib datasheets unit block` |
+| `signoff run`, whole | 38 min 59 s | 4564 s (ngspice 4248 s) | `signoff run signoff/hevel.toml -j 2` |
+| whole CI | 56 min 54 s | 6616 s | `bash .ci/run` |
+
+That is 35 % more CPU time than the run of commit a28d708 and 5 % more than the run of the same code as a28d708 at be2af33, so the spread between runs hides the change of the core. We therefore ran the parts that the core touches for the commit before the work (9df3584) and for 56ca548 side by side on the same machine at the same time, three cores each, from fresh clones.
+
+| part | 9df3584 | 56ca548 | change |
+|---|---|---|---|
+| `signoff run signoff/hevel.toml --only spec -j 3` | 957 CPU s | 973 CPU s | +16 s |
+| `signoff run signoff/hevel.toml --only arcs,logic -j 3` | 2028 CPU s | 2598 CPU s | +570 s |
+| `python -m hevel.characterise --jobs 3 hevel_nvl` | 1088 CPU s | 1116 CPU s | +28 s |
+
+The drift bench's two mixed pairs cost about what the fewer second runs of the same-sign pairs save, so the benches grew by 1.6 %. The growth sits in `signoff`'s arcs check of hevel_nvl, which now runs 20 decks a corner against 18. The delay and slew items that failed on the 5 fF core now pass, and the check simulates more of them. The 614 CPU s more are 12.5 % of the 4899 CPU s of the run of a28d708, and about 10 % of the slower run of be2af33, past the 10 % that the core's re-size may add. signoff/pending holds this as ci_time:nvl_resize.
 
 ## Run of commit a28d708
 
@@ -115,7 +135,7 @@ Each line is a part still to come, in CPU minutes at tt and ss, from a measured 
 
 | part | architecture's estimate | measured line | basis |
 |---|---|---|---|
-| NVL core re-size | in the library's 100 | 4.0 | the drift bench over four sign pairs in place of two: two more drifted directions at each corner, each one or two transients at the 29.6 CPU s a transient of the drift bench in the run of 3ae17ef; the re-drawn core keeps every other run count |
+| NVL core re-size | in the library's 100 | 10.2, landed | measured side by side against the commit before it (section Run of commit 56ca548): 614 CPU s more, nearly all in `signoff`'s arcs check of hevel_nvl; the budget line of 4.0 counted only the drift bench |
 | hevel_dffr_1, hevel_clkbuf_2 and the kit comparison | 20 | 20.2 | 10.9 for the flip-flop (hevel_cfg3's characterisation with recovery and removal searches at its setup job's cost, `signoff`'s arcs and logic of sg13g2_dfrbp_1), 0.5 for the buffer (hevel_rbuf_1), 8.8 for the comparison (constraint searches of both flip-flops at hevel_cfg3's cost, the delays of the mux and the clock energy of the configuration cells) |
 | hevel_cfg4 | 15 | 19.7 | hevel_cfg3's characterisation, arcs, logic and clock-cut fault (888 CPU s in the run of 9c176ca) times 4/3; the searches stay one a bit (section Cuts) |
 | hevel_mux4_1 and hevel_fsel_1 | 15 | 18.1 | 10.7 for the mux from our characteriser and `signoff`'s arcs and logic on the extracted sg13g2_mux4_1, 7.4 for the selector from the mux's cost an output edge |
@@ -123,10 +143,10 @@ Each line is a part still to come, in CPU minutes at tt and ss, from a measured 
 | rival slices | 6 | 7.6 | 3.9 of layout checks; 1.9 each for the logic of 108 steps at hevel_cfg3's 0.44 CPU s a step at tt and ss (153 CPU s for 347 steps in the run of 9c176ca), times 151/64 transistors |
 | arrays | 12 | 33.1 | 2.8 of layout checks; 15.3 for the NVL array's 108 steps (8 rotations of one load and 12 changes) at four NVL slices' cost a step; 7.5 for each rival array at four rival slices' cost |
 | fmax bench | 15 | 56.5 | three runs (relaxed, candidate, one step below) at each corner for the NVL slice fresh and drifted, the two rival slices and the kit reference; a run is 96 captures, 8 loads and a refresh, at the slice's cost a step with two launching flip-flops and their buffer: 162 CPU s for the NVL slice, 81 s for the others |
-| all to come | 89 | 164.9 | |
+| all to come, the landed re-size left out | 89 | 160.9 | |
 | ff corner | about a fifth of the total | 104 | the NVL core's logic deck took 92.5 CPU s at ff, 1.32 V and -40 C, and 92.5 s at tt, run side by side; tt takes 46 to 49 % of the two corners' ngspice time in the logic decks, so a third corner adds about 0.47 of the ngspice time of every check and bench |
 
-The run of commit a28d708 took 81.7 CPU minutes. With every part above it would take about 247, which at the 1.93 cores that CI keeps busy is about 128 minutes on two cores of this machine, and about 165 in the slower state of the run of be2af33. That is past the bar of 100 minutes and past the 120 minutes after which nothing lands, so at least 54 CPU minutes must come out of the parts before they land, as the plan asks of a part that takes the total past the bar. The ff corner would add about 54 minutes more.
+The run of commit a28d708 took 81.7 CPU minutes, and the re-sized core adds 10.2 to it, about 91.9 in that state. With every part still to come it would take about 253, which at the 1.93 cores that CI keeps busy is about 131 minutes on two cores of this machine, and about 169 in the slower state of the run of be2af33. That is past the bar of 100 minutes and past the 120 minutes after which nothing lands, so at least 60 CPU minutes must come out of the parts before they land, as the plan asks of a part that takes the total past the bar. The ff corner would add about 54 minutes more.
 
 Five lines moved by more than a quarter from the architecture's estimates:
 
