@@ -37,7 +37,7 @@ The drift bench's slowest delay is the slowest of its four sign pairs with 30 mV
 | 10 fF, l13n120, mirrored floorplan, four pairs | tt | 1076 | 1384 | 805 | 1056 | 1.31 |
 | | ss | 1872 | 2395 | 1397 | 1787 | 1.34 |
 
-The library core stays above 1.3 at both corners, and signoff/pending holds it. OUT_P still carries the largest share. With the capacitors on OUT_P taken out of the extracted netlist, the fresh delay at tt falls from 1076 to 945 ps, 131 of the 271 ps that extraction adds, and with those on OUT_M out it falls by 108 ps (one-off edits of the netlist run through the drift bench's fresh walk, not kept). Most of OUT_P's 6.33 fF now lies inside the two switches and the rbuf, on their D1 and A strips, and on 11 um of Metal2 over the VDD rail.
+The library core stays above 1.3 at both corners, and signoff/pending holds it. OUT_P still carries the largest share. With the capacitors on OUT_P taken out of the extracted netlist, the fresh delay at tt falls from 1076 to 945 ps, 131 of the 271 ps that extraction adds, and with those on OUT_M out it falls by 108 ps (one-off edits of the netlist run through the drift bench's fresh walk, not kept). OUT_P's 6.33 fF couple mostly to VDD (1.37 fF), SW2 (1.11 fF) and VSS (1.00 fF). The net runs 11 um on Metal2 over the VDD rail between the two switches, and the rest of it is the switches' D1 strips and the rbuf's input.
 
 ## Rows
 
