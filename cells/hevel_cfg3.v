@@ -22,7 +22,7 @@ module hevel_cfg3 (CCLK, D0, D1, D2, Q0, Q1, Q2);
     $setuphold(posedge CCLK, D0, 0.1375, 0.05);
     $setuphold(posedge CCLK, D1, 0.1375, 0.05);
     $setuphold(posedge CCLK, D2, 0.1375, 0.05);
-    $width(posedge CCLK, 0.1375);
-    $width(negedge CCLK, 0.1875);
+    $width(posedge CCLK, 0.1875);
+    $width(negedge CCLK, 0.35);
   endspecify
 endmodule

@@ -77,10 +77,10 @@ library (hevel_ss_1p08V_125C) {
         related_pin : "CCLK";
         timing_type : min_pulse_width;
         rise_constraint (pulse_template) {
-          values ("0.225, 0.4625");
+          values ("0.3, 0.475");
         }
         fall_constraint (pulse_template) {
-          values ("0.2875, 0.4625");
+          values ("0.5625, 0.5625");
         }
       }
       internal_power () {

@@ -77,10 +77,10 @@ library (hevel_tt_1p20V_25C) {
         related_pin : "CCLK";
         timing_type : min_pulse_width;
         rise_constraint (pulse_template) {
-          values ("0.1375, 0.3625");
+          values ("0.1875, 0.3625");
         }
         fall_constraint (pulse_template) {
-          values ("0.1875, 0.3625");
+          values ("0.35, 0.4");
         }
       }
       internal_power () {

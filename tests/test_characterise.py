@@ -374,3 +374,38 @@ def test_a_bracket_whose_passing_end_fails_stops_with_the_bracket_error(tmp_path
     job = runs.Job(kind, "hevel_cfg3", "tt", str(STANDIN), str(tmp_path / "run"))
     with pytest.raises(search.BracketError, match="both ends of the bracket fail"):
         runs.execute(job)
+
+
+# PULSE WIDTH OF EITHER DATA VALUE
+# The stand-in of tests/cases/pulsewidth has one latch path through 10 kOhm
+# into 10 fF and every other through 1 kOhm. A slow slave loads through a
+# high pulse once its node passes 52.75 % of the swing, after 0.75 RC = 75 ps.
+LATCHES = ROOT / "tests/cases/pulsewidth/standin_cfg3.spice"
+PULSE_STEP = (conditions.PULSE_BRACKET[1] - conditions.PULSE_BRACKET[0]) / 2 ** conditions.SEARCH_STEPS
+
+
+def pulse_widths(folder, monkeypatch, slow=None):
+    monkeypatch.setattr(conditions, "PULSE_TRANSITIONS", (0.0186,))
+    folder.mkdir(parents=True, exist_ok=True)
+    netlist = folder / "latches.spice"
+    text = LATCHES.read_text()
+    netlist.write_text(text.replace(f"{slow}=1k", f"{slow}=10k") if slow else text)
+    _, found = runs.execute(runs.Job("pulse", "hevel_cfg3", "tt", str(netlist), str(folder / "run")))
+    return found[("high", 0)], found[("low", 0)]
+
+
+@pytest.mark.parametrize("slow", ["slave_rise", "slave_fall"])
+def test_the_high_pulse_is_as_wide_as_its_slower_data_value_needs(tmp_path, monkeypatch, slow):
+    high, low = pulse_widths(tmp_path, monkeypatch, slow)
+    fast_high, fast_low = pulse_widths(tmp_path / "fast", monkeypatch)
+    assert 0.075 - 0.001 <= high <= 0.075 + PULSE_STEP + 0.001
+    assert fast_high <= 0.025
+    assert low == fast_low
+
+
+@pytest.mark.parametrize("slow", ["master_rise", "master_fall"])
+def test_the_low_pulse_is_as_wide_as_its_slower_data_value_needs(tmp_path, monkeypatch, slow):
+    high, low = pulse_widths(tmp_path, monkeypatch, slow)
+    fast_high, fast_low = pulse_widths(tmp_path / "fast", monkeypatch)
+    assert low > 4 * fast_low
+    assert high == fast_high

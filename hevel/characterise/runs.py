@@ -502,41 +502,50 @@ def constraint_job(job, cell, corner):
 
 
 # MINIMUM PULSE WIDTH
+PULSE_TESTS = (("high", 0), ("low", 1), ("high", 1), ("low", 0))  # (clock level, data value loaded)
+
+
 def pulse_schedule(cell, widths, clock_transition):
+    """Each pulse level loads each data value, after full clock edges have put every bit at the other value."""
     data_pins = [register.data for register in cell.registers]
     load = conditions.CONSTRAINT_LOAD
-    timeline = Timeline(cell.inputs, cell.clock, {pin: 1 for pin in data_pins}, ramp(clock_transition),
-                        ramp(conditions.PULSE_TRANSITIONS[0]), conditions.SETTLE, settle_clock(load))
-    timeline.edge(1)
-    timeline.edge(0)
-    timeline.data({pin: 0 for pin in data_pins})
-    high = timeline.pulse(widths["high"])
-    timeline.edge(1)
-    timeline.data({pin: 1 for pin in data_pins})
-    low = timeline.pulse(widths["low"])
-    timeline.edge(0)
-    # high pulse: outputs fall after its leading edge; low pulse: they rise after its returning edge
-    return timeline, {"high": (high.first, high, -1), "low": (low.clock, low, 1)}
+    timeline = Timeline(cell.inputs, cell.clock, {}, ramp(clock_transition), ramp(conditions.PULSE_TRANSITIONS[0]),
+                        conditions.SETTLE, settle_clock(load))
+    tests = {}
+    for level, value in PULSE_TESTS:
+        if timeline.level(cell.clock):
+            timeline.edge(0)
+        timeline.data({pin: 1 - value for pin in data_pins})
+        timeline.edge(1)
+        if level == "high":
+            timeline.edge(0)
+        timeline.data({pin: value for pin in data_pins})
+        step = timeline.pulse(widths[(level, value)])
+
+        # a high pulse loads on its leading edge, a low pulse on its returning edge
+        tests[(level, value)] = (step.first if level == "high" else step.clock, step, 1 if value else -1)
+    return timeline, tests
 
 
 def pulse_job(job, cell, corner):
+    """The least width of each pulse level, the wider of its two data values."""
     results = {}
     with session(job, cell, corner, f"{cell.name} pulse width") as simulator:
         for i, clock_transition in enumerate(conditions.PULSE_TRANSITIONS):
 
             def schedule(widths):
                 timeline, tests = pulse_schedule(cell, widths, clock_transition)
-                checks = {level: [((level, register.output), register.output, edge_time, step.end, expect)
-                                  for register in cell.registers]
-                          for level, (edge_time, step, expect) in tests.items()}
+                checks = {key: [((key, register.output), register.output, edge_time, step.end, expect)
+                                for register in cell.registers]
+                          for key, (edge_time, step, expect) in tests.items()}
                 return timeline, checks
 
-            names = {level: f"{cell.name} {level} pulse of {cell.clock} at {corner.name}, "
-                     f"transition {clock_transition:g} ns" for level in ("high", "low")}
+            names = {(level, value): f"{cell.name} {level} pulse of {cell.clock} loading {value} at {corner.name}, "
+                     f"transition {clock_transition:g} ns" for level, value in PULSE_TESTS}
             found = bisect_point(simulator, cell, corner, names, conditions.PULSE_BRACKET, schedule,
                                  ramp(min(clock_transition, conditions.PULSE_TRANSITIONS[0])), f"pulse_{i}")
-            for level, value in found.items():
-                results[(level, i)] = value
+            for level in ("high", "low"):
+                results[(level, i)] = max(found[(level, value)] for value in (0, 1))
     return results
 
 

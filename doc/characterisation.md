@@ -13,7 +13,7 @@ Each job is one ngspice process in pipe mode, in its own folder, with one thread
 | table | 16 | clock-to-output delay, slew and energy (4 x 4), clock and data energy, pin capacitance |
 | setup | 32 | setup, rising and falling data, 2 x 2 |
 | hold | 32 | hold, rising and falling data, 2 x 2 |
-| pulse | 16 | least high and low width of the clock |
+| pulse | 16 | least high and low width of the clock, each the wider of its two data values |
 | leakage | 1 and one DC solve | three leakage states |
 
 A combinational cell has only the table and leakage jobs. Its table run gives the delay, slew and energy of every arc and the capacitance of every input. A cell with a calibration fixture (hevel_nvl) has survey, sweep and leakage jobs instead, described below.
@@ -26,6 +26,7 @@ The run count is planned before anything is simulated and must stay within the b
 - All registers of a bank load on the same edge in the table runs. On the hevel_cfg3 schematic at tt, at the first and the last grid point, this moved the clock-to-output delay by at most 1.2 % against one bit switching with the other two steady.
 - A constraint test passes when the output moves once the right way, settles within 10 % of the rail without coming back, and its delay is at most 2 % over the delay at the bracket's passing end. Each search runs the passing end, then the failing end, and stops with an error unless one passes and the other fails. Six bisection steps follow, and the passing end is written. Every bit of a register takes the same offset in each run, so each bit is judged with its neighbours switching in the same cycle. A slower bit still gets its own figure, which a unit test shows on a stand-in with one slow bit, first at D0 and then at D2.
 - A pulse width is measured at mid-swing. A pulse narrower than its ramp is a runt that does not reach the far rail.
+- Each pulse level loads a 1 and a 0 in the same run, every bit first set to the other value by full clock edges. A high pulse loads on its leading edge and a low pulse on its returning edge, and the pass rule is that of a constraint test. The two data values need different widths, so both are searched and the wider is written. A unit test on a stand-in with one slow latch path shows it for each path in turn.
 - Clock energy is taken with every data pin steady. The output's energy is the rest of the clock edge that moves it, less the load's CV2 on a rise, shared among the registers that switch. Data energy is given with the clock high and with it low.
 - Leakage is the power of every source at DC. Each state is reached in a transient and then solved at DC from that transient's node voltages, because internal nodes of off stacks take far longer than any transient to settle.
 - Pin capacitance is the charge that the pin's own source delivers over the edge and its settling, divided by the swing, the largest over all transitions and clock levels.
@@ -67,6 +68,10 @@ Further definitions for hevel_nvl:
 - Energy. `signoff` finds 10.2 to 11.9 pJ at tt for one rise and fall, which is about the calibrating crowbar current over PHASE1 of two runs. The characteriser's windows begin after the calibration and give 0.19 pJ.
 
 The delays, the leakage and the energy are held instead by the surveys and sweeps above and by the second simulation below.
+
+## Pulse widths in sign-off
+
+`signoff`'s arcs check tries one pulse width at one grid point. The bench cfg3_pulse (hevel.pulsewidth) tries every entry of the committed Liberty's min_pulse_width tables of hevel_cfg3 on the extracted cell at tt and ss. Each pulse, exactly as wide as the table gives, must load a 1 and a 0 into every bit, which must move once the right way and settle within 10 % of the rail within 2 ns. The row cfg3_pulse_loads allows no missed bit. Its pass rule has no push-out limit, so it is looser than the characteriser's and passes at the written widths with the margin of that limit.
 
 ## Second simulation
 

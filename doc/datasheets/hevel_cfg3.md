@@ -27,8 +27,8 @@ Read from the Liberty views at an input and clock transition of 100 ps and an ou
 | area | 214.1 | 214.1 | um2 |
 | leakage, mean of states | 1.209 | 5.546 | nW |
 | CCLK capacitance | 5.406 | 5.218 | fF |
-| CCLK least pulse, high | 202.6 | 293.7 | ps |
-| CCLK least pulse, low | 238.1 | 338.1 | ps |
+| CCLK least pulse, high | 238.1 | 350.6 | ps |
+| CCLK least pulse, low | 364.5 | 562.5 | ps |
 | CCLK energy a cycle, each bit | 37.4 | 30.25 | fJ |
 | D0 capacitance | 3.022 | 2.914 | fF |
 | D0 setup rising to CCLK, D0 rise | 66.12 | 97.3 | ps |
