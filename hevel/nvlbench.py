@@ -165,12 +165,13 @@ class Setup:
                    Path(pick(args.dir, "SIGNOFF_DIR")), vdd, args.corner or os.environ.get("SIGNOFF_CORNER", "-"))
 
 
-def instance_line(netlist: Path, cell: str = CELL) -> str:
+def instance_line(netlist: Path, cell: str = CELL, wanted=None) -> str:
+    """The cell in the netlist's own port order, which must hold the wanted ports (hevel_nvl's by default)."""
     try:
         ports = spice.subckt_ports(netlist, cell)
     except spice.SimulationError as error:
         raise BenchError(str(error)) from None
-    wanted = library.cell(CELL).ports
+    wanted = wanted or library.cell(CELL).ports
     if sorted(port.upper() for port in ports) != sorted(wanted):
         raise BenchError(f"{netlist}: {cell} has ports {' '.join(ports)}, expected {' '.join(wanted)}")
     return f"xdut {' '.join(port.lower() for port in ports)} {cell}"

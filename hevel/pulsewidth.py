@@ -6,7 +6,7 @@ from pathlib import Path
 from . import libreader
 from .characterise import cells, conditions, spice
 from .characterise.waves import MeasureError, Timeline, clean, ramp
-from .nvlbench import BenchError, Setup, add_setup_options, print_figures, run_deck
+from .nvlbench import BenchError, Setup, add_setup_options, instance_line, print_figures, run_deck
 
 # SCHEDULE (ns)
 # Every pulse of the Liberty's tables loads each data value in turn. Full-width
@@ -117,23 +117,12 @@ def vector_names(cell) -> list:
     return [f"v({pin.lower()})" for pin in cell.inputs + cell.outputs]
 
 
-def instance_line(netlist: Path, cell) -> str:
-    """The cell in the netlist's own port order, which must hold the cell table's ports."""
-    try:
-        ports = spice.subckt_ports(netlist, cell.name)
-    except spice.SimulationError as error:
-        raise BenchError(str(error)) from None
-    if sorted(port.upper() for port in ports) != sorted(cell.ports):
-        raise BenchError(f"{netlist}: {cell.name} has ports {' '.join(ports)}, expected {' '.join(cell.ports)}")
-    return f"xdut {' '.join(port.lower() for port in ports)} {cell.name}"
-
-
 def deck(setup: Setup, cell, timeline, shortest: float) -> str:
     stop = timeline.time
     lines = [f"* {cell.name} least clock pulses of the Liberty at {setup.corner}",
              f".include {setup.header.resolve()}",
              f".include {setup.netlist.resolve()}",
-             instance_line(setup.netlist, cell)]
+             instance_line(setup.netlist, cell.name, cell.ports)]
     lines += [f"v{port.lower()} {port.lower()} 0 {setup.vdd if level == 'vdd' else 0.0:g}"
               for port, level in cell.supplies.items()]
     for pin in cell.inputs:
