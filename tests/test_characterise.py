@@ -394,18 +394,24 @@ def pulse_widths(folder, monkeypatch, slow=None):
     return found[("high", 0)], found[("low", 0)]
 
 
+@pytest.fixture(scope="module")
+def fast_pulses(tmp_path_factory):
+    with pytest.MonkeyPatch.context() as monkeypatch:
+        return pulse_widths(tmp_path_factory.mktemp("fast"), monkeypatch)
+
+
 @pytest.mark.parametrize("slow", ["slave_rise", "slave_fall"])
-def test_the_high_pulse_is_as_wide_as_its_slower_data_value_needs(tmp_path, monkeypatch, slow):
+def test_the_high_pulse_is_as_wide_as_its_slower_data_value_needs(tmp_path, monkeypatch, fast_pulses, slow):
     high, low = pulse_widths(tmp_path, monkeypatch, slow)
-    fast_high, fast_low = pulse_widths(tmp_path / "fast", monkeypatch)
+    fast_high, fast_low = fast_pulses
     assert 0.075 - 0.001 <= high <= 0.075 + PULSE_STEP + 0.001
     assert fast_high <= 0.025
     assert low == fast_low
 
 
 @pytest.mark.parametrize("slow", ["master_rise", "master_fall"])
-def test_the_low_pulse_is_as_wide_as_its_slower_data_value_needs(tmp_path, monkeypatch, slow):
+def test_the_low_pulse_is_as_wide_as_its_slower_data_value_needs(tmp_path, monkeypatch, fast_pulses, slow):
     high, low = pulse_widths(tmp_path, monkeypatch, slow)
-    fast_high, fast_low = pulse_widths(tmp_path / "fast", monkeypatch)
+    fast_high, fast_low = fast_pulses
     assert low > 4 * fast_low
     assert high == fast_high

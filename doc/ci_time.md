@@ -4,7 +4,27 @@ CI must end within 60 minutes, and a later machine may have only two cores, so w
 
 Wall times come from a time stamp on every line of the CI log and from the sign-off report. CPU times come from the accounting records, summed over each stage's process tree. Each ngspice, KLayout, Magic and Netgen process was matched to its deck or log by the time it ended, which gives the CPU time of each check, cell and bench.
 
-The latest two-core run, of commit 56ca548 with the 10 fF l13n120 core, comes first, then that of commit a28d708, with the cuts made before the library doubles and the budget of the parts still to come. The profile of commit 9c176ca on 2026-12-20 follows it. The run of commit 5be786f on the same day, just before that profile's cuts, is the "before" of each of them. A second run of the same code, the merge commit dc662cb, is the last section.
+The latest two-core run, of commit 285f4b4 with hevel_cfg3's pulse widths searched for both data values, comes first, then that of commit 56ca548 with the 10 fF l13n120 core, then that of commit a28d708, with the cuts made before the library doubles and the budget of the parts still to come. The profile of commit 9c176ca on 2026-12-20 follows it. The run of commit 5be786f on the same day, just before that profile's cuts, is the "before" of each of them. A second run of the same code, the merge commit dc662cb, is the last section.
+
+## Run of commit 285f4b4
+
+This run has the pulse search that tries both data values at each clock level and the bench cfg3_pulse. It was made as the others were, with process accounting on, and it ended green with SIGNOFF OPEN, 12 checks passed and liberty and arcs open under their pending rows. The final commit of that landing changes only this note. Its eight-core run from a fresh clone took 16 min 51 s and 4473 CPU s for commit 0274392, which differs from 285f4b4 only in where one helper function lives.
+
+| stage | wall | CPU | command |
+|---|---|---|---|
+| Debian packages, the Python environment, views, characterisation, unit tests, routed block and datasheets | 11 min 35 s | 1326 s (ngspice 1164 s) | the first lines of .ci/run and `make lib datasheets unit block` |
+| `signoff run`, whole | 27 min 28 s | 3192 s (ngspice 2981 s) | `signoff run signoff/hevel.toml -j 2` |
+| whole CI | 39 min 7 s | 4519 s | `bash .ci/run` |
+
+The run took 32 % less CPU time than that of commit 56ca548, whose code it keeps except for the change below, so the machine was faster on this day. The change itself was measured on its own, one job a core with nothing else running:
+
+| part | before (c11e781) | after (285f4b4) |
+|---|---|---|
+| hevel_cfg3's pulse job, tt and ss, 16 transients each | 30.4 + 24.9 CPU s | 55.6 + 55.1 CPU s |
+| the bench cfg3_pulse, tt and ss, one transient each | none | 3.1 + 4.4 CPU s |
+| the new unit tests of the pulse search and the bench | none | about 12 s |
+
+The change adds about 75 CPU s, 1.7 % of this run. The run count of the pulse job is unchanged, and each of its transients now holds four pulses in place of two.
 
 ## Run of commit 56ca548
 
