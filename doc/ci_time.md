@@ -8,7 +8,7 @@ The latest two-core run, of commit 285f4b4 with hevel_cfg3's pulse widths search
 
 ## Run of commit 285f4b4
 
-This run has the pulse search that tries both data values at each clock level and the bench cfg3_pulse. It was made as the others were, with process accounting on, and it ended green with SIGNOFF OPEN, 12 checks passed and liberty and arcs open under their pending rows. The final commit of that landing changes only this note. Its eight-core run from a fresh clone took 16 min 51 s and 4473 CPU s for commit 0274392, which differs from 285f4b4 only in where one helper function lives.
+This run has the pulse search that tries both data values at each clock level and the bench cfg3_pulse. It was made as the others were, with process accounting on, and it ended green with SIGNOFF OPEN, 12 checks passed and liberty and arcs open under their pending rows. After it, only this note, signoff/pending and one unit test changed, the test so that it searches its fast stand-in once in place of four times (about 9 CPU s less). The eight-core run of commit 0274392, which differs from 285f4b4 only in where one helper function lives, took 16 min 51 s and 4473 CPU s from a fresh clone.
 
 | stage | wall | CPU | command |
 |---|---|---|---|
