@@ -106,6 +106,21 @@ def test_a_width_of_zero_fails_clearly(tmp_path):
         pulsewidth.run(setup(tmp_path, STANDIN), "hevel_cfg3", liberty(tmp_path, 0.1, 0), io.StringIO())
 
 
+def test_an_unknown_time_unit_fails_clearly(tmp_path):
+    path = liberty(tmp_path, 0.1, 0.1)
+    path.write_text(path.read_text().replace('time_unit : "1ns";', 'time_unit : "1fs";'))
+    with pytest.raises(BenchError, match="time_unit '1fs' is not one of"):
+        pulsewidth.run(setup(tmp_path, STANDIN), "hevel_cfg3", path, io.StringIO())
+
+
+def test_the_time_unit_scales_every_width(tmp_path):
+    path = tmp_path / "ps.lib"
+    path.write_text(liberty(tmp_path, 50, 50).read_text().replace('time_unit : "1ns";', 'time_unit : "1ps";')
+                    .replace('index_1 ("0.0186");', 'index_1 ("18.6");'))
+    assert pulsewidth.pulse_tables(path, pulsewidth.cells.cell("hevel_cfg3")) == {
+        "high": [(pytest.approx(0.0186), pytest.approx(0.05))], "low": [(pytest.approx(0.0186), pytest.approx(0.05))]}
+
+
 def test_an_unknown_cell_fails_clearly(tmp_path):
     with pytest.raises(BenchError, match="no description of nokit_dff"):
         pulsewidth.run(setup(tmp_path, STANDIN), "nokit_dff", liberty(tmp_path, 0.1, 0.1), io.StringIO())
