@@ -4,19 +4,19 @@ CI must end within 60 minutes, and a later machine may have only two cores, so w
 
 Wall times come from a time stamp on every line of the CI log and from the sign-off report. CPU times come from the accounting records, summed over each stage's process tree. Each ngspice, KLayout, Magic and Netgen process was matched to its deck or log by the time it ended, which gives the CPU time of each check, cell and bench.
 
-The latest two-core run, of commit 285f4b4 with hevel_cfg3's pulse widths searched for both data values, comes first, then that of commit 56ca548 with the 10 fF l13n120 core, then that of commit a28d708, with the cuts made before the library doubles and the budget of the parts still to come. The profile of commit 9c176ca on 2026-12-20 follows it. The run of commit 5be786f on the same day, just before that profile's cuts, is the "before" of each of them. A second run of the same code, the merge commit dc662cb, is the last section.
+The latest two-core runs, of commits 98f7291 and 285f4b4 with hevel_cfg3's pulse widths searched for both data values, come first, then that of commit 56ca548 with the 10 fF l13n120 core, then that of commit a28d708, with the cuts made before the library doubles and the budget of the parts still to come. The profile of commit 9c176ca on 2026-12-20 follows it. The run of commit 5be786f on the same day, just before that profile's cuts, is the "before" of each of them. A second run of the same code, the merge commit dc662cb, is the last section.
 
-## Run of commit 285f4b4
+## Runs of commits 98f7291 and 285f4b4
 
-This run has the pulse search that tries both data values at each clock level and the bench cfg3_pulse. It was made as the others were, with process accounting on, and it ended green with SIGNOFF OPEN, 12 checks passed and liberty and arcs open under their pending rows. After it, only this note, signoff/pending and one unit test changed, the test so that it searches its fast stand-in once in place of four times (about 9 CPU s less). The eight-core run of commit 0274392, which differs from 285f4b4 only in where one helper function lives, took 16 min 51 s and 4473 CPU s from a fresh clone.
+These runs have the pulse search that tries both data values at each clock level and the bench cfg3_pulse. Commit 98f7291 differs from 285f4b4 only in unit tests: the pulse search's fast stand-in is searched once in place of four times (about 9 CPU s less), and two tests of the Liberty's time unit are added. Both runs were made as the others were, with process accounting on, and both ended green with SIGNOFF OPEN, 12 checks passed and liberty and arcs open under their pending rows. The run of 98f7291 started 9 minutes after that of 285f4b4 ended.
 
-| stage | wall | CPU | command |
-|---|---|---|---|
-| Debian packages, the Python environment, views, characterisation, unit tests, routed block and datasheets | 11 min 35 s | 1326 s (ngspice 1164 s) | the first lines of .ci/run and `make lib datasheets unit block` |
-| `signoff run`, whole | 27 min 28 s | 3192 s (ngspice 2981 s) | `signoff run signoff/hevel.toml -j 2` |
-| whole CI | 39 min 7 s | 4519 s | `bash .ci/run` |
+| stage | 285f4b4 wall | CPU | 98f7291 wall | CPU | command |
+|---|---|---|---|---|---|
+| Debian packages, the Python environment, views, characterisation, unit tests, routed block and datasheets | 11 min 35 s | 1326 s (ngspice 1164 s) | 17 min 11 s | 1977 s (ngspice 1728 s) | the first lines of .ci/run and `make lib datasheets unit block` |
+| `signoff run`, whole | 27 min 28 s | 3192 s (ngspice 2981 s) | 30 min 20 s | 3589 s (ngspice 3345 s) | `signoff run signoff/hevel.toml -j 2` |
+| whole CI | 39 min 7 s | 4519 s | 47 min 31 s | 5567 s | `bash .ci/run` |
 
-The run took 32 % less CPU time than that of commit 56ca548, whose code it keeps except for the change below, so the machine was faster on this day. The change itself was measured on its own, one job a core with nothing else running:
+The same work took 23 % more CPU time in the second run, and 32 % less in the first than the run of commit 56ca548, whose code both keep except for the change below. The machine's speed therefore moved more between these runs than the change weighs, so the change was measured on its own, one job a core with nothing else running:
 
 | part | before (c11e781) | after (285f4b4) |
 |---|---|---|
@@ -24,7 +24,7 @@ The run took 32 % less CPU time than that of commit 56ca548, whose code it keeps
 | the bench cfg3_pulse, tt and ss, one transient each | none | 3.1 + 4.4 CPU s |
 | the new unit tests of the pulse search and the bench | none | about 12 s |
 
-The change adds about 75 CPU s, 1.7 % of this run. The run count of the pulse job is unchanged, and each of its transients now holds four pulses in place of two.
+The change adds about 75 CPU s, 1.7 % of the run of 285f4b4. The run count of the pulse job is unchanged, and each of its transients now holds four pulses in place of two. The eight-core run of commit 0274392, which differs from 285f4b4 only in where one helper function lives, took 16 min 51 s and 4473 CPU s from a fresh clone.
 
 ## Run of commit 56ca548
 
