@@ -14,8 +14,7 @@ from .nvlbench import BenchError, Setup, add_setup_options, instance_line, print
 # stays where it was.
 DATA_SETTLED = 2.0  # from a data edge to the pulse
 READ = 2.0  # from the loading edge to the end of its window
-DATA_TRANSITION = 0.0186  # 20-80 %
-RESTORE_TRANSITION = 0.0186
+EDGE_TRANSITION = 0.0186  # ns, 20-80 %, of data edges and of the clock edges that set each bit
 LOAD = 0.001  # pF on every output
 OPTIONS = "method=gear"
 STEP_PER_RAMP = 8
@@ -94,8 +93,8 @@ def cases(tables: dict) -> list:
 def schedule(cell, chosen: list):
     """The timeline and, for each case, (loading edge, window end)."""
     data_pins = [register.data for register in cell.registers]
-    restore = ramp(RESTORE_TRANSITION)
-    timeline = Timeline(cell.inputs, cell.clock, {}, restore, ramp(DATA_TRANSITION), DATA_SETTLED, READ)
+    restore = ramp(EDGE_TRANSITION)
+    timeline = Timeline(cell.inputs, cell.clock, {}, restore, restore, DATA_SETTLED, READ)
     windows = []
     for case in chosen:
         timeline.clock_ramp = restore
@@ -151,7 +150,7 @@ def run(setup: Setup, cell_name: str, liberty: Path, out=sys.stdout) -> list:
         raise BenchError(f"{cell.name} has no clock, so it has no pulse widths")
     chosen = cases(pulse_tables(liberty, cell))
     timeline, windows = schedule(cell, chosen)
-    shortest = ramp(min([DATA_TRANSITION, RESTORE_TRANSITION] + [case.transition for case in chosen]))
+    shortest = ramp(min([EDGE_TRANSITION] + [case.transition for case in chosen]))
     folder = setup.folder / "pulse_width"
     run_deck(folder, deck(setup, cell, timeline, shortest), f"{cell.name} pulse widths")
     try:

@@ -71,7 +71,7 @@ The delays, the leakage and the energy are held instead by the surveys and sweep
 
 ## Pulse widths in sign-off
 
-`signoff`'s arcs check tries one pulse width at one grid point. The bench cfg3_pulse (hevel.pulsewidth) tries every entry of the committed Liberty's min_pulse_width tables of hevel_cfg3 on the extracted cell at tt and ss. Each pulse, exactly as wide as the table gives, must load a 1 and a 0 into every bit, which must move once the right way and settle within 10 % of the rail within 2 ns. The row cfg3_pulse_loads allows no missed bit. Its pass rule has no push-out limit, so it is looser than the characteriser's and passes at the written widths with the margin of that limit.
+The bench cfg3_pulse (hevel.pulsewidth) tries every entry of the committed Liberty's min_pulse_width tables of hevel_cfg3 on the extracted cell at tt and ss. Each pulse, exactly as wide as the table gives, must load a 1 and a 0 into every bit, which must move once the right way and settle within 10 % of the rail within 2 ns. The row cfg3_pulse_loads allows no missed bit. Its pass rule has no push-out limit, so it is looser than the characteriser's and passes at the written widths with the margin of that limit.
 
 The tables end at a clock transition of 0.3 ns, while CCLK allows 0.8 ns. With the widths carried on in a straight line to 0.8 ns, the bench loads every bit through the high pulse but none through the low pulse (489 ps at tt, 562.5 ps at ss, `python -m hevel.pulsewidth` with such a copy of the Liberty at commit 98f7291), so a CCLK slower than 0.3 ns is not covered, which signoff/pending holds. Inside the table, at 0.1 ns, the widths read on straight lines between its points load every bit at both corners.
 
