@@ -276,8 +276,9 @@ unless a unit test is named.
        shortest retention time of all runs.
      - ``benches/retention``. SW1's leakage is printed now by
        ``benches/calsw.sp`` (rows sw1_leakage and sw1_leakage_hot).
-     - Built for tt and ss; the ff process waits for the ff corner, whose
-       row stays in signoff/pending. The case holds and is worse than
+     - Built for tt and ss. On the ff process at 125 C and 1.32 V the
+       present core loses functions within the 9.04 us interval, and that
+       corner waits in signoff/pending. The case holds and is worse than
        estimated. In the CI run of 2026-12-19 the extracted SW1 leaked
        269 pA at tt, 125 C and 1.32 V against 23.5 pA at ss, 125 C and
        1.08 V. The retention testbench runs at tt, ss and, through the row

@@ -69,8 +69,11 @@ def tables(timing, kinds):
 def cell_figures(cell, library):
     """Rows of (figure, value, unit) for one Liberty cell at one corner."""
     rows = [("area", cell.number("area"), "um2")]
-    if "cell_leakage_power" in cell.attributes:
-        rows.append(("leakage, mean of states", cell.number("cell_leakage_power") / 1000, "nW"))
+    states = [state.number("value") for state in cell.children("leakage_power")]
+    if states:
+        rows.append((f"leakage, mean of the Liberty's {len(states)} states", sum(states) / len(states) / 1000, "nW"))
+    elif "cell_leakage_power" in cell.attributes:
+        rows.append(("leakage", cell.number("cell_leakage_power") / 1000, "nW"))
     registers = len(cell.children("ff")) + len(cell.children("ff_bank"))
 
     for pin in sorted(cell.children("pin"), key=lambda pin: pin.name):

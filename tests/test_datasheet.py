@@ -92,7 +92,27 @@ def test_clock_energy_is_split_over_the_bits(cell):
 def test_units_are_femto_and_nano(cell):
     values = figures(cell)
     assert values["CK capacitance"] == pytest.approx(2.0)
-    assert values["leakage, mean of states"] == pytest.approx(1.5)
+    assert values["leakage, mean of the Liberty's 2 states"] == pytest.approx(1.5)
+
+
+def test_leakage_is_the_mean_of_the_states_with_their_count():
+    text = ('library (x) { cell (a) { area : 1; cell_leakage_power : 9000; '
+            'leakage_power () { value : 1000; } leakage_power () { value : 4000; } '
+            'leakage_power () { value : 7000; } } }')
+    cell = libreader.parse(text).child("cell", "a")
+    rows = {label: value for label, value, _ in datasheet.cell_figures(cell, None)}
+    assert rows == {"area": 1.0, "leakage, mean of the Liberty's 3 states": pytest.approx(4.0)}
+
+
+def test_leakage_without_states_is_the_cell_figure():
+    cell = libreader.parse("library (x) { cell (a) { area : 1; cell_leakage_power : 2500; } }").child("cell", "a")
+    assert dict((label, value) for label, value, _ in datasheet.cell_figures(cell, None))["leakage"] == 2.5
+
+
+def test_leakage_state_without_a_value_fails():
+    text = 'library (x) { cell (a) { area : 1; leakage_power () { when : "A"; } } }'
+    with pytest.raises(libreader.LibertyError, match="no attribute"):
+        datasheet.cell_figures(libreader.parse(text).child("cell", "a"), None)
 
 
 # LEF

@@ -17,6 +17,14 @@ library (tiny_tt) {
   cell (tiny_reg2) {
     area : 20.5;
     cell_leakage_power : 1500;
+    leakage_power () {
+      value : 1000;
+      when : "!D0&!D1";
+    }
+    leakage_power () {
+      value : 2000;
+      when : "D0&D1";
+    }
     ff (IQ0, IQN0) {
       clocked_on : "CK";
       next_state : "D0";

@@ -27,7 +27,7 @@ hevel_rbuf_1 restores the pre-inverter's output, which can sit well away from th
 
 hevel_nvl wires its abutted stages on Metal2 to Metal4, as the note "NVL core layout" describes. The same generator draws the core at other unit capacitances, neuron inverter sizes and SW1 stacks for the unit and sizing study. These variants are no library cells, and sign-off checks them through their own configuration, signoff/sweep.toml (note "NVL core layout", section Variants).
 
-hevel_nvl's Verilog model and its Liberty function for Y are written from hevel.fpd's function table, so Y depends on A, B and C1 to C3 only. SW1 and SW2 are bias pins in sign-off, left open and driven by a fixture that holds both high from t = 0, drops SW1 at 100 ns and SW2 at 101 ns. The characteriser uses the same fixture, so every run starts calibrated, and the Liberty holds delays with fresh charge. The model gives X while SW1 or SW2 is exactly 1 and the function while they are 0 or open.
+hevel_nvl's Verilog model and its Liberty function for Y are written from hevel.fpd's function table, so Y depends on A, B and C1 to C3 only. SW1 and SW2 are bias pins in sign-off, left open and driven by a fixture that holds both high from t = 0, drops SW1 at 100 ns and SW2 at 101 ns. In use, SW1 and SW2 are held high together for at least 100 ns, and SW1 falls no later than SW2, because the functions fail when SW2 falls first or the time that both are high (PHASE1) is much shorter. The characteriser uses the same fixture, so every run starts calibrated, and the Liberty holds delays with fresh charge. The model gives X while SW1 or SW2 is exactly 1 and the function while they are 0 or open.
 
 hevel_tap is closed at both sides, so it can stand at either end of a row in any flip, as OpenROAD's endcap placement needs (MY or R180 at the right end). It draws nothing above Metal1, so the column's Metal2 tracks (centres 0.72 to 4.08 um) run over a slice's left end tap, and its least width of 4.32 um follows from them. Sign-off places every row cell between two taps for DRC. A one-step fill has no room for a contacted tie of its own, so hevel_fill_1 runs its ties 0.24 um past both sides, where they merge with the ties of its neighbours.
 

@@ -119,7 +119,7 @@ The refresh interval is the shortest retention time of every run of the retentio
 | tt, 125 C, 1.32 V | 9.04 us | FG_M drifting down | 1.18 % |
 | ss, 125 C, 1.32 V | 94.8 us | FG_M drifting down | 0.11 % |
 
-The refresh interval is therefore 9.04 us, and the column's clock is stopped for 107.1 ns of it, 1.2 % of the time, against 2.3 % for the former 5 fF core. The ff process at 125 C and 1.32 V waits for the ff corner and is held in signoff/pending.
+The refresh interval is therefore 9.04 us, and the column's clock is stopped for 107.1 ns of it, 1.2 % of the time, against 2.3 % for the former 5 fF core. On the ff process at 125 C and 1.32 V the present core loses functions within the 9.04 us interval, and that corner waits in signoff/pending.
 
 ## A switch that leaks less
 

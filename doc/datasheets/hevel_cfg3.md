@@ -25,7 +25,7 @@ Read from the Liberty views at an input and clock transition of 100 ps and an ou
 | figure | tt | ss | unit |
 |---|---|---|---|
 | area | 214.1 | 214.1 | um2 |
-| leakage, mean of states | 1.209 | 5.546 | nW |
+| leakage, mean of the Liberty's 3 states | 1.209 | 5.546 | nW |
 | CCLK capacitance | 5.406 | 5.218 | fF |
 | CCLK least pulse, high | 238.1 | 350.6 | ps |
 | CCLK least pulse, low | 364.5 | 562.5 | ps |

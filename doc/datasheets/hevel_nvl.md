@@ -26,7 +26,7 @@ Read from the Liberty views at an input and clock transition of 100 ps and an ou
 | figure | tt | ss | unit |
 |---|---|---|---|
 | area | 326.2 | 326.2 | um2 |
-| leakage, mean of states | 1.944e+04 | 7721 | nW |
+| leakage, mean of the Liberty's 3 states | 1.944e+04 | 7721 | nW |
 | A capacitance | 18.6 | 18.22 | fF |
 | B capacitance | 15.51 | 15.13 | fF |
 | C1 capacitance | 5.019 | 4.834 | fF |

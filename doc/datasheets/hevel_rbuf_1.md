@@ -20,7 +20,7 @@ Read from the Liberty views at an input and clock transition of 100 ps and an ou
 | figure | tt | ss | unit |
 |---|---|---|---|
 | area | 15.29 | 15.29 | um2 |
-| leakage, mean of states | 0.1453 | 0.7052 | nW |
+| leakage, mean of the Liberty's 2 states | 0.1453 | 0.7052 | nW |
 | A capacitance | 3.503 | 3.4 | fF |
 | A to X delay, X rise | 87.31 | 120 | ps |
 | A to X delay, X fall | 98.07 | 132.9 | ps |
