@@ -13,8 +13,25 @@ SLEW_NS = 0.1           # input and clock transition
 LOAD_PF = 0.005         # output load
 
 
+# the units that the figures below are scaled from: ns, pF, pW and, for the energy tables, pJ
+UNITS = {"time_unit": "1ns", "leakage_power_unit": "1pW", "voltage_unit": "1V"}
+LOAD_UNIT = ["1", "pf"]
+
+
 class DatasheetError(ValueError):
     pass
+
+
+def check_units(liberty):
+    """Refuse a Liberty whose units are not those that the figures are scaled from."""
+    for name, unit in UNITS.items():
+        found = liberty.attributes.get(name)
+        if found is None or found.lower() != unit.lower():
+            raise DatasheetError(f"library {liberty.name}: {name} is {found!r}, and datasheets read only {unit!r}")
+    found = liberty.complex.get("capacitive_load_unit")
+    if found is None or [value.lower() for value in found[0]] != LOAD_UNIT:
+        raise DatasheetError(f"library {liberty.name}: capacitive_load_unit is {found!r}, "
+                             f"and datasheets read only ({', '.join(LOAD_UNIT)})")
 
 
 def lef_view(path, name):
@@ -115,6 +132,7 @@ def datasheet(name, lef_path, libraries):
 
     corners = {}
     for corner, liberty in libraries.items():
+        check_units(liberty)
         cells = [cell for cell in liberty.children("cell") if cell.name == name]
         if cells:
             corners[corner] = dict(((label, unit), value) for label, value, unit in cell_figures(cells[0], liberty))

@@ -115,6 +115,27 @@ def test_leakage_state_without_a_value_fails():
         datasheet.cell_figures(libreader.parse(text).child("cell", "a"), None)
 
 
+@pytest.mark.parametrize("old, new", [
+    ('time_unit : "1ns";', 'time_unit : "1ps";'),
+    ('leakage_power_unit : "1pW";', 'leakage_power_unit : "1nW";'),
+    ('voltage_unit : "1V";', 'voltage_unit : "1mV";'),
+    ("capacitive_load_unit (1, pf);", "capacitive_load_unit (1, ff);"),
+    ('time_unit : "1ns";', ""),
+    ("capacitive_load_unit (1, pf);", ""),
+])
+def test_liberty_in_other_units_fails(old, new):
+    text = TINY.read_text()
+    assert old in text
+    liberty = libreader.parse(text.replace(old, new))
+    with pytest.raises(datasheet.DatasheetError, match="datasheets read only"):
+        datasheet.datasheet("hevel_cfg3", ROOT / "lef/hevel_cfg3.lef", {"tt": liberty})
+
+
+def test_liberty_in_the_read_units_is_accepted():
+    text = datasheet.datasheet("hevel_cfg3", ROOT / "lef/hevel_cfg3.lef", {"tt": libreader.read(TINY)})
+    assert "This cell has no Liberty view." in text
+
+
 # LEF
 def test_lef_without_size_fails(tmp_path):
     path = tmp_path / "hevel_nokit.lef"

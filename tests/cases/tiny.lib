@@ -2,6 +2,8 @@
 library (tiny_tt) {
   time_unit : "1ns";
   capacitive_load_unit (1, pf);
+  leakage_power_unit : "1pW";
+  voltage_unit : "1V";
   lu_table_template (delay_2x2) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
