@@ -4,19 +4,19 @@ CI must end within 60 minutes, and a later machine may have only two cores, so w
 
 Wall times come from a time stamp on every line of the CI log and from the sign-off report. CPU times come from the accounting records, summed over each stage's process tree. Each ngspice, KLayout, Magic and Netgen process was matched to its deck or log by the time it ended, which gives the CPU time of each check, cell and bench.
 
-The latest two-core run, of commit edd943a, comes first, then those of commits 98f7291 and 285f4b4 with hevel_cfg3's pulse widths searched for both data values, then that of commit 56ca548 with the 10 fF l13n120 core, then that of commit a28d708, with the cuts made before the library doubles and the budget of the parts still to come. The profile of commit 9c176ca on 2026-12-20 follows it. The run of commit 5be786f on the same day, just before that profile's cuts, is the "before" of each of them. A second run of the same code, the merge commit dc662cb, is the last section.
+The latest two-core runs, of commits a999e1b and edd943a, come first, then those of commits 98f7291 and 285f4b4 with hevel_cfg3's pulse widths searched for both data values, then that of commit 56ca548 with the 10 fF l13n120 core, then that of commit a28d708, with the cuts made before the library doubles and the budget of the parts still to come. The profile of commit 9c176ca on 2026-12-20 follows it. The run of commit 5be786f on the same day, just before that profile's cuts, is the "before" of each of them. A second run of the same code, the merge commit dc662cb, is the last section.
 
-## Run of commit edd943a
+## Runs of commits a999e1b and edd943a
 
-Against 98f7291 this commit changes documents, the datasheets' leakage row and the unit tests of the datasheet generator, and it makes the pulse bench's two equal transition constants one, which left its deck at tt the same when the two were compared. It was run as the others were, with process accounting on, and it ended green with SIGNOFF OPEN, 12 checks passed and liberty and arcs open under their pending rows.
+Against 98f7291 commit edd943a changes documents, the datasheets' leakage row and the unit tests of the datasheet generator, and it makes the pulse bench's two equal transition constants one, which left its deck at tt the same when the two were compared. Commit a999e1b adds only the datasheet generator's check of the Liberty's units and seven unit tests of it. Both were run as the others were, with process accounting on, and both ended green with SIGNOFF OPEN, 12 checks passed and liberty and arcs open under their pending rows. The run of a999e1b started 55 minutes after that of edd943a ended, with an eight-core run between them.
 
-| stage | wall | CPU | command |
-|---|---|---|---|
-| Debian packages, the Python environment, views, characterisation, unit tests, routed block and datasheets | 16 min 41 s | 1920 s (ngspice 1683 s) | the first lines of .ci/run and `make lib datasheets unit block` |
-| `signoff run`, whole | 31 min 36 s | 3681 s (ngspice 3431 s) | `signoff run signoff/hevel.toml -j 2` |
-| whole CI | 48 min 23 s | 5601 s | `bash .ci/run` |
+| stage | edd943a wall | CPU | a999e1b wall | CPU | command |
+|---|---|---|---|---|---|
+| Debian packages, the Python environment, views, characterisation, unit tests, routed block and datasheets | 16 min 41 s | 1920 s (ngspice 1683 s) | 17 min 17 s | 1959 s (ngspice 1702 s) | the first lines of .ci/run and `make lib datasheets unit block` |
+| `signoff run`, whole | 31 min 36 s | 3681 s (ngspice 3431 s) | 33 min 53 s | 3963 s (ngspice 3695 s) | `signoff run signoff/hevel.toml -j 2` |
+| whole CI | 48 min 23 s | 5601 s | 51 min 13 s | 5921 s | `bash .ci/run` |
 
-That is within 1 % of the CPU time of the run of 98f7291. The eight-core run of the same commit from a fresh clone took 22 min 12 s and 5830 CPU s.
+The run of edd943a is within 1 % of the CPU time of the run of 98f7291. That of a999e1b took 6 % more, nearly all of it in ngspice, whose decks the commit does not touch, so it is the machine's spread between runs. The eight-core runs of the same commits from fresh clones took 22 min 12 s and 5830 CPU s (edd943a) and 22 min 39 s and 6232 CPU s (a999e1b).
 
 ## Runs of commits 98f7291 and 285f4b4
 
